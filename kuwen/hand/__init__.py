@@ -1,0 +1,1 @@
+"""Hand model: SMC/SMFFC small-signal analysis, stability conditions, PSRR, MiM area."""

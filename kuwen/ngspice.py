@@ -1,0 +1,71 @@
+"""Run ngspice decks in batch mode and read back what their control blocks wrote.
+
+Decks write results with `wrdata` (wr_singlescale, wr_vecnames): one ASCII table with a header,
+which avoids the raw-file header that vlsirtools 7 cannot parse with ngspice 45.
+"""
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+WRDATA_OPTS = "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str                      # full deck text; its control block writes <name>.dat files
+    workdir: Path
+    outputs: list = field(default_factory=list)   # data file names the deck writes
+
+
+def read_wrdata(path: Path) -> dict:
+    """A wrdata table with vector names in the first line -> {name: array}."""
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def run(job: Job, timeout: float = 900) -> dict:
+    job.workdir.mkdir(parents=True, exist_ok=True)
+    deck = job.workdir / f"{job.name}.sp"
+    deck.write_text(job.deck)
+    for o in job.outputs:
+        (job.workdir / o).unlink(missing_ok=True)
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=job.workdir, capture_output=True,
+                       text=True, timeout=timeout)
+    (job.workdir / f"{job.name}.log").write_text(p.stdout + p.stderr)
+    missing = [o for o in job.outputs if not (job.workdir / o).is_file()]
+    if p.returncode != 0 or missing:
+        errs = [l for l in (p.stdout + p.stderr).splitlines() if re.search(r"error|fatal", l, re.I)]
+        raise SimError(f"{job.name}: ngspice exit {p.returncode}, missing {missing}; "
+                       + " | ".join(errs[:5]) + f" (log in {job.workdir})")
+    res = {o: read_wrdata(job.workdir / o) for o in job.outputs}
+    res["_wall"] = time.time() - t0
+    return res
+
+
+def run_all(jobs, workers: int | None = None, progress: str = "") -> list:
+    """Run jobs in parallel on the available cores, printing how many are done of how many."""
+    workers = workers or int(os.environ.get("KUWEN_JOBS", os.cpu_count() or 2))
+    out = [None] * len(jobs)
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(run, j): i for i, j in enumerate(jobs)}
+        done = 0
+        for f in as_completed(futs):
+            out[futs[f]] = f.result()
+            done += 1
+            if progress:
+                print(f"  [{progress}] {done}/{len(jobs)} simulations done", flush=True)
+    return out
