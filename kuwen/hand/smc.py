@@ -193,3 +193,22 @@ def pm_from_placement(gbw_over_p2=0.5, gbw_over_p3=0.25, gbw_over_z1=0.0, gbw_ov
     lag1 = 90.0 if gbw_over_p1 is None else np.degrees(np.arctan(gbw_over_p1))
     return float(180 - lag1 - np.degrees(np.arctan(gbw_over_p2)) - np.degrees(np.arctan(gbw_over_p3))
                  + np.degrees(np.arctan(gbw_over_z1)))
+
+
+def h_poles_zeros_of_f(v: dict, f, topology="smc"):
+    """H built from the slides' separate pole and zero expressions (SMC :114-124, SMFFC :184-190)."""
+    gmeff = v["gm2"] * v["gmL"] / v["gp2"]
+    a0 = v["gm1"] * v["gm2"] * v["gmL"] / (v["gp1"] * v["gp2"] * v["gL"])
+    p1 = v["gp1"] * v["gp2"] * v["gL"] / (v["gm2"] * v["gmL"] * v["Cm"])
+    p2 = v["gp2"] / v["Cp2"] - gmeff / v["CL"]
+    p3 = gmeff / v["CL"]
+    sw = 2j * np.pi * np.asarray(f)
+    if topology == "smc":
+        z1 = gmeff / v["Cm"]                                   # RHP
+        z2 = v["gp2"] / v["Cp2"] + gmeff / v["Cm"]             # LHP
+        num = (1 - sw / z1) * (1 + sw / z2)
+    else:
+        z1 = v["gm1"] * v["gm2"] / (v["gmf1"] * v["Cm"])       # LHP
+        z2 = v["gmf1"] * v["gmL"] / (v["gm1"] * v["Cp2"]) + z1  # RHP
+        num = (1 + sw / z1) * (1 - sw / z2)
+    return a0 * num / ((1 + sw / p1) * (1 + sw / p2) * (1 + sw / p3))

@@ -1,0 +1,80 @@
+"""The hand model: symbolic SMC/SMFFC against the slides and against an independent numeric solve."""
+import math
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from kuwen.hand import psrr, report, smc
+
+
+def test_smc_placement_margin_is_49_4():
+    # slides :136: 180 - 90 - atan(1/2) - atan(1/4)
+    assert smc.pm_from_placement(0.5, 0.25) == pytest.approx(49.4, abs=0.05)
+
+
+def test_smffc_margin_from_lhp_zero():
+    # z1 at 2 GBW (slides :202) and z1 on p2 (gmf1 of :211) both give 75.96 deg; slides print 75
+    assert smc.pm_from_placement(0.5, 0.25, 0.5) == pytest.approx(75.96, abs=0.05)
+    assert smc.pm_from_placement(0.0, 0.25, 0.0) == pytest.approx(75.96, abs=0.05)
+
+
+def test_smc_derivation_matches_slides_exactly():
+    for k, (_, _, diff) in smc.compare_with_slides("smc").items():
+        assert diff == 0, k
+
+
+def test_smffc_derivation_differs_only_by_the_dropped_rhp_term():
+    cmp = smc.compare_with_slides("smffc", {smc.gmf2: 0})
+    for k, (_, _, diff) in cmp.items():
+        if k == "n1":
+            assert sp.simplify(diff + smc.Cm * smc.gp2 / (smc.gm2 * smc.gmL)) == 0
+        else:
+            assert diff == 0, k
+
+
+def test_gmf1_condition_cancels_p2():
+    v = report.placement_point("smc", "slides")
+    v = dict(v, Cp2=v["Cp2"] / 4)          # p2 > 0 so there is a pole to cancel
+    g = smc.gmf1_for_cancellation(v)
+    z1 = v["gm1"] * v["gm2"] / (g * v["Cm"])
+    p2 = v["gp2"] / v["Cp2"] - v["gm2"] * v["gmL"] / (v["gp2"] * v["CL"])
+    assert z1 == pytest.approx(p2, rel=1e-9)
+
+
+@pytest.mark.parametrize("topology", ["smc", "smffc"])
+def test_symbolic_h_equals_direct_matrix_solve(topology):
+    """sympy's H against numpy solving the 3x3 nodal matrix at each frequency."""
+    v = dict(report.placement_point(topology), Cp1=0.2e-12, gmf2=30e-6)
+    f = np.logspace(1, 7, 25)
+    h_sym = smc.h_of_f(v, f, topology, with_cp1=True)
+    ff1 = v["gmf1"] if topology == "smffc" else 0.0
+    ff2 = v["gmf2"] if topology == "smffc" else 0.0
+    for fi, hs in zip(f, h_sym):
+        s = 2j * math.pi * fi
+        Y = np.array([
+            [v["gp1"] + s * v["Cp1"] + s * v["Cm"], 0, -s * v["Cm"]],
+            [-v["gm2"], v["gp2"] + s * v["Cp2"], 0],
+            [ff2 - s * v["Cm"], v["gmL"], v["gL"] + s * v["CL"] + s * v["Cm"]],
+        ])
+        rhs = -np.array([v["gm1"], ff1, 0.0])
+        assert np.linalg.solve(Y, rhs)[2] == pytest.approx(hs, rel=1e-6)
+
+
+def test_full_model_near_placement_margin():
+    r = report.results()
+    (fu, pm) = r[("smc", "poles")]["full"]
+    assert pm == pytest.approx(49.4, abs=6.0)      # zeros the placement ignores move it a few deg
+    assert fu == pytest.approx(r[("smc", "poles")]["gbw_set"], rel=0.15)
+    # the slides' expressions set literally give a complex pair and a margin far from 49.4
+    assert r[("smc", "slides")]["full"][1] > 70
+
+
+def test_psrr_plus_closed_form_agrees_with_node_equations():
+    v = dict(GI=2e-8, GII=1e-7, gmI=1e-5, gmII=4e-5, gds6=5e-8, gds7=5e-8, Cc=5e-12, CI=1e-13,
+             CII=2e-11)
+    f = np.array([0.01, 100.0, 1e3, 1e4])
+    ex = 20 * np.log10(np.abs(psrr.psrr_exact(v, f, "+")))
+    lec = 20 * np.log10(np.abs(psrr.psrr_lecture(v, f, "+")))
+    assert np.max(np.abs(ex - lec)) < 1.0
+    assert ex[0] == pytest.approx(psrr.dc_psrr_db(v, "+"), abs=0.5)
