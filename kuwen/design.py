@@ -28,31 +28,62 @@ CL = 20e-12
 class Dev:
     model: str          # kit device name without the sky130_fd_pr__ prefix
     L: float            # um
-    gm_id: float        # chosen inversion level, 1/V
-    ratio: float = 1.0  # current as a multiple of the branch current it belongs to
+    gm_id: float        # chosen inversion level of the group's unit device, 1/V
+
+
+# Devices are built from identical units so that every mirror ratio is a count of units: a unit's
+# width follows from its group's current and gm/ID; narrow-width effects then cancel in the ratio.
+# group -> (unit device, members {name: units})
+GROUPS = ("nbias", "pbias", "load1", "load2", "pair", "stage2")
 
 
 @dataclass(frozen=True)
 class AmpDesign:
     topology: str = "smffc"
     ibias: float = 0.5e-6          # A, reference current into the IBIAS pin
-    i1: float = 1.2e-6             # A, stage-1 tail
+    i1: float = 3.0e-6             # A, stage-1 tail
     i2: float = 1.0e-6             # A, stage-2 tail
-    iout: float = 4.0e-6           # A, quiescent output current
-    cm: float = 5.0e-12            # F, Miller capacitor
+    iout: float = 4.5e-6           # A, quiescent output current
+    pair_units: int = 5            # fingers of each input device (layout: common centroid)
+    cm: float = 13.0e-12           # F, Miller capacitor
     cl: float = CL                 # F, hold capacitor
     devs: dict = field(default_factory=lambda: {
-        "M1": Dev("pfet_01v8_lvt", 4.0, 16.0),    # input pair, each half of i1
-        "M3": Dev("nfet_01v8", 4.0, 12.0),        # stage-1 mirror load, each half of i1
-        "M5": Dev("nfet_01v8_lvt", 1.0, 20.0),    # stage-2 pair, each half of i2
-        "M7": Dev("pfet_01v8", 2.0, 10.0),        # stage-2 diode loads, each half of i2
-        "ML": Dev("pfet_01v8", 2.0, 10.0),        # output pull-up: same L and density as M7
-        "MF": Dev("nfet_01v8", 4.0, 12.0),        # output pull-down: same L and density as M3
-        "M0": Dev("pfet_01v8", 2.0, 10.0),        # stage-1 tail
-        "M8": Dev("nfet_01v8", 2.0, 16.0),        # stage-2 tail: low VDSsat, it sits 0.2 V up
-        "MB0": Dev("nfet_01v8", 2.0, 16.0),       # reference diode (density of M8)
-        "MB2": Dev("pfet_01v8", 2.0, 10.0),       # PMOS reference diode (density of M0)
+        "nbias": Dev("nfet_01v8", 2.0, 16.0),       # MB0 diode, MB1, M8 tail: low VDSsat for M8
+        "pbias": Dev("pfet_01v8", 2.0, 10.0),       # MB2 diode, M0 tail
+        "load1": Dev("nfet_01v8", 16.0, 14.0),      # M3/M4 mirror, MF pull-down: long, so the
+                                                    # mirror's flicker noise (~1/L^2 at a given
+                                                    # gm/ID) stays below the pair's; moderate
+                                                    # inversion keeps MF's VDSsat near 0.15 V
+        "load2": Dev("pfet_01v8", 2.0, 14.0),       # M7A/M7B diodes, ML pull-up (low VDSsat)
+        "pair": Dev("pfet_01v8_lvt", 4.0, 16.0),    # M1/M2 input pair (one finger)
+        "stage2": Dev("nfet_01v8_lvt", 1.0, 22.0),  # M5A/M5B: weak inversion, low VGS leaves room for M8
     })
+
+    def unit_current(self, group):
+        return {"nbias": self.ibias, "pbias": self.ibias, "load1": self.i1 / 2,
+                "load2": self.i2 / 2, "pair": self.i1 / 2 / self.pair_units,
+                "stage2": self.i2 / 2}[group]
+
+    def members(self):
+        """Every device as (group, units); the unit counts are the mirror ratios."""
+        def ratio(a, b, what):
+            r = a / b
+            if abs(r - round(r)) > 1e-6 or round(r) < 1:
+                raise ValueError(f"{what} = {r:.3f} must be a whole number of units")
+            return int(round(r))
+        m = {"MB0": ("nbias", 1), "MB1": ("nbias", 1),
+             "M8": ("nbias", ratio(self.i2, self.ibias, "i2/ibias")),
+             "MB2": ("pbias", 1), "M0": ("pbias", ratio(self.i1, self.ibias, "i1/ibias")),
+             "M3": ("load1", 1), "M4": ("load1", 1),
+             "MF": ("load1", ratio(self.iout, self.i1 / 2, "iout/(i1/2)")),
+             "M7A": ("load2", 1), "M7B": ("load2", 1),
+             "ML": ("load2", ratio(self.iout, self.i2 / 2, "iout/(i2/2)")),
+             "M1": ("pair", self.pair_units), "M2": ("pair", self.pair_units),
+             "M5A": ("stage2", 1), "M5B": ("stage2", 1)}
+        if self.topology == "smc":
+            m["MRP"] = ("pbias", 1)          # replica branch at ibias into MR (sized by density)
+            m["MR"] = ("load1", 1)
+        return m
 
     def validate(self):
         if self.topology not in ("smc", "smffc"):
@@ -60,26 +91,27 @@ class AmpDesign:
         for k in ("ibias", "i1", "i2", "iout", "cm", "cl"):
             if not getattr(self, k) > 0:
                 raise ValueError(f"{k} must be positive, got {getattr(self, k)}")
+        if self.pair_units < 1:
+            raise ValueError("pair_units must be at least 1")
         for name, d in self.devs.items():
             if d.L < 0.35:
                 raise ValueError(f"{name}: L={d.L} um is below the project minimum 0.35 um")
             if d.gm_id <= 0:
                 raise ValueError(f"{name}: gm/ID must be positive")
+        self.members()
         return self
 
     def branch_currents(self):
         """Drain current of every device (A)."""
-        i = {"M1": self.i1 / 2, "M3": self.i1 / 2, "M5": self.i2 / 2, "M7": self.i2 / 2,
-             "ML": self.iout, "MF": self.iout, "M0": self.i1, "M8": self.i2,
-             "MB0": self.ibias, "MB2": self.ibias}
+        i = {n: self.unit_current(g) * u for n, (g, u) in self.members().items()}
         if self.topology == "smc":
-            i["MR"] = self.i1 / 2
+            i["MR"] = i["MRP"] = self.ibias
         return i
 
     def supply_current(self):
         """Everything drawn from VDD: reference, PMOS bias branch, both tails, output stage."""
         i = self.ibias + self.ibias + self.i1 + self.i2 + self.iout
-        return i + (self.i1 / 2 if self.topology == "smc" else 0.0)
+        return i + (self.ibias if self.topology == "smc" else 0.0)
 
     def with_(self, **kw):
         return replace(self, **kw).validate()

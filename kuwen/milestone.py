@@ -44,7 +44,7 @@ def review(lut: LUT):
     gm3_over_gm1 = p["sized"]["M3"].gm / p["sized"]["M1"].gm
     gm1_min = 2 * 4 * kT * sizing.GAMMA * (1 + gm3_over_gm1) / (100e-9) ** 2
     r["noise"] = dict(en=p["noise_thermal"], gm1=p["ss"]["gm1"], gm1_min=gm1_min,
-                      i1_min=2 * gm1_min / d.devs["M1"].gm_id)
+                      i1_min=2 * gm1_min / d.devs["pair"].gm_id)
     # THD at the top code: loop gain at 1 kHz and the two nonlinearities it suppresses
     thd = []
     for label, g in (("brief 30 dB stage", 10 ** 1.5), ("plan top code", 15.5)):
@@ -106,7 +106,7 @@ def write(lut: LUT, caps=None):
           "### Input noise against first-stage current", "",
           f"Thermal input noise 2·4kTγ/gm1·(1 + gm3/gm1), γ = {sizing.GAMMA}: 100 nV/√Hz needs "
           f"gm1 >= {r['noise']['gm1_min'] * 1e6:.2f} µS, a stage-1 tail of "
-          f"{r['noise']['i1_min'] * 1e6:.2f} µA at gm/ID {d.devs['M1'].gm_id:g}. We spend "
+          f"{r['noise']['i1_min'] * 1e6:.2f} µA at gm/ID {d.devs['pair'].gm_id:g}. We spend "
           f"{d.i1 * 1e6:.1f} µA for gm1 = {r['noise']['gm1'] * 1e6:.1f} µS and "
           f"{r['noise']['en'] * 1e9:.0f} nV/√Hz thermal, leaving room for flicker noise at 10 kHz "
           "(W·L of the input pair = "

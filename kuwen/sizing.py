@@ -15,6 +15,8 @@ from kuwen.hand import smc
 K_B, Q = 1.380649e-23, 1.602176634e-19
 GAMMA = 0.7          # channel thermal-noise factor between weak (n/2) and strong (2/3) inversion
 W_MIN, W_GRID = 0.42, 0.01
+CM_UNITS = 4         # Cm is drawn as this many equal cap_mim_m3_1 squares
+MIM_CA, MIM_CP = 2.0e-15, 0.150e-15   # F/um^2, F/um: combined library, measured in reports/hand_model.md
 C_ROUTE = 20e-15     # F, wiring allowance on each internal node
 
 
@@ -22,43 +24,56 @@ C_ROUTE = 20e-15     # F, wiring allowance on each internal node
 class Sized:
     name: str
     model: str
-    W: float
+    W: float          # total width (um) = units x unit width
     L: float
     I: float
     gm: float
     gds: float
     cgg: float
     vgs: float
+    units: int = 1
+    w_unit: float = 0.0
+
+
+def unit_widths(d: design.AmpDesign, lut: LUT, corner="tt", temp=27.0):
+    """Width of each group's unit device from its current and chosen gm/ID."""
+    out = {}
+    for g, dev in d.devs.items():
+        p = lut.at(dev.model, dev.L, dev.gm_id, corner, temp)
+        out[g] = (max(W_MIN, round(d.unit_current(g) / p.id_w / W_GRID) * W_GRID), p)
+    return out
 
 
 def size(d: design.AmpDesign, lut: LUT, corner="tt", temp=27.0):
     d.validate()
-    devs = dict(d.devs)
-    if d.topology == "smc":
-        devs["MR"] = devs["M3"]
+    uw = unit_widths(d, lut, corner, temp)
     out = {}
-    for name, I in d.branch_currents().items():
-        dev = devs[name]
-        p = lut.at(dev.model, dev.L, dev.gm_id, corner, temp)
-        W = max(W_MIN, round(I / p.id_w / W_GRID) * W_GRID)
-        out[name] = Sized(name, dev.model, W, dev.L, I, dev.gm_id * I, dev.gm_id * I / p.gm_gds,
-                          p.cgg_w * W, p.vgs)
+    currents = d.branch_currents()
+    for name, (g, units) in d.members().items():
+        dev = d.devs[g]
+        wu, p = uw[g]
+        if name == "MR":        # smc replica diode: load1 density at the replica current
+            wu = max(W_MIN, round(wu * d.ibias / d.unit_current("load1") / W_GRID) * W_GRID)
+        I = currents[name]
+        W = wu * units
+        out[name] = Sized(name, dev.model, round(W, 4), dev.L, I, dev.gm_id * I,
+                          dev.gm_id * I / p.gm_gds, p.cgg_w * W, p.vgs, units, wu)
     return out
 
 
 def small_signal(d: design.AmpDesign, s: dict):
     """The hand model's node parameters from the sized devices."""
     v = dict(
-        gm1=s["M1"].gm, gp1=s["M1"].gds + s["M3"].gds,
-        Cp1=s["M5"].cgg + s["MF"].cgg + C_ROUTE,
-        gm2=s["M5"].gm / 2,                      # one gate of the stage-2 pair is driven
-        gp2=s["M7"].gm + s["M7"].gds + s["M5"].gds,
-        Cp2=s["M7"].cgg + s["ML"].cgg + C_ROUTE,
+        gm1=s["M1"].gm, gp1=s["M2"].gds + s["M4"].gds,
+        Cp1=s["M5A"].cgg + s["MF"].cgg + C_ROUTE,
+        gm2=s["M5A"].gm / 2,                     # one gate of the stage-2 pair is driven
+        gp2=s["M7B"].gm + s["M7B"].gds + s["M5B"].gds,
+        Cp2=s["M7B"].cgg + s["ML"].cgg + C_ROUTE,
         gmL=s["ML"].gm, gmf2=s["MF"].gm, gL=s["ML"].gds + s["MF"].gds,
         CL=d.cl, Cm=d.cm, gmf1=0.0,
     )
     if d.topology == "smffc":
-        v["gmf1"] = s["M5"].gm * s["M1"].gm / (4 * s["M3"].gm)
+        v["gmf1"] = s["M5A"].gm * s["M1"].gm / (4 * s["M3"].gm)
     return v
 
 
@@ -71,7 +86,7 @@ def predict(d: design.AmpDesign, lut: LUT, corner="tt", temp=27.0):
     kT = K_B * (273.15 + temp)
     en2 = 2 * 4 * kT * GAMMA / v["gm1"] * (1 + s["M3"].gm / v["gm1"])
     gmeff = v["gm2"] * v["gmL"] / v["gp2"] + v["gmf2"]
-    headroom2 = s["M3"].vgs - s["M5"].vgs        # drain-source room left for the stage-2 tail
+    headroom2 = s["M3"].vgs - s["M5A"].vgs        # drain-source room left for the stage-2 tail
     headroom1 = design.VDD - (design.VCM + s["M1"].vgs)   # for the stage-1 tail
     return dict(
         sized=s, ss=v,
@@ -86,11 +101,30 @@ def predict(d: design.AmpDesign, lut: LUT, corner="tt", temp=27.0):
     )
 
 
+def mim_square(c):
+    """Side (um) of a square cap_mim_m3_1 of capacitance c, on a 0.01 um grid."""
+    a, b = MIM_CA, 4 * MIM_CP
+    w = (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
+    return round(w, 2)
+
+
+def params(d: design.AmpDesign, lut: LUT) -> dict:
+    """The sized netlist parameters that the schematic and layout generators read."""
+    s = size(d, lut)
+    return {
+        "topology": d.topology,
+        "ibias": d.ibias,
+        "cm": {"value": d.cm, "units": CM_UNITS, "w": mim_square(d.cm / CM_UNITS)},
+        "devices": {n: {"model": x.model, "w": x.w_unit, "l": x.L, "m": x.units}
+                    for n, x in s.items()},
+    }
+
+
 def table(d: design.AmpDesign, pred: dict) -> str:
-    rows = ["| device | model | W (um) | L (um) | I (uA) | gm (uS) | gm/gds | VGS (V) |",
-            "|---|---|---|---|---|---|---|---|"]
+    rows = ["| device | model | unit W (um) | L (um) | units | I (uA) | gm (uS) | gm/gds | VGS (V) |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for n, x in pred["sized"].items():
-        rows.append(f"| {n} | {x.model} | {x.W:.2f} | {x.L:g} | {x.I * 1e6:.2f} | "
+        rows.append(f"| {n} | {x.model} | {x.w_unit:.2f} | {x.L:g} | {x.units} | {x.I * 1e6:.2f} | "
                     f"{x.gm * 1e6:.2f} | {x.gm / x.gds:.0f} | {abs(x.vgs):.3f} |")
     return "\n".join(rows)
 

@@ -14,9 +14,10 @@ rows:
     limit: {max: 10}
     unit: uA
     reason: >-
-      Tightened: the hand model draws 7.2 uA (IBIAS 0.5 + PMOS bias 0.5 + tails 1.2 + 1.0 +
-      output 4.0); the AGC chain cascades two stages, so every uA counts twice. 2.8 uA is left for
-      the bias spread over corners and temperature.
+      Tightened: the hand model draws 9.5 uA (IBIAS 0.5 + PMOS bias 0.5 + tails 3.0 + 1.0 +
+      output 4.5); the AGC chain cascades two stages, so every uA counts twice. Every branch is a
+      whole-unit copy of the fixed IBIAS, so the total moves little over corners; 0.5 uA is left
+      for that spread and for mismatch of the output mirrors.
     bench: bench_supply
     corners: full
   - name: open_loop_gain
@@ -38,7 +39,7 @@ rows:
     limit: {min: 55}
     unit: deg
     reason: >-
-      Tightened: the hand model gives 85 deg for SMFFC (70 deg for SMC) at tt; 55 deg keeps the
+      Tightened: the hand model gives 84 deg for SMFFC (67 deg for SMC) at tt; 55 deg keeps the
       unity-gain step well damped (a two-pole loop at 55 deg has damping 0.54 and 13 % overshoot,
       at 50 deg 0.48 and 18 %) with 30 deg left for corners and layout.
     bench: bench_ac
@@ -100,7 +101,7 @@ rows:
     unit: us
     reason: >-
       Revised from the hand model: linear 1 % settling is ln(100)(1+G)/(2 pi GBW). At the top code
-      of the planned stage (G = 15.5, beta = 1/16.5) and the predicted GBW of 288 kHz it is 42 us.
+      of the planned stage (G = 15.5, beta = 1/16.5) and the predicted GBW of 277 kHz it is 44 us.
       10 us there needs GBW >= 1.2 MHz, i.e. Gmeff >= 4 x 2 pi x 1.2 MHz x 20 pF = 0.6 mS: 14 uA of
       output current at gm/ID 22 for the output pair alone, above the whole 12 uA budget (at the
       brief's single 30 dB stage, beta = 1/32.6, it needs 2.4 MHz and 27 uA). The receiver's need:

@@ -29,11 +29,19 @@ def test_corner_sections_labelled_by_measurement(gmid_data):
 
 
 def test_sized_widths_follow_current_density(table):
-    s = sizing.size(design.DEFAULT, table)
-    # mirror pairs at one density: width ratio = current ratio
-    assert s["ML"].W / s["M7"].W == pytest.approx(design.DEFAULT.iout / (design.DEFAULT.i2 / 2), rel=0.03)
-    assert s["MF"].W / s["M3"].W == pytest.approx(design.DEFAULT.iout / (design.DEFAULT.i1 / 2), rel=0.03)
-    assert all(x.L >= 0.35 and x.W >= 0.42 for x in s.values())
+    d = design.DEFAULT
+    s = sizing.size(d, table)
+    # mirrors are counts of one unit device: unit count ratio = current ratio
+    assert s["ML"].w_unit == s["M7B"].w_unit and s["ML"].L == s["M7B"].L
+    assert s["ML"].units / s["M7B"].units == pytest.approx(d.iout / (d.i2 / 2))
+    assert s["MF"].units / s["M3"].units == pytest.approx(d.iout / (d.i1 / 2))
+    assert s["M0"].units / s["MB2"].units == pytest.approx(d.i1 / d.ibias)
+    assert all(x.L >= 0.35 and x.w_unit >= 0.42 for x in s.values())
+
+
+def test_non_integer_mirror_ratio_is_refused():
+    with pytest.raises(ValueError, match="whole number"):
+        design.DEFAULT.with_(iout=4.0e-6)
 
 
 @pytest.mark.parametrize("topology", ["smc", "smffc"])

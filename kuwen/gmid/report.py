@@ -8,7 +8,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from kuwen import REPORTS, design, sizing, spec
+import yaml
+
+from kuwen import REPORTS, ROOT, design, sizing, spec
 from kuwen.gmid import lut, sweep
 
 GMID_GRID = (6, 8, 10, 12, 14, 16, 18, 20, 22)
@@ -72,6 +74,17 @@ def predicted_vs_spec(preds: dict):
     return L
 
 
+PARAMS = ROOT / "params" / "kuwen_amp.yaml"
+
+
+def write_params(table):
+    """Sized devices of both topologies: the one source the schematic and layout read."""
+    doc = {t: sizing.params(design.DEFAULT.with_(topology=t), table) for t in ("smffc", "smc")}
+    PARAMS.parent.mkdir(exist_ok=True)
+    PARAMS.write_text("# Written by `make gmid` from the gm/ID tables and kuwen/design.py; do not edit.\n"
+                      + yaml.safe_dump(doc, sort_keys=False))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--reuse", action="store_true", help="reuse build/gmid/gmid.npz if present")
@@ -93,6 +106,7 @@ def main(argv=None):
         p = sizing.predict(d, table)
         p["figures"] = sizing.figures(d, p)
         preds[topo] = p
+    write_params(table)
     hot = sizing.predict(design.DEFAULT, table, "tt", 85.0)
     cold = sizing.predict(design.DEFAULT, table, "tt", -20.0)
     L = ["# gm/ID characterisation and sizing", "",

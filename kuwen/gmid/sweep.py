@@ -12,7 +12,7 @@ from kuwen import ngspice as ng
 from kuwen.pdk import lib_line
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
-LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0)      # um; L >= 0.35 um throughout the project
+LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)   # um; L >= 0.35 um throughout the project
 W = 10.0                                   # um, the characterised width
 VDS = 0.6                                  # V, |VDS| of a device in the middle of the swing
 CORNERS = ("tt", "ss", "ff", "sf", "fs")

@@ -1,0 +1,355 @@
+"""Amplifier benches: ngspice decks generated from one place, and their measurements.
+
+Every deck instantiates the DUT subcircuit from a netlist file (schematic or extracted), drives it
+from ideal bench sources only, and loads it with a real 20 pF built from cap_mim_m3_1 squares.
+Independent copies of the DUT share one deck where the analysis is the same (one model load).
+
+Decks per case (corner, temperature, supply):
+  ac    : op (supply current), AC open loop with a DC servo, loop gain by voltage injection
+          (Middlebrook), PSRR+ and PSRR- in unity gain, CMRR, and .noise
+  swing : open-loop DC gain at output levels set through the servo
+  step  : slew up/down in unity gain, and 1 % settling of capacitive closed loops at gain codes
+  thd   : coherent-sampled FFT of the top gain code at 0.8 Vpp, 1 kHz
+"""
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kuwen import BUILD, design, pdk
+from kuwen import ngspice as ng
+
+CL_UNITS = 16                   # the 20 pF hold capacitor: 16 squares of 1.25 pF
+PGA_CU = 0.1e-12                # unit capacitor of the closed-loop benches (issue 4 sizes it)
+CF_UNITS = 2                    # feedback capacitor of the gain plan: 2 units
+R_DC = "10T"                    # bench DC feedback across Cf: corner far below 1 Hz
+VCM = design.VCM
+NOISE_BAND = (100.0, 10e3)      # Hz, the OOK baseband over which noise is integrated
+STEP_V = 0.4                    # V, output step of the settling bench
+
+
+@dataclass(frozen=True)
+class Case:
+    corner: str = "tt"
+    temp: float = 27.0
+    vdd: float = design.VDD
+    models: str | None = None
+
+    @property
+    def key(self):
+        v = "" if abs(self.vdd - design.VDD) < 1e-9 else f"_{self.vdd:g}V"
+        return f"{self.corner}_{self.temp:g}{v}"
+
+
+CI_CASES = (Case("tt", 27), Case("ss", 85), Case("ff", -20))
+FULL_CASES = tuple(Case(c, t) for c in pdk.CORNERS for t in (-20.0, 27.0, 85.0)) + (
+    Case("tt", 27, 1.71), Case("tt", 27, 1.89))
+
+
+def _mim_side(c):
+    a, b = 2.0e-15, 4 * 0.150e-15
+    return round((-b + math.sqrt(b * b + 4 * a * c)) / (2 * a), 2)
+
+
+CL_SIDE = _mim_side(design.CL / CL_UNITS)
+CU_SIDE = _mim_side(PGA_CU)
+
+
+def _bottom_plate_cap(side):
+    """Met3 bottom-plate capacitance to substrate of one MiM square, from the kit's area and
+    fringe coefficients (libs.tech/ngspice/parameters/typical.spice, cm3f and cm3fsw)."""
+    txt = (pdk.pdk_root() / "libs.tech" / "ngspice" / "parameters" / "typical.spice").read_text()
+    ca = float(re.search(r"\bcm3f\s*=\s*([0-9.eE+-]+)", txt).group(1))      # F/m^2
+    cf = float(re.search(r"\bcm3fsw\s*=\s*([0-9.eE+-]+)", txt).group(1))    # F/m
+    s = (side + 2 * 0.2) * 1e-6            # met3 bottom plate encloses capm by ~0.2 um
+    return ca * s * s + cf * 4 * s
+
+
+def header(title, case: Case, netlist: Path, seed=None):
+    lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}",
+             f".include {netlist}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def dut(tag, case, subckt, inp, inn, out, vdd_ac=0, vss_ac=0, load=True, bottom="0"):
+    """One DUT with its own supplies, bias source and 20 pF MiM load (bottom plates on `bottom`)."""
+    L = [f"vdd_{tag} vdd_{tag} 0 dc {case.vdd} ac {vdd_ac}",
+         f"vss_{tag} vss_{tag} 0 dc 0 ac {vss_ac}",
+         f"ib_{tag} vdd_{tag} ib_{tag} dc {design.DEFAULT.ibias}",
+         f"x_{tag} vdd_{tag} vss_{tag} {inp} {inn} {out} ib_{tag} {subckt}"]
+    if load:
+        bp = _bottom_plate_cap(CL_SIDE)
+        for i in range(CL_UNITS):
+            L.append(f"xcl_{tag}_{i} {out} cb_{tag} sky130_fd_pr__cap_mim_m3_1 w={CL_SIDE} l={CL_SIDE}")
+        L.append(f"vcb_{tag} cb_{tag} {bottom} dc 0")
+        L.append(f"cbp_{tag} cb_{tag} 0 {bp * CL_UNITS:.4e}")
+    return L
+
+
+def cap(name, a, b, units):
+    return [f"x{name}_{i} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={CU_SIDE} l={CU_SIDE}"
+            for i in range(units)]
+
+
+# ---- deck generators --------------------------------------------------------------------------
+
+def deck_ac(case, netlist, subckt, form="short"):
+    pts = 10 if form == "short" else 40
+    L = header("ac", case, netlist)
+    # 1: open loop, servo R-C holds INN at OUT for DC only
+    L += [f"vin_ol inp_ol 0 dc {VCM} ac 1", "rs_ol out_ol inn_ol 1G", "cs_ol inn_ol 0 1"]
+    L += dut("ol", case, subckt, "inp_ol", "inn_ol", "out_ol")
+    # 2: loop gain in unity gain, voltage injected between OUT and INN
+    L += [f"vin_lg inp_lg 0 dc {VCM}", "vinj_lg x_lg out_lg dc 0 ac 1"]
+    L += dut("lg", case, subckt, "inp_lg", "x_lg", "out_lg")
+    # 3, 4: PSRR+ and PSRR- in unity gain
+    for t, a, b in (("pp", 1, 0), ("pm", 0, 1)):
+        L += [f"vin_{t} inp_{t} 0 dc {VCM}"]
+        L += dut(t, case, subckt, f"inp_{t}", f"out_{t}", f"out_{t}", vdd_ac=a, vss_ac=b)
+    # 5: common mode through both inputs, servo referred to the same source
+    L += [f"vin_cm inp_cm 0 dc {VCM} ac 1", "vcm_cm ref_cm 0 dc 0 ac 1",
+          "rs_cm out_cm inn_cm 1G", "cs_cm inn_cm ref_cm 1"]
+    L += dut("cm", case, subckt, "inp_cm", "inn_cm", "out_cm")
+    L += [".control", ng.WRDATA_OPTS.strip(), "op",
+          "let idd = -i(vdd_ol)", "let vout = v(out_ol)",
+          "wrdata ac_op.dat idd vout",
+          f"ac dec {pts} 0.1 100meg",
+          "let ol_db = db(v(out_ol))", "let ol_ph = 180/pi*cph(v(out_ol))",
+          "let lg = -v(out_lg)/v(x_lg)", "let lg_db = db(lg)", "let lg_ph = 180/pi*cph(lg)",
+          "let psrrp = -db(v(out_pp))", "let psrrm = -db(v(out_pm))",
+          "let cm_db = db(v(out_cm))",
+          "wrdata ac.dat ol_db ol_ph lg_db lg_ph psrrp psrrm cm_db",
+          f"noise v(out_ol) vin_ol dec {pts} 1 1meg",
+          "setplot noise1", "wrdata noise.dat inoise_spectrum",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n", ["ac_op.dat", "ac.dat", "noise.dat"]
+
+
+def deck_swing(case, netlist, subckt, form="short"):
+    step = 0.05 if form == "short" else 0.025
+    levels = np.round(np.arange(0.05, case.vdd - 0.05 + 1e-9, step), 4)
+    L = header("swing", case, netlist)
+    # the shift source moves OUT's DC level while the servo keeps INN at VCM
+    L += [f"vin_sw inp_sw 0 dc {VCM} ac 1", "vsh_sw out_sw y_sw dc 0",
+          "rs_sw y_sw inn_sw 1G", "cs_sw inn_sw 0 1"]
+    L += dut("sw", case, subckt, "inp_sw", "inn_sw", "out_sw")
+    L += [".control", "echo level a0_db vout > swing.dat"]
+    for v in levels:
+        L += [f"alter vsh_sw dc = {v - VCM:.4f}", "op", "let vo = v(out_sw)", 'set vos = "$&vo"',
+              "ac lin 1 0.1 0.1", "let a = db(v(out_sw))",
+              f'echo {v:.4f} "$&a" "$vos" >> swing.dat']
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n", []
+
+
+def deck_step(case, netlist, subckt, form="short"):
+    codes = (1, 2, 8, 31) if form == "short" else tuple(range(1, 32))
+    L = header("step", case, netlist)
+    # slew: unity gain, 0.8 V step both ways
+    L += [f"vin_sr inp_sr 0 pulse({VCM - 0.4} {VCM + 0.4} 5u 2n 2n 95u 200u)"]
+    L += dut("sr", case, subckt, "inp_sr", "out_sr", "out_sr")
+    # settling: inverting capacitive stage of gain n/CF_UNITS at each code, STEP_V at the output
+    for n in codes:
+        g = n / CF_UNITS
+        dv = STEP_V / g
+        t = f"c{n}"
+        L += [f"vin_{t} src_{t} 0 pulse({VCM} {VCM - dv:.6f} 5u 2n 2n 95u 200u)",
+              f"vcmi_{t} inp_{t} 0 dc {VCM}", f"rdc_{t} out_{t} inn_{t} {R_DC}"]
+        L += cap(f"ci_{t}", "src_" + t, "inn_" + t, n)
+        L += cap(f"cf_{t}", "inn_" + t, "out_" + t, CF_UNITS)
+        L += dut(t, case, subckt, f"inp_{t}", f"inn_{t}", f"out_{t}")
+    outs = " ".join(["v(out_sr)", "v(inp_sr)"] + [f"v(out_c{n})" for n in codes])
+    L += [".control", ng.WRDATA_OPTS.strip(), "tran 20n 200u 0 20n",
+          "linearize", f"wrdata step.dat {outs}", ".endc", ".end"]
+    return "\n".join(L) + "\n", ["step.dat"]
+
+
+def deck_thd(case, netlist, subckt, form="short", n_code=31):
+    g = n_code / CF_UNITS
+    amp = 0.4 / g
+    L = header("thd", case, netlist)
+    L += [f"vin_th src_th 0 dc {VCM} sin({VCM} {amp:.6f} 1k)", f"vcmi_th inp_th 0 dc {VCM}",
+          f"rdc_th out_th inn_th {R_DC}"]
+    L += cap("ci_th", "src_th", "inn_th", n_code)
+    L += cap("cf_th", "inn_th", "out_th", CF_UNITS)
+    L += dut("th", case, subckt, "inp_th", "inn_th", "out_th")
+    L += [".control", ng.WRDATA_OPTS.strip(), "tran 1u 8m 4m 1u", "linearize",
+          "wrdata thd.dat v(out_th)", ".endc", ".end"]
+    return "\n".join(L) + "\n", ["thd.dat"]
+
+
+DECKS = {"ac": deck_ac, "swing": deck_swing, "step": deck_step, "thd": deck_thd}
+
+
+# ---- measurements -----------------------------------------------------------------------------
+
+def _cross(x, y, level, rising=None):
+    """First x where y crosses level (log-x interpolation for frequency axes is done by caller)."""
+    s = np.sign(y - level)
+    idx = np.where(s[:-1] * s[1:] <= 0)[0]
+    if len(idx) == 0:
+        return float("nan")
+    i = idx[0]
+    if y[i + 1] == y[i]:
+        return float(x[i])
+    return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def _at(f, y, f0):
+    return float(np.interp(np.log10(f0), np.log10(f), y))
+
+
+def measure_ac(res):
+    op, ac = res["ac_op.dat"], res["ac.dat"]
+    f = ac["frequency"]
+    lf = np.log10(f)
+    out = {"supply_current": float(op["idd"][0]) * 1e6,
+           "open_loop_gain": float(ac["ol_db"][0])}
+    fu = 10 ** _cross(lf, ac["ol_db"], 0.0)
+    out["gbw"] = fu / 1e3
+    out["phase_margin"] = 180.0 + _at(f, ac["ol_ph"], fu)
+    f180 = 10 ** _cross(lf, ac["ol_ph"], -180.0)
+    out["gain_margin"] = -_at(f, ac["ol_db"], f180) if math.isfinite(f180) else float("nan")
+    fu_lg = 10 ** _cross(lf, ac["lg_db"], 0.0)
+    out["loop_gain_crossover"] = fu_lg / 1e3
+    out["loop_gain_pm"] = 180.0 + _at(f, ac["lg_ph"], fu_lg)
+    out["psrr_plus_1k"] = _at(f, ac["psrrp"], 1e3)
+    out["psrr_minus_1k"] = _at(f, ac["psrrm"], 1e3)
+    out["cmrr_1k"] = _at(f, ac["ol_db"], 1e3) - _at(f, ac["cm_db"], 1e3)
+    nz = res["noise.dat"]
+    out["input_noise_10k"] = _at(nz["frequency"], nz["inoise_spectrum"], 1e4) * 1e9
+    f_n, e_n = nz["frequency"], nz["inoise_spectrum"]
+    w = (f_n >= NOISE_BAND[0]) & (f_n <= NOISE_BAND[1])
+    out["input_noise_band"] = float(np.sqrt(np.trapezoid(e_n[w] ** 2, f_n[w]))) * 1e6   # uV rms
+    return out
+
+
+def read_swing(path):
+    d = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {"level": d[:, 0], "a0_db": d[:, 1], "vout": d[:, 2]}
+
+
+SWING_DROP_DB = 20.0     # swing ends where the open-loop gain has fallen 20 dB below its peak
+
+
+def measure_swing(sw):
+    a, v = sw["a0_db"], sw["vout"]
+    ipk = int(np.argmax(a))
+    thr = a[ipk] - SWING_DROP_DB
+    lo, hi = v[0], v[-1]
+    for i in range(ipk, 0, -1):
+        if a[i - 1] < thr:
+            lo = v[i - 1] + (thr - a[i - 1]) * (v[i] - v[i - 1]) / (a[i] - a[i - 1])
+            break
+    for i in range(ipk, len(a) - 1):
+        if a[i + 1] < thr:
+            hi = v[i] + (thr - a[i]) * (v[i + 1] - v[i]) / (a[i + 1] - a[i])
+            break
+    return {"output_swing_low": float(lo), "output_swing_high": float(hi)}
+
+
+def _settle(t, v, t0, t1):
+    """1 % settling time of the step at t0, judged against the mean of the last 5 us before t1."""
+    base = v[(t < t0)][-1]
+    final = v[(t > t1 - 5e-6) & (t < t1)].mean()
+    band = 0.01 * abs(final - base)
+    w = (t >= t0) & (t < t1)
+    bad = np.where(np.abs(v[w] - final) > band)[0]
+    return float(t[w][bad[-1]] - t0) if len(bad) else 0.0
+
+
+def measure_step(res):
+    d = res["step.dat"]
+    t = d["time"]
+    out = {}
+    v = d["v(out_sr)"]
+    lo, hi = VCM - 0.4, VCM + 0.4
+    def slope(t0, t1, rising):
+        w = (t >= t0) & (t < t1)
+        a, b = (lo + 0.2 * 0.8, lo + 0.8 * 0.8) if rising else (hi - 0.2 * 0.8, hi - 0.8 * 0.8)
+        ta, tb = _cross(t[w], v[w], a), _cross(t[w], v[w], b)
+        return 0.6 * 0.8 / (tb - ta) * 1e-6
+    out["slew_up"] = slope(5e-6, 100e-6, True)
+    out["slew_down"] = slope(100e-6, 200e-6, False)
+    out["slew_rate"] = min(out["slew_up"], out["slew_down"])
+    codes = {}
+    for k in d:
+        m = re.match(r"v\(out_c(\d+)\)", k)
+        if m:
+            vv = d[k]
+            codes[int(m.group(1))] = max(_settle(t, vv, 5e-6, 100e-6), _settle(t, vv, 100e-6, 200e-6)) * 1e6
+    out["settling_by_code"] = codes
+    out["settling_1pct"] = max(codes.values())
+    return out
+
+
+def measure_thd(res, cycles=4, harmonics=5):
+    v = res["thd.dat"]["v(out_th)"]
+    v = v[-(len(v) // cycles) * cycles:] if len(v) % cycles else v
+    spec = np.abs(np.fft.rfft(v - v.mean())) / len(v) * 2
+    fund = spec[cycles]
+    h = [spec[cycles * k] for k in range(2, harmonics + 1)]
+    return {"thd": 20 * math.log10(math.sqrt(sum(x * x for x in h)) / fund),
+            "thd_vpp": 2 * fund,
+            "thd_harmonics_db": [20 * math.log10(x / fund) for x in h]}
+
+
+def deck_mc(case, netlist, subckt, n, seed, with_ac=True):
+    """n independent copies, each with its own mismatch draw: unity-gain buffers for the offset
+    and, with with_ac, servo-held open loops into 20 pF for the phase margin."""
+    L = header(f"mc seed {seed}", case, netlist, seed=seed)
+    for i in range(n):
+        L += [f"vin_b{i} inp_b{i} 0 dc {VCM}"]
+        L += dut(f"b{i}", case, subckt, f"inp_b{i}", f"out_b{i}", f"out_b{i}", load=False)
+        if with_ac:
+            L += [f"vin_o{i} inp_o{i} 0 dc {VCM} ac 1", f"rs_o{i} out_o{i} inn_o{i} 1G",
+                  f"cs_o{i} inn_o{i} 0 1"]
+            L += dut(f"o{i}", case, subckt, f"inp_o{i}", f"inn_o{i}", f"out_o{i}")
+    offs = " ".join(f"off{i}" for i in range(n))
+    L += [".control", ng.WRDATA_OPTS.strip(), "op"]
+    L += [f"let off{i} = v(out_b{i}) - {VCM}" for i in range(n)]
+    L += [f"wrdata mc_off.dat {offs}"]
+    if with_ac:
+        L += ["ac dec 20 10 10meg"]
+        L += [f"let g{i} = db(v(out_o{i}))\nlet p{i} = 180/pi*cph(v(out_o{i}))" for i in range(n)]
+        L += ["wrdata mc_ac.dat " + " ".join(f"g{i} p{i}" for i in range(n))]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n", ["mc_off.dat"] + (["mc_ac.dat"] if with_ac else [])
+
+
+def measure_mc(res, n):
+    off = [float(res["mc_off.dat"][f"off{i}"][0]) * 1e3 for i in range(n)]      # mV
+    pm = []
+    if "mc_ac.dat" in res:
+        ac = res["mc_ac.dat"]
+        f = ac["frequency"]
+        for i in range(n):
+            fu = 10 ** _cross(np.log10(f), ac[f"g{i}"], 0.0)
+            pm.append(180.0 + _at(f, ac[f"p{i}"], fu))
+    return off, pm
+
+
+MEASURE = {"ac": measure_ac, "swing": lambda r: measure_swing(r["swing"]), "step": measure_step,
+           "thd": measure_thd}
+
+
+def jobs_for(case, netlist, subckt, form, tag, benches=tuple(DECKS)):
+    """ngspice jobs of one case; each job writes into its own folder."""
+    out = []
+    for b in benches:
+        text, files = DECKS[b](case, Path(netlist).resolve(), subckt, form)
+        out.append(ng.Job(b, text, BUILD / "sim" / tag / case.key / b, files))
+    return out
+
+
+def measure(case_jobs_results):
+    vals = {}
+    for job, res in case_jobs_results:
+        if job.name == "swing":
+            res = {"swing": read_swing(job.workdir / "swing.dat")}
+        vals.update(MEASURE[job.name](res))
+    return vals

@@ -61,21 +61,21 @@ With the poles really at 2 and 4 GBW the full solution lands near the placement 
 
 | condition | value | bound | met |
 |---|---|---|---|
-| Cm >= 4 gm1 CL / Gmeff | 5e-12 | 1.97e-11 | no |
-| gp2/Cp2 > Gmeff/CL | 5.14e+07 | 1.95e+06 | yes |
-| GBW <= p2/2 | 1.92e+06 | 2.47e+07 | yes |
-| GBW <= p3/4 | 1.92e+06 | 4.88e+05 | no |
+| Cm >= 4 gm1 CL / Gmeff | 1.3e-11 | 3.95e-11 | no |
+| gp2/Cp2 > Gmeff/CL | 2.83e+07 | 2.43e+06 | yes |
+| GBW <= p2/2 | 1.85e+06 | 1.29e+07 | yes |
+| GBW <= p3/4 | 1.85e+06 | 6.07e+05 | no |
 
-Conditions use Gmeff = gm2 gmL/gp2 of the slides. With the push-pull gmf2 counted Gmeff is 87.1 µS and the rule asks Cm >= 8.82 pF. The slides' rule places p2 at 2 GBW; here the diode-loaded stage 2 puts p2 far above p3, so the margin is set by GBW/p3 alone and the full model's PM is the figure that counts (see `reports/milestone1.md`).
+Conditions use Gmeff = gm2 gmL/gp2 of the slides. With the push-pull gmf2 counted Gmeff is 111.5 µS and the rule asks Cm >= 17.21 pF. The slides' rule places p2 at 2 GBW; here the diode-loaded stage 2 puts p2 far above p3, so the margin is set by GBW/p3 alone and the full model's PM is the figure that counts (see `reports/milestone1.md`).
 
 ## Compensation capacitor area, NMC against SMC at CL = 20 pF
 
 | capacitor | value (pF) | cap_mim_m3_1 area (µm²) |
 |---|---|---|
-| NMC Cm1 = 4 (gm1/gmL) CL | 19.20 | 9571 |
-| NMC Cm2 = 2 (gm2/gmL) CL | 5.00 | 2485 |
-| NMC total | 24.20 | 12067 |
-| SMC/SMFFC Cm (this design) | 5.00 | 2485 |
+| NMC Cm1 = 4 (gm1/gmL) CL | 30.48 | 15201 |
+| NMC Cm2 = 2 (gm2/gmL) CL | 3.49 | 1734 |
+| NMC total | 33.97 | 16945 |
+| SMC/SMFFC Cm (this design) | 13.00 | 6476 |
 | hold capacitor CL (for scale) | 20.00 | 9970 |
 
 ## Two-stage PSRR (lecture) for the PSRR bench cross-check
