@@ -80,7 +80,7 @@ def small_signal(d: design.AmpDesign, s: dict):
 def predict(d: design.AmpDesign, lut: LUT, corner="tt", temp=27.0):
     s = size(d, lut, corner, temp)
     v = small_signal(d, s)
-    f = np.logspace(0, 8, 4001)
+    f = np.logspace(-3, 8, 5501)
     h = smc.h_of_f(v, f, "smffc", with_cp1=True)   # smffc equations with gmf1 = 0 are SMC's
     fu, pm = smc.margins(f, h)
     kT = K_B * (273.15 + temp)

@@ -8,6 +8,7 @@ corners:
   ci: [tt_27, ss_85, ff_-20]
   full: [tt, ss, ff, sf, fs]          # each at -20, 27 and 85 C; sf/fs labelled by what they measure
   temps: [-20, 27, 85]
+  supply: [1.71, 1.89]                 # tt, 27 C; rows marked supply: true
 rows:
   - name: supply_current
     brief: {max: 12}
@@ -20,12 +21,14 @@ rows:
       for that spread and for mismatch of the output mirrors.
     bench: bench_supply
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: open_loop_gain
     brief: {min: 80}
     limit: {min: 80}
     unit: dB
     bench: bench_ac
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: gbw
     brief: {min: 200}
     at: into 20 pF
@@ -33,30 +36,35 @@ rows:
     unit: kHz
     bench: bench_ac
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: phase_margin
     brief: {min: 50}
     at: into 20 pF
     limit: {min: 55}
     unit: deg
     reason: >-
-      Tightened: the hand model gives 84 deg for SMFFC (67 deg for SMC) at tt; 55 deg keeps the
+      Tightened: the hand model gives 71 deg for SMFFC (55 deg for SMC) at tt; 55 deg keeps the
       unity-gain step well damped (a two-pole loop at 55 deg has damping 0.54 and 13 % overshoot,
-      at 50 deg 0.48 and 18 %) with 30 deg left for corners and layout.
+      at 50 deg 0.48 and 18 %) with 16 deg left for corners, mismatch and layout.
     bench: bench_ac
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: slew_rate
     brief: {min: 0.1}
     limit: {min: 0.1}
     unit: V/us
     bench: bench_slew
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: output_swing_low
     brief: {max: 0.2}
     limit: {max: 0.2}
     unit: V
     reason: >-
-      The brief's one row 'output swing 0.2-1.6 V' is held as its two ends; swing is where the
-      small-signal gain stays within 3 dB of its peak.
+      The brief's one row 'output swing 0.2-1.6 V' is held as its two ends. Swing is the output
+      range where the open-loop DC gain stays within 20 dB (a factor 10) of its peak, so the loop
+      gain of the top code still exceeds 55 dB there. The ends are absolute voltages at the
+      nominal 1.8 V: they are not held at 1.71 V, where 1.6 V is 0.11 V from the rail.
     bench: bench_swing
     corners: full
   - name: output_swing_high
@@ -73,6 +81,7 @@ rows:
     unit: dB
     bench: bench_thd
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: input_noise_10k
     brief: {max: 100}
     at: 10 kHz, input-referred
@@ -80,6 +89,7 @@ rows:
     unit: nV/rtHz
     bench: bench_noise
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: offset_sigma
     brief: {max: 3}
     at: input-referred, mismatch Monte Carlo
@@ -94,6 +104,7 @@ rows:
     unit: dB
     bench: bench_psrr
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: settling_1pct
     brief: {max: 10}
     at: every gain code of the closed-loop stage
@@ -109,6 +120,7 @@ rows:
       settled within 10 % of a bit (100 us) leaves 90 % of the bit to the envelope detector.
     bench: bench_settling
     corners: full
+    supply: true           # also at 1.71 V and 1.89 V
   - name: area
     brief: {max: 0.04}
     at: layout bounding box, excluding the 20 pF load

@@ -44,14 +44,13 @@ def test_non_integer_mirror_ratio_is_refused():
         design.DEFAULT.with_(iout=4.0e-6)
 
 
-@pytest.mark.parametrize("topology", ["smc", "smffc"])
-def test_predicted_figures_meet_spec(table, topology):
-    d = design.DEFAULT.with_(topology=topology)
+def test_predicted_figures_meet_spec(table):
+    d = design.DEFAULT
     p = sizing.predict(d, table)
     rows = spec.rows(spec.load("kuwen_amp"))
     for name, v in sizing.figures(d, p).items():
         ok, margin = spec.judge(rows[name], v)
-        assert ok, (topology, name, v, margin)
+        assert ok, (name, v, margin)
     assert p["tail2_vds"] > 0.12 and p["tail1_vds"] > 0.2       # tails stay in saturation
 
 

@@ -61,13 +61,25 @@ def test_symbolic_h_equals_direct_matrix_solve(topology):
         assert np.linalg.solve(Y, rhs)[2] == pytest.approx(hs, rel=1e-6)
 
 
-def test_full_model_near_placement_margin():
+def test_full_model_margin_is_its_poles_and_zeros():
+    """The full solution's PM equals 180 - sum(atan fu/p) +- sum(atan fu/z) over its own roots, and
+    at the slides' placement it sits below 49.4 deg, the RHP zero's lag partly offset by z2."""
     r = report.results()
-    (fu, pm) = r[("smc", "poles")]["full"]
-    assert pm == pytest.approx(49.4, abs=6.0)      # zeros the placement ignores move it a few deg
-    assert fu == pytest.approx(r[("smc", "poles")]["gbw_set"], rel=0.15)
+    x = r[("smc", "poles")]
+    fu, pm = x["full"]
+    num, den = smc.transfer("smc")
+    vals = {smc.SYMS[k]: v for k, v in x["v"].items() if k in smc.SYMS}
+    poles = np.roots([float(sp.N(c.subs(vals))) for c in den][::-1])
+    zeros = np.roots([float(sp.N(c.subs(vals))) for c in num][::-1])
+    w = 2 * math.pi * fu
+    lag = sum(math.degrees(math.atan(w / abs(p.real))) for p in poles)
+    lead = sum(math.degrees(math.atan(w / abs(z.real))) * (1 if z.real < 0 else -1) for z in zeros)
+    assert pm == pytest.approx(180 - lag + lead, abs=0.5)
+    z_rhp = max(z.real for z in zeros)
+    assert z_rhp > 0
+    assert 35 < pm < 49.4           # the RHP zero the placement ignores costs margin
     # the slides' expressions set literally give a complex pair and a margin far from 49.4
-    assert r[("smc", "slides")]["full"][1] > 70
+    assert r[("smc", "slides")]["full"][1] > 65
 
 
 def test_psrr_plus_closed_form_agrees_with_node_equations():

@@ -100,6 +100,9 @@ def main(argv=None):
     table = lut.LUT(data)
     write_tables(table)
     cls, ctab = corner_table(data)
+    (ROOT / "params" / "corner_labels.yaml").write_text(
+        "# Written by `make gmid`: what each corner section of the library measures as.\n"
+        + yaml.safe_dump({c: x["label"] for c, x in cls.items()}))
     preds = {}
     for topo in ("smc", "smffc"):
         d = design.DEFAULT.with_(topology=topo)

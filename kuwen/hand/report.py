@@ -12,7 +12,7 @@ from kuwen.hand import mim, psrr, smc
 
 REF = "refs/smc-smffc-ncff-slides.txt"
 LEC = "refs/settling-psrr-feedback-lecture.txt"
-F = np.logspace(0, 8, 8001)
+F = np.logspace(-3, 8, 11001)
 
 
 def placement_point(topology="smc", mode="poles", gm1=10e-6, cm=5e-12, cl=design.CL, av2=2.0,
@@ -155,7 +155,7 @@ def write(caps=None, sized=None):
                  f"{x['full'][0] / 1e3:.1f}, {x['full'][1]:.1f}° | "
                  f"{x['full_cp1'][0] / 1e3:.1f}, {x['full_cp1'][1]:.1f}° | {fb(x['f_break'])} | "
                  f"{fb(x['f_break_pz'])} |")
-    L += ["", "With the poles really at 2 and 4 GBW the full solution lands near the placement figure; "
+    L += ["", "With the poles really at 2 and 4 GBW the full solution lands a few degrees under the placement figure; "
           "the gap is the pair of zeros the placement ignores (SMC: RHP z1 = Gmeff/Cm, LHP z2) and the "
           "crossover moving below the set GBW as p2 and p3 already cut the gain there. "
           "Set by the slides' expressions literally, the quadratic's roots sum to 6 GBW with product "

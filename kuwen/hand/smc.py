@@ -140,7 +140,11 @@ def h_approx_of_f(values: dict, f, topology="smc"):
 
 
 def margins(f, h):
-    """Unity-gain frequency and phase margin of a loop gain sampled on a log grid."""
+    """Unity-gain frequency and phase margin of a loop gain sampled on a log grid.
+
+    The phase is unwrapped from the lowest frequency and referred to the DC phase, taken as the
+    multiple of 180 deg nearest to the first sample: start the grid well below the dominant pole.
+    """
     mag = np.abs(h)
     ph = np.unwrap(np.angle(h))
     i = np.where((mag[:-1] >= 1) & (mag[1:] < 1))[0]
@@ -150,8 +154,7 @@ def margins(f, h):
     x = (np.log(mag[i])) / (np.log(mag[i]) - np.log(mag[i + 1]))
     fu = float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
     phu = ph[i] + x * (ph[i + 1] - ph[i])
-    ph0 = ph[0]
-    # phase relative to the DC phase of a non-inverting loop: PM = 180 - |phase lag|
+    ph0 = np.pi * np.round(ph[0] / np.pi)
     return fu, float(180.0 - np.degrees(ph0 - phu))
 
 

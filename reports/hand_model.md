@@ -41,10 +41,10 @@ Columns: the slides' H of :106/:176 (quadratic form), the slides' separate pole 
 
 | topology | set by | GBW set (kHz) | H of :106: fu (kHz), PM | poles/zeros: fu, PM | full, Cp1 = 0 | full, Cp1 = 0.2 pF | H of :106 leaves full at | poles/zeros leave full at |
 |---|---|---|---|---|---|---|---|---|
-| smc | poles | 318.3 | 293.3, 53.4° | 268.7, 53.4° | 291.6, 53.9° | 287.9, 53.0° | nowhere below 100 MHz | 305 kHz |
-| smffc | poles | 318.3 | 299.7, 78.2° | 284.7, 77.2° | 298.4, 78.6° | 295.5, 78.2° | nowhere below 100 MHz | 671 kHz |
-| smc | slides | 318.3 | 325.7, 82.1° | 284.3, 63.2° | 323.6, 82.3° | 323.1, 81.6° | nowhere below 100 MHz | 61 kHz |
-| smffc | slides | 318.3 | 364.3, 110.1° | 309.4, 85.9° | 362.0, 110.2° | 365.5, 110.4° | nowhere below 100 MHz | 61 kHz |
+| smc | poles | 318.3 | 293.3, 42.7° | 268.7, 42.7° | 291.6, 43.2° | 287.9, 42.2° | nowhere below 100 MHz | 305 kHz |
+| smffc | poles | 318.3 | 299.7, 67.5° | 284.7, 66.5° | 298.4, 67.8° | 295.5, 67.4° | nowhere below 100 MHz | 671 kHz |
+| smc | slides | 318.3 | 325.7, 71.4° | 284.3, 52.5° | 323.6, 71.6° | 323.1, 70.9° | nowhere below 100 MHz | 61 kHz |
+| smffc | slides | 318.3 | 364.3, 99.5° | 309.4, 75.2° | 362.0, 99.4° | 365.5, 99.7° | nowhere below 100 MHz | 61 kHz |
 
 With the poles really at 2 and 4 GBW the full solution lands near the placement figure; the gap is the pair of zeros the placement ignores (SMC: RHP z1 = Gmeff/Cm, LHP z2) and the crossover moving below the set GBW as p2 and p3 already cut the gain there. Set by the slides' expressions literally, the quadratic's roots sum to 6 GBW with product 24 GBW², which has no real solution: the pair is complex (|p| = 4.9 GBW, damping 0.61) and the margin comes out far above 49.4°. The slides' p2 expression is only valid when gp2/Cp2 >> Gmeff/CL, i.e. p2 > p3, which is also where our diode-loaded stage 2 sits. A node-1 capacitance Cp1 adds a fourth pole the slides' model lacks; `hand_bode.png` shows the curves.
 
