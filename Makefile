@@ -5,10 +5,13 @@ PY     := .venv/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY)
 STAMP  := .venv/.installed
 
-.PHONY: all setup tools gmid hand milestone test clean help
+.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults test clean help
 
-all: setup tools gmid hand milestone
-	@echo "== done: reports/sizing.md, reports/hand_model.md, reports/milestone1.md =="
+RES    := build/results
+FLOW   := $(RUN) -m kuwen.flow
+
+all: setup tools gmid hand milestone check
+	@echo "== done: reports/sizing.md, hand_model.md, milestone1.md, kuwen_amp_signoff.md =="
 
 help:
 	@echo "make            set up .venv, check tools, run gmid, hand, milestone"
@@ -16,6 +19,13 @@ help:
 	@echo "make gmid       ngspice gm/ID sweeps, lookup tables, sizing (reports/sizing.md)"
 	@echo "make hand       symbolic SMC/SMFFC model, PSRR, MiM density (reports/hand_model.md)"
 	@echo "make milestone  review of the brief's table, gain plan (reports/milestone1.md)"
+	@echo "make netlist    build/netlist/kuwen_amp.spice (SMFFC, signed off) and smc_amp.spice"
+	@echo "make sim        every bench, short form, tt 27 C"
+	@echo "make corners    every bench, full form, 5 corners x 3 temperatures + supply +-5 %"
+	@echo "make mc         300 Monte Carlo samples (seeds 1001-1030), offset and phase margin"
+	@echo "make check      CI set (tt, ss 85 C, ff -20 C) + 30 Monte Carlo against spec/kuwen_amp.yaml"
+	@echo "make check-full corners + mc against the spec; writes reports/kuwen_amp_signoff.md"
+	@echo "make faults     planted faults must be caught"
 	@echo "make tools      check ngspice, magic, netgen, klayout and PDK_ROOT"
 	@echo "make clean      remove build/"
 	@echo "KUWEN_MODELS=ngspice selects libs.tech/ngspice instead of libs.tech/combined"
@@ -48,6 +58,33 @@ hand: setup tools $(NPZ)
 milestone: setup tools $(NPZ)
 	@echo "== milestone one review =="
 	@$(RUN) -m kuwen.milestone
+
+netlist: setup tools
+	@$(FLOW) netlist
+
+sim: netlist
+	@$(FLOW) sim --cases tt --form short
+
+corners: netlist
+	@$(FLOW) sim --cases full --form full
+
+mc: netlist
+	@$(FLOW) mc --samples 300 --seed 1001 --name schematic_kuwen_amp_mc300
+
+check: netlist
+	@$(FLOW) sim --cases ci --form short
+	@$(FLOW) mc --samples 30 --seed 1
+	@$(FLOW) sim --cell smc_amp --cases tt --name schematic_smc_amp_tt
+	@$(RUN) -m kuwen.check --results $(RES)/schematic_kuwen_amp_ci.json \
+	  --mc $(RES)/schematic_kuwen_amp_mc30.json --smc $(RES)/schematic_smc_amp_tt.json --report
+
+check-full: corners mc
+	@$(FLOW) sim --cell smc_amp --cases tt --name schematic_smc_amp_tt
+	@$(RUN) -m kuwen.check --results $(RES)/schematic_kuwen_amp_full.json \
+	  --mc $(RES)/schematic_kuwen_amp_mc300.json --smc $(RES)/schematic_smc_amp_tt.json --report
+
+faults: netlist
+	@$(RUN) -m kuwen.faults
 
 test: setup tools
 	@$(RUN) -m pytest -q tests

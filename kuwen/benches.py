@@ -353,3 +353,36 @@ def measure(case_jobs_results):
             res = {"swing": read_swing(job.workdir / "swing.dat")}
         vals.update(MEASURE[job.name](res))
     return vals
+
+
+OPDEV = ("M1", "M2", "M3", "M4", "M5A", "M5B", "M7B", "ML", "MF")
+
+
+def deck_opdev(case, netlist, subckt, models: dict):
+    """Operating point of the signal-path devices (schematic view), for the hand cross-checks."""
+    L = header("opdev", case, netlist)
+    L += [f"vin_op inp_op 0 dc {VCM}"]
+    L += dut("op", case, subckt, "inp_op", "out_op", "out_op", load=False)
+    L += [".control", ng.WRDATA_OPTS.strip(), "op"]
+    names = []
+    for d in OPDEV:
+        for q in ("gm", "gds", "id"):
+            L.append(f"let {d.lower()}_{q} = @m.x_op.x{d.lower()}.msky130_fd_pr__{models[d]}[{q}]")
+            names.append(f"{d.lower()}_{q}")
+    L += ["wrdata opdev.dat " + " ".join(names), ".endc", ".end"]
+    return "\n".join(L) + "\n", ["opdev.dat"]
+
+
+def psrr_lecture_check(op: dict):
+    """The lecture's two-stage PSRR+ and PSRR- at DC (refs/settling-psrr-feedback-lecture.txt:139,
+    :147) with stage I = our input stage and stage II = node 1 to the output: gmII is the effective
+    transconductance from node 1 (gm2/gp2 gmL + gmf2), gds6 the device from VDD to the output (ML),
+    gds7 the one to VSS (MF)."""
+    g = lambda d, q: float(op[f"{d.lower()}_{q}"][0])
+    gmI = g("M2", "gm")
+    GI = g("M2", "gds") + g("M4", "gds")
+    gm2, gp2 = g("M5A", "gm") / 2, g("M7B", "gm") + g("M7B", "gds") + g("M5B", "gds")
+    gmII = gm2 / gp2 * g("ML", "gm") + g("MF", "gm")
+    plus = 20 * math.log10(gmI * gmII / (GI * g("ML", "gds")))
+    minus = 20 * math.log10(gmI * gmII / (GI * g("MF", "gds")))
+    return {"psrr_plus_dc_lecture": plus, "psrr_minus_dc_lecture": minus}

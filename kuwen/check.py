@@ -115,6 +115,24 @@ def write_json(recs, cell, view):
     return path
 
 
+def lecture_psrr(res):
+    """Simulated low-frequency PSRR at tt beside the lecture's two-stage DC expressions."""
+    from kuwen import benches
+    from kuwen import ngspice as ng
+    from kuwen.gen import amp
+    from kuwen.flow import NETDIR
+    p = amp.load_params("smffc")
+    models = {d: p["devices"][d]["model"] for d in benches.OPDEV}
+    case = benches.Case()
+    text, files = benches.deck_opdev(case, (NETDIR / "kuwen_amp.spice").resolve(), "kuwen_amp", models)
+    r = ng.run(ng.Job("opdev", text, BUILD / "sim" / "schematic" / "opdev", files))
+    out = benches.psrr_lecture_check(r["opdev.dat"])
+    ac = ng.read_wrdata(BUILD / "sim" / "schematic" / case.key / "ac" / "ac.dat")
+    out["psrr_plus_dc_sim"] = float(ac["psrrp"][0])
+    out["psrr_minus_dc_sim"] = float(ac["psrrm"][0])
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cell", default="kuwen_amp")
@@ -123,6 +141,7 @@ def main(argv=None):
     ap.add_argument("--view", default="schematic")
     ap.add_argument("--spec", default=None)
     ap.add_argument("--report", action="store_true", help="also write reports/<cell>_signoff.md")
+    ap.add_argument("--smc", default=None, help="results of the SMC variant, shown beside SMFFC")
     a = ap.parse_args(argv)
     try:
         doc = spec.load(a.cell, Path(a.spec) if a.spec else None)
@@ -141,8 +160,19 @@ def main(argv=None):
     fails, na = summary(recs)
     path = write_json(recs, a.cell, a.view)
     if a.report:
-        from kuwen import signoff
-        signoff.write(a.cell, doc, recs, res, mc, a.view)
+        from kuwen import design, signoff, sizing
+        from kuwen.gmid.lut import LUT, NPZ
+        hand = None
+        if NPZ.is_file() and a.cell == "kuwen_amp":
+            d = design.DEFAULT
+            hand = sizing.figures(d, sizing.predict(d, LUT.load()))
+        smc = None
+        if a.smc and Path(a.smc).is_file():
+            smc = next(iter(json.loads(Path(a.smc).read_text())["cases"].values()))
+        lect = None
+        if a.cell == "kuwen_amp" and a.view == "schematic":
+            lect = lecture_psrr(res)
+        signoff.write(a.cell, doc, recs, res, mc, a.view, hand, smc, lect)
     print(f"\n{len(recs) - len(fails) - len(na)} passed, {len(fails)} failed, {len(na)} not measured in "
           f"this view; records in {path}")
     for r in fails:

@@ -57,10 +57,10 @@ def parse_cases(spec: str):
     return tuple(cases)
 
 
-def run_cases(netlist, subckt, cases, form="short", tag="schematic"):
+def run_cases(netlist, subckt, cases, form="short", tag="schematic", which=tuple(benches.DECKS)):
     jobs, owner = [], []
     for c in cases:
-        js = benches.jobs_for(c, netlist, subckt, form, tag)
+        js = benches.jobs_for(c, netlist, subckt, form, tag, which)
         jobs += js
         owner += [c.key] * len(js)
     t0 = time.time()

@@ -1,0 +1,89 @@
+"""Planted faults: real edits to a copy of the design in build/faults/<fault>/, each of which the
+named check must catch.  `make faults` prints fault, expected check, caught or not, and exits
+non-zero if any fault slips through.
+"""
+import copy
+import sys
+from dataclasses import dataclass
+from typing import Callable
+
+import yaml
+
+from kuwen import BUILD, benches, check, design, flow, sizing, spec
+from kuwen.gen import amp
+from kuwen.gmid.lut import LUT
+
+
+@dataclass
+class Fault:
+    name: str
+    rows: tuple            # spec rows of which at least one must fail
+    edit: Callable         # params dict -> None (edits in place)
+    benches: tuple = ("ac",)
+    what: str = ""
+
+
+def _cm_quarter_bound(p):
+    d = design.DEFAULT
+    bound = sizing.predict(d, LUT.load())["cm_min"]
+    units = p["cm"]["units"]
+    p["cm"]["w"] = sizing.mim_square(bound / 4 / units)
+
+
+def _ml_quarter(p):
+    p["devices"]["ML"]["w"] = round(p["devices"]["ML"]["w"] / 4, 2)
+
+
+FAULTS = [
+    Fault("cm_quarter_bound", ("phase_margin",), _cm_quarter_bound,
+          what="Cm at a quarter of 4 gm1 CL / Gmeff"),
+    Fault("gmL_width_quartered", ("phase_margin", "gbw"), _ml_quarter,
+          what="output pull-up ML at a quarter of its width"),
+]
+
+
+def apply(fault: Fault):
+    """Write the faulty params and netlist into build/faults/<name>/; return the netlist path."""
+    base = amp.load_params("smffc")
+    p = copy.deepcopy(base)
+    fault.edit(p)
+    if p == base:
+        raise RuntimeError(f"fault {fault.name} changed nothing")
+    d = BUILD / "faults" / fault.name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "params.yaml").write_text(yaml.safe_dump({"smffc": p}, sort_keys=False))
+    net = d / "kuwen_amp.spice"
+    amp.netlist(amp.amp(p), net)
+    return net
+
+
+def run(names=None):
+    doc = spec.load("kuwen_amp")
+    out = []
+    for f in FAULTS:
+        if names and f.name not in names:
+            continue
+        net = apply(f)
+        vals = flow.run_cases(net, "kuwen_amp", (benches.Case(),), "short", f"fault_{f.name}",
+                              f.benches)
+        recs = check.records(doc, {"cases": vals})
+        # rows of benches this fault did not run have no value: only measured rows count
+        failed = sorted({r["row"] for r in recs if r["passed"] is False and r["value"] is not None})
+        caught = any(r in failed for r in f.rows)
+        out.append(dict(fault=f.name, what=f.what, expect=" or ".join(f.rows), failed=failed, caught=caught))
+    return out
+
+
+def main():
+    res = run(sys.argv[1:] or None)
+    print(f"{'fault':24s} {'expected to fail':24s} {'rows that failed':40s} caught")
+    for r in res:
+        print(f"{r['fault']:24s} {r['expect']:24s} {', '.join(r['failed']) or '-':40s} "
+              f"{'yes' if r['caught'] else 'NO'}")
+    missed = [r for r in res if not r["caught"]]
+    print(f"{len(res) - len(missed)} passed, {len(missed)} failed")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
