@@ -87,7 +87,7 @@ faults: netlist
 	@$(RUN) -m kuwen.faults
 
 test: setup tools
-	@$(RUN) -m pytest -q tests
+	@$(RUN) -m pytest -q --durations=12 tests
 
 clean:
 	rm -rf build

@@ -58,7 +58,7 @@ def run(job: Job, timeout: float = 900) -> dict:
 
 def run_all(jobs, workers: int | None = None, progress: str = "") -> list:
     """Run jobs in parallel on the available cores, printing how many are done of how many."""
-    workers = workers or int(os.environ.get("KUWEN_JOBS", os.cpu_count() or 2))
+    workers = workers or int(os.environ.get("KUWEN_JOBS", len(os.sched_getaffinity(0))))
     out = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(run, j): i for i, j in enumerate(jobs)}

@@ -93,7 +93,7 @@ def test_monte_carlo_is_reproducible(netlists):
     assert len(set(a["offset_mV"])) == 4          # every copy draws its own mismatch
 
 
-def test_planted_faults_are_caught(netlists):
+def test_planted_faults_are_caught(netlists, table):
     res = faults.run()
     assert {r["fault"] for r in res} == {"cm_quarter_bound", "gmL_width_quartered"}
     for r in res:

@@ -16,10 +16,28 @@ make test     # runs the tests (what .ci/run calls)
 | `make gmid` | ngspice gm/ID sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L = 0.35-4 µm, five corner sections, tt at -20/27/85 °C); lookup tables; sizing of SMC and SMFFC with predicted figures against the spec | `reports/sizing.md`, `reports/gmid/*.csv,png` |
 | `make hand` | sympy derivation of SMC/SMFFC from the node equations, slides' poles/zeros, stability conditions, 49.4°/76° margins, full-vs-approximate check, MiM density by simulation on both model libraries, NMC-vs-SMC capacitor area, two-stage PSRR | `reports/hand_model.md`, `reports/hand_*.png` |
 | `make milestone` | review of the brief's table with the hand model; AGC gain plan; SMC/SMFFC choice | `reports/milestone1.md` |
-| `make test` | pytest: hand model against slides and an independent numeric solve, sweeps, corner labels, sizing against spec, spec-file and bad-input checks | - |
+| `make netlist` | Hdl21 netlists from `params/kuwen_amp.yaml`: `build/netlist/kuwen_amp.spice` (SMFFC, the signed-off cell, pins `VDD VSS INP INN OUT IBIAS`) and `smc_amp.spice` | `build/netlist/` |
+| `make sim` | every bench, short form, tt 27 °C | `build/results/` |
+| `make corners` | every bench, full form: tt/ss/ff/sf/fs at -20/27/85 °C, and 1.71/1.89 V at tt | `build/results/schematic_kuwen_amp_full.json` |
+| `make mc` | 300 mismatch Monte Carlo samples (seeds 1001-1030), offset and phase margin | `build/results/..._mc300.json` |
+| `make check` | CI set (tt 27 °C, ss 85 °C, ff -20 °C, short benches), 30 Monte Carlo samples (seeds 1-3), SMC at tt for comparison; holds every row against `spec/kuwen_amp.yaml`, exits non-zero on a failing row | `build/spec/kuwen_amp.json`, `reports/kuwen_amp_signoff.md` |
+| `make check-full` | `corners` + `mc`, then the same check; the committed sign-off report comes from this | same |
+| `make faults` | planted faults applied to a copy in `build/faults/`; each must fail its row | table on stdout |
+| `make test` | pytest: hand model, sweeps, sizing, spec checks, netlist, CI benches, Monte Carlo, checker exit codes, planted faults, reproducibility, bad input | - |
 | `make clean` | removes `build/` | - |
 
-Later issues add `netlist`, `sim`, `corners`, `mc`, `check`, `layout`, `drc`, `lvs`, `pex`, `postlayout`.
+Later issues add `layout`, `drc`, `lvs`, `pex`, `postlayout`.
+
+## Benches
+
+All decks come from `kuwen/benches.py`; each DUT copy has its own supplies, its own ideal IBIAS source
+from VDD, and a 20 pF load of 16 `cap_mim_m3_1` squares with the bottom-plate capacitance to
+substrate added from the kit's `cm3f`/`cm3fsw` coefficients. Per case four decks run in parallel:
+`ac` (supply current, open loop with an R-C DC servo, loop gain by voltage injection, PSRR+/-, CMRR,
+`.noise`), `swing` (open-loop DC gain at output levels set through the servo), `step` (slew up/down
+in unity gain, 1 % settling of capacitive closed loops at gain codes) and `thd` (coherent 4-cycle FFT
+at 0.8 Vpp, 1 kHz, top gain code). Monte Carlo puts ten copies in one deck, each drawing its own
+mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 
 ## Tools expected on the machine
 
