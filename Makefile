@@ -5,7 +5,7 @@ PY     := .venv/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY)
 STAMP  := .venv/.installed
 
-.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults test clean help
+.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias test clean help
 
 RES    := build/results
 FLOW   := $(RUN) -m kuwen.flow
@@ -26,6 +26,7 @@ help:
 	@echo "make check      CI set (tt, ss 85 C, ff -20 C) + 30 Monte Carlo against spec/kuwen_amp.yaml"
 	@echo "make check-full corners + mc against the spec; writes reports/kuwen_amp_signoff.md"
 	@echo "make faults     planted faults must be caught"
+	@echo "make bias       PTAT bias over temperature, corners, both model libraries; start-up"
 	@echo "make tools      check ngspice, magic, netgen, klayout and PDK_ROOT"
 	@echo "make clean      remove build/"
 	@echo "KUWEN_MODELS=ngspice selects libs.tech/ngspice instead of libs.tech/combined"
@@ -82,6 +83,9 @@ check-full: corners mc
 	@$(FLOW) sim --cell smc_amp --cases tt --name schematic_smc_amp_tt
 	@$(RUN) -m kuwen.check --results $(RES)/schematic_kuwen_amp_full.json \
 	  --mc $(RES)/schematic_kuwen_amp_mc300.json --smc $(RES)/schematic_smc_amp_tt.json --report
+
+bias: setup tools
+	@$(RUN) -m kuwen.bias
 
 faults: netlist
 	@$(RUN) -m kuwen.faults

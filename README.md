@@ -39,6 +39,14 @@ in unity gain, 1 % settling of capacitive closed loops at gain codes) and `thd` 
 at 0.8 Vpp, 1 kHz, top gain code). Monte Carlo puts ten copies in one deck, each drawing its own
 mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 
+## Gain stage (issue 4, in progress)
+
+`kuwen/gen/pga.py` generates `kuwen_pga` (the amplifier in capacitive feedback, Cf = 2 Cu and a
+5-bit binary input bank, pseudo-resistor DC feedback, VCM divider, PTAT bias) and `kuwen_ptat`;
+sizes in `params/kuwen_pga.yaml`. `make bias` characterises the PTAT bias over temperature, corners
+and both model libraries and checks its start-up (`reports/kuwen_ptat.md`). The gain-stage benches,
+spec file and sign-off are not written yet.
+
 ## Tools expected on the machine
 
 ngspice 45, Magic, Netgen, KLayout, and the sky130A kit under `$PDK_ROOT`. Python 3.11 for the venv.
