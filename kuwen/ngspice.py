@@ -40,11 +40,16 @@ def run(job: Job, timeout: float = 900) -> dict:
     job.workdir.mkdir(parents=True, exist_ok=True)
     deck = job.workdir / f"{job.name}.sp"
     deck.write_text(job.deck)
+    # one thread per ngspice: the jobs fill the cores themselves. ngspice sizes its OpenMP pool to
+    # every core of the machine, not to the CPU affinity it was given, and under a 2-core affinity
+    # two jobs with eight spinning threads each ran 18x slower than with one thread each.
+    (job.workdir / ".spiceinit").write_text("set num_threads=1\n")
     for o in job.outputs:
         (job.workdir / o).unlink(missing_ok=True)
     t0 = time.time()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=job.workdir, capture_output=True,
-                       text=True, timeout=timeout)
+                       text=True, timeout=timeout, env=env)
     (job.workdir / f"{job.name}.log").write_text(p.stdout + p.stderr)
     missing = [o for o in job.outputs if not (job.workdir / o).is_file()]
     if p.returncode != 0 or missing:
