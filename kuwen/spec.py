@@ -43,7 +43,8 @@ def load(block: str = "kuwen_amp", path: Path | None = None) -> dict:
         if row["name"] in names:
             raise SpecError(f"{path}: row {row['name']!r} appears twice")
         names.add(row["name"])
-        lim, brf = _bound(row, "limit"), _bound(row, "brief")
+        lim = _bound(row, "limit")
+        brf = None if row["brief"] is None else _bound(row, "brief")   # None: a row the brief lacks
         if lim != brf and not str(row.get("reason", "")).strip():
             raise SpecError(f"{path}: row {row['name']!r} differs from the brief without a reason")
     return doc
@@ -67,5 +68,7 @@ def judge(row: dict, value: float):
     return m >= 0, m
 
 
-def fmt_bound(b: dict) -> str:
+def fmt_bound(b) -> str:
+    if not b:
+        return "-"
     return " and ".join(f"{'>=' if k == 'min' else '<='} {v:g}" for k, v in sorted(b.items(), reverse=True))

@@ -77,27 +77,28 @@ class _Builder:
 
 
 def ptat(p: dict) -> h.Module:
-    """kuwen_ptat VDD VSS IOUT: PTAT current I = VT ln(N)/R sourced from VDD into IOUT."""
-    b = _Builder("kuwen_ptat", ("VDD", "VSS", "IOUT"))
+    """kuwen_ptat VDD VSS IOUT PG: PTAT current I = VT ln(N)/R sourced from VDD into IOUT; PG is the
+    PMOS mirror gate, for further copies."""
+    b = _Builder("kuwen_ptat", ("VDD", "VSS", "IOUT", "PG"))
     d = p["devices"]
     # core: MP1/MP2 PMOS mirror (MP2 the diode), MN1/MN2 NMOS (MN1 the diode); equal currents force
     # VBE(Q1) - VBE(Q2) = I R with Q2 N times Q1
-    b.mos("MP1", d["MP"], "ng", "pg", "VDD", "VDD")
-    b.mos("MP2", d["MP"], "pg", "pg", "VDD", "VDD")
+    b.mos("MP1", d["MP"], "ng", "PG", "VDD", "VDD")
+    b.mos("MP2", d["MP"], "PG", "PG", "VDD", "VDD")
     b.mos("MN1", d["MN"], "ng", "ng", "e1", "VSS")
-    b.mos("MN2", d["MN"], "pg", "ng", "rtop", "VSS")
+    b.mos("MN2", d["MN"], "PG", "ng", "rtop", "VSS")
     b.res("RP", "rtop", "e2", p["r"]["w"], p["r"]["l"])
     b.pnp("Q1", "VSS", "VSS", "e1", 1)
     b.pnp("Q2", "VSS", "VSS", "e2", p["n_ratio"])
     # output copy
-    b.mos("MP3", dict(d["MP"], m=p["out_units"]), "IOUT", "pg", "VDD", "VDD")
+    b.mos("MP3", dict(d["MP"], m=p["out_units"]), "IOUT", "PG", "VDD", "VDD")
     # start-up: a weak always-on pull-up on 'su'; once the core runs, MS2 holds su low and MS3 off
     n = d["MS1"].get("stack", 1)
     chain = ["VDD"] + [f"s{i}" for i in range(1, n)] + ["su"]
     for i in range(n):
         b.mos(f"MS1_{i}", d["MS1"], chain[i + 1], "VSS", chain[i], "VDD")
     b.mos("MS2", d["MS2"], "su", "ng", "VSS", "VSS")
-    b.mos("MS3", d["MS3"], "pg", "su", "VSS", "VSS")
+    b.mos("MS3", d["MS3"], "PG", "su", "VSS", "VSS")
     return b.m
 
 
@@ -107,16 +108,26 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
     side = p["cu_side"]
     # bias and reference
     bias = ptat(p["ptat"])
-    b.m.add(bias()(VDD=b.net("VDD"), VSS=b.net("VSS"), IOUT=b.net("ibias")), name="XBIAS")
-    for i in range(p["vcm"]["segments"]):
-        top = "VDD" if i == 0 else f"vt{i}"
-        b.res(f"RT{i}", top, "vcm" if i == p["vcm"]["segments"] - 1 else f"vt{i + 1}", p["vcm"]["w"], p["vcm"]["l"])
-        bot = "VSS" if i == 0 else f"vb{i}"
-        b.res(f"RB{i}", "vcm" if i == p["vcm"]["segments"] - 1 else f"vb{i + 1}", bot, p["vcm"]["w"], p["vcm"]["l"])
+    b.m.add(bias()(VDD=b.net("VDD"), VSS=b.net("VSS"), IOUT=b.net("ibias"), PG=b.net("pbias_ptat")),
+            name="XBIAS")
+    # VCM = a PTAT copy into a res_xhigh_po string: both referred to VSS, so supply ripple does not
+    # reach the amplifier's INP (a divider from VDD put half the ripple there: PSRR+ of 6 dB)
+    b.mos("MPV", dict(p["ptat"]["devices"]["MP"], m=p["vcm"]["units"]), "vcm", "pbias_ptat", "VDD", "VDD")
+    n = p["vcm"]["segments"]
+    chain = ["vcm"] + [f"vr{i}" for i in range(1, n)] + ["VSS"]
+    for i in range(n):
+        b.res(f"RV{i}", chain[i], chain[i + 1], p["vcm"]["w"], p["vcm"]["l"])
     for i in range(p["vcm"]["decap_units"]):
         b.mim(f"CD{i}", "vcm", "VSS", side)
+    # INP takes VCM through a pseudo-resistor into a MiM: a sub-hertz low-pass, so what supply
+    # ripple the PTAT core lets onto VCM (about 0.2 V/V) never reaches the input. The idle bank
+    # plates stay on the unfiltered VCM, so code changes do not kick the filtered node.
+    b.mos("MRV0", d["MR"], "vcmx", "vcmx", "vcm", "vcmx")
+    b.mos("MRV1", d["MR"], "vcmx", "vcmx", "vcmf", "vcmx")
+    for i in range(p["vcm"]["filter_units"]):
+        b.mim(f"CV{i}", "vcmf", "VSS", side)
     # amplifier
-    b.m.add(amp_module()(VDD=b.net("VDD"), VSS=b.net("VSS"), INP=b.net("vcm"), INN=b.net("sum"),
+    b.m.add(amp_module()(VDD=b.net("VDD"), VSS=b.net("VSS"), INP=b.net("vcmf"), INN=b.net("sum"),
                          OUT=b.net("OUT"), IBIAS=b.net("ibias")), name="XAMP")
     # feedback capacitor and pseudo-resistor
     for i in range(p["cf_units"]):
