@@ -168,7 +168,7 @@ def write(caps=None, sized=None):
     if sized:
         v = sized["ss"]
         L += ["## Stability conditions at the sized design (`make gmid`)", "",
-              "| condition | value | bound | met |", "|---|---|---|---|"]
+              "| condition (frequencies in rad/s, C in F) | value | bound | met |", "|---|---|---|---|"]
         for n, lhs, rhs, ok in smc.conditions(v | {"gmf1": v.get("gmf1", 0)}, "smc"):
             L.append(f"| {n} | {lhs:.3g} | {rhs:.3g} | {'yes' if ok else 'no'} |")
         L += ["", "Conditions use Gmeff = gm2 gmL/gp2 of the slides. With the push-pull gmf2 counted "

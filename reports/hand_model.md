@@ -46,7 +46,7 @@ Columns: the slides' H of :106/:176 (quadratic form), the slides' separate pole 
 | smc | slides | 318.3 | 325.7, 71.4° | 284.3, 52.5° | 323.6, 71.6° | 323.1, 70.9° | nowhere below 100 MHz | 61 kHz |
 | smffc | slides | 318.3 | 364.3, 99.5° | 309.4, 75.2° | 362.0, 99.4° | 365.5, 99.7° | nowhere below 100 MHz | 61 kHz |
 
-With the poles really at 2 and 4 GBW the full solution lands near the placement figure; the gap is the pair of zeros the placement ignores (SMC: RHP z1 = Gmeff/Cm, LHP z2) and the crossover moving below the set GBW as p2 and p3 already cut the gain there. Set by the slides' expressions literally, the quadratic's roots sum to 6 GBW with product 24 GBW², which has no real solution: the pair is complex (|p| = 4.9 GBW, damping 0.61) and the margin comes out far above 49.4°. The slides' p2 expression is only valid when gp2/Cp2 >> Gmeff/CL, i.e. p2 > p3, which is also where our diode-loaded stage 2 sits. A node-1 capacitance Cp1 adds a fourth pole the slides' model lacks; `hand_bode.png` shows the curves.
+With the poles really at 2 and 4 GBW the full solution lands a few degrees under the placement figure; the gap is the pair of zeros the placement ignores (SMC: RHP z1 = Gmeff/Cm, LHP z2) and the crossover moving below the set GBW as p2 and p3 already cut the gain there. Set by the slides' expressions literally, the quadratic's roots sum to 6 GBW with product 24 GBW², which has no real solution: the pair is complex (|p| = 4.9 GBW, damping 0.61) and the margin comes out far above 49.4°. The slides' p2 expression is only valid when gp2/Cp2 >> Gmeff/CL, i.e. p2 > p3, which is also where our diode-loaded stage 2 sits. A node-1 capacitance Cp1 adds a fourth pole the slides' model lacks; `hand_bode.png` shows the curves.
 
 ![](hand_bode.png)
 
@@ -59,7 +59,7 @@ With the poles really at 2 and 4 GBW the full solution lands near the placement 
 
 ## Stability conditions at the sized design (`make gmid`)
 
-| condition | value | bound | met |
+| condition (frequencies in rad/s, C in F) | value | bound | met |
 |---|---|---|---|
 | Cm >= 4 gm1 CL / Gmeff | 1.3e-11 | 3.95e-11 | no |
 | gp2/Cp2 > Gmeff/CL | 2.83e+07 | 2.43e+06 | yes |
