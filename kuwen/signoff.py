@@ -146,6 +146,21 @@ def _hist(mc, path):
     plt.close(fig)
 
 
+def _save(fig, path, made):
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    made.append(path.name)
+
+
+def _axes(xlabel, ylabel):
+    fig, ax = plt.subplots(figsize=(7, 3.5))
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.grid(True, which="both", lw=0.3)
+    return fig, ax
+
+
 def _plots(cell, view, pdir):
     base = BUILD / "sim" / view / "tt_27"
     made = []
@@ -170,31 +185,16 @@ def _plots(cell, view, pdir):
     ax[0].legend()
     for a in ax:
         a.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(pdir / "bode.png", dpi=80)
-    plt.close(fig)
-    made.append("bode.png")
-    fig, ax = plt.subplots(figsize=(7, 3.5))
+    _save(fig, pdir / "bode.png", made)
+    fig, ax = _axes("Hz", "dB")
     ax.semilogx(f, ac["psrrp"], label="PSRR+")
     ax.semilogx(f, ac["psrrm"], label="PSRR-")
     ax.semilogx(f, ac["ol_db"] - ac["cm_db"], label="CMRR")
-    ax.set_ylabel("dB")
-    ax.set_xlabel("Hz")
     ax.legend()
-    ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(pdir / "psrr.png", dpi=80)
-    plt.close(fig)
-    made.append("psrr.png")
-    fig, ax = plt.subplots(figsize=(7, 3.5))
+    _save(fig, pdir / "psrr.png", made)
+    fig, ax = _axes("Hz", "input noise (nV/√Hz)")
     ax.loglog(nz["frequency"], nz["inoise_spectrum"] * 1e9)
-    ax.set_ylabel("input noise (nV/√Hz)")
-    ax.set_xlabel("Hz")
-    ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(pdir / "noise.png", dpi=80)
-    plt.close(fig)
-    made.append("noise.png")
+    _save(fig, pdir / "noise.png", made)
     fig, ax = plt.subplots(figsize=(7, 3.5))
     t = st["time"] * 1e6
     ax.plot(t, st["v(inp_sr)"], label="input (unity gain)")
@@ -205,10 +205,7 @@ def _plots(cell, view, pdir):
     ax.set_xlabel("µs")
     ax.set_ylabel("V")
     ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(pdir / "step.png", dpi=80)
-    plt.close(fig)
-    made.append("step.png")
+    _save(fig, pdir / "step.png", made)
     v = th["v(out_th)"]
     spec_ = np.abs(np.fft.rfft(v - v.mean())) / len(v) * 2
     fr = np.arange(len(spec_)) * 1e3 / 4            # 4 cycles of 1 kHz in the record
@@ -218,8 +215,5 @@ def _plots(cell, view, pdir):
     ax.set_ylabel("dBc")
     ax.set_title("coherent FFT, top gain code, 0.8 Vpp at 1 kHz")
     ax.grid(True, lw=0.3)
-    fig.tight_layout()
-    fig.savefig(pdir / "fft.png", dpi=80)
-    plt.close(fig)
-    made.append("fft.png")
+    _save(fig, pdir / "fft.png", made)
     return made

@@ -50,8 +50,8 @@ Offset yield counts samples inside ±3x the σ limit; phase-margin yield counts 
 
 | | simulated | lecture (:139, :147) on our stages | difference |
 |---|---|---|---|
-| PSRR+ | 89.5 dB | 108.6 dB | -19.1 dB |
-| PSRR- | 90.3 dB | 100.0 dB | -9.7 dB |
+| PSRR+ | 91.3 dB | 108.6 dB | -17.3 dB |
+| PSRR- | 90.9 dB | 100.0 dB | -9.1 dB |
 
 Stage II is taken from node 1 to the output (gmII = gm2 gmL/gp2 + gmf2, gds6 = ML, gds7 = MF). The lecture's circuit has a supply-referred second-stage gate; ours has node 2 referred to VDD through the M7B diode, so the two are compared, not forced.
 
