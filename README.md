@@ -47,6 +47,13 @@ sizes in `params/kuwen_pga.yaml`. `make bias` characterises the PTAT bias over t
 and both model libraries and checks its start-up (`reports/kuwen_ptat.md`). The gain-stage benches,
 spec file and sign-off are not written yet.
 
+## CI time
+
+`.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-16:
+`make test` took 245 s, creating the venv included (38 tests). ngspice jobs run one thread each
+(`.spiceinit`: `set num_threads=1`); without it ngspice spreads OpenMP threads over every core of
+the machine whatever the affinity, and the same run took 14 minutes.
+
 ## Tools expected on the machine
 
 ngspice 45, Magic, Netgen, KLayout, and the sky130A kit under `$PDK_ROOT`. Python 3.11 for the venv.
