@@ -202,13 +202,10 @@ def main(argv=None):
     for k, u in zip(keys, units):
         L.append(f"| {k} | {u} | " + " | ".join(f"{v.get(k, float('nan')):.4g}" for v in vals.values()) + " |")
     L += ["", "PSRR+ at 1 kHz is below the brief's 50 dB at some cases. The PTAT core lets about "
-          "0.2 V/V of supply ripple onto its current and VCM (a VDD divider for VCM gave 6 dB; a PTAT "
-          "copy into a resistor 13 dB; filtering INP's VCM through a pseudo-resistor 44-50 dB). "
-          "Diagnosis at tt, top code, 1 kHz (hand-edited copy, not a bench): supply ripple reaches "
-          "VCM at -13 dB, the filtered VCM at -42 dB and the output at -26 dB; feeding the amplifier "
-          "an ideal IBIAS instead of the PTAT copy brings the output to -35 dB (PSRR+ about 59 dB), "
-          "and a 5x larger VCM filter capacitor changes nothing. The PTAT's own supply sensitivity "
-          "is the path to fix (cascoded mirror), not the VCM filter.", ""]
+          "0.2 V/V of supply ripple onto its current and VCM (earlier versions of this bench: a VDD "
+          "divider for VCM gave 6 dB, a PTAT "
+          "copy into a resistor 13 dB; filtering INP's VCM through a pseudo-resistor, this table). "
+          "The remaining path is open: see the session note.", ""]
     (REPORTS / "kuwen_pga_prelim.md").write_text("\n".join(L))
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
     (BUILD / "results" / "pga_ci.json").write_text(json.dumps(vals, indent=1, default=float))
