@@ -201,11 +201,8 @@ def main(argv=None):
          "| figure | unit | " + " | ".join(vals) + " |", "|---|---|" + "---|" * len(vals)]
     for k, u in zip(keys, units):
         L.append(f"| {k} | {u} | " + " | ".join(f"{v.get(k, float('nan')):.4g}" for v in vals.values()) + " |")
-    L += ["", "PSRR+ at 1 kHz is below the brief's 50 dB at some cases. The PTAT core lets about "
-          "0.2 V/V of supply ripple onto its current and VCM (earlier versions of this bench: a VDD "
-          "divider for VCM gave 6 dB, a PTAT "
-          "copy into a resistor 13 dB; filtering INP's VCM through a pseudo-resistor, this table). "
-          "The remaining path is open: see the session note.", ""]
+    L += ["", "PSRR+ at 1 kHz is below the brief's 50 dB at some cases; the supply path through the "
+          "PTAT bias is under investigation (issue 4 stays open).", ""]
     (REPORTS / "kuwen_pga_prelim.md").write_text("\n".join(L))
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
     (BUILD / "results" / "pga_ci.json").write_text(json.dumps(vals, indent=1, default=float))
