@@ -52,7 +52,7 @@ spec file and sign-off are not written yet.
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-16:
 `make test` took 245 s, creating the venv included (38 tests). ngspice jobs run one thread each
 (`.spiceinit`: `set num_threads=1`); without it ngspice spreads OpenMP threads over every core of
-the machine whatever the affinity, and the same run took 14 minutes.
+the machine whatever the affinity, and the same run was several times slower.
 
 ## Tools expected on the machine
 
