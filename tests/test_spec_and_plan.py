@@ -85,3 +85,13 @@ def test_settling_revision_quotes_the_hand_model(table):
     assert m and int(m.group(1)) == round(r["pred"]["gbw"] / 1e3)
     # the brief's 10 us needs more output current than the whole budget
     assert top["iout10"] * 1e6 > 12
+
+
+def test_gain_stage_spec_is_well_formed():
+    doc = spec.load("kuwen_pga")
+    rows = spec.rows(doc)
+    assert rows["thd"]["brief"] == {"max": -50} and rows["psrr_plus_1k"]["brief"] == {"min": 50}
+    assert rows["settling_1pct"]["limit"] == spec.load("kuwen_amp")["rows"][-2]["limit"]
+    for r in doc["rows"]:
+        if r["brief"] is None or r["limit"] != r["brief"]:
+            assert len(r["reason"]) > 40, r["name"]

@@ -44,8 +44,10 @@ mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 `kuwen/gen/pga.py` generates `kuwen_pga` (the amplifier in capacitive feedback, Cf = 2 Cu and a
 5-bit binary input bank, pseudo-resistor DC feedback, VCM divider, PTAT bias) and `kuwen_ptat`;
 sizes in `params/kuwen_pga.yaml`. `make bias` characterises the PTAT bias over temperature, corners
-and both model libraries and checks its start-up (`reports/kuwen_ptat.md`). The gain-stage benches,
-spec file and sign-off are not written yet.
+and both model libraries and checks its start-up (`reports/kuwen_ptat.md`). `make pga` runs the
+gain-stage benches (gain per code, pass-band corners, PSRR+, noise, settling, THD) at the CI cases
+against `spec/kuwen_pga.yaml` and writes `reports/kuwen_pga_prelim.md`; it exits non-zero while
+PSRR+ at 1 kHz stays below 50 dB. Monte Carlo, the full corner set and the sign-off are still to do.
 
 ## CI time
 
