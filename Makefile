@@ -5,7 +5,7 @@ PY     := .venv/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY)
 STAMP  := .venv/.installed
 
-.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga test clean help
+.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full test clean help
 
 RES    := build/results
 FLOW   := $(RUN) -m kuwen.flow
@@ -27,7 +27,8 @@ help:
 	@echo "make check-full corners + mc against the spec; writes reports/kuwen_amp_signoff.md"
 	@echo "make faults     planted faults must be caught"
 	@echo "make bias       PTAT bias over temperature, corners, both model libraries; start-up"
-	@echo "make pga        gain-stage benches at the CI cases (issue 4, in progress)"
+	@echo "make pga        gain stage: CI cases + Monte Carlo 30, reports/kuwen_pga_signoff.md
+	@echo "make pga-full   gain stage: every corner and temperature, all 31 codes, Monte Carlo 100""
 	@echo "make tools      check ngspice, magic, netgen, klayout and PDK_ROOT"
 	@echo "make clean      remove build/"
 	@echo "KUWEN_MODELS=ngspice selects libs.tech/ngspice instead of libs.tech/combined"
@@ -89,7 +90,10 @@ bias: setup tools
 	@$(RUN) -m kuwen.bias
 
 pga: setup tools
-	@$(RUN) -m kuwen.pga_benches
+	@$(RUN) -m kuwen.pga_signoff --cases ci --form short --mc 30 --seed 1 --report
+
+pga-full: setup tools
+	@$(RUN) -m kuwen.pga_signoff --cases full --form full --mc 100 --seed 1001 --report
 
 faults: netlist
 	@$(RUN) -m kuwen.faults

@@ -2,7 +2,7 @@
 libraries, check its start-up, and write reports/kuwen_ptat.md.
 
 The core forces VBE(Q1) - VBE(Q2) = I R with Q2 = N x Q1, so I = VT ln(N) / R(T).  The bench loads
-IOUT with a diode at the amplifier's IBIAS voltage (0.65 V source).
+IOUT with a source at the amplifier's IBIAS voltage (0.65 V) and IVCM at VCM (0.9 V).
 """
 import csv
 import math
@@ -38,7 +38,7 @@ def deck_temp(corner, models, r_model="sky130_fd_pr__res_xhigh_po"):
     local.parent.mkdir(parents=True, exist_ok=True)
     local.write_text(net)
     L = [f"* ptat {corner} {models}", pdk.lib_line(corner, models), f".include {local.resolve()}",
-         "vdd vdd 0 1.8", "vm iout 0 0.65", "xb vdd 0 iout pg kuwen_ptat", ".control",
+         "vdd vdd 0 1.8", "vm iout 0 0.65", "vmv ivcm 0 0.9", "xb vdd 0 iout ivcm kuwen_ptat", ".control",
          ng.WRDATA_OPTS.strip(), f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[2]}",
          "let iout = i(vm)", "let idd = -i(vdd)", "let dvbe = v(xb.e1) - v(xb.e2)",
          "wrdata ptat.dat iout idd dvbe", ".endc", ".end"]
@@ -49,7 +49,7 @@ def deck_startup(corner="tt", models=None, temp=27.0):
     """Supply ramp from 0 to 1.8 V in 10 us: the core must start by itself."""
     L = [f"* ptat start-up {corner}", pdk.lib_line(corner, models), f".temp {temp}",
          f".include {NET.resolve()}", "vdd vdd 0 pwl(0 0 10u 1.8 200u 1.8)", "vm iout 0 0.65",
-         "xb vdd 0 iout pg kuwen_ptat", ".control", ng.WRDATA_OPTS.strip(),
+         "vmv ivcm 0 0.9", "xb vdd 0 iout ivcm kuwen_ptat", ".control", ng.WRDATA_OPTS.strip(),
          "tran 0.1u 200u uic", "let iout = i(vm)", "wrdata start.dat iout", ".endc", ".end"]
     return "\n".join(L) + "\n"
 

@@ -1,5 +1,5 @@
-# kuwen_pga: closed-loop capacitive gain stage around kuwen_amp, with its PTAT bias (issue 4, in
-# progress). `brief` is the brief's figure where the brief has the row, null where it has none;
+# kuwen_pga: closed-loop capacitive gain stage around kuwen_amp, with its PTAT bias (issue 4).
+# `brief` is the brief's figure where the brief has the row, null where it has none;
 # every limit that is not the brief's carries its reason.
 block: kuwen_pga
 pins: [VDD, VSS, VIN, OUT, G0, G1, G2, G3, G4]
@@ -103,3 +103,30 @@ rows:
     at: 1 kHz, top code, gain from VIN over gain from VDD
     bench: pga_ac
     corners: full
+  - name: output_dc
+    brief: null
+    limit: {min: 0.8, max: 1.0}
+    unit: V
+    reason: >-
+      The centre of the output swing (VCM plus offset). The amplifier swings 0.2-1.6 V
+      (spec/kuwen_amp.yaml); a 1.2 Vpp output fits only if its centre lies within 0.8-1.0 V.
+    bench: pga_ac
+    corners: full
+  - name: gain_error_mc
+    brief: null
+    limit: {max: 0.5}
+    unit: dB
+    reason: >-
+      Worst |gain - nominal| over the Monte Carlo copies at codes 1, 16 and 31 (MiM and device
+      mismatch): the same allowance as gain_error, which keeps the AGC's 2.9 dB ladder monotonic.
+    bench: pga_mc
+    corners: mc
+  - name: output_offset_sigma
+    brief: null
+    limit: {max: 20}
+    unit: mV
+    reason: >-
+      sigma of OUT - VCM over the Monte Carlo copies. With output_dc's 0.1 V of room on each side
+      of a 1.2 Vpp swing, 3 sigma must stay below 60 mV.
+    bench: pga_mc
+    corners: mc

@@ -1,4 +1,4 @@
-"""kuwen_ptat: the PTAT bias of the gain stage (issue 4, in progress)."""
+"""kuwen_ptat: the PTAT bias of the gain stage."""
 import numpy as np
 import pytest
 

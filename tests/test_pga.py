@@ -1,4 +1,4 @@
-"""kuwen_pga (issue 4, in progress): gain per code, pass band, and the 16x planted fault."""
+"""kuwen_pga: gain per code, pass band, the sign-off short form and the 16x planted fault."""
 import pytest
 
 from kuwen import BUILD, benches, bias
@@ -34,3 +34,50 @@ def test_open_16x_bank_fails_the_gain_rows(net):
     assert abs(g[31] - pb.nominal_db(31)) > 1.0            # codes with bit 4 lose the 16x group
     assert abs(g[16] - pb.nominal_db(16)) > 10.0
     assert abs(g[8] - pb.nominal_db(8)) < 0.25             # codes without it are untouched
+
+
+@pytest.fixture(scope="module")
+def signoff():
+    """The CI short form of the sign-off: CI cases and 30 Monte Carlo copies per code."""
+    import json
+    from kuwen import pga_signoff
+    rc = pga_signoff.main(["--cases", "ci", "--mc", "30", "--seed", "1"])
+    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_pga.json").read_text()) if r["view"] == "schematic"]
+    return rc, recs
+
+
+def test_signoff_covers_every_row_and_exit_code_follows_failures(signoff):
+    from kuwen import spec
+    rc, recs = signoff
+    rows = {r["name"] for r in spec.load("kuwen_pga")["rows"]}
+    assert {r["row"] for r in recs} == rows
+    assert {r["corner"].split(" ")[0] for r in recs} >= {"tt_27", "ss_85", "ff_-20", "mc"}
+    assert rc == (1 if any(not r["pass"] for r in recs) else 0)
+
+
+def test_signoff_rows_pass_except_psrr(signoff):
+    _, recs = signoff
+    bad = sorted({(r["row"], r["corner"]) for r in recs if not r["pass"] and r["row"] != "psrr_plus_1k"})
+    assert not bad
+
+
+@pytest.mark.xfail(strict=True, reason="open in issue 4: PSRR+ at 1 kHz is 46-50 dB at tt 27 C and "
+                   "ff -20 C against 50 dB (the PTAT core's balance moves with VDD)")
+def test_signoff_psrr_passes(signoff):
+    _, recs = signoff
+    assert all(r["pass"] for r in recs if r["row"] == "psrr_plus_1k")
+
+
+def test_signoff_fails_with_the_16x_bank_open(net):
+    from kuwen import pga_signoff
+    faulty = BUILD / "faults" / "pga_open_16x_signoff" / "kuwen_pga.spice"
+    faulty.parent.mkdir(parents=True, exist_ok=True)
+    faulty.write_text(pb.open_16x(net.read_text()))
+    assert pga_signoff.main(["--cases", "tt", "--mc", "0", "--netlist", str(faulty),
+                             "--view", "fault_open_16x"]) == 1
+
+
+def test_signoff_rejects_bad_input():
+    from kuwen import pga_signoff
+    assert pga_signoff.main(["--cases", "xx_27", "--mc", "0"]) == 2
+    assert pga_signoff.main(["--cases", "tt", "--mc", "-1"]) == 2

@@ -77,28 +77,32 @@ class _Builder:
 
 
 def ptat(p: dict) -> h.Module:
-    """kuwen_ptat VDD VSS IOUT PG: PTAT current I = VT ln(N)/R sourced from VDD into IOUT; PG is the
-    PMOS mirror gate, for further copies."""
-    b = _Builder("kuwen_ptat", ("VDD", "VSS", "IOUT", "PG"))
+    """kuwen_ptat VDD VSS IOUT IVCM: PTAT current I = VT ln(N)/R, sourced from VDD into IOUT (the
+    amplifier's IBIAS) and into IVCM (the common-mode reference string)."""
+    b = _Builder("kuwen_ptat", ("VDD", "VSS", "IOUT", "IVCM"))
     d = p["devices"]
     # core: MP1/MP2 PMOS mirror (MP2 the diode), MN1/MN2 NMOS (MN1 the diode); equal currents force
     # VBE(Q1) - VBE(Q2) = I R with Q2 N times Q1
-    b.mos("MP1", d["MP"], "ng", "PG", "VDD", "VDD")
-    b.mos("MP2", d["MP"], "PG", "PG", "VDD", "VDD")
+    b.mos("MP1", d["MP"], "ng", "pg", "VDD", "VDD")
+    b.mos("MP2", d["MP"], "pg", "pg", "VDD", "VDD")
     b.mos("MN1", d["MN"], "ng", "ng", "e1", "VSS")
-    b.mos("MN2", d["MN"], "PG", "ng", "rtop", "VSS")
+    b.mos("MN2", d["MN"], "pg", "ng", "rtop", "VSS")
     b.res("RP", "rtop", "e2", p["r"]["w"], p["r"]["l"])
     b.pnp("Q1", "VSS", "VSS", "e1", 1)
     b.pnp("Q2", "VSS", "VSS", "e2", p["n_ratio"])
-    # output copy
-    b.mos("MP3", dict(d["MP"], m=p["out_units"]), "IOUT", "PG", "VDD", "VDD")
+    # Copies for IBIAS and VCM. PSRR+ of the stage is set here: the core's balance moves with VDD
+    # (MP1's VSD and MN2's VDS follow VDD, their diode partners' do not). Cascodes do not fit
+    # under 1.8 V above VBE + VGS; a gate low-pass on the copies (pseudo-resistor into MiM from VDD)
+    # gives 58 dB but takes tens of milliseconds to seconds to start at 27 C and below.
+    b.mos("MP3", dict(d["MP"], m=p["out_units"]), "IOUT", "pg", "VDD", "VDD")
+    b.mos("MP4", dict(d["MP"], m=p["vcm_units"]), "IVCM", "pg", "VDD", "VDD")
     # start-up: a weak always-on pull-up on 'su'; once the core runs, MS2 holds su low and MS3 off
     n = d["MS1"].get("stack", 1)
     chain = ["VDD"] + [f"s{i}" for i in range(1, n)] + ["su"]
     for i in range(n):
         b.mos(f"MS1_{i}", d["MS1"], chain[i + 1], "VSS", chain[i], "VDD")
     b.mos("MS2", d["MS2"], "su", "ng", "VSS", "VSS")
-    b.mos("MS3", d["MS3"], "PG", "su", "VSS", "VSS")
+    b.mos("MS3", d["MS3"], "pg", "su", "VSS", "VSS")
     return b.m
 
 
@@ -108,15 +112,18 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
     side = p["cu_side"]
     # bias and reference
     bias = ptat(p["ptat"])
-    b.m.add(bias()(VDD=b.net("VDD"), VSS=b.net("VSS"), IOUT=b.net("ibias"), PG=b.net("pbias_ptat")),
+    b.m.add(bias()(VDD=b.net("VDD"), VSS=b.net("VSS"), IOUT=b.net("ibias"), IVCM=b.net("vcm")),
             name="XBIAS")
-    # VCM = a PTAT copy into a res_xhigh_po string: both referred to VSS, so supply ripple does not
-    # reach the amplifier's INP (a divider from VDD put half the ripple there: PSRR+ of 6 dB)
-    b.mos("MPV", dict(p["ptat"]["devices"]["MP"], m=p["vcm"]["units"]), "vcm", "pbias_ptat", "VDD", "VDD")
+    # VCM = a PTAT copy into a res_xhigh_po string over a pnp_05v5 diode: I R rises with
+    # temperature and the VBE falls, so VCM stays near mid-supply over -20..85 C (a PTAT
+    # VCM alone rose to 1.09 V at ss 85 C, where the input pair's tail source left saturation and
+    # PSRR+ fell to 45 dB). Both are referred to VSS, so supply ripple does not reach INP (a divider
+    # from VDD put half the ripple there: PSRR+ of 6 dB).
     n = p["vcm"]["segments"]
-    chain = ["vcm"] + [f"vr{i}" for i in range(1, n)] + ["VSS"]
+    chain = ["vcm"] + [f"vr{i}" for i in range(1, n)] + ["vdio"]
     for i in range(n):
         b.res(f"RV{i}", chain[i], chain[i + 1], p["vcm"]["w"], p["vcm"]["l"])
+    b.pnp("QV", "VSS", "VSS", "vdio", p["vcm"]["pnp_units"])
     for i in range(p["vcm"]["decap_units"]):
         b.mim(f"CD{i}", "vcm", "VSS", side)
     # INP takes VCM through a pseudo-resistor into a MiM: a sub-hertz low-pass, so what supply

@@ -39,15 +39,18 @@ in unity gain, 1 % settling of capacitive closed loops at gain codes) and `thd` 
 at 0.8 Vpp, 1 kHz, top gain code). Monte Carlo puts ten copies in one deck, each drawing its own
 mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 
-## Gain stage (issue 4, in progress)
+## Gain stage
 
-`kuwen/gen/pga.py` generates `kuwen_pga` (the amplifier in capacitive feedback, Cf = 2 Cu and a
-5-bit binary input bank, pseudo-resistor DC feedback, VCM divider, PTAT bias) and `kuwen_ptat`;
-sizes in `params/kuwen_pga.yaml`. `make bias` characterises the PTAT bias over temperature, corners
-and both model libraries and checks its start-up (`reports/kuwen_ptat.md`). `make pga` runs the
-gain-stage benches (gain per code, pass-band corners, PSRR+, noise, settling, THD) at the CI cases
-against `spec/kuwen_pga.yaml` and writes `reports/kuwen_pga_prelim.md`; it exits non-zero while
-PSRR+ at 1 kHz stays below 50 dB. Monte Carlo, the full corner set and the sign-off are still to do.
+`kuwen/gen/pga.py` generates `kuwen_pga` (pins VDD VSS VIN OUT G0..G4): the amplifier in capacitive
+feedback, Cf = 2 Cu and a 5-bit binary input bank (gain n/2), pseudo-resistor DC feedback, a VCM of
+PTAT current through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and
+`kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). PSRR+ at 1 kHz
+still fails at tt 27 C and ff -20 C (46-50 dB against 50): see `reports/kuwen_pga_signoff.md`. Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the PTAT
+bias over temperature, corners and both model libraries and checks its start-up
+(`reports/kuwen_ptat.md`). `make pga` runs the gain-stage benches at the CI cases plus a 30-copy
+Monte Carlo per code (1, 16, 31) against `spec/kuwen_pga.yaml`, and writes
+`build/spec/kuwen_pga.json` and `reports/kuwen_pga_signoff.md`; `make pga-full` does every corner
+and temperature, all 31 codes and 100 copies per code.
 
 ## CI time
 
