@@ -1,0 +1,1 @@
+"""Layout generators (Python writing Magic Tcl) and their sign-off: DRC, LVS, extraction."""

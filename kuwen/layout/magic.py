@@ -1,0 +1,25 @@
+"""Run Magic in batch with the kit's rc file; every script is written to the build tree first."""
+import subprocess
+from pathlib import Path
+
+from kuwen import BUILD, pdk
+
+LAYOUT = BUILD / "layout"
+UM = 200            # Magic internal units per micron with the sky130A tech (5 nm grid)
+
+
+def rcfile() -> Path:
+    return pdk.pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def run(script: str, workdir: Path, name: str, timeout=900) -> str:
+    """Write `script` to workdir/name.tcl, run it, return stdout+stderr (also saved as name.out)."""
+    pdk.check_tools(("magic",))
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{name}.tcl"
+    tcl.write_text(script + "\nquit -noprompt\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl)],
+                       cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    out = p.stdout + p.stderr
+    (workdir / f"{name}.out").write_text(out)
+    return out
