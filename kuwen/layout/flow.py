@@ -4,9 +4,10 @@ Every check runs on the GDS as written, read back into Magic (DRC, extraction) a
 Results go to build/drc/<cell>.txt and build/lvs/<cell>.txt; exit 1 on any failure, 2 on bad input.
 """
 import argparse
+import subprocess
 import sys
 
-from kuwen import BUILD, pdk
+from kuwen import BUILD, ROOT, pdk
 from kuwen.layout import cl_hold, drc, lvs, magic
 
 CELLS = {"kuwen_cl20p": cl_hold}
@@ -72,7 +73,10 @@ def main(argv=None):
     for c in cells:
         gds = build(c)
         if a.what == "layout":
-            print(f"{c}: wrote {gds}")
+            png = ROOT / "reports" / f"{c}_layout.png"
+            subprocess.run(["klayout", "-zz", "-r", str(ROOT / "kuwen" / "layout" / "png.py"), "-rd",
+                            f"gds={gds}", "-rd", f"png={png}"], check=True, timeout=300)
+            print(f"{c}: wrote {gds} and {png}")
         elif a.what == "drc":
             r = drc.run(gds, c)
             print(f"{c}: magic drc(full) {r['magic']} errors, klayout {r['klayout']} errors")

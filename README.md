@@ -52,6 +52,19 @@ Monte Carlo per code (1, 16, 31) against `spec/kuwen_pga.yaml`, and writes
 `build/spec/kuwen_pga.json` and `reports/kuwen_pga_signoff.md`; `make pga-full` does every corner
 and temperature, all 31 codes and 100 copies per code.
 
+## Layout (issue 5, begun)
+
+Python writes Magic Tcl, one generator per cell under `kuwen/layout/`; devices come from the kit's
+generators (`magic::gencell sky130::...`). Laid out so far: `kuwen_cl20p`, the 20 pF hold capacitor
+(16 `cap_mim_m3_1` squares, side from `kuwen/benches.py`, pins TOP and BOT;
+`reports/kuwen_cl20p_layout.png`). `make layout` writes `build/layout/<cell>.gds`; `make drc` reads
+that GDS back and runs Magic `drc(full)` and the kit's `sky130A_mr.drc` with feol and beol
+(`build/drc/`); `make lvs` extracts the GDS in Magic and compares it in netgen with the kit's setup,
+passing only on "Circuits match uniquely." without property errors (`build/lvs/`);
+`make layout-faults` plants a MiM spacing cut, an open and a short on copies in `build/faults/`,
+and each must be caught. `kuwen_amp` and `kuwen_pga` are not laid out yet; extraction (`make pex`)
+and post-layout benches do not exist yet.
+
 ## CI time
 
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-16:
