@@ -68,7 +68,7 @@ and post-layout benches do not exist yet.
 ## CI time
 
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-16:
-`make test` took 377 s, creating the venv included (51 tests, one strict xfail: the PGA PSRR+ row). ngspice jobs run one thread each
+`make test` took 377 s, creating the venv included (48 pass and one strict xfail: the PGA PSRR+ row). ngspice jobs run one thread each
 (`.spiceinit`: `set num_threads=1`); without it ngspice spreads OpenMP threads over every core of
 the machine whatever the affinity, and the same run was several times slower.
 
