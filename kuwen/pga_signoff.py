@@ -6,7 +6,6 @@ reports/kuwen_pga_signoff.md (table first, then Monte Carlo, every case, plots).
 record fails, 2 on bad input.
 """
 import argparse
-import json
 import math
 import sys
 import time
@@ -21,9 +20,9 @@ from kuwen import BUILD, REPORTS, benches, check, pdk, spec
 from kuwen import ngspice as ng
 from kuwen import pga_benches as pb
 from kuwen.ngspice import read_wrdata
+from kuwen.signoff import _fmt
 
 CELL = "kuwen_pga"
-RESULTS = BUILD / "results"
 MC_CHUNK = 4                    # copies per code per deck (3 codes: 12 stages per deck)
 KEYS = ("supply_current", "bias_current", "output_dc", "gain_error", "gain_step_error", "settling_1pct",
         "thd", "output_swing_thd", "noise_band", "hp_corner", "lp_corner", "psrr_plus_1k")
@@ -82,10 +81,6 @@ def records(doc, res, view):
     return recs
 
 
-def _f(v, nd=4):
-    return "-" if v is None or (isinstance(v, float) and not math.isfinite(v)) else f"{v:.{nd}g}"
-
-
 def report(doc, recs, res, view, path=None):
     cases = list(res["cases"])
     fails = [r for r in recs if r["passed"] is False]
@@ -110,7 +105,7 @@ def report(doc, recs, res, view, path=None):
         w = min(rr, key=lambda r: r["margin"] if r["margin"] is not None and math.isfinite(r["margin"]) else -1e99)
         ok = all(r["passed"] for r in rr)
         L.append(f"| {row['name']} | {row['unit']} | {spec.fmt_bound(row['brief'])} | "
-                 f"{spec.fmt_bound(row['limit'])} | {_f(w['value'])} | {w['corner']} | {_f(w['margin'], 3)} | "
+                 f"{spec.fmt_bound(row['limit'])} | {_fmt(w['value'])} | {w['corner']} | {_fmt(w['margin'], 3)} | "
                  f"{sum(1 for r in rr if r['passed'])}/{len(rr)} | {'pass' if ok else '**FAIL**'} |")
     if mc:
         L += ["", "## Monte Carlo (mismatch)", "", "| row | mean | sigma | worst abs | limit |", "|---|---|---|---|---|"]
@@ -128,7 +123,7 @@ def report(doc, recs, res, view, path=None):
         for k in KEYS:
             rr = [r for r in recs if r["row"] == k and r["corner"].split(" ")[0] == c]
             v = res["cases"][c].get(k)
-            vals.append(_f(v) + ("" if not rr or rr[0]["passed"] else " **F**"))
+            vals.append(_fmt(v) + ("" if not rr or rr[0]["passed"] else " **F**"))
         L.append(f"| {c} | " + " | ".join(vals) + " |")
     t = res["cases"].get("tt_27", {})
     if t.get("gain_by_code"):
@@ -137,7 +132,7 @@ def report(doc, recs, res, view, path=None):
         for n, gdb in sorted(t["gain_by_code"].items(), key=lambda x: int(x[0])):
             n = int(n)
             st = {int(k): v for k, v in t.get("settling_by_code", {}).items()}.get(n)
-            L.append(f"| {n} | {pb.nominal_db(n):.3f} | {gdb:.3f} | {gdb - pb.nominal_db(n):+.3f} | {_f(st, 3)} |")
+            L.append(f"| {n} | {pb.nominal_db(n):.3f} | {gdb:.3f} | {gdb - pb.nominal_db(n):+.3f} | {_fmt(st, 3)} |")
     made = _plots(view, mc)
     if made:
         L += ["", "## Plots (tt, 27 °C)", ""] + [f"![]({CELL}/{m})" for m in made]
@@ -210,8 +205,7 @@ def main(argv=None):
     recs = records(doc, res, a.view)
     print(check.table(recs))
     fails, _ = check.summary(recs)
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{a.view}_{CELL}_{a.cases}.json").write_text(json.dumps(res, indent=1, default=float))
+    flow.save(res, f"{a.view}_{CELL}_{a.cases}")
     check.write_json(recs, CELL, a.view)
     if a.report:
         print(f"wrote {report(doc, recs, res, a.view)}")

@@ -5,7 +5,6 @@ from pathlib import Path
 from kuwen import BUILD, pdk
 
 LAYOUT = BUILD / "layout"
-UM = 200            # Magic internal units per micron with the sky130A tech (5 nm grid)
 
 
 def rcfile() -> Path:
