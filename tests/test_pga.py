@@ -55,17 +55,11 @@ def test_signoff_covers_every_row_and_exit_code_follows_failures(signoff):
     assert rc == (1 if any(not r["pass"] for r in recs) else 0)
 
 
-def test_signoff_rows_pass_except_psrr(signoff):
-    _, recs = signoff
-    bad = sorted({(r["row"], r["corner"]) for r in recs if not r["pass"] and r["row"] != "psrr_plus_1k"})
+def test_signoff_every_row_passes(signoff):
+    rc, recs = signoff
+    bad = sorted({(r["row"], r["corner"]) for r in recs if not r["pass"]})
     assert not bad
-
-
-@pytest.mark.xfail(strict=True, reason="open in issue 4: PSRR+ at 1 kHz is 46-50 dB at tt 27 C and "
-                   "ff -20 C against 50 dB (the PTAT core's balance moves with VDD)")
-def test_signoff_psrr_passes(signoff):
-    _, recs = signoff
-    assert all(r["pass"] for r in recs if r["row"] == "psrr_plus_1k")
+    assert rc == 0
 
 
 def test_signoff_fails_with_the_16x_bank_open(net):

@@ -90,11 +90,10 @@ def ptat(p: dict) -> h.Module:
     b.res("RP", "rtop", "e2", p["r"]["w"], p["r"]["l"])
     b.pnp("Q1", "VSS", "VSS", "e1", 1)
     b.pnp("Q2", "VSS", "VSS", "e2", p["n_ratio"])
-    # Copies for IBIAS and VCM. PSRR+ of the stage is set here: the core's balance moves with VDD
-    # (MP1's VSD and MN2's VDS follow VDD, their diode partners' do not). Tried and dropped: a
-    # PMOS cascode alone did not help, and NMOS cascodes on top lifted ng to 1.43 V, leaving the
-    # PMOS side no headroom under 1.8 V; a gate low-pass on the copies (pseudo-resistor into MiM from VDD)
-    # gives 58 dB but takes tens of milliseconds to seconds to start at 27 C and below.
+    # Copies for IBIAS and VCM. PSRR+ of the stage is set by how far the core current follows
+    # VDD: only MP1's VSD and MN2's VDS move with it, so both are sized (params) to stay well in
+    # saturation at -20 C. Tried and dropped: cascodes (no headroom under 1.8 V), and a gate
+    # low-pass on the copies (58 dB, but took tens of milliseconds to seconds to start).
     b.mos("MP3", dict(d["MP"], m=p["out_units"]), "IOUT", "pg", "VDD", "VDD")
     b.mos("MP4", dict(d["MP"], m=p["vcm_units"]), "IVCM", "pg", "VDD", "VDD")
     # start-up: a weak always-on pull-up on 'su'; once the core runs, MS2 holds su low and MS3 off
