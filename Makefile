@@ -5,7 +5,7 @@ PY     := .venv/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY)
 STAMP  := .venv/.installed
 
-.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full layout drc lvs layout-faults test clean help
+.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full layout drc lvs rules pex postlayout layout-faults test clean help
 
 RES    := build/results
 FLOW   := $(RUN) -m kuwen.flow
@@ -15,10 +15,12 @@ all: setup tools gmid hand milestone check
 
 help:
 	@echo "make            set up .venv, check tools, run gmid, hand, milestone"
-	@echo "make layout     Magic layouts from the generators (so far: kuwen_cl20p, the 20 pF hold cap)"
+	@echo "make layout     Magic layouts from the generators (kuwen_amp, and kuwen_cl20p the 20 pF hold cap)"
 	@echo "make drc        Magic drc(full) and KLayout sky130A_mr.drc (feol, beol) on the written GDS"
 	@echo "make lvs        Magic extraction of the GDS against the schematic netlist in netgen"
-	@echo "make layout-faults  planted layout faults (MiM spacing, open, short) must be caught"
+	@echo "make rules      layout rule script: guard ring closed, input pair and banks common-centroid"
+	@echo "make pex        R+C extraction of the written GDS: build/pex/<cell>.rcx.spice"
+	@echo "make layout-faults  planted layout faults (MiM spacing, guard ring, size, open, short) must be caught"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make gmid       ngspice gm/ID sweeps, lookup tables, sizing (reports/sizing.md)"
 	@echo "make hand       symbolic SMC/SMFFC model, PSRR, MiM density (reports/hand_model.md)"
@@ -110,6 +112,12 @@ drc: setup tools
 
 lvs: setup tools
 	@$(RUN) -m kuwen.layout.flow lvs
+
+rules: setup tools
+	@$(RUN) -m kuwen.layout.flow rules
+
+pex: setup tools
+	@$(RUN) -m kuwen.layout.flow pex
 
 layout-faults: setup tools
 	@$(RUN) -m kuwen.layout.flow faults

@@ -15,7 +15,8 @@ from kuwen.hand import smc
 K_B, Q = 1.380649e-23, 1.602176634e-19
 GAMMA = 0.7          # channel thermal-noise factor between weak (n/2) and strong (2/3) inversion
 W_MIN, W_GRID = 0.42, 0.01
-CM_UNITS = 4         # Cm is drawn as this many equal cap_mim_m3_1 squares
+CM_UNITS = 9         # Cm as a 3 x 3 array of equal cap_mim_m3_1 squares: the kit's generator
+                     # draws at most 30 um a side (4 squares of 13 pF would be 40 um)
 MIM_CA, MIM_CP = 2.0e-15, 0.150e-15   # F/um^2, F/um: combined library, measured in reports/hand_model.md
 C_ROUTE = 20e-15     # F, wiring allowance on each internal node
 

@@ -1,13 +1,20 @@
-"""Layout of the 20 pF hold capacitor (issue 5, first cell): written GDS read back, DRC on both
-decks, LVS against the schematic netlist, and the planted layout faults caught."""
+"""Layouts (issue 5): the written GDS read back; DRC on both decks, LVS against the schematic
+netlist with sizes, the layout rule script, R+C extraction, and the planted layout faults."""
+import re
+
 import pytest
 
-from kuwen.layout import cl_hold, drc, flow, lvs
+from kuwen.layout import amp_layout, cl_hold, drc, flow, lvs, pex, rules
 
 
 @pytest.fixture(scope="module")
 def gds():
     return cl_hold.build()["gds"]
+
+
+@pytest.fixture(scope="module")
+def amp_gds():
+    return amp_layout.build()["gds"]
 
 
 def test_hold_cap_is_drc_clean_on_both_decks(gds):
@@ -26,9 +33,35 @@ def test_lvs_sees_a_wrong_size():
     assert not r["match"] and r["property_errors"]
 
 
+def test_amp_is_drc_clean_on_both_decks(amp_gds):
+    r = drc.run(amp_gds, amp_layout.CELL)
+    assert (r["magic"], r["klayout"]) == (0, 0), r
+
+
+def test_amp_matches_its_schematic_with_sizes(amp_gds):
+    r = lvs.run(amp_gds, amp_layout.CELL, amp_layout.schematic_netlist())
+    assert r["match"], r["report"]
+
+
+def test_amp_layout_rules(amp_gds):
+    r = rules.run(amp_gds, amp_layout.CELL)
+    assert [row for row, _, _ in r["rows"]] == ["pair_cc", "pair_dummies", "guard_ring"]
+    assert r["clean"], r["text"]
+
+
+def test_amp_extraction_has_resistors_and_the_schematic_pins(amp_gds):
+    r = pex.run(amp_gds, amp_layout.CELL, amp_layout.PINS)
+    assert r["resistors"] > 100 and r["capacitors"] > 100
+    text = r["netlist"].read_text()
+    # every transistor of the schematic (and the dummies) is in the extracted netlist
+    n_mos = len(re.findall(r"^X\S+ .* sky130_fd_pr__[np]fet", text, re.M))
+    assert n_mos == sum(len(r_.units) for r_ in amp_layout.floorplan(
+        amp_layout.units_of(amp_layout.amp_gen.amp(amp_layout.amp_gen.load_params("smffc")))[0]))
+
+
 def test_layout_faults_are_caught():
     rows = flow.faults()
-    assert len(rows) == 3
+    assert len(rows) == 7
     assert all(caught for _, _, caught in rows), rows
 
 

@@ -67,11 +67,15 @@ gds write {CELL}.gds
 """
 
 
-def build() -> dict:
-    out = magic.run(tcl(), magic.LAYOUT, CELL)
-    gds = magic.LAYOUT / f"{CELL}.gds"
+PINS = ("TOP", "BOT")
+
+
+def build(script=None, wd=None) -> dict:
+    wd = wd or magic.LAYOUT
+    out = magic.run(script or tcl(), wd, CELL)
+    gds = wd / f"{CELL}.gds"
     if not gds.is_file():
-        raise RuntimeError(f"Magic wrote no {gds}; see {magic.LAYOUT / (CELL + '.out')}\n{out[-2000:]}")
+        raise RuntimeError(f"Magic wrote no {gds}; see {wd / (CELL + '.out')}\n{out[-2000:]}")
     return {"cell": CELL, "gds": gds}
 
 

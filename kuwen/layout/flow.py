@@ -1,59 +1,88 @@
-"""`make layout`, `make drc`, `make lvs` and the layout faults, on the cells laid out so far.
+"""`make layout`, `make drc`, `make lvs`, `make rules`, `make pex` and the layout faults.
 
-Every check runs on the GDS as written, read back into Magic (DRC, extraction) and KLayout (DRC).
-Results go to build/drc/<cell>.txt and build/lvs/<cell>.txt; exit 1 on any failure, 2 on bad input.
+Every check runs on the GDS as written, read back into Magic (DRC, extraction, rules) and KLayout
+(DRC, the guard-ring holes). Results go to build/drc/, build/lvs/, build/rules/, build/pex/;
+exit 1 on any failure, 2 on bad input.
 """
 import argparse
+import re
 import subprocess
 import sys
 
 from kuwen import BUILD, ROOT, pdk
-from kuwen.layout import cl_hold, drc, lvs, magic
+from kuwen.layout import amp_layout, cl_hold, drc, lvs, pex, rules
 
-CELLS = {"kuwen_cl20p": cl_hold}
+CELLS = {"kuwen_amp": amp_layout, "kuwen_cl20p": cl_hold}
+RULES = {"kuwen_amp"}            # cells with an input pair and guard ring
 
 
 def build(cell):
     return CELLS[cell].build()["gds"]
 
 
-def faults():
-    """Each fault is an edit of a copy of the generator's Tcl in build/faults; the check that should
-    catch it must fail. Returns rows (fault, check, caught)."""
-    rows = []
-    base = cl_hold.tcl()
-    cases = [
+def _edit(text, old, new, count=1):
+    if old not in text:
+        raise RuntimeError(f"fault edit found no {old[:60]!r} in the generator's script")
+    return text.replace(old, new, count)
+
+
+def _fault_cases():
+    """(name, cell, check, edited Tcl) for every planted layout fault."""
+    cap = cl_hold.tcl()
+    amp = amp_layout.tcl()
+    ring = re.search(r"# guard ring begin\n.*?# guard ring end\n", amp, re.S).group(0)
+    m5 = re.search(r"magic::gencell sky130::sky130_fd_pr__(\S+) M5A_0 w (\S+) l (\S+) ", amp)
+    ibias = re.search(r"# trunk IBIAS\nbox [^\n]+\npaint metal4\n", amp).group(0)
+    inp = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INP", amp)
+    inn = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INN", amp)
+    x0, x1 = sorted((int(inp.group(1)), int(inn.group(1))))
+    y = int(inp.group(2))
+    return [
         # a square of the array overlapping its neighbour's spacing: capm spacing rules
-        ("hold cap: MiM spacing cut (a square's capm widened into the gap to its neighbour)", "drc",
-         base.replace("select top cell\nwriteall",
+        ("hold cap: MiM spacing cut (a square's capm widened into the gap to its neighbour)", "kuwen_cl20p",
+         "drc", _edit(cap, "select top cell\nwriteall",
                       "load sky130_fd_pr__cap_mim_m3_1_4B4HLL\nbox -5700i -10000i -5422i -5000i\n"
                       "paint mimcap\nload kuwen_cl20p\nselect top cell\nwriteall")),
-        ("hold cap: net opened (top-plate bar removed)", "lvs",
-         base.replace("box [lindex $bb 0]i [expr {[lindex $bb 3] + 300}]i [lindex $bb 2]i "
-                      "[expr {[lindex $bb 3] + 700}]i\npaint metal4\n", "")),
-        ("hold cap: nets shorted (metal4 bar across the plates' lines)", "lvs",
-         base.replace("select top cell\nwriteall", "box [lindex $bb 0]i ${cy}i [lindex $bb 2]i "
-                      "[expr {$cy + 200}]i\npaint metal4\nselect top cell\nwriteall")),
+        ("hold cap: net opened (top-plate bar removed)", "kuwen_cl20p", "lvs",
+         _edit(cap, "box [lindex $bb 0]i [expr {[lindex $bb 3] + 300}]i [lindex $bb 2]i "
+                    "[expr {[lindex $bb 3] + 700}]i\npaint metal4\n", "")),
+        ("hold cap: nets shorted (metal4 bar across the plates' lines)", "kuwen_cl20p", "lvs",
+         _edit(cap, "select top cell\nwriteall", "box [lindex $bb 0]i ${cy}i [lindex $bb 2]i "
+                    "[expr {$cy + 200}]i\npaint metal4\nselect top cell\nwriteall")),
+        ("amp: guard ring around the first stage removed", "kuwen_amp", "rules", _edit(amp, ring, "")),
+        # small enough that every contact still lands on its riser: only the size is wrong
+        ("amp: second-stage device M5A drawn 0.1 um longer", "kuwen_amp", "lvs-size",
+         _edit(amp, m5.group(0), m5.group(0).replace(f" l {m5.group(3)} ",
+                                                      f" l {float(m5.group(3)) + 0.1:g} "))),
+        ("amp: nets shorted (INP and INN trunks joined at the top)", "kuwen_amp", "lvs",
+         _edit(amp, "select top cell\nwriteall", f"box {x0}i {y - 40}i {x1 + 80}i {y + 40}i\npaint metal4\n"
+                    "select top cell\nwriteall")),
+        ("amp: net opened (the IBIAS trunk removed)", "kuwen_amp", "lvs", _edit(amp, ibias, "")),
     ]
-    for i, (name, check, text) in enumerate(cases):
-        if text == base:
-            raise RuntimeError(f"fault {name!r} did not change the generator's script")
-        wd = BUILD / "faults" / f"layout_{i}"
-        magic.run(text, wd, cl_hold.CELL)
-        gds = wd / f"{cl_hold.CELL}.gds"
+
+
+def faults():
+    """Each fault is an edit of a copy of the generator's Tcl, run in build/faults/layout_<i>; the
+    check that should catch it must fail. Returns rows (fault, check, caught)."""
+    out = []
+    for i, (name, cell, check, text) in enumerate(_fault_cases()):
+        mod = CELLS[cell]
+        gds = mod.build(text, BUILD / "faults" / f"layout_{i}")["gds"]
         if check == "drc":
-            r = drc.run(gds, cl_hold.CELL, tag=f"fault_{i}")
-            caught = not r["clean"]
+            caught = not drc.run(gds, cell, tag=f"fault_{i}")["clean"]
+        elif check == "rules":
+            caught = not rules.run(gds, cell, tag=f"fault_{i}")["clean"]
         else:
-            r = lvs.run(gds, cl_hold.CELL, cl_hold.schematic_netlist(), tag=f"fault_{i}")
-            caught = not r["match"]
-        rows.append((name, check, caught))
-    return rows
+            r = lvs.run(gds, cell, mod.schematic_netlist(), tag=f"fault_{i}")
+            # a size fault must show as a property error: the wiring is intact, only a size differs
+            caught = r["property_errors"] if check == "lvs-size" else not r["match"]
+        out.append((name, check, caught))
+    return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=("layout", "drc", "lvs", "faults"))
+    ap.add_argument("what", choices=("layout", "drc", "lvs", "rules", "pex", "faults"))
     ap.add_argument("--cell", default="all")
     a = ap.parse_args(argv)
     try:
@@ -67,7 +96,7 @@ def main(argv=None):
     bad = 0
     if a.what == "faults":
         for name, check, caught in faults():
-            print(f"{name:75s} {check:4s} {'caught' if caught else 'MISSED'}")
+            print(f"{name:75s} {check:8s} {'caught' if caught else 'MISSED'}")
             bad += not caught
         return 1 if bad else 0
     for c in cells:
@@ -81,10 +110,19 @@ def main(argv=None):
             r = drc.run(gds, c)
             print(f"{c}: magic drc(full) {r['magic']} errors, klayout {r['klayout']} errors")
             bad += not r["clean"]
-        else:
+        elif a.what == "lvs":
             r = lvs.run(gds, c, CELLS[c].schematic_netlist())
             print(f"{c}: LVS {'Circuits match uniquely' if r['match'] else 'FAILS'} ({r['report']})")
             bad += not r["match"]
+        elif a.what == "rules":
+            if c not in RULES:
+                continue
+            r = rules.run(gds, c)
+            print(f"{c}: layout rules\n{r['text']}")
+            bad += not r["clean"]
+        else:
+            r = pex.run(gds, c, CELLS[c].PINS)
+            print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
     return 1 if bad else 0
 
 
