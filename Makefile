@@ -15,11 +15,12 @@ all: setup tools gmid hand milestone check
 
 help:
 	@echo "make            set up .venv, check tools, run gmid, hand, milestone"
-	@echo "make layout     Magic layouts from the generators (kuwen_amp, and kuwen_cl20p the 20 pF hold cap)"
+	@echo "make layout     Magic layouts: kuwen_amp, kuwen_pga_bank (gain-stage cap bank), kuwen_cl20p (20 pF hold cap)"
 	@echo "make drc        Magic drc(full) and KLayout sky130A_mr.drc (feol, beol) on the written GDS"
 	@echo "make lvs        Magic extraction of the GDS against the schematic netlist in netgen"
 	@echo "make rules      layout rule script: guard ring closed, input pair and banks common-centroid"
 	@echo "make pex        R+C extraction of the written GDS: build/pex/<cell>.rcx.spice"
+	@echo "make postlayout the amplifier's benches, Monte Carlo and checker on the extracted netlist"
 	@echo "make layout-faults  planted layout faults (MiM spacing, guard ring, size, open, short) must be caught"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make gmid       ngspice gm/ID sweeps, lookup tables, sizing (reports/sizing.md)"
@@ -85,7 +86,8 @@ check: netlist
 	@$(FLOW) mc --samples 30 --seed 1
 	@$(FLOW) sim --cell smc_amp --cases tt --name schematic_smc_amp_tt
 	@$(RUN) -m kuwen.check --results $(RES)/schematic_kuwen_amp_ci.json \
-	  --mc $(RES)/schematic_kuwen_amp_mc30.json --smc $(RES)/schematic_smc_amp_tt.json --report
+	  --mc $(RES)/schematic_kuwen_amp_mc30.json --smc $(RES)/schematic_smc_amp_tt.json \
+	  --area $(RES)/layout_area_kuwen_amp.json --report
 
 check-full: corners mc
 	@$(FLOW) sim --cell smc_amp --cases tt --name schematic_smc_amp_tt
@@ -118,6 +120,14 @@ rules: setup tools
 
 pex: setup tools
 	@$(RUN) -m kuwen.layout.flow pex
+
+PEXNET := build/pex/kuwen_amp.rcx.spice
+postlayout: pex netlist
+	@$(FLOW) sim --cases ci --form short --view rcx --netlist $(PEXNET)
+	@$(FLOW) mc --samples 30 --seed 1 --view rcx --netlist $(PEXNET)
+	@$(RUN) -m kuwen.check --results $(RES)/rcx_kuwen_amp_ci.json --mc $(RES)/rcx_kuwen_amp_mc30.json \
+	  --view rcx --area $(RES)/layout_area_kuwen_amp.json; true
+	@$(RUN) -m kuwen.postlayout --cell kuwen_amp
 
 layout-faults: setup tools
 	@$(RUN) -m kuwen.layout.flow faults

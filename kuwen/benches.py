@@ -67,9 +67,13 @@ def _bottom_plate_cap(side):
     return ca * s * s + cf * 4 * s
 
 
-def header(title, case: Case, netlist: Path, seed=None):
-    lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}",
-             f".include {netlist}"]
+def header(title, case: Case, netlist: Path, seed=None, klu=True):
+    # KLU: the extracted netlists carry thousands of parasitic nodes, where it is 2.7x faster than
+    # the default sparse solver (one swing bench: 27 s against 74 s); every view uses it alike.
+    # ngspice 45 has no noise analysis under KLU, so benches with .noise keep the sparse solver.
+    lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}"]
+    lines += [".options klu"] if klu else []
+    lines.append(f".include {netlist}")
     if seed is not None:
         lines.append(f".option seed={seed}")
     return lines
@@ -99,7 +103,7 @@ def cap(name, a, b, units):
 
 def deck_ac(case, netlist, subckt, form="short"):
     pts = 10 if form == "short" else 40
-    L = header("ac", case, netlist)
+    L = header("ac", case, netlist, klu=False)
     # 1: open loop, servo R-C holds INN at OUT for DC only
     L += [f"vin_ol inp_ol 0 dc {VCM} ac 1", "rs_ol out_ol inn_ol 1G", "cs_ol inn_ol 0 1"]
     L += dut("ol", case, subckt, "inp_ol", "inn_ol", "out_ol")

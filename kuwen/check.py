@@ -34,11 +34,17 @@ def _supply_case(key):
     return key.endswith("V")
 
 
-def records(doc, res, mc=None, view="schematic"):
-    """One record per row and corner (and per Monte Carlo row)."""
+def records(doc, res, mc=None, view="schematic", area=None):
+    """One record per row and corner (and per Monte Carlo row). area: the layout's bounding box
+    (build/results/layout_area_<cell>.json, written by `make layout`) for the area row."""
     out = []
     for row in doc["rows"]:
         base = dict(row=row["name"], view=view, limit=row["limit"], brief=row["brief"], unit=row["unit"])
+        if row["bench"] == "layout_area" and area is not None:
+            v = area["area_mm2"]
+            ok, m = spec.judge(row, v)
+            out.append(dict(base, corner="layout", value=v, passed=ok, margin=m))
+            continue
         if row["bench"] in NOT_IN_VIEW:
             out.append(dict(base, corner="-", value=None, passed=None, margin=None,
                             note=NOT_IN_VIEW[row["bench"]]))
@@ -142,6 +148,7 @@ def main(argv=None):
     ap.add_argument("--spec", default=None)
     ap.add_argument("--report", action="store_true", help="also write reports/<cell>_signoff.md")
     ap.add_argument("--smc", default=None, help="results of the SMC variant, shown beside SMFFC")
+    ap.add_argument("--area", default=None, help="layout bounding box JSON (make layout)")
     a = ap.parse_args(argv)
     try:
         doc = spec.load(a.cell, Path(a.spec) if a.spec else None)
@@ -149,13 +156,14 @@ def main(argv=None):
         for p in a.results:
             res["cases"].update(json.loads(Path(p).read_text())["cases"])
         mc = json.loads(Path(a.mc).read_text()) if a.mc else None
+        area = json.loads(Path(a.area).read_text()) if a.area and Path(a.area).is_file() else None
     except (spec.SpecError, FileNotFoundError, json.JSONDecodeError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     if not res["cases"]:
         print("error: no results to check (run the benches first)", file=sys.stderr)
         return 2
-    recs = records(doc, res, mc, a.view)
+    recs = records(doc, res, mc, a.view, area)
     print(table(recs))
     fails, na = summary(recs)
     path = write_json(recs, a.cell, a.view)

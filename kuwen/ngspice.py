@@ -61,9 +61,26 @@ def run(job: Job, timeout: float = 900) -> dict:
     return res
 
 
+RCX_GB = 2.5
+
+
+def _mem_available_gb() -> float:
+    try:
+        for line in open("/proc/meminfo"):
+            if line.startswith("MemAvailable:"):
+                return int(line.split()[1]) / 1e6
+    except OSError:
+        pass
+    return 8.0
+
+
 def run_all(jobs, workers: int | None = None, progress: str = "") -> list:
     """Run jobs in parallel on the available cores, printing how many are done of how many."""
     workers = workers or int(os.environ.get("KUWEN_JOBS", len(os.sched_getaffinity(0))))
+    if any(".rcx.spice" in j.deck for j in jobs):
+        # an extracted amplifier deck holds about 2.2 GB (thousands of parasitic nodes and a model
+        # instance per device): run no more at once than the free memory takes
+        workers = max(1, min(workers, int(_mem_available_gb() / RCX_GB)))
     out = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(run, j): i for i, j in enumerate(jobs)}

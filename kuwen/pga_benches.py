@@ -50,7 +50,7 @@ def deck_ac(case, netlist, form="short"):
 
 
 def deck_noise(case, netlist, form="short"):
-    L = header("pga noise", case, netlist)
+    L = header("pga noise", case, netlist, klu=False)
     L += [f"vin_n in_n 0 dc {VCM} ac 1"] + stage("n", case, "in_n", "out_n", TOP)
     L += [".control", ng.WRDATA_OPTS.strip(), "noise v(out_n) vin_n dec 20 10 1meg", "setplot noise1",
           "wrdata pga_noise.dat inoise_spectrum", ".endc", ".end"]

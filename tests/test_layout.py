@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from kuwen.layout import amp_layout, cl_hold, drc, flow, lvs, pex, rules
+from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, rules
 
 
 @pytest.fixture(scope="module")
@@ -59,9 +59,27 @@ def test_amp_extraction_has_resistors_and_the_schematic_pins(amp_gds):
         amp_layout.units_of(amp_layout.amp_gen.amp(amp_layout.amp_gen.load_params("smffc")))[0]))
 
 
+def test_bank_is_clean_matches_and_is_common_centroid():
+    g = cap_bank.build()["gds"]
+    r = drc.run(g, cap_bank.CELL)
+    assert (r["magic"], r["klayout"]) == (0, 0), r
+    assert lvs.run(g, cap_bank.CELL, cap_bank.schematic_netlist())["match"]
+    r = rules.run(g, cap_bank.CELL, **flow.RULES[cap_bank.CELL])
+    assert [row for row, _, _ in r["rows"]] == ["bank_cc"] and r["clean"], r["text"]
+
+
+def test_bank_arrangement_is_point_symmetric():
+    asg = cap_bank.assignment()
+    R, C = cap_bank.CORE
+    assert len(asg) == R * C
+    for (r, c), g in asg.items():
+        assert asg[(R - 1 - r, C - 1 - c)] == g
+    assert {g: list(asg.values()).count(g) for g in cap_bank.GROUPS} == cap_bank.SIZES
+
+
 def test_layout_faults_are_caught():
     rows = flow.faults()
-    assert len(rows) == 7
+    assert len(rows) == 9
     assert all(caught for _, _, caught in rows), rows
 
 

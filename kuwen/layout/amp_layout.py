@@ -144,7 +144,7 @@ def tcl() -> str:
 
 
 def build(script=None, wd=None) -> dict:
-    wd = wd or magic.LAYOUT
+    wd = wd or magic.LAYOUT / CELL
     out = magic.run(script or tcl(), wd, CELL)
     gds = wd / f"{CELL}.gds"
     if not gds.is_file():

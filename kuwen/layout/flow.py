@@ -5,15 +5,19 @@ Every check runs on the GDS as written, read back into Magic (DRC, extraction, r
 exit 1 on any failure, 2 on bad input.
 """
 import argparse
+import json
 import re
 import subprocess
 import sys
 
 from kuwen import BUILD, ROOT, pdk
-from kuwen.layout import amp_layout, cl_hold, drc, lvs, pex, rules
+from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, lvs, pex, rules
 
-CELLS = {"kuwen_amp": amp_layout, "kuwen_cl20p": cl_hold}
-RULES = {"kuwen_amp"}            # cells with an input pair and guard ring
+CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_hold}
+# what the layout rule script checks in each cell
+RULES = {"kuwen_amp": dict(pair=True),
+         "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS}))}
+PEX_CELLS = ("kuwen_amp",)
 
 
 def build(cell):
@@ -26,12 +30,22 @@ def _edit(text, old, new, count=1):
     return text.replace(old, new, count)
 
 
+def _remove_all(text, pieces):
+    if not pieces:
+        raise RuntimeError("fault edit found nothing to remove")
+    for piece in pieces:
+        text = _edit(text, piece, "")
+    return text
+
+
 def _fault_cases():
     """(name, cell, check, edited Tcl) for every planted layout fault."""
     cap = cl_hold.tcl()
     amp = amp_layout.tcl()
     ring = re.search(r"# guard ring begin\n.*?# guard ring end\n", amp, re.S).group(0)
     m5 = re.search(r"magic::gencell sky130::sky130_fd_pr__(\S+) M5A_0 w (\S+) l (\S+) ", amp)
+    bank = cap_bank.tcl()
+    b4 = re.findall(r"# bottom (C\d+_\d+) B4\n(box [^\n]+\npaint via2\n)", bank)
     ibias = re.search(r"# trunk IBIAS\nbox [^\n]+\npaint metal4\n", amp).group(0)
     inp = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INP", amp)
     inn = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INN", amp)
@@ -49,6 +63,13 @@ def _fault_cases():
         ("hold cap: nets shorted (metal4 bar across the plates' lines)", "kuwen_cl20p", "lvs",
          _edit(cap, "select top cell\nwriteall", "box [lindex $bb 0]i ${cy}i [lindex $bb 2]i "
                     "[expr {$cy + 200}]i\npaint metal4\nselect top cell\nwriteall")),
+        ("bank: MiM spacing cut (a capm piece 0.5 um from unit C2_6's capm)", "kuwen_pga_bank", "drc",
+         _edit(bank, "select top cell\nwriteall",
+               f"box {6 * cap_bank.PX + 646}i {2 * cap_bank.PY + 100}i "
+               f"{6 * cap_bank.PX + 846}i {2 * cap_bank.PY + 500}i\npaint mimcap\n"
+               "select top cell\nwriteall")),
+        ("bank: the 16x capacitor opened (its units' bottom-plate vias removed)", "kuwen_pga_bank", "lvs",
+         _remove_all(bank, [v for _, v in b4])),
         ("amp: guard ring around the first stage removed", "kuwen_amp", "rules", _edit(amp, ring, "")),
         # small enough that every contact still lands on its riser: only the size is wrong
         ("amp: second-stage device M5A drawn 0.1 um longer", "kuwen_amp", "lvs-size",
@@ -71,7 +92,7 @@ def faults():
         if check == "drc":
             caught = not drc.run(gds, cell, tag=f"fault_{i}")["clean"]
         elif check == "rules":
-            caught = not rules.run(gds, cell, tag=f"fault_{i}")["clean"]
+            caught = not rules.run(gds, cell, tag=f"fault_{i}", **RULES[cell])["clean"]
         else:
             r = lvs.run(gds, cell, mod.schematic_netlist(), tag=f"fault_{i}")
             # a size fault must show as a property error: the wiring is intact, only a size differs
@@ -105,7 +126,11 @@ def main(argv=None):
             png = ROOT / "reports" / f"{c}_layout.png"
             subprocess.run(["klayout", "-zz", "-r", str(ROOT / "kuwen" / "layout" / "png.py"), "-rd",
                             f"gds={gds}", "-rd", f"png={png}"], check=True, timeout=300)
-            print(f"{c}: wrote {gds} and {png}")
+            box = BUILD / "results" / f"layout_area_{c}.json"
+            box.parent.mkdir(parents=True, exist_ok=True)
+            subprocess.run(["klayout", "-b", "-r", str(ROOT / "kuwen" / "layout" / "bbox.py"), "-rd",
+                            f"gds={gds}", "-rd", f"out={box}"], check=True, timeout=300, capture_output=True)
+            print(f"{c}: wrote {gds} and {png}; area {json.loads(box.read_text())['area_mm2']:.4f} mm2")
         elif a.what == "drc":
             r = drc.run(gds, c)
             print(f"{c}: magic drc(full) {r['magic']} errors, klayout {r['klayout']} errors")
@@ -117,10 +142,10 @@ def main(argv=None):
         elif a.what == "rules":
             if c not in RULES:
                 continue
-            r = rules.run(gds, c)
+            r = rules.run(gds, c, **RULES[c])
             print(f"{c}: layout rules\n{r['text']}")
             bad += not r["clean"]
-        else:
+        elif c in PEX_CELLS:
             r = pex.run(gds, c, CELLS[c].PINS)
             print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
     return 1 if bad else 0

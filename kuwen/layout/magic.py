@@ -15,6 +15,9 @@ def run(script: str, workdir: Path, name: str, timeout=900) -> str:
     """Write `script` to workdir/name.tcl, run it, return stdout+stderr (also saved as name.out)."""
     pdk.check_tools(("magic",))
     workdir.mkdir(parents=True, exist_ok=True)
+    # `load <cell>` would read a .mag left by an earlier run and draw on top of it: start clean
+    for f in workdir.glob("*.mag"):
+        f.unlink()
     tcl = workdir / f"{name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl)],

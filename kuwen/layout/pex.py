@@ -12,7 +12,40 @@ from kuwen.layout import magic
 PEX = BUILD / "pex"
 
 
-def run(gds: Path, cell: str, pins: list, tag=None) -> dict:
+# Coupling capacitance is off: Magic 8.3.629 extracts the poly over diffusion inside every kit
+# transistor as a coupling capacitor between its gate and source/drain (988 fF each side for one
+# 12.51/4 um pair unit, about 20 fF/um^2, on top of the oxide capacitance the model already holds),
+# which halved the amplifier's GBW post-layout. With coupling off every wire's capacitance is
+# extracted to the substrate instead (a two-line test: 5.0 fF to substrate and 5.7 fF between two
+# 65 um metal4 lines 0.5 um apart), so wire loading stays and wire-to-wire coupling is lumped.
+# Supplies are left as single nodes (their coupling capacitance is kept): the benches drive them from
+# ideal sources, and at the stage's microamperes a 100 ohm rail drops 0.1 mV. Their tap rings and
+# wells otherwise become 25 000 resistors, which took one transient bench to 10 GB and 9 minutes.
+SUPPLIES = ("VDD", "VSS")
+
+
+def _restore_caps(text: str, ext: Path) -> str:
+    """extresist replaces each resistive net by its resistor network and drops the net's
+    capacitance to substrate on the way (its rnodes carry 0); the named nets that keep their
+    node keep theirs. Put each dropped net's extracted capacitance back, lumped at the first node
+    of its network: the RC of these networks is picoseconds against a 200 kHz amplifier."""
+    caps = {}
+    for m in re.finditer(r'^node "([^"]+)" \S+ (\S+)', ext.read_text(), re.M):
+        caps[m.group(1).rstrip("#")] = float(m.group(2))          # attofarads
+    have = set(re.findall(r"^C\S* (\S+) ", text, re.M)) | set(re.findall(r"^C\S* \S+ (\S+) ", text, re.M))
+    sub = re.search(r"^\.subckt \S+ ", text, re.M)
+    extra = []
+    for net, c in caps.items():
+        if net in have or c <= 0:
+            continue
+        m = re.search(rf"(?<=\s){re.escape(net)}\.[tn]\d+(?=\s)", text)
+        if m:
+            extra.append(f"Csub_{len(extra)} {m.group(0)} VSS {c:.6g}e-18")
+    head, sep, tail = text.rpartition(".ends")
+    return head + "\n".join(extra) + ("\n" if extra else "") + sep + tail
+
+
+def run(gds: Path, cell: str, pins: list, tag=None, ignore=SUPPLIES) -> dict:
     wd = PEX / (tag or cell) / "work"
     wd.mkdir(parents=True, exist_ok=True)
     for f in list(wd.glob("*.ext")) + list(wd.glob("*.sim")) + list(wd.glob("*.nodes")):
@@ -28,12 +61,12 @@ select top cell
 extract no all
 extract do resistance
 extract do capacitance
-extract do coupling
+extract no coupling
 extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
-extresist all
+{"".join(f"extresist ignore {n}" + chr(10) for n in ignore)}extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
@@ -42,7 +75,8 @@ ext2spice -o {out.resolve()}
 """, wd, "pex")
     if not out.is_file():
         raise RuntimeError(f"Magic wrote no {out}; see {wd / 'pex.out'}")
-    text = out.read_text()
+    text = _restore_caps(out.read_text(), wd / f"{cell}.ext")
+    out.write_text(text)
     m = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
     got = m.group(1).split() if m else []
     if got != list(pins):

@@ -127,12 +127,15 @@ def check_banks(devs, top_net, groups):
             f"(tolerance {BANK_TOL})")
 
 
-def run(gds: Path, cell: str, tag=None, banks=None) -> dict:
+def run(gds: Path, cell: str, tag=None, pair=True, banks=None) -> dict:
+    """pair: the cell has an input pair (and its guard ring); banks: (top net, {group: net})."""
     wd = BUILD / "rules" / (tag or cell)
     devs = extract_flat(gds, cell, wd)
-    rows, stage = check_pair(devs)
-    if stage:
-        rows.append(check_ring(stage, holes(gds, wd)))
+    rows = []
+    if pair:
+        rows, stage = check_pair(devs)
+        if stage:
+            rows.append(check_ring(stage, holes(gds, wd)))
     if banks:
         rows.append(check_banks(devs, *banks))
     text = "\n".join(f"{r:14s} {'pass' if ok else 'FAIL'}  {det}" for r, ok, det in rows)

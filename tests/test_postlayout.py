@@ -1,0 +1,26 @@
+"""Post-layout sign-off of kuwen_amp (issue 5): the written GDS extracted with R and C, and the
+same benches, Monte Carlo and checker as the schematic run on it (view rcx) at the CI corners."""
+import json
+
+from kuwen import BUILD, check, postlayout
+from kuwen import flow as sim_flow
+from kuwen.layout import flow as layout_flow
+
+RES = BUILD / "results"
+
+
+def test_amp_meets_its_spec_after_extraction():
+    assert layout_flow.main(["layout", "--cell", "kuwen_amp"]) == 0
+    assert layout_flow.main(["pex", "--cell", "kuwen_amp"]) == 0
+    net = str(BUILD / "pex" / "kuwen_amp.rcx.spice")
+    assert sim_flow.main(["sim", "--cases", "ci", "--view", "rcx", "--netlist", net]) == 0
+    assert sim_flow.main(["mc", "--samples", "30", "--seed", "1", "--view", "rcx", "--netlist", net]) == 0
+    rc = check.main(["--results", str(RES / "rcx_kuwen_amp_ci.json"), "--mc", str(RES / "rcx_kuwen_amp_mc30.json"),
+                     "--view", "rcx", "--area", str(RES / "layout_area_kuwen_amp.json")])
+    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_amp.json").read_text()) if r["view"] == "rcx"]
+    rows = {r["row"] for r in recs}
+    assert {"gbw", "phase_margin", "offset_sigma", "area"} <= rows
+    assert {r["corner"].split(" ")[0] for r in recs} >= {"tt_27", "ss_85", "ff_-20", "mc", "layout"}
+    bad = sorted((r["row"], r["corner"]) for r in recs if r["pass"] is False)
+    assert not bad and rc == 0, bad
+    assert postlayout.main(["--cell", "kuwen_amp"]) == 0
