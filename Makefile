@@ -10,8 +10,9 @@ STAMP  := .venv/.installed
 RES    := build/results
 FLOW   := $(RUN) -m kuwen.flow
 
-all: setup tools gmid hand milestone check
-	@echo "== done: reports/sizing.md, hand_model.md, milestone1.md, kuwen_amp_signoff.md =="
+all: setup tools gmid hand milestone layout check pga drc lvs rules postlayout
+	@echo "== done: reports/sizing.md, hand_model.md, milestone1.md, kuwen_amp_signoff.md, kuwen_pga_signoff.md,"
+	@echo "   kuwen_amp_postlayout.md, build/drc, build/lvs, build/rules, build/pex =="
 
 help:
 	@echo "make            set up .venv, check tools, run gmid, hand, milestone"

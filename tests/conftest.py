@@ -16,3 +16,26 @@ def gmid_data():
 @pytest.fixture(scope="session")
 def table(gmid_data):
     return lut.LUT(gmid_data)
+
+
+# Stage times for CI: the time spent in each test file (setup, call and teardown), in run order.
+STAGES = {
+    "test_hand_model": "hand model", "test_gmid_sizing": "gm/ID sweeps and sizing",
+    "test_spec_and_plan": "spec and gain plan", "test_mim": "MiM model", "test_amp": "amplifier benches and MC",
+    "test_bias": "PTAT bias", "test_pga": "gain-stage benches and MC", "test_layout": "layout, DRC, LVS, rules, faults",
+    "test_postlayout": "extraction and post-layout benches",
+}
+_times = {}
+
+
+def pytest_runtest_logreport(report):
+    mod = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
+    _times[mod] = _times.get(mod, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.section("stage times")
+    for mod, t in _times.items():
+        tr.write_line(f"{STAGES.get(mod, mod):40s} {t:7.1f} s")
+    tr.write_line(f"{'total':40s} {sum(_times.values()):7.1f} s")

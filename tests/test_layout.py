@@ -51,8 +51,11 @@ def test_amp_layout_rules(amp_gds):
 
 def test_amp_extraction_has_resistors_and_the_schematic_pins(amp_gds):
     r = pex.run(amp_gds, amp_layout.CELL, amp_layout.PINS)
-    assert r["resistors"] > 100 and r["capacitors"] > 100
+    assert r["resistors"] > 100
     text = r["netlist"].read_text()
+    # every net but the substrate has its capacitance to substrate (restored where extresist drops it)
+    nets_with_c = {re.sub(r"\.[tn]\d+$", "", m) for m in re.findall(r"^C\S* (\S+) VSS ", text, re.M)}
+    assert {"INP", "INN", "OUT", "IBIAS", "VDD"} <= nets_with_c and len(nets_with_c) >= 10, nets_with_c
     # every transistor of the schematic (and the dummies) is in the extracted netlist
     n_mos = len(re.findall(r"^X\S+ .* sky130_fd_pr__[np]fet", text, re.M))
     assert n_mos == sum(len(r_.units) for r_ in amp_layout.floorplan(
