@@ -74,14 +74,35 @@ def run(names=None):
     return out
 
 
+def run_pga_16x():
+    """The gain stage's 16x bank group cut in the schematic netlist: the gain-step row must fail."""
+    import json
+    from kuwen import bias, pga_benches, pga_signoff
+    net = bias.write_netlist()
+    faulty = BUILD / "faults" / "pga_open_16x" / "kuwen_pga.spice"
+    faulty.parent.mkdir(parents=True, exist_ok=True)
+    faulty.write_text(pga_benches.open_16x(net.read_text()))
+    pga_signoff.main(["--cases", "tt", "--mc", "0", "--netlist", str(faulty), "--view", "fault_open_16x"])
+    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_pga.json").read_text())
+            if r["view"] == "fault_open_16x"]
+    failed = sorted({r["row"] for r in recs if r["pass"] is False})
+    return dict(fault="pga_open_16x", what="16x bank group cut from the summing node (schematic)",
+                expect="gain_step_error", failed=failed, caught="gain_step_error" in failed)
+
+
 def main():
-    res = run(sys.argv[1:] or None)
-    print(f"{'fault':24s} {'expected to fail':24s} {'rows that failed':40s} caught")
-    for r in res:
-        print(f"{r['fault']:24s} {r['expect']:24s} {', '.join(r['failed']) or '-':40s} "
-              f"{'yes' if r['caught'] else 'NO'}")
-    missed = [r for r in res if not r["caught"]]
-    print(f"{len(res) - len(missed)} passed, {len(missed)} failed")
+    """Every planted fault of the release: the amplifier's (spec rows), the gain stage's (spec rows)
+    and the layouts' (DRC, LVS, layout rules), in one table."""
+    from kuwen.layout import flow as layout_flow
+    res = run(sys.argv[1:] or None) + [run_pga_16x()]
+    rows = [(r["fault"] + ": " + r["what"], "spec: " + r["expect"],
+             ", ".join(r["failed"]) or "-", r["caught"]) for r in res]
+    rows += [(name, check, "-", caught) for name, check, caught in layout_flow.faults()]
+    print(f"{'fault':84s} {'check expected to catch it':34s} caught")
+    for name, check_, failed, caught in rows:
+        print(f"{name[:84]:84s} {check_:34s} {'yes' if caught else 'NO (missed)'}")
+    missed = [r for r in rows if not r[3]]
+    print(f"{len(rows) - len(missed)} of {len(rows)} planted faults caught")
     return 1 if missed else 0
 
 
