@@ -26,7 +26,7 @@ make test     # runs the tests (what .ci/run calls)
 | `make test` | pytest: hand model, sweeps, sizing, spec checks, netlist, CI benches, Monte Carlo, checker exit codes, planted faults, reproducibility, bad input | - |
 | `make clean` | removes `build/` | - |
 
-Later issues add `layout`, `drc`, `lvs`, `pex`, `postlayout`.
+`make layout`, `drc`, `lvs`, `rules`, `pex`, `postlayout`, `datasheet`, `cace`: below.
 
 ## Benches
 
@@ -44,26 +44,70 @@ mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 `kuwen/gen/pga.py` generates `kuwen_pga` (pins VDD VSS VIN OUT G0..G4): the amplifier in capacitive
 feedback, Cf = 2 Cu and a 5-bit binary input bank (gain n/2), pseudo-resistor DC feedback, a VCM of
 PTAT current through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and
-`kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). PSRR+ at 1 kHz
-still fails at tt 27 C and ff -20 C (46-50 dB against 50): see `reports/kuwen_pga_signoff.md`. Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the PTAT
-bias over temperature, corners and both model libraries and checks its start-up
+`kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). Every row of
+`spec/kuwen_pga.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`);
+PSRR+ at 1 kHz, 52.4-53.1 dB against 50, was fixed in the PTAT core (its two devices whose drains follow
+VDD are sized to stay in saturation). Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the
+PTAT bias over temperature, corners and both model libraries and checks its start-up
 (`reports/kuwen_ptat.md`). `make pga` runs the gain-stage benches at the CI cases plus a 30-copy
 Monte Carlo per code (1, 16, 31) against `spec/kuwen_pga.yaml`, and writes
 `build/spec/kuwen_pga.json` and `reports/kuwen_pga_signoff.md`; `make pga-full` does every corner
 and temperature, all 31 codes and 100 copies per code.
 
-## Layout (issue 5, begun)
+## Layout, verification and post-layout
 
-Python writes Magic Tcl, one generator per cell under `kuwen/layout/`; devices come from the kit's
-generators (`magic::gencell sky130::...`). Laid out so far: `kuwen_cl20p`, the 20 pF hold capacitor
-(16 `cap_mim_m3_1` squares, side from `kuwen/benches.py`, pins TOP and BOT;
-`reports/kuwen_cl20p_layout.png`). `make layout` writes `build/layout/<cell>.gds`; `make drc` reads
-that GDS back and runs Magic `drc(full)` and the kit's `sky130A_mr.drc` with feol and beol
-(`build/drc/`); `make lvs` extracts the GDS in Magic and compares it in netgen with the kit's setup,
-passing only on "Circuits match uniquely." without property errors (`build/lvs/`);
-`make layout-faults` plants a MiM spacing cut, an open and a short on copies in `build/faults/`,
-and each must be caught. `kuwen_amp` and `kuwen_pga` are not laid out yet; extraction (`make pex`)
-and post-layout benches do not exist yet.
+Python writes Magic Tcl, one generator per cell under `kuwen/layout/`; every device comes from the
+kit's generators (`magic::gencell sky130::...`), sizes from the same Hdl21 module or parameter file as
+the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
+
+| cell | generator | what it is | DRC (Magic / KLayout) | LVS | rules |
+|---|---|---|---|---|---|
+| `kuwen_amp` | `amp_layout.py` over `rows.py` | the whole amplifier, Cm as a 3 x 3 MiM array; 0.0298 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
+| `kuwen_pga_bank` | `cap_bank.py` | the gain stage's 31-unit input bank and 2-unit Cf, 3 x 11 common-centroid core, dummy ring | 0 / 0 | match, sizes | bank groups' centroids coincide |
+| `kuwen_cl20p` | `cl_hold.py` | the 20 pF hold capacitor | 0 / 0 | match, sizes | - |
+
+- `rows.py` places kit MOS units (one finger, own tap ring) in rows; every terminal rises on metal2 to
+  one metal3 track per net in the channel above its row; nets leaving a row run on metal4 trunks,
+  where the pins are labelled in the schematic's order. One row per channel and one direction per
+  metal make it clean by construction, which both decks confirm.
+- Input pair: three rows of four, `BABA / ADBD / ABBA` (M1 = A, M2 = B, D dummy), a dummy at each end
+  and a dummy row above and below; the first stage (pair, tail, mirror) sits inside a p-tap ring.
+- `make drc`: Magic `drc(full)` and `sky130A_mr.drc` with feol and beol, on the GDS read back.
+  `make lvs`: Magic extraction of the GDS, netgen with the kit's setup; pass only on "Circuits match
+  uniquely." without property errors. The layout's dummies are added to the schematic netlist LVS uses.
+- `make rules` (`rules.py`): flattens and extracts the GDS in Magic, so every device comes with its
+  position and nets, and checks the pair's centroids (0.000 um apart), dummies on every side, one
+  closed tap ring (KLayout, holes of the merged tap layer) around the whole first stage, and the
+  bank groups' centroids.
+- `make pex` writes `build/pex/kuwen_amp.rcx.spice` (same subcircuit name and pins): flattened Magic
+  extraction with `extract do resistance`, `extresist`, `ext2spice extresist on`, cthresh and rthresh 0.
+  Three written choices, in `kuwen/layout/pex.py`: VDD/VSS are not resistively extracted (ideal bench
+  sources; 25 000 tap-ring resistors took one bench to 10 GB); coupling capacitance is off, because
+  Magic 8.3.629 extracts each transistor's poly over diffusion as a gate-drain coupling capacitor
+  (988 fF on one pair unit; it halved the GBW), so wire capacitance goes to substrate; and the
+  substrate capacitance that `extresist` drops on resistive nets is put back, lumped.
+- `make postlayout` runs the amplifier's benches at the CI cases and its 30-sample Monte Carlo on the
+  extracted netlist (`view: rcx` records in `build/spec/kuwen_amp.json`) and writes
+  `reports/kuwen_amp_postlayout.md`, schematic and extracted side by side: every row passes
+  (GBW 272.3 kHz, PM 63.1 deg, THD -87.6 dB at tt 27 C; offset sigma 1.07 mV). Benches use the KLU
+  solver (2.7x faster on extracted netlists; not for `.noise`, which ngspice 45 lacks under KLU),
+  and extracted decks run no more at once than free memory allows (2.5 GB each).
+- `make layout-faults` / `make faults`: see below. `make datasheet` writes `docs/kuwen_amp.md` and
+  `docs/kuwen_pga.md` (min/typ/max over corners and Monte Carlo, schematic and extracted columns,
+  brief's figure); `make cace` writes `cace/<cell>.yaml` in the CACE 5.2 datasheet format, which a
+  test loads with the `cace` package (2.13.0).
+
+Not done yet (issue 5): the `kuwen_pga` top cell (PTAT, VCM network, switches and pseudo-resistors
+around `kuwen_amp` and `kuwen_pga_bank`), hence its extraction and post-layout benches.
+
+## Planted faults
+
+`make faults` applies each to a copy in `build/faults/` and prints fault, check, caught:
+Cm at a quarter of the stability bound (PM row), output device ML at a quarter width (PM or GBW),
+the 16x bank group cut in the gain-stage netlist (gain-step row), hold cap and bank MiM spacing cuts
+(DRC), the guard ring removed (layout rules), M5A drawn 0.1 um longer (LVS property error), INP and
+INN shorted and the IBIAS trunk opened (LVS), the 16x bank group's vias removed in layout (LVS), and
+the hold cap's open and short (LVS). `make test` runs the same fault functions.
 
 ## CI time
 
