@@ -5,12 +5,12 @@ PY     := .venv/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY)
 STAMP  := .venv/.installed
 
-.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full layout drc lvs rules pex postlayout datasheet cace layout-faults test clean help
+.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full layout drc lvs rules pex postlayout postlayout-pga datasheet cace layout-faults test clean help
 
 RES    := build/results
 FLOW   := $(RUN) -m kuwen.flow
 
-all: setup tools gmid hand milestone layout check pga drc lvs rules postlayout datasheet
+all: setup tools gmid hand milestone layout check pga drc lvs rules postlayout postlayout-pga datasheet
 	@echo "== done: reports/sizing.md, hand_model.md, milestone1.md, kuwen_amp_signoff.md, kuwen_pga_signoff.md,"
 	@echo "   kuwen_amp_postlayout.md, build/drc, build/lvs, build/rules, build/pex =="
 
@@ -22,6 +22,7 @@ help:
 	@echo "make rules      layout rule script: guard ring closed, input pair and banks common-centroid"
 	@echo "make pex        R+C extraction of the written GDS: build/pex/<cell>.rcx.spice"
 	@echo "make postlayout the amplifier's benches, Monte Carlo and checker on the extracted netlist"
+	@echo "make postlayout-pga  gain-stage benches with the extracted amplifier and bank (rest schematic)"
 	@echo "make datasheet  docs/kuwen_amp.md and docs/kuwen_pga.md from the checker's records"
 	@echo "make cace       cace/<cell>.yaml: each spec in the CACE 5.2 datasheet format"
 	@echo "make layout-faults  planted layout faults (MiM spacing, guard ring, size, open, short) must be caught"
@@ -131,6 +132,12 @@ postlayout: pex netlist
 	@$(RUN) -m kuwen.check --results $(RES)/rcx_kuwen_amp_ci.json --mc $(RES)/rcx_kuwen_amp_mc30.json \
 	  --view rcx --area $(RES)/layout_area_kuwen_amp.json; true
 	@$(RUN) -m kuwen.postlayout --cell kuwen_amp
+
+postlayout-pga: pex netlist
+	@$(RUN) -m kuwen.pga_partial
+	@$(RUN) -m kuwen.pga_signoff --cases ci --mc 0 --view rcx_amp_bank \
+	  --netlist build/pex/kuwen_pga.rcx_amp_bank.spice; true
+	@$(RUN) -m kuwen.postlayout --cell kuwen_pga --view rcx_amp_bank
 
 datasheet: setup
 	@$(RUN) -m kuwen.datasheet

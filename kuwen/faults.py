@@ -90,11 +90,36 @@ def run_pga_16x():
                 expect="gain_step_error", failed=failed, caught="gain_step_error" in failed)
 
 
+def run_bank_16x_layout():
+    """The 16x group opened in the bank's layout (its units' bottom-plate vias removed), extracted,
+    and put in the gain stage with the extracted amplifier: the gain-step row must fail."""
+    from kuwen import ngspice as ng
+    from kuwen import pga_benches, pga_partial
+    from kuwen.layout import flow as layout_flow
+    from kuwen.layout import cap_bank, pex
+    text = next(t for name, cell, chk, t in layout_flow._fault_cases() if "16x" in name and cell == cap_bank.CELL)
+    wd = BUILD / "faults" / "bank_open_16x"
+    gds = cap_bank.build(text, wd)["gds"]
+    bank = pex.run(gds, cap_bank.CELL, cap_bank.PINS, tag="fault_bank_open_16x")["netlist"]
+    amp = BUILD / "pex" / "kuwen_amp.rcx.spice"
+    if not amp.is_file():
+        from kuwen.layout import amp_layout
+        amp = pex.run(amp_layout.build()["gds"], amp_layout.CELL, amp_layout.PINS)["netlist"]
+    net = pga_partial.write(wd / "kuwen_pga.spice", amp=amp, bank=bank)
+    jobs = pga_benches.jobs_for(benches.Case(), net, "short", "fault_bank_open_16x", which=("pga_ac",))
+    vals = pga_benches.measure(ng.run_all(jobs)[0])
+    row = spec.rows(spec.load("kuwen_pga"))["gain_step_error"]
+    ok, _ = spec.judge(row, vals["gain_step_error"])
+    return dict(fault="bank_open_16x_layout",
+                what=f"16x group opened in the bank layout, extracted (gain step error {vals['gain_step_error']:.2f} dB)",
+                expect="gain_step_error", failed=[] if ok else ["gain_step_error"], caught=not ok)
+
+
 def main():
     """Every planted fault of the release: the amplifier's (spec rows), the gain stage's (spec rows)
     and the layouts' (DRC, LVS, layout rules), in one table."""
     from kuwen.layout import flow as layout_flow
-    res = run(sys.argv[1:] or None) + [run_pga_16x()]
+    res = run(sys.argv[1:] or None) + [run_pga_16x(), run_bank_16x_layout()]
     rows = [(r["fault"] + ": " + r["what"], "spec: " + r["expect"],
              ", ".join(r["failed"]) or "-", r["caught"]) for r in res]
     rows += [(name, check, "-", caught) for name, check, caught in layout_flow.faults()]

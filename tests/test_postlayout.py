@@ -24,3 +24,9 @@ def test_amp_meets_its_spec_after_extraction():
     bad = sorted((r["row"], r["corner"]) for r in recs if r["pass"] is False)
     assert not bad and rc == 0, bad
     assert postlayout.main(["--cell", "kuwen_amp"]) == 0
+
+
+def test_16x_opened_in_bank_layout_fails_the_extracted_gain_step():
+    from kuwen import faults
+    r = faults.run_bank_16x_layout()
+    assert r["caught"], r

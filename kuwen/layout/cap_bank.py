@@ -114,6 +114,21 @@ def tcl(side=None) -> str:
     rect("metal5", x_bar, PY + 640, x_bar + 800, R * PY + 1040)
     L.append(f"box {x_bar}i {PY + 640}i {x_bar + 800}i {PY + 1040}i\nlabel SUM c metal5\nport make\n"
              f"port index 1")
+    # p-tap ring around the whole bank, on VSS: the plates' capacitance to substrate returns to
+    # ground here (without it the extracted substrate is a floating node of its own)
+    rx0, ry0 = x_left - 700, min(bus_y.values()) - 500
+    rx1, ry1 = x_bar + 1500, top + 1400
+    for (a, b, c, d) in ((rx0, ry0, rx1, ry0 + 58), (rx0, ry1 - 58, rx1, ry1),
+                         (rx0, ry0, rx0 + 58, ry1), (rx1 - 58, ry0, rx1, ry1)):
+        for layer in ("psubdiff", "locali", "metal1"):
+            rect(layer, a, b, c, d)
+    for (a, b, c, d) in ((rx0 + 150, ry0 + 12, rx1 - 150, ry0 + 46), (rx0 + 150, ry1 - 46, rx1 - 150, ry1 - 12),
+                         (rx0 + 12, ry0 + 150, rx0 + 46, ry1 - 150), (rx1 - 46, ry0 + 150, rx1 - 12, ry1 - 150)):
+        rect("psubdiffcont", a, b, c, d)
+        rect("viali", a, b, c, d)
+    vy = bus_y["VSS"]
+    rect("metal2", rx0, vy - 40, x_left, vy + 40)
+    rect("via1", rx0 + 3, vy - 26, rx0 + 55, vy + 26)
     L += ["select top cell", "writeall force", f"gds write {CELL}.gds", ""]
     return "\n".join(L)
 

@@ -24,6 +24,44 @@ PEX = BUILD / "pex"
 SUPPLIES = ("VDD", "VSS")
 
 
+# Resistors under 1 ohm are merged after extraction (extraction itself keeps rthresh 0): the
+# smallest extracted pieces, down to 8 milliohm, sit in one matrix with the gain stage's
+# pseudo-resistors (about 1e14 ohm), 16 decades apart, beyond double precision. With them the
+# solver put the pseudo-resistor-biased input node at 0.58 V instead of 0.92 V (both KLU and the
+# sparse solver); merged, 0.9209 V as in the schematic. 1 ohm at these microamperes is microvolts.
+MERGE_BELOW = 1.0
+_NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+
+
+def _merge_below(text: str, floor: float) -> str:
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+
+    res = re.compile(r"^R\S* (\S+) (\S+) (\S+)\s*$")
+    for line in text.splitlines():
+        m = res.match(line)
+        if m and float(m.group(3)) < floor:
+            a, b = find(m.group(1)), find(m.group(2))
+            if a != b:
+                if _NODE_SUFFIX.search(a) and not _NODE_SUFFIX.search(b):
+                    a, b = b, a                  # keep the pin's own name
+                parent[b] = a
+    out = []
+    for line in text.splitlines():
+        m = res.match(line)
+        if m and float(m.group(3)) < floor:
+            continue
+        if line[:1] in ("R", "C", "X"):
+            t = line.split()
+            line = " ".join([t[0]] + [find(x) if "=" not in x else x for x in t[1:]])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def _restore_caps(text: str, ext: Path) -> str:
     """extresist replaces each resistive net by its resistor network and drops the net's
     capacitance to substrate on the way (its rnodes carry 0); the named nets that keep their
@@ -75,7 +113,7 @@ ext2spice -o {out.resolve()}
 """, wd, "pex")
     if not out.is_file():
         raise RuntimeError(f"Magic wrote no {out}; see {wd / 'pex.out'}")
-    text = _restore_caps(out.read_text(), wd / f"{cell}.ext")
+    text = _merge_below(_restore_caps(out.read_text(), wd / f"{cell}.ext"), MERGE_BELOW)
     out.write_text(text)
     m = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
     got = m.group(1).split() if m else []
