@@ -3,6 +3,7 @@
 Circuit and device roles: see kuwen/design.py.  Sizes come from params/kuwen_amp.yaml, written by
 `make gmid`; the layout generator reads the same file.
 """
+import os
 import copy
 
 import hdl21 as h
@@ -96,5 +97,8 @@ def netlist(module: h.Module, dest) -> str:
     h.netlist(module, buf, fmt="spice")
     text = buf.getvalue()
     dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text(text)
+    # atomic: a bench running meanwhile reads the old file or the new one, never half of one
+    tmp = dest.with_name(dest.name + f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(dest)
     return text

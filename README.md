@@ -89,7 +89,7 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 - `make postlayout` runs the amplifier's benches at the CI cases and its 30-sample Monte Carlo on the
   extracted netlist (`view: rcx` records in `build/spec/kuwen_amp.json`) and writes
   `reports/kuwen_amp_postlayout.md`, schematic and extracted side by side: every row passes
-  (GBW 272.3 kHz, PM 63.1 deg, THD -87.6 dB at tt 27 C; offset sigma 1.07 mV). Benches use the KLU
+  (GBW 272.3 kHz, PM 63.1 deg, THD -94.7 dB at tt 27 C; offset sigma 1.07 mV). Benches use the KLU
   solver (2.7x faster on extracted netlists; not for `.noise`, which ngspice 45 lacks under KLU),
   and extracted decks run no more at once than free memory allows (2.5 GB each).
 - `make layout-faults` / `make faults`: see below. `make datasheet` writes `docs/kuwen_amp.md` and
