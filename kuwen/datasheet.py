@@ -10,7 +10,7 @@ import json
 import sys
 import time
 
-from kuwen import BUILD, ROOT, spec
+from kuwen import BUILD, ROOT, spec, write_atomic
 from kuwen.signoff import _fmt
 
 DOCS = ROOT / "docs"
@@ -97,10 +97,7 @@ def main(argv=None):
         return 2
     DOCS.mkdir(exist_ok=True)
     for c, t in texts.items():
-        out = DOCS / f"{c}.md"
-        tmp = out.with_suffix(".tmp")
-        tmp.write_text(t)
-        tmp.replace(out)
+        out = write_atomic(DOCS / f"{c}.md", t)
         print(f"wrote {out}")
     return 0
 

@@ -3,15 +3,15 @@
 Circuit and device roles: see kuwen/design.py.  Sizes come from params/kuwen_amp.yaml, written by
 `make gmid`; the layout generator reads the same file.
 """
-import os
 import copy
+from pathlib import Path
 
 import hdl21 as h
 import sky130_hdl21 as sky
 import yaml
 from sky130_hdl21.primitives import primitives as prim
 
-from kuwen import ROOT
+from kuwen import ROOT, write_atomic
 
 PARAMS = ROOT / "params" / "kuwen_amp.yaml"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
@@ -96,9 +96,5 @@ def netlist(module: h.Module, dest) -> str:
     buf = io.StringIO()
     h.netlist(module, buf, fmt="spice")
     text = buf.getvalue()
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    # atomic: a bench running meanwhile reads the old file or the new one, never half of one
-    tmp = dest.with_name(dest.name + f".{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(dest)
+    write_atomic(Path(dest), text)      # a bench running meanwhile never reads half a netlist
     return text

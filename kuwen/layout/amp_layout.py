@@ -144,12 +144,7 @@ def tcl() -> str:
 
 
 def build(script=None, wd=None) -> dict:
-    wd = wd or magic.LAYOUT / CELL
-    out = magic.run(script or tcl(), wd, CELL)
-    gds = wd / f"{CELL}.gds"
-    if not gds.is_file():
-        raise RuntimeError(f"Magic wrote no {gds}; see {wd / (CELL + '.out')}\n{out[-2000:]}")
-    return {"cell": CELL, "gds": gds}
+    return magic.build_cell(CELL, script or tcl(), wd)
 
 
 def schematic_netlist(L=None) -> str:

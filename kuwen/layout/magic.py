@@ -25,3 +25,13 @@ def run(script: str, workdir: Path, name: str, timeout=900) -> str:
     out = p.stdout + p.stderr
     (workdir / f"{name}.out").write_text(out)
     return out
+
+
+def build_cell(cell: str, script: str, wd: Path | None = None) -> dict:
+    """Run a generator's script for `cell` in wd (default build/layout/<cell>/); the GDS it writes."""
+    wd = wd or LAYOUT / cell
+    out = run(script, wd, cell)
+    gds = wd / f"{cell}.gds"
+    if not gds.is_file():
+        raise RuntimeError(f"Magic wrote no {gds}; see {wd / (cell + '.out')}\n{out[-2000:]}")
+    return {"cell": cell, "gds": gds}

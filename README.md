@@ -79,26 +79,33 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
   position and nets, and checks the pair's centroids (0.000 um apart), dummies on every side, one
   closed tap ring (KLayout, holes of the merged tap layer) around the whole first stage, and the
   bank groups' centroids.
-- `make pex` writes `build/pex/kuwen_amp.rcx.spice` (same subcircuit name and pins): flattened Magic
-  extraction with `extract do resistance`, `extresist`, `ext2spice extresist on`, cthresh and rthresh 0.
-  Three written choices, in `kuwen/layout/pex.py`: VDD/VSS are not resistively extracted (ideal bench
-  sources; 25 000 tap-ring resistors took one bench to 10 GB); coupling capacitance is off, because
-  Magic 8.3.629 extracts each transistor's poly over diffusion as a gate-drain coupling capacitor
-  (988 fF on one pair unit; it halved the GBW), so wire capacitance goes to substrate; and the
-  substrate capacitance that `extresist` drops on resistive nets is put back, lumped.
+- `make pex` writes `build/pex/kuwen_amp.rcx.spice` and `build/pex/kuwen_pga_bank.rcx.spice` (same
+  subcircuit names and pins as the schematics): flattened Magic extraction with `extract do resistance`,
+  `extresist`, `ext2spice extresist on`, cthresh and rthresh 0. Four written choices, in
+  `kuwen/layout/pex.py`: VDD/VSS are not resistively extracted (ideal bench sources; 25 000 tap-ring
+  resistors took one bench to 10 GB); coupling capacitance is off, because Magic 8.3.629 extracts each
+  transistor's poly over diffusion as a gate-drain coupling capacitor (988 fF on one pair unit; it
+  halved the GBW), so wire capacitance goes to substrate; the substrate capacitance that `extresist`
+  drops on resistive nets is put back, lumped; and resistors under 1 ohm are merged afterwards (down to
+  8 milliohm, 16 decades from the gain stage's pseudo-resistors: the solver put the pseudo-resistor-fed
+  input at 0.58 V instead of 0.92 V, and the amplifier's THD read -87.6 dB instead of -94.7 dB).
 - `make postlayout` runs the amplifier's benches at the CI cases and its 30-sample Monte Carlo on the
   extracted netlist (`view: rcx` records in `build/spec/kuwen_amp.json`) and writes
   `reports/kuwen_amp_postlayout.md`, schematic and extracted side by side: every row passes
   (GBW 272.3 kHz, PM 63.1 deg, THD -94.7 dB at tt 27 C; offset sigma 1.07 mV). Benches use the KLU
   solver (2.7x faster on extracted netlists; not for `.noise`, which ngspice 45 lacks under KLU),
   and extracted decks run no more at once than free memory allows (2.5 GB each).
+- `make postlayout-pga` runs the gain stage's benches on `kuwen_pga` with the extracted amplifier and
+  the extracted bank and Cf, the PTAT, VCM network, switches and pseudo-resistors still schematic
+  (view `rcx_amp_bank`, `reports/kuwen_pga_postlayout.md`): all 36 records pass at the CI cases.
 - `make layout-faults` / `make faults`: see below. `make datasheet` writes `docs/kuwen_amp.md` and
   `docs/kuwen_pga.md` (min/typ/max over corners and Monte Carlo, schematic and extracted columns,
   brief's figure); `make cace` writes `cace/<cell>.yaml` in the CACE 5.2 datasheet format, which a
   test loads with the `cace` package (2.13.0).
 
-Not done yet (issue 5): the `kuwen_pga` top cell (PTAT, VCM network, switches and pseudo-resistors
-around `kuwen_amp` and `kuwen_pga_bank`), hence its extraction and post-layout benches.
+Not done yet (issue 5): the `kuwen_pga` top cell (PTAT with its `res_xhigh_po` and `pnp_05v5`, VCM
+network, switches and pseudo-resistors, around `kuwen_amp` and `kuwen_pga_bank`), hence the fully
+extracted gain stage (`view: rcx`) and its Monte Carlo.
 
 ## Planted faults
 
@@ -106,8 +113,9 @@ around `kuwen_amp` and `kuwen_pga_bank`), hence its extraction and post-layout b
 Cm at a quarter of the stability bound (PM row), output device ML at a quarter width (PM or GBW),
 the 16x bank group cut in the gain-stage netlist (gain-step row), hold cap and bank MiM spacing cuts
 (DRC), the guard ring removed (layout rules), M5A drawn 0.1 um longer (LVS property error), INP and
-INN shorted and the IBIAS trunk opened (LVS), the 16x bank group's vias removed in layout (LVS), and
-the hold cap's open and short (LVS). `make test` runs the same fault functions.
+INN shorted and the IBIAS trunk opened (LVS), the 16x bank group's vias removed in layout (LVS, and
+the gain-step row of the stage with that extracted bank), and the hold cap's open and short (LVS).
+`make test` runs the same fault functions.
 
 ## CI time
 
