@@ -119,8 +119,11 @@ the gain-step row of the stage with that extracted bank), and the hold cap's ope
 
 ## CI time
 
-`.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 bash .ci/run`), on 2026-12-16:
-`make test` took 377 s, creating the venv included (48 pass and one strict xfail: the PGA PSRR+ row). ngspice jobs run one thread each
+`.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 .ci/run`), on 2026-12-16 while
+other simulations ran on the machine's other cores: `make test` took 1262 s, creating the venv
+included, 59 tests passed. The test run ends with its stage times (time per test file): amplifier
+benches and Monte Carlo 153 s, PTAT bias 82 s, gain-stage benches and Monte Carlo 322 s, layout with
+DRC, LVS, rules and faults 102 s, extraction and post-layout benches 519 s. ngspice jobs run one thread each
 (`.spiceinit`: `set num_threads=1`); without it ngspice spreads OpenMP threads over every core of
 the machine whatever the affinity, and the same run was several times slower.
 
