@@ -68,11 +68,13 @@ def _bottom_plate_cap(side):
 
 
 def header(title, case: Case, netlist: Path, seed=None, klu=True):
-    # KLU: the extracted netlists carry thousands of parasitic nodes, where it is 2.7x faster than
-    # the default sparse solver (one swing bench: 27 s against 74 s); every view uses it alike.
-    # ngspice 45 has no noise analysis under KLU, so benches with .noise keep the sparse solver.
+    # KLU for extracted netlists only: with thousands of parasitic nodes it is 2.7x faster than the
+    # default sparse solver (one swing bench: 27 s against 74 s). Schematic benches keep the sparse
+    # solver: under KLU the gain stage's step bench at tt -20 C stopped at its falling edge
+    # (timestep too small at the PTAT core), and converged with the sparse solver.
+    # ngspice 45 has no noise analysis under KLU, so benches with .noise keep the sparse solver too.
     lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}"]
-    lines += [".options klu"] if klu else []
+    lines += [".options klu"] if klu and ".rcx" in Path(netlist).name else []
     lines.append(f".include {netlist}")
     if seed is not None:
         lines.append(f".option seed={seed}")

@@ -18,18 +18,18 @@ min / typ / max over every corner measured (typ: tt 27 C) and the Monte Carlo ro
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | supply_current | uA | <= 15 | - | 9.755 | 11.72 | 14.1 | 3 | pass | 9.755 | 11.73 | 14.1 | 3 | pass |
 | bias_current | uA | >= 0.35 and <= 0.75 | - | 0.454 | 0.5471 | 0.6613 | 3 | pass | 0.454 | 0.5471 | 0.6613 | 3 | pass |
-| gain_error | dB | <= 0.5 | - | 0.02678 | 0.02949 | 0.03223 | 3 | pass | 0.02783 | 0.03074 | 0.03366 | 3 | pass |
+| gain_error | dB | <= 0.5 | - | 0.02677 | 0.02948 | 0.03222 | 3 | pass | 0.02783 | 0.03074 | 0.03366 | 3 | pass |
 | gain_step_error | dB | <= 0.5 | - | 0.001343 | 0.00148 | 0.001649 | 3 | pass | 0.001341 | 0.001478 | 0.001647 | 3 | pass |
-| settling_1pct | us | <= 100 | <= 10 | 49.34 | 52.8 | 56.02 | 3 | pass | 50.6 | 54.14 | 57.42 | 3 | pass |
+| settling_1pct | us | <= 100 | <= 10 | 49.32 | 52.78 | 56 | 3 | pass | 50.6 | 54.14 | 57.42 | 3 | pass |
 | thd | dB | <= -50 | <= -50 | -95.16 | -94.18 | -85.92 | 3 | pass | -94.25 | -93.41 | -85.71 | 3 | pass |
 | output_swing_thd | dB | <= -40 | - | -87.19 | -84.98 | -76.28 | 3 | pass | -86.67 | -84.49 | -75.97 | 3 | pass |
 | noise_band | uV rms | <= 70 | - | 14.48 | 15.14 | 15.73 | 3 | pass | 15.06 | 15.76 | 16.37 | 3 | pass |
 | hp_corner | Hz | <= 2 | - | 0.1984 | 0.2017 | 1.479 | 3 | pass | 0.1983 | 0.2017 | 1.479 | 3 | pass |
-| lp_corner | kHz | >= 5 | - | 13.02 | 13.87 | 14.88 | 3 | pass | 12.73 | 13.54 | 14.55 | 3 | pass |
+| lp_corner | kHz | >= 5 | - | 13.03 | 13.88 | 14.89 | 3 | pass | 12.73 | 13.54 | 14.55 | 3 | pass |
 | psrr_plus_1k | dB | >= 50 | >= 50 | 52.4 | 52.72 | 53.07 | 3 | pass | 51.96 | 52.28 | 52.63 | 3 | pass |
 | output_dc | V | >= 0.8 and <= 1 | - | 0.8632 | 0.921 | 0.964 | 3 | pass | 0.8631 | 0.9206 | 0.9638 | 3 | pass |
-| gain_error_mc | dB | <= 0.5 | - | 0.04823 | 0.04823 | 0.04823 | 1 | pass | n/a | n/a | n/a | 0 | n/a |
-| output_offset_sigma | mV | <= 20 | - | 0.8966 | 0.8966 | 0.8966 | 1 | pass | n/a | n/a | n/a | 0 | n/a |
+| gain_error_mc | dB | <= 0.5 | - | 0.04743 | 0.04743 | 0.04743 | 1 | pass | n/a | n/a | n/a | 0 | n/a |
+| output_offset_sigma | mV | <= 20 | - | 0.9276 | 0.9276 | 0.9276 | 1 | pass | n/a | n/a | n/a | 0 | n/a |
 
 Corners and Monte Carlo sets in the records: ff_-20 (nfpf); mc tt_mm 30/code x codes 1,16,31 seeds 1-8; ss_85 (nsps); tt_27
 
