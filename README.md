@@ -45,14 +45,22 @@ mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 feedback, Cf = 2 Cu and a 5-bit binary input bank (gain n/2), pseudo-resistor DC feedback, a VCM of
 PTAT current through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and
 `kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). Every row of
-`spec/kuwen_pga.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`);
+`spec/kuwen_pga.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`), not yet at every corner (below);
 PSRR+ at 1 kHz, 52.4-53.1 dB against 50, was fixed in the PTAT core (its two devices whose drains follow
 VDD are sized to stay in saturation). Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the
 PTAT bias over temperature, corners and both model libraries and checks its start-up
 (`reports/kuwen_ptat.md`). `make pga` runs the gain-stage benches at the CI cases plus a 30-copy
 Monte Carlo per code (1, 16, 31) against `spec/kuwen_pga.yaml`, and writes
 `build/spec/kuwen_pga.json` and `reports/kuwen_pga_signoff.md`; `make pga-full` does every corner
-and temperature, all 31 codes and 100 copies per code.
+and temperature, all 31 codes and 100 copies per code (not completed this session: its full-form
+step decks take about 10 minutes each).
+
+At every corner and temperature with the short benches (`python -m kuwen.pga_signoff --cases full
+--form short --mc 100 --seed 1001 --view schematic_fullcorners`, 2026-12-16): 172 records pass and
+10 fail. **Failing:** at tt -20 C the benches' operating point finds the PTAT core off (IBIAS 0.2 pA,
+so every row of that case fails; the core alone starts at -20 C in its own operating point and from a
+supply ramp, `reports/kuwen_ptat.md`), and PSRR+ is 47.7 dB at ss -20 C and 41.7 dB at sf -20 C
+against 50. Open in issue 4.
 
 ## Layout, verification and post-layout
 
