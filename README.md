@@ -128,7 +128,7 @@ the gain-step row of the stage with that extracted bank), and the hold cap's ope
 ## CI time
 
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 .ci/run`), on 2026-12-16 while
-other simulations ran on the machine's other cores: `make test` took 1262 s, creating the venv
+other simulations ran on the machine's other cores: `make test` took 1273 s, creating the venv
 included, 59 tests passed. The test run ends with its stage times (time per test file): amplifier
 benches and Monte Carlo 153 s, PTAT bias 82 s, gain-stage benches and Monte Carlo 322 s, layout with
 DRC, LVS, rules and faults 102 s, extraction and post-layout benches 519 s. ngspice jobs run one thread each
