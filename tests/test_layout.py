@@ -17,13 +17,12 @@ def amp_gds():
     return amp_layout.build()["gds"]
 
 
-def test_hold_cap_is_drc_clean_on_both_decks(gds):
-    r = drc.run(gds, cl_hold.CELL)
+@pytest.mark.parametrize("fixture,mod", [("gds", cl_hold), ("amp_gds", amp_layout)])
+def test_cell_is_drc_clean_on_both_decks_and_matches_its_schematic(fixture, mod, request):
+    g = request.getfixturevalue(fixture)
+    r = drc.run(g, mod.CELL)
     assert (r["magic"], r["klayout"]) == (0, 0), r
-
-
-def test_hold_cap_matches_its_schematic(gds):
-    r = lvs.run(gds, cl_hold.CELL, cl_hold.schematic_netlist())
+    r = lvs.run(g, mod.CELL, mod.schematic_netlist())
     assert r["match"], r["report"]
 
 
@@ -31,16 +30,6 @@ def test_lvs_sees_a_wrong_size():
     wrong = cl_hold.schematic_netlist().replace(f"w={cl_hold.params()['side']}", "w=20.0", 1)
     r = lvs.run(cl_hold.build()["gds"], cl_hold.CELL, wrong, tag="wrong_size")
     assert not r["match"] and r["property_errors"]
-
-
-def test_amp_is_drc_clean_on_both_decks(amp_gds):
-    r = drc.run(amp_gds, amp_layout.CELL)
-    assert (r["magic"], r["klayout"]) == (0, 0), r
-
-
-def test_amp_matches_its_schematic_with_sizes(amp_gds):
-    r = lvs.run(amp_gds, amp_layout.CELL, amp_layout.schematic_netlist())
-    assert r["match"], r["report"]
 
 
 def test_amp_layout_rules(amp_gds):

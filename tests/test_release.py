@@ -1,7 +1,6 @@
 """Release views (issue 6): the CACE 5.2 datasheets load in the `cace` package and carry every spec
 row with our limits; the generated datasheet shows every row and refuses a cell without records."""
 import pytest
-import yaml
 
 from kuwen import ROOT, cace_export, datasheet, spec
 

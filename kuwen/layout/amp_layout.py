@@ -14,7 +14,7 @@ and a full row of dummies above and below. Dummies have every terminal on VDD (o
 import math
 
 from kuwen.gen import amp as amp_gen
-from kuwen.layout import lvs, magic, rows
+from kuwen.layout import magic, rows
 
 CELL = "kuwen_amp"
 PAIR_PATTERN = ("BABA", "ADBD", "ABBA")

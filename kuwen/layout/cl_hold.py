@@ -7,7 +7,7 @@ source as the benches (kuwen/benches.py: CL_SIDE, 1.25 pF each).
 import math
 
 from kuwen import benches
-from kuwen.layout import drc, lvs, magic
+from kuwen.layout import magic
 
 CELL = "kuwen_cl20p"
 

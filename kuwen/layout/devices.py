@@ -6,7 +6,6 @@ Coordinates are Magic internal units (5 nm), relative to the device's centre.
 """
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from kuwen.layout import magic
 

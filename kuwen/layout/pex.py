@@ -71,7 +71,6 @@ def _restore_caps(text: str, ext: Path) -> str:
     for m in re.finditer(r'^node "([^"]+)" \S+ (\S+)', ext.read_text(), re.M):
         caps[m.group(1).rstrip("#")] = float(m.group(2))          # attofarads
     have = set(re.findall(r"^C\S* (\S+) ", text, re.M)) | set(re.findall(r"^C\S* \S+ (\S+) ", text, re.M))
-    sub = re.search(r"^\.subckt \S+ ", text, re.M)
     extra = []
     for net, c in caps.items():
         if net in have or c <= 0:
