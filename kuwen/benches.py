@@ -74,6 +74,12 @@ def header(title, case: Case, netlist: Path, seed=None, klu=True):
     # (timestep too small at the PTAT core), and converged with the sparse solver.
     # ngspice 45 has no noise analysis under KLU, so benches with .noise keep the sparse solver too.
     lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}"]
+    # 200 gmin steps instead of ngspice's 10: with the default the gain stage's operating point at
+    # tt -20 C landed on a non-physical root of the res_xhigh_po model (its body resistance grows
+    # with |V| through the voltage coefficient, so its current saturates; the PTAT core's e2 sat at
+    # -1.9e8 V with the core off). With 200 steps every corner and temperature finds the running
+    # core; the bias_current row fails if one ever does not.
+    lines += [".option gminsteps=200"]
     lines += [".options klu"] if klu and ".rcx" in Path(netlist).name else []
     lines.append(f".include {netlist}")
     if seed is not None:
@@ -296,9 +302,19 @@ def measure_step(res):
 def measure_thd(res, cycles=4, harmonics=5):
     v = res["thd.dat"]["v(out_th)"]
     v = v[-(len(v) // cycles) * cycles:] if len(v) % cycles else v
-    spec = np.abs(np.fft.rfft(v - v.mean())) / len(v) * 2
-    fund = spec[cycles]
-    h = [spec[cycles * k] for k in range(2, harmonics + 1)]
+    # Least-squares fit of the fundamental, its harmonics, an offset and a straight line, over the
+    # coherent window (IEEE 1057 style). The line takes the baseline drift of a stage whose DC is
+    # held by pseudo-resistors: at -20 C their time constant is seconds and OUT still moves by
+    # millivolts per millisecond; in a plain FFT that ramp leaks into every harmonic bin (14 mV over
+    # the window read as THD -52 dB at ff -20 C). Without drift the fit equals the FFT's bins.
+    n = np.arange(len(v))
+    ph = 2 * np.pi * cycles * n / len(v)
+    cols = [np.ones_like(ph), n / len(v)]
+    for k in range(1, harmonics + 1):
+        cols += [np.cos(k * ph), np.sin(k * ph)]
+    coef = np.linalg.lstsq(np.stack(cols, axis=1), v, rcond=None)[0]
+    amp = [math.hypot(coef[2 * k], coef[2 * k + 1]) for k in range(1, harmonics + 1)]
+    fund, h = amp[0], amp[1:]
     return {"thd": 20 * math.log10(math.sqrt(sum(x * x for x in h)) / fund),
             "thd_vpp": 2 * fund,
             "thd_harmonics_db": [20 * math.log10(x / fund) for x in h]}

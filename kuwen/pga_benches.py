@@ -27,6 +27,19 @@ def stage(tag, case, vin, out, code, vdd_ac=0, load=True):
     L = [f"vdd_{tag} vdd_{tag} 0 dc {case.vdd} ac {vdd_ac}"]
     L += [f"vg{k}_{tag} g{k}_{tag} 0 dc {case.vdd if b else 0}" for k, b in enumerate(bits)]
     L.append(f"xp_{tag} vdd_{tag} 0 {vin} {out} " + " ".join(f"g{k}_{tag}" for k in range(5)) + f" {CELL}")
+    # First guess of the operating point. The summing node, the filtered VCM and the pseudo-resistor
+    # taps have DC paths only through pseudo-resistors, 1e14 ohm and more at -20 C, weaker than the
+    # solver's own gmin shunts: from an all-zero guess ngspice found a gmin-made latched state (OUT
+    # at VDD, the summing node at 0 V) and, in the PTAT core, a non-physical root of the
+    # res_xhigh_po voltage coefficient (e2 at -1.9e8 V). A nodeset only starts Newton there; the
+    # solution still satisfies the whole circuit, and the PTAT's own start-up from a supply ramp
+    # is checked without any guess (make bias).
+    # Every analysis after the first starts from `reset` (deck_ac, deck_mc): a second operating point
+    # that started from the first one's solution fell into the latched state at ss -20 C.
+    x = f"xp_{tag}"
+    L.append(".nodeset " + " ".join(f"v({x}.{n})={VCM}" for n in ("sum", "vcmf", "pr1", "pr2", "pr3"))
+             + f" v({out})={VCM} v({x}.xxbias.e2)=0.7 v({x}.xxbias.rtop)=0.75 v({x}.xxbias.ng)=1.3"
+             f" v({x}.xxbias.pg)=1.1")
     if load:
         L += [f"xcl_{tag}_{i} {out} 0 sky130_fd_pr__cap_mim_m3_1 w={benches.CL_SIDE} l={benches.CL_SIDE}"
               for i in range(benches.CL_UNITS)]
@@ -43,7 +56,7 @@ def deck_ac(case, netlist, form="short"):
     bias_dev = "@m.xp_c31.xxbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"
     L += [".control", ng.WRDATA_OPTS.strip(), "save all " + bias_dev, "op",
           f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", "let vout = v(out_c31)",
-          "wrdata pga_op.dat idd ibias vout", "ac dec 20 0.01 10meg"]
+          "wrdata pga_op.dat idd ibias vout", "reset", "ac dec 20 0.01 10meg"]
     L += [f"let g{n} = db(v(out_c{n}))" for n in codes]
     L += ["let gps = db(v(out_ps))", f"wrdata pga_ac.dat {names} gps", ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_op.dat", "pga_ac.dat"]
@@ -154,7 +167,7 @@ def deck_mc(case, netlist, n, seed):
         L += [f"vin_{t} in_{t} 0 dc {VCM} ac 1"] + stage(t, case, f"in_{t}", f"out_{t}", code, load=False)
     L += [".control", ng.WRDATA_OPTS.strip(), "op"]
     L += [f"let o_{t} = v(out_{t}) - v(xp_{t}.vcm)" for t in tags]
-    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "ac lin 1 1k 1k"]
+    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac lin 1 1k 1k"]
     L += [f"let a_{t} = db(v(out_{t}))" for t in tags]
     L += ["wrdata pga_mc_ac.dat " + " ".join(f"a_{t}" for t in tags), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_mc_op.dat", "pga_mc_ac.dat"]

@@ -104,3 +104,20 @@ def test_flow_rejects_bad_input(netlists):
     assert flow.main(["sim", "--cases", "xx_27"]) == 2
     assert flow.main(["mc", "--samples", "0"]) == 2
     assert flow.main(["sim", "--netlist", "/nonexistent.spice"]) == 2
+
+
+def test_thd_fit_reads_known_harmonics_through_a_drift():
+    """Synthetic window: 4 cycles of 0.4 V with -60 dB second and -70 dB third harmonic, riding a
+    14 mV ramp (the pseudo-resistor drift at -20 C). The fit must read the harmonics, not the ramp;
+    a plain FFT of the same window reads it more than 2 dB worse (the ramp's leakage)."""
+    import numpy as np
+    n = 4000
+    ph = 2 * np.pi * 4 * np.arange(n) / n
+    a2, a3 = 0.4 * 10 ** (-60 / 20), 0.4 * 10 ** (-70 / 20)
+    v = 0.9 + 0.4 * np.sin(ph) + a2 * np.sin(2 * ph + 0.3) + a3 * np.cos(3 * ph) + 0.014 * np.arange(n) / n
+    m = benches.measure_thd({"thd.dat": {"v(out_th)": v}})
+    assert m["thd"] == pytest.approx(10 * np.log10(10 ** -6 + 10 ** -7), abs=0.05)
+    assert m["thd_harmonics_db"][0] == pytest.approx(-60, abs=0.05)
+    assert m["thd_vpp"] == pytest.approx(0.8, rel=1e-4)
+    fft = np.abs(np.fft.rfft(v - v.mean()))
+    assert 20 * np.log10(np.sqrt(sum(fft[4 * k] ** 2 for k in range(2, 6))) / fft[4]) > m["thd"] + 2

@@ -25,6 +25,19 @@ def test_gain_per_code_and_pass_band(net):
     assert v["output_dc"] == pytest.approx(0.9, abs=0.1)
 
 
+def test_cold_operating_point_is_the_running_stage(net):
+    """tt -20 C: the case whose operating point landed with the PTAT core off (e2 at -1.9e8 V)
+    and then, in the analysis after it, latched with OUT at VDD. Bias on, gain per code right,
+    and supply ripple held off the output."""
+    job = pb.jobs_for(benches.Case("tt", -20.0), net, "short", "pga_test_cold", ("pga_ac",))[0]
+    v = pb.measure(ng.run(job))
+    assert 0.35 < v["bias_current"] < 0.75
+    assert v["output_dc"] == pytest.approx(0.95, abs=0.05)
+    for n, g in v["gain_by_code"].items():
+        assert g == pytest.approx(pb.nominal_db(n), abs=0.25), n
+    assert v["psrr_plus_1k"] > 50
+
+
 def test_open_16x_bank_fails_the_gain_rows(net):
     faulty = BUILD / "faults" / "pga_open_16x" / "kuwen_pga.spice"
     faulty.parent.mkdir(parents=True, exist_ok=True)
