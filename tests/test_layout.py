@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, rules
+from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, ptat_layout, rules
 
 
 @pytest.fixture(scope="module")
@@ -17,13 +17,29 @@ def amp_gds():
     return amp_layout.build()["gds"]
 
 
-@pytest.mark.parametrize("fixture,mod", [("gds", cl_hold), ("amp_gds", amp_layout)])
+@pytest.fixture(scope="module")
+def ptat_gds():
+    return ptat_layout.build()["gds"]
+
+
+@pytest.mark.parametrize("fixture,mod", [("gds", cl_hold), ("amp_gds", amp_layout), ("ptat_gds", ptat_layout)])
 def test_cell_is_drc_clean_on_both_decks_and_matches_its_schematic(fixture, mod, request):
     g = request.getfixturevalue(fixture)
     r = drc.run(g, mod.CELL)
     assert (r["magic"], r["klayout"]) == (0, 0), r
     r = lvs.run(g, mod.CELL, mod.schematic_netlist())
     assert r["match"], r["report"]
+
+
+def test_ptat_pnp_and_resistor_survive_the_round_trip(ptat_gds):
+    """The GDS read back and extracted: nine pnp_05v5 units (1 on e1, 8 on e2) and the
+    res_xhigh_po at the schematic's length; a schematic with another length is told apart."""
+    r = lvs.run(ptat_gds, ptat_layout.CELL, ptat_layout.schematic_netlist(), tag="ptat_round_trip")
+    text = open(r["extracted"]).read()
+    rl = ptat_layout.pga_gen.load_params()["ptat"]["r"]["l"]
+    assert ptat_layout.round_trip(text) == {"pnp_units": [1, 8], "res_l": [rl]}
+    assert ptat_layout.check_round_trip(text) == []
+    assert ptat_layout.check_round_trip(text.replace(f" l={rl:g}", f" l={rl + 1:g}")) != []
 
 
 def test_lvs_sees_a_wrong_size():
@@ -71,7 +87,7 @@ def test_bank_arrangement_is_point_symmetric():
 
 def test_layout_faults_are_caught():
     rows = flow.faults()
-    assert len(rows) == 9
+    assert len(rows) == 11
     assert all(caught for _, _, caught in rows), rows
 
 

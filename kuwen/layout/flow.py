@@ -11,9 +11,9 @@ import subprocess
 import sys
 
 from kuwen import BUILD, ROOT, pdk
-from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, lvs, pex, rules
+from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, lvs, pex, ptat_layout, rules
 
-CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_hold}
+CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_hold, "kuwen_ptat": ptat_layout}
 # what the layout rule script checks in each cell
 RULES = {"kuwen_amp": dict(pair=True),
          "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS}))}
@@ -51,6 +51,10 @@ def _fault_cases():
     inn = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INN", amp)
     x0, x1 = sorted((int(inp.group(1)), int(inn.group(1))))
     y = int(inp.group(2))
+    ptat = ptat_layout.tcl()
+    rl = re.search(rf"gencell sky130::{ptat_layout.RES} \S+ l (\S+) ", ptat)
+    e1 = re.search(r"# e1 exit\nbox (\d+)i (\d+)i", ptat)
+    ex, ey = int(e1.group(1)) + 40, int(e1.group(2)) + 40
     return [
         # a square of the array overlapping its neighbour's spacing: capm spacing rules
         ("hold cap: MiM spacing cut (a square's capm widened into the gap to its neighbour)", "kuwen_cl20p",
@@ -79,6 +83,13 @@ def _fault_cases():
          _edit(amp, "select top cell\nwriteall", f"box {x0}i {y - 40}i {x1 + 80}i {y + 40}i\npaint metal4\n"
                     "select top cell\nwriteall")),
         ("amp: net opened (the IBIAS trunk removed)", "kuwen_amp", "lvs", _edit(amp, ibias, "")),
+        # netgen compares the kit's resistor only as a black box: the round-trip check sees the size
+        ("ptat: res_xhigh_po drawn 2 um longer", "kuwen_ptat", "round-trip",
+         _edit(ptat, rl.group(0), rl.group(0).replace(f" l {rl.group(1)} ", f" l {float(rl.group(1)) + 2:g} "))),
+        ("ptat: Q1's emitter shorted to Q2's (metal2 from the centre unit to the array's e2 line)",
+         "kuwen_ptat", "lvs", _edit(ptat, "select top cell\nwriteall",
+                                    f"box {ex - ptat_layout.P}i {ey - 40}i {ex}i {ey + 40}i\npaint metal2\n"
+                                    "select top cell\nwriteall")),
     ]
 
 
@@ -93,6 +104,9 @@ def faults():
             caught = not drc.run(gds, cell, tag=f"fault_{i}")["clean"]
         elif check == "rules":
             caught = not rules.run(gds, cell, tag=f"fault_{i}", **RULES[cell])["clean"]
+        elif check == "round-trip":
+            r = lvs.run(gds, cell, mod.schematic_netlist(), tag=f"fault_{i}")
+            caught = bool(mod.check_round_trip(open(r["extracted"]).read()))
         else:
             r = lvs.run(gds, cell, mod.schematic_netlist(), tag=f"fault_{i}")
             # a size fault must show as a property error: the wiring is intact, only a size differs
@@ -139,6 +153,11 @@ def main(argv=None):
             r = lvs.run(gds, c, CELLS[c].schematic_netlist())
             print(f"{c}: LVS {'Circuits match uniquely' if r['match'] else 'FAILS'} ({r['report']})")
             bad += not r["match"]
+            # kit devices that netgen compares only as black boxes: count and size checked here
+            if hasattr(CELLS[c], "check_round_trip"):
+                diff = CELLS[c].check_round_trip(open(r["extracted"]).read())
+                print(f"{c}: pnp and resistor round trip " + ("; ".join(diff) if diff else "same devices, same sizes"))
+                bad += bool(diff)
         elif a.what == "rules":
             if c not in RULES:
                 continue

@@ -44,7 +44,9 @@ def run(gds: Path, cell: str, schematic_text: str, tag=None) -> dict:
     wd.mkdir(parents=True, exist_ok=True)
     schem = wd / f"{cell}.schematic.spice"
     schem.write_text(schematic_text)
-    res = compare(extract(gds, cell, wd), schem, cell, wd)
+    ext = extract(gds, cell, wd)
+    res = compare(ext, schem, cell, wd)
+    res["extracted"] = str(ext)
     (LVS / f"{tag or cell}.txt").write_text(
         f"{cell}: {'match' if res['match'] else 'NO MATCH'} (unique: {res['unique']}, property errors: "
         f"{res['property_errors']}); report {res['report']}\n")

@@ -114,10 +114,11 @@ def _assign_tracks(intervals):
     return out
 
 
-def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None) -> Layout:
+def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, trunks=()) -> Layout:
     """rows: bottom to top. ports: pin names (nets). trunk_order_last: nets whose trunks go
     rightmost, in that order (the capacitor array's nets). cap: optional callable that draws the
-    MiM array to the right of the trunks: cap(L, x0, y_top, trunk_x) -> None."""
+    MiM array to the right of the trunks: cap(L, x0, y_top, trunk_x) -> None. trunks: nets that get a
+    trunk even if they stay in one channel (devices drawn by `cap` join them there)."""
     L = Layout(cell)
     geo = devices.probe({(u.model, u.w, u.l) for r in rows for u in r.units})
     # horizontal placement: units left to right, GAP between tap rings
@@ -161,7 +162,7 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None) -> 
         ring_y1 = y
         y += 500
     top_all = y
-    trunk_nets = _channels(rows_pins, set(ports))
+    trunk_nets = _channels(rows_pins, set(ports)) | set(trunks)
     order = sorted(n for n in trunk_nets if n not in trunk_order_last) + [
         n for n in trunk_order_last if n in trunk_nets]
     x_trunk0 = right + 800
