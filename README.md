@@ -45,9 +45,10 @@ mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 feedback, Cf = 2 Cu and a 5-bit binary input bank (gain n/2), pseudo-resistor DC feedback, a VCM of
 PTAT current through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and
 `kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). Every row of
-`spec/kuwen_pga.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`), not yet at every corner (below);
-PSRR+ at 1 kHz, 52.4-53.1 dB against 50, was fixed in the PTAT core (its two devices whose drains follow
-VDD are sized to stay in saturation). Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the
+`spec/kuwen_pga.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`),
+and at every corner and temperature with the short benches (below). PSRR+ at 1 kHz is 82.1-84.4 dB
+at the CI cases against 50. It rests on two things: the PTAT core's two devices whose drains follow
+VDD are sized to stay in saturation, and INP's VCM filter capacitance equals INN's Cin + Cf. Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the
 PTAT bias over temperature, corners and both model libraries and checks its start-up
 (`reports/kuwen_ptat.md`). `make pga` runs the gain-stage benches at the CI cases plus a 30-copy
 Monte Carlo per code (1, 16, 31) against `spec/kuwen_pga.yaml`, and writes
@@ -56,11 +57,42 @@ and temperature, all 31 codes and 100 copies per code (not completed this sessio
 step decks take about 10 minutes each).
 
 At every corner and temperature with the short benches (`python -m kuwen.pga_signoff --cases full
---form short --mc 100 --seed 1001 --view schematic_fullcorners`, 2026-12-16): 172 records pass and
-10 fail. **Failing:** at tt -20 C the benches' operating point finds the PTAT core off (IBIAS 0.2 pA,
-so every row of that case fails; the core alone starts at -20 C in its own operating point and from a
-supply ramp, `reports/kuwen_ptat.md`), and PSRR+ is 47.7 dB at ss -20 C and 41.7 dB at sf -20 C
-against 50. Open in issue 4.
+--form short --mc 100 --seed 1001 --view schematic_fullcorners`, 2026-12-16): all 182 records
+pass at the 15 cases (tt/ss/ff/sf/fs at -20/27/85 C) and in the Monte Carlo with 100 copies per code.
+Worst cases:
+
+- PSRR+: 68.5 dB at sf -20 C.
+- Supply current: 14.63 uA at ff 85 C (limit 15).
+- THD: -81.7 dB at fs -20 C.
+- Settling: 55.8 us (our limit 100, brief 10).
+- Monte Carlo: offset sigma 1.0 mV, gain error 0.053 dB. Three changes since the run that
+failed 10 records:
+
+- **Operating point at cold corners.** At tt -20 C, ngspice's default gmin stepping landed on a
+  non-physical root of the `res_xhigh_po` model: its body resistance grows with |V| through the
+  voltage coefficient, so its current saturates, and the PTAT core's e2 sat at -1.9e8 V with the
+  core off. The summing node, the filtered VCM and the pseudo-resistor taps have DC paths only
+  through pseudo-resistors of 1e14 ohm and more at -20 C, weaker than the solver's own gmin shunts.
+  A second analysis that started from the first one's solution fell into a gmin-made latched state
+  (OUT at VDD). The benches now use 200 gmin steps, a `.nodeset` first guess on those nodes, and
+  `reset` between the operating point and the AC analysis (`kuwen/benches.py` `header`,
+  `kuwen/pga_benches.py` `stage`). The PTAT's start-up from a supply ramp is still checked
+  without any guess (`make bias`). A test holds tt -20 C.
+- **PSRR+ at cold corners: a circuit change.** The input pair's gate capacitance couples its tail,
+  which follows VDD, onto both inputs. INN sees Cin + Cf = 33 units at every code, but the
+  filtered VCM on INP had 20. With unequal impedances the ripple is differential. The filter is now
+  33 units (`params/kuwen_pga.yaml` `vcm.filter_units`), so the ripple is common-mode and
+  cancels. PSRR+ at code 31 went from 41.7 to 68.5 dB at sf -20 C and from 52.7 to 82.9 dB at tt 27 C.
+- **THD by a least-squares sine fit** (fundamental, four harmonics, offset and a straight line)
+  over the coherent window, for the amplifier and the gain stage (`benches.measure_thd`). At -20 C
+  the pseudo-resistor-held DC still drifts by millivolts per millisecond, and a plain FFT read
+  that ramp as THD -52 dB at ff -20 C. With the fit it reads -91 dB. A test on a synthetic window
+  with known harmonics and a ramp checks the fit.
+
+Known measurement limit: the `hp_corner` row reads 0.198 Hz at every corner up to 27 C. That figure
+is set by the solver's gmin (1e-12 S on every junction against Cf = 200 fF), not by the
+pseudo-resistors. With gmin 1e-14 the code-1 corner at tt 27 C falls to about 5 mHz. The row's
+limit (2 Hz) is met either way; the benches do not yet lower gmin.
 
 ## Layout, verification and post-layout
 
@@ -73,6 +105,7 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 | `kuwen_amp` | `amp_layout.py` over `rows.py` | the whole amplifier, Cm as a 3 x 3 MiM array; 0.0298 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
 | `kuwen_pga_bank` | `cap_bank.py` | the gain stage's 31-unit input bank and 2-unit Cf, 3 x 11 common-centroid core, dummy ring | 0 / 0 | match, sizes | bank groups' centroids coincide |
 | `kuwen_cl20p` | `cl_hold.py` | the 20 pF hold capacitor | 0 / 0 | match, sizes | - |
+| `kuwen_ptat` | `ptat_layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0117 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
 
 - `rows.py` places kit MOS units (one finger, own tap ring) in rows; every terminal rises on metal2 to
   one metal3 track per net in the channel above its row; nets leaving a row run on metal4 trunks,
@@ -111,8 +144,19 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
   brief's figure); `make cace` writes `cace/<cell>.yaml` in the CACE 5.2 datasheet format, which a
   test loads with the `cace` package (2.13.0).
 
-Not done yet (issue 5): the `kuwen_pga` top cell (PTAT with its `res_xhigh_po` and `pnp_05v5`, VCM
-network, switches and pseudo-resistors, around `kuwen_amp` and `kuwen_pga_bank`), hence the fully
+The kit has no parameterised pnp: `sky130_fd_pr__pnp_05v5_W0p68L0p68` is the kit's generator, and
+it places the kit's drawn device. The resistor comes from `sky130_fd_pr__res_xhigh_po_0p35`, the only
+width that generator offers, and Magic extracts it under that name. In the combined model library
+that device is the generic `res_xhigh_po` at w = 0.35 um, which the benches simulate. The LVS
+netlist therefore names it as drawn (`ptat_layout.schematic_netlist`). netgen compares both kit
+devices only as black boxes, by pins. So `make lvs` also reads the extraction for them and checks
+the number of pnp units on each emitter net and the resistor's length against the schematic
+(`ptat_layout.check_round_trip`). Two planted faults hold this: the resistor drawn 2 um longer,
+and Q1's emitter shorted to Q2's.
+
+Not done yet (issue 5): the `kuwen_pga` top cell (the VCM string with its `res_xhigh_po` and `pnp_05v5`,
+the switches, inverters and pseudo-resistors, and the decoupling and filter MiMs, around `kuwen_amp`,
+`kuwen_pga_bank` and `kuwen_ptat`), hence the fully
 extracted gain stage (`view: rcx`) and its Monte Carlo.
 
 ## Planted faults
