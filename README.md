@@ -65,8 +65,9 @@ Worst cases:
 - Supply current: 14.63 uA at ff 85 C (limit 15).
 - THD: -81.7 dB at fs -20 C.
 - Settling: 55.8 us (our limit 100, brief 10).
-- Monte Carlo: offset sigma 1.0 mV, gain error 0.053 dB. Three changes since the run that
-failed 10 records:
+- Monte Carlo: offset sigma 1.0 mV, gain error 0.053 dB.
+
+Three changes since the run that failed 10 records:
 
 - **Operating point at cold corners.** At tt -20 C, ngspice's default gmin stepping landed on a
   non-physical root of the `res_xhigh_po` model: its body resistance grows with |V| through the
