@@ -11,9 +11,10 @@ import subprocess
 import sys
 
 from kuwen import BUILD, ROOT, pdk
-from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, lvs, pex, ptat_layout, rules
+from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, lvs, pex, pga_layout, ptat_layout, rules, vcm_layout
 
-CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_hold, "kuwen_ptat": ptat_layout}
+CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_hold, "kuwen_ptat": ptat_layout,
+         "kuwen_vcmref": vcm_layout, "kuwen_pga": pga_layout}
 # what the layout rule script checks in each cell
 RULES = {"kuwen_amp": dict(pair=True),
          "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS}))}

@@ -83,16 +83,19 @@ def res_geometry(w, l):
     return bb, top
 
 
-def _pnp_array(L, ax, ay, pnp):
-    """3 x 3 array at (ax, ay), Q1 in the centre. Returns the centre emitter's position."""
-    q1 = [n for n, e in pnp if e == "e1"]
-    q2 = [n for n, e in pnp if e == "e2"]
-    if len(q1) != 1 or len(q2) != 8:
-        raise ValueError(f"the common-centroid array wants 1 + 8 pnp units, the schematic has {len(q1)} + {len(q2)}")
-    names = iter(q2)
-    for j in range(3):
-        for i in range(3):
-            name = q1[0] if (i, j) == (1, 1) else next(names)
+def pnp_array(L, ax, ay, outer, centre=None):
+    """n x n pnp_05v5 units at (ax, ay): the perimeter units (names in `outer`, all on one emitter
+    net, joined by a metal2 ring through their centres) and, for n = 3, one unit in the centre
+    (`centre`) whose emitter leaves on metal3. Bases and collectors are VSS. Returns n and the
+    centre position."""
+    n = 3 if centre else int(round((len(outer) + 4) / 4)) if len(outer) > 1 else 1
+    if (n == 3 and len(outer) != 8) or (n != 3 and len(outer) != n * n):
+        raise ValueError(f"a pnp array of {len(outer)} perimeter units and {'one' if centre else 'no'} centre "
+                         "is not square (1+8 or 2x2 units)")
+    names = iter(outer)
+    for j in range(n):
+        for i in range(n):
+            name = centre if centre and (i, j) == (1, 1) else next(names)
             x, y = ax + i * P, ay + j * P
             L.tcl.append(f"box {x}i {y}i {x}i {y}i\nmagic::gencell sky130::{PNP} {name}\n"
                          f"select cell {name}\nmove to {x}i {y}i\nselect clear")
@@ -101,28 +104,39 @@ def _pnp_array(L, ax, ay, pnp):
                 L.rect("locali", x + bx0, y + 380, x + bx1, y + 416)
             L.sq("via1", x + E, y + E, rows.V1)
             L.sq("metal2", x + E, y + E, 100)
+    last = (n - 1) * P
     # collector taps of neighbours joined across the 0.28 um gaps: one tap grid, no p+ implant notches
-    for k in (1, 2):
-        L.rect("psubdiff", ax + k * P - 60, ay, ax + k * P + 86, ay + 2 * P + 796)
-        L.rect("psubdiff", ax, ay + k * P - 60, ax + 2 * P + 796, ay + k * P + 86)
-    # Q2 emitters: metal2 ring through the eight outer centres
-    for a, b, c, d in ((E, E, 2 * P + E, E), (E, 2 * P + E, 2 * P + E, 2 * P + E),
-                       (E, E, E, 2 * P + E), (2 * P + E, E, 2 * P + E, 2 * P + E)):
+    for k in range(1, n):
+        L.rect("psubdiff", ax + k * P - 60, ay, ax + k * P + 86, ay + last + 796)
+        L.rect("psubdiff", ax, ay + k * P - 60, ax + last + 796, ay + k * P + 86)
+    # perimeter emitters: metal2 ring through their centres
+    for a, b, c, d in ((E, E, last + E, E), (E, last + E, last + E, last + E),
+                       (E, E, E, last + E), (last + E, E, last + E, last + E)):
         L.rect("metal2", ax + a - 40, ay + b - 40, ax + c + 40, ay + d + 40)
     # VSS: metal1 on the bottom row's collector band and up every unit's left collector band, so
     # each base and collector has a metal path to VSS (not only through the substrate)
-    L.rect("metal1", ax + 20, ay + 14, ax + 2 * P + 776, ay + 72)
-    for i in range(3):
+    L.rect("metal1", ax + 20, ay + 14, ax + last + 776, ay + 72)
+    for i in range(n):
         for off in (100, 300, 480, 680):
             L.sq("viali", ax + i * P + off, ay + 43, 34)
-        L.rect("metal1", ax + i * P + 40, ay + 14, ax + i * P + 112, ay + 2 * P + 782)
-        for j in range(3):
+        L.rect("metal1", ax + i * P + 40, ay + 14, ax + i * P + 112, ay + last + 782)
+        for j in range(n):
             for yo in (200, 400, 600):
                 L.sq("viali", ax + i * P + 77, ay + j * P + yo, 34)
     cx, cy = ax + P + E, ay + P + E
-    L.sq("metal2", cx, cy, 100)
-    L.sq("via2", cx, cy, rows.V2)
-    return cx, cy
+    if centre:
+        L.sq("metal2", cx, cy, 100)
+        L.sq("via2", cx, cy, rows.V2)
+    return n, (cx, cy)
+
+
+def _pnp_array(L, ax, ay, pnp):
+    """The PTAT's 3 x 3 array, Q1 in the centre. Returns the centre emitter's position."""
+    q1 = [n for n, e in pnp if e == "e1"]
+    q2 = [n for n, e in pnp if e == "e2"]
+    if len(q1) != 1 or len(q2) != 8:
+        raise ValueError(f"the common-centroid array wants 1 + 8 pnp units, the schematic has {len(q1)} + {len(q2)}")
+    return pnp_array(L, ax, ay, q2, q1[0])[1]
 
 
 def layout(m=None):
