@@ -16,13 +16,13 @@ all: setup tools gmid hand milestone layout check pga drc lvs rules postlayout p
 
 help:
 	@echo "make            set up .venv, check tools, run gmid, hand, milestone"
-	@echo "make layout     Magic layouts: kuwen_amp, kuwen_pga_bank (gain-stage cap bank), kuwen_cl20p (20 pF hold cap)"
+	@echo "make layout     Magic layouts: kuwen_amp, kuwen_pga_bank, kuwen_cl20p (20 pF hold cap), kuwen_ptat, kuwen_vcmref, kuwen_pga (the whole stage)"
 	@echo "make drc        Magic drc(full) and KLayout sky130A_mr.drc (feol, beol) on the written GDS"
 	@echo "make lvs        Magic extraction of the GDS against the schematic netlist in netgen"
 	@echo "make rules      layout rule script: guard ring closed, input pair and banks common-centroid"
 	@echo "make pex        R+C extraction of the written GDS: build/pex/<cell>.rcx.spice"
 	@echo "make postlayout the amplifier's benches, Monte Carlo and checker on the extracted netlist"
-	@echo "make postlayout-pga  gain-stage benches with the extracted amplifier and bank (rest schematic)"
+	@echo "make postlayout-pga  gain-stage benches and Monte Carlo on the whole extracted kuwen_pga"
 	@echo "make datasheet  docs/kuwen_amp.md and docs/kuwen_pga.md from the checker's records"
 	@echo "make cace       cace/<cell>.yaml: each spec in the CACE 5.2 datasheet format"
 	@echo "make layout-faults  planted layout faults (MiM spacing, guard ring, size, open, short) must be caught"
@@ -134,10 +134,8 @@ postlayout: pex netlist
 	@$(RUN) -m kuwen.postlayout --cell kuwen_amp
 
 postlayout-pga: pex netlist
-	@$(RUN) -m kuwen.pga_partial
-	@$(RUN) -m kuwen.pga_signoff --cases ci --mc 0 --view rcx_amp_bank \
-	  --netlist build/pex/kuwen_pga.rcx_amp_bank.spice; true
-	@$(RUN) -m kuwen.postlayout --cell kuwen_pga --view rcx_amp_bank
+	@$(RUN) -m kuwen.pga_signoff --cases ci --mc 30 --view rcx --netlist build/pex/kuwen_pga.rcx.spice; true
+	@$(RUN) -m kuwen.postlayout --cell kuwen_pga --view rcx
 
 datasheet: setup
 	@$(RUN) -m kuwen.datasheet

@@ -67,19 +67,21 @@ def _bottom_plate_cap(side):
     return ca * s * s + cf * 4 * s
 
 
-def header(title, case: Case, netlist: Path, seed=None, klu=True):
+def header(title, case: Case, netlist: Path, seed=None, klu=True, gminsteps=False):
     # KLU for extracted netlists only: with thousands of parasitic nodes it is 2.7x faster than the
     # default sparse solver (one swing bench: 27 s against 74 s). Schematic benches keep the sparse
     # solver: under KLU the gain stage's step bench at tt -20 C stopped at its falling edge
     # (timestep too small at the PTAT core), and converged with the sparse solver.
     # ngspice 45 has no noise analysis under KLU, so benches with .noise keep the sparse solver too.
     lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}"]
-    # 200 gmin steps instead of ngspice's 10: with the default the gain stage's operating point at
-    # tt -20 C landed on a non-physical root of the res_xhigh_po model (its body resistance grows
-    # with |V| through the voltage coefficient, so its current saturates; the PTAT core's e2 sat at
-    # -1.9e8 V with the core off). With 200 steps every corner and temperature finds the running
-    # core; the bias_current row fails if one ever does not.
-    lines += [".option gminsteps=200"]
+    # Gain-stage benches find their operating point by source stepping alone (gminsteps=0). With
+    # ngspice's default gmin stepping the stage at tt -20 C landed on a non-physical root of the
+    # res_xhigh_po model: its body resistance grows with |V| through the voltage coefficient, so its
+    # current saturates, and the PTAT core's e2 sat at -1.9e8 V with the core off. 200 spice3 gmin
+    # steps found the running core but left a leak on every node in the transient after it (OUT of
+    # the extracted amplifier's THD bench ramped to the rail within 2 ms). Source stepping finds the
+    # running core at every corner and temperature; the bias_current row fails if it ever does not.
+    lines += [".option gminsteps=0"] if gminsteps else []
     lines += [".options klu"] if klu and ".rcx" in Path(netlist).name else []
     lines.append(f".include {netlist}")
     if seed is not None:
@@ -303,10 +305,12 @@ def measure_thd(res, cycles=4, harmonics=5):
     v = res["thd.dat"]["v(out_th)"]
     v = v[-(len(v) // cycles) * cycles:] if len(v) % cycles else v
     # Least-squares fit of the fundamental, its harmonics, an offset and a straight line, over the
-    # coherent window (IEEE 1057 style). The line takes the baseline drift of a stage whose DC is
-    # held by pseudo-resistors: at -20 C their time constant is seconds and OUT still moves by
-    # millivolts per millisecond; in a plain FFT that ramp leaks into every harmonic bin (14 mV over
-    # the window read as THD -52 dB at ff -20 C). Without drift the fit equals the FFT's bins.
+    # coherent window (IEEE 1057 style). Without drift the fit equals the FFT's bins. The line takes
+    # a slow baseline drift, which a plain FFT spreads into every harmonic bin: a stage whose DC is
+    # held by pseudo-resistors settles for seconds. (A 14 mV ramp over the window read as THD
+    # -52 dB at ff -20 C. That ramp came from the solver: with gminsteps set, ngspice left a
+    # conductance on every node in the transient. The transient benches no longer set it; see
+    # header.)
     n = np.arange(len(v))
     ph = 2 * np.pi * cycles * n / len(v)
     cols = [np.ones_like(ph), n / len(v)]

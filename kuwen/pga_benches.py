@@ -3,6 +3,7 @@ THD, Monte Carlo of gain and output offset.  Same conventions as kuwen/benches.p
 stage has its own supply and bits, drives a 20 pF MiM hold capacitor, and bench sources are ideal.
 """
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +23,33 @@ def nominal_db(n):
     return 20 * math.log10(n / 2)
 
 
-def stage(tag, case, vin, out, code, vdd_ac=0, load=True):
+GUESS = {"sum": VCM, "vcmf": VCM, "pr1": VCM, "pr2": VCM, "pr3": VCM,
+         "ptat/e2": 0.7, "ptat/rtop": 0.75, "ptat/ng": 1.3, "ptat/pg": 1.1}
+
+
+def names_of(netlist):
+    """Where the benches find the nodes they set first guesses on (GUESS) and the PTAT's IBIAS
+    output device. In the schematic (and the partly extracted view) the PTAT is instance XBIAS with
+    MP3 inside. In the flattened extraction of the whole stage the nets keep their layout labels
+    (the PTAT's under Xkuwen_ptat), split into pieces .tN/.nN by extresist where they are
+    resistive; the output device is the w = 8 / l = 8 lvt pfet whose drain is the net ibias."""
+    text = Path(netlist).read_text()
+    if "Xkuwen_ptat." not in text:
+        return {"nodes": {k: k.replace("ptat/", "xxbias.") for k in GUESS}, "bias": "xxbias.xmp3"}
+    nodes = {}
+    for k in GUESS:
+        n = k.replace("ptat/", "Xkuwen_ptat.")
+        m = re.search(rf"(?<= ){re.escape(n)}(?:\.[tn]\d+)?(?= |$)", text, re.M)
+        if not m:
+            raise RuntimeError(f"{netlist}: no node {n} (is the net labelled in the layout?)")
+        nodes[k] = m.group(0).lower()
+    m = re.search(r"^(X\S+) ibias(?:\.\S+)? \S+ VDD VDD sky130_fd_pr__pfet_01v8_lvt .*w=8 l=8", text, re.M)
+    if not m:
+        raise RuntimeError(f"{netlist}: no PTAT output device found (lvt pfet, drain on ibias)")
+    return {"nodes": nodes, "bias": m.group(1).lower()}
+
+
+def stage(tag, case, vin, out, code, vdd_ac=0, load=True, nodes=None):
     bits = [(code >> k) & 1 for k in range(5)]
     L = [f"vdd_{tag} vdd_{tag} 0 dc {case.vdd} ac {vdd_ac}"]
     L += [f"vg{k}_{tag} g{k}_{tag} 0 dc {case.vdd if b else 0}" for k, b in enumerate(bits)]
@@ -37,9 +64,8 @@ def stage(tag, case, vin, out, code, vdd_ac=0, load=True):
     # Every analysis after the first starts from `reset` (deck_ac, deck_mc): a second operating point
     # that started from the first one's solution fell into the latched state at ss -20 C.
     x = f"xp_{tag}"
-    L.append(".nodeset " + " ".join(f"v({x}.{n})={VCM}" for n in ("sum", "vcmf", "pr1", "pr2", "pr3"))
-             + f" v({out})={VCM} v({x}.xxbias.e2)=0.7 v({x}.xxbias.rtop)=0.75 v({x}.xxbias.ng)=1.3"
-             f" v({x}.xxbias.pg)=1.1")
+    nodes = nodes or {k: k.replace("ptat/", "xxbias.") for k in GUESS}
+    L.append(".nodeset " + " ".join(f"v({x}.{nodes[k]})={v}" for k, v in GUESS.items()) + f" v({out})={VCM}")
     if load:
         L += [f"xcl_{tag}_{i} {out} 0 sky130_fd_pr__cap_mim_m3_1 w={benches.CL_SIDE} l={benches.CL_SIDE}"
               for i in range(benches.CL_UNITS)]
@@ -48,12 +74,13 @@ def stage(tag, case, vin, out, code, vdd_ac=0, load=True):
 
 def deck_ac(case, netlist, form="short"):
     codes = CODES_SHORT if form == "short" else CODES_FULL
-    L = header("pga ac", case, netlist)
+    L = header("pga ac", case, netlist, gminsteps=True)
+    nm = names_of(netlist)
     for n in codes:
-        L += [f"vin_c{n} in_c{n} 0 dc {VCM} ac 1"] + stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n)
-    L += [f"vin_ps in_ps 0 dc {VCM}"] + stage("ps", case, "in_ps", "out_ps", TOP, vdd_ac=1)
+        L += [f"vin_c{n} in_c{n} 0 dc {VCM} ac 1"] + stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
+    L += [f"vin_ps in_ps 0 dc {VCM}"] + stage("ps", case, "in_ps", "out_ps", TOP, vdd_ac=1, nodes=nm["nodes"])
     names = " ".join(f"g{n}" for n in codes)
-    bias_dev = "@m.xp_c31.xxbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"
+    bias_dev = f"@m.xp_c31.{nm['bias']}.msky130_fd_pr__pfet_01v8_lvt[id]"
     L += [".control", ng.WRDATA_OPTS.strip(), "save all " + bias_dev, "op",
           f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", "let vout = v(out_c31)",
           "wrdata pga_op.dat idd ibias vout", "reset", "ac dec 20 0.01 10meg"]
@@ -63,8 +90,9 @@ def deck_ac(case, netlist, form="short"):
 
 
 def deck_noise(case, netlist, form="short"):
-    L = header("pga noise", case, netlist, klu=False)
-    L += [f"vin_n in_n 0 dc {VCM} ac 1"] + stage("n", case, "in_n", "out_n", TOP)
+    L = header("pga noise", case, netlist, klu=False, gminsteps=True)
+    nm = names_of(netlist)
+    L += [f"vin_n in_n 0 dc {VCM} ac 1"] + stage("n", case, "in_n", "out_n", TOP, nodes=nm["nodes"])
     L += [".control", ng.WRDATA_OPTS.strip(), "noise v(out_n) vin_n dec 20 10 1meg", "setplot noise1",
           "wrdata pga_noise.dat inoise_spectrum", ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_noise.dat"]
@@ -72,21 +100,25 @@ def deck_noise(case, netlist, form="short"):
 
 def deck_step(case, netlist, form="short"):
     codes = CODES_SHORT if form == "short" else CODES_FULL
-    L = header("pga step", case, netlist)
+    # Gear integration for the transients: with trapezoidal steps the tt -20 C step bench stopped
+    # at the input's falling edge (timestep too small at the PTAT core's ng node).
+    L = header("pga step", case, netlist, gminsteps=True) + [".option method=gear"]
+    nm = names_of(netlist)
     for n in codes:
         dv = benches.STEP_V / (n / 2)
         L += [f"vin_c{n} in_c{n} 0 pulse({VCM} {VCM - dv:.6f} 5u 2n 2n 95u 200u)"]
-        L += stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n)
+        L += stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
     L += [".control", ng.WRDATA_OPTS.strip(), "tran 20n 200u 0 20n", "linearize",
           "wrdata pga_step.dat " + " ".join(f"v(out_c{n})" for n in codes), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_step.dat"]
 
 
 def deck_thd(case, netlist, form="short"):
-    L = header("pga thd", case, netlist)
+    L = header("pga thd", case, netlist, gminsteps=True) + [".option method=gear"]
+    nm = names_of(netlist)
     for tag, vpp in (("a", 0.8), ("b", 1.2)):
         L += [f"vin_{tag} in_{tag} 0 dc {VCM} sin({VCM} {vpp / 2 / (TOP / 2):.6f} 1k)"]
-        L += stage(tag, case, f"in_{tag}", f"out_{tag}", TOP)
+        L += stage(tag, case, f"in_{tag}", f"out_{tag}", TOP, nodes=nm["nodes"])
     L += [".control", ng.WRDATA_OPTS.strip(), "tran 1u 12m 8m 1u", "linearize",
           "wrdata pga_thd.dat v(out_a) v(out_b)", ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_thd.dat"]
@@ -139,9 +171,11 @@ def measure(res):
         out["settling_by_code"] = by
         out["settling_1pct"] = max(by.values())
     if "pga_thd.dat" in res:
-        for key, col in (("thd", "v(out_a)"), ("output_swing_thd", "v(out_b)")):
+        for key, col, vpp in (("thd", "v(out_a)", 0.8), ("output_swing_thd", "v(out_b)", 1.2)):
             m = benches.measure_thd({"thd.dat": {"v(out_th)": res["pga_thd.dat"][col]}})
-            out[key] = m["thd"]
+            # a THD figure counts only at the swing it is specified at: a stage stuck at a rail or
+            # with its bias off has no distortion to speak of, and its row must fail, not pass
+            out[key] = m["thd"] if abs(m["thd_vpp"] / vpp - 1) < 0.1 else float("nan")
             out[key + "_vpp"] = m["thd_vpp"]
     return out
 
@@ -160,11 +194,13 @@ MC_CODES = (1, 16, 31)
 def deck_mc(case, netlist, n, seed):
     """n copies at each of MC_CODES, each copy with its own mismatch: gain at 1 kHz, and the
     output's DC against the stage's own VCM (the offset that eats the output swing)."""
-    L = header(f"pga mc seed {seed}", case, netlist, seed=seed)
+    L = header(f"pga mc seed {seed}", case, netlist, seed=seed, gminsteps=True)
+    nm = names_of(netlist)
     tags = [f"m{c}_{i}" for c in MC_CODES for i in range(n)]
     for t in tags:
         code = int(t[1:].split("_")[0])
-        L += [f"vin_{t} in_{t} 0 dc {VCM} ac 1"] + stage(t, case, f"in_{t}", f"out_{t}", code, load=False)
+        L += [f"vin_{t} in_{t} 0 dc {VCM} ac 1"]
+        L += stage(t, case, f"in_{t}", f"out_{t}", code, load=False, nodes=nm["nodes"])
     L += [".control", ng.WRDATA_OPTS.strip(), "op"]
     L += [f"let o_{t} = v(out_{t}) - v(xp_{t}.vcm)" for t in tags]
     L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac lin 1 1k 1k"]

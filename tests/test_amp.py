@@ -108,7 +108,7 @@ def test_flow_rejects_bad_input(netlists):
 
 def test_thd_fit_reads_known_harmonics_through_a_drift():
     """Synthetic window: 4 cycles of 0.4 V with -60 dB second and -70 dB third harmonic, riding a
-    14 mV ramp (the pseudo-resistor drift at -20 C). The fit must read the harmonics, not the ramp;
+    14 mV ramp (a slow baseline drift). The fit must read the harmonics, not the ramp;
     a plain FFT of the same window reads it more than 2 dB worse (the ramp's leakage)."""
     import numpy as np
     n = 4000

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, ptat_layout, rules
+from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, pga_layout, ptat_layout, rules, vcm_layout
 
 
 @pytest.fixture(scope="module")
@@ -22,13 +22,26 @@ def ptat_gds():
     return ptat_layout.build()["gds"]
 
 
-@pytest.mark.parametrize("fixture,mod", [("gds", cl_hold), ("amp_gds", amp_layout), ("ptat_gds", ptat_layout)])
+@pytest.fixture(scope="module")
+def vcm_gds():
+    return vcm_layout.build()["gds"]
+
+
+@pytest.fixture(scope="module")
+def pga_gds():
+    return pga_layout.build()["gds"]
+
+
+@pytest.mark.parametrize("fixture,mod", [("gds", cl_hold), ("amp_gds", amp_layout), ("ptat_gds", ptat_layout),
+                                         ("vcm_gds", vcm_layout), ("pga_gds", pga_layout)])
 def test_cell_is_drc_clean_on_both_decks_and_matches_its_schematic(fixture, mod, request):
     g = request.getfixturevalue(fixture)
     r = drc.run(g, mod.CELL)
     assert (r["magic"], r["klayout"]) == (0, 0), r
     r = lvs.run(g, mod.CELL, mod.schematic_netlist())
     assert r["match"], r["report"]
+    if hasattr(mod, "check_round_trip"):          # kit pnp and resistor: count and size
+        assert mod.check_round_trip(open(r["extracted"]).read()) == []
 
 
 def test_ptat_pnp_and_resistor_survive_the_round_trip(ptat_gds):
@@ -40,6 +53,21 @@ def test_ptat_pnp_and_resistor_survive_the_round_trip(ptat_gds):
     assert ptat_layout.round_trip(text) == {"pnp_units": [1, 8], "res_l": [rl]}
     assert ptat_layout.check_round_trip(text) == []
     assert ptat_layout.check_round_trip(text.replace(f" l={rl:g}", f" l={rl + 1:g}")) != []
+
+
+def test_pga_top_cell_holds_every_device_of_the_schematic(pga_gds):
+    """The whole stage, hierarchical LVS: kuwen_amp and kuwen_ptat matched as cells, the rest
+    (bank, VCM string, MiM arrays, switches, pseudo-resistors) flat; and every MiM unit of the
+    stage's schematic (bank, Cf, decoupling, filter) and the bank's dummy ring is in the layout."""
+    r = lvs.run(pga_gds, pga_layout.CELL, pga_layout.schematic_netlist(), tag="pga_top")
+    rep = open(r["report"]).read()
+    assert "kuwen_amp (1)" in rep and "kuwen_ptat (1)" in rep
+    p = pga_layout.pga_gen.load_params()
+    R, C = cap_bank.CORE
+    units = 31 + p["cf_units"] + p["vcm"]["decap_units"] + p["vcm"]["filter_units"] + (R + 2) * (C + 2) - R * C
+    # netgen's summary of the top level, both sides: MiM units before parallel merging
+    top = rep[rep.rindex("Subcircuit summary"):]
+    assert re.findall(r"sky130_fd_pr__cap_mim_m3_1 \((\d+)->", top) == [str(units)] * 2
 
 
 def test_lvs_sees_a_wrong_size():

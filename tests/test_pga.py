@@ -88,3 +88,18 @@ def test_signoff_rejects_bad_input():
     from kuwen import pga_signoff
     assert pga_signoff.main(["--cases", "xx_27", "--mc", "0"]) == 2
     assert pga_signoff.main(["--cases", "tt", "--mc", "-1"]) == 2
+
+
+def test_thd_of_a_stage_without_its_swing_is_no_figure():
+    """A stage stuck at a rail or with its bias off gives a flat output: its THD rows must fail
+    (no figure), not pass on the noise of a flat line."""
+    import numpy as np
+    from kuwen import spec
+    t = np.linspace(0, 4e-3, 4001)
+    good = 0.9 + 0.4 * np.sin(2 * np.pi * 1e3 * t)
+    flat = 0.492 + 1e-4 * np.sin(2 * np.pi * 1e3 * t) + 1e-6 * np.sin(2 * np.pi * 2e3 * t)
+    m = pb.measure({"pga_thd.dat": {"time": t, "v(out_a)": good, "v(out_b)": flat}})
+    assert m["thd"] < -100
+    assert m["output_swing_thd"] != m["output_swing_thd"]          # NaN
+    row = spec.rows(spec.load("kuwen_pga"))["output_swing_thd"]
+    assert spec.judge(row, m["output_swing_thd"])[0] is False

@@ -30,3 +30,16 @@ def test_16x_opened_in_bank_layout_fails_the_extracted_gain_step():
     from kuwen import faults
     r = faults.run_bank_16x_layout()
     assert r["caught"], r
+
+
+def test_whole_gain_stage_meets_its_spec_after_extraction():
+    """kuwen_pga laid out whole (amplifier, bank, PTAT, VCM string, switches, pseudo-resistors)
+    and extracted flat with R and C: the gain-stage benches at tt 27 C, every row against the spec.
+    (make postlayout-pga runs the three CI cases and a 30-copy Monte Carlo.)"""
+    from kuwen import pga_signoff
+    assert layout_flow.main(["pex", "--cell", "kuwen_pga"]) == 0
+    net = BUILD / "pex" / "kuwen_pga.rcx.spice"
+    assert "Xkuwen_ptat." in net.read_text()          # the PTAT too is extracted, not schematic
+    assert pga_signoff.main(["--cases", "tt_27", "--mc", "0", "--view", "rcx", "--netlist", str(net)]) == 0
+    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_pga.json").read_text()) if r["view"] == "rcx"]
+    assert len(recs) == 12 and all(r["pass"] for r in recs), [(r["row"], r["value"]) for r in recs]

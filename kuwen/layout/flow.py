@@ -18,7 +18,7 @@ CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_
 # what the layout rule script checks in each cell
 RULES = {"kuwen_amp": dict(pair=True),
          "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS}))}
-PEX_CELLS = ("kuwen_amp", "kuwen_pga_bank")
+PEX_CELLS = ("kuwen_amp", "kuwen_pga_bank", "kuwen_pga")
 
 
 def build(cell):

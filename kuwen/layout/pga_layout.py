@@ -158,22 +158,28 @@ def layout(m=None):
                 L.sq("via3", px, by, rows.V3)
                 e = ends.setdefault((net, by), [px, px])
                 e[0], e[1] = min(e[0], px), max(e[1], px)
+        named = set()
         for (net, by), (a, b) in ends.items():
             if net not in tx:
                 # a net between children only (ibias: amplifier and PTAT): its bar joins them
                 if sum(1 for (n, _) in ends if n == net) != 1:
                     raise RuntimeError(f"{net} has bars on both sides but no trunk")
                 L.rect("metal3", a - 40, by - 40, b + 40, by + 40)
+                L.tcl.append(f"box {b - 40}i {by - 40}i {b + 40}i {by + 40}i\nlabel {net} c metal3")
                 continue
             L.rect("metal3", tx[net] - 40, by - 40, b + 40, by + 40)
             L.sq("via3", tx[net], by, rows.V3)
+            if net not in PINS and net not in named:
+                named.add(net)
+                L.tcl.append(f"box {b - 40}i {by - 40}i {b + 40}i {by + 40}i\nlabel {net} c metal3")
             s = span[net]
             s[0] = by if s[0] is None else min(s[0], by)
             s[1] = by if s[1] is None else max(s[1], by)
 
     plan = floorplan(mos_units(m))
     row_nets = {n for r in plan for u in r.units for n in u.nets.values()}
-    return rows.build(CELL, plan, list(PINS), cap=place, trunks=tuple(sorted(sub_nets & row_nets)))
+    return rows.build(CELL, plan, list(PINS), cap=place, trunks=tuple(sorted(sub_nets & row_nets)),
+                      label_nets=True)
 
 
 def tcl() -> str:

@@ -194,13 +194,14 @@ def layout(m=None):
         L.rect("metal4", xr - 40, bars[top_net] - 40, xr + 40, yt + 40)
         L.sq("via3", xr, bars[top_net], rows.V3)
         ends = {"VSS": rx, "e1": xe, top_net: xr}
+        L.tcl.append(f"box {rx - 40}i {yb - 40}i {rx + 40}i {yb + 40}i\nlabel {bot_net} c metal2")
         for n, y in bars.items():
             L.rect("metal3", tx[n] - 40, y - 40, ends[n] + 40, y + 40)
             L.sq("via3", tx[n], y, rows.V3)
             s = span[n]
             s[0], s[1] = min(s[0], y), max(s[1], y)
 
-    return rows.build(CELL, floorplan(mos), list(PINS), cap=extra, trunks=("e1", top_net))
+    return rows.build(CELL, floorplan(mos), list(PINS), cap=extra, trunks=("e1", top_net), label_nets=True)
 
 
 def tcl() -> str:

@@ -114,11 +114,13 @@ def _assign_tracks(intervals):
     return out
 
 
-def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, trunks=()) -> Layout:
+def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, trunks=(), label_nets=False) -> Layout:
     """rows: bottom to top. ports: pin names (nets). trunk_order_last: nets whose trunks go
     rightmost, in that order (the capacitor array's nets). cap: optional callable that draws the
     MiM array to the right of the trunks: cap(L, x0, y_top, trunk_x) -> None. trunks: nets that get a
-    trunk even if they stay in one channel (devices drawn by `cap` join them there)."""
+    trunk even if they stay in one channel (devices drawn by `cap` join them there). label_nets:
+    label every internal net on its first track (not a port), so an extraction keeps the
+    schematic's names (the benches set first guesses on them)."""
     L = Layout(cell)
     geo = devices.probe({(u.model, u.w, u.l) for r in rows for u in r.units})
     # horizontal placement: units left to right, GAP between tap rings
@@ -169,6 +171,7 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, tru
     tx = {n: x_trunk0 + i * TRUNK for i, n in enumerate(order)}
     # tracks: left-edge per channel, running right to the trunk for trunk nets
     trunk_span = {n: [None, None] for n in order}
+    labelled = set()
     for ri, pins in enumerate(rows_pins):
         iv = {}
         for _, net, x, _ in pins:
@@ -182,6 +185,9 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, tru
             ty = tops[ri] + 200 + k * TRACK + TRACK // 2
             a, b = iv[n]
             L.rect("metal3", a - 40, ty - 40, b + 40, ty + 40)
+            if label_nets and n not in ports and n not in labelled:
+                labelled.add(n)
+                L.tcl.append(f"box {a - 40}i {ty - 40}i {a + 40}i {ty + 40}i\nlabel {n} c metal3")
             if n in tx:
                 L.sq("via3", tx[n], ty, V3)
                 s = trunk_span[n]

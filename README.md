@@ -75,20 +75,27 @@ Three changes since the run that failed 10 records:
   core off. The summing node, the filtered VCM and the pseudo-resistor taps have DC paths only
   through pseudo-resistors of 1e14 ohm and more at -20 C, weaker than the solver's own gmin shunts.
   A second analysis that started from the first one's solution fell into a gmin-made latched state
-  (OUT at VDD). The benches now use 200 gmin steps, a `.nodeset` first guess on those nodes, and
-  `reset` between the operating point and the AC analysis (`kuwen/benches.py` `header`,
-  `kuwen/pga_benches.py` `stage`). The PTAT's start-up from a supply ramp is still checked
-  without any guess (`make bias`). A test holds tt -20 C.
+  (OUT at VDD). The fixes:
+  - 200 gmin steps for the benches that start from an operating point: ac, noise and Monte Carlo.
+    The transient benches do not set this option: after a spice3 gmin stepping, ngspice 45 leaves
+    a leak on every node in the transient. The extracted amplifier's THD bench ramped to the rail
+    with it.
+  - A `.nodeset` first guess on those nodes.
+  - `reset` between the operating point and the AC analysis.
+
+  The code is in `kuwen/benches.py` `header` and `kuwen/pga_benches.py` `stage`. The PTAT's
+  start-up from a supply ramp is still checked without any guess (`make bias`), and a test holds
+  tt -20 C.
 - **PSRR+ at cold corners: a circuit change.** The input pair's gate capacitance couples its tail,
   which follows VDD, onto both inputs. INN sees Cin + Cf = 33 units at every code, but the
   filtered VCM on INP had 20. With unequal impedances the ripple is differential. The filter is now
   33 units (`params/kuwen_pga.yaml` `vcm.filter_units`), so the ripple is common-mode and
   cancels. PSRR+ at code 31 went from 41.7 to 68.5 dB at sf -20 C and from 52.7 to 82.9 dB at tt 27 C.
 - **THD by a least-squares sine fit** (fundamental, four harmonics, offset and a straight line)
-  over the coherent window, for the amplifier and the gain stage (`benches.measure_thd`). At -20 C
-  the pseudo-resistor-held DC still drifts by millivolts per millisecond, and a plain FFT read
-  that ramp as THD -52 dB at ff -20 C. With the fit it reads -91 dB. A test on a synthetic window
-  with known harmonics and a ramp checks the fit.
+  over the coherent window, for the amplifier and the gain stage (`benches.measure_thd`). Without
+  drift it equals the FFT's bins. A slow baseline ramp no longer leaks into the harmonic bins. The
+  ramp first seen (-52 dB at ff -20 C) was the solver leak above, which is now removed at its
+  source. A test on a synthetic window with known harmonics and a ramp checks the fit.
 
 Known measurement limit: the `hp_corner` row reads 0.198 Hz at every corner up to 27 C. That figure
 is set by the solver's gmin (1e-12 S on every junction against Cf = 200 fF), not by the
@@ -106,6 +113,8 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 | `kuwen_amp` | `amp_layout.py` over `rows.py` | the whole amplifier, Cm as a 3 x 3 MiM array; 0.0298 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
 | `kuwen_pga_bank` | `cap_bank.py` | the gain stage's 31-unit input bank and 2-unit Cf, 3 x 11 common-centroid core, dummy ring | 0 / 0 | match, sizes | bank groups' centroids coincide |
 | `kuwen_cl20p` | `cl_hold.py` | the 20 pF hold capacitor | 0 / 0 | match, sizes | - |
+| `kuwen_pga` | `pga_layout.py` over `rows.py` | the whole gain stage. Its own MOS (switches, inverters, pseudo-resistors) sit in rows. The cells below are placed in one line and joined to the trunks on metal3 bars from their read-back pins; 0.187 mm² | 0 / 0 | match, sizes; `kuwen_amp` and `kuwen_ptat` matched as cells, the rest flat; pnp counts and both resistor lengths checked | - |
+| `kuwen_vcmref` | `vcm_layout.py` | VCM string: res_xhigh_po (58 um) over a 2 x 2 pnp_05v5 array | 0 / 0 | match, sizes, round trip | - |
 | `kuwen_ptat` | `ptat_layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0117 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
 
 - `rows.py` places kit MOS units (one finger, own tap ring) in rows; every terminal rises on metal2 to
@@ -137,9 +146,13 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
   (GBW 272.3 kHz, PM 63.1 deg, THD -94.7 dB at tt 27 C; offset sigma 1.07 mV). Benches use the KLU
   solver (2.7x faster on extracted netlists; not for `.noise`, which ngspice 45 lacks under KLU),
   and extracted decks run no more at once than free memory allows (2.5 GB each).
-- `make postlayout-pga` runs the gain stage's benches on `kuwen_pga` with the extracted amplifier and
-  the extracted bank and Cf, the PTAT, VCM network, switches and pseudo-resistors still schematic
-  (view `rcx_amp_bank`, `reports/kuwen_pga_postlayout.md`): all 36 records pass at the CI cases.
+- `make postlayout-pga` runs the gain stage's benches and a 30-copy Monte Carlo on the whole
+  `kuwen_pga` extracted flat with R and C (view `rcx`, `reports/kuwen_pga_postlayout.md`). Nothing
+  in this view is schematic: amplifier, bank, PTAT, VCM string, switches and pseudo-resistors are
+  all extracted. At the CI cases all 36 records pass: PSRR+ 81.5-83.2 dB, THD -90.4 to -93.1 dB,
+  settling 48.7-55.6 us. The extracted nets keep their layout labels, so the benches find the nodes
+  they set first guesses on (`pga_benches.names_of`). The earlier view `rcx_amp_bank`, with only the
+  amplifier and bank extracted, stays for the bank's planted fault (`kuwen/pga_partial.py`).
 - `make layout-faults` / `make faults`: see below. `make datasheet` writes `docs/kuwen_amp.md` and
   `docs/kuwen_pga.md` (min/typ/max over corners and Monte Carlo, schematic and extracted columns,
   brief's figure); `make cace` writes `cace/<cell>.yaml` in the CACE 5.2 datasheet format, which a
@@ -155,10 +168,12 @@ the number of pnp units on each emitter net and the resistor's length against th
 (`ptat_layout.check_round_trip`). Two planted faults hold this: the resistor drawn 2 um longer,
 and Q1's emitter shorted to Q2's.
 
-Not done yet (issue 5): the `kuwen_pga` top cell (the VCM string with its `res_xhigh_po` and `pnp_05v5`,
-the switches, inverters and pseudo-resistors, and the decoupling and filter MiMs, around `kuwen_amp`,
-`kuwen_pga_bank` and `kuwen_ptat`), hence the fully
-extracted gain stage (`view: rcx`) and its Monte Carlo.
+The VCM decoupling (10 units) and the INP filter (33 units) are MiM arrays from the same
+generator as the hold capacitor (`cl_hold.py`, any side and array). Not done yet (issue 5): a layout
+rule for the pnp array's common centroid (it is common-centroid by construction, Q1 in the
+centre, but no script measures it yet); the Monte Carlo of the extracted stage in CI (it runs in
+`make postlayout-pga`); and a compact floor plan (the stage's 0.187 mm² is mostly routing
+channels).
 
 ## Planted faults
 
