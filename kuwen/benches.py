@@ -81,7 +81,10 @@ def header(title, case: Case, netlist: Path, seed=None, klu=True, gminsteps=Fals
     # steps found the running core but left a leak on every node in the transient after it (OUT of
     # the extracted amplifier's THD bench ramped to the rail within 2 ms). Source stepping finds the
     # running core at every corner and temperature; the bias_current row fails if it ever does not.
-    lines += [".option gminsteps=0"] if gminsteps else []
+    # Extracted netlists keep ngspice's default: after source stepping, the extracted stage's THD
+    # bench ramped OUT to the rail in the transient (the same leak), and with the default it finds
+    # the running operating point (no res_xhigh_po root there at the CI cases).
+    lines += [".option gminsteps=0"] if gminsteps and ".rcx" not in Path(netlist).name else []
     lines += [".options klu"] if klu and ".rcx" in Path(netlist).name else []
     lines.append(f".include {netlist}")
     if seed is not None:
