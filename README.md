@@ -76,12 +76,16 @@ Three changes since the run that failed 10 records:
   through pseudo-resistors of 1e14 ohm and more at -20 C, weaker than the solver's own gmin shunts.
   A second analysis that started from the first one's solution fell into a gmin-made latched state
   (OUT at VDD). The fixes:
-  - 200 gmin steps for the benches that start from an operating point: ac, noise and Monte Carlo.
-    The transient benches do not set this option: after a spice3 gmin stepping, ngspice 45 leaves
-    a leak on every node in the transient. The extracted amplifier's THD bench ramped to the rail
-    with it.
+  - The schematic benches find their operating point by source stepping alone (`gminsteps=0`).
+    200 spice3 gmin steps found it too, but left a leak on every node in the transient after it:
+    the extracted amplifier's THD bench ramped to the rail within 2 ms. Extracted netlists keep
+    ngspice's default algorithm, because source stepping left the same leak in the extracted
+    stage's transients.
   - A `.nodeset` first guess on those nodes.
   - `reset` between the operating point and the AC analysis.
+  - Gear integration for the transient benches: with trapezoidal steps, the tt -20 C step bench
+    stopped at its falling edge.
+  - THD only counts at its specified swing: a flat output gives no figure, and the row fails.
 
   The code is in `kuwen/benches.py` `header` and `kuwen/pga_benches.py` `stage`. The PTAT's
   start-up from a supply ramp is still checked without any guess (`make bias`), and a test holds
@@ -149,8 +153,12 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 - `make postlayout-pga` runs the gain stage's benches and a 30-copy Monte Carlo on the whole
   `kuwen_pga` extracted flat with R and C (view `rcx`, `reports/kuwen_pga_postlayout.md`). Nothing
   in this view is schematic: amplifier, bank, PTAT, VCM string, switches and pseudo-resistors are
-  all extracted. At the CI cases all 36 records pass: PSRR+ 81.5-83.2 dB, THD -90.4 to -93.1 dB,
-  settling 48.7-55.6 us. The extracted nets keep their layout labels, so the benches find the nodes
+  all extracted. All 38 records pass (2026-12-16), the 36 at the CI cases and the two Monte Carlo
+  rows:
+  - PSRR+: 81.5-83.3 dB.
+  - THD: -90.4 to -93.1 dB.
+  - Settling: 48.7-55.6 us.
+  - Monte Carlo: offset sigma 0.87 mV, gain error 0.046 dB. The extracted nets keep their layout labels, so the benches find the nodes
   they set first guesses on (`pga_benches.names_of`). The earlier view `rcx_amp_bank`, with only the
   amplifier and bank extracted, stays for the bank's planted fault (`kuwen/pga_partial.py`).
 - `make layout-faults` / `make faults`: see below. `make datasheet` writes `docs/kuwen_amp.md` and
