@@ -195,6 +195,8 @@ the gain-step row of the stage with that extracted bank), and the hold cap's ope
 
 ## CI time
 
+Not re-measured for this session's code, which adds the gain stage's top-cell layout tests and its extracted benches at tt 27 C. A clean-clone run on two cores, slowed for its first 30 minutes by a stale run on the same cores, had 52 tests passed and none failed after 55 minutes, with the post-layout tests still running. The figures below are from the previous code.
+
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 .ci/run`), on 2026-12-16 while
 other simulations ran on the machine's other cores: `make test` took 1273 s, creating the venv
 included, 59 tests passed. The test run ends with its stage times (time per test file): amplifier
