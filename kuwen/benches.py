@@ -67,7 +67,7 @@ def _bottom_plate_cap(side):
     return ca * s * s + cf * 4 * s
 
 
-def header(title, case: Case, netlist: Path, seed=None, klu=True, gminsteps=False):
+def header(title, case: Case, netlist: Path, seed=None, klu=True, source_stepping=False):
     # KLU for extracted netlists only: with thousands of parasitic nodes it is 2.7x faster than the
     # default sparse solver (one swing bench: 27 s against 74 s). Schematic benches keep the sparse
     # solver: under KLU the gain stage's step bench at tt -20 C stopped at its falling edge
@@ -84,7 +84,7 @@ def header(title, case: Case, netlist: Path, seed=None, klu=True, gminsteps=Fals
     # Extracted netlists keep ngspice's default: after source stepping, the extracted stage's THD
     # bench ramped OUT to the rail in the transient (the same leak), and with the default it finds
     # the running operating point (no res_xhigh_po root there at the CI cases).
-    lines += [".option gminsteps=0"] if gminsteps and ".rcx" not in Path(netlist).name else []
+    lines += [".option gminsteps=0"] if source_stepping and ".rcx" not in Path(netlist).name else []
     lines += [".options klu"] if klu and ".rcx" in Path(netlist).name else []
     lines.append(f".include {netlist}")
     if seed is not None:

@@ -74,7 +74,7 @@ def stage(tag, case, vin, out, code, vdd_ac=0, load=True, nodes=None):
 
 def deck_ac(case, netlist, form="short"):
     codes = CODES_SHORT if form == "short" else CODES_FULL
-    L = header("pga ac", case, netlist, gminsteps=True)
+    L = header("pga ac", case, netlist, source_stepping=True)
     nm = names_of(netlist)
     for n in codes:
         L += [f"vin_c{n} in_c{n} 0 dc {VCM} ac 1"] + stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
@@ -90,7 +90,7 @@ def deck_ac(case, netlist, form="short"):
 
 
 def deck_noise(case, netlist, form="short"):
-    L = header("pga noise", case, netlist, klu=False, gminsteps=True)
+    L = header("pga noise", case, netlist, klu=False, source_stepping=True)
     nm = names_of(netlist)
     L += [f"vin_n in_n 0 dc {VCM} ac 1"] + stage("n", case, "in_n", "out_n", TOP, nodes=nm["nodes"])
     L += [".control", ng.WRDATA_OPTS.strip(), "noise v(out_n) vin_n dec 20 10 1meg", "setplot noise1",
@@ -102,7 +102,7 @@ def deck_step(case, netlist, form="short"):
     codes = CODES_SHORT if form == "short" else CODES_FULL
     # Gear integration for the transients: with trapezoidal steps the tt -20 C step bench stopped
     # at the input's falling edge (timestep too small at the PTAT core's ng node).
-    L = header("pga step", case, netlist, gminsteps=True) + [".option method=gear"]
+    L = header("pga step", case, netlist, source_stepping=True) + [".option method=gear"]
     nm = names_of(netlist)
     for n in codes:
         dv = benches.STEP_V / (n / 2)
@@ -114,7 +114,7 @@ def deck_step(case, netlist, form="short"):
 
 
 def deck_thd(case, netlist, form="short"):
-    L = header("pga thd", case, netlist, gminsteps=True) + [".option method=gear"]
+    L = header("pga thd", case, netlist, source_stepping=True) + [".option method=gear"]
     nm = names_of(netlist)
     for tag, vpp in (("a", 0.8), ("b", 1.2)):
         L += [f"vin_{tag} in_{tag} 0 dc {VCM} sin({VCM} {vpp / 2 / (TOP / 2):.6f} 1k)"]
@@ -194,7 +194,7 @@ MC_CODES = (1, 16, 31)
 def deck_mc(case, netlist, n, seed):
     """n copies at each of MC_CODES, each copy with its own mismatch: gain at 1 kHz, and the
     output's DC against the stage's own VCM (the offset that eats the output swing)."""
-    L = header(f"pga mc seed {seed}", case, netlist, seed=seed, gminsteps=True)
+    L = header(f"pga mc seed {seed}", case, netlist, seed=seed, source_stepping=True)
     nm = names_of(netlist)
     tags = [f"m{c}_{i}" for c in MC_CODES for i in range(n)]
     for t in tags:

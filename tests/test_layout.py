@@ -7,35 +7,20 @@ import pytest
 from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, pga_layout, ptat_layout, rules, vcm_layout
 
 
-@pytest.fixture(scope="module")
-def gds():
-    return cl_hold.build()["gds"]
+_BUILT = {}
 
 
-@pytest.fixture(scope="module")
-def amp_gds():
-    return amp_layout.build()["gds"]
+def _gds(mod):
+    """Each cell's GDS, built once for the module's tests."""
+    if mod not in _BUILT:
+        _BUILT[mod] = mod.build()["gds"]
+    return _BUILT[mod]
 
 
-@pytest.fixture(scope="module")
-def ptat_gds():
-    return ptat_layout.build()["gds"]
-
-
-@pytest.fixture(scope="module")
-def vcm_gds():
-    return vcm_layout.build()["gds"]
-
-
-@pytest.fixture(scope="module")
-def pga_gds():
-    return pga_layout.build()["gds"]
-
-
-@pytest.mark.parametrize("fixture,mod", [("gds", cl_hold), ("amp_gds", amp_layout), ("ptat_gds", ptat_layout),
-                                         ("vcm_gds", vcm_layout), ("pga_gds", pga_layout)])
-def test_cell_is_drc_clean_on_both_decks_and_matches_its_schematic(fixture, mod, request):
-    g = request.getfixturevalue(fixture)
+@pytest.mark.parametrize("mod", [cl_hold, amp_layout, ptat_layout, vcm_layout, pga_layout],
+                         ids=lambda m: m.__name__.split(".")[-1])
+def test_cell_is_drc_clean_on_both_decks_and_matches_its_schematic(mod):
+    g = _gds(mod)
     r = drc.run(g, mod.CELL)
     assert (r["magic"], r["klayout"]) == (0, 0), r
     r = lvs.run(g, mod.CELL, mod.schematic_netlist())
@@ -44,9 +29,10 @@ def test_cell_is_drc_clean_on_both_decks_and_matches_its_schematic(fixture, mod,
         assert mod.check_round_trip(open(r["extracted"]).read()) == []
 
 
-def test_ptat_pnp_and_resistor_survive_the_round_trip(ptat_gds):
+def test_ptat_pnp_and_resistor_survive_the_round_trip():
     """The GDS read back and extracted: nine pnp_05v5 units (1 on e1, 8 on e2) and the
     res_xhigh_po at the schematic's length; a schematic with another length is told apart."""
+    ptat_gds = _gds(ptat_layout)
     r = lvs.run(ptat_gds, ptat_layout.CELL, ptat_layout.schematic_netlist(), tag="ptat_round_trip")
     text = open(r["extracted"]).read()
     rl = ptat_layout.pga_gen.load_params()["ptat"]["r"]["l"]
@@ -55,10 +41,11 @@ def test_ptat_pnp_and_resistor_survive_the_round_trip(ptat_gds):
     assert ptat_layout.check_round_trip(text.replace(f" l={rl:g}", f" l={rl + 1:g}")) != []
 
 
-def test_pga_top_cell_holds_every_device_of_the_schematic(pga_gds):
+def test_pga_top_cell_holds_every_device_of_the_schematic():
     """The whole stage, hierarchical LVS: kuwen_amp and kuwen_ptat matched as cells, the rest
     (bank, VCM string, MiM arrays, switches, pseudo-resistors) flat; and every MiM unit of the
     stage's schematic (bank, Cf, decoupling, filter) and the bank's dummy ring is in the layout."""
+    pga_gds = _gds(pga_layout)
     r = lvs.run(pga_gds, pga_layout.CELL, pga_layout.schematic_netlist(), tag="pga_top")
     rep = open(r["report"]).read()
     assert "kuwen_amp (1)" in rep and "kuwen_ptat (1)" in rep
@@ -76,13 +63,15 @@ def test_lvs_sees_a_wrong_size():
     assert not r["match"] and r["property_errors"]
 
 
-def test_amp_layout_rules(amp_gds):
+def test_amp_layout_rules():
+    amp_gds = _gds(amp_layout)
     r = rules.run(amp_gds, amp_layout.CELL)
     assert [row for row, _, _ in r["rows"]] == ["pair_cc", "pair_dummies", "guard_ring"]
     assert r["clean"], r["text"]
 
 
-def test_amp_extraction_has_resistors_and_the_schematic_pins(amp_gds):
+def test_amp_extraction_has_resistors_and_the_schematic_pins():
+    amp_gds = _gds(amp_layout)
     r = pex.run(amp_gds, amp_layout.CELL, amp_layout.PINS)
     assert r["resistors"] > 100
     text = r["netlist"].read_text()

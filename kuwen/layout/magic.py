@@ -1,4 +1,5 @@
 """Run Magic in batch with the kit's rc file; every script is written to the build tree first."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -44,7 +45,6 @@ def cell_info(cell: str, wd: Path | None = None) -> dict:
     with these figures, so it never assumes where a child's pin lies."""
     wd = wd or LAYOUT / cell
     out = run(f"load {cell}\nselect top cell\nputs \"KUWEN_BBOX [box values]\"\n", wd, "info", clean=False)
-    import re
     bb = re.search(r"KUWEN_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out)
     if not bb:
         raise RuntimeError(f"Magic gave no bounding box for {cell}; see {wd / 'info.out'}")

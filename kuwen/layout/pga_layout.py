@@ -215,8 +215,6 @@ def check_round_trip(extracted: str) -> list:
     """The pnp units per emitter net and the resistor lengths of the whole stage (PTAT and VCM string)
     as extracted from the written GDS, against the schematic's (netgen sees both only as black boxes)."""
     p = pga_gen.load_params()
-    want = {"pnp_units": sorted([1, p["ptat"]["n_ratio"], p["vcm"]["pnp_units"]]),
-            "res_l": sorted([float(p["ptat"]["r"]["l"])] + [float(p["vcm"]["l"])] * p["vcm"]["segments"])}
-    got = ptat_layout.round_trip(extracted)
-    got["res_l"] = sorted(got["res_l"])
-    return [f"{k}: schematic {want[k]}, layout {got[k]}" for k in want if want[k] != got[k]]
+    return ptat_layout.compare_round_trip(
+        extracted, [1, p["ptat"]["n_ratio"], p["vcm"]["pnp_units"]],
+        [p["ptat"]["r"]["l"]] + [p["vcm"]["l"]] * p["vcm"]["segments"])

@@ -6,8 +6,9 @@ mirror and its copies | the start-up's long pull-up stack; right of the trunks, 
 
   - the 1 : 8 pnp_05v5 pair as a 3 x 3 common-centroid array, Q1 in the centre and Q2's eight units
     around it, so a gradient of VBE across the array cancels to first order in delta-VBE (the PTAT
-    current is VT ln 8 / R: a 1 mV error in delta-VBE is 2 % of the current). Units abut, so their
-    collector (substrate) tap rings merge; each base is tied to its collector on local interconnect,
+    current is VT ln 8 / R: a 1 mV error in delta-VBE is 2 % of the current). Neighbours' collector
+    (substrate) taps are joined across the gaps between units; each base is tied to its collector on
+    local interconnect,
     the emitters run on metal2 (Q2) and metal3 (Q1, out of the centre).
   - the res_xhigh_po resistor (the kit's w = 0.35 um device) with its substrate tap ring.
 
@@ -17,6 +18,7 @@ places the kit's drawn device; there is no parameterised pnp), the resistor from
 where no channel track runs.
 """
 import io
+import math
 import re
 
 import hdl21 as h
@@ -88,7 +90,7 @@ def pnp_array(L, ax, ay, outer, centre=None):
     net, joined by a metal2 ring through their centres) and, for n = 3, one unit in the centre
     (`centre`) whose emitter leaves on metal3. Bases and collectors are VSS. Returns n and the
     centre position."""
-    n = 3 if centre else int(round((len(outer) + 4) / 4)) if len(outer) > 1 else 1
+    n = 3 if centre else math.isqrt(len(outer))
     if (n == 3 and len(outer) != 8) or (n != 3 and len(outer) != n * n):
         raise ValueError(f"a pnp array of {len(outer)} perimeter units and {'one' if centre else 'no'} centre "
                          "is not square (1+8 or 2x2 units)")
@@ -130,6 +132,26 @@ def pnp_array(L, ax, ay, outer, centre=None):
     return n, (cx, cy)
 
 
+def place_resistor(L, name, l, geom, rx, y_bottom):
+    """The kit's res_xhigh_po_0p35 at x = rx with its bottom terminal at y_bottom: metal1 pads that
+    carry a via1 on each terminal (the terminals' own metal1 is narrower than a via), a via1 and
+    metal2 pad on the bottom terminal, and a contact to VSS on the bottom of its tap ring. Returns
+    (top terminal y, ring contact y)."""
+    bb, top = geom
+    c = (top[1] + top[3]) // 2
+    ry = y_bottom + c
+    L.tcl.append(f"box {rx + bb[0]}i {ry + bb[1]}i {rx + bb[0]}i {ry + bb[1]}i\n"
+                 f"magic::gencell sky130::{RES} {name} l {l} nx 1 ny 1 guard 1")
+    for y in (ry + c, y_bottom):
+        L.rect("metal1", rx - 30, y - 80, rx + 30, y + 80)
+    L.sq("via1", rx, y_bottom, rows.V1)
+    L.sq("metal2", rx, y_bottom, 100)
+    ring_y = ry + bb[1] + 17
+    L.sq("viali", rx, ring_y, 34)
+    L.rect("metal1", rx - 60, ring_y - 30, rx + 60, ring_y + 30)
+    return ry + c, ring_y
+
+
 def _pnp_array(L, ax, ay, pnp):
     """The PTAT's 3 x 3 array, Q1 in the centre. Returns the centre emitter's position."""
     q1 = [n for n, e in pnp if e == "e1"]
@@ -146,7 +168,7 @@ def layout(m=None):
     mos, (rname, rw, rl, rconn), pnp = devices_of(m)
     if rw != 0.35:
         raise ValueError(f"the kit's generator draws res_xhigh_po at w = 0.35 um only, not {rw}")
-    rbb, rtop = res_geometry(rw, rl)
+    rgeom = res_geometry(rw, rl)
     top_net, bot_net = rconn["r0"], rconn["r1"]          # rtop (MN2's source), e2 (Q2's emitters)
 
     def extra(L, x0, y_top, tx, span):
@@ -155,21 +177,9 @@ def layout(m=None):
         cx, cy = _pnp_array(L, ax, ay, pnp)
         # the resistor right of the array, its bottom terminal level with the array's bottom e2 line
         rx = ax + 3 * P + 900
-        ry = ay + E + (rtop[1] + rtop[3]) // 2
-        L.tcl.append(f"box {rx + rbb[0]}i {ry + rbb[1]}i {rx + rbb[0]}i {ry + rbb[1]}i\n"
-                     f"magic::gencell sky130::{RES} {rname} l {rl} nx 1 ny 1 guard 1")
-        yt, yb = ry + (rtop[1] + rtop[3]) // 2, ry - (rtop[1] + rtop[3]) // 2
-        for y in (yt, yb):                       # the terminals' metal1 is narrower than a via1
-            L.rect("metal1", rx - 30, y - 80, rx + 30, y + 80)
-        # e2: bottom terminal to the array's bottom metal2 line
-        L.sq("via1", rx, yb, rows.V1)
-        L.sq("metal2", rx, yb, 100)
-        L.rect("metal2", ax + 2 * P + E, yb - 40, rx + 40, yb + 40)
-        # tap ring of the resistor to VSS: contact on its bottom side
-        ring_y = ry + rbb[1] + 17
-        L.sq("viali", rx, ring_y, 34)
-        L.rect("metal1", rx - 60, ring_y - 30, rx + 60, ring_y + 30)
-        L.sq("via1", rx, ring_y, rows.V1)
+        yb = ay + E
+        yt, ring_y = place_resistor(L, rname, rl, rgeom, rx, yb)
+        L.rect("metal2", ax + 2 * P + E, yb - 40, rx + 40, yb + 40)          # e2
         bars = {"VSS": ay - 400, "e1": ay - 580, top_net: ay - 760}
         # VSS: array strip and resistor ring down on metal2 to the VSS bar
         for x, y0 in ((ax + 60, ay + 43), (rx, ring_y)):
@@ -236,11 +246,15 @@ def round_trip(extracted: str) -> dict:
     return {"pnp_units": sorted(pnps.values()), "res_l": res}
 
 
-def check_round_trip(extracted: str) -> list:
-    """Differences between the extraction and the schematic (empty when every pnp and resistor came
-    back as the same device with the same size)."""
-    _, (_, _, rl, _), pnp = devices_of(module())
-    want = {"pnp_units": sorted([sum(1 for _, e in pnp if e == n) for n in {e for _, e in pnp}]),
-            "res_l": [rl]}
+def compare_round_trip(extracted: str, pnp_units, res_l) -> list:
+    """Differences between what the extraction holds and the schematic's pnp units per emitter net
+    and resistor lengths (empty when every one came back as the same device with the same size)."""
+    want = {"pnp_units": sorted(pnp_units), "res_l": sorted(float(x) for x in res_l)}
     got = round_trip(extracted)
+    got["res_l"] = sorted(got["res_l"])
     return [f"{k}: schematic {want[k]}, layout {got[k]}" for k in want if want[k] != got[k]]
+
+
+def check_round_trip(extracted: str) -> list:
+    _, (_, _, rl, _), pnp = devices_of(module())
+    return compare_round_trip(extracted, [sum(1 for _, e in pnp if e == n) for n in {e for _, e in pnp}], [rl])

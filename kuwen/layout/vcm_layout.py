@@ -34,26 +34,14 @@ def layout():
     if rw != 0.35:
         raise ValueError(f"the kit's generator draws res_xhigh_po at w = 0.35 um only, not {rw}")
     L = rows.Layout(CELL)
-    rbb, rtop = pt.res_geometry(rw, rl)
     n, _ = pt.pnp_array(L, 0, 0, qnames)
     last = (n - 1) * pt.P
     rx = last + 796 + 700
-    c = (rtop[1] + rtop[3]) // 2
-    ry = pt.E + c                                   # bottom terminal level with the array's bottom line
-    L.tcl.append(f"box {rx + rbb[0]}i {ry + rbb[1]}i {rx + rbb[0]}i {ry + rbb[1]}i\n"
-                 f"magic::gencell sky130::{pt.RES} {rname} l {rl} nx 1 ny 1 guard 1")
-    yt, yb = ry + c, ry - c
-    for y in (yt, yb):
-        L.rect("metal1", rx - 30, y - 80, rx + 30, y + 80)
-    # emitters to the bottom terminal
-    L.sq("via1", rx, yb, rows.V1)
-    L.sq("metal2", rx, yb, 100)
-    L.rect("metal2", last + pt.E, yb - 40, rx + 40, yb + 40)
+    yb = pt.E                                       # bottom terminal level with the array's bottom line
+    yt, ring_y = pt.place_resistor(L, rname, rl, pt.res_geometry(rw, rl), rx, yb)
+    L.rect("metal2", last + pt.E, yb - 40, rx + 40, yb + 40)          # emitters to the bottom terminal
     # VSS: the array's strip and the resistor's tap ring meet on metal2 below the array
     vy = -500
-    ring_y = ry + rbb[1] + 17
-    L.sq("viali", rx, ring_y, 34)
-    L.rect("metal1", rx - 60, ring_y - 30, rx + 60, ring_y + 30)
     for x, y0 in ((60, 43), (rx, ring_y)):
         L.sq("via1", x, y0, rows.V1)
         L.sq("metal2", x, y0, 100)
@@ -90,6 +78,4 @@ def schematic_netlist() -> str:
 
 def check_round_trip(extracted: str) -> list:
     (_, _, rl, _), qnames, _ = parts()
-    got = pt.round_trip(extracted)
-    want = {"pnp_units": [len(qnames)], "res_l": [rl]}
-    return [f"{k}: schematic {want[k]}, layout {got[k]}" for k in want if want[k] != got[k]]
+    return pt.compare_round_trip(extracted, [len(qnames)], [rl])
