@@ -195,7 +195,20 @@ the gain-step row of the stage with that extracted bank), and the hold cap's ope
 
 ## CI time
 
-Not re-measured for this session's code, which adds the gain stage's top-cell layout tests and its extracted benches at tt 27 C. A clean-clone run on two cores, slowed for its first 30 minutes by a stale run on the same cores, had 52 tests passed and none failed after 55 minutes, with the post-layout tests still running. The figures below are from the previous code.
+A clean-clone `.ci/run` of this session's code (before a review that only refactored layout
+helpers and tests) was limited to two cores (`taskset -c 0,1`). It ran on 2026-12-16 and took 4107 s
+(66 tests passed), but this is not a clean timing: for its first 30 minutes a stale run shared those
+two cores, and gain-stage simulations ran on the other six throughout. Stage times:
+
+| stage | time |
+|---|---|
+| post-layout | 1812 s (the whole extracted gain stage at tt 27 C: 509 s) |
+| gain stage | 1119 s |
+| amplifier | 470 s |
+| PTAT | 327 s |
+| layout | 235 s |
+
+An uncontended two-core figure is still to be measured. The figures below are from the previous code.
 
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 .ci/run`), on 2026-12-16 while
 other simulations ran on the machine's other cores: `make test` took 1273 s, creating the venv
