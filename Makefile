@@ -5,17 +5,32 @@ PY     := .venv/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY)
 STAMP  := .venv/.installed
 
-.PHONY: all setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full layout drc lvs rules pex postlayout postlayout-pga datasheet cace layout-faults test clean help
+.PHONY: all signoff setup tools gmid hand milestone netlist sim corners mc check check-full faults bias pga pga-full layout drc lvs rules pex postlayout postlayout-pga datasheet cace layout-faults test clean help
 
 RES    := build/results
 FLOW   := $(RUN) -m kuwen.flow
 
-all: setup tools gmid hand milestone layout check pga drc lvs rules postlayout postlayout-pga datasheet
-	@echo "== done: reports/sizing.md, hand_model.md, milestone1.md, kuwen_amp_signoff.md, kuwen_pga_signoff.md,"
-	@echo "   kuwen_amp_postlayout.md, build/drc, build/lvs, build/rules, build/pex =="
+# The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
+# that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
+STAGES := tools gmid hand milestone layout check pga drc lvs rules pex postlayout postlayout-pga datasheet
+
+all: setup
+	@n=$(words $(STAGES)); i=0; failed=""; t0=$$(date +%s); \
+	for s in $(STAGES); do i=$$((i+1)); t=$$(date +%s); \
+	  echo "== stage $$i/$$n: make $$s =="; \
+	  $(MAKE) --no-print-directory $$s || failed="$$failed $$s"; \
+	  echo "== stage $$i/$$n: make $$s took $$(( $$(date +%s) - t )) s (flow $$(( $$(date +%s) - t0 )) s) =="; \
+	done; \
+	$(MAKE) --no-print-directory signoff; rc=$$?; \
+	[ -z "$$failed" ] || echo "stages that failed:$$failed"; \
+	[ -z "$$failed" ] && [ $$rc -eq 0 ]
+
+signoff: setup
+	@$(RUN) -m kuwen.release
 
 help:
-	@echo "make            set up .venv, check tools, run gmid, hand, milestone"
+	@echo "make            set up .venv and run the whole flow, stage by stage, ending with the sign-off table"
+	@echo "make signoff    the sign-off table from the results on disk: every row, schematic and extracted, DRC/LVS/rules"
 	@echo "make layout     Magic layouts: kuwen_amp, kuwen_pga_bank, kuwen_cl20p (20 pF hold cap), kuwen_ptat, kuwen_vcmref, kuwen_pga (the whole stage)"
 	@echo "make drc        Magic drc(full) and KLayout sky130A_mr.drc (feol, beol) on the written GDS"
 	@echo "make lvs        Magic extraction of the GDS against the schematic netlist in netgen"
@@ -36,10 +51,10 @@ help:
 	@echo "make mc         300 Monte Carlo samples (seeds 1001-1030), offset and phase margin"
 	@echo "make check      CI set (tt, ss 85 C, ff -20 C) + 30 Monte Carlo against spec/kuwen_amp.yaml"
 	@echo "make check-full corners + mc against the spec; writes reports/kuwen_amp_signoff.md"
-	@echo "make faults     planted faults must be caught"
+	@echo "make faults     every planted fault (amplifier, gain stage, layouts) applied to a copy; table; exit 1 if one is missed"
 	@echo "make bias       PTAT bias over temperature, corners, both model libraries; start-up"
-	@echo "make pga        gain stage: CI cases + Monte Carlo 30, reports/kuwen_pga_signoff.md
-	@echo "make pga-full   gain stage: every corner and temperature, all 31 codes, Monte Carlo 100""
+	@echo "make pga        gain stage: CI cases + Monte Carlo 30, reports/kuwen_pga_signoff.md"
+	@echo "make pga-full   gain stage: every corner and temperature, all 31 codes, Monte Carlo 100"
 	@echo "make tools      check ngspice, magic, netgen, klayout and PDK_ROOT"
 	@echo "make clean      remove build/"
 	@echo "KUWEN_MODELS=ngspice selects libs.tech/ngspice instead of libs.tech/combined"
@@ -107,7 +122,7 @@ pga: setup tools
 pga-full: setup tools
 	@$(RUN) -m kuwen.pga_signoff --cases full --form full --mc 100 --seed 1001 --report
 
-faults: netlist
+faults: netlist $(NPZ)
 	@$(RUN) -m kuwen.faults
 
 layout: setup tools
@@ -126,15 +141,20 @@ pex: setup tools
 	@$(RUN) -m kuwen.layout.flow pex
 
 PEXNET := build/pex/kuwen_amp.rcx.spice
-postlayout: pex netlist
+PGANET := build/pex/kuwen_pga.rcx.spice
+# extracted netlists are remade when a layout generator, a schematic generator or a size changes
+$(PEXNET) $(PGANET) &: $(wildcard kuwen/layout/*.py kuwen/gen/*.py params/*.yaml) | $(STAMP)
+	@$(MAKE) --no-print-directory pex
+
+postlayout: $(PEXNET) netlist
 	@$(FLOW) sim --cases ci --form short --view rcx --netlist $(PEXNET)
 	@$(FLOW) mc --samples 30 --seed 1 --view rcx --netlist $(PEXNET)
 	@$(RUN) -m kuwen.check --results $(RES)/rcx_kuwen_amp_ci.json --mc $(RES)/rcx_kuwen_amp_mc30.json \
 	  --view rcx --area $(RES)/layout_area_kuwen_amp.json; true
 	@$(RUN) -m kuwen.postlayout --cell kuwen_amp
 
-postlayout-pga: pex netlist
-	@$(RUN) -m kuwen.pga_signoff --cases ci --mc 30 --view rcx --netlist build/pex/kuwen_pga.rcx.spice; true
+postlayout-pga: $(PGANET) netlist
+	@$(RUN) -m kuwen.pga_signoff --cases ci --mc 30 --view rcx --netlist $(PGANET); true
 	@$(RUN) -m kuwen.postlayout --cell kuwen_pga --view rcx
 
 datasheet: setup

@@ -123,9 +123,10 @@ def main():
     rows = [(r["fault"] + ": " + r["what"], "spec: " + r["expect"],
              ", ".join(r["failed"]) or "-", r["caught"]) for r in res]
     rows += [(name, check, "-", caught) for name, check, caught in layout_flow.faults()]
-    print(f"{'fault':84s} {'check expected to catch it':34s} caught")
+    w = max(len(r[0]) for r in rows)
+    print(f"{'fault':{w}s}  {'check expected to catch it':34s} {'caught':12s} spec rows that failed")
     for name, check_, failed, caught in rows:
-        print(f"{name[:84]:84s} {check_:34s} {'yes' if caught else 'NO (missed)'}")
+        print(f"{name:{w}s}  {check_:34s} {'yes' if caught else 'NO (missed)':12s} {failed}")
     missed = [r for r in rows if not r[3]]
     print(f"{len(rows) - len(missed)} of {len(rows)} planted faults caught")
     return 1 if missed else 0

@@ -1,11 +1,11 @@
 """kuwen_amp: netlist, CI benches at tt and two extreme corners, 30-sample Monte Carlo, checker,
-planted faults, reproducibility, and bad input."""
+reproducibility, and bad input."""
 import json
 import re
 
 import pytest
 
-from kuwen import benches, check, faults, flow, spec
+from kuwen import benches, check, flow, spec
 from kuwen import ngspice as ng
 
 
@@ -91,13 +91,6 @@ def test_monte_carlo_is_reproducible(netlists):
     assert a["offset_mV"] == b["offset_mV"]
     assert a["offset_mV"] != c["offset_mV"]
     assert len(set(a["offset_mV"])) == 4          # every copy draws its own mismatch
-
-
-def test_planted_faults_are_caught(netlists, table):
-    res = faults.run()
-    assert {r["fault"] for r in res} == {"cm_quarter_bound", "gmL_width_quartered"}
-    for r in res:
-        assert r["caught"], r
 
 
 def test_flow_rejects_bad_input(netlists):

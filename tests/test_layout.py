@@ -1,9 +1,10 @@
 """Layouts (issue 5): the written GDS read back; DRC on both decks, LVS against the schematic
-netlist with sizes, the layout rule script, R+C extraction, and the planted layout faults."""
+netlist with sizes, the layout rule script, and R+C extraction (the planted layout faults run in `make faults`, test_postlayout)."""
 import re
 
 import pytest
 
+from kuwen import BUILD
 from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, pga_layout, ptat_layout, rules, vcm_layout
 
 
@@ -39,6 +40,19 @@ def test_ptat_pnp_and_resistor_survive_the_round_trip():
     assert ptat_layout.round_trip(text) == {"pnp_units": [1, 8], "res_l": [rl]}
     assert ptat_layout.check_round_trip(text) == []
     assert ptat_layout.check_round_trip(text.replace(f" l={rl:g}", f" l={rl + 1:g}")) != []
+
+
+def test_ptat_pnp_array_is_common_centroid():
+    """The rule script on the PTAT's GDS: Q1's one unit and Q2's eight share a centroid. The same
+    check on the array with Q1 swapped into a corner must fail."""
+    r = rules.run(_gds(ptat_layout), ptat_layout.CELL, **flow.RULES[ptat_layout.CELL])
+    assert r["clean"] and [row[0] for row in r["rows"]] == ["pnp_cc"], r["text"]
+    devs = rules.extract_flat(_gds(ptat_layout), ptat_layout.CELL, BUILD / "rules" / "ptat_swap")
+    q = [d for d in devs if d.model.startswith("pnp")]
+    q1 = next(d for d in q if d.terms[0] == "e1")
+    corner = min((d for d in q if d.terms[0] == "e2"), key=lambda d: d.x + d.y)
+    q1.x, q1.y, corner.x, corner.y = corner.x, corner.y, q1.x, q1.y
+    assert rules.check_pnp(devs, ("e1", "e2"))[1] is False
 
 
 def test_pga_top_cell_holds_every_device_of_the_schematic():
@@ -100,12 +114,6 @@ def test_bank_arrangement_is_point_symmetric():
     for (r, c), g in asg.items():
         assert asg[(R - 1 - r, C - 1 - c)] == g
     assert {g: list(asg.values()).count(g) for g in cap_bank.GROUPS} == cap_bank.SIZES
-
-
-def test_layout_faults_are_caught():
-    rows = flow.faults()
-    assert len(rows) == 11
-    assert all(caught for _, _, caught in rows), rows
 
 
 def test_unknown_cell_is_refused():

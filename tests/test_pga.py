@@ -75,15 +75,6 @@ def test_signoff_every_row_passes(signoff):
     assert rc == 0
 
 
-def test_signoff_fails_with_the_16x_bank_open(net):
-    from kuwen import pga_signoff
-    faulty = BUILD / "faults" / "pga_open_16x_signoff" / "kuwen_pga.spice"
-    faulty.parent.mkdir(parents=True, exist_ok=True)
-    faulty.write_text(pb.open_16x(net.read_text()))
-    assert pga_signoff.main(["--cases", "tt", "--mc", "0", "--netlist", str(faulty),
-                             "--view", "fault_open_16x"]) == 1
-
-
 def test_signoff_rejects_bad_input():
     from kuwen import pga_signoff
     assert pga_signoff.main(["--cases", "xx_27", "--mc", "0"]) == 2

@@ -26,12 +26,6 @@ def test_amp_meets_its_spec_after_extraction():
     assert postlayout.main(["--cell", "kuwen_amp"]) == 0
 
 
-def test_16x_opened_in_bank_layout_fails_the_extracted_gain_step():
-    from kuwen import faults
-    r = faults.run_bank_16x_layout()
-    assert r["caught"], r
-
-
 def test_whole_gain_stage_meets_its_spec_after_extraction():
     """kuwen_pga laid out whole (amplifier, bank, PTAT, VCM string, switches, pseudo-resistors)
     and extracted flat with R and C: the gain-stage benches at tt 27 C, every row against the spec.
@@ -43,3 +37,22 @@ def test_whole_gain_stage_meets_its_spec_after_extraction():
     assert pga_signoff.main(["--cases", "tt_27", "--mc", "0", "--view", "rcx", "--netlist", str(net)]) == 0
     recs = [r for r in json.loads((BUILD / "spec" / "kuwen_pga.json").read_text()) if r["view"] == "rcx"]
     assert len(recs) == 12 and all(r["pass"] for r in recs), [(r["row"], r["value"]) for r in recs]
+
+
+def test_make_faults_catches_every_planted_fault():
+    """`make faults` as a designer runs it: every planted fault of the release applied to a copy of
+    the design in build/faults/, one table, exit 0 only if each is caught by its check."""
+    import re
+    import subprocess
+    from kuwen import ROOT
+    p = subprocess.run(["make", "--no-print-directory", "faults"], cwd=ROOT, capture_output=True, text=True,
+                       timeout=3000)
+    out = p.stdout
+    m = re.search(r"(\d+) of (\d+) planted faults caught", out)
+    assert m, out[-3000:] + p.stderr[-3000:]
+    assert int(m.group(2)) == 15, out                 # 2 amplifier, 2 gain stage, 11 layout
+    assert m.group(1) == m.group(2) and p.returncode == 0, out
+    for name in ("cm_quarter_bound", "gmL_width_quartered", "pga_open_16x", "bank_open_16x_layout",
+                 "MiM spacing cut", "guard ring", "drawn 0.1 um longer", "nets shorted", "net opened"):
+        assert name in out, name
+    assert "NO (missed)" not in out

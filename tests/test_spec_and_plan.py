@@ -95,3 +95,42 @@ def test_gain_stage_spec_is_well_formed():
     for r in doc["rows"]:
         if r["brief"] is None or r["limit"] != r["brief"]:
             assert len(r["reason"]) > 40, r["name"]
+
+
+def test_missing_tool_is_a_clear_error_and_writes_nothing(monkeypatch, tmp_path):
+    """With no ngspice or magic on PATH, the flows stop at once with exit 2 and the tool's name,
+    before any results file is opened."""
+    import subprocess
+    import sys
+    from kuwen import BUILD, flow
+    from kuwen.layout import flow as layout_flow
+    monkeypatch.setenv("PATH", str(tmp_path))                 # an empty directory
+    with pytest.raises(pdk.SetupError, match="missing tools on PATH: ngspice"):
+        pdk.check_tools()
+    out = BUILD / "results" / "bad_input_no_tool.json"
+    out.unlink(missing_ok=True)
+    assert flow.main(["sim", "--cases", "tt", "--name", out.stem]) == 2
+    assert not out.exists()
+    assert layout_flow.main(["drc", "--cell", "kuwen_amp"]) == 2
+    p = subprocess.run([sys.executable, "-m", "kuwen.pdk"], capture_output=True, text=True,
+                       env={"PATH": str(tmp_path), "PDK_ROOT": "/opt/pdk", "PYTHONPATH": str(ROOT)})
+    assert p.returncode == 2 and "missing tools on PATH" in p.stderr
+
+
+def test_bad_corner_and_bad_spec_leave_nothing_half_written(tmp_path):
+    """An unknown corner stops the flow before any deck or results file is written; a malformed
+    spec stops the checker before build/spec/<cell>.json is touched."""
+    from kuwen import BUILD, check, flow
+    out = BUILD / "results" / "bad_input_corner.json"
+    out.unlink(missing_ok=True)
+    assert flow.main(["sim", "--cases", "zz_27", "--name", out.stem]) == 2
+    assert not out.exists()
+    rec = BUILD / "spec" / "kuwen_amp.json"
+    before = rec.read_bytes() if rec.is_file() else None
+    assert check.main(["--results", str(tmp_path / "none.json")]) == 2
+    bad = tmp_path / "bad_spec.yaml"
+    bad.write_text("rows:\n  - name: gbw\n    limit: {min: fast}\n")
+    res = tmp_path / "res.json"
+    res.write_text('{"cases": {"tt_27": {"gbw": 250}}}')
+    assert check.main(["--spec", str(bad), "--results", str(res), "--view", "bad_input"]) == 2
+    assert (rec.read_bytes() if rec.is_file() else None) == before

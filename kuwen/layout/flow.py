@@ -17,7 +17,8 @@ CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_
          "kuwen_vcmref": vcm_layout, "kuwen_pga": pga_layout}
 # what the layout rule script checks in each cell
 RULES = {"kuwen_amp": dict(pair=True),
-         "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS}))}
+         "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS})),
+         "kuwen_ptat": dict(pair=False, pnp=("e1", "e2"))}
 PEX_CELLS = ("kuwen_amp", "kuwen_pga_bank", "kuwen_pga")
 
 
@@ -130,6 +131,7 @@ def main(argv=None):
         return 2
     cells = list(CELLS) if a.cell == "all" else [a.cell]
     bad = 0
+    summary = {}          # cell -> clean or not, for the sign-off table (kuwen.release)
     if a.what == "faults":
         for name, check, caught in faults():
             print(f"{name:75s} {check:8s} {'caught' if caught else 'MISSED'}")
@@ -150,25 +152,40 @@ def main(argv=None):
             r = drc.run(gds, c)
             print(f"{c}: magic drc(full) {r['magic']} errors, klayout {r['klayout']} errors")
             bad += not r["clean"]
+            summary[c] = dict(ok=bool(r["clean"]), detail=f"magic {r['magic']}, klayout {r['klayout']} errors")
         elif a.what == "lvs":
             r = lvs.run(gds, c, CELLS[c].schematic_netlist())
             print(f"{c}: LVS {'Circuits match uniquely' if r['match'] else 'FAILS'} ({r['report']})")
             bad += not r["match"]
+            summary[c] = dict(ok=bool(r["match"]), detail="match uniquely" if r["match"] else "no match")
             # kit devices that netgen compares only as black boxes: count and size checked here
             if hasattr(CELLS[c], "check_round_trip"):
                 diff = CELLS[c].check_round_trip(open(r["extracted"]).read())
                 print(f"{c}: pnp and resistor round trip " + ("; ".join(diff) if diff else "same devices, same sizes"))
                 bad += bool(diff)
+                summary[c + " round trip"] = dict(ok=not diff, detail="; ".join(diff) or "pnp counts, resistor lengths")
         elif a.what == "rules":
             if c not in RULES:
                 continue
             r = rules.run(gds, c, **RULES[c])
             print(f"{c}: layout rules\n{r['text']}")
             bad += not r["clean"]
+            summary[c] = dict(ok=bool(r["clean"]), detail="clean" if r["clean"] else "violations")
         elif c in PEX_CELLS:
             r = pex.run(gds, c, CELLS[c].PINS)
             print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
+            summary[c] = dict(ok=True, detail=f"{r['resistors']} R, {r['capacitors']} C")
+    if a.what != "layout":
+        _record(a.what, summary)
     return 1 if bad else 0
+
+
+def _record(what, summary):
+    """Merge this run's per-cell results into build/results/verify_<what>.json."""
+    f = BUILD / "results" / f"verify_{what}.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    old = json.loads(f.read_text()) if f.is_file() else {}
+    f.write_text(json.dumps(old | summary, indent=1))
 
 
 if __name__ == "__main__":

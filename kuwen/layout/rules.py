@@ -7,7 +7,10 @@ and extracted, so each device comes with its position and the nets of its termin
   pair_cc       the two input devices' centroids coincide within PAIR_TOL, and dummies lie beyond
                 the pair on all four sides;
   bank_cc       (cells with a capacitor bank) the centroids of every bank group coincide within
-                BANK_TOL.
+                BANK_TOL;
+  pnp_cc        (the PTAT core) the 1 : N pnp pair's emitter groups share one centroid within
+                PAIR_TOL, so a linear gradient of the saturation current across the array moves
+                both VBEs alike and leaves delta-VBE = VT ln N.
 """
 import json
 import subprocess
@@ -127,8 +130,21 @@ def check_banks(devs, top_net, groups):
             f"(tolerance {BANK_TOL})")
 
 
-def run(gds: Path, cell: str, tag=None, pair=True, banks=None) -> dict:
-    """pair: the cell has an input pair (and its guard ring); banks: (top net, {group: net})."""
+def check_pnp(devs, emitters):
+    """emitters: the two emitter nets of the delta-VBE pair; their units' centroids must coincide."""
+    groups = {e: [d for d in devs if d.model.startswith("pnp") and d.terms and d.terms[0] == e] for e in emitters}
+    if not all(groups.values()):
+        return ("pnp_cc", False, "no pnp units on " + ", ".join(e for e, g in groups.items() if not g))
+    (c0, c1) = (centroid(g) for g in groups.values())
+    dx, dy = c0[0] - c1[0], c0[1] - c1[1]
+    counts = " : ".join(str(len(g)) for g in groups.values())
+    return ("pnp_cc", abs(dx) <= PAIR_TOL and abs(dy) <= PAIR_TOL,
+            f"{counts} units; centroids differ by ({dx:.3f}, {dy:.3f}) um, tolerance {PAIR_TOL}")
+
+
+def run(gds: Path, cell: str, tag=None, pair=True, banks=None, pnp=None) -> dict:
+    """pair: the cell has an input pair (and its guard ring); banks: (top net, {group: net});
+    pnp: the delta-VBE pair's two emitter nets."""
     wd = BUILD / "rules" / (tag or cell)
     devs = extract_flat(gds, cell, wd)
     rows = []
@@ -138,6 +154,8 @@ def run(gds: Path, cell: str, tag=None, pair=True, banks=None) -> dict:
             rows.append(check_ring(stage, holes(gds, wd)))
     if banks:
         rows.append(check_banks(devs, *banks))
+    if pnp:
+        rows.append(check_pnp(devs, pnp))
     text = "\n".join(f"{r:14s} {'pass' if ok else 'FAIL'}  {det}" for r, ok, det in rows)
     (wd / "rules.txt").write_text(text + "\n")
     return {"cell": cell, "rows": rows, "clean": all(ok for _, ok, _ in rows), "text": text}

@@ -7,6 +7,15 @@ make          # sets up .venv, checks the tools, runs the flow on the default de
 make test     # runs the tests (what .ci/run calls)
 ```
 
+`make` runs the flow as numbered stages (`== stage 5/14: make layout ==`, each stage's time, and
+within the benches `[... benches] 7/12 simulations done`): tools, gm/ID sweeps, hand model,
+milestone review, layout, the amplifier's CI benches and Monte Carlo 30, the gain stage's, DRC, LVS,
+layout rules, R+C extraction, both post-layout runs, datasheets. A failing stage is named and the
+flow goes on. It ends with `make signoff` (`kuwen/release.py`): every spec row of both blocks with
+its worst value and corner for the schematic and the extracted netlist, beside our limit and the
+brief's figure, then DRC, LVS, round trip and rules per cell. It exits non-zero if any row, check
+or stage fails, or if a view is missing.
+
 ## Targets (the flow, in order)
 
 | target | what it does | writes |
@@ -177,11 +186,11 @@ the number of pnp units on each emitter net and the resistor's length against th
 and Q1's emitter shorted to Q2's.
 
 The VCM decoupling (10 units) and the INP filter (33 units) are MiM arrays from the same
-generator as the hold capacitor (`cl_hold.py`, any side and array). Not done yet (issue 5): a layout
-rule for the pnp array's common centroid (it is common-centroid by construction, Q1 in the
-centre, but no script measures it yet); the Monte Carlo of the extracted stage in CI (it runs in
-`make postlayout-pga`); and a compact floor plan (the stage's 0.187 mm² is mostly routing
-channels).
+generator as the hold capacitor (`cl_hold.py`, any side and array). `make rules` also measures the
+pnp array: Q1's unit and Q2's eight share one centroid (0.000 um apart; rule `pnp_cc`, and a test
+swaps Q1 into a corner to see it fail). Not done yet: the Monte Carlo of the extracted stage in CI
+(it runs in `make postlayout-pga`), and a compact floor plan (the stage's 0.187 mm² is mostly
+routing channels).
 
 ## Planted faults
 
@@ -190,8 +199,9 @@ Cm at a quarter of the stability bound (PM row), output device ML at a quarter w
 the 16x bank group cut in the gain-stage netlist (gain-step row), hold cap and bank MiM spacing cuts
 (DRC), the guard ring removed (layout rules), M5A drawn 0.1 um longer (LVS property error), INP and
 INN shorted and the IBIAS trunk opened (LVS), the 16x bank group's vias removed in layout (LVS, and
-the gain-step row of the stage with that extracted bank), and the hold cap's open and short (LVS).
-`make test` runs the same fault functions.
+the gain-step row of the stage with that extracted bank), the hold cap's open and short (LVS), the
+PTAT's resistor drawn 2 um longer (round trip) and Q1's emitter shorted to Q2's (LVS): 15 faults.
+It exits 1 if one is missed. `make test` runs `make faults` itself and asserts the table: 15 of 15.
 
 ## CI time
 
