@@ -1,8 +1,9 @@
-"""Post-layout sign-off of kuwen_amp (issue 5): the written GDS extracted with R and C, and the
-same benches, Monte Carlo and checker as the schematic run on it (view rcx) at the CI corners."""
+"""Post-layout checks (issues 5, 6): the written GDS extracted with R and C, and the same benches,
+Monte Carlo and checker as the schematic run on it, in CI form (view rcx_ci, so that the records of
+`make postlayout` and `make postlayout-pga`, view rcx, are left as they are); then `make faults`."""
 import json
 
-from kuwen import BUILD, check, postlayout
+from kuwen import BUILD, check
 from kuwen import flow as sim_flow
 from kuwen.layout import flow as layout_flow
 
@@ -10,20 +11,22 @@ RES = BUILD / "results"
 
 
 def test_amp_meets_its_spec_after_extraction():
+    """CI form, for time on two cores: every bench at tt 27 C and one Monte Carlo deck of ten
+    copies on the extracted netlist (`make postlayout` runs the three CI cases and 30 copies)."""
     assert layout_flow.main(["layout", "--cell", "kuwen_amp"]) == 0
     assert layout_flow.main(["pex", "--cell", "kuwen_amp"]) == 0
     net = str(BUILD / "pex" / "kuwen_amp.rcx.spice")
-    assert sim_flow.main(["sim", "--cases", "ci", "--view", "rcx", "--netlist", net]) == 0
-    assert sim_flow.main(["mc", "--samples", "30", "--seed", "1", "--view", "rcx", "--netlist", net]) == 0
-    rc = check.main(["--results", str(RES / "rcx_kuwen_amp_ci.json"), "--mc", str(RES / "rcx_kuwen_amp_mc30.json"),
-                     "--view", "rcx", "--area", str(RES / "layout_area_kuwen_amp.json")])
-    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_amp.json").read_text()) if r["view"] == "rcx"]
+    assert sim_flow.main(["sim", "--cases", "tt", "--view", "rcx_ci", "--netlist", net, "--name", "rcx_ci_amp_tt"]) == 0
+    assert sim_flow.main(["mc", "--samples", "10", "--seed", "1", "--view", "rcx_ci", "--netlist", net,
+                          "--name", "rcx_ci_amp_mc10"]) == 0
+    rc = check.main(["--results", str(RES / "rcx_ci_amp_tt.json"), "--mc", str(RES / "rcx_ci_amp_mc10.json"),
+                     "--view", "rcx_ci", "--area", str(RES / "layout_area_kuwen_amp.json")])
+    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_amp.json").read_text()) if r["view"] == "rcx_ci"]
     rows = {r["row"] for r in recs}
-    assert {"gbw", "phase_margin", "offset_sigma", "area"} <= rows
-    assert {r["corner"].split(" ")[0] for r in recs} >= {"tt_27", "ss_85", "ff_-20", "mc", "layout"}
+    assert {"gbw", "phase_margin", "offset_sigma", "area", "thd", "settling_1pct"} <= rows
+    assert {r["corner"].split(" ")[0] for r in recs} >= {"tt_27", "mc", "layout"}
     bad = sorted((r["row"], r["corner"]) for r in recs if r["pass"] is False)
     assert not bad and rc == 0, bad
-    assert postlayout.main(["--cell", "kuwen_amp"]) == 0
 
 
 def test_whole_gain_stage_meets_its_spec_after_extraction():
@@ -34,8 +37,8 @@ def test_whole_gain_stage_meets_its_spec_after_extraction():
     assert layout_flow.main(["pex", "--cell", "kuwen_pga"]) == 0
     net = BUILD / "pex" / "kuwen_pga.rcx.spice"
     assert "Xkuwen_ptat." in net.read_text()          # the PTAT too is extracted, not schematic
-    assert pga_signoff.main(["--cases", "tt_27", "--mc", "0", "--view", "rcx", "--netlist", str(net)]) == 0
-    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_pga.json").read_text()) if r["view"] == "rcx"]
+    assert pga_signoff.main(["--cases", "tt_27", "--mc", "0", "--view", "rcx_ci", "--netlist", str(net)]) == 0
+    recs = [r for r in json.loads((BUILD / "spec" / "kuwen_pga.json").read_text()) if r["view"] == "rcx_ci"]
     assert len(recs) == 12 and all(r["pass"] for r in recs), [(r["row"], r["value"]) for r in recs]
 
 
