@@ -205,28 +205,37 @@ It exits 1 if one is missed. `make test` runs `make faults` itself and asserts t
 
 ## CI time
 
-A clean-clone `.ci/run` of this session's code (before a review that only refactored layout
-helpers and tests) was limited to two cores (`taskset -c 0,1`). It ran on 2026-12-16 and took 4107 s
-(66 tests passed), but this is not a clean timing: for its first 30 minutes a stale run shared those
-two cores, and gain-stage simulations ran on the other six throughout. Stage times:
+`taskset -c 0,1 .ci/run` on a clean clone of commit "CI: amplifier post-layout at tt 27 C…",
+2026-12-16: **2450 s on two cores** (venv creation included), 67 passed, inside the 60 minutes.
+The machine's other six cores were idle except for one eight-minute test run at the start. The
+run ends with its stage times (time per test file):
 
 | stage | time |
 |---|---|
-| post-layout | 1812 s (the whole extracted gain stage at tt 27 C: 509 s) |
-| gain stage | 1119 s |
-| amplifier | 470 s |
-| PTAT | 327 s |
-| layout | 235 s |
+| extraction and post-layout benches, and `make faults` | 1242 s |
+| - amplifier extracted: every bench at tt 27 C, 10 Monte Carlo copies | 485 s |
+| - whole gain stage extracted: every bench at tt 27 C | 444 s |
+| - `make faults` (15 faults) | 312 s |
+| gain-stage benches and Monte Carlo (CI cases, 30 copies per code) | 489 s |
+| layout, DRC, LVS, rules | 191 s |
+| PTAT bias | 145 s |
+| amplifier benches and Monte Carlo 30 (tt, ss 85 C, ff -20 C) | 140 s |
+| gm/ID sweeps | 115 s |
 
-An uncontended two-core figure is still to be measured. The figures below are from the previous code.
+To fit two cores, CI's post-layout checks are at tt 27 C, and the amplifier's extracted Monte
+Carlo has ten copies. `make postlayout` and `make postlayout-pga` run the three CI cases and 30
+copies; `make` runs both. ngspice jobs run one thread each (`.spiceinit`: `set num_threads=1`).
+Without that, ngspice spreads OpenMP threads over every core of the machine, whatever the affinity,
+and the same run was several times slower.
 
-`.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1 .ci/run`), on 2026-12-16 while
-other simulations ran on the machine's other cores: `make test` took 1273 s, creating the venv
-included, 59 tests passed. The test run ends with its stage times (time per test file): amplifier
-benches and Monte Carlo 153 s, PTAT bias 82 s, gain-stage benches and Monte Carlo 322 s, layout with
-DRC, LVS, rules and faults 102 s, extraction and post-layout benches 519 s. ngspice jobs run one thread each
-(`.spiceinit`: `set num_threads=1`); without it ngspice spreads OpenMP threads over every core of
-the machine whatever the affinity, and the same run was several times slower.
+`make` on a clean clone, on six cores (`taskset -c 2-7 make`), 2026-12-16: 2510 s, all 14 stages
+pass, and the sign-off table ends with PASS. The slowest stages are `postlayout-pga` (1091 s) and
+`postlayout` (545 s).
+
+Magic's resistance extraction numbers the split nodes differently from one run to the next. So two
+extractions of the same GDS give netlists that differ in node names, and the extracted figures
+differ in the fourth digit (for example the extracted gain error at ss 85 C: 0.02185 and 0.0219 dB).
+Schematic results repeat exactly for the same seeds, and a test asserts this.
 
 ## Tools expected on the machine
 
