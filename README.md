@@ -31,7 +31,8 @@ or stage fails, or if a view is missing.
 | `make mc` | 300 mismatch Monte Carlo samples (seeds 1001-1030), offset and phase margin | `build/results/..._mc300.json` |
 | `make check` | CI set (tt 27 °C, ss 85 °C, ff -20 °C, short benches), 30 Monte Carlo samples (seeds 1-3), SMC at tt for comparison; holds every row against `spec/kuwen_amp.yaml`, exits non-zero on a failing row | `build/spec/kuwen_amp.json`, `reports/kuwen_amp_signoff.md` |
 | `make check-full` | `corners` + `mc`, then the same check; the committed sign-off report comes from this | same |
-| `make faults` | planted faults applied to a copy in `build/faults/`; each must fail its row | table on stdout |
+| `make faults` | all 15 planted faults (amplifier, gain stage, layouts) applied to a copy in `build/faults/`; exit 1 if one is missed | table on stdout |
+| `make signoff` | the sign-off table from the results on disk (`make` ends with it); exit 1 on any failure or missing view | table on stdout |
 | `make test` | pytest: hand model, sweeps, sizing, spec checks, netlist, CI benches, Monte Carlo, checker exit codes, planted faults, reproducibility, bad input | - |
 | `make clean` | removes `build/` | - |
 
