@@ -174,8 +174,7 @@ def main(argv=None):
         elif c in PEX_CELLS:
             r = pex.run(gds, c, CELLS[c].PINS)
             print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
-            summary[c] = dict(ok=True, detail=f"{r['resistors']} R, {r['capacitors']} C")
-    if a.what != "layout":
+    if a.what in ("drc", "lvs", "rules"):
         _record(a.what, summary)
     return 1 if bad else 0
 
