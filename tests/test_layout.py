@@ -1,5 +1,6 @@
 """Layouts (issue 5): the written GDS read back; DRC on both decks, LVS against the schematic
-netlist with sizes, the layout rule script, and R+C extraction (the planted layout faults run in `make faults`, test_postlayout)."""
+netlist with sizes, the layout rule script, and R+C extraction. The planted layout faults run in
+`make faults` (test_postlayout)."""
 import re
 
 import pytest
