@@ -1,9 +1,8 @@
-"""`make cace`: each block's spec file written in the CACE datasheet format 5.2 (cace/<cell>.yaml),
-so the block can be taken into that ecosystem. Generated from spec/<cell>.yaml: one parameter per
+"""`make cace`: each block's spec file written in the CACE datasheet format 5.2 (cace/<block>.yaml),
+so the block can be taken into that ecosystem. Generated from blocks/<block>/spec.yaml: one parameter per
 row, with our limit as CACE's minimum/maximum and the brief's figure in the description.
 
-Kuwen measures every row with its own Python-generated ngspice decks (kuwen/benches.py,
-kuwen/pga_benches.py); CACE needs a testbench template per parameter, which this repository does
+Kuwen measures every row with its own Python-generated ngspice decks (blocks/<block>/benches.py); CACE needs a testbench template per parameter, which this repository does
 not carry, so each parameter names the Kuwen bench in `tool.ngspice.template` and says so in its
 description. The area row uses CACE's `magic_area` tool on the layout.
 """
@@ -11,33 +10,19 @@ import sys
 
 import yaml
 
-from kuwen import ROOT, spec, write_atomic
+from kuwen import ROOT, block as registry, spec, write_atomic
 
 CACE = ROOT / "cace"
 CACE_FORMAT = 5.2
-DESCRIPTION = {
-    "kuwen_amp": "Three-stage SMFFC amplifier into a 20 pF cap_mim_m3_1 hold capacitor (1.8 V, SKY130)",
-    "kuwen_pga": "Closed-loop capacitive gain stage, gain n/2 for code n = 1..31, with PTAT bias (SKY130)",
-}
-PIN_INFO = {
-    "VDD": ("power", "inout", "Supply, 1.8 V"), "VSS": ("ground", "inout", "Ground"),
-    "INP": ("signal", "input", "Non-inverting input"), "INN": ("signal", "input", "Inverting input"),
-    "OUT": ("signal", "output", "Output, drives the 20 pF hold capacitor"),
-    "IBIAS": ("signal", "input", "Bias current input, 0.5 uA sunk into the cell"),
-    "VIN": ("signal", "input", "Stage input"),
-}
 
 
-def _pin(p):
-    if p.startswith("G") and p[1:].isdigit():
-        return {"description": f"Gain bit {p[1:]} (1.8 V logic)", "type": "digital", "direction": "input",
-                "Vmin": 0, "Vmax": 1.8}
-    t, d, desc = PIN_INFO[p]
+def _pin(p, info):
+    t, d, desc = info
     return {"description": desc, "type": t, "direction": d, "Vmin": 0, "Vmax": 1.8}
 
 
 def datasheet(cell):
-    doc = spec.load(cell)
+    doc = registry.get(cell).spec()
     cond = doc.get("conditions", {})
     params = {}
     for row in doc["rows"]:
@@ -60,11 +45,11 @@ def datasheet(cell):
             p["conditions"] = {"corner": {"enumerate": ["tt_mm"]}}
         params[row["name"]] = p
     return {
-        "name": cell, "description": DESCRIPTION[cell], "PDK": "sky130A", "cace_format": CACE_FORMAT,
+        "name": cell, "description": doc["description"], "PDK": "sky130A", "cace_format": CACE_FORMAT,
         "authorship": {"designer": "Kuwen", "company": "Kuwen", "license": "Apache 2.0"},
         "paths": {"root": "..", "schematic": "build/netlist", "layout": "build/layout",
                   "netlist": "build/netlist", "documentation": "docs"},
-        "pins": {p: _pin(p) for p in doc["pins"]},
+        "pins": {p: _pin(p, info) for p, info in doc["pins"].items()},
         "default_conditions": {
             "vdd": {"display": "VDD", "unit": "V", "typical": cond.get("vdd", 1.8)},
             "temperature": {"display": "Temperature", "unit": "°C", "typical": cond.get("temp_C", 27),
@@ -76,7 +61,7 @@ def datasheet(cell):
 
 
 def main(argv=None):
-    cells = (argv or sys.argv[1:]) or ["kuwen_amp", "kuwen_pga"]
+    cells = (argv or sys.argv[1:]) or registry.names()
     try:
         sheets = {c: datasheet(c) for c in cells}
     except (spec.SpecError, KeyError) as e:

@@ -58,6 +58,7 @@ def run(job: Job, timeout: float = 900) -> dict:
                        + " | ".join(errs[:5]) + f" (log in {job.workdir})")
     res = {o: read_wrdata(job.workdir / o) for o in job.outputs}
     res["_wall"] = time.time() - t0
+    res["_dir"] = job.workdir
     return res
 
 

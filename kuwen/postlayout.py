@@ -1,17 +1,17 @@
-"""`make postlayout` report: the checker's schematic and extracted (view rcx) records of a cell
-side by side, from build/spec/<cell>.json, into reports/<cell>_postlayout.md. The verdict is the
-extracted one. Exits 1 if any extracted record fails, 2 if there are none."""
+"""`make postlayout` report: a block's schematic and extracted (view rcx) records side by side,
+from build/spec/<block>.json, into reports/<block>_postlayout.md. The verdict is the extracted one.
+Exits 1 if any extracted record fails, 2 if there are none."""
 import argparse
 import json
 import sys
 import time
 
 from kuwen import BUILD, REPORTS
-from kuwen.signoff import _fmt
+from kuwen.records import fmt as _fmt
 
 
 VIEWS = {"rcx": "the whole cell extracted (Magic R+C of the written GDS)",
-         "rcx_amp_bank": "kuwen_amp and kuwen_pga_bank extracted, the rest of the stage still schematic"}
+         "rcx_ci": "the whole cell extracted, CI's short form (tt 27 C, fewer Monte Carlo copies)"}
 
 
 def table(recs, view="rcx"):
@@ -36,7 +36,7 @@ def _lim(l):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--cell", default="kuwen_amp")
+    ap.add_argument("--block", "--cell", dest="cell", required=True)
     ap.add_argument("--view", default="rcx", choices=tuple(VIEWS))
     a = ap.parse_args(argv)
     path = BUILD / "spec" / f"{a.cell}.json"

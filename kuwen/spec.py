@@ -1,10 +1,8 @@
-"""Spec files (spec/<block>.yaml): loading, validation and the pass/fail of one figure."""
+"""Spec files (blocks/<block>/spec.yaml): loading, validation and the pass/fail of one figure."""
 import math
 from pathlib import Path
 
 import yaml
-
-from kuwen import ROOT
 
 REQUIRED = ("name", "brief", "limit", "unit", "bench", "corners")
 
@@ -23,8 +21,15 @@ def _bound(row, key):
     return b
 
 
-def load(block: str = "kuwen_amp", path: Path | None = None) -> dict:
-    path = path or ROOT / "spec" / f"{block}.yaml"
+def load(block: str | None = None, path: Path | None = None, benches=None) -> dict:
+    """A block's spec by name (through the registry, which also checks the benches), or a spec file
+    by path. benches: the bench names a row may give; a row naming another is an error here, at
+    load time, not when the flow finds nothing to run."""
+    if path is None:
+        if block is None:
+            raise SpecError("name a block or a spec file")
+        from kuwen import block as registry
+        return registry.get(block).spec()
     if not path.is_file():
         raise SpecError(f"no spec file {path}")
     try:
@@ -33,6 +38,12 @@ def load(block: str = "kuwen_amp", path: Path | None = None) -> dict:
         raise SpecError(f"{path}: not valid YAML: {e}") from None
     if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not doc["rows"]:
         raise SpecError(f"{path}: needs a non-empty 'rows' list")
+    pins = doc.get("pins")
+    if not isinstance(pins, dict) or not pins or any(
+            not isinstance(v, list) or len(v) != 3 or v[1] not in ("input", "output", "inout")
+            for v in pins.values()):
+        raise SpecError(f"{path}: needs 'pins', a mapping of pin name to [type, direction, description] "
+                        "in the subcircuit's order")
     names = set()
     for row in doc["rows"]:
         if not isinstance(row, dict):
@@ -47,6 +58,9 @@ def load(block: str = "kuwen_amp", path: Path | None = None) -> dict:
         brf = None if row["brief"] is None else _bound(row, "brief")   # None: a row the brief lacks
         if lim != brf and not str(row.get("reason", "")).strip():
             raise SpecError(f"{path}: row {row['name']!r} differs from the brief without a reason")
+        if benches is not None and row["bench"] not in benches:
+            raise SpecError(f"{path}: row {row['name']!r} names bench {row['bench']!r}, which the block "
+                            f"does not have (it has {', '.join(sorted(benches))})")
     return doc
 
 

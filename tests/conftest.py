@@ -22,8 +22,10 @@ def table(gmid_data):
 STAGES = {
     "test_hand_model": "hand model", "test_gmid_sizing": "gm/ID sweeps and sizing",
     "test_spec_and_plan": "spec and gain plan", "test_mim": "MiM model", "test_amp": "amplifier benches and MC",
-    "test_bias": "PTAT bias", "test_pga": "gain-stage benches and MC", "test_layout": "layout, DRC, LVS, rules, faults",
-    "test_postlayout": "extraction and post-layout benches",
+    "test_ptat": "PTAT bias and its sign-off", "test_pga": "gain-stage benches and MC",
+    "test_layout": "layout, DRC, LVS, rules", "test_blocks": "block registry and a new block",
+    "test_release": "release views and the open-figures list",
+    "test_postlayout": "extraction, post-layout benches and planted faults",
 }
 _times = {}
 

@@ -1,34 +1,34 @@
-"""kuwen_amp: netlist, CI benches at tt and two extreme corners, 30-sample Monte Carlo, checker,
-reproducibility, and bad input."""
+"""kuwen_amp: netlist, CI benches at tt and two extreme corners, 30-sample Monte Carlo, the checker,
+reproducibility, and bad input, all through the one sign-off engine (kuwen/signoff.py)."""
 import json
 import re
 
 import pytest
 
-from kuwen import benches, check, flow, spec
-from kuwen import ngspice as ng
+from blocks.kuwen_amp import benches, generator
+from kuwen import block, cases, measure, records, signoff, spec
+
+AMP = block.get("kuwen_amp")
 
 
 @pytest.fixture(scope="module")
 def netlists():
-    return flow.write_netlists()
+    return generator.write_netlists()
 
 
 @pytest.fixture(scope="module")
 def ci_run(netlists):
-    net = netlists["kuwen_amp"]
-    vals = flow.run_cases(net, "kuwen_amp", benches.CI_CASES, "short", "schematic")
-    mc = flow.run_mc(net, "kuwen_amp", 30, 1, "schematic")
-    r = flow.save({"view": "schematic", "cell": "kuwen_amp", "form": "short", "cases": vals},
-                  "schematic_kuwen_amp_ci")
-    m = flow.save({"view": "schematic", "cell": "kuwen_amp", **mc}, "schematic_kuwen_amp_mc30")
-    return vals, mc, r, m
+    """The CI short form of the amplifier's sign-off: CI cases and 30 Monte Carlo copies."""
+    res, recs, rc = signoff.run(AMP, "schematic", cases.CI, "short", AMP.mc.ci_samples, 1,
+                                name="schematic_kuwen_amp_ci")
+    return res, recs, rc
 
 
 def test_netlist_is_self_contained_with_pin_order(netlists):
     text = netlists["kuwen_amp"].read_text()
     m = re.search(r"\.SUBCKT kuwen_amp\s*\n\+ (.*)\n", text)
     assert m and m.group(1).split() == ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+    assert m.group(1).split() == list(AMP.spec()["pins"])
     assert ".lib" not in text.lower()
     models = set(re.findall(r"^\+ (sky130_fd_pr__\w+)", text, re.M))
     assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
@@ -39,64 +39,84 @@ def test_netlist_is_self_contained_with_pin_order(netlists):
 
 def test_netlist_refuses_non_kit_elements(tmp_path):
     with pytest.raises(RuntimeError, match="not a kit device"):
-        flow.check_kit_only("xa\n+ a b\n+ my_ideal_cap c=1p\n", tmp_path / "x.spice")
+        generator.check_kit_only("xa\n+ a b\n+ my_ideal_cap c=1p\n", tmp_path / "x.spice")
+    with pytest.raises(RuntimeError, match="ideal element"):
+        generator.check_kit_only("c1 a b 1p\n", tmp_path / "x.spice")
     with pytest.raises(RuntimeError, match="must not load"):
-        flow.check_kit_only(".lib foo tt\n", tmp_path / "x.spice")
+        generator.check_kit_only(".lib foo tt\n", tmp_path / "x.spice")
 
 
 def test_every_row_passes_at_ci_corners_and_mc(ci_run):
-    vals, mc, _, _ = ci_run
-    recs = check.records(spec.load("kuwen_amp"), {"cases": vals}, mc)
+    res, recs, rc = ci_run
     fails = [(r["row"], r["corner"], r["value"]) for r in recs if r["passed"] is False]
-    assert not fails
-    assert {r["row"] for r in recs if r["passed"] is None} == {"area"}      # layout view only
+    assert not fails and rc == 0
     assert {r["corner"].split(" ")[0] for r in recs if r["row"] == "gbw"} == {"tt_27", "ss_85", "ff_-20"}
     assert any(r["row"] == "offset_sigma" for r in recs)
-    assert len(mc["offset_mV"]) == 30 and len(mc["phase_margin"]) == 30
+    s = res["mc"]["samples"]
+    assert len(s["offset_mV"]) == 30 and len(s["phase_margin"]) == 30
+
+
+def test_rows_schedule_the_benches():
+    """Only the benches the asked rows name run: phase margin needs the ac deck alone; the Monte
+    Carlo runs only when a row asks for it."""
+    doc = AMP.spec()
+    assert signoff.benches_for(AMP, doc, {"phase_margin"}) == ["ac"]
+    assert signoff.benches_for(AMP, doc, {"slew_rate", "thd"}) == ["step", "thd"]
+    assert signoff.benches_for(AMP, doc) == ["ac", "swing", "step", "thd"]
+    assert signoff.wants_mc(AMP, doc, {"offset_sigma"}) and not signoff.wants_mc(AMP, doc, {"gbw"})
+    res, recs, rc = signoff.run(AMP, "rows_only", cases.TT, rows={"slew_rate"}, name="rows_only_amp")
+    assert list(res["cases"]["tt_27"]["_benches"]) == ["step"]
+    assert {r["row"] for r in recs} == {"slew_rate"} and rc == 0
 
 
 def test_loop_gain_probe_agrees_with_open_loop(ci_run):
-    for key, v in ci_run[0].items():
+    for key, v in ci_run[0]["cases"].items():
         assert v["loop_gain_pm"] == pytest.approx(v["phase_margin"], abs=2.0), key
         assert v["loop_gain_crossover"] == pytest.approx(v["gbw"], rel=0.03), key
 
 
 def test_thd_is_coherent_at_0p8_vpp(ci_run):
-    for key, v in ci_run[0].items():
+    for key, v in ci_run[0]["cases"].items():
         assert v["thd_vpp"] == pytest.approx(0.8, rel=0.02), key
         assert len(v["thd_harmonics_db"]) == 4
 
 
-def test_check_cli_exit_codes(ci_run, tmp_path):
-    _, _, r, m = ci_run
-    assert check.main(["--results", str(r), "--mc", str(m)]) == 0
-    doc = spec.load("kuwen_amp")
+def test_checker_exit_codes(ci_run, tmp_path):
+    """Re-checking the CI results: 0 as they are, 1 against a spec with an unreachable limit, 2 on a
+    missing results file; the records written carry value, limit and brief."""
+    path = signoff.RESULTS / "schematic_kuwen_amp_ci.json"
+    assert signoff.main(["--block", "kuwen_amp", "--check", str(path)]) == 0
+    doc = AMP.spec()
     for row in doc["rows"]:
         if row["name"] == "gbw":
             row["limit"] = {"min": 1e6}
             row["reason"] = "test: an unreachable limit must make the checker fail"
-    bad = tmp_path / "kuwen_amp.yaml"
+    bad = tmp_path / "spec.yaml"
     bad.write_text(json.dumps(doc))
-    assert check.main(["--results", str(r), "--mc", str(m), "--spec", str(bad)]) == 1
-    out = json.loads((check.BUILD / "spec" / "kuwen_amp.json").read_text())
+    assert signoff.main(["--block", "kuwen_amp", "--check", str(path), "--spec", str(bad),
+                         "--view", "bad_limit"]) == 1
+    out = records.load("kuwen_amp")
     assert {"row", "corner", "view", "value", "limit", "brief", "unit", "pass"} <= set(out[0])
-    assert check.main(["--results", str(tmp_path / "missing.json")]) == 2
+    assert any(r["view"] == "bad_limit" and r["row"] == "gbw" and r["pass"] is False for r in out)
+    assert signoff.main(["--block", "kuwen_amp", "--check", str(tmp_path / "missing.json")]) == 2
 
 
 def test_monte_carlo_is_reproducible(netlists):
     net = netlists["kuwen_amp"]
-    a = flow.run_mc(net, "kuwen_amp", 4, 7, "repro", with_ac=False)
-    b = flow.run_mc(net, "kuwen_amp", 4, 7, "repro", with_ac=False)
-    c = flow.run_mc(net, "kuwen_amp", 4, 8, "repro", with_ac=False)
+    a = signoff.run_mc(AMP, net, 4, 7, "repro")["samples"]
+    b = signoff.run_mc(AMP, net, 4, 7, "repro")["samples"]
+    c = signoff.run_mc(AMP, net, 4, 8, "repro")["samples"]
     assert a["offset_mV"] == b["offset_mV"]
     assert a["offset_mV"] != c["offset_mV"]
     assert len(set(a["offset_mV"])) == 4          # every copy draws its own mismatch
 
 
-def test_flow_rejects_bad_input(netlists):
-    assert flow.main(["sim", "--cases", "xx_27"]) == 2
-    assert flow.main(["mc", "--samples", "0"]) == 2
-    assert flow.main(["sim", "--netlist", "/nonexistent.spice"]) == 2
+def test_engine_rejects_bad_input():
+    assert signoff.main(["--block", "kuwen_amp", "--cases", "xx_27"]) == 2
+    assert signoff.main(["--block", "kuwen_amp", "--mc", "-1"]) == 2
+    assert signoff.main(["--block", "kuwen_amp", "--netlist", "/nonexistent.spice"]) == 2
+    assert signoff.main(["--block", "kuwen_amp", "--rows", "no_such_row"]) == 2
+    assert signoff.main(["--block", "no_such_block"]) == 2
 
 
 def test_thd_fit_reads_known_harmonics_through_a_drift():
@@ -108,9 +128,21 @@ def test_thd_fit_reads_known_harmonics_through_a_drift():
     ph = 2 * np.pi * 4 * np.arange(n) / n
     a2, a3 = 0.4 * 10 ** (-60 / 20), 0.4 * 10 ** (-70 / 20)
     v = 0.9 + 0.4 * np.sin(ph) + a2 * np.sin(2 * ph + 0.3) + a3 * np.cos(3 * ph) + 0.014 * np.arange(n) / n
-    m = benches.measure_thd({"thd.dat": {"v(out_th)": v}})
+    m = measure.thd_fit(v)
     assert m["thd"] == pytest.approx(10 * np.log10(10 ** -6 + 10 ** -7), abs=0.05)
     assert m["thd_harmonics_db"][0] == pytest.approx(-60, abs=0.05)
     assert m["thd_vpp"] == pytest.approx(0.8, rel=1e-4)
+    assert benches.measure_thd({"thd.dat": {"v(out_th)": v}})["thd"] == m["thd"]
     fft = np.abs(np.fft.rfft(v - v.mean()))
     assert 20 * np.log10(np.sqrt(sum(fft[4 * k] ** 2 for k in range(2, 6))) / fft[4]) > m["thd"] + 2
+
+
+def test_spec_rows_name_existing_benches(tmp_path):
+    """A row naming a bench the block does not have is refused when the spec loads."""
+    import yaml
+    doc = yaml.safe_load(AMP.spec_path.read_text())
+    doc["rows"][0]["bench"] = "bench_that_does_not_exist"
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(doc))
+    with pytest.raises(spec.SpecError, match="bench_that_does_not_exist"):
+        AMP.spec(p)

@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from kuwen import design, sizing, spec
+from blocks.kuwen_amp import design, sizing
+from kuwen import spec
 from kuwen.gmid import lut, sweep
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from kuwen.hand import psrr, report, smc
+from blocks.kuwen_amp.hand import psrr, report, smc
 
 
 def test_smc_placement_margin_is_49_4():

@@ -5,8 +5,15 @@ import re
 
 import pytest
 
+from blocks.kuwen_amp import hold_cap as cl_hold
+from blocks.kuwen_amp import layout as amp_layout
+from blocks.kuwen_pga import bank_layout as cap_bank
+from blocks.kuwen_pga import layout as pga_layout
+from blocks.kuwen_pga import vcm_layout
+from blocks.kuwen_ptat import generator as ptat_gen
+from blocks.kuwen_ptat import layout as ptat_layout
 from kuwen import BUILD
-from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, flow, lvs, pex, pga_layout, ptat_layout, rules, vcm_layout
+from kuwen.layout import drc, flow, lvs, pex, rules
 
 
 _BUILT = {}
@@ -37,8 +44,8 @@ def test_ptat_pnp_and_resistor_survive_the_round_trip():
     ptat_gds = _gds(ptat_layout)
     r = lvs.run(ptat_gds, ptat_layout.CELL, ptat_layout.schematic_netlist(), tag="ptat_round_trip")
     text = open(r["extracted"]).read()
-    rl = ptat_layout.pga_gen.load_params()["ptat"]["r"]["l"]
-    assert ptat_layout.round_trip(text) == {"pnp_units": [1, 8], "res_l": [rl]}
+    rl = ptat_gen.load_params()["r"]["l"]
+    assert lvs.round_trip(text) == {"pnp_units": [1, 8], "res_l": [rl]}
     assert ptat_layout.check_round_trip(text) == []
     assert ptat_layout.check_round_trip(text.replace(f" l={rl:g}", f" l={rl + 1:g}")) != []
 
@@ -46,7 +53,7 @@ def test_ptat_pnp_and_resistor_survive_the_round_trip():
 def test_ptat_pnp_array_is_common_centroid():
     """The rule script on the PTAT's GDS: Q1's one unit and Q2's eight share a centroid. The same
     check on the array with Q1 swapped into a corner must fail."""
-    r = rules.run(_gds(ptat_layout), ptat_layout.CELL, **flow.RULES[ptat_layout.CELL])
+    r = rules.run(_gds(ptat_layout), ptat_layout.CELL, **ptat_layout.RULES)
     assert r["clean"] and [row[0] for row in r["rows"]] == ["pnp_cc"], r["text"]
     devs = rules.extract_flat(_gds(ptat_layout), ptat_layout.CELL, BUILD / "rules" / "ptat_swap")
     q = [d for d in devs if d.model.startswith("pnp")]
@@ -104,7 +111,7 @@ def test_bank_is_clean_matches_and_is_common_centroid():
     r = drc.run(g, cap_bank.CELL)
     assert (r["magic"], r["klayout"]) == (0, 0), r
     assert lvs.run(g, cap_bank.CELL, cap_bank.schematic_netlist())["match"]
-    r = rules.run(g, cap_bank.CELL, **flow.RULES[cap_bank.CELL])
+    r = rules.run(g, cap_bank.CELL, **cap_bank.RULES)
     assert [row for row, _, _ in r["rows"]] == ["bank_cc"] and r["clean"], r["text"]
 
 
@@ -119,3 +126,11 @@ def test_bank_arrangement_is_point_symmetric():
 
 def test_unknown_cell_is_refused():
     assert flow.main(["drc", "--cell", "no_such_cell"]) == 2
+
+
+def test_every_block_cell_is_known_to_the_flow():
+    """The layout flow's cells are the blocks' layouts, children first: nothing else lists them."""
+    cells = list(flow.cells())
+    assert cells.index("kuwen_amp") < cells.index("kuwen_pga")
+    assert cells.index("kuwen_ptat") < cells.index("kuwen_pga")
+    assert set(cells) == {"kuwen_cl20p", "kuwen_amp", "kuwen_ptat", "kuwen_pga_bank", "kuwen_vcmref", "kuwen_pga"}

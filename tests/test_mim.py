@@ -1,4 +1,4 @@
-from kuwen.hand import mim
+from kuwen import mim
 
 
 def test_mim_density_from_simulation_on_both_libraries():

@@ -4,7 +4,8 @@ import re
 import pytest
 import yaml
 
-from kuwen import ROOT, design, gain_plan, milestone, pdk, spec
+from blocks.kuwen_amp import design
+from kuwen import ROOT, gain_plan, milestone, pdk, spec
 
 
 def test_spec_has_every_brief_row_with_brief_beside_ours():
@@ -25,7 +26,7 @@ def _write(tmp_path, doc):
 
 
 def test_spec_rejects_missing_and_malformed_rows(tmp_path):
-    good = yaml.safe_load((ROOT / "spec" / "kuwen_amp.yaml").read_text())
+    good = yaml.safe_load((ROOT / "blocks" / "kuwen_amp" / "spec.yaml").read_text())
     bad = dict(good, rows=[{k: v for k, v in good["rows"][0].items() if k != "unit"}])
     with pytest.raises(spec.SpecError, match="lacks unit"):
         spec.load(path=_write(tmp_path, bad))
@@ -91,7 +92,7 @@ def test_gain_stage_spec_is_well_formed():
     doc = spec.load("kuwen_pga")
     rows = spec.rows(doc)
     assert rows["thd"]["brief"] == {"max": -50} and rows["psrr_plus_1k"]["brief"] == {"min": 50}
-    assert rows["settling_1pct"]["limit"] == spec.load("kuwen_amp")["rows"][-2]["limit"]
+    assert rows["settling_1pct"]["limit"] == spec.rows(spec.load("kuwen_amp"))["settling_1pct"]["limit"]
     for r in doc["rows"]:
         if r["brief"] is None or r["limit"] != r["brief"]:
             assert len(r["reason"]) > 40, r["name"]
@@ -102,14 +103,14 @@ def test_missing_tool_is_a_clear_error_and_writes_nothing(monkeypatch, tmp_path)
     before any results file is opened."""
     import subprocess
     import sys
-    from kuwen import BUILD, flow
+    from kuwen import signoff
     from kuwen.layout import flow as layout_flow
     monkeypatch.setenv("PATH", str(tmp_path))                 # an empty directory
     with pytest.raises(pdk.SetupError, match="missing tools on PATH: ngspice"):
         pdk.check_tools()
-    out = BUILD / "results" / "bad_input_no_tool.json"
+    out = signoff.RESULTS / "bad_input_no_tool.json"
     out.unlink(missing_ok=True)
-    assert flow.main(["sim", "--cases", "tt", "--name", out.stem]) == 2
+    assert signoff.main(["--block", "kuwen_amp", "--cases", "tt", "--name", out.stem]) == 2
     assert not out.exists()
     assert layout_flow.main(["drc", "--cell", "kuwen_amp"]) == 2
     p = subprocess.run([sys.executable, "-m", "kuwen.pdk"], capture_output=True, text=True,
@@ -119,18 +120,17 @@ def test_missing_tool_is_a_clear_error_and_writes_nothing(monkeypatch, tmp_path)
 
 def test_bad_corner_and_bad_spec_leave_nothing_half_written(tmp_path):
     """An unknown corner stops the flow before any deck or results file is written; a malformed
-    spec stops the checker before build/spec/<cell>.json is touched."""
-    from kuwen import BUILD, check, flow
-    out = BUILD / "results" / "bad_input_corner.json"
+    spec stops the checker before build/spec/<block>.json is touched."""
+    from kuwen import records, signoff
+    out = signoff.RESULTS / "bad_input_corner.json"
     out.unlink(missing_ok=True)
-    assert flow.main(["sim", "--cases", "zz_27", "--name", out.stem]) == 2
+    assert signoff.main(["--block", "kuwen_amp", "--cases", "zz_27", "--name", out.stem]) == 2
     assert not out.exists()
-    rec = BUILD / "spec" / "kuwen_amp.json"
+    rec = records.SPEC_RECORDS / "kuwen_amp.json"
     before = rec.read_bytes() if rec.is_file() else None
-    assert check.main(["--results", str(tmp_path / "none.json")]) == 2
     bad = tmp_path / "bad_spec.yaml"
-    bad.write_text("rows:\n  - name: gbw\n    limit: {min: fast}\n")
+    bad.write_text("pins: {A: [signal, input, a]}\nrows:\n  - name: gbw\n    limit: {min: fast}\n")
     res = tmp_path / "res.json"
     res.write_text('{"cases": {"tt_27": {"gbw": 250}}}')
-    assert check.main(["--spec", str(bad), "--results", str(res), "--view", "bad_input"]) == 2
+    assert signoff.main(["--block", "kuwen_amp", "--spec", str(bad), "--check", str(res), "--view", "bad_input"]) == 2
     assert (rec.read_bytes() if rec.is_file() else None) == before

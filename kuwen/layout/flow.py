@@ -1,4 +1,5 @@
-"""`make layout`, `make drc`, `make lvs`, `make rules`, `make pex` and the layout faults.
+"""`make layout`, `make drc`, `make lvs`, `make rules`, `make pex`, and the check of one planted
+layout fault (kuwen/faults.py runs them). The cells are the blocks' (each block's `layouts`).
 
 Every check runs on the GDS as written, read back into Magic (DRC, extraction, rules) and KLayout
 (DRC, the guard-ring holes). Results go to build/drc/, build/lvs/, build/rules/, build/pex/;
@@ -6,139 +7,63 @@ exit 1 on any failure, 2 on bad input.
 """
 import argparse
 import json
-import re
 import subprocess
 import sys
 
-from kuwen import BUILD, ROOT, pdk
-from kuwen.layout import amp_layout, cap_bank, cl_hold, drc, lvs, pex, pga_layout, ptat_layout, rules, vcm_layout
+from kuwen import BUILD, ROOT, block as registry, pdk, spec
+from kuwen.layout import drc, lvs, pex, rules
 
-CELLS = {"kuwen_amp": amp_layout, "kuwen_pga_bank": cap_bank, "kuwen_cl20p": cl_hold, "kuwen_ptat": ptat_layout,
-         "kuwen_vcmref": vcm_layout, "kuwen_pga": pga_layout}
-# what the layout rule script checks in each cell
-RULES = {"kuwen_amp": dict(pair=True),
-         "kuwen_pga_bank": dict(pair=False, banks=("SUM", {g: g for g in cap_bank.GROUPS})),
-         "kuwen_ptat": dict(pair=False, pnp=("e1", "e2"))}
-PEX_CELLS = ("kuwen_amp", "kuwen_pga_bank", "kuwen_pga")
+
+def cells() -> dict:
+    """cell -> layout module, from the blocks' folders (children before the cells that place them)."""
+    return {c: m for c, (_, m) in registry.layout_cells().items()}
 
 
 def build(cell):
-    return CELLS[cell].build()["gds"]
+    return cells()[cell].build()["gds"]
 
 
-def _edit(text, old, new, count=1):
-    if old not in text:
-        raise RuntimeError(f"fault edit found no {old[:60]!r} in the generator's script")
-    return text.replace(old, new, count)
-
-
-def _remove_all(text, pieces):
-    if not pieces:
-        raise RuntimeError("fault edit found nothing to remove")
-    for piece in pieces:
-        text = _edit(text, piece, "")
-    return text
-
-
-def _fault_cases():
-    """(name, cell, check, edited Tcl) for every planted layout fault."""
-    cap = cl_hold.tcl()
-    amp = amp_layout.tcl()
-    ring = re.search(r"# guard ring begin\n.*?# guard ring end\n", amp, re.S).group(0)
-    m5 = re.search(r"magic::gencell sky130::sky130_fd_pr__(\S+) M5A_0 w (\S+) l (\S+) ", amp)
-    bank = cap_bank.tcl()
-    b4 = re.findall(r"# bottom (C\d+_\d+) B4\n(box [^\n]+\npaint via2\n)", bank)
-    ibias = re.search(r"# trunk IBIAS\nbox [^\n]+\npaint metal4\n", amp).group(0)
-    inp = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INP", amp)
-    inn = re.search(r"box (\d+)i \d+i \d+i (\d+)i\nlabel INN", amp)
-    x0, x1 = sorted((int(inp.group(1)), int(inn.group(1))))
-    y = int(inp.group(2))
-    ptat = ptat_layout.tcl()
-    rl = re.search(rf"gencell sky130::{ptat_layout.RES} \S+ l (\S+) ", ptat)
-    e1 = re.search(r"# e1 exit\nbox (\d+)i (\d+)i", ptat)
-    ex, ey = int(e1.group(1)) + 40, int(e1.group(2)) + 40
-    return [
-        # a square of the array overlapping its neighbour's spacing: capm spacing rules
-        ("hold cap: MiM spacing cut (a square's capm widened into the gap to its neighbour)", "kuwen_cl20p",
-         "drc", _edit(cap, "select top cell\nwriteall",
-                      "load sky130_fd_pr__cap_mim_m3_1_4B4HLL\nbox -5700i -10000i -5422i -5000i\n"
-                      "paint mimcap\nload kuwen_cl20p\nselect top cell\nwriteall")),
-        ("hold cap: net opened (top-plate bar removed)", "kuwen_cl20p", "lvs",
-         _edit(cap, "box [lindex $bb 0]i [expr {[lindex $bb 3] + 300}]i [lindex $bb 2]i "
-                    "[expr {[lindex $bb 3] + 700}]i\npaint metal4\n", "")),
-        ("hold cap: nets shorted (metal4 bar across the plates' lines)", "kuwen_cl20p", "lvs",
-         _edit(cap, "select top cell\nwriteall", "box [lindex $bb 0]i ${cy}i [lindex $bb 2]i "
-                    "[expr {$cy + 200}]i\npaint metal4\nselect top cell\nwriteall")),
-        ("bank: MiM spacing cut (a capm piece 0.5 um from unit C2_6's capm)", "kuwen_pga_bank", "drc",
-         _edit(bank, "select top cell\nwriteall",
-               f"box {6 * cap_bank.PX + 646}i {2 * cap_bank.PY + 100}i "
-               f"{6 * cap_bank.PX + 846}i {2 * cap_bank.PY + 500}i\npaint mimcap\n"
-               "select top cell\nwriteall")),
-        ("bank: the 16x capacitor opened (its units' bottom-plate vias removed)", "kuwen_pga_bank", "lvs",
-         _remove_all(bank, [v for _, v in b4])),
-        ("amp: guard ring around the first stage removed", "kuwen_amp", "rules", _edit(amp, ring, "")),
-        # small enough that every contact still lands on its riser: only the size is wrong
-        ("amp: second-stage device M5A drawn 0.1 um longer", "kuwen_amp", "lvs-size",
-         _edit(amp, m5.group(0), m5.group(0).replace(f" l {m5.group(3)} ",
-                                                      f" l {float(m5.group(3)) + 0.1:g} "))),
-        ("amp: nets shorted (INP and INN trunks joined at the top)", "kuwen_amp", "lvs",
-         _edit(amp, "select top cell\nwriteall", f"box {x0}i {y - 40}i {x1 + 80}i {y + 40}i\npaint metal4\n"
-                    "select top cell\nwriteall")),
-        ("amp: net opened (the IBIAS trunk removed)", "kuwen_amp", "lvs", _edit(amp, ibias, "")),
-        # netgen compares the kit's resistor only as a black box: the round-trip check sees the size
-        ("ptat: res_xhigh_po drawn 2 um longer", "kuwen_ptat", "round-trip",
-         _edit(ptat, rl.group(0), rl.group(0).replace(f" l {rl.group(1)} ", f" l {float(rl.group(1)) + 2:g} "))),
-        ("ptat: Q1's emitter shorted to Q2's (metal2 from the centre unit to the array's e2 line)",
-         "kuwen_ptat", "lvs", _edit(ptat, "select top cell\nwriteall",
-                                    f"box {ex - ptat_layout.P}i {ey - 40}i {ex}i {ey + 40}i\npaint metal2\n"
-                                    "select top cell\nwriteall")),
-    ]
-
-
-def faults():
-    """Each fault is an edit of a copy of the generator's Tcl, run in build/faults/layout_<i>; the
-    check that should catch it must fail. Returns rows (fault, check, caught)."""
-    out = []
-    for i, (name, cell, check, text) in enumerate(_fault_cases()):
-        mod = CELLS[cell]
-        gds = mod.build(text, BUILD / "faults" / f"layout_{i}")["gds"]
-        if check == "drc":
-            caught = not drc.run(gds, cell, tag=f"fault_{i}")["clean"]
-        elif check == "rules":
-            caught = not rules.run(gds, cell, tag=f"fault_{i}", **RULES[cell])["clean"]
-        elif check == "round-trip":
-            r = lvs.run(gds, cell, mod.schematic_netlist(), tag=f"fault_{i}")
-            caught = bool(mod.check_round_trip(open(r["extracted"]).read()))
-        else:
-            r = lvs.run(gds, cell, mod.schematic_netlist(), tag=f"fault_{i}")
-            # a size fault must show as a property error: the wiring is intact, only a size differs
-            caught = r["property_errors"] if check == "lvs-size" else not r["match"]
-        out.append((name, check, caught))
-    return out
+def check_fault(f, wd, tag):
+    """A planted layout fault (kuwen.faults.LayoutFault): its edited script built in wd; True when
+    the check it names fails on the GDS written."""
+    mod = cells()[f.cell]
+    gds = mod.build(f.script(), wd)["gds"]
+    if f.check == "drc":
+        return not drc.run(gds, f.cell, tag=tag)["clean"]
+    if f.check == "rules":
+        return not rules.run(gds, f.cell, tag=tag, **getattr(mod, "RULES", {}))["clean"]
+    r = lvs.run(gds, f.cell, mod.schematic_netlist(), tag=tag)
+    if f.check == "round-trip":
+        return bool(mod.check_round_trip(open(r["extracted"]).read()))
+    # a size fault must show as a property error: the wiring is intact, only a size differs
+    return bool(r["property_errors"]) if f.check == "lvs-size" else not r["match"]
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=("layout", "drc", "lvs", "rules", "pex", "faults"))
+    ap.add_argument("what", choices=("layout", "drc", "lvs", "rules", "pex"))
     ap.add_argument("--cell", default="all")
+    ap.add_argument("--block", default=None, help="only this block's cells")
     a = ap.parse_args(argv)
     try:
         pdk.check_tools(("magic", "netgen", "klayout"))
+        CELLS = cells()
         if a.cell != "all" and a.cell not in CELLS:
             raise pdk.SetupError(f"unknown cell {a.cell!r}; laid out so far: {', '.join(CELLS)}")
-    except pdk.SetupError as e:
+        chosen = list(CELLS) if a.cell == "all" else [a.cell]
+        if a.block:
+            own = {m.CELL for m in registry.get(a.block).layouts}
+            chosen = [c for c in chosen if c in own]
+    except (pdk.SetupError, spec.SpecError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    cells = list(CELLS) if a.cell == "all" else [a.cell]
     bad = 0
     summary = {}          # cell -> clean or not, for the sign-off table (kuwen.release)
-    if a.what == "faults":
-        for name, check, caught in faults():
-            print(f"{name:75s} {check:8s} {'caught' if caught else 'MISSED'}")
-            bad += not caught
-        return 1 if bad else 0
-    for c in cells:
-        gds = build(c)
+    for c in chosen:
+        if (a.what == "rules" and not hasattr(CELLS[c], "RULES")) or \
+                (a.what == "pex" and not getattr(CELLS[c], "PEX", False)):
+            continue
+        gds = CELLS[c].build()["gds"]
         if a.what == "layout":
             png = ROOT / "reports" / f"{c}_layout.png"
             subprocess.run(["klayout", "-zz", "-r", str(ROOT / "kuwen" / "layout" / "png.py"), "-rd",
@@ -165,13 +90,11 @@ def main(argv=None):
                 bad += bool(diff)
                 summary[c + " round trip"] = dict(ok=not diff, detail="; ".join(diff) or "pnp counts, resistor lengths")
         elif a.what == "rules":
-            if c not in RULES:
-                continue
-            r = rules.run(gds, c, **RULES[c])
+            r = rules.run(gds, c, **CELLS[c].RULES)
             print(f"{c}: layout rules\n{r['text']}")
             bad += not r["clean"]
             summary[c] = dict(ok=bool(r["clean"]), detail="clean" if r["clean"] else "violations")
-        elif c in PEX_CELLS:
+        else:
             r = pex.run(gds, c, CELLS[c].PINS)
             print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
     if a.what in ("drc", "lvs", "rules"):

@@ -1,6 +1,7 @@
 """LVS: extract the written GDS with Magic, compare with the schematic netlist in netgen with the
 kit's setup (pins and device sizes). Passes only on "Circuits match uniquely." with no property
 errors: netgen exits 0 either way, so its report is parsed."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -51,3 +52,29 @@ def run(gds: Path, cell: str, schematic_text: str, tag=None) -> dict:
         f"{cell}: {'match' if res['match'] else 'NO MATCH'} (unique: {res['unique']}, property errors: "
         f"{res['property_errors']}); report {res['report']}\n")
     return res
+
+
+# Kit devices that netgen compares only as black boxes (pins, no sizes), as the kit's generators
+# draw and Magic extracts them: the round trip below counts and sizes them instead.
+PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
+RES = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def round_trip(extracted: str) -> dict:
+    """What the written GDS, read back and extracted by Magic, holds of the devices netgen compares
+    only as kit black boxes (pins, no sizes): the pnp units on each emitter net and the resistor's
+    drawn length. Compared with the schematic's by `check_round_trip`."""
+    pnps = {}
+    for em in re.findall(r"^X\S+ \S+ \S+ (\S+) sky130_fd_pr__rf_pnp_05v5_W0p68L0p68", extracted, re.M):
+        pnps[em] = pnps.get(em, 0) + 1
+    res = [float(v) for v in re.findall(rf"^X\S+ \S+ \S+ \S+ {RES} l=(\S+)", extracted, re.M)]
+    return {"pnp_units": sorted(pnps.values()), "res_l": res}
+
+
+def compare_round_trip(extracted: str, pnp_units, res_l) -> list:
+    """Differences between what the extraction holds and the schematic's pnp units per emitter net
+    and resistor lengths (empty when every one came back as the same device with the same size)."""
+    want = {"pnp_units": sorted(pnp_units), "res_l": sorted(float(x) for x in res_l)}
+    got = round_trip(extracted)
+    got["res_l"] = sorted(got["res_l"])
+    return [f"{k}: schematic {want[k]}, layout {got[k]}" for k in want if want[k] != got[k]]

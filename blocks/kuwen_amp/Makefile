@@ -1,0 +1,3 @@
+BLOCK := kuwen_amp
+ROOT  := ../..
+include $(ROOT)/make/block.mk

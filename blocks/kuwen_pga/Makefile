@@ -1,0 +1,3 @@
+BLOCK := kuwen_pga
+ROOT  := ../..
+include $(ROOT)/make/block.mk

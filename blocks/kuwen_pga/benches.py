@@ -1,0 +1,238 @@
+"""Gain-stage benches (kuwen_pga): gain per code, corners of the pass band, PSRR+, noise, settling,
+THD, Monte Carlo of gain and output offset.  Conventions of kuwen/bench.py: every copy of the
+stage has its own supply and bits, drives a 20 pF MiM hold capacitor, and bench sources are ideal.
+"""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from kuwen import bench, measure as ms
+from kuwen.bench import NOISE_BAND, VCM, header
+from kuwen.block import Bench, MonteCarlo
+from kuwen.ngspice import WRDATA_OPTS
+
+STEP_V = 0.4                    # V, output step of the settling bench
+
+CODES_SHORT = (1, 2, 4, 8, 16, 31)
+CODES_FULL = tuple(range(1, 32))
+TOP = 31
+CELL = "kuwen_pga"
+
+
+def nominal_db(n):
+    return 20 * math.log10(n / 2)
+
+
+GUESS = {"sum": VCM, "vcmf": VCM, "pr1": VCM, "pr2": VCM, "pr3": VCM,
+         "ptat/e2": 0.7, "ptat/rtop": 0.75, "ptat/ng": 1.3, "ptat/pg": 1.1}
+
+
+def names_of(netlist):
+    """Where the benches find the nodes they set first guesses on (GUESS) and the PTAT's IBIAS
+    output device. In the schematic (and the partly extracted view) the PTAT is instance XBIAS with
+    MP3 inside. In the flattened extraction of the whole stage the nets keep their layout labels
+    (the PTAT's under Xkuwen_ptat), split into pieces .tN/.nN by extresist where they are
+    resistive; the output device is the w = 8 / l = 8 lvt pfet whose drain is the net ibias."""
+    text = Path(netlist).read_text()
+    if "Xkuwen_ptat." not in text:
+        return {"nodes": {k: k.replace("ptat/", "xxbias.") for k in GUESS}, "bias": "xxbias.xmp3"}
+    nodes = {}
+    for k in GUESS:
+        n = k.replace("ptat/", "Xkuwen_ptat.")
+        m = re.search(rf"(?<= ){re.escape(n)}(?:\.[tn]\d+)?(?= |$)", text, re.M)
+        if not m:
+            raise RuntimeError(f"{netlist}: no node {n} (is the net labelled in the layout?)")
+        nodes[k] = m.group(0).lower()
+    m = re.search(r"^(X\S+) ibias(?:\.\S+)? \S+ VDD VDD sky130_fd_pr__pfet_01v8_lvt .*w=8 l=8", text, re.M)
+    if not m:
+        raise RuntimeError(f"{netlist}: no PTAT output device found (lvt pfet, drain on ibias)")
+    return {"nodes": nodes, "bias": m.group(1).lower()}
+
+
+def stage(tag, case, vin, out, code, vdd_ac=0, load=True, nodes=None):
+    bits = [(code >> k) & 1 for k in range(5)]
+    L = [f"vdd_{tag} vdd_{tag} 0 dc {case.vdd} ac {vdd_ac}"]
+    L += [f"vg{k}_{tag} g{k}_{tag} 0 dc {case.vdd if b else 0}" for k, b in enumerate(bits)]
+    L.append(f"xp_{tag} vdd_{tag} 0 {vin} {out} " + " ".join(f"g{k}_{tag}" for k in range(5)) + f" {CELL}")
+    # First guess of the operating point. The summing node, the filtered VCM and the pseudo-resistor
+    # taps have DC paths only through pseudo-resistors, 1e14 ohm and more at -20 C, weaker than the
+    # solver's own gmin shunts: from an all-zero guess ngspice found a gmin-made latched state (OUT
+    # at VDD, the summing node at 0 V) and, in the PTAT core, a non-physical root of the
+    # res_xhigh_po voltage coefficient (e2 at -1.9e8 V). A nodeset only starts Newton there; the
+    # solution still satisfies the whole circuit, and the PTAT's own start-up from a supply ramp
+    # is checked without any guess (make bias).
+    # Every analysis after the first starts from `reset` (deck_ac, deck_mc): a second operating point
+    # that started from the first one's solution fell into the latched state at ss -20 C.
+    x = f"xp_{tag}"
+    nodes = nodes or {k: k.replace("ptat/", "xxbias.") for k in GUESS}
+    L.append(".nodeset " + " ".join(f"v({x}.{nodes[k]})={v}" for k, v in GUESS.items()) + f" v({out})={VCM}")
+    if load:
+        L += bench.hold_cap(tag, out, bottom_parasitic=False)
+    return L
+
+
+def deck_ac(case, netlist, form="short"):
+    codes = CODES_SHORT if form == "short" else CODES_FULL
+    L = header("pga ac", case, netlist, source_stepping=True)
+    nm = names_of(netlist)
+    for n in codes:
+        L += [f"vin_c{n} in_c{n} 0 dc {VCM} ac 1"] + stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
+    L += [f"vin_ps in_ps 0 dc {VCM}"] + stage("ps", case, "in_ps", "out_ps", TOP, vdd_ac=1, nodes=nm["nodes"])
+    names = " ".join(f"g{n}" for n in codes)
+    bias_dev = f"@m.xp_c31.{nm['bias']}.msky130_fd_pr__pfet_01v8_lvt[id]"
+    L += [".control", WRDATA_OPTS.strip(), "save all " + bias_dev, "op",
+          f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", "let vout = v(out_c31)",
+          "wrdata pga_op.dat idd ibias vout", "reset", "ac dec 20 0.01 10meg"]
+    L += [f"let g{n} = db(v(out_c{n}))" for n in codes]
+    L += ["let gps = db(v(out_ps))", f"wrdata pga_ac.dat {names} gps", ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pga_op.dat", "pga_ac.dat"]
+
+
+def deck_noise(case, netlist, form="short"):
+    L = header("pga noise", case, netlist, klu=False, source_stepping=True)
+    nm = names_of(netlist)
+    L += [f"vin_n in_n 0 dc {VCM} ac 1"] + stage("n", case, "in_n", "out_n", TOP, nodes=nm["nodes"])
+    L += [".control", WRDATA_OPTS.strip(), "noise v(out_n) vin_n dec 20 10 1meg", "setplot noise1",
+          "wrdata pga_noise.dat inoise_spectrum", ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pga_noise.dat"]
+
+
+def deck_step(case, netlist, form="short"):
+    codes = CODES_SHORT if form == "short" else CODES_FULL
+    # Gear integration for the transients: with trapezoidal steps the tt -20 C step bench stopped
+    # at the input's falling edge (timestep too small at the PTAT core's ng node).
+    L = header("pga step", case, netlist, source_stepping=True) + [".option method=gear"]
+    nm = names_of(netlist)
+    for n in codes:
+        dv = STEP_V / (n / 2)
+        L += [f"vin_c{n} in_c{n} 0 pulse({VCM} {VCM - dv:.6f} 5u 2n 2n 95u 200u)"]
+        L += stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
+    L += [".control", WRDATA_OPTS.strip(), "tran 20n 200u 0 20n", "linearize",
+          "wrdata pga_step.dat " + " ".join(f"v(out_c{n})" for n in codes), ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pga_step.dat"]
+
+
+def deck_thd(case, netlist, form="short"):
+    L = header("pga thd", case, netlist, source_stepping=True) + [".option method=gear"]
+    nm = names_of(netlist)
+    for tag, vpp in (("a", 0.8), ("b", 1.2)):
+        L += [f"vin_{tag} in_{tag} 0 dc {VCM} sin({VCM} {vpp / 2 / (TOP / 2):.6f} 1k)"]
+        L += stage(tag, case, f"in_{tag}", f"out_{tag}", TOP, nodes=nm["nodes"])
+    L += [".control", WRDATA_OPTS.strip(), "tran 1u 12m 8m 1u", "linearize",
+          "wrdata pga_thd.dat v(out_a) v(out_b)", ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pga_thd.dat"]
+
+
+def measure(res):
+    out = {}
+    if "pga_op.dat" in res:
+        op, ac = res["pga_op.dat"], res["pga_ac.dat"]
+        out["supply_current"] = float(op["idd"][0]) * 1e6
+        out["bias_current"] = float(op["ibias"][0]) * 1e6
+        out["output_dc"] = float(op["vout"][0])
+        f = ac["frequency"]
+        gains, errs, hps, lps = {}, {}, {}, {}
+        for k in ac:
+            if k.startswith("g") and k[1:].isdigit():
+                n = int(k[1:])
+                gains[n] = ms.at(f, ac[k], 1e3)
+                errs[n] = gains[n] - nominal_db(n)
+                hps[n], lps[n] = ms.band_corners(f, ac[k], gains[n])
+        codes = sorted(gains)
+        out["gain_by_code"] = gains
+        out["gain_error"] = max(abs(e) for e in errs.values())
+        out["gain_step_error"] = max(abs((gains[b] - gains[a]) - (nominal_db(b) - nominal_db(a)))
+                                     for a, b in zip(codes, codes[1:]))
+        out["hp_corner"] = max(hps.values())
+        out["lp_corner"] = min(lps.values()) / 1e3
+        out["psrr_plus_1k"] = gains[TOP] - ms.at(f, ac["gps"], 1e3)
+    if "pga_noise.dat" in res:
+        nz = res["pga_noise.dat"]
+        out["noise_band"] = ms.noise_rms(nz["frequency"], nz["inoise_spectrum"], NOISE_BAND) * 1e6
+    if "pga_step.dat" in res:
+        d = res["pga_step.dat"]
+        t = d["time"]
+        by = {int(k[7:-1]): max(ms.settle(t, d[k], 5e-6, 100e-6), ms.settle(t, d[k], 100e-6, 200e-6)) * 1e6
+              for k in d if k.startswith("v(out_c")}
+        out["settling_by_code"] = by
+        out["settling_1pct"] = max(by.values())
+    if "pga_thd.dat" in res:
+        for key, col, vpp in (("thd", "v(out_a)", 0.8), ("output_swing_thd", "v(out_b)", 1.2)):
+            m = ms.thd_fit(res["pga_thd.dat"][col])
+            # a THD figure counts only at the swing it is specified at: a stage stuck at a rail or
+            # with its bias off has no distortion to speak of, and its row must fail, not pass
+            out[key] = m["thd"] if abs(m["thd_vpp"] / vpp - 1) < 0.1 else float("nan")
+            out[key + "_vpp"] = m["thd_vpp"]
+    return out
+
+
+MC_CODES = (1, 16, 31)
+
+
+def deck_mc(case, netlist, n, seed):
+    """n copies at each of MC_CODES, each copy with its own mismatch: gain at 1 kHz, and the
+    output's DC against the stage's own VCM (the offset that eats the output swing)."""
+    L = header(f"pga mc seed {seed}", case, netlist, seed=seed, source_stepping=True)
+    nm = names_of(netlist)
+    tags = [f"m{c}_{i}" for c in MC_CODES for i in range(n)]
+    for t in tags:
+        code = int(t[1:].split("_")[0])
+        L += [f"vin_{t} in_{t} 0 dc {VCM} ac 1"]
+        L += stage(t, case, f"in_{t}", f"out_{t}", code, load=False, nodes=nm["nodes"])
+    L += [".control", WRDATA_OPTS.strip(), "op"]
+    L += [f"let o_{t} = v(out_{t}) - v(xp_{t}.vcm)" for t in tags]
+    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac lin 1 1k 1k"]
+    L += [f"let a_{t} = db(v(out_{t}))" for t in tags]
+    L += ["wrdata pga_mc_ac.dat " + " ".join(f"a_{t}" for t in tags), ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pga_mc_op.dat", "pga_mc_ac.dat"]
+
+
+def measure_mc(res, n):
+    """(output offsets in mV, gain errors in dB) of every copy."""
+    off, gerr = [], []
+    for c in MC_CODES:
+        for i in range(n):
+            t = f"m{c}_{i}"
+            off.append(float(res["pga_mc_op.dat"][f"o_{t}"][0]) * 1e3)
+            gerr.append(float(res["pga_mc_ac.dat"][f"a_{t}"][0]) - nominal_db(c))
+    return {"offset_mV": off, "gain_error_dB": gerr}
+
+
+def mc_figures(samples, rows):
+    """output_offset_sigma: spread of OUT - VCM over every copy; gain_error_mc: the worst copy's
+    gain error against n/2."""
+    off, g = np.array(samples["offset_mV"]), np.array(samples["gain_error_dB"])
+    out = []
+    if "output_offset_sigma" in rows and len(off) > 1:
+        out.append(("output_offset_sigma", float(off.std(ddof=1)),
+                    dict(mean=float(off.mean()), sigma=float(off.std(ddof=1)), worst=float(np.abs(off).max()))))
+    if "gain_error_mc" in rows and len(g) > 1:
+        out.append(("gain_error_mc", float(np.abs(g).max()),
+                    dict(mean=float(g.mean()), sigma=float(g.std(ddof=1)), worst=float(np.abs(g).max()))))
+    return out
+
+
+# one measurement per bench: each reads only its own data file
+BENCHES = {"ac": Bench(deck_ac, measure), "noise": Bench(deck_noise, measure),
+           "step": Bench(deck_step, measure), "thd": Bench(deck_thd, measure)}
+# MC_CHUNK copies per code per deck (3 codes: 12 stages per deck); samples count copies per code
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=4,
+                ci_samples=30, full_samples=100, unit="copies per code at codes 1, 16, 31")
+
+
+def open_16x(netlist_text: str) -> str:
+    """Planted fault: the 16x bank group cut from the summing node. Each cut capacitor's top plate
+    is tied to its own bottom plate (a plate left floating has no DC path and upsets the operating
+    point in simulation; electrically both remove the group from the gain)."""
+    lines = netlist_text.splitlines()
+    out, hit = [], 0
+    for i, l in enumerate(lines):
+        if i >= 1 and lines[i - 1].startswith("xCI4_") and l.startswith("+ sum bot4"):
+            l = l.replace("+ sum bot4", "+ bot4 bot4")
+            hit += 1
+        out.append(l)
+    if hit != 16:
+        raise RuntimeError(f"expected 16 capacitors of the 16x group, found {hit}")
+    return "\n".join(out) + "\n"

@@ -1,0 +1,3 @@
+BLOCK := kuwen_ptat
+ROOT  := ../..
+include $(ROOT)/make/block.mk

@@ -1,0 +1,20 @@
+# The flow of one block, included by blocks/<block>/Makefile (three lines: BLOCK, ROOT, include).
+# Every target runs from the repository root in the project's venv.
+TOP  := $(abspath $(ROOT))
+RUN  := cd $(TOP) && PYTHONPATH=$(TOP) $(TOP)/.venv/bin/python
+SIGN := $(RUN) -m kuwen.signoff --block $(BLOCK)
+
+.PHONY: netlist sim corners mc check check-full layout drc lvs rules pex postlayout faults datasheet
+
+netlist:     ; @$(RUN) -c "from kuwen import block; print(block.get('$(BLOCK)').netlist())"
+sim:         ; @$(SIGN) --cases tt --name schematic_$(BLOCK)_tt
+corners:     ; @$(SIGN) --cases full --form full --name schematic_$(BLOCK)_full
+mc:          ; @$(SIGN) --cases none --mc full --seed 1001 --name schematic_$(BLOCK)_mc
+check:       ; @$(SIGN) --cases ci --mc ci --seed 1 --report
+check-full:  ; @$(SIGN) --cases full --form full --mc full --seed 1001 --report
+layout drc lvs rules pex: ; @$(RUN) -m kuwen.layout.flow $@ --block $(BLOCK)
+postlayout:
+	@$(SIGN) --view rcx --cases ci --mc ci --seed 1; rc=$$?; \
+	 $(RUN) -m kuwen.postlayout --block $(BLOCK) && exit $$rc
+faults:      ; @$(RUN) -m kuwen.faults --block $(BLOCK)
+datasheet:   ; @$(RUN) -m kuwen.datasheet --cell $(BLOCK)
