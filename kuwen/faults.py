@@ -77,7 +77,9 @@ def run_all(block=None, names=None) -> list:
             i += 1
             if names and not any(n in f.name for n in names):
                 continue
-            out.append(run_spec_fault(blk, f) if isinstance(f, SpecFault) else run_layout_fault(f, i))
+            # by what the fault is, not its class: under `python -m kuwen.faults` this module is
+            # __main__, and the blocks made their faults with the classes of `kuwen.faults`
+            out.append(run_spec_fault(blk, f) if hasattr(f, "rows") else run_layout_fault(f, i))
     return out
 
 
