@@ -144,8 +144,11 @@ if __name__ == "__main__":
     # `python -m kuwen.block [--extracted]`: the blocks' names, one a line, each after those it uses
     # (--extracted: only blocks whose own cell is extracted for post-layout sign-off). The Makefile
     # reads its block list here.
+    # through the imported module: run as __main__, this file's Block class is not the one the
+    # blocks' folders were declared with
     import sys
+    from kuwen import block as registry
     only_pex = "--extracted" in sys.argv[1:]
-    for b in all_blocks():
+    for b in registry.all_blocks():
         if not only_pex or (b.top_cell is not None and getattr(b.top_cell, "PEX", False)):
             print(b.name)

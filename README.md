@@ -7,67 +7,122 @@ make          # sets up .venv, checks the tools, runs the flow on the default de
 make test     # runs the tests (what .ci/run calls)
 ```
 
-`make` runs the flow as numbered stages (`== stage 5/14: make layout ==`, each stage's time, and
+`make` runs the flow as numbered stages (`== stage 5/12: make layout ==`, each stage's time, and
 within the benches `[... benches] 7/12 simulations done`): tools, gm/ID sweeps, hand model,
-milestone review, layout, the amplifier's CI benches and Monte Carlo 30, the gain stage's, DRC, LVS,
-layout rules, R+C extraction, both post-layout runs, datasheets. A failing stage is named and the
-flow goes on. It ends with `make signoff` (`kuwen/release.py`): every spec row of both blocks with
-its worst value and corner for the schematic and the extracted netlist, beside our limit and the
-brief's figure, then DRC, LVS, round trip and rules per cell. It exits non-zero if any row, check
-or stage fails, or if a view is missing.
+milestone review, layout, every block's CI benches and Monte Carlo, DRC, LVS, layout rules, R+C
+extraction, every extracted block's benches, datasheets. A failing stage is named and the flow goes
+on. It ends with `make signoff` (`kuwen/release.py`): every spec row of every block with its worst
+value and corner for the schematic and the extracted netlist, beside our limit and the brief's
+figure, then DRC, LVS, round trip and rules per cell. It exits non-zero if any row, check or stage
+fails, or if a view is missing, and it writes **`OPEN.md`, the one list of figures not yet met**.
+
+## Blocks
+
+One folder per block under `blocks/`, holding what a designer looks for when picking the block up:
+
+| block | what it is | sign-off report | datasheet |
+|---|---|---|---|
+| [`kuwen_amp`](blocks/kuwen_amp/README.md) | three-stage SMFFC amplifier into the 20 pF `cap_mim_m3_1` hold capacitor | `reports/kuwen_amp_signoff.md` | `docs/kuwen_amp.md` |
+| [`kuwen_ptat`](blocks/kuwen_ptat/README.md) | PTAT bias: delta-VBE/R core (`pnp_05v5` 1:8, `res_xhigh_po`), start-up, two copies | `reports/kuwen_ptat_signoff.md` | `docs/kuwen_ptat.md` |
+| [`kuwen_pga`](blocks/kuwen_pga/README.md) | capacitive-feedback gain stage around `kuwen_amp`, biased by `kuwen_ptat` | `reports/kuwen_pga_signoff.md` | `docs/kuwen_pga.md` |
+
+Each folder: `spec.yaml` (one row per figure: name, brief's figure, our limit, unit, reason for any
+difference, the bench that measures it; and the pins with type and direction), `params.yaml`,
+`generator.py` (Hdl21), `benches.py` (ngspice decks and their measurements, the Monte Carlo),
+`layout.py` (Python-generated Magic Tcl walking the same Hdl21 module), `faults.py` (planted
+faults), a README, and a three-line `Makefile` over the shared `make/block.mk`
+(`make -C blocks/kuwen_ptat check`). `__init__.py` declares the block (`BLOCK = Block(...)`).
+
+The flow knows a block from its folder alone (`kuwen/block.py` reads `blocks/*/` and any folder in
+`$KUWEN_BLOCKS`); no other file lists blocks or cells. A new block is a new folder of its own
+files: `tests/test_blocks.py` copies `tests/cases/blocks/kuwen_rtest` (one kit resistor with its
+spec, bench and layout) into a temporary folder and runs it through the sign-off engine, the
+layout flow (DRC on both decks, LVS) and the sign-off table.
+
+**The spec rows schedule the work.** A row's `bench:` names the bench that measures it (one of its
+block's `benches`, `mc` for its Monte Carlo, or `layout_area`); a row naming a bench the block does
+not have is an error when the spec loads. `python -m kuwen.signoff --block B --rows gbw` runs only
+the `ac` deck; the planted faults run only the benches of the rows they must fail.
 
 ## Targets (the flow, in order)
 
 | target | what it does | writes |
 |---|---|---|
-| `make setup` | creates `.venv` with `requirements.txt` (hdl21, sky130-hdl21, numpy, scipy, sympy, matplotlib, PyYAML, pytest) | `.venv/` |
+| `make setup` | creates `.venv` with `requirements.txt` (hdl21, sky130-hdl21, numpy, scipy, sympy, matplotlib, PyYAML, pytest, cace) | `.venv/` |
 | `make tools` | checks ngspice, magic, netgen, klayout on PATH and `$PDK_ROOT/sky130A`; stops with a clear message if one is missing | - |
-| `make gmid` | ngspice gm/ID sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt (L = 0.35-4 µm, five corner sections, tt at -20/27/85 °C); lookup tables; sizing of SMC and SMFFC with predicted figures against the spec | `reports/sizing.md`, `reports/gmid/*.csv,png` |
-| `make hand` | sympy derivation of SMC/SMFFC from the node equations, slides' poles/zeros, stability conditions, 49.4°/76° margins, full-vs-approximate check, MiM density by simulation on both model libraries, NMC-vs-SMC capacitor area, two-stage PSRR | `reports/hand_model.md`, `reports/hand_*.png` |
-| `make milestone` | review of the brief's table with the hand model; AGC gain plan; SMC/SMFFC choice | `reports/milestone1.md` |
-| `make netlist` | Hdl21 netlists from `params/kuwen_amp.yaml`: `build/netlist/kuwen_amp.spice` (SMFFC, the signed-off cell, pins `VDD VSS INP INN OUT IBIAS`) and `smc_amp.spice` | `build/netlist/` |
-| `make sim` | every bench, short form, tt 27 °C | `build/results/` |
-| `make corners` | every bench, full form: tt/ss/ff/sf/fs at -20/27/85 °C, and 1.71/1.89 V at tt | `build/results/schematic_kuwen_amp_full.json` |
-| `make mc` | 300 mismatch Monte Carlo samples (seeds 1001-1030), offset and phase margin | `build/results/..._mc300.json` |
-| `make check` | CI set (tt 27 °C, ss 85 °C, ff -20 °C, short benches), 30 Monte Carlo samples (seeds 1-3), SMC at tt for comparison; holds every row against `spec/kuwen_amp.yaml`, exits non-zero on a failing row | `build/spec/kuwen_amp.json`, `reports/kuwen_amp_signoff.md` |
-| `make check-full` | `corners` + `mc`, then the same check; the committed sign-off report comes from this | same |
-| `make faults` | all 15 planted faults (amplifier, gain stage, layouts) applied to a copy in `build/faults/`; exit 1 if one is missed | table on stdout |
-| `make signoff` | the sign-off table from the results on disk (`make` ends with it); exit 1 on any failure or missing view | table on stdout |
-| `make test` | pytest: hand model, sweeps, sizing, spec checks, netlist, CI benches, Monte Carlo, checker exit codes, planted faults, reproducibility, bad input | - |
+| `make gmid` | ngspice gm/ID sweeps (nfet/pfet, std and lvt, five corner sections, tt at -20/27/85 °C); lookup tables; the amplifier's sizing | `reports/sizing.md`, `reports/gmid/`, `blocks/kuwen_amp/params.yaml` |
+| `make hand` | the amplifier's hand model (`blocks/kuwen_amp/hand/`): SMC/SMFFC from the node equations, poles and zeros, stability, MiM density, PSRR | `reports/hand_model.md` |
+| `make milestone` | review of the brief's table with the hand model; AGC gain plan | `reports/milestone1.md` |
+| `make bias` | PTAT characterisation over temperature, corners, both model libraries, start-up | `reports/kuwen_ptat.md` |
+| `make netlist` | every block's Hdl21 netlist, checked to hold kit devices only | `build/netlist/` |
+| `make sim` | every block's benches, short form, tt 27 °C | `build/results/` |
+| `make corners` | every block's benches, full form: tt/ss/ff/sf/fs at -20/27/85 °C, and 1.71/1.89 V at tt | `build/results/` |
+| `make mc` | every block's Monte Carlo, full sample count (300; the gain stage 100 per code) | `build/results/` |
+| `make check` | every block at the CI cases (tt 27 °C, ss 85 °C, ff -20 °C, short benches) and its CI Monte Carlo; every row against its spec; exit 1 on a failing row | `build/spec/<block>.json`, `reports/<block>_signoff.md` |
+| `make check-full` | the same at every corner and the full Monte Carlo | same |
+| `make layout`, `drc`, `lvs`, `rules`, `pex` | every block's cells: Magic layout, both DRC decks, LVS with sizes and the round trip, the layout rule script, R+C extraction | `build/`, `reports/<cell>_layout.png` |
+| `make postlayout` | every extracted block's benches at the CI cases and its CI Monte Carlo on its extracted netlist (view `rcx`) | `reports/<block>_postlayout.md` |
+| `make datasheet` | `docs/<block>.md` from the records | `docs/` |
+| `make cace` | `cace/<block>.yaml` in the CACE 5.2 datasheet format | `cace/` |
+| `make faults` | every block's planted faults applied to a copy in `build/faults/`; exit 1 if one is missed | table on stdout |
+| `make signoff` | the sign-off table from the records on disk (`make` ends with it); exit 1 on any failure or missing view; writes `OPEN.md` | `OPEN.md` |
+| `make open` | writes and prints `OPEN.md` (CI prints it at the end of every run) | `OPEN.md` |
+| `make release` | tags a release; refused while the sign-off fails or `OPEN.md` holds a row | git tag |
+| `make test` | pytest: every block's CI sign-off, post-layout at tt, planted faults, registry, release views, bad input | - |
 | `make clean` | removes `build/` | - |
 
-`make layout`, `drc`, `lvs`, `rules`, `pex`, `postlayout`, `datasheet`, `cace`: below.
+Every block target also runs in one block: `make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet`.
+
+## The list of figures not yet met
+
+`OPEN.md` is written by `make signoff` (and `make open`) from the records
+(`build/spec/<block>.json`): every brief figure that a measured worst case does not meet at any
+corner, schematic or extracted; every row that fails our own limit; every row with no record. Then
+the hand-kept part, `OPEN.hand.md`: what the brief asks that is not built yet, one line each with
+the issue that builds it. CI prints it at the end of every run, whether the tests passed or not.
+`make release` refuses while it holds a row. Nothing in the test suite is skipped or marked
+expected-to-fail.
 
 ## Benches
 
-All decks come from `kuwen/benches.py`; each DUT copy has its own supplies, its own ideal IBIAS source
-from VDD, and a 20 pF load of 16 `cap_mim_m3_1` squares with the bottom-plate capacitance to
-substrate added from the kit's `cm3f`/`cm3fsw` coefficients. Per case four decks run in parallel:
-`ac` (supply current, open loop with an R-C DC servo, loop gain by voltage injection, PSRR+/-, CMRR,
-`.noise`), `swing` (open-loop DC gain at output levels set through the servo), `step` (slew up/down
-in unity gain, 1 % settling of capacitive closed loops at gain codes) and `thd` (coherent 4-cycle FFT
-at 0.8 Vpp, 1 kHz, top gain code). Monte Carlo puts ten copies in one deck, each drawing its own
-mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
+Shared conventions live in `kuwen/bench.py`: the deck header (model library at the case's corner,
+temperature, solver options, the DUT's netlist, the Monte Carlo seed), the 20 pF hold capacitor of
+16 `cap_mim_m3_1` squares with the bottom-plate capacitance to substrate added from the kit's
+`cm3f`/`cm3fsw` coefficients, and the OOK noise band. Every DUT copy has its own supplies; bench
+sources are ideal and live only in the decks. Measurements shared by the blocks (crossing, settling,
+the least-squares THD fit, band corners, integrated noise) are in `kuwen/measure.py`; cases and
+corner sets in `kuwen/cases.py`; the ngspice runner in `kuwen/ngspice.py`.
+
+- `kuwen_amp`: `ac` (supply current, open loop with an R-C DC servo, loop gain by voltage
+  injection, PSRR+/-, CMRR, `.noise`), `swing` (open-loop DC gain at output levels set through the
+  servo), `step` (slew up/down in unity gain, 1 % settling of capacitive closed loops at gain
+  codes), `thd` (coherent 4-cycle fit at 0.8 Vpp, 1 kHz, top gain code); Monte Carlo: ten copies a
+  deck, offset and phase margin.
+- `kuwen_pga`: `ac` (gain per code, band corners, PSRR+), `noise`, `step`, `thd`; Monte Carlo at
+  codes 1, 16 and 31, four copies per code a deck.
+- `kuwen_ptat`: `dc` (IOUT into 0.65 V, supply current, IOUT over VDD 1.71-1.89 V and over
+  -20..85 °C), `startup` (VDD ramped in 10 us, no initial guess); Monte Carlo of IOUT.
+
+Monte Carlo draws each copy's mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
 
 ## Gain stage
 
-`kuwen/gen/pga.py` generates `kuwen_pga` (pins VDD VSS VIN OUT G0..G4): the amplifier in capacitive
+`blocks/kuwen_pga/generator.py` generates `kuwen_pga` (pins VDD VSS VIN OUT G0..G4): the amplifier in capacitive
 feedback, Cf = 2 Cu and a 5-bit binary input bank (gain n/2), pseudo-resistor DC feedback, a VCM of
 PTAT current through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and
 `kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). Every row of
-`spec/kuwen_pga.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`),
+`blocks/kuwen_pga/spec.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`),
 and at every corner and temperature with the short benches (below). PSRR+ at 1 kHz is 82.1-84.4 dB
 at the CI cases against 50. It rests on two things: the PTAT core's two devices whose drains follow
-VDD are sized to stay in saturation, and INP's VCM filter capacitance equals INN's Cin + Cf. Sizes in `params/kuwen_pga.yaml`. `make bias` characterises the
+VDD are sized to stay in saturation, and INP's VCM filter capacitance equals INN's Cin + Cf. Sizes in `blocks/kuwen_pga/params.yaml` and `blocks/kuwen_ptat/params.yaml`. `make bias` characterises the
 PTAT bias over temperature, corners and both model libraries and checks its start-up
-(`reports/kuwen_ptat.md`). `make pga` runs the gain-stage benches at the CI cases plus a 30-copy
-Monte Carlo per code (1, 16, 31) against `spec/kuwen_pga.yaml`, and writes
-`build/spec/kuwen_pga.json` and `reports/kuwen_pga_signoff.md`; `make pga-full` does every corner
-and temperature, all 31 codes and 100 copies per code (not completed this session: its full-form
-step decks take about 10 minutes each).
+(`reports/kuwen_ptat.md`). `make -C blocks/kuwen_pga check` runs the gain-stage benches at the CI
+cases plus a 30-copy Monte Carlo per code (1, 16, 31), and writes `build/spec/kuwen_pga.json` and
+`reports/kuwen_pga_signoff.md`; `check-full` does every corner and temperature, all 31 codes and 100
+copies per code (not completed yet: its full-form step decks take about 10 minutes each).
 
-At every corner and temperature with the short benches (`python -m kuwen.pga_signoff --cases full
---form short --mc 100 --seed 1001 --view schematic_fullcorners`, 2026-12-16): all 182 records
+At every corner and temperature with the short benches (`python -m kuwen.signoff --block kuwen_pga --cases full
+--form short --mc 100 --seed 1001 --view schematic_fullcorners`, run with the code before the block folders, 2026-12-16): all 182 records
 pass at the 15 cases (tt/ss/ff/sf/fs at -20/27/85 C) and in the Monte Carlo with 100 copies per code.
 Worst cases:
 
@@ -97,16 +152,16 @@ Three changes since the run that failed 10 records:
     stopped at its falling edge.
   - THD only counts at its specified swing: a flat output gives no figure, and the row fails.
 
-  The code is in `kuwen/benches.py` `header` and `kuwen/pga_benches.py` `stage`. The PTAT's
+  The code is in `kuwen/bench.py` `header` and `blocks/kuwen_pga/benches.py` `stage`. The PTAT's
   start-up from a supply ramp is still checked without any guess (`make bias`), and a test holds
   tt -20 C.
 - **PSRR+ at cold corners: a circuit change.** The input pair's gate capacitance couples its tail,
   which follows VDD, onto both inputs. INN sees Cin + Cf = 33 units at every code, but the
   filtered VCM on INP had 20. With unequal impedances the ripple is differential. The filter is now
-  33 units (`params/kuwen_pga.yaml` `vcm.filter_units`), so the ripple is common-mode and
+  33 units (`blocks/kuwen_pga/params.yaml` `vcm.filter_units`), so the ripple is common-mode and
   cancels. PSRR+ at code 31 went from 41.7 to 68.5 dB at sf -20 C and from 52.7 to 82.9 dB at tt 27 C.
 - **THD by a least-squares sine fit** (fundamental, four harmonics, offset and a straight line)
-  over the coherent window, for the amplifier and the gain stage (`benches.measure_thd`). Without
+  over the coherent window, for the amplifier and the gain stage (`kuwen/measure.py` `thd_fit`). Without
   drift it equals the FFT's bins. A slow baseline ramp no longer leaks into the harmonic bins. The
   ramp first seen (-52 dB at ff -20 C) was the solver leak above, which is now removed at its
   source. A test on a synthetic window with known harmonics and a ramp checks the fit.
@@ -118,18 +173,19 @@ limit (2 Hz) is met either way; the benches do not yet lower gmin.
 
 ## Layout, verification and post-layout
 
-Python writes Magic Tcl, one generator per cell under `kuwen/layout/`; every device comes from the
-kit's generators (`magic::gencell sky130::...`), sizes from the same Hdl21 module or parameter file as
+Python writes Magic Tcl, one generator per cell in its block's folder (shared pieces, the row placer
+`rows.py`, the MiM array `mim_array.py` and the kit resistor and pnp array `kit_devices.py`, in
+`kuwen/layout/`); every device comes from the kit's generators (`magic::gencell sky130::...`), sizes from the same Hdl21 module or parameter file as
 the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 
 | cell | generator | what it is | DRC (Magic / KLayout) | LVS | rules |
 |---|---|---|---|---|---|
-| `kuwen_amp` | `amp_layout.py` over `rows.py` | the whole amplifier, Cm as a 3 x 3 MiM array; 0.0298 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
-| `kuwen_pga_bank` | `cap_bank.py` | the gain stage's 31-unit input bank and 2-unit Cf, 3 x 11 common-centroid core, dummy ring | 0 / 0 | match, sizes | bank groups' centroids coincide |
-| `kuwen_cl20p` | `cl_hold.py` | the 20 pF hold capacitor | 0 / 0 | match, sizes | - |
-| `kuwen_pga` | `pga_layout.py` over `rows.py` | the whole gain stage. Its own MOS (switches, inverters, pseudo-resistors) sit in rows. The cells below are placed in one line and joined to the trunks on metal3 bars from their read-back pins; 0.187 mm² | 0 / 0 | match, sizes; `kuwen_amp` and `kuwen_ptat` matched as cells, the rest flat; pnp counts and both resistor lengths checked | - |
-| `kuwen_vcmref` | `vcm_layout.py` | VCM string: res_xhigh_po (58 um) over a 2 x 2 pnp_05v5 array | 0 / 0 | match, sizes, round trip | - |
-| `kuwen_ptat` | `ptat_layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0117 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
+| `kuwen_amp` | `blocks/kuwen_amp/layout.py` over `rows.py` | the whole amplifier, Cm as a 3 x 3 MiM array; 0.0298 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
+| `kuwen_pga_bank` | `blocks/kuwen_pga/bank_layout.py` | the gain stage's 31-unit input bank and 2-unit Cf, 3 x 11 common-centroid core, dummy ring | 0 / 0 | match, sizes | bank groups' centroids coincide |
+| `kuwen_cl20p` | `blocks/kuwen_amp/hold_cap.py` over `mim_array.py` | the 20 pF hold capacitor | 0 / 0 | match, sizes | - |
+| `kuwen_pga` | `blocks/kuwen_pga/layout.py` over `rows.py` | the whole gain stage. Its own MOS (switches, inverters, pseudo-resistors) sit in rows. The cells below are placed in one line and joined to the trunks on metal3 bars from their read-back pins; 0.187 mm² | 0 / 0 | match, sizes; `kuwen_amp` and `kuwen_ptat` matched as cells, the rest flat; pnp counts and both resistor lengths checked | - |
+| `kuwen_vcmref` | `blocks/kuwen_pga/vcm_layout.py` | VCM string: res_xhigh_po (58 um) over a 2 x 2 pnp_05v5 array | 0 / 0 | match, sizes, round trip | - |
+| `kuwen_ptat` | `blocks/kuwen_ptat/layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0117 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
 
 - `rows.py` places kit MOS units (one finger, own tap ring) in rows; every terminal rises on metal2 to
   one metal3 track per net in the channel above its row; nets leaving a row run on metal4 trunks,
@@ -144,8 +200,9 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
   position and nets, and checks the pair's centroids (0.000 um apart), dummies on every side, one
   closed tap ring (KLayout, holes of the merged tap layer) around the whole first stage, and the
   bank groups' centroids.
-- `make pex` writes `build/pex/kuwen_amp.rcx.spice` and `build/pex/kuwen_pga_bank.rcx.spice` (same
-  subcircuit names and pins as the schematics): flattened Magic extraction with `extract do resistance`,
+- `make pex` writes `build/pex/<cell>.rcx.spice` for every cell whose layout module sets `PEX`
+  (`kuwen_amp`, `kuwen_ptat`, `kuwen_pga_bank`, `kuwen_pga`; same subcircuit names and pins as the
+  schematics): flattened Magic extraction with `extract do resistance`,
   `extresist`, `ext2spice extresist on`, cthresh and rthresh 0. Four written choices, in
   `kuwen/layout/pex.py`: VDD/VSS are not resistively extracted (ideal bench sources; 25 000 tap-ring
   resistors took one bench to 10 GB); coupling capacitance is off, because Magic 8.3.629 extracts each
@@ -154,48 +211,43 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
   drops on resistive nets is put back, lumped; and resistors under 1 ohm are merged afterwards (down to
   8 milliohm, 16 decades from the gain stage's pseudo-resistors: the solver put the pseudo-resistor-fed
   input at 0.58 V instead of 0.92 V, and the amplifier's THD read -87.6 dB instead of -94.7 dB).
-- `make postlayout` runs the amplifier's benches at the CI cases and its 30-sample Monte Carlo on the
-  extracted netlist (`view: rcx` records in `build/spec/kuwen_amp.json`) and writes
-  `reports/kuwen_amp_postlayout.md`, schematic and extracted side by side: every row passes
-  (GBW 272.3 kHz, PM 63.1 deg, THD -94.7 dB at tt 27 C; offset sigma 1.07 mV). Benches use the KLU
+- `make postlayout` runs every extracted block's benches at the CI cases and its CI Monte Carlo on
+  its extracted netlist (`view: rcx` records in `build/spec/<block>.json`) and writes
+  `reports/<block>_postlayout.md`, schematic and extracted side by side. Benches use the KLU
   solver (2.7x faster on extracted netlists; not for `.noise`, which ngspice 45 lacks under KLU),
   and extracted decks run no more at once than free memory allows (2.5 GB each).
-- `make postlayout-pga` runs the gain stage's benches and a 30-copy Monte Carlo on the whole
-  `kuwen_pga` extracted flat with R and C (view `rcx`, `reports/kuwen_pga_postlayout.md`). Nothing
-  in this view is schematic: amplifier, bank, PTAT, VCM string, switches and pseudo-resistors are
-  all extracted. All 38 records pass (2026-12-16), the 36 at the CI cases and the two Monte Carlo
-  rows:
-  - PSRR+: 81.5-83.3 dB.
-  - THD: -90.4 to -93.1 dB.
-  - Settling: 48.7-55.6 us.
-  - Monte Carlo: offset sigma 0.87 mV, gain error 0.046 dB. The extracted nets keep their layout labels, so the benches find the nodes
-  they set first guesses on (`pga_benches.names_of`). The earlier view `rcx_amp_bank`, with only the
-  amplifier and bank extracted, stays for the bank's planted fault (`kuwen/pga_partial.py`).
-- `make layout-faults` / `make faults`: see below. `make datasheet` writes `docs/kuwen_amp.md` and
-  `docs/kuwen_pga.md` (min/typ/max over corners and Monte Carlo, schematic and extracted columns,
-  brief's figure); `make cace` writes `cace/<cell>.yaml` in the CACE 5.2 datasheet format, which a
-  test loads with the `cace` package (2.13.0).
+- The gain stage's extracted view is the whole `kuwen_pga` extracted flat with R and C: amplifier,
+  bank, PTAT, VCM string, switches and pseudo-resistors. The extracted nets keep their layout
+  labels, so the benches find the nodes they set first guesses on (`blocks/kuwen_pga/benches.py` `names_of`). The stage with only the
+  amplifier and bank extracted stays for the bank's planted fault (`blocks/kuwen_pga/partial.py`).
+- `make faults`: see below. `make datasheet` writes `docs/<block>.md` (pins with type and
+  direction, min/typ/max over corners and Monte Carlo, schematic and extracted columns, brief's
+  figure); `make cace` writes `cace/<block>.yaml` in the CACE 5.2 datasheet format, which a test
+  loads with the `cace` package (2.13.0).
 
 The kit has no parameterised pnp: `sky130_fd_pr__pnp_05v5_W0p68L0p68` is the kit's generator, and
 it places the kit's drawn device. The resistor comes from `sky130_fd_pr__res_xhigh_po_0p35`, the only
 width that generator offers, and Magic extracts it under that name. In the combined model library
 that device is the generic `res_xhigh_po` at w = 0.35 um, which the benches simulate. The LVS
-netlist therefore names it as drawn (`ptat_layout.schematic_netlist`). netgen compares both kit
+netlist therefore names it as drawn (`blocks/kuwen_ptat/layout.py` `schematic_netlist`). netgen compares both kit
 devices only as black boxes, by pins. So `make lvs` also reads the extraction for them and checks
 the number of pnp units on each emitter net and the resistor's length against the schematic
-(`ptat_layout.check_round_trip`). Two planted faults hold this: the resistor drawn 2 um longer,
+(`kuwen/layout/lvs.py` `round_trip`). Two planted faults hold this: the resistor drawn 2 um longer,
 and Q1's emitter shorted to Q2's.
 
 The VCM decoupling (10 units) and the INP filter (33 units) are MiM arrays from the same
-generator as the hold capacitor (`cl_hold.py`, any side and array). `make rules` also measures the
+generator as the hold capacitor (`kuwen/layout/mim_array.py`, any side and array). `make rules` also measures the
 pnp array: Q1's unit and Q2's eight share one centroid (0.000 um apart; rule `pnp_cc`, and a test
 swaps Q1 into a corner to see it fail). Not done yet: the Monte Carlo of the extracted stage in CI
-(it runs in `make postlayout-pga`), and a compact floor plan (the stage's 0.187 mm² is mostly
+(it runs in `make postlayout`), and a compact floor plan (the stage's 0.187 mm² is mostly
 routing channels).
 
 ## Planted faults
 
-`make faults` applies each to a copy in `build/faults/` and prints fault, check, caught:
+Each block lists its own in `blocks/<block>/faults.py`: a spec fault is an edited netlist run
+through the benches of the rows it must fail, a layout fault an edited layout script that DRC, LVS,
+the round trip or the rule script must fail. `make faults` (`kuwen/faults.py`) applies each to a
+copy in `build/faults/` and prints fault, check, caught:
 Cm at a quarter of the stability bound (PM row), output device ML at a quarter width (PM or GBW),
 the 16x bank group cut in the gain-stage netlist (gain-step row), hold cap and bank MiM spacing cuts
 (DRC), the guard ring removed (layout rules), M5A drawn 0.1 um longer (LVS property error), INP and
@@ -259,13 +311,20 @@ ngspice 45's raw header); noise and measurement control blocks are written by ha
 
 | folder | role |
 |---|---|
-| `kuwen/hand/` | hand model: `smc.py` (SMC/SMFFC), `psrr.py` (lecture's two-stage PSRR), `mim.py` (MiM density), `report.py` |
-| `kuwen/gmid/` | gm/ID sweeps (`sweep.py`), lookup (`lut.py`), `report.py` |
-| `kuwen/design.py` | the amplifier's parameters: one source for sizing, schematic and layout |
-| `kuwen/sizing.py` | widths from gm/ID, predicted figures |
-| `kuwen/gain_plan.py`, `kuwen/milestone.py` | AGC gain plan and the milestone-one review |
-| `spec/` | one YAML per block: brief's figure, our limit, unit, reason, bench |
-| `reports/` | committed short reports and plots |
-| `tests/` | tests; `tests/cases/` our inputs, `tests/fixtures/` inputs from elsewhere |
+| `blocks/<block>/` | one folder per block: `spec.yaml`, `params.yaml`, `generator.py`, `benches.py`, `layout.py`, `faults.py`, `README.md`, a three-line `Makefile`, `__init__.py` declaring it |
+| `blocks/kuwen_amp/hand/`, `design.py`, `sizing.py`, `gmid_report.py` | the amplifier's hand model, parameters and gm/ID sizing |
+| `blocks/kuwen_ptat/characterise.py` | `make bias` |
+| `kuwen/block.py` | what a block is to the flow (`Block`, `Bench`, `MonteCarlo`) and the registry that finds them |
+| `kuwen/signoff.py` | the one sign-off engine: scheduled benches over cases, Monte Carlo, records, report |
+| `kuwen/records.py`, `kuwen/report.py` | records against the spec; the sign-off report |
+| `kuwen/release.py` | the sign-off table, `OPEN.md`, `make release` |
+| `kuwen/faults.py` | planted-fault kinds and the runner |
+| `kuwen/bench.py`, `measure.py`, `cases.py`, `ngspice.py`, `hdl.py`, `spec.py`, `pdk.py` | bench conventions, measurements, corners, the ngspice runner, Hdl21 builder and netlister, spec files, the kit |
+| `kuwen/layout/` | row placer, MiM arrays, kit resistor and pnp arrays, Magic runner, DRC, LVS, rules, extraction, the layout flow |
+| `kuwen/gmid/`, `kuwen/mim.py`, `kuwen/gain_plan.py`, `kuwen/milestone.py` | device characterisation, MiM density, the AGC gain plan, the milestone review |
+| `make/block.mk` | the shared make library of the blocks' Makefiles |
+| `OPEN.md`, `OPEN.hand.md` | the figures not yet met (written), and the brief's requirements not built yet (kept by hand) |
+| `reports/`, `docs/`, `cace/` | committed short reports and plots, datasheets, CACE datasheets |
+| `tests/` | tests; `tests/cases/` our inputs (the example block), `tests/fixtures/` inputs from elsewhere |
 
 References: `../shared/refs/` (`INDEX.md`), cited by file and line.
