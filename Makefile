@@ -10,7 +10,7 @@ BLOCKS  = $(shell $(RUN) -m kuwen.block)
 PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
 .PHONY: all signoff open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
-        layout drc lvs rules pex postlayout faults datasheet cace test clean help
+        layout drc lvs rules pex postlayout faults datasheet cace views test clean help
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
 # that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
@@ -67,6 +67,7 @@ help:
 	@echo "make faults     every planted fault of every block, applied to a copy; exit 1 if one is missed"
 	@echo "make datasheet  docs/<block>.md from the records"
 	@echo "make cace       cace/<block>.yaml: each spec in the CACE 5.2 datasheet format"
+	@echo "make views      views/: xschem symbols and schematics, LEF abstracts, the amplifier's Verilog-A model; checked"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make clean      remove build/"
 	@echo "In one block: make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet"
@@ -118,6 +119,10 @@ faults: setup tools $(NPZ)
 
 cace: setup
 	@$(RUN) -m kuwen.cace_export
+
+# hand-over views of every block (xschem symbol and schematic, LEF, Verilog-A model), checked
+views: setup tools
+	@$(RUN) -m kuwen.views
 
 test: setup tools
 	@$(RUN) -m pytest -q --durations=12 tests

@@ -1,0 +1,245 @@
+"""Verilog-A model of kuwen_amp, fitted to the extracted amplifier's measured records.
+
+Source of every parameter: the sign-off engine's results of the extracted amplifier
+(build/results/rcx_kuwen_amp.json written by `make postlayout`, or the CI's tt run
+rcx_ci_kuwen_amp_tt.json), per case: supply current, open-loop gain, GBW and phase margin into the
+20 pF load, slew up and down, output swing ends, input noise at 10 kHz. The fit:
+
+1. closed form: two-stage Miller model (views/veriloga/kuwen_amp_va.va) whose open-loop response
+   into CL = the spec's load is solved for gm1, gm2 and R1 so that its DC gain, unity-gain
+   frequency and phase there are the records' (least squares on the exact transfer function);
+   i1_up/dn = slew x Cm; the swing edges from the swing ends; iq = supply current - IBIAS.
+2. then the same benches as the cell's (ac, swing, step of blocks/kuwen_amp/benches.py) run on the
+   compiled model, and each figure's own parameter is corrected by the ratio of record to model
+   (GBW -> gm1, phase margin -> gm2, gain -> R1, slew -> i1, swing -> edges), twice.
+
+When the amplifier changes (its Cm, its sizes), `make postlayout` and `make views` move the model
+with it: nothing here holds a figure of the amplifier.
+"""
+import json
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from kuwen import BUILD, ROOT, block as registry, cases as cs, pdk, signoff, write_atomic
+
+CELL = "kuwen_amp"
+MODULE = "kuwen_amp_va"
+VA_DIR = ROOT / "views" / "veriloga"
+VA = VA_DIR / f"{MODULE}.va"
+CARDS = VA_DIR / f"{MODULE}.cards.spice"
+TEMPLATE = Path(__file__).with_name(f"{MODULE}.va.in")
+WORK = BUILD / "views" / "veriloga"
+RESULTS = BUILD / "results"
+SOURCES = ("rcx_kuwen_amp", "rcx_ci_kuwen_amp_tt")      # make postlayout's, then the CI's tt run
+BENCHES = ("ac", "swing", "step")
+CM = 2e-12          # model's internal Miller capacitance: a scale only (gm1, i1 follow it)
+C1_OVER_CM = 0.1    # internal node capacitance against Cm
+A2 = 100.0          # second-stage gain gm2 * ro
+V_S = 0.03          # V, width of the output's gain roll-off at each rail
+# figures the model is fitted to and compared on, with the parameter each one moves
+FIGURES = ("supply_current", "open_loop_gain", "gbw", "phase_margin", "slew_up", "slew_down",
+           "output_swing_low", "output_swing_high")
+PARAM_ORDER = ("ib_nom", "vb_nom", "iq", "gm1", "r1", "c1", "cm", "gm2", "ro", "i1_up", "i1_dn",
+               "v_lo", "dv_hi", "v_s", "vn_in")
+
+
+# ------------------------------------------------------------------------- records
+def records(source: str | None = None) -> tuple:
+    """(name, {case key: figures}) of the extracted amplifier's results on disk."""
+    for name in ([source] if source else SOURCES):
+        f = RESULTS / f"{name}.json"
+        if f.is_file():
+            res = json.loads(f.read_text())
+            cases = {k: v for k, v in res["cases"].items() if all(x in v for x in FIGURES)}
+            if cases:
+                return name, cases
+    raise FileNotFoundError(f"no extracted kuwen_amp results in {RESULTS} ({', '.join(SOURCES)}): "
+                            "run `make postlayout` (or `make -C blocks/kuwen_amp pex postlayout`) first")
+
+
+def case_of(key: str) -> cs.Case:
+    return cs.parse(key)[0]
+
+
+def worst_case(cases: dict) -> str:
+    """The extracted case with the least phase margin (the stability corner)."""
+    return min(cases, key=lambda k: cases[k]["phase_margin"])
+
+
+# ------------------------------------------------------------------------- closed-form fit
+def open_loop(p, f, cl):
+    """The model's small-signal open-loop gain into cl at frequencies f (its node equations)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    ym = s * p["cm"] / (1 + s * p["cm"] / p["gm2"])
+    g1, go = 1 / p["r1"], 1 / p["ro"]
+    return p["gm1"] * (p["gm2"] - ym) / ((go + s * cl + ym) * (g1 + s * p["c1"] + ym) + ym * (p["gm2"] - ym))
+
+
+def response(p, cl):
+    f = np.logspace(-1, 9, 4000)
+    a = open_loop(p, f, cl)
+    db = 20 * np.log10(np.abs(a))
+    ph = np.unwrap(np.angle(a)) * 180 / np.pi
+    i = np.where(db < 0)[0]
+    if not len(i):
+        return db[0], float("nan"), float("nan")
+    j = i[0]
+    fu = 10 ** np.interp(0, [db[j], db[j - 1]], [np.log10(f[j]), np.log10(f[j - 1])])
+    pm = 180 + np.interp(np.log10(fu), np.log10(f), ph)
+    return db[0], fu, pm
+
+
+def fit(fig: dict, cl: float, ibias: float, vdd: float) -> dict:
+    a0, gbw, pm = fig["open_loop_gain"], fig["gbw"] * 1e3, fig["phase_margin"]
+
+    def params(x):
+        gm1, gm2, r1 = np.exp(x)
+        return {"gm1": gm1, "gm2": gm2, "r1": r1, "ro": A2 / gm2, "cm": CM, "c1": C1_OVER_CM * CM}
+
+    def err(x):
+        d, fu, m = response(params(x), cl)
+        if not math.isfinite(fu):
+            return [d - a0, 10.0, 10.0]
+        return [(d - a0) / 1.0, math.log(fu / gbw) * 10, (m - pm) / 1.0]
+
+    gm1 = 2 * math.pi * gbw * CM
+    gm2 = 2 * math.pi * gbw * cl * math.tan(math.radians(min(pm, 85)))
+    r1 = 10 ** (a0 / 20) / (gm1 * A2)
+    sol = least_squares(err, np.log([gm1, gm2, r1]), x_scale=1.0)
+    p = params(sol.x)
+    vs = V_S
+    p.update(ib_nom=ibias, vb_nom=0.6, iq=(fig["supply_current"] * 1e-6 - ibias),
+             i1_up=fig["slew_up"] * 1e6 * CM, i1_dn=fig["slew_down"] * 1e6 * CM,
+             v_lo=fig["output_swing_low"] + vs * math.log(9),
+             dv_hi=vdd - (fig["output_swing_high"] - vs * math.log(9)), v_s=vs,
+             vn_in=fig.get("input_noise_10k", 0.0) * 1e-9)
+    return p
+
+
+# ------------------------------------------------------------------------- files
+def _card(name, p):
+    body = " ".join(f"{k}={p[k]:.6g}" for k in PARAM_ORDER)
+    return f".model {name} {MODULE} {body}"
+
+
+def write_sources(fits: dict, typical: str, source: str) -> list:
+    """The Verilog-A source (defaults: the typical case's fit) and one model card per case."""
+    p = fits[typical]
+    doc = {"ib_nom": "A, bias current the records were measured at", "vb_nom": "V, IBIAS pin at ib_nom",
+           "iq": "A, supply current without IBIAS", "gm1": "S, first-stage transconductance",
+           "r1": "ohm, first-stage output resistance", "c1": "F, node x to VSS", "cm": "F, Miller capacitance (scale)",
+           "gm2": "S, output transconductance", "ro": "ohm, output resistance",
+           "i1_up": "A, first-stage current limit, output rising", "i1_dn": "A, same, output falling",
+           "v_lo": "V, low output edge (gain halved)", "dv_hi": "V, high output edge below VDD (gain halved)",
+           "v_s": "V, width of the edges", "vn_in": "V/rtHz, input-referred white noise"}
+    lines = [f"  parameter real {k} = {p[k]:.6g};{' ' * max(1, 12 - len(f'{p[k]:.6g}'))}// {doc[k]}" for k in PARAM_ORDER]
+    va = TEMPLATE.read_text().replace("@PARAMS@", "\n".join(lines)).replace("@CASE@", typical) \
+        .replace("@RESULTS@", f"{source}.json")
+    cards = [f"* {MODULE} model cards, one per extracted case, fitted by `make views` "
+             f"(kuwen/views/amp_model.py) to build/results/{source}.json",
+             f"* use: N1 VDD VSS INP INN OUT IBIAS {MODULE}_<case>   (after pre_osdi {MODULE}.osdi)"]
+    cards += [_card(f"{MODULE}_{k}", fits[k]) for k in sorted(fits)]
+    return [write_atomic(VA, va), write_atomic(CARDS, "\n".join(cards) + "\n")]
+
+
+def compile_osdi(va: Path = VA, out_dir: Path = WORK) -> Path:
+    pdk.check_tools(("openvaf",))
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"{va.stem}.osdi"
+    p = subprocess.run(["openvaf", str(va), "-o", str(out)], capture_output=True, text=True, timeout=300)
+    if p.returncode or not out.is_file():
+        raise RuntimeError(f"openvaf failed on {va}:\n{p.stdout}{p.stderr}")
+    return out
+
+
+def model_netlist(card: str, osdi: Path, cards: Path = CARDS, out_dir: Path = WORK) -> Path:
+    """A `kuwen_amp` subcircuit made of the model, for the cell's own benches: the OSDI library is
+    loaded by `pre_osdi` before the deck is parsed."""
+    text = "\n".join([
+        f"* kuwen_amp as its Verilog-A model ({card}); written by kuwen/views/amp_model.py",
+        ".control", f"pre_osdi {osdi.resolve()}", ".endc",
+        f".include {cards.resolve()}",
+        ".subckt kuwen_amp VDD VSS INP INN OUT IBIAS",
+        f"N1 VDD VSS INP INN OUT IBIAS {card}",
+        ".ends kuwen_amp", ""])
+    return write_atomic(out_dir / f"{card}.spice", text)
+
+
+def run_model(key: str, cards: Path, osdi: Path, view: str) -> dict:
+    blk = registry.get(CELL)
+    net = model_netlist(f"{MODULE}_{key}", osdi, cards)
+    return signoff.run_cases(blk, net, [case_of(key)], "short", view, BENCHES)[key]
+
+
+# ------------------------------------------------------------------------- refinement
+MOVES = {"gbw": ("gm1", 1.0), "open_loop_gain": ("r1", None), "slew_up": ("i1_up", 1.0),
+         "slew_down": ("i1_dn", 1.0), "supply_current": ("iq", None)}
+
+
+def refine(fits: dict, cases: dict, osdi_dir: Path = WORK, rounds: int = 2) -> dict:
+    """Correct each parameter by its figure's ratio of record to model, on the model's own benches."""
+    tmp_cards = osdi_dir / "refine.cards.spice"
+    osdi = compile_osdi(VA, osdi_dir) if VA.is_file() else None
+    for _ in range(rounds):
+        write_atomic(tmp_cards, "\n".join(_card(f"{MODULE}_{k}", fits[k]) for k in fits) + "\n")
+        for key, p in fits.items():
+            got = run_model(key, tmp_cards, osdi, "model_fit")
+            want = cases[key]
+            p["gm1"] *= want["gbw"] / got["gbw"]
+            p["r1"] *= 10 ** ((want["open_loop_gain"] - got["open_loop_gain"]) / 20)
+            p["i1_up"] *= want["slew_up"] / got["slew_up"]
+            p["i1_dn"] *= want["slew_down"] / got["slew_down"]
+            p["iq"] += (want["supply_current"] - got["supply_current"]) * 1e-6
+            # phase margin: the output pole gm2/CL against the crossover; 1 deg ~ a few % of gm2
+            p["gm2"] *= math.exp((want["phase_margin"] - got["phase_margin"]) / 30.0)
+            p["ro"] = A2 / p["gm2"]
+            p["v_lo"] += want["output_swing_low"] - got["output_swing_low"]
+            p["dv_hi"] -= want["output_swing_high"] - got["output_swing_high"]
+    return fits
+
+
+def derive(source: str | None = None, refine_rounds: int = 2, only: list | None = None) -> dict:
+    """Fit every extracted case on disk (or `only` those), write the sources; {case: params}."""
+    src, cases = records(source)
+    if only:
+        cases = {k: v for k, v in cases.items() if k in only}
+    blk = registry.get(CELL)
+    doc = blk.spec()
+    cond = doc.get("conditions", {})
+    from blocks.kuwen_amp import design
+    ibias = design.DEFAULT.ibias
+    fits = {k: fit(v, cond.get("cl_pF", 20) * 1e-12, ibias, case_of(k).vdd) for k, v in cases.items()}
+    typical = "tt_27" if "tt_27" in fits else sorted(fits)[0]
+    write_sources(fits, typical, src)
+    if refine_rounds:
+        fits = refine(fits, cases, rounds=refine_rounds)
+        write_sources(fits, typical, src)
+    return {"source": src, "cases": cases, "fits": fits, "typical": typical}
+
+
+# ------------------------------------------------------------------------- comparison
+def compare(keys=None, extracted: dict | None = None) -> dict:
+    """The same benches (ac, swing, step) on the compiled model at each case, beside the extracted
+    amplifier's records: {case: {figure: (extracted, model, error %)}}."""
+    src, cases = records() if extracted is None else ("given", extracted)
+    keys = keys or list(cases)
+    osdi = compile_osdi()
+    out = {}
+    for key in keys:
+        got = run_model(key, CARDS, osdi, "model")
+        out[key] = {f: (cases[key][f], got[f], 100 * (got[f] / cases[key][f] - 1)) for f in FIGURES}
+    return out
+
+
+def table(cmp: dict) -> str:
+    L = ["| case | figure | extracted | model | model - extracted |", "|---|---|---|---|---|"]
+    for key, rows in cmp.items():
+        for f, (x, m, e) in rows.items():
+            L.append(f"| {key} | {f} | {x:.4g} | {m:.4g} | {e:+.1f} % |")
+    return "\n".join(L)
