@@ -140,40 +140,77 @@ def device_attrs(inst: spice.Inst) -> dict:
     raise ValueError(f"{inst.name}: no schematic mapping for kit device {inst.model}")
 
 
-def schematic(sub: spice.Subckt, pins: dict, cells: set) -> str:
-    """The subcircuit as an xschem schematic; `cells`: subcircuits drawn with their own symbols."""
+def devices_dir() -> Path:
+    """xschem's own device library (ipin, lab_pin, vsource, ...), where xschem is installed."""
+    import shutil
+    exe = shutil.which("xschem")
+    d = Path(exe).resolve().parent.parent / "share" / "xschem" / "xschem_library" / "devices" if exe else None
+    if not d or not d.is_dir():
+        raise RuntimeError("xschem's device library (share/xschem/xschem_library/devices) not found")
+    return d
+
+
+def symbol_text(sym: str) -> str:
+    for d in (kit_dir(), XSCHEM_DIR, devices_dir()):
+        if (d / sym).is_file():
+            return (d / sym).read_text()
+    raise ValueError(f"symbol {sym} is in neither the kit's, xschem's nor the views' library")
+
+
+def _esc(v) -> str:
+    """Braces escaped, as xschem attribute blocks need them (CACE reads CACE\\{x\\} so too)."""
+    return str(v).replace("{", "\\{").replace("}", "\\}")
+
+
+def _attr(v) -> str:
+    v = _esc(v)
+    return f'"{v}"' if any(c in v for c in " \n=") else v
+
+
+def draw(items, ports=(), code=(), cols=8, pitch=(320, 240)) -> str:
+    """An xschem schematic: items = [(symbol, {attr: value}, [net per symbol pin])], each placed on
+    a grid with a net label on every pin; ports = [(name, direction)] as ipin/opin/iopin in a column
+    on the left; code = [(name, text)] as code_shown blocks below (netlist text, e.g. a bench's
+    control script)."""
     L = [HEADER.rstrip("\n"), "K {}", "V {}", "S {}", "E {}"]
-    # ports: one column on the left, in subcircuit order
     kinds = {"input": "ipin.sym", "output": "opin.sym"}
-    for i, port in enumerate(sub.ports):
-        direction = pins.get(port, (None, "inout", None))[1]
+    for i, (port, direction) in enumerate(ports):
         L.append(f"C {{{kinds.get(direction, 'iopin.sym')}}} -200 {40 * i} 0 0 {{name=p{i} lab={port}}}")
-    cols, pitch_x, pitch_y = 8, 320, 240
-    symtext = {}
-    for k, inst in enumerate(sub.insts):
-        if inst.model.startswith(PREFIX):
-            sym = kit_symbol(inst.model)
-            attrs = {"name": inst.name[1:] if inst.name[:1] in "xX" else inst.name, **device_attrs(inst),
-                     "spiceprefix": "X"}
-            if sym not in symtext:
-                symtext[sym] = (kit_dir() / sym).read_text()
-        elif inst.model in cells:
-            sym = f"{inst.model}.sym"
-            attrs = {"name": inst.name}
-            if sym not in symtext:
-                symtext[sym] = (XSCHEM_DIR / sym).read_text()
-        else:
-            raise ValueError(f"{sub.name}: instance {inst.name} of {inst.model}, which has no symbol")
-        spins = symbol_pins(symtext[sym])
-        if len(spins) != len(inst.nets):
-            raise ValueError(f"{inst.name}: {len(inst.nets)} nets, symbol {sym} has {len(spins)} pins")
-        x0, y0 = 200 + pitch_x * (k % cols), pitch_y * (k // cols)
-        a = " ".join(f"{key}={val}" for key, val in attrs.items())
+    cache = {}
+    for k, (sym, attrs, nets) in enumerate(items):
+        if sym not in cache:
+            cache[sym] = symbol_pins(symbol_text(sym))
+        spins = cache[sym]
+        if len(spins) != len(nets):
+            raise ValueError(f"{attrs.get('name')}: {len(nets)} nets, symbol {sym} has {len(spins)} pins")
+        x0, y0 = 200 + pitch[0] * (k % cols), pitch[1] * (k // cols)
+        a = " ".join(f"{key}={_attr(val)}" for key, val in attrs.items())
         L.append(f"C {{{sym}}} {x0} {y0} 0 0 {{{a}}}")
-        for (pname, _, (px, py)), net in zip(spins, inst.nets):
+        for (pname, _, (px, py)), net in zip(spins, nets):
             flip = 1 if px > 0 else 0          # the label reads away from the device
             L.append(f"C {{lab_pin.sym}} {x0 + px:g} {y0 + py:g} 0 {flip} {{name=l{k}_{pname} lab={net}}}")
+    ybase = pitch[1] * ((len(items) + cols - 1) // cols) + 100
+    for j, (name, text) in enumerate(code):
+        if '"' in text:
+            raise ValueError(f"code block {name}: no double quotes (xschem attribute)")
+        L.append(f"C {{code_shown.sym}} {200 + 900 * j} {ybase} 0 0 {{name={name} only_toplevel=false\nvalue=\"{_esc(text)}\"}}")
     return "\n".join(L) + "\n"
+
+
+def schematic(sub: spice.Subckt, pins: dict, cells: set) -> str:
+    """The subcircuit as an xschem schematic; `cells`: subcircuits drawn with their own symbols."""
+    items = []
+    for inst in sub.insts:
+        if inst.model.startswith(PREFIX):
+            attrs = {"name": inst.name[1:] if inst.name[:1] in "xX" else inst.name, **device_attrs(inst),
+                     "spiceprefix": "X"}
+            items.append((kit_symbol(inst.model), attrs, inst.nets))
+        elif inst.model in cells:
+            items.append((f"{inst.model}.sym", {"name": inst.name}, inst.nets))
+        else:
+            raise ValueError(f"{sub.name}: instance {inst.name} of {inst.model}, which has no symbol")
+    ports = [(p, pins.get(p, (None, "inout", None))[1]) for p in sub.ports]
+    return draw(items, ports)
 
 
 # ---------------------------------------------------------------- generation and check

@@ -1,0 +1,81 @@
+"""The amplifier's CACE testbench templates: xschem schematics in which CACE substitutes its
+conditions (CACE{corner}, CACE{temperature}, CACE{vdd}) and the netlist under test
+(CACE{DUT_path}, schematic or extracted). Drawn by kuwen/cace_export.py (`make cace`) into
+cace/templates/kuwen_amp/.
+
+Each is the circuit of benches.py's `ac` deck, same values (VCM, IBIAS, the 20 pF hold capacitor of
+16 kit MiM squares with its bottom-plate capacitance, the 1 Gohm / 1 F DC servo, 10 points a decade
+from 0.1 Hz), with ngspice `meas` doing what benches.measure_ac does in Python; each writes its
+figures in SI units (CACE converts them to the spec's units) to the file CACE reads.
+"""
+from kuwen import bench, pdk
+from kuwen.bench import VCM
+
+from . import design
+
+POINTS = 10               # per decade: benches.deck_ac's short form
+
+
+def _dut(t, inp, inn, out, vdd_ac=0, vss_ac=0):
+    """One DUT copy as benches.dut draws it: own supplies, IBIAS source, 20 pF MiM load."""
+    side = bench.CL_SIDE
+    return [
+        ("vsource.sym", {"name": f"Vdd_{t}", "value": f"dc CACE{{vdd}} ac {vdd_ac}"}, [f"vdd_{t}", "0"]),
+        ("vsource.sym", {"name": f"Vss_{t}", "value": f"dc 0 ac {vss_ac}"}, [f"vss_{t}", "0"]),
+        ("isource.sym", {"name": f"Ib_{t}", "value": f"dc {design.DEFAULT.ibias:g}"}, [f"vdd_{t}", f"ib_{t}"]),
+        ("kuwen_amp.sym", {"name": f"x_{t}"}, [f"vdd_{t}", f"vss_{t}", inp, inn, out, f"ib_{t}"]),
+        ("sky130_fd_pr/cap_mim_m3_1.sym", {"name": f"CL_{t}", "model": "cap_mim_m3_1", "W": side, "L": side,
+                                            "MF": bench.CL_UNITS, "spiceprefix": "X"}, [out, f"cb_{t}"]),
+        ("vsource.sym", {"name": f"Vcb_{t}", "value": "dc 0"}, [f"cb_{t}", "0"]),
+        ("capa.sym", {"name": f"Cbp_{t}", "value": f"{bench.bottom_plate_cap(side) * bench.CL_UNITS:.4e}"},
+         [f"cb_{t}", "0"]),
+    ]
+
+
+def _open_loop(t, ac=1):
+    """Open loop with the DC servo: INN follows OUT through 1 Gohm into 1 F, only at DC."""
+    return [("vsource.sym", {"name": f"Vin_{t}", "value": f"dc {VCM} ac {ac}"}, [f"inp_{t}", "0"]),
+            ("res.sym", {"name": f"Rs_{t}", "value": "1G"}, [f"out_{t}", f"inn_{t}"]),
+            ("capa.sym", {"name": f"Cs_{t}", "value": "1"}, [f"inn_{t}", "0"])] + \
+        _dut(t, f"inp_{t}", f"inn_{t}", f"out_{t}")
+
+
+def _head():
+    rel = pdk.model_lib().relative_to(pdk.pdk_root())
+    return [f".lib CACE{{PDK_ROOT}}/CACE{{PDK}}/{rel} CACE{{corner}}", ".temp CACE{temperature}",
+            ".include CACE{DUT_path}"]
+
+
+OUT = "CACE{simpath}/CACE{filename}_CACE{N}.data"
+
+
+def templates() -> dict:
+    """{template file: (items, code text, [result variables in file order])}."""
+    out = {}
+    out["kuwen_amp_supply.sch"] = (_open_loop("ol"), "\n".join(_head() + [
+        ".control", "op", "let idd = -i(Vdd_ol)", f"echo $&idd > {OUT}", ".endc"]),
+        ["supply_current"])
+    out["kuwen_amp_open_loop.sch"] = (_open_loop("ol"), "\n".join(_head() + [
+        ".control", f"ac dec {POINTS} 0.1 100meg",
+        "let gdb = db(v(out_ol))", "let ph = 180/pi*cph(v(out_ol))",
+        "meas ac a0 find gdb at=0.1", "meas ac fu when gdb=0", "meas ac phu find ph when gdb=0",
+        "let pm = 180 + phu",
+        f"echo $&a0 $&fu $&pm > {OUT}", ".endc"]),
+        ["open_loop_gain", "gbw", "phase_margin"])
+    psrr = []
+    for t, a, b in (("pp", 1, 0), ("pm", 0, 1)):
+        psrr += [("vsource.sym", {"name": f"Vin_{t}", "value": f"dc {VCM}"}, [f"inp_{t}", "0"])]
+        psrr += _dut(t, f"inp_{t}", f"out_{t}", f"out_{t}", vdd_ac=a, vss_ac=b)
+    out["kuwen_amp_psrr.sch"] = (psrr, "\n".join(_head() + [
+        ".control", f"ac dec {POINTS} 0.1 100meg",
+        "let psrrp = -db(v(out_pp))", "let psrrm = -db(v(out_pm))",
+        "meas ac psrrp_1k find psrrp at=1e3", "meas ac psrrm_1k find psrrm at=1e3",
+        f"echo $&psrrp_1k $&psrrm_1k > {OUT}", ".endc"]),
+        ["psrr_plus_1k", "psrr_minus_1k"])
+    out["kuwen_amp_noise.sch"] = (_open_loop("ol"), "\n".join(_head() + [
+        ".control", f"noise v(out_ol) Vin_ol dec {POINTS} 1 1meg", "setplot noise1",
+        # ngspice's meas has no noise analysis: 10 kHz is point POINTS * 4 of the sweep from 1 Hz
+        f"let vn = inoise_spectrum[{4 * POINTS}]", f"let f_vn = frequency[{4 * POINTS}]",
+        f"echo $&vn $&f_vn > {OUT}", ".endc"]),
+        ["input_noise_10k", None])
+    return out
