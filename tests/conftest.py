@@ -26,6 +26,7 @@ STAGES = {
     "test_layout": "layout, DRC, LVS, rules", "test_blocks": "block registry and a new block",
     "test_release": "release views and the open-figures list",
     "test_postlayout": "extraction, post-layout benches and planted faults",
+    "test_views": "hand-over views: xschem, LEF, Verilog-A model, CACE",
 }
 _times = {}
 

@@ -23,8 +23,24 @@ def test_cace_datasheet_loads_and_matches_the_spec(cell, tmp_path, monkeypatch):
     d = cace_read_yaml(str(tmp_path / f"{cell}.yaml"))
     assert d is not None and d["cace_format"] == 5.2
     rows = spec.rows(spec.load(cell))
-    assert set(d["parameters"]) == set(rows)
     assert list(d["pins"]) == list(spec.load(cell)["pins"])
+    if cace_export.cace_benches(cell) is not None:
+        # runnable: every row is a result of a parameter with our limit (the area in um2), or is
+        # named in the description as measured by Kuwen's benches only
+        for t in cace_export.cace_benches(cell).templates():
+            assert (tmp_path / "templates" / cell / t).read_text() == \
+                (ROOT / "cace" / "templates" / cell / t).read_text(), "cace/templates is stale: run `make cace`"
+        results = {r: s for p in d["parameters"].values() for r, s in p["spec"].items()}
+        for name, row in rows.items():
+            if name not in results:
+                assert name in d["description"].split("no CACE template")[1], name
+                continue
+            scale = 1e6 if row["unit"] == "mm2" else 1
+            for k, key in (("min", "minimum"), ("max", "maximum")):
+                want = row["limit"][k] * scale if k in row["limit"] else "any"
+                assert results[name][key]["value"] == want, (name, key)
+        return
+    assert set(d["parameters"]) == set(rows)
     for name, row in rows.items():
         s = d["parameters"][name]["spec"][name]
         for k, key in (("min", "minimum"), ("max", "maximum")):

@@ -9,15 +9,17 @@ extracted on the same benches). Exit 1 if a check fails, 2 if a source is missin
 """
 import argparse
 import sys
+import time
 
-from kuwen import REPORTS, block as registry
-from kuwen.views import amp_model, lef, xschem
+from kuwen import REPORTS, block as registry, cace_export, write_atomic
+from kuwen.views import amp_model, cace_run, lef, xschem
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--block", action="append", default=None)
     ap.add_argument("--no-model", action="store_true", help="skip the Verilog-A fit")
+    ap.add_argument("--no-cace", action="store_true", help="skip the CACE run beside Kuwen's bench")
     a = ap.parse_args(argv)
     names = a.block or registry.names()
     bad = 0
@@ -36,6 +38,7 @@ def main(argv=None):
                   + ", ".join(f"{p} {v[0][0]}" if v else f"{p} -" for p, v in c["pins"].items())
                   + ("; " + "; ".join(c["problems"]) if c["problems"] else "; matches the GDS"))
             bad += not c["ok"]
+    report = []
     if amp_model.CELL in names and not a.no_model:
         try:
             d = amp_model.derive()
@@ -45,11 +48,42 @@ def main(argv=None):
         print(f"wrote {amp_model.VA} and {amp_model.CARDS} from build/results/{d['source']}.json "
               f"(cases {', '.join(sorted(d['fits']))})")
         cmp = amp_model.compare()
-        print(amp_model.table(cmp))
-        off = [(k, f) for k, rows in cmp.items() for f, (_, _, e) in rows.items() if abs(e) > 10]
+        worst = amp_model.worst_case(d["cases"])
+        key = "tt_27" if "tt_27" in d["cases"] else worst
+        report += [f"## Verilog-A model against the extracted amplifier", "",
+                   f"`views/veriloga/kuwen_amp_va.va` with the cards of `kuwen_amp_va.cards.spice`, fitted to "
+                   f"`build/results/{d['source']}.json`; the same benches (ac, swing, step, short form) on both. "
+                   f"Least phase margin among the extracted cases: {worst}. Fitted figures must agree within 10 %; "
+                   f"the others show how far the model carries beyond its fit.", "", amp_model.table(cmp), "",
+                   "Long transients, one run of both decks each (wall time of each deck):", "",
+                   "| bench | case | extracted (s) | model (s) | speed-up | bench figure: extracted / model |",
+                   "|---|---|---|---|---|---|"]
+        for bench, fig in (("thd", "thd"), ("step", "settling_1pct")):
+            sp = amp_model.speedup(key, bench)
+            report.append(f"| {bench} | {key} | {sp['extracted']['wall']:.1f} | {sp['model']['wall']:.1f} | "
+                          f"{sp['speedup']:.1f}x | {fig} {sp['extracted']['figures'][fig]:.4g} / "
+                          f"{sp['model']['figures'][fig]:.4g} |")
+        report += ["", "The model's distortion is not fitted (its THD is far below the cell's); each deck's "
+                   "time includes loading the kit's model library for the bench's MiM load.", ""]
+        print("\n".join(report))
+        off = [(k, f) for k, rows in cmp.items() for f, (_, _, e) in rows.items()
+               if f in amp_model.FIGURES and abs(e) > 10]
         if off:
             print(f"model off by more than 10 %: {off}")
         bad += bool(off)
+    for n in names:
+        if a.no_cace or cace_export.cace_benches(n) is None:
+            continue
+        res = cace_run.compare(n)
+        text = cace_run.table(res)
+        report += [f"## {n}: CACE beside Kuwen's bench (tt 27 C)", "", text, ""]
+        print(text)
+        bad += not all(x["agree"] for r in res.values() for x in r["rows"].values())
+    if report:
+        out = write_atomic(REPORTS / "views.md", "\n".join(
+            ["# Hand-over views: model and CACE checks", "",
+             f"Written by `make views` on {time.strftime('%Y-%m-%d')} (kuwen/views/__main__.py).", ""] + report))
+        print(f"wrote {out}")
     return 1 if bad else 0
 
 

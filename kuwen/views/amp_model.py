@@ -1,7 +1,7 @@
 """Verilog-A model of kuwen_amp, fitted to the extracted amplifier's measured records.
 
 Source of every parameter: the sign-off engine's results of the extracted amplifier
-(build/results/rcx_kuwen_amp.json written by `make postlayout`, or the CI's tt run
+(build/results/rcx_kuwen_amp_ci.json written by `make postlayout`, or the CI's tt run
 rcx_ci_kuwen_amp_tt.json), per case: supply current, open-loop gain, GBW and phase margin into the
 20 pF load, slew up and down, output swing ends, input noise at 10 kHz. The fit:
 
@@ -18,15 +18,15 @@ with it: nothing here holds a figure of the amplifier.
 """
 import json
 import math
-import re
-import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from kuwen import BUILD, ROOT, block as registry, cases as cs, pdk, signoff, write_atomic
+from kuwen.bench import NOISE_BAND
 
 CELL = "kuwen_amp"
 MODULE = "kuwen_amp_va"
@@ -36,7 +36,7 @@ CARDS = VA_DIR / f"{MODULE}.cards.spice"
 TEMPLATE = Path(__file__).with_name(f"{MODULE}.va.in")
 WORK = BUILD / "views" / "veriloga"
 RESULTS = BUILD / "results"
-SOURCES = ("rcx_kuwen_amp", "rcx_ci_kuwen_amp_tt")      # make postlayout's, then the CI's tt run
+SOURCES = ("rcx_kuwen_amp_ci", "rcx_kuwen_amp", "rcx_ci_kuwen_amp_tt")  # make postlayout, CI tt
 BENCHES = ("ac", "swing", "step")
 CM = 2e-12          # model's internal Miller capacitance: a scale only (gm1, i1 follow it)
 C1_OVER_CM = 0.1    # internal node capacitance against Cm
@@ -44,9 +44,11 @@ A2 = 100.0          # second-stage gain gm2 * ro
 V_S = 0.03          # V, width of the output's gain roll-off at each rail
 # figures the model is fitted to and compared on, with the parameter each one moves
 FIGURES = ("supply_current", "open_loop_gain", "gbw", "phase_margin", "slew_up", "slew_down",
-           "output_swing_low", "output_swing_high")
+           "output_swing_low", "output_swing_high", "input_noise_10k", "input_noise_band")
+# figures the model is not fitted to, printed beside (how far the model carries beyond its fit)
+UNFITTED = ("loop_gain_pm", "settling_1pct")
 PARAM_ORDER = ("ib_nom", "vb_nom", "iq", "gm1", "r1", "c1", "cm", "gm2", "ro", "i1_up", "i1_dn",
-               "v_lo", "dv_hi", "v_s", "vn_in")
+               "v_lo", "dv_hi", "v_s", "vn_w", "fc_n")
 
 
 # ------------------------------------------------------------------------- records
@@ -118,8 +120,18 @@ def fit(fig: dict, cl: float, ibias: float, vdd: float) -> dict:
              i1_up=fig["slew_up"] * 1e6 * CM, i1_dn=fig["slew_down"] * 1e6 * CM,
              v_lo=fig["output_swing_low"] + vs * math.log(9),
              dv_hi=vdd - (fig["output_swing_high"] - vs * math.log(9)), v_s=vs,
-             vn_in=fig.get("input_noise_10k", 0.0) * 1e-9)
+             **flicker(fig["input_noise_10k"] * 1e-9, fig["input_noise_band"] * 1e-6))
     return p
+
+
+def flicker(vn_10k, v_band):
+    """White density and 1/f corner of vn^2 = vw^2 (1 + fc/f) from the density at 10 kHz and the
+    rms over the OOK band (the two noise figures of the ac bench)."""
+    f1, f2 = NOISE_BAND
+    b = (v_band ** 2 - vn_10k ** 2 * (f2 - f1)) / (math.log(f2 / f1) - (f2 - f1) / 1e4)
+    b = max(b, 0.0)
+    a = max(vn_10k ** 2 - b / 1e4, 1e-3 * vn_10k ** 2)
+    return {"vn_w": math.sqrt(a), "fc_n": b / a}
 
 
 # ------------------------------------------------------------------------- files
@@ -137,7 +149,8 @@ def write_sources(fits: dict, typical: str, source: str) -> list:
            "gm2": "S, output transconductance", "ro": "ohm, output resistance",
            "i1_up": "A, first-stage current limit, output rising", "i1_dn": "A, same, output falling",
            "v_lo": "V, low output edge (gain halved)", "dv_hi": "V, high output edge below VDD (gain halved)",
-           "v_s": "V, width of the edges", "vn_in": "V/rtHz, input-referred white noise"}
+           "v_s": "V, width of the edges", "vn_w": "V/rtHz, input-referred white noise",
+           "fc_n": "Hz, 1/f noise corner"}
     lines = [f"  parameter real {k} = {p[k]:.6g};{' ' * max(1, 12 - len(f'{p[k]:.6g}'))}// {doc[k]}" for k in PARAM_ORDER]
     va = TEMPLATE.read_text().replace("@PARAMS@", "\n".join(lines)).replace("@CASE@", typical) \
         .replace("@RESULTS@", f"{source}.json")
@@ -148,7 +161,8 @@ def write_sources(fits: dict, typical: str, source: str) -> list:
     return [write_atomic(VA, va), write_atomic(CARDS, "\n".join(cards) + "\n")]
 
 
-def compile_osdi(va: Path = VA, out_dir: Path = WORK) -> Path:
+def compile_osdi(va: Path | None = None, out_dir: Path | None = None) -> Path:
+    va, out_dir = va or VA, out_dir or WORK
     pdk.check_tools(("openvaf",))
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{va.stem}.osdi"
@@ -158,9 +172,10 @@ def compile_osdi(va: Path = VA, out_dir: Path = WORK) -> Path:
     return out
 
 
-def model_netlist(card: str, osdi: Path, cards: Path = CARDS, out_dir: Path = WORK) -> Path:
+def model_netlist(card: str, osdi: Path, cards: Path | None = None, out_dir: Path | None = None) -> Path:
     """A `kuwen_amp` subcircuit made of the model, for the cell's own benches: the OSDI library is
     loaded by `pre_osdi` before the deck is parsed."""
+    cards, out_dir = cards or CARDS, out_dir or WORK
     text = "\n".join([
         f"* kuwen_amp as its Verilog-A model ({card}); written by kuwen/views/amp_model.py",
         ".control", f"pre_osdi {osdi.resolve()}", ".endc",
@@ -171,10 +186,23 @@ def model_netlist(card: str, osdi: Path, cards: Path = CARDS, out_dir: Path = WO
     return write_atomic(out_dir / f"{card}.spice", text)
 
 
-def run_model(key: str, cards: Path, osdi: Path, view: str) -> dict:
+def run_models(keys, cards: Path, osdi: Path, view: str, benches=BENCHES) -> dict:
+    """The cell's own benches on the model, each case with its own card, all decks in one pool
+    (kuwen.ngspice.run_all, KUWEN_JOBS at a time): {case: figures}."""
+    from kuwen import ngspice as ng
     blk = registry.get(CELL)
-    net = model_netlist(f"{MODULE}_{key}", osdi, cards)
-    return signoff.run_cases(blk, net, [case_of(key)], "short", view, BENCHES)[key]
+    jobs, owner = [], []
+    for key in keys:
+        net = model_netlist(f"{MODULE}_{key}", osdi, cards)
+        for b in benches:
+            text, files = blk.benches[b].deck(case_of(key), net.resolve(), "short")
+            jobs.append(ng.Job(b, text, signoff.sim_dir(blk, view) / key / b, files))
+            owner.append((key, b))
+    out = {k: {} for k in keys}
+    for (key, b), r in zip(owner, ng.run_all(jobs, progress=f"{CELL} {view}")):
+        out[key].update(blk.benches[b].measure(r))
+        out[key].setdefault("_wall", {})[b] = r["_wall"]
+    return out
 
 
 # ------------------------------------------------------------------------- refinement
@@ -182,15 +210,15 @@ MOVES = {"gbw": ("gm1", 1.0), "open_loop_gain": ("r1", None), "slew_up": ("i1_up
          "slew_down": ("i1_dn", 1.0), "supply_current": ("iq", None)}
 
 
-def refine(fits: dict, cases: dict, osdi_dir: Path = WORK, rounds: int = 2) -> dict:
+def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
     """Correct each parameter by its figure's ratio of record to model, on the model's own benches."""
-    tmp_cards = osdi_dir / "refine.cards.spice"
-    osdi = compile_osdi(VA, osdi_dir) if VA.is_file() else None
+    tmp_cards = WORK / "refine.cards.spice"
+    osdi = compile_osdi()
     for _ in range(rounds):
         write_atomic(tmp_cards, "\n".join(_card(f"{MODULE}_{k}", fits[k]) for k in fits) + "\n")
+        runs = run_models(list(fits), tmp_cards, osdi, "model_fit")
         for key, p in fits.items():
-            got = run_model(key, tmp_cards, osdi, "model_fit")
-            want = cases[key]
+            got, want = runs[key], cases[key]
             p["gm1"] *= want["gbw"] / got["gbw"]
             p["r1"] *= 10 ** ((want["open_loop_gain"] - got["open_loop_gain"]) / 20)
             p["i1_up"] *= want["slew_up"] / got["slew_up"]
@@ -199,6 +227,8 @@ def refine(fits: dict, cases: dict, osdi_dir: Path = WORK, rounds: int = 2) -> d
             # phase margin: the output pole gm2/CL against the crossover; 1 deg ~ a few % of gm2
             p["gm2"] *= math.exp((want["phase_margin"] - got["phase_margin"]) / 30.0)
             p["ro"] = A2 / p["gm2"]
+            p["vn_w"] *= want["input_noise_10k"] / got["input_noise_10k"]
+            p["fc_n"] *= (want["input_noise_band"] / got["input_noise_band"]) ** 2
             p["v_lo"] += want["output_swing_low"] - got["output_swing_low"]
             p["dv_hi"] -= want["output_swing_high"] - got["output_swing_high"]
     return fits
@@ -230,16 +260,35 @@ def compare(keys=None, extracted: dict | None = None) -> dict:
     src, cases = records() if extracted is None else ("given", extracted)
     keys = keys or list(cases)
     osdi = compile_osdi()
-    out = {}
-    for key in keys:
-        got = run_model(key, CARDS, osdi, "model")
-        out[key] = {f: (cases[key][f], got[f], 100 * (got[f] / cases[key][f] - 1)) for f in FIGURES}
-    return out
+    runs = run_models(keys, CARDS, osdi, "model")
+    return {key: {f: (cases[key][f], runs[key][f], 100 * (runs[key][f] / cases[key][f] - 1))
+                  for f in FIGURES + UNFITTED if f in cases[key]} for key in keys}
 
 
 def table(cmp: dict) -> str:
-    L = ["| case | figure | extracted | model | model - extracted |", "|---|---|---|---|---|"]
+    L = ["| case | figure | extracted | model | model - extracted | fitted |", "|---|---|---|---|---|---|"]
     for key, rows in cmp.items():
         for f, (x, m, e) in rows.items():
-            L.append(f"| {key} | {f} | {x:.4g} | {m:.4g} | {e:+.1f} % |")
+            L.append(f"| {key} | {f} | {x:.4g} | {m:.4g} | {e:+.1f} % | {'yes' if f in FIGURES else 'no'} |")
     return "\n".join(L)
+
+
+def speedup(key: str = "tt_27", bench: str = "thd", extracted: Path | None = None) -> dict:
+    """One bench (default the THD transient: 8 ms of a 1 kHz sine through the top gain code) on the
+    extracted netlist and on the model, both decks in one run of the pool: each deck's own wall
+    time, and the bench's figures from both."""
+    from kuwen import ngspice as ng
+    blk = registry.get(CELL)
+    extracted = extracted or BUILD / "pex" / f"{CELL}.rcx.spice"
+    model = model_netlist(f"{MODULE}_{key}", compile_osdi())
+    jobs = []
+    for tag, net in (("extracted", extracted), ("model", model)):
+        text, files = blk.benches[bench].deck(case_of(key), Path(net).resolve(), "short")
+        jobs.append(ng.Job(bench, text, signoff.sim_dir(blk, "speedup") / key / bench / tag, files))
+    t0 = time.time()
+    res = ng.run_all(jobs, progress=f"{CELL} {bench}: extracted and model")
+    out = {"bench": bench, "case": key, "run_wall": time.time() - t0}
+    for tag, r in zip(("extracted", "model"), res):
+        out[tag] = {"wall": r["_wall"], "figures": blk.benches[bench].measure(r)}
+    out["speedup"] = out["extracted"]["wall"] / out["model"]["wall"]
+    return out

@@ -98,3 +98,15 @@ def size_of(cell: str):
     import re
     m = re.search(r"SIZE (\S+) BY (\S+) ;", f.read_text())
     return (float(m.group(1)), float(m.group(2))) if m else None
+
+
+def pin_layers(cell: str) -> dict:
+    """{pin: metal} from the committed LEF (the layer of each pin's first port shape)."""
+    import re
+    f = LEF_DIR / f"{cell}.lef"
+    if not f.is_file():
+        return {}
+    out = {}
+    for m in re.finditer(r"^\s*PIN (\S+)\n(?:(?!\s*END \1).*\n)*?\s*LAYER (\S+) ;", f.read_text(), re.M):
+        out.setdefault(m.group(1), m.group(2))
+    return out
