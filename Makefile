@@ -14,7 +14,7 @@ PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
 # that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
-STAGES := tools gmid hand milestone layout check drc lvs rules pex postlayout datasheet
+STAGES := tools gmid hand milestone layout check drc lvs rules pex postlayout views datasheet
 
 all: setup
 	@n=$(words $(STAGES)); i=0; failed=""; t0=$$(date +%s); \

@@ -13,7 +13,7 @@ import shutil
 import pytest
 
 from kuwen import BUILD, ROOT, block, cases, signoff
-from kuwen.views import amp_model, cace_run, lef, xschem
+from kuwen.views import amp_model, cace_run, lef, pga_model, xschem
 
 BLOCKS = block.names()
 
@@ -126,6 +126,26 @@ def test_amp_model_fitted_from_the_records_matches_the_extracted_amplifier(tmp_p
           f"{s['model']['wall']:.1f} s, speed-up {s['speedup']:.1f}x; THD extracted "
           f"{s['extracted']['figures']['thd']:.1f} dB, model {s['model']['figures']['thd']:.1f} dB")
     assert s["speedup"] > 1.5, s
+
+
+def test_gain_stage_model_fitted_from_the_records_matches_its_ac_bench(tmp_path, monkeypatch):
+    """The gain stage's model fitted, as `make views` fits it, to the records on disk (the CI's
+    extracted tt run of test_postlayout, else the schematic's ac bench at tt, run here): its own ac
+    bench on the model, gain at every code within 0.1 dB, corners and supply within 10 %."""
+    try:
+        pga_model.records()
+    except FileNotFoundError:
+        signoff.run(block.get("kuwen_pga"), "schematic", cases.TT, "short", 0, 1, name="schematic_kuwen_pga_tt",
+                    rows=["supply_current", "gain_error", "hp_corner", "lp_corner", "output_dc"])
+    monkeypatch.setattr(pga_model, "VA", tmp_path / "kuwen_pga_va.va")
+    monkeypatch.setattr(pga_model, "CARDS", tmp_path / "kuwen_pga_va.cards.spice")
+    monkeypatch.setattr(pga_model, "WORK", tmp_path / "work")
+    d = pga_model.derive()
+    keys = ["tt_27"] if "tt_27" in d["cases"] else sorted(d["cases"])[:1]
+    cmp = pga_model.compare(keys, d["cases"])
+    print(f"\nGain-stage model against {d['source']}:\n" + pga_model.table(cmp))
+    assert pga_model.agrees(cmp), cmp
+    assert len(cmp[keys[0]]) >= 5 + 6
 
 
 def test_amp_cace_datasheet_runs_and_agrees_with_our_bench():

@@ -12,7 +12,16 @@ import sys
 import time
 
 from kuwen import REPORTS, block as registry, cace_export, write_atomic
-from kuwen.views import amp_model, cace_run, lef, xschem
+from kuwen.views import amp_model, cace_run, lef, pga_model, xschem
+
+
+def _fit(model):
+    """A model's fit to the records on disk, or None (and why) when they are missing."""
+    try:
+        return model.derive()
+    except FileNotFoundError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return None
 
 
 def main(argv=None):
@@ -40,10 +49,8 @@ def main(argv=None):
             bad += not c["ok"]
     report = []
     if amp_model.CELL in names and not a.no_model:
-        try:
-            d = amp_model.derive()
-        except FileNotFoundError as e:
-            print(f"error: {e}", file=sys.stderr)
+        d = _fit(amp_model)
+        if d is None:
             return 2
         print(f"wrote {amp_model.VA} and {amp_model.CARDS} from build/results/{d['source']}.json "
               f"(cases {', '.join(sorted(d['fits']))})")
@@ -71,6 +78,17 @@ def main(argv=None):
         if off:
             print(f"model off by more than 10 %: {off}")
         bad += bool(off)
+    if pga_model.CELL in names and not a.no_model:
+        d = _fit(pga_model)
+        if d is None:
+            return 2
+        cmp = pga_model.compare()
+        report += ["## Verilog-A model of the gain stage", "",
+                   f"`views/veriloga/kuwen_pga_va.va` with the cards of `kuwen_pga_va.cards.spice`, fitted to "
+                   f"`build/results/{d['source']}.json` (the swing ends: the extracted amplifier's); the gain "
+                   "stage's own ac bench on the model beside the records.", "", pga_model.table(cmp), ""]
+        print("\n".join(report[-4:]))
+        bad += not pga_model.agrees(cmp)
     for n in names:
         if a.no_cace or cace_export.cace_benches(n) is None:
             continue

@@ -18,15 +18,15 @@ with it: nothing here holds a figure of the amplifier.
 """
 import json
 import math
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from kuwen import BUILD, ROOT, block as registry, cases as cs, pdk, signoff, write_atomic
+from kuwen import BUILD, ROOT, block as registry, cases as cs, signoff, write_atomic
 from kuwen.bench import NOISE_BAND
+from kuwen.views import veriloga
 
 CELL = "kuwen_amp"
 MODULE = "kuwen_amp_va"
@@ -50,7 +50,6 @@ UNFITTED = ("loop_gain_pm", "settling_1pct")
 PARAM_ORDER = ("ib_nom", "vb_nom", "iq", "gm1", "r1", "c1", "cm", "gm2", "ro", "i1_up", "i1_dn",
                "v_lo", "dv_hi", "v_s", "vn_w", "fc_n")
 
-
 # ------------------------------------------------------------------------- records
 def records(source: str | None = None) -> tuple:
     """(name, {case key: figures}) of the extracted amplifier's results on disk."""
@@ -64,15 +63,12 @@ def records(source: str | None = None) -> tuple:
     raise FileNotFoundError(f"no extracted kuwen_amp results in {RESULTS} ({', '.join(SOURCES)}): "
                             "run `make postlayout` (or `make -C blocks/kuwen_amp pex postlayout`) first")
 
-
 def case_of(key: str) -> cs.Case:
     return cs.parse(key)[0]
-
 
 def worst_case(cases: dict) -> str:
     """The extracted case with the least phase margin (the stability corner)."""
     return min(cases, key=lambda k: cases[k]["phase_margin"])
-
 
 # ------------------------------------------------------------------------- closed-form fit
 def open_loop(p, f, cl):
@@ -81,7 +77,6 @@ def open_loop(p, f, cl):
     ym = s * p["cm"] / (1 + s * p["cm"] / p["gm2"])
     g1, go = 1 / p["r1"], 1 / p["ro"]
     return p["gm1"] * (p["gm2"] - ym) / ((go + s * cl + ym) * (g1 + s * p["c1"] + ym) + ym * (p["gm2"] - ym))
-
 
 def response(p, cl):
     f = np.logspace(-1, 9, 4000)
@@ -95,7 +90,6 @@ def response(p, cl):
     fu = 10 ** np.interp(0, [db[j], db[j - 1]], [np.log10(f[j]), np.log10(f[j - 1])])
     pm = 180 + np.interp(np.log10(fu), np.log10(f), ph)
     return db[0], fu, pm
-
 
 def fit(fig: dict, cl: float, ibias: float, vdd: float) -> dict:
     a0, gbw, pm = fig["open_loop_gain"], fig["gbw"] * 1e3, fig["phase_margin"]
@@ -123,7 +117,6 @@ def fit(fig: dict, cl: float, ibias: float, vdd: float) -> dict:
              **flicker(fig["input_noise_10k"] * 1e-9, fig["input_noise_band"] * 1e-6))
     return p
 
-
 def flicker(vn_10k, v_band):
     """White density and 1/f corner of vn^2 = vw^2 (1 + fc/f) from the density at 10 kHz and the
     rms over the OOK band (the two noise figures of the ac bench)."""
@@ -133,58 +126,28 @@ def flicker(vn_10k, v_band):
     a = max(vn_10k ** 2 - b / 1e4, 1e-3 * vn_10k ** 2)
     return {"vn_w": math.sqrt(a), "fc_n": b / a}
 
-
 # ------------------------------------------------------------------------- files
-def _card(name, p):
-    body = " ".join(f"{k}={p[k]:.6g}" for k in PARAM_ORDER)
-    return f".model {name} {MODULE} {body}"
-
+PINS = "VDD VSS INP INN OUT IBIAS"
+DOC = {"ib_nom": "A, bias current the records were measured at", "vb_nom": "V, IBIAS pin at ib_nom",
+       "iq": "A, supply current without IBIAS", "gm1": "S, first-stage transconductance",
+       "r1": "ohm, first-stage output resistance", "c1": "F, node x to VSS", "cm": "F, Miller capacitance (scale)",
+       "gm2": "S, output transconductance", "ro": "ohm, output resistance",
+       "i1_up": "A, first-stage current limit, output rising", "i1_dn": "A, same, output falling",
+       "v_lo": "V, low output edge (gain halved)", "dv_hi": "V, high output edge below VDD (gain halved)",
+       "v_s": "V, width of the edges", "vn_w": "V/rtHz, input-referred white noise",
+       "fc_n": "Hz, 1/f noise corner"}
 
 def write_sources(fits: dict, typical: str, source: str) -> list:
     """The Verilog-A source (defaults: the typical case's fit) and one model card per case."""
-    p = fits[typical]
-    doc = {"ib_nom": "A, bias current the records were measured at", "vb_nom": "V, IBIAS pin at ib_nom",
-           "iq": "A, supply current without IBIAS", "gm1": "S, first-stage transconductance",
-           "r1": "ohm, first-stage output resistance", "c1": "F, node x to VSS", "cm": "F, Miller capacitance (scale)",
-           "gm2": "S, output transconductance", "ro": "ohm, output resistance",
-           "i1_up": "A, first-stage current limit, output rising", "i1_dn": "A, same, output falling",
-           "v_lo": "V, low output edge (gain halved)", "dv_hi": "V, high output edge below VDD (gain halved)",
-           "v_s": "V, width of the edges", "vn_w": "V/rtHz, input-referred white noise",
-           "fc_n": "Hz, 1/f noise corner"}
-    lines = [f"  parameter real {k} = {p[k]:.6g};{' ' * max(1, 12 - len(f'{p[k]:.6g}'))}// {doc[k]}" for k in PARAM_ORDER]
-    va = TEMPLATE.read_text().replace("@PARAMS@", "\n".join(lines)).replace("@CASE@", typical) \
-        .replace("@RESULTS@", f"{source}.json")
-    cards = [f"* {MODULE} model cards, one per extracted case, fitted by `make views` "
-             f"(kuwen/views/amp_model.py) to build/results/{source}.json",
-             f"* use: N1 VDD VSS INP INN OUT IBIAS {MODULE}_<case>   (after pre_osdi {MODULE}.osdi)"]
-    cards += [_card(f"{MODULE}_{k}", fits[k]) for k in sorted(fits)]
-    return [write_atomic(VA, va), write_atomic(CARDS, "\n".join(cards) + "\n")]
-
+    return veriloga.write_sources(TEMPLATE, VA, CARDS, MODULE, fits, typical, source, PARAM_ORDER, DOC, PINS,
+                                  "kuwen/views/amp_model.py")
 
 def compile_osdi(va: Path | None = None, out_dir: Path | None = None) -> Path:
-    va, out_dir = va or VA, out_dir or WORK
-    pdk.check_tools(("openvaf",))
-    out_dir.mkdir(parents=True, exist_ok=True)
-    out = out_dir / f"{va.stem}.osdi"
-    p = subprocess.run(["openvaf", str(va), "-o", str(out)], capture_output=True, text=True, timeout=300)
-    if p.returncode or not out.is_file():
-        raise RuntimeError(f"openvaf failed on {va}:\n{p.stdout}{p.stderr}")
-    return out
-
+    return veriloga.compile_osdi(va or VA, out_dir or WORK)
 
 def model_netlist(card: str, osdi: Path, cards: Path | None = None, out_dir: Path | None = None) -> Path:
-    """A `kuwen_amp` subcircuit made of the model, for the cell's own benches: the OSDI library is
-    loaded by `pre_osdi` before the deck is parsed."""
-    cards, out_dir = cards or CARDS, out_dir or WORK
-    text = "\n".join([
-        f"* kuwen_amp as its Verilog-A model ({card}); written by kuwen/views/amp_model.py",
-        ".control", f"pre_osdi {osdi.resolve()}", ".endc",
-        f".include {cards.resolve()}",
-        ".subckt kuwen_amp VDD VSS INP INN OUT IBIAS",
-        f"N1 VDD VSS INP INN OUT IBIAS {card}",
-        ".ends kuwen_amp", ""])
-    return write_atomic(out_dir / f"{card}.spice", text)
-
+    """A `kuwen_amp` subcircuit made of the model, for the cell's own benches."""
+    return veriloga.model_netlist(CELL, PINS, card, osdi, cards or CARDS, out_dir or WORK)
 
 def run_models(keys, cards: Path, osdi: Path, view: str, benches=BENCHES) -> dict:
     """The cell's own benches on the model, each case with its own card, all decks in one pool
@@ -204,18 +167,17 @@ def run_models(keys, cards: Path, osdi: Path, view: str, benches=BENCHES) -> dic
         out[key].setdefault("_wall", {})[b] = r["_wall"]
     return out
 
-
 # ------------------------------------------------------------------------- refinement
 MOVES = {"gbw": ("gm1", 1.0), "open_loop_gain": ("r1", None), "slew_up": ("i1_up", 1.0),
          "slew_down": ("i1_dn", 1.0), "supply_current": ("iq", None)}
-
 
 def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
     """Correct each parameter by its figure's ratio of record to model, on the model's own benches."""
     tmp_cards = WORK / "refine.cards.spice"
     osdi = compile_osdi()
     for _ in range(rounds):
-        write_atomic(tmp_cards, "\n".join(_card(f"{MODULE}_{k}", fits[k]) for k in fits) + "\n")
+        write_atomic(tmp_cards, "\n".join(veriloga.card(f"{MODULE}_{k}", MODULE, fits[k], PARAM_ORDER)
+                                          for k in fits) + "\n")
         runs = run_models(list(fits), tmp_cards, osdi, "model_fit")
         for key, p in fits.items():
             got, want = runs[key], cases[key]
@@ -232,7 +194,6 @@ def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
             p["v_lo"] += want["output_swing_low"] - got["output_swing_low"]
             p["dv_hi"] -= want["output_swing_high"] - got["output_swing_high"]
     return fits
-
 
 def derive(source: str | None = None, refine_rounds: int = 2, only: list | None = None) -> dict:
     """Fit every extracted case on disk (or `only` those), write the sources; {case: params}."""
@@ -252,7 +213,6 @@ def derive(source: str | None = None, refine_rounds: int = 2, only: list | None 
         write_sources(fits, typical, src)
     return {"source": src, "cases": cases, "fits": fits, "typical": typical}
 
-
 # ------------------------------------------------------------------------- comparison
 def compare(keys=None, extracted: dict | None = None) -> dict:
     """The same benches (ac, swing, step) on the compiled model at each case, beside the extracted
@@ -264,14 +224,12 @@ def compare(keys=None, extracted: dict | None = None) -> dict:
     return {key: {f: (cases[key][f], runs[key][f], 100 * (runs[key][f] / cases[key][f] - 1))
                   for f in FIGURES + UNFITTED if f in cases[key]} for key in keys}
 
-
 def table(cmp: dict) -> str:
     L = ["| case | figure | extracted | model | model - extracted | fitted |", "|---|---|---|---|---|---|"]
     for key, rows in cmp.items():
         for f, (x, m, e) in rows.items():
             L.append(f"| {key} | {f} | {x:.4g} | {m:.4g} | {e:+.1f} % | {'yes' if f in FIGURES else 'no'} |")
     return "\n".join(L)
-
 
 def speedup(key: str = "tt_27", bench: str = "thd", extracted: Path | None = None) -> dict:
     """One bench (default the THD transient: 8 ms of a 1 kHz sine through the top gain code) on the
