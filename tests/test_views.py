@@ -159,3 +159,39 @@ def test_amp_cace_datasheet_runs_and_agrees_with_our_bench():
     bad = {v: x for v, x in r["rows"].items() if not x["agree"]}
     assert not bad, bad
     assert {"supply_current", "open_loop_gain", "gbw", "phase_margin", "psrr_plus_1k", "input_noise_10k"} <= set(r["rows"])
+
+
+def test_standard_cells_and_diodes_are_drawn_with_the_kit_symbols(tmp_path, monkeypatch):
+    """The devices new blocks bring (the comparator's standard cells, diodes) are drawn with the
+    kit's own symbols (sky130_stdcells/, supplies as attributes; sky130_fd_pr/diode.sym) and come
+    back from xschem as the same instances."""
+    from kuwen.views import spice
+    net = ROOT / "tests" / "cases" / "views" / "kuwen_gtest.spice"
+    subs = spice.parse(net.read_text())
+    pins = {"VDD": ("power", "inout", ""), "VSS": ("ground", "inout", ""), "A": ("signal", "input", ""),
+            "Y": ("signal", "output", "")}
+    monkeypatch.setattr(xschem, "XSCHEM_DIR", tmp_path)
+    (tmp_path / "kuwen_gtest.sym").write_text(xschem.symbol("kuwen_gtest", pins))
+    (tmp_path / "kuwen_gtest.sch").write_text(xschem.schematic(subs["kuwen_gtest"], pins, set()))
+    (tmp_path / "xschemrc").write_text(xschem.RC)
+    back = spice.parse(xschem.netlist_schematic("kuwen_gtest", tmp_path / "work").read_text())
+    assert xschem.devices(back, "kuwen_gtest") == xschem.devices(subs, "kuwen_gtest")
+    assert sorted((i.model, tuple(i.nets)) for i in back["kuwen_gtest"].insts) == \
+        sorted((i.model, tuple(i.nets)) for i in subs["kuwen_gtest"].insts)
+
+
+def test_a_new_block_gets_its_views_from_the_same_machinery(tmp_path, monkeypatch):
+    """tests/cases/blocks/kuwen_rtest, a block folder the repository does not name, found through
+    KUWEN_BLOCKS: its symbol, schematic (netgen against its Hdl21 netlist) and LEF (against its GDS)."""
+    shutil.copytree(ROOT / "tests" / "cases" / "blocks" / "kuwen_rtest", tmp_path / "blocks" / "kuwen_rtest")
+    monkeypatch.setenv("KUWEN_BLOCKS", str(tmp_path / "blocks"))
+    monkeypatch.setattr(xschem, "XSCHEM_DIR", tmp_path / "xschem")
+    monkeypatch.setattr(xschem, "WORK", tmp_path / "work")
+    monkeypatch.setattr(lef, "LEF_DIR", tmp_path / "lef")
+    xschem.generate("kuwen_rtest")
+    r = xschem.check("kuwen_rtest")
+    assert r["ok"], r
+    assert "kuwen_rtest" in lef.cells()
+    lef.generate("kuwen_rtest")
+    c = lef.check("kuwen_rtest")
+    assert c["ok"] and set(c["pins"]) == {"A", "B", "VSS"}, c

@@ -113,6 +113,8 @@ def kit_symbol(model: str) -> str:
     base = model[len(PREFIX):]
     if base.startswith("pnp_05v5_"):
         base = "pnp_05v5"
+    elif base.startswith("diode_"):
+        base = "diode"          # one symbol for every diode model, `model` names which
     path = kit_dir() / "sky130_fd_pr" / f"{base}.sym"
     if not path.is_file():
         raise ValueError(f"the kit's xschem library has no symbol for {model} ({path})")
@@ -137,7 +139,31 @@ def device_attrs(inst: spice.Inst) -> dict:
         return {"W": _g(p["w"]), "L": _g(p["l"]), "mult": _g(p.get("m", p.get("mult", 1))), "model": base}
     if base.startswith("pnp_"):
         return {"m": _g(p.get("m", 1)), "model": base}
+    if base.startswith("diode_"):
+        return {"area": _g(p.get("area", p.get("a", 1))), "perim": _g(p.get("perim", p.get("pj", 4))), "model": base}
     raise ValueError(f"{inst.name}: no schematic mapping for kit device {inst.model}")
+
+
+STDCELL = "sky130_fd_sc_hd__"
+
+
+def stdcell_ports(cell: str) -> list:
+    """A kit standard cell's subcircuit pins, in order, from the kit's SPICE library."""
+    lib = pdk.pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    m = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", lib.read_text(), re.M | re.I)
+    if not m:
+        raise ValueError(f"{cell} is not in {lib}")
+    return m.group(1).split()
+
+
+def stdcell_item(inst: spice.Inst) -> tuple:
+    """A kit standard cell as the kit's xschem symbol (sky130_stdcells/): its signal pins labelled,
+    its supply and body pins (VGND, VNB, VPB, VPWR) given as the symbol's attributes."""
+    sym = f"sky130_stdcells/{inst.model[len(STDCELL):]}.sym"
+    by_pin = dict(zip(stdcell_ports(inst.model), inst.nets))
+    signal = [n for n, _, _ in symbol_pins(symbol_text(sym))]
+    attrs = {"name": inst.name, **{k: v for k, v in by_pin.items() if k not in signal}}
+    return sym, attrs, [by_pin[n] for n in signal]
 
 
 def devices_dir() -> Path:
@@ -205,6 +231,8 @@ def schematic(sub: spice.Subckt, pins: dict, cells: set) -> str:
             attrs = {"name": inst.name[1:] if inst.name[:1] in "xX" else inst.name, **device_attrs(inst),
                      "spiceprefix": "X"}
             items.append((kit_symbol(inst.model), attrs, inst.nets))
+        elif inst.model.startswith(STDCELL):
+            items.append(stdcell_item(inst))
         elif inst.model in cells:
             items.append((f"{inst.model}.sym", {"name": inst.name}, inst.nets))
         else:
@@ -266,7 +294,7 @@ def devices(subs: dict, top: str) -> dict:
                 walk(i.model, mult)
                 continue
             p = i.params
-            key = (i.model.lower(),) + tuple(f"{k}={_g(p[k])}" for k in ("w", "l", "nf") if k in p)
+            key = (i.model.lower(),) + tuple(f"{k}={_g(p[k])}" for k in ("w", "l", "nf", "area", "perim") if k in p)
             n = int(spice.number(p.get("m", p.get("mf", 1))))
             out[key] = out.get(key, 0) + n * mult
     walk(top)
