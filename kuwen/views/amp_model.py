@@ -44,11 +44,11 @@ A2 = 100.0          # second-stage gain gm2 * ro
 V_S = 0.03          # V, width of the output's gain roll-off at each rail
 # figures the model is fitted to and compared on, with the parameter each one moves
 FIGURES = ("supply_current", "open_loop_gain", "gbw", "phase_margin", "slew_up", "slew_down",
-           "output_swing_low", "output_swing_high", "input_noise_10k", "input_noise_band")
+           "output_swing_low", "output_swing_high", "input_noise_10k", "input_noise_band", "settling_1pct")
 # figures the model is not fitted to, printed beside (how far the model carries beyond its fit)
-UNFITTED = ("loop_gain_pm", "settling_1pct")
+UNFITTED = ("loop_gain_pm",)
 PARAM_ORDER = ("ib_nom", "vb_nom", "iq", "gm1", "r1", "c1", "cm", "gm2", "ro", "i1_up", "i1_dn",
-               "v_lo", "dv_hi", "v_s", "vn_w", "fc_n")
+               "v_lo", "dv_hi", "v_s", "vn_w", "fc_n", "cin")
 
 # ------------------------------------------------------------------------- records
 def records(source: str | None = None) -> tuple:
@@ -114,7 +114,7 @@ def fit(fig: dict, cl: float, ibias: float, vdd: float) -> dict:
              i1_up=fig["slew_up"] * 1e6 * CM, i1_dn=fig["slew_down"] * 1e6 * CM,
              v_lo=fig["output_swing_low"] + vs * math.log(9),
              dv_hi=vdd - (fig["output_swing_high"] - vs * math.log(9)), v_s=vs,
-             **flicker(fig["input_noise_10k"] * 1e-9, fig["input_noise_band"] * 1e-6))
+             cin=0.0, **flicker(fig["input_noise_10k"] * 1e-9, fig["input_noise_band"] * 1e-6))
     return p
 
 def flicker(vn_10k, v_band):
@@ -135,7 +135,7 @@ DOC = {"ib_nom": "A, bias current the records were measured at", "vb_nom": "V, I
        "i1_up": "A, first-stage current limit, output rising", "i1_dn": "A, same, output falling",
        "v_lo": "V, low output edge (gain halved)", "dv_hi": "V, high output edge below VDD (gain halved)",
        "v_s": "V, width of the edges", "vn_w": "V/rtHz, input-referred white noise",
-       "fc_n": "Hz, 1/f noise corner"}
+       "fc_n": "Hz, 1/f noise corner", "cin": "F, each input to VSS"}
 
 def write_sources(fits: dict, typical: str, source: str) -> list:
     """The Verilog-A source (defaults: the typical case's fit) and one model card per case."""
@@ -173,6 +173,9 @@ MOVES = {"gbw": ("gm1", 1.0), "open_loop_gain": ("r1", None), "slew_up": ("i1_up
 
 def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
     """Correct each parameter by its figure's ratio of record to model, on the model's own benches."""
+    from blocks.kuwen_amp import benches as amp_benches
+    # the step bench's slowest loop: the top code of the 5-bit bank, input and feedback capacitors
+    c_loop = (2 ** 5 - 1 + amp_benches.CF_UNITS) * amp_benches.PGA_CU
     tmp_cards = WORK / "refine.cards.spice"
     osdi = compile_osdi()
     for _ in range(rounds):
@@ -191,6 +194,8 @@ def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
             p["ro"] = A2 / p["gm2"]
             p["vn_w"] *= want["input_noise_10k"] / got["input_noise_10k"]
             p["fc_n"] *= (want["input_noise_band"] / got["input_noise_band"]) ** 2
+            # settling of the capacitive loops: 1/beta = (C_loop + cin) / Cf, the top code's loop
+            p["cin"] = max(0.0, (c_loop + p["cin"]) * want["settling_1pct"] / got["settling_1pct"] - c_loop)
             p["v_lo"] += want["output_swing_low"] - got["output_swing_low"]
             p["dv_hi"] -= want["output_swing_high"] - got["output_swing_high"]
     return fits
