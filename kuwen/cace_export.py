@@ -43,7 +43,7 @@ def write_templates(cell) -> list:
     mod = cace_benches(cell)
     out = CACE / "templates" / cell
     written = [write_atomic(out / "spiceinit", SPICEINIT)]
-    for name, (items, code, _) in mod.templates().items():
+    for name, (items, code, _, _) in mod.templates().items():
         written.append(write_atomic(out / name, xschem.draw(items, code=[("bench", code)], cols=4)))
     return written
 
@@ -83,23 +83,28 @@ def _limits(row, scale=1.0):
 def runnable_parameters(cell, doc):
     """CACE parameters of a block with testbenches: one per template, and the area on the layout."""
     rows = {r["name"]: r for r in doc["rows"]}
+    mod = cace_benches(cell)
+    held = getattr(mod, "HELD_TO", {})
     params, covered = {}, set()
-    for name, (_, _, variables) in cace_benches(cell).templates().items():
+    for name, (_, _, variables, bench) in mod.templates().items():
         pname = name.removesuffix(".sch").removeprefix(cell + "_")
         sp = {}
         named = [v for v in variables if v is not None]          # None: a column CACE ignores
         for v in named:
-            if v in rows:
-                sp[v] = _limits(rows[v])
-                b = rows[v].get("brief")
-                sp[v]["description"] = f"brief's figure {b}" if b else "no figure in the brief"
-                covered.add(v)
+            row = rows.get(v) or rows.get(held.get(v))
+            if row:
+                sp[v] = _limits(row)
+                sp[v]["display"] = v.replace("_", " ")
+                b = row.get("brief")
+                sp[v]["description"] = (f"brief's figure {b}" if b else "no figure in the brief") + \
+                    (f"; held to the row {row['name']}" if row["name"] != v else "")
+                covered.add(row["name"])
             else:
                 sp[v] = {"display": v.replace("_", " "), "description": "not a spec row; printed beside Kuwen's",
                          "minimum": {"value": "any", "fail": False}, "maximum": {"value": "any", "fail": False},
                          "typical": {"value": "any", "fail": False}}
         params[pname] = {"description": f"{', '.join(named)} (template {name}: the circuit of Kuwen's "
-                                        f"{rows[named[0]]['bench'] if named[0] in rows else ''} bench)",
+                                        f"{bench} bench)",
                          "display": pname.replace("_", " "), "spec": sp,
                          "tool": {"ngspice": {"template": name, "format": "ascii", "suffix": ".data",
                                               "variables": list(variables),

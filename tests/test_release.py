@@ -30,7 +30,8 @@ def test_cace_datasheet_loads_and_matches_the_spec(cell, tmp_path, monkeypatch):
         for t in cace_export.cace_benches(cell).templates():
             assert (tmp_path / "templates" / cell / t).read_text() == \
                 (ROOT / "cace" / "templates" / cell / t).read_text(), "cace/templates is stale: run `make cace`"
-        results = {r: s for p in d["parameters"].values() for r, s in p["spec"].items()}
+        held = getattr(cace_export.cace_benches(cell), "HELD_TO", {})
+        results = {held.get(r, r): s for p in d["parameters"].values() for r, s in p["spec"].items()}
         for name, row in rows.items():
             if name not in results:
                 assert name in d["description"].split("no CACE template")[1], name

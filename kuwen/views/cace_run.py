@@ -23,18 +23,14 @@ RUNS = BUILD / "cace" / "runs"
 def parameters(cell) -> dict:
     """{CACE parameter: [result names]} of the block's templates."""
     out = {}
-    for name, (_, _, variables) in cace_export.cace_benches(cell).templates().items():
+    for name, (_, _, variables, _) in cace_export.cace_benches(cell).templates().items():
         out[name.removesuffix(".sch").removeprefix(cell + "_")] = [v for v in variables if v]
     return out
 
 
-def bench_of(cell) -> str:
-    """The Kuwen bench that measures the templates' rows (the amplifier's: `ac`)."""
-    rows = {r["name"]: r["bench"] for r in registry.get(cell).spec()["rows"]}
-    benches = {rows[v] for vs in parameters(cell).values() for v in vs if v in rows}
-    if len(benches) != 1:
-        raise ValueError(f"{cell}: CACE templates measure rows of benches {benches}, expected one")
-    return benches.pop()
+def benches_of(cell) -> list:
+    """The Kuwen benches the templates mirror (the amplifier's: ac, step)."""
+    return sorted({b for _, _, _, b in cace_export.cace_benches(cell).templates().values()})
 
 
 def read_summary(path: Path) -> dict:
@@ -73,7 +69,7 @@ def run_ours(cell, source, case=cs.TT[0]) -> dict:
     blk = registry.get(cell)
     net = blk.netlist() if source == "schematic" else BUILD / "pex" / f"{cell}.rcx.spice"
     t0 = time.time()
-    vals = signoff.run_cases(blk, net, [case], "short", f"cace_cmp_{source}", [bench_of(cell)])[case.key]
+    vals = signoff.run_cases(blk, net, [case], "short", f"cace_cmp_{source}", benches_of(cell))[case.key]
     return {"figures": vals, "wall": time.time() - t0}
 
 
@@ -85,17 +81,22 @@ def grid_tolerance(points_per_decade) -> float:
     return max(abs(1 + (r - 1) * t - r ** t) / r ** t for t in [i / 200 for i in range(201)])
 
 
-def tolerances(cell) -> dict:
+def tolerances(cell, ours: dict) -> dict:
     """Per figure, how far the two may differ (relative, or absolute for dB and degrees): the
-    crossing frequency by the frequency grid's interpolation; the rest read at a grid point, so
-    only the printed digits (CACE prints 3 decimals)."""
-    pts = cace_export.cace_benches(cell).POINTS
+    block's own rule where it has one (cace_benches.tolerance); the crossing frequency by the
+    frequency grid's interpolation; the rest read at a grid point, so only the printed digits
+    (CACE prints 3 decimals)."""
+    mod = cace_export.cace_benches(cell)
+    pts = mod.POINTS
     out = {}
     rows = {r["name"]: r for r in registry.get(cell).spec()["rows"]}
     for vs in parameters(cell).values():
         for v in vs:
             unit = rows[v]["unit"] if v in rows else "dB"
-            if v == "gbw":
+            own = mod.tolerance(v, ours.get(v, float("nan"))) if hasattr(mod, "tolerance") else None
+            if own:
+                out[v] = own
+            elif v == "gbw":
                 out[v] = ("rel", grid_tolerance(pts) + 1e-3)
             elif unit in ("dB", "deg"):
                 out[v] = ("abs", 0.002)
@@ -106,11 +107,11 @@ def tolerances(cell) -> dict:
 
 def compare(cell="kuwen_amp", sources=("schematic", "rcx")) -> dict:
     """Both tools on each source, one after the other in this run: figures, agreement, times."""
-    tol = tolerances(cell)
     out = {}
     for src in sources:
         c = run_cace(cell, src)
         o = run_ours(cell, src)
+        tol = tolerances(cell, o["figures"])
         rows = {}
         for v, (kind, t) in tol.items():
             a, b = c["figures"].get(v, (float("nan"), "missing"))[0], o["figures"].get(v, float("nan"))
