@@ -149,16 +149,17 @@ def test_gain_stage_model_fitted_from_the_records_matches_its_ac_bench(tmp_path,
 
 
 def test_amp_cace_datasheet_runs_and_agrees_with_our_bench():
-    """CACE runs the amplifier's datasheet (supply current, gain, GBW, phase margin, PSRR, noise)
-    on the schematic; Kuwen's ac bench on the same netlist and case, in the same run; each figure
-    within the two benches' own tolerance; the times of both."""
+    """CACE runs the amplifier's datasheet (supply current, gain, GBW, phase margin, PSRR, noise,
+    slew) on the schematic; Kuwen's ac and step benches on the same netlist and case, in the same
+    run; each figure within the two benches' own tolerance; the times of both."""
     res = cace_run.compare("kuwen_amp", ("schematic",))
     print("\n" + cace_run.table(res))
     r = res["schematic"]
     assert r["cace_rc"] == 0, r["run"]
     bad = {v: x for v, x in r["rows"].items() if not x["agree"]}
     assert not bad, bad
-    assert {"supply_current", "open_loop_gain", "gbw", "phase_margin", "psrr_plus_1k", "input_noise_10k"} <= set(r["rows"])
+    assert {"supply_current", "open_loop_gain", "gbw", "phase_margin", "psrr_plus_1k", "input_noise_10k",
+            "slew_up", "slew_down"} <= set(r["rows"])
 
 
 def test_standard_cells_and_diodes_are_drawn_with_the_kit_symbols(tmp_path, monkeypatch):

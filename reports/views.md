@@ -49,8 +49,8 @@ Long transients, one run of both decks each (wall time of each deck):
 
 | bench | case | extracted (s) | model (s) | speed-up | bench figure: extracted / model |
 |---|---|---|---|---|---|
-| thd | tt_27 | 25.8 | 9.1 | 2.8x | thd -94.67 / -122.9 |
-| step | tt_27 | 107.7 | 8.2 | 13.2x | settling_1pct 45.62 / 45.62 |
+| thd | tt_27 | 28.9 | 10.1 | 2.9x | thd -94.67 / -122.9 |
+| step | tt_27 | 153.6 | 10.9 | 14.1x | settling_1pct 45.62 / 45.62 |
 
 The model's distortion is not fitted (its THD is far below the cell's); each deck's time includes loading the kit's model library for the bench's MiM load.
 
@@ -105,6 +105,8 @@ The model's distortion is not fitted (its THD is far below the cell's); each dec
 | schematic | psrr_plus_1k | 89.847 | 89.8473 | -0.0003 | 0.002 | yes |
 | schematic | psrr_minus_1k | 49.2487 | 49.2487 | -0.0000 | 0.002 | yes |
 | schematic | input_noise_10k | 69.999 | 69.9991 | -0.000 % | 0.20 % | yes |
+| schematic | slew_up | 0.21 | 0.210042 | -0.020 % | 1.75 % | yes |
+| schematic | slew_down | 0.217 | 0.216803 | +0.091 % | 1.81 % | yes |
 | rcx | supply_current | 9.126 | 9.12625 | -0.003 % | 0.20 % | yes |
 | rcx | open_loop_gain | 97.196 | 97.1963 | -0.0003 | 0.002 | yes |
 | rcx | gbw | 273.987 | 272.304 | +0.618 % | 0.76 % | yes |
@@ -112,8 +114,10 @@ The model's distortion is not fitted (its THD is far below the cell's); each dec
 | rcx | psrr_plus_1k | 89.791 | 89.7911 | -0.0001 | 0.002 | yes |
 | rcx | psrr_minus_1k | 49.2395 | 49.2395 | -0.0000 | 0.002 | yes |
 | rcx | input_noise_10k | 70.128 | 70.1283 | -0.000 % | 0.20 % | yes |
+| rcx | slew_up | 0.207 | 0.207338 | -0.163 % | 1.73 % | yes |
+| rcx | slew_down | 0.217 | 0.21681 | +0.087 % | 1.81 % | yes |
 
 | netlist | CACE wall (s) | Kuwen wall (s) | CACE / Kuwen |
 |---|---|---|---|
-| schematic | 18.1 | 4.9 | 3.70 |
-| rcx | 25.2 | 28.8 | 0.88 |
+| schematic | 33.4 | 15.3 | 2.18 |
+| rcx | 76.7 | 162.4 | 0.47 |
