@@ -1,0 +1,3 @@
+BLOCK := kuwen_envdet
+ROOT  := ../..
+include $(ROOT)/make/block.mk

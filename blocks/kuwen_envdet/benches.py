@@ -1,0 +1,182 @@
+"""kuwen_envdet benches: the detector as the AGC uses it, at the second gain stage's output.
+
+Every copy has its own supply, its own PTAT-like bias source into IBIAS (bench sources are ideal)
+and its own OOK input: VIN_DC until T0, a reset pulse on RST before it, then at 1 kbit/s a 1010
+preamble of PRE bits, a run of ZEROS zeros (the longest a wake code can hold), and POST bits of
+1010. Ones sit at VIN_DC + Vpp/2, zeros at VIN_DC - Vpp/2 (the DC-balanced OOK at the AC-coupled
+stage's output); edges take 70 us (0.35 / 5 kHz, the stage's lp_corner row).
+
+  tran : copies at the amplitudes of AMPS_VPP (transfer and its error over the window, attack from a
+         reset, droop over the zero run, ripple, input range, zero-signal offset, supply current)
+         and one copy at the window's centre with a sine on its VDD (PSRR)
+  mc   : copies at the window's centre, each with its own mismatch: gain and zero-signal offset
+"""
+import math
+
+import numpy as np
+
+from kuwen.bench import deck, header
+from kuwen.block import Bench, MonteCarlo
+
+CELL = "kuwen_envdet"
+VIN_DC = 0.95                  # V: the stage's output common mode, 0.9-0.97 V
+IBIAS = 0.1e-6                 # A at 27 C: the PTAT copy the tile feeds into IBIAS
+BIT = 1e-3                     # s, 1 kbit/s
+T0 = 0.5e-3                    # first bit
+RST = (0.1e-3, 0.3e-3)         # reset pulse before the first bit
+EDGE = 70e-6                   # edge time of the stage's output (0.35 / 5 kHz)
+PRE, ZEROS, POST = 8, 15, 4
+WINDOW_VPP = (0.5 * 10 ** (-2 / 20), 0.5, 0.5 * 10 ** (2 / 20))   # 0.397, 0.5, 0.629 Vpp
+AMPS_VPP = (0.0, 0.05, 0.2) + WINDOW_VPP + (0.8, 1.2)
+PSRR_RIPPLE = (0.02, 1370.0)   # V amplitude and Hz of the sine on the PSRR copy's VDD
+TSTOP = T0 + (PRE + ZEROS + POST) * BIT
+
+
+def ibias(case):
+    """The PTAT copy's current at the case's temperature: proportional to absolute temperature."""
+    return IBIAS * (case.temp + 273.15) / 300.15
+
+
+def bits():
+    return [1, 0] * (PRE // 2) + [0] * ZEROS + [1, 0] * (POST // 2)
+
+
+def pwl_ook(vpp, vdc=VIN_DC):
+    """PWL points of the OOK input (time, volts)."""
+    hi, lo = vdc + vpp / 2, vdc - vpp / 2
+    pts, level = [(0.0, vdc), (T0, vdc)], vdc
+    for k, b in enumerate(bits()):
+        t = T0 + k * BIT
+        v = hi if b else lo
+        if v != level:
+            pts += [(t, level), (t + EDGE, v)]
+            level = v
+    pts.append((TSTOP, level))
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+
+
+def copy(tag, case, vpp, vdd_sine=None):
+    vdd = f"dc {case.vdd}" + (f" sin({case.vdd} {vdd_sine[0]} {vdd_sine[1]})" if vdd_sine else "")
+    return [f"vdd_{tag} vdd_{tag} 0 {vdd}",
+            f"ib_{tag} vdd_{tag} ib_{tag} dc {ibias(case):.6g}",
+            f"vrst_{tag} rst_{tag} 0 pwl(0 0 {RST[0]:g} 0 {RST[0] + 1e-6:g} {case.vdd} {RST[1]:g} {case.vdd} "
+            f"{RST[1] + 1e-6:g} 0)",
+            f"vin_{tag} in_{tag} 0 pwl({pwl_ook(vpp)})",
+            f"x_{tag} vdd_{tag} 0 in_{tag} ib_{tag} rst_{tag} out_{tag} ref_{tag} {CELL}",
+            f".nodeset v(out_{tag})={VIN_DC} v(ref_{tag})={VIN_DC}"]
+
+
+def _tran(tags, name):
+    c = [f"tran 2u {TSTOP:.6g} 0 2u"]
+    vecs = []
+    for t in tags:
+        c += [f"let d_{t} = v(out_{t}) - v(ref_{t})", f"let o_{t} = v(out_{t})", f"let i_{t} = -i(vdd_{t})"]
+        vecs += [f"d_{t}", f"o_{t}", f"i_{t}"]
+    c.append(f"wrdata {name} " + " ".join(vecs))
+    return c
+
+
+def deck_tran(case, netlist, form="short"):
+    L = header("envdet tran", case, netlist)
+    tags = []
+    for k, a in enumerate(AMPS_VPP):
+        L += copy(f"a{k}", case, a)
+        tags.append(f"a{k}")
+    L += copy("ps", case, WINDOW_VPP[1], PSRR_RIPPLE)
+    tags.append("ps")
+    return deck(L, _tran(tags, "envdet_tran.dat")), ["envdet_tran.dat"]
+
+
+def _at(t, y, when):
+    return float(np.interp(when, t, y))
+
+
+def detect(t, d, vpp):
+    """Figures of one copy's OUT - REF: the detected amplitude at the preamble's end, the attack
+    from the first one-bit's edge, droop over the zero run, ripple over the preamble's last bits."""
+    t_pre = T0 + PRE * BIT - 1e-6                   # end of the preamble (last bit a zero)
+    t_zero_end = T0 + (PRE + ZEROS) * BIT - 1e-6
+    d_pre = _at(t, d, t_pre)
+    # attack: from the first edge, the time after which OUT - REF stays within 1 % of the settled value
+    tol = max(0.01 * abs(d_pre), 1e-3)
+    w = (t >= T0) & (t <= t_pre)
+    bad = np.where(np.abs(d[w] - d_pre) > tol)[0]
+    attack = float(t[w][bad[-1]] - T0) if len(bad) else 0.0
+    last = (t >= T0 + (PRE - 4) * BIT) & (t <= t_pre)
+    return {"d": d_pre, "attack": attack, "droop": d_pre - _at(t, d, t_zero_end),
+            "ripple": float(d[last].max() - d[last].min())}
+
+
+def measure_tran(res):
+    r = res["envdet_tran.dat"]
+    t = r["time"]
+    per = {}
+    for k, a in enumerate(AMPS_VPP):
+        m = detect(t, r[f"d_a{k}"], a)
+        m["i"] = float(np.trapezoid(r[f"i_a{k}"], t) / (t[-1] - t[0]))
+        per[a] = m
+    err = lambda a: 20 * math.log10(per[a]["d"] / (a / 2)) if per[a]["d"] > 0 else float("nan")
+    centre = per[WINDOW_VPP[1]]
+    ps = detect(t, r["d_ps"], WINDOW_VPP[1])
+    dd = abs(ps["d"] - centre["d"])
+    out = {
+        "transfer_error": max(abs(err(a)) for a in WINDOW_VPP),
+        "gain": centre["d"] / (WINDOW_VPP[1] / 2),
+        "attack_time": max(per[a]["attack"] for a in AMPS_VPP if a > 0) * 1e6,
+        "droop": max(20 * math.log10(per[a]["d"] / (per[a]["d"] - per[a]["droop"])) for a in WINDOW_VPP),
+        "ripple": max(per[a]["ripple"] for a in WINDOW_VPP) * 1e3,
+        "input_range_low_error": abs(err(AMPS_VPP[1])),
+        "input_range_high_error": abs(err(AMPS_VPP[-1])),
+        "zero_offset": per[0.0]["d"] * 1e3,
+        "supply_current": max(m["i"] for m in per.values()) * 1e6,
+        "psrr": 20 * math.log10(PSRR_RIPPLE[0] / max(dd, 1e-9)),
+    }
+    for a in AMPS_VPP:             # the transfer curve, for the datasheet and the plot
+        out[f"transfer_{a:g}Vpp"] = per[a]["d"]
+    return out
+
+
+# Monte Carlo: copies at the window's centre and at zero input, a short run (reset, 4 bits)
+MC_VPP = WINDOW_VPP[1]
+MC_BITS = 4
+
+
+def deck_mc(case, netlist, n, seed):
+    L = header(f"envdet mc seed {seed}", case, netlist, seed=seed)
+    for k in range(n):
+        L += copy(f"m{k}", case, MC_VPP) + copy(f"z{k}", case, 0.0)
+    t_end = T0 + MC_BITS * BIT
+    c = [f"tran 2u {t_end:.6g} 0 2u"]
+    c += [f"let g{k} = v(out_m{k}) - v(ref_m{k})" for k in range(n)]
+    c += [f"let z{k} = v(out_z{k}) - v(ref_z{k})" for k in range(n)]
+    c.append("wrdata envdet_mc.dat " + " ".join([f"g{k}" for k in range(n)] + [f"z{k}" for k in range(n)]))
+    return deck(L, c), ["envdet_mc.dat"]
+
+
+def measure_mc(res, n):
+    r = res["envdet_mc.dat"]
+    t = r["time"]
+    when = T0 + MC_BITS * BIT - 1e-6
+    return {"gain_db": [20 * math.log10(_at(t, r[f"g{k}"], when) / (MC_VPP / 2)) for k in range(n)],
+            "offset_mV": [_at(t, r[f"z{k}"], when) * 1e3 for k in range(n)]}
+
+
+def mc_figures(samples, rows):
+    out = []
+    g, z = np.array(samples["gain_db"]), np.array(samples["offset_mV"])
+    if len(g) < 2:
+        return out
+    if "gain_sigma" in rows:
+        out.append(("gain_sigma", float(g.std(ddof=1)), dict(mean=float(g.mean()), sigma=float(g.std(ddof=1)),
+                                                            worst=float(np.abs(g).max()))))
+    if "gain_error_mc" in rows:
+        out.append(("gain_error_mc", float(np.abs(g).max()), dict(mean=float(g.mean()), sigma=float(g.std(ddof=1)),
+                                                                 worst=float(np.abs(g).max()))))
+    if "zero_offset_sigma" in rows:
+        out.append(("zero_offset_sigma", float(z.std(ddof=1)), dict(mean=float(z.mean()), sigma=float(z.std(ddof=1)),
+                                                                   worst=float(np.abs(z).max()))))
+    return out
+
+
+BENCHES = {"tran": Bench(deck_tran, measure_tran)}
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=20, full_samples=200, unit="copies")

@@ -1,0 +1,5 @@
+"""kuwen_envdet planted faults (filled below)."""
+
+
+def faults():
+    return []

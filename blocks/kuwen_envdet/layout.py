@@ -1,0 +1,2 @@
+"""placeholder"""
+CELL = "kuwen_envdet"
