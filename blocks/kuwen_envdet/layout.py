@@ -63,7 +63,7 @@ def layout(m=None):
     kids = []
     for cell, (p, net) in mim_cells().items():
         mim_array.build(p)
-        info = magic.cell_info(cell)
+        info = dict(magic.cell_info(cell), cell=cell)
         if set(info["pins"]) != {"TOP", "BOT"}:
             raise RuntimeError(f"{cell}: pins {sorted(info['pins'])}, expected TOP and BOT")
         kids.append((cell, net, info))
@@ -87,6 +87,7 @@ def layout(m=None):
                 x0p, y0p, x1p, y1p, _ = info["pins"][pin]
                 px, py = dx + (x0p + x1p) // 2, dy + (y0p + y1p) // 2
                 L.rect("metal4", px - 40, min(py, by) - 40, px + 40, max(py, by) + 40)
+                L.tcl.append(f"# {info['cell']} {pin} via")
                 L.sq("via3", px, by, rows.V3)
                 e = ends.setdefault((n, by), [px, px])
                 e[0], e[1] = min(e[0], px), max(e[1], px)
