@@ -3,7 +3,7 @@ from pathlib import Path
 
 from kuwen.block import Block
 
-from . import benches, faults, generator, layout
+from . import benches, faults, generator, hand, layout
 
 BLOCK = Block(
     name="kuwen_envdet",
@@ -13,4 +13,5 @@ BLOCK = Block(
     mc=benches.MC,
     layouts=(layout,),
     faults=faults.faults,
+    hand=hand.hand,
 )

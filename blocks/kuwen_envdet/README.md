@@ -1,0 +1,103 @@
+# kuwen_envdet
+
+The envelope (level) detector of the AGC, at the second gain stage's output (issue 16): a peak
+detector closed around an OTA, with a reset instead of a leak, and a zero-signal replica REF.
+Pins `VDD VSS VIN IBIAS RST OUT REF`.
+
+**Contract** (stable; `params.yaml` `transfer:`): OUT - REF = k Apk, k = 1, Apk = the input's
+positive peak above its own DC level, max(VIN) - mean(VIN) = Vpp / 2 for the DC-balanced OOK at
+the stage's output. The window 0.5 Vpp +-2 dB is OUT - REF = 0.199 / 0.250 / 0.315 V. OUT is the
+largest VIN since the last RST pulse (held on C_H = 5 pF); REF is the mean of VIN (pseudo-resistor
+onto C_R = 4 pF, a time constant of seconds) and equals OUT at zero input within the detector's
+offset. The data slicer's mid-level is REF. OUT and REF take capacitive loads only. RST (1.8 V
+logic, >= 20 us) pulls OUT to VSS; the AGC pulses it after each gain change and at the start of
+each decision interval (which must hold a one-bit) and reads OUT - REF at the interval's end.
+IBIAS sinks 0.1 uA from a PTAT copy in the tile (kuwen_ptat's mirror pfet at a fifth of its width);
+the benches model it with a bench source proportional to absolute temperature.
+
+**Pins for the tile**: all seven on **metal4 at the top edge** (y = 72.35 um of a 204 x 74.5 um
+cell), 0.4 um wide at 0.9 um pitch, x = 59.2 (IBIAS), 60.1 (OUT), 61.0 (REF), 61.9 (RST),
+62.8 (VDD), 63.7 (VIN), 64.6 (VSS) um from the cell's left edge.
+
+| file | what it is |
+|---|---|
+| `spec.yaml` | transfer and its error over the window, gain k, attack, droop over 15 zeros, ripple, input range (0.05 and 1.2 Vpp), zero-signal offset, supply current, PSRR, Monte Carlo gain and offset, area |
+| `params.yaml` | the contract (`transfer:`), sizes |
+| `generator.py` | Hdl21 module |
+| `benches.py` | deck `tran` (ten copies: eight amplitudes 0-1.2 Vpp, one with VDD ripple, after a reset, 1010 preamble, 15 zeros, 1010), Monte Carlo (gain at 0.5 Vpp and zero-signal offset per copy) |
+| `hand.py` | the hand model's figures beside the simulated worst case |
+| `layout.py` | MOS rows and the two MiM cells (C_H, C_R) from `kuwen/layout/mim_array.py` |
+| `faults.py` | OTA pair unequal (offset rows), C_H cut from OUT in the layout (LVS) |
+
+`make -C blocks/kuwen_envdet check`, `check-full`, `layout`, `drc`, `lvs`, `pex`, `postlayout`,
+`faults`, `datasheet`.
+
+## Hand analysis: which detector
+
+The signal is the AC-coupled OOK at the stage's output: ones at mean + Apk, zeros at mean - Apk,
+edges of 70 us (the stage's 5 kHz band), one bit 1 ms, runs of zeros up to 15 bits (a 16-bit code
+with at least one one). The AGC needs Apk to about 0.25 dB (its share of the error budget below) at
+0.2-0.32 V, within one bit of a gain change, held across the zero runs, for 0.5 uA.
+
+1. **Rectifier and low-pass filter.** The output is the mean of |VIN - mean|, which for OOK depends
+   on the pattern (2 Apk D (1 - D) for a density D of ones: Apk at D = 0.5, 0.36 Apk at D = 0.1), so
+   the transfer is not k Apk. Its ripple at 1 kbit/s is about Apk T_bit / (4 tau): 1 % needs
+   tau >= 25 ms, and settling to 1 % then takes 4.6 tau = 115 ms, a hundred bits, against the
+   brief's one bit. Rejected on attack and on pattern dependence.
+2. **Peak detector with a leak (source follower onto C_H, a current sink).** Two conditions pull
+   the leak apart. Droop over 15 zeros within 0.1 dB at 0.2 V (2.3 mV) needs I_leak / C_H <=
+   0.15 V/s. But the open-loop follower only settles to within n VT of its final level on a time
+   constant C_H n VT / I_leak (its current is exponential in VGS): 0.23 s at that leak, so one bit
+   after a step it still reads n VT ln(C_H n VT / (I_leak t)) = 150 mV low. A leak large enough to
+   settle in a bit (I_leak / C_H >= 100 V/s) droops 1.5 V over the zero run. No leak satisfies
+   both; and the follower's VGS (with body effect, about 0.7 V at 1.5 V) would put its gate above
+   VDD at the top of the 1.2 Vpp range. Rejected.
+3. **Peak detector closed around an OTA, reset instead of leak (chosen).** The OTA compares VIN
+   with OUT and turns on a pfet charger (switch MSW in series with the current source MCS) while
+   VIN > OUT: the loop's gain divides the switch's threshold, so k = 1 to the OTA's offset, and a
+   pfet from VDD reaches the top of the range (OUT to 1.55 V at 1.2 Vpp). Nothing discharges C_H
+   but leakage, so droop is leakage over the run (about 1 pA x 15 ms / 5 pF = 3 mV, 0.1 dB; hand.py),
+   and the decay the AGC needs after a gain change comes from RST, which the digital block owns
+   anyway. Attack is the charger's slope, I_CS / C_H = 28 nA / 5 pF = 5.6 mV/us: 0.6 V (1.2 Vpp)
+   in 107 us plus the input's 70 us edge, a tenth of a bit. The charger's current source bounds
+   the overshoot when the OTA turns the switch off: delta = sqrt(2 C_x dV_x 2 n VT s / I_tail),
+   about 9 mV with C_x = 20 fF, dV_x = 0.5 V, s = 5.6 mV/us, I_tail = 0.1 uA; this is the
+   zero-signal offset's origin after a reset onto a static input.
+4. **REF from VIN, not from VCM.** The stage's output DC is VCM plus its own offset (kuwen_pga
+   output_offset_sigma up to 20 mV): a reference from the tile's VCM would carry that into
+   OUT - REF, 60 mV (3 sigma) against a 199 mV threshold, 2.7 dB. The mean of VIN through a
+   pseudo-resistor (the stage's own feedback element, odd-symmetric pairs, so a balanced swing
+   moves no net charge) is the stage's DC with its offset.
+
+Headroom fixed the device types: with a std-Vt pfet mirror (VSG 1.0 V at 50 nA) the pair's drains
+sat at 0.8 V and the pair went to triode above 1.2 V (OUT ran to VDD at 0.8 Vpp); an lvt mirror puts
+them at 1.3 V. The switch is a long std-Vt pfet, off at the OTA's balanced output (its short
+version leaked 50 pA there and OUT crept 9 mV above VIN).
+
+## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
+
+At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly:
+
+| term | allocation | measured | source |
+|---|---|---|---|
+| detector gain error, systematic | 0.15 dB | 0.037 dB schematic, 0.089 dB extracted (ff -20 C) | `transfer_error` |
+| detector spread, 3 sigma | 0.10 dB | 0.18 dB (sigma 0.061 dB) | `gain_sigma`: **fails its allocation** |
+| comparator offset, 3 sigma | 0.16 dB | its `offset_sigma` row, limit 1.2 mV | kuwen_comp |
+| gain-step error | 0.09 dB | 0.044 dB (worst Monte Carlo gain error, codes 1, 16, 31) | kuwen_pga `gain_error_mc` |
+| **total** | **0.50 dB** | **0.47 dB** with the comparator at its limit | |
+
+The detector's share together (systematic and spread, row `gain_error_mc`: worst copy 0.17 dB
+against 0.25) fits; its spread alone takes 0.08 dB more than allotted, and the total stays within
+0.5 dB only because the gain steps take half their allocation. The spread is the OTA's offset
+(`zero_offset_sigma` 2.3 mV against 1.5): pair and mirror at 32 um^2 each. Doubling both (tried:
+16/4 pair, 16/4 or 8/8 mirror) brought it to 1.6-1.8 mV but the larger mirror node slowed the
+loop: attack failed at ss 85 C and ff -20 C. A larger tail current would restore the speed within
+the 0.5 uA row (0.36 uA at ss 85 C now) only with a tail of at most 0.15 uA; not done yet.
+
+## What fails (also in OPEN.md from the records)
+
+- `zero_offset` at ff -20 C: 6.4 mV against 5 (schematic); the overshoot after a reset onto a
+  static input (hand analysis, point 3).
+- `gain_sigma` 0.061 dB against 0.033, `zero_offset_sigma` 2.3 mV against 1.5 (Monte Carlo).
+- Extracted, at the CI cases: `droop` 0.105 dB at ss 85 C against 0.1, `zero_offset` 5.01 mV at
+  tt 27 C against 5 (reports/kuwen_envdet_postlayout.md).
