@@ -97,14 +97,17 @@ def detect(t, d, vpp):
     t_pre = T0 + PRE * BIT - 1e-6                   # end of the preamble (last bit a zero)
     t_zero_end = T0 + (PRE + ZEROS) * BIT - 1e-6
     d_pre = _at(t, d, t_pre)
-    # attack: from the first edge, the time after which OUT - REF stays within 1 % of the settled value
-    tol = max(0.01 * abs(d_pre), 1e-3)
-    w = (t >= T0) & (t <= t_pre)
-    bad = np.where(np.abs(d[w] - d_pre) > tol)[0]
-    attack = float(t[w][bad[-1]] - T0) if len(bad) else 0.0
     last = (t >= T0 + (PRE - 4) * BIT) & (t <= t_pre)
-    return {"d": d_pre, "attack": attack, "droop": d_pre - _at(t, d, t_zero_end),
-            "ripple": float(d[last].max() - d[last].min())}
+    ripple = float(d[last].max() - d[last].min())
+    # attack: from the first edge, the time after which OUT - REF stays within 1 % (or 1 mV) of the
+    # settled value, around the settled ripple: the level's settling, the ripple being its own row
+    # (the pair's gate-source capacitance couples the tail's step at every bit edge onto C_H)
+    mid = 0.5 * (d[last].max() + d[last].min())
+    tol = max(0.01 * abs(d_pre), 1e-3) + ripple / 2
+    w = (t >= T0) & (t <= t_pre)
+    bad = np.where(np.abs(d[w] - mid) > tol)[0]
+    attack = float(t[w][bad[-1]] - T0) if len(bad) else 0.0
+    return {"d": d_pre, "attack": attack, "droop": d_pre - _at(t, d, t_zero_end), "ripple": ripple}
 
 
 def measure_tran(res):
