@@ -119,12 +119,14 @@ def measure_tran(res):
         m["i"] = float(np.trapezoid(r[f"i_a{k}"], t) / (t[-1] - t[0]))
         per[a] = m
     err = lambda a: 20 * math.log10(per[a]["d"] / (a / 2)) if per[a]["d"] > 0 else float("nan")
-    centre = per[WINDOW_VPP[1]]
-    ps = detect(t, r["d_ps"], WINDOW_VPP[1])
-    dd = abs(ps["d"] - centre["d"])
+    # PSRR: the largest shift of OUT - REF that the supply sine makes over the preamble's last four
+    # bits, against the same copy without it (the detector holds the largest offset the ripple
+    # lends it, so the shift is read as its worst, not at one instant of the sine's phase)
+    w = (t >= T0 + (PRE - 4) * BIT) & (t <= T0 + PRE * BIT)
+    dd = float(np.abs(r["d_ps"][w] - r[f"d_a{AMPS_VPP.index(WINDOW_VPP[1])}"][w]).max())
     out = {
         "transfer_error": max(abs(err(a)) for a in WINDOW_VPP),
-        "gain": centre["d"] / (WINDOW_VPP[1] / 2),
+        "gain": per[WINDOW_VPP[1]]["d"] / (WINDOW_VPP[1] / 2),
         "attack_time": max(per[a]["attack"] for a in AMPS_VPP if a > 0) * 1e6,
         "droop": max(20 * math.log10(per[a]["d"] / (per[a]["d"] - per[a]["droop"])) for a in WINDOW_VPP),
         "ripple": max(per[a]["ripple"] for a in WINDOW_VPP) * 1e3,

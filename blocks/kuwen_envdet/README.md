@@ -58,10 +58,10 @@ with at least one one). The AGC needs Apk to about 0.25 dB (its share of the err
    pfet from VDD reaches the top of the range (OUT to 1.55 V at 1.2 Vpp). Nothing discharges C_H
    but leakage, so droop is leakage over the run (about 1 pA x 15 ms / 5 pF = 3 mV, 0.1 dB; hand.py),
    and the decay the AGC needs after a gain change comes from RST, which the digital block owns
-   anyway. Attack is the charger's slope, I_CS / C_H = 28 nA / 5 pF = 5.6 mV/us: 0.6 V (1.2 Vpp)
-   in 107 us plus the input's 70 us edge, a tenth of a bit. The charger's current source bounds
-   the overshoot when the OTA turns the switch off: delta = sqrt(2 C_x dV_x 2 n VT s / I_tail),
-   about 9 mV with C_x = 20 fF, dV_x = 0.5 V, s = 5.6 mV/us, I_tail = 0.1 uA; this is the
+   anyway. Attack is the charger's slope, I_CS / C_H = 10.5 nA / 5 pF = 2.1 mV/us: 0.6 V (1.2 Vpp)
+   in 286 us with the input's 70 us edge, under a third of a bit. The charger's current source
+   bounds the overshoot when the OTA turns the switch off: delta = sqrt(2 C_x dV_x 2 n VT s / I_tail),
+   about 4 mV with C_x = 20 fF, dV_x = 0.5 V, s = 2.1 mV/us, I_tail = 0.15 uA; this is the
    zero-signal offset's origin after a reset onto a static input.
 4. **REF from VIN, not from VCM.** The stage's output DC is VCM plus its own offset (kuwen_pga
    output_offset_sigma up to 20 mV): a reference from the tile's VCM would carry that into
@@ -69,10 +69,16 @@ with at least one one). The AGC needs Apk to about 0.25 dB (its share of the err
    pseudo-resistor (the stage's own feedback element, odd-symmetric pairs, so a balanced swing
    moves no net charge) is the stage's DC with its offset.
 
-Headroom fixed the device types: with a std-Vt pfet mirror (VSG 1.0 V at 50 nA) the pair's drains
-sat at 0.8 V and the pair went to triode above 1.2 V (OUT ran to VDD at 0.8 Vpp); an lvt mirror puts
-them at 1.3 V. The switch is a long std-Vt pfet, off at the OTA's balanced output (its short
-version leaked 50 pA there and OUT crept 9 mV above VIN).
+Headroom and the overshoot fixed the device types and currents (params.yaml gives each reason):
+with a std-Vt pfet mirror (VSG 1.0 V at 50 nA) the pair's drains sat at 0.8 V and the pair went to
+triode above 1.2 V (OUT ran to VDD at 0.8 Vpp), so the mirror is lvt (drains at 1.3 V). An lvt pair
+left the OTA's low output level (its tail) too high to turn the std-Vt switch on at the top of the
+range (1.2 Vpp at ff -20 C settled in 2.1 ms); the std-Vt pair's larger VGS pulls it low enough.
+The switch is a long std-Vt pfet, off at the OTA's balanced output (a W 1 / L 1 switch leaked 50 pA
+there and OUT crept 9 mV above VIN). The overshoot after a reset (6.4 mV at ff -20 C with a 0.1 uA
+tail and a 28 nA charger) fell to 1.7 mV with 0.15 uA and 10.5 nA, per the square-root law above.
+Pair and mirror at 64 um^2 each hold the offset sigma to 1.3 mV; the pair's gate-source capacitance
+couples the tail's step at each bit edge onto C_H, which is the 1.2 mV ripple.
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
