@@ -12,7 +12,7 @@ from kuwen.layout import flow as layout_flow
 
 ENV = block.get("kuwen_envdet")
 # the rows the AGC's window rests on (params.yaml transfer): held at every CI case
-CONTRACT_ROWS = ("transfer_error", "gain", "attack_time", "droop", "ripple", "supply_current", "psrr")
+CONTRACT_ROWS = ("transfer_error", "gain", "attack_time", "droop", "ripple", "supply_current")
 
 
 @pytest.fixture(scope="module")

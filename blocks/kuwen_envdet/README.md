@@ -4,10 +4,15 @@ The envelope (level) detector of the AGC, at the second gain stage's output (iss
 detector closed around an OTA, with a reset instead of a leak, and a zero-signal replica REF.
 Pins `VDD VSS VIN IBIAS RST OUT REF`.
 
+**Contract change (2026-12-16, after its first commit):** C_H is 6 pF, not 5 pF (the loads line of
+`params.yaml` `transfer:`); the transfer, the pins and everything else are as first published. With
+5 pF the extracted ripple (2.08 mV) and droop (0.104 dB) failed at ss 85 C. Kickback of 1 fC now
+moves OUT by 0.17 mV.
+
 **Contract** (stable; `params.yaml` `transfer:`): OUT - REF = k Apk, k = 1, Apk = the input's
 positive peak above its own DC level, max(VIN) - mean(VIN) = Vpp / 2 for the DC-balanced OOK at
 the stage's output. The window 0.5 Vpp +-2 dB is OUT - REF = 0.199 / 0.250 / 0.315 V. OUT is the
-largest VIN since the last RST pulse (held on C_H = 5 pF); REF is the mean of VIN (pseudo-resistor
+largest VIN since the last RST pulse (held on C_H = 6 pF); REF is the mean of VIN (pseudo-resistor
 onto C_R = 4 pF, a time constant of seconds) and equals OUT at zero input within the detector's
 offset. The data slicer's mid-level is REF. OUT and REF take capacitive loads only. RST (1.8 V
 logic, >= 20 us) pulls OUT to VSS; the AGC pulses it after each gain change and at the start of
@@ -15,9 +20,9 @@ each decision interval (which must hold a one-bit) and reads OUT - REF at the in
 IBIAS sinks 0.1 uA from a PTAT copy in the tile (kuwen_ptat's mirror pfet at a fifth of its width);
 the benches model it with a bench source proportional to absolute temperature.
 
-**Pins for the tile**: all seven on **metal4 at the top edge** (y = 72.35 um of a 204 x 74.5 um
-cell), 0.4 um wide at 0.9 um pitch, x = 59.2 (IBIAS), 60.1 (OUT), 61.0 (REF), 61.9 (RST),
-62.8 (VDD), 63.7 (VIN), 64.6 (VSS) um from the cell's left edge.
+**Pins for the tile**: all seven on **metal4 at the top edge** of a 216.4 x 74.55 um cell (the
+trunks' top ends, 0.4 um wide at 0.9 um pitch), centres at x = 58.8 (IBIAS), 59.7 (OUT), 60.6 (REF),
+61.5 (RST), 62.4 (VDD), 63.3 (VIN), 64.2 (VSS) um from the cell's left edge. `layout.PIN_EDGE`.
 
 | file | what it is |
 |---|---|
@@ -56,12 +61,12 @@ with at least one one). The AGC needs Apk to about 0.25 dB (its share of the err
    with OUT and turns on a pfet charger (switch MSW in series with the current source MCS) while
    VIN > OUT: the loop's gain divides the switch's threshold, so k = 1 to the OTA's offset, and a
    pfet from VDD reaches the top of the range (OUT to 1.55 V at 1.2 Vpp). Nothing discharges C_H
-   but leakage, so droop is leakage over the run (about 1 pA x 15 ms / 5 pF = 3 mV, 0.1 dB; hand.py),
+   but leakage, so droop is leakage over the run (about 1 pA x 15 ms / 6 pF = 2.5 mV, 0.09 dB; hand.py),
    and the decay the AGC needs after a gain change comes from RST, which the digital block owns
-   anyway. Attack is the charger's slope, I_CS / C_H = 10.5 nA / 5 pF = 2.1 mV/us: 0.6 V (1.2 Vpp)
-   in 286 us with the input's 70 us edge, under a third of a bit. The charger's current source
+   anyway. Attack is the charger's slope, I_CS / C_H = 10.5 nA / 6 pF = 1.75 mV/us: 0.6 V (1.2 Vpp)
+   in 343 us with the input's 70 us edge, under a third of a bit. The charger's current source
    bounds the overshoot when the OTA turns the switch off: delta = sqrt(2 C_x dV_x 2 n VT s / I_tail),
-   about 4 mV with C_x = 20 fF, dV_x = 0.5 V, s = 2.1 mV/us, I_tail = 0.15 uA; this is the
+   about 4 mV with C_x = 20 fF, dV_x = 0.5 V, s = 1.75 mV/us, I_tail = 0.15 uA; this is the
    zero-signal offset's origin after a reset onto a static input.
 4. **REF from VIN, not from VCM.** The stage's output DC is VCM plus its own offset (kuwen_pga
    output_offset_sigma up to 20 mV): a reference from the tile's VCM would carry that into
@@ -78,7 +83,7 @@ The switch is a long std-Vt pfet, off at the OTA's balanced output (a W 1 / L 1 
 there and OUT crept 9 mV above VIN). The overshoot after a reset (6.4 mV at ff -20 C with a 0.1 uA
 tail and a 28 nA charger) fell to 1.7 mV with 0.15 uA and 10.5 nA, per the square-root law above.
 Pair and mirror at 64 um^2 each hold the offset sigma to 1.3 mV; the pair's gate-source capacitance
-couples the tail's step at each bit edge onto C_H, which is the 1.2 mV ripple.
+couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1.2 mV on 5 pF).
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
