@@ -87,28 +87,36 @@ couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
-At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly:
+At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly (the CI cases and
+the 20-copy CI Monte Carlo; `make check-full` numbers in the datasheet when run):
 
 | term | allocation | measured | source |
 |---|---|---|---|
-| detector gain error, systematic | 0.15 dB | 0.037 dB schematic, 0.089 dB extracted (ff -20 C) | `transfer_error` |
-| detector spread, 3 sigma | 0.10 dB | 0.18 dB (sigma 0.061 dB) | `gain_sigma`: **fails its allocation** |
-| comparator offset, 3 sigma | 0.16 dB | its `offset_sigma` row, limit 1.2 mV | kuwen_comp |
+| detector gain error, systematic | 0.15 dB | 0.043 dB schematic, 0.083 dB extracted (ff -20 C) | `transfer_error` |
+| detector spread, 3 sigma | 0.10 dB | 0.14 dB schematic, 0.15 dB extracted (sigma 0.048 / 0.051 dB) | `gain_sigma`: **fails its allocation** |
+| comparator offset, 3 sigma | 0.16 dB | its `offset_sigma` row, limit 1.2 mV (3.6 mV at 199 mV) | kuwen_comp |
 | gain-step error | 0.09 dB | 0.044 dB (worst Monte Carlo gain error, codes 1, 16, 31) | kuwen_pga `gain_error_mc` |
-| **total** | **0.50 dB** | **0.47 dB** with the comparator at its limit | |
+| **total** | **0.50 dB** | **0.42 dB** (extracted detector, comparator at its limit) | |
 
-The detector's share together (systematic and spread, row `gain_error_mc`: worst copy 0.17 dB
-against 0.25) fits; its spread alone takes 0.08 dB more than allotted, and the total stays within
-0.5 dB only because the gain steps take half their allocation. The spread is the OTA's offset
-(`zero_offset_sigma` 2.3 mV against 1.5): pair and mirror at 32 um^2 each. Doubling both (tried:
-16/4 pair, 16/4 or 8/8 mirror) brought it to 1.6-1.8 mV but the larger mirror node slowed the
-loop: attack failed at ss 85 C and ff -20 C. A larger tail current would restore the speed within
-the 0.5 uA row (0.36 uA at ss 85 C now) only with a tail of at most 0.15 uA; not done yet.
+The detector's share together (systematic and spread, row `gain_error_mc`: worst copy 0.098 dB
+against 0.25) fits with room; its spread alone takes up to 0.05 dB more than allotted, and the
+total stays within 0.5 dB because the systematic error and the gain steps take less than theirs.
+The spread is the OTA's offset (`zero_offset_sigma` 2.0 mV schematic against 1.5; 1.4 mV extracted,
+20 copies each, so +-16 % on the sigma): pair and mirror at 64 um^2 each. A larger pair couples more
+of the tail's bit-edge step onto C_H (ripple); a larger mirror slows the OTA (overshoot). Not done
+yet: a lower-mismatch mirror at the same capacitance (longer L, std-Vt with a level shift).
+
+Supply ripple is not in the budget: 20 mV at 1.37 kHz moves OUT - REF by 0.4 mV (0.02 dB) at tt,
+but that is 34 dB against our own 40 dB row (below).
 
 ## What fails (also in OPEN.md from the records)
 
-- `zero_offset` at ff -20 C: 6.4 mV against 5 (schematic); the overshoot after a reset onto a
-  static input (hand analysis, point 3).
-- `gain_sigma` 0.061 dB against 0.033, `zero_offset_sigma` 2.3 mV against 1.5 (Monte Carlo).
-- Extracted, at the CI cases: `droop` 0.105 dB at ss 85 C against 0.1, `zero_offset` 5.01 mV at
-  tt 27 C against 5 (reports/kuwen_envdet_postlayout.md).
+Schematic, CI cases and CI Monte Carlo (reports/kuwen_envdet_signoff.md):
+- `psrr` at tt 27 C: 34.0 dB against 40 (ss 85 C 49.0, ff -20 C 47.9).
+- `gain_sigma` 0.048 dB against 0.033; `zero_offset_sigma` 2.0 mV against 1.5.
+
+Extracted (reports/kuwen_envdet_postlayout.md):
+- `psrr` at tt 27 C: 32.7 dB against 40.
+- `gain_sigma` 0.051 dB against 0.033.
+
+Every other row passes in both views at the three CI cases.
