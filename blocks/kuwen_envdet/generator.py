@@ -47,7 +47,11 @@ def envdet(p: dict) -> h.Module:
     # turns the switch off) and the switch
     b.mos("MCS", d["MCS"], "cs", "vbp", "VDD", "VDD")
     b.mos("MSW", d["MSW"], "OUT", "x", "cs", "VDD")
-    b.mos("MRST", d["MRST"], "OUT", "RST", "VSS", "VSS")
+    # reset: two nfets in series, so that their off-state leakage (the stack's middle node rises
+    # and turns the lower one harder off) does not droop OUT at 85 C on fast-nfet corners (one
+    # device drooped 0.23 dB over the zero run at sf 85 C)
+    b.mos("MRST1", d["MRST"], "OUT", "RST", "rs", "VSS")
+    b.mos("MRST2", d["MRST"], "rs", "RST", "VSS", "VSS")
     for i in range(p["c_hold"]["units"]):
         b.mim(f"CH{i}", "OUT", "VSS", p["c_hold"]["side"])
     # REF: pseudo-resistor from VIN onto C_R; each pfet has gate and body on the node nearer the

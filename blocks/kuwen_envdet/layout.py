@@ -36,7 +36,7 @@ def module():
 
 
 def floorplan(mos):
-    nf = ["MB", "MT", "MNB", "MI1", "MI2", "MRST"]
+    nf = ["MB", "MT", "MNB", "MI1", "MI2", "MRST1", "MRST2"]
     pf = ["ML1", "ML2", "MPB", "MCS", "MSW"]
     pr = sorted(n for n in mos if re.fullmatch(r"MR\d+", n))
     plan = [rows.Row([mos[n] for n in nf]), rows.Row([mos[n] for n in pf]), rows.Row([mos[n] for n in pr])]
