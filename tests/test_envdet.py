@@ -62,14 +62,15 @@ def test_detect_reads_attack_droop_and_ripple_from_a_record():
     d = d + np.where((t > eb.T0 + 2e-3) & (t < t_pre - 1e-6), 0.5e-3 * np.sign(np.sin(2 * np.pi * 500 * t)), 0.0)
     m = eb.detect(t, d, 0.5)
     assert m["d"] == pytest.approx(0.2505, abs=1e-4)     # the ripple is at +0.5 mV at the preamble's end
-    # within 1 % of 0.2505 V once 0.25 exp(-t / 100 us) + 0.5 mV < 2.5 mV: 100 us x ln 125 = 483 us
-    assert m["attack"] == pytest.approx(483e-6, abs=5e-6)
+    # within 1 % (2.5 mV) plus half the 1 mV ripple of the settled level's mid-point (0.25 V) once
+    # 0.25 exp(-t / 100 us) < 3 mV: 100 us x ln 83.3 = 442 us
+    assert m["attack"] == pytest.approx(442e-6, abs=5e-6)
     assert m["droop"] == pytest.approx(2.5e-3, abs=0.2e-3)
     assert m["ripple"] == pytest.approx(1e-3, abs=0.05e-3)
     row = spec.rows(ENV.spec())["attack_time"]
     assert spec.judge(row, m["attack"] * 1e6)[0]
     slow = np.where(t > eb.T0, 0.25 * (1 - np.exp(-(t - eb.T0) / 400e-6)), 0.0)
-    assert not spec.judge(row, eb.detect(t, slow, 0.5)["attack"] * 1e6)[0]   # 1.9 ms: not within one bit
+    assert not spec.judge(row, eb.detect(t, slow, 0.5)["attack"] * 1e6)[0]   # 1.84 ms: not within one bit
 
 
 def test_layout_is_clean_matches_and_meets_its_spec_after_extraction():
