@@ -3,7 +3,7 @@ from pathlib import Path
 
 from kuwen.block import Block
 
-from . import benches, faults, generator, hand, layout
+from . import benches, faults, generator, hand, layout, report
 
 BLOCK = Block(
     name="kuwen_envdet",
@@ -14,4 +14,5 @@ BLOCK = Block(
     layouts=(layout,),
     faults=faults.faults,
     hand=hand.hand,
+    plots=report.plots,
 )
