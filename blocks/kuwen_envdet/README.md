@@ -87,36 +87,43 @@ couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
-At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly (the CI cases and
-the 20-copy CI Monte Carlo; `make check-full` numbers in the datasheet when run):
+At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly:
 
 | term | allocation | measured | source |
 |---|---|---|---|
-| detector gain error, systematic | 0.15 dB | 0.043 dB schematic, 0.083 dB extracted (ff -20 C) | `transfer_error` |
-| detector spread, 3 sigma | 0.10 dB | 0.14 dB schematic, 0.15 dB extracted (sigma 0.048 / 0.051 dB) | `gain_sigma`: **fails its allocation** |
+| detector gain error, systematic | 0.15 dB | 0.045 dB schematic over 15 PVT cases (fs 27 C); 0.080 dB extracted (ff -20 C) | `transfer_error` |
+| detector spread, 3 sigma | 0.10 dB | 0.13 dB (sigma 0.043 dB, 200 copies); extracted 0.12 dB (20 copies) | `gain_sigma`: **fails its allocation** |
 | comparator offset, 3 sigma | 0.16 dB | its `offset_sigma` row, limit 1.2 mV (3.6 mV at 199 mV) | kuwen_comp |
 | gain-step error | 0.09 dB | 0.044 dB (worst Monte Carlo gain error, codes 1, 16, 31) | kuwen_pga `gain_error_mc` |
-| **total** | **0.50 dB** | **0.42 dB** (extracted detector, comparator at its limit) | |
+| **total** | **0.50 dB** | **0.41 dB** (extracted detector, comparator at its limit) | |
 
-The detector's share together (systematic and spread, row `gain_error_mc`: worst copy 0.098 dB
-against 0.25) fits with room; its spread alone takes up to 0.05 dB more than allotted, and the
+The detector's share together (row `gain_error_mc`, worst copy of systematic plus spread: 0.13 dB
+of 200 against 0.25) fits with room; its spread alone takes 0.03 dB more than allotted, and the
 total stays within 0.5 dB because the systematic error and the gain steps take less than theirs.
-The spread is the OTA's offset (`zero_offset_sigma` 2.0 mV schematic against 1.5; 1.4 mV extracted,
-20 copies each, so +-16 % on the sigma): pair and mirror at 64 um^2 each. A larger pair couples more
-of the tail's bit-edge step onto C_H (ripple); a larger mirror slows the OTA (overshoot). Not done
-yet: a lower-mismatch mirror at the same capacitance (longer L, std-Vt with a level shift).
+The spread is the OTA's offset (`zero_offset_sigma` 1.40 mV of 200 copies against 1.5): pair and
+mirror at 64 um^2 each. A larger pair couples more of the tail's bit-edge step onto C_H (ripple); a
+larger mirror slows the OTA (overshoot after a reset). Not done yet: a lower-mismatch mirror at the
+same capacitance.
 
-Supply ripple is not in the budget: 20 mV at 1.37 kHz moves OUT - REF by 0.4 mV (0.02 dB) at tt,
-but that is 34 dB against our own 40 dB row (below).
+Supply ripple is outside the budget: 20 mV at 1.37 kHz moves OUT - REF by at most 0.36 mV
+(0.016 dB) at the worst case, ff 85 C, where that is 35.0 dB against our own 40 dB row (below).
+
+## Every corner
+
+`python -m kuwen.signoff --block kuwen_envdet --cases full --form full --mc 200 --seed 1001
+--view schematic_fullcorners` (tt/ss/ff/sf/fs at -20/27/85 C and the 200-copy Monte Carlo):
+151 of 154 records pass. Worst cases: transfer_error 0.045 dB (fs 27 C), gain 0.996 (fs 85 C),
+attack 586 us (sf -20 C), droop 0.080 dB (sf 85 C), ripple 1.49 mV (ff 85 C), input_range_low_error
+0.43 dB (ss 85 C), input_range_high_error 0.021 dB (fs 85 C), zero_offset 3.9 mV (fs -20 C),
+supply current 0.386 uA (ff 85 C), area 0.0173 mm2, gain_error_mc 0.134 dB, zero_offset_sigma
+1.40 mV. Failing: psrr 35.0 dB at ff 85 C and 38.1 dB at fs 27 C (against 40); gain_sigma 0.043 dB
+(against 0.033).
 
 ## What fails (also in OPEN.md from the records)
 
-Schematic, CI cases and CI Monte Carlo (reports/kuwen_envdet_signoff.md):
-- `psrr` at tt 27 C: 34.0 dB against 40 (ss 85 C 49.0, ff -20 C 47.9).
-- `gain_sigma` 0.048 dB against 0.033; `zero_offset_sigma` 2.0 mV against 1.5.
-
-Extracted (reports/kuwen_envdet_postlayout.md):
-- `psrr` at tt 27 C: 32.7 dB against 40.
-- `gain_sigma` 0.051 dB against 0.033.
-
-Every other row passes in both views at the three CI cases.
+- `gain_sigma`: 0.045 dB schematic, 0.041 dB extracted (CI Monte Carlo, 20 copies), 0.043 dB of
+  200 copies, against 0.033 (the budget's 0.1 dB as 3 sigma).
+- `zero_offset_sigma` in the CI Monte Carlo: 1.68 mV of 20 copies against 1.5 (1.40 mV of 200
+  copies passes; 1.32 mV extracted).
+- `psrr` at ff 85 C (35.0 dB) and fs 27 C (38.1 dB) against 40, full corners only (the CI cases
+  pass: 43.4 / 58.7 / 56.1 dB schematic, 41.1 / 52.3 / 57.9 dB extracted).
