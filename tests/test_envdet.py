@@ -1,13 +1,14 @@
 """kuwen_envdet: the envelope detector's sign-off short form (CI cases, Monte Carlo), its layout
 (both DRC decks, LVS with sizes), R+C extraction with the tran bench at tt on the extracted netlist,
-its planted faults, and the measurement of a detector record built by hand."""
+and the measurement of a detector record built by hand. Its two planted faults run in `make faults`
+(tests/test_postlayout.py), which must catch every fault of every block."""
 import math
 
 import numpy as np
 import pytest
 
 from blocks.kuwen_envdet import benches as eb
-from kuwen import BUILD, block, cases, faults, records, signoff, spec
+from kuwen import BUILD, block, cases, records, signoff, spec
 from kuwen.layout import flow as layout_flow
 
 ENV = block.get("kuwen_envdet")
@@ -87,11 +88,3 @@ def test_layout_is_clean_matches_and_meets_its_spec_after_extraction():
     assert set(got) == {r["name"] for r in ENV.spec()["rows"] if r["corners"] != "mc"}
     bad = [(n, got[n]["value"]) for n in CONTRACT_ROWS + ("area",) if not got[n]["passed"]]
     assert not bad, bad
-
-
-def test_planted_faults_are_caught():
-    """The OTA pair made unequal fails the offset rows; C_H cut from OUT in the layout fails LVS."""
-    res = faults.run_all("kuwen_envdet")
-    assert len(res) == 2
-    assert all(r["caught"] for r in res), res
-    assert {"zero_offset", "transfer_error"} <= set(res[0]["failed"])
