@@ -20,9 +20,11 @@ each decision interval (which must hold a one-bit) and reads OUT - REF at the in
 IBIAS sinks 0.1 uA from a PTAT copy in the tile (kuwen_ptat's mirror pfet at a fifth of its width);
 the benches model it with a bench source proportional to absolute temperature.
 
-**Pins for the tile**: all seven on **metal4 at the top edge** of a 216.4 x 74.55 um cell (the
-trunks' top ends, 0.4 um wide at 0.9 um pitch), centres at x = 58.8 (IBIAS), 59.7 (OUT), 60.6 (REF),
-61.5 (RST), 62.4 (VDD), 63.3 (VIN), 64.2 (VSS) um from the cell's left edge. `layout.PIN_EDGE`.
+**Pins for the tile**: all seven on **metal4 at the top edge** of the cell (231.8 x 74.55 um now),
+the trunks' top ends between the MOS rows and the MiM cells, 0.4 um wide at 0.9 um pitch, left to
+right IBIAS, OUT, REF, RST, VDD, VIN, VSS; centres now at 74.2 ... 79.6 um from the cell's left edge.
+The positions follow the rows' width: the tile reads them from the written cell
+(`kuwen.layout.magic.cell_info("kuwen_envdet")`), as kuwen_pga reads its children's. `layout.PIN_EDGE`.
 
 | file | what it is |
 |---|---|
