@@ -5,13 +5,13 @@ Floor plan. Left: the MOS devices in rows (kuwen/layout/rows.py), bottom to top:
 diode, OTA tail and pair, charger bias, reset), the pfets (OTA mirror, charger bias diode, current
 source and switch), and REF's pseudo-resistor (each pfet on its own body, so in its own well). The
 OTA's pair MI1/MI2 and its mirror ML1/ML2 sit side by side in their rows. Right of the trunks, beside
-the rows, the two MiM cells (kuwen/layout/mim_array.py), each built, DRC- and LVS-checked alone:
-C_H (OUT) and C_R (REF). A cell's TOP pin rises on metal4 to a metal3 bar above both cells, its BOT
+the rows, the two MiM cells of kuwen/layout/mim_array.py, C_H (OUT) and C_R (REF), checked inside
+this cell by both DRC decks and LVS. A cell's TOP pin rises on metal4 to a metal3 bar above both cells, its BOT
 pin (VSS) falls to a metal3 bar below them; each bar runs left to its net's metal4 trunk.
 
-Pins: metal4, the top ends of the trunks, all on the cell's top edge (the trunks run up to it),
-left to right in the order VDD VSS VIN IBIAS RST OUT REF is not kept: the order is the trunks'
-(rows.build sorts them), and `PIN_EDGE` below names edge and layer for the tile.
+Pins: metal4, the top ends of the pins' trunks, all on the cell's top edge (every pin's trunk runs up
+to it), at the trunks' pitch in their order (rows.build sorts them: IBIAS OUT REF RST VDD VIN VSS).
+PIN_EDGE names edge and layer for the tile.
 """
 import io
 import re
