@@ -1,0 +1,131 @@
+# kuwen_envdet
+
+The envelope (level) detector of the AGC, at the second gain stage's output (issue 16): a peak
+detector closed around an OTA, with a reset instead of a leak, and a zero-signal replica REF.
+Pins `VDD VSS VIN IBIAS RST OUT REF`.
+
+**Contract change (2026-12-16, after its first commit):** C_H is 6 pF, not 5 pF (the loads line of
+`params.yaml` `transfer:`); the transfer, the pins and everything else are as first published. With
+5 pF the extracted ripple (2.08 mV) and droop (0.104 dB) failed at ss 85 C. Kickback of 1 fC now
+moves OUT by 0.17 mV.
+
+**Contract** (stable; `params.yaml` `transfer:`): OUT - REF = k Apk, k = 1, Apk = the input's
+positive peak above its own DC level, max(VIN) - mean(VIN) = Vpp / 2 for the DC-balanced OOK at
+the stage's output. The window 0.5 Vpp +-2 dB is OUT - REF = 0.199 / 0.250 / 0.315 V. OUT is the
+largest VIN since the last RST pulse (held on C_H = 6 pF); REF is the mean of VIN (pseudo-resistor
+onto C_R = 4 pF, a time constant of seconds) and equals OUT at zero input within the detector's
+offset. The data slicer's mid-level is REF. OUT and REF take capacitive loads only. RST (1.8 V
+logic, >= 20 us) pulls OUT to VSS; the AGC pulses it after each gain change and at the start of
+each decision interval (which must hold a one-bit) and reads OUT - REF at the interval's end.
+IBIAS sinks 0.1 uA from a PTAT copy in the tile (kuwen_ptat's mirror pfet at a fifth of its width);
+the benches model it with a bench source proportional to absolute temperature.
+
+**Pins for the tile**: all seven on **metal4 at the top edge** of the cell (231.8 x 74.55 um now),
+the trunks' top ends between the MOS rows and the MiM cells, 0.4 um wide at 0.9 um pitch, left to
+right IBIAS, OUT, REF, RST, VDD, VIN, VSS; centres now at 74.2 ... 79.6 um from the cell's left edge.
+The positions follow the rows' width: the tile reads them from the written cell
+(`kuwen.layout.magic.cell_info("kuwen_envdet")`), as kuwen_pga reads its children's. `layout.PIN_EDGE`.
+
+| file | what it is |
+|---|---|
+| `spec.yaml` | transfer and its error over the window, gain k, attack, droop over 15 zeros, ripple, input range (0.05 and 1.2 Vpp), zero-signal offset, supply current, PSRR, Monte Carlo gain and offset, area |
+| `params.yaml` | the contract (`transfer:`), sizes |
+| `generator.py` | Hdl21 module |
+| `benches.py` | deck `tran` (ten copies: eight amplitudes 0-1.2 Vpp, one with VDD ripple, after a reset, 1010 preamble, 15 zeros, 1010), Monte Carlo (gain at 0.5 Vpp and zero-signal offset per copy) |
+| `hand.py` | the hand model's figures beside the simulated worst case |
+| `layout.py` | MOS rows and the two MiM cells (C_H, C_R) from `kuwen/layout/mim_array.py` |
+| `faults.py` | OTA pair unequal (offset rows), C_H cut from OUT in the layout (LVS) |
+
+`make -C blocks/kuwen_envdet check`, `check-full`, `layout`, `drc`, `lvs`, `pex`, `postlayout`,
+`faults`, `datasheet`.
+
+## Hand analysis: which detector
+
+The signal is the AC-coupled OOK at the stage's output: ones at mean + Apk, zeros at mean - Apk,
+edges of 70 us (the stage's 5 kHz band), one bit 1 ms, runs of zeros up to 15 bits (a 16-bit code
+with at least one one). The AGC needs Apk to about 0.25 dB (its share of the error budget below) at
+0.2-0.32 V, within one bit of a gain change, held across the zero runs, for 0.5 uA.
+
+1. **Rectifier and low-pass filter.** The output is the mean of |VIN - mean|, which for OOK depends
+   on the pattern (2 Apk D (1 - D) for a density D of ones: Apk at D = 0.5, 0.36 Apk at D = 0.1), so
+   the transfer is not k Apk. Its ripple at 1 kbit/s is about Apk T_bit / (4 tau): 1 % needs
+   tau >= 25 ms, and settling to 1 % then takes 4.6 tau = 115 ms, a hundred bits, against the
+   brief's one bit. Rejected on attack and on pattern dependence.
+2. **Peak detector with a leak (source follower onto C_H, a current sink).** Two conditions pull
+   the leak apart. Droop over 15 zeros within 0.1 dB at 0.2 V (2.3 mV) needs I_leak / C_H <=
+   0.15 V/s. But the open-loop follower only settles to within n VT of its final level on a time
+   constant C_H n VT / I_leak (its current is exponential in VGS): 0.23 s at that leak, so one bit
+   after a step it still reads n VT ln(C_H n VT / (I_leak t)) = 150 mV low. A leak large enough to
+   settle in a bit (I_leak / C_H >= 100 V/s) droops 1.5 V over the zero run. No leak satisfies
+   both; and the follower's VGS (with body effect, about 0.7 V at 1.5 V) would put its gate above
+   VDD at the top of the 1.2 Vpp range. Rejected.
+3. **Peak detector closed around an OTA, reset instead of leak (chosen).** The OTA compares VIN
+   with OUT and turns on a pfet charger (switch MSW in series with the current source MCS) while
+   VIN > OUT: the loop's gain divides the switch's threshold, so k = 1 to the OTA's offset, and a
+   pfet from VDD reaches the top of the range (OUT to 1.55 V at 1.2 Vpp). Nothing discharges C_H
+   but leakage, so droop is leakage over the run (about 1 pA x 15 ms / 6 pF = 2.5 mV, 0.09 dB; hand.py),
+   and the decay the AGC needs after a gain change comes from RST, which the digital block owns
+   anyway. Attack is the charger's slope, I_CS / C_H = 10.5 nA / 6 pF = 1.75 mV/us: 0.6 V (1.2 Vpp)
+   in 343 us with the input's 70 us edge, under a third of a bit. The charger's current source
+   bounds the overshoot when the OTA turns the switch off: delta = sqrt(2 C_x dV_x 2 n VT s / I_tail),
+   about 4 mV with C_x = 20 fF, dV_x = 0.5 V, s = 1.75 mV/us, I_tail = 0.15 uA; this is the
+   zero-signal offset's origin after a reset onto a static input.
+4. **REF from VIN, not from VCM.** The stage's output DC is VCM plus its own offset (kuwen_pga
+   output_offset_sigma up to 20 mV): a reference from the tile's VCM would carry that into
+   OUT - REF, 60 mV (3 sigma) against a 199 mV threshold, 2.7 dB. The mean of VIN through a
+   pseudo-resistor (the stage's own feedback element, odd-symmetric pairs, so a balanced swing
+   moves no net charge) is the stage's DC with its offset.
+
+Headroom and the overshoot fixed the device types and currents (params.yaml gives each reason):
+with a std-Vt pfet mirror (VSG 1.0 V at 50 nA) the pair's drains sat at 0.8 V and the pair went to
+triode above 1.2 V (OUT ran to VDD at 0.8 Vpp), so the mirror is lvt (drains at 1.3 V). An lvt pair
+left the OTA's low output level (its tail) too high to turn the std-Vt switch on at the top of the
+range (1.2 Vpp at ff -20 C settled in 2.1 ms); the std-Vt pair's larger VGS pulls it low enough.
+The switch is a long std-Vt pfet, off at the OTA's balanced output (a W 1 / L 1 switch leaked 50 pA
+there and OUT crept 9 mV above VIN). The overshoot after a reset (6.4 mV at ff -20 C with a 0.1 uA
+tail and a 28 nA charger) fell to 1.7 mV with 0.15 uA and 10.5 nA, per the square-root law above.
+Pair and mirror at 64 um^2 each hold the offset sigma to 1.3 mV; the pair's gate-source capacitance
+couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1.2 mV on 5 pF).
+
+## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
+
+At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly:
+
+| term | allocation | measured | source |
+|---|---|---|---|
+| detector gain error, systematic | 0.15 dB | 0.045 dB schematic over 15 PVT cases (fs 27 C); 0.080 dB extracted (ff -20 C) | `transfer_error` |
+| detector spread, 3 sigma | 0.10 dB | 0.13 dB (sigma 0.043 dB, 200 copies); extracted 0.12 dB (20 copies) | `gain_sigma`: **fails its allocation** |
+| comparator offset, 3 sigma | 0.16 dB | its `offset_sigma` row, limit 1.2 mV (3.6 mV at 199 mV) | kuwen_comp |
+| gain-step error | 0.09 dB | 0.044 dB (worst Monte Carlo gain error, codes 1, 16, 31) | kuwen_pga `gain_error_mc` |
+| **total** | **0.50 dB** | **0.41 dB** (extracted detector, comparator at its limit) | |
+
+The detector's share together (row `gain_error_mc`, worst copy of systematic plus spread: 0.13 dB
+of 200 against 0.25) fits with room; its spread alone takes 0.03 dB more than allotted, and the
+total stays within 0.5 dB because the systematic error and the gain steps take less than theirs.
+The spread is the OTA's offset (`zero_offset_sigma` 1.40 mV of 200 copies against 1.5): pair and
+mirror at 64 um^2 each. A larger pair couples more of the tail's bit-edge step onto C_H (ripple); a
+larger mirror slows the OTA (overshoot after a reset). Not done yet: a lower-mismatch mirror at the
+same capacitance.
+
+Supply ripple is outside the budget: 20 mV at 1.37 kHz moves OUT - REF by at most 0.36 mV
+(0.016 dB) at the worst case, ff 85 C, where that is 35.0 dB against our own 40 dB row (below).
+
+## Every corner
+
+`python -m kuwen.signoff --block kuwen_envdet --cases full --form full --mc 200 --seed 1001
+--view schematic_fullcorners` (tt/ss/ff/sf/fs at -20/27/85 C and the 200-copy Monte Carlo):
+151 of 154 records pass. Worst cases: transfer_error 0.045 dB (fs 27 C), gain 0.996 (fs 85 C),
+attack 586 us (sf -20 C), droop 0.080 dB (sf 85 C), ripple 1.49 mV (ff 85 C), input_range_low_error
+0.43 dB (ss 85 C), input_range_high_error 0.021 dB (fs 85 C), zero_offset 3.9 mV (fs -20 C),
+supply current 0.386 uA (ff 85 C), area 0.0173 mm2, gain_error_mc 0.134 dB, zero_offset_sigma
+1.40 mV. Failing: psrr 35.0 dB at ff 85 C and 38.1 dB at fs 27 C (against 40); gain_sigma 0.043 dB
+(against 0.033).
+
+## What fails (also in OPEN.md from the records)
+
+- `gain_sigma`: 0.045 dB schematic, 0.041 dB extracted (CI Monte Carlo, 20 copies), 0.043 dB of
+  200 copies, against 0.033 (the budget's 0.1 dB as 3 sigma).
+- `zero_offset_sigma` in the CI Monte Carlo: 1.68 mV of 20 copies against 1.5 (1.40 mV of 200
+  copies passes; 1.32 mV extracted).
+- `psrr` at ff 85 C (35.0 dB) and fs 27 C (38.1 dB) against 40, full corners only (the CI cases
+  pass: 43.4 / 58.7 / 56.1 dB schematic, 41.1 / 52.3 / 57.9 dB extracted).
