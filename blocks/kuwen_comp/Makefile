@@ -1,0 +1,3 @@
+BLOCK := kuwen_comp
+ROOT  := ../..
+include $(ROOT)/make/block.mk

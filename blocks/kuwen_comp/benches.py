@@ -1,0 +1,292 @@
+"""kuwen_comp benches. Every DUT copy has its own supplies, a 1.8 V clock at 16 kHz from the
+digital block (CLK low resets, CLK high evaluates: the decision is taken at the rising edge) and
+the load of a digital input on OUT. Ideal sources only here.
+
+  tran   : 16 kHz, the input's sign alternating every clock so that OUT toggles at each rising
+           edge: decision time at the overdrive ladder (1 mV .. 100 nV, metastability and the
+           regeneration time constant), the input common-mode range at +-1 mV, kickback on inputs
+           driven through the detector's output impedance, energy per decision and average
+           current, OUT held at its rail for the whole period
+  offset : a tracking loop (the bench integrates OUT back onto the input, with a step that halves
+           about every four clocks) that settles on the input at which the comparator trips:
+           its systematic offset; and a staircase up and down through the trip point: hysteresis
+  mc     : the tracking loop on copies with their own mismatch: offset sigma
+"""
+import math
+
+import numpy as np
+
+from kuwen import bench
+from kuwen.bench import header
+from kuwen.block import Bench, MonteCarlo
+
+F_CLK = 16e3                   # Hz: 16 clocks per 1 kbit/s bit, from the digital block
+T_CLK = 1 / F_CLK
+T_EDGE = 5e-9                  # clock and input edges (1.8 V logic)
+VCM_IN = 0.9                   # V: the inputs' common mode (detector output and its reference)
+C_OUT = 20e-15                 # F: a digital input and its wire on OUT
+OD_LADDER = (1e-3, 1e-4, 1e-5, 1e-6, 1e-7)     # V: overdrives of the decision-time copies
+OD_AGC = 1e-3                  # V: the smallest overdrive the AGC relies on (README: window budget)
+ICM = tuple(round(0.2 + 0.1 * k, 2) for k in range(15))    # 0.2 .. 1.6 V
+T_ICMR = 1e-6                  # s: a decision counts inside the common-mode range within this
+# the detector's output impedance seen by the comparator inputs in the kickback copy
+R_SRC, C_SRC = 10e6, 1e-12
+N_TRAN = 5                     # rising edges in the tran bench
+N_TRACK = 48                   # clocks of the tracking loop
+TRACK_STEP0, TRACK_RATIO = 3e-3, 0.85   # V first step, ratio per clock (reach 20 mV, last 1.2 uV)
+STAIR_STEP, STAIR_N = 50e-6, 40         # hysteresis staircase: 40 steps of 50 uV up, then down
+
+
+def icm_list(form):
+    """Common modes of the range copies: every 0.1 V in the full form, every 0.2 V in the short."""
+    return ICM if form == "full" else ICM[::2]
+
+
+def clock(tag, case, delay=0.0):
+    """CLK low (reset) for the first half period, rising at T/2 + delay, then every T."""
+    return [f"vclk_{tag} clk_{tag} 0 pulse(0 {case.vdd} {T_CLK / 2 + delay:.6g} {T_EDGE} {T_EDGE} "
+            f"{T_CLK / 2 - T_EDGE:.6g} {T_CLK:.6g})"]
+
+
+def dut(tag, case, inp, inn, subckt="kuwen_comp"):
+    return bench.supply(tag, case) + clock(tag, case) + [
+        f"x_{tag} vdd_{tag} vss_{tag} clk_{tag} {inp} {inn} out_{tag} {subckt}",
+        f"cl_{tag} out_{tag} 0 {C_OUT:g}"]
+
+
+def alternating(tag, node, cm, od):
+    """cm + od before the first rising edge, then the sign flips every clock at mid-reset (a
+    quarter period before each rising edge), so OUT toggles at every decision."""
+    t0 = T_CLK / 4
+    return [f"v{node} {node} 0 pulse({cm + od:.9g} {cm - od:.9g} {t0 + T_CLK / 2:.6g} {T_EDGE} {T_EDGE} "
+            f"{T_CLK - T_EDGE:.6g} {2 * T_CLK:.6g})"]
+
+
+def deck_tran(case, netlist, form="short"):
+    L = header("comp tran", case, netlist)
+    tags = []
+    for i, od in enumerate(OD_LADDER):
+        t = f"od{i}"
+        L += alternating(t, f"inp_{t}", VCM_IN, od / 2) + alternating(t, f"inn_{t}", VCM_IN, -od / 2)
+        L += dut(t, case, f"inp_{t}", f"inn_{t}")
+        tags.append(t)
+    icm = icm_list(form)
+    for i, cm in enumerate(icm):
+        t = f"cm{i}"
+        L += alternating(t, f"inp_{t}", cm, OD_AGC / 2) + alternating(t, f"inn_{t}", cm, -OD_AGC / 2)
+        L += dut(t, case, f"inp_{t}", f"inn_{t}")
+        tags.append(t)
+    # kickback: both inputs driven through the detector's output impedance, 10 mV apart
+    t = "kb"
+    L += [f"vsp_{t} sp_{t} 0 {VCM_IN + 5e-3}", f"vsn_{t} sn_{t} 0 {VCM_IN - 5e-3}",
+          f"rsp_{t} sp_{t} inp_{t} {R_SRC:g}", f"csp_{t} inp_{t} 0 {C_SRC:g}",
+          f"rsn_{t} sn_{t} inn_{t} {R_SRC:g}", f"csn_{t} inn_{t} 0 {C_SRC:g}"]
+    L += dut(t, case, f"inp_{t}", f"inn_{t}")
+    tags.append(t)
+    vecs = ["v(clk_od0)"] + [f"v(out_{t})" for t in tags] + [f"i(vdd_{t})" for t in ("od0", "kb")] + \
+        ["v(inp_kb)", "v(inn_kb)"]
+    tstop = (N_TRAN + 0.5) * T_CLK
+    ctl = [f"tran 20n {tstop:.6g} 0 50n", "wrdata comp_tran.dat " + " ".join(vecs)]
+    return bench.deck(L, ctl), ["comp_tran.dat"]
+
+
+def _edges(t, clk, vdd):
+    """Times of CLK's rising edges (50 %)."""
+    s = clk > vdd / 2
+    idx = np.where(~s[:-1] & s[1:])[0]
+    return [float(t[i] + (vdd / 2 - clk[i]) * (t[i + 1] - t[i]) / (clk[i + 1] - clk[i])) for i in idx]
+
+
+def _decisions(t, out, edges, vdd, first_sign):
+    """(decision times, all correct): after each rising edge k OUT must go to 1 when the input's
+    sign is + (first_sign * (-1)^k > 0), else to 0; the time is from the edge to OUT crossing
+    VDD/2, NaN if it does not within half a clock. The first edge is skipped (unknown start)."""
+    times, ok = [], True
+    for k, e in enumerate(edges):
+        if k == 0:
+            continue
+        want_high = first_sign * (-1) ** k > 0
+        w = (t >= e) & (t <= e + T_CLK / 2)
+        tw, ow = t[w], out[w]
+        hit = np.where(ow > vdd / 2)[0] if want_high else np.where(ow < vdd / 2)[0]
+        if len(hit) == 0:
+            times.append(float("nan"))
+            ok = False
+            continue
+        j = hit[0]
+        tc = tw[j] if j == 0 else tw[j - 1] + (vdd / 2 - ow[j - 1]) * (tw[j] - tw[j - 1]) / (ow[j] - ow[j - 1])
+        times.append(float(tc - e))
+        # held: OUT stays on the chosen side until the next edge
+        nxt = (t > tc) & (t < e + T_CLK - T_EDGE)
+        if (want_high and np.any(out[nxt] < vdd / 2)) or (not want_high and np.any(out[nxt] > vdd / 2)):
+            ok = False
+    return times, ok
+
+
+def measure_tran(res):
+    d = res["comp_tran.dat"]
+    t = d["time"]
+    vdd = float(np.max(d["v(clk_od0)"]))
+    edges = _edges(t, d["v(clk_od0)"], vdd)
+    out = {}
+    # decision time at each overdrive (worst edge), and which resolve inside half a clock
+    td = {}
+    for i, od in enumerate(OD_LADDER):
+        times, ok = _decisions(t, d[f"v(out_od{i})"], edges, vdd, first_sign=+1)
+        td[od] = max(times) if ok and times and all(math.isfinite(x) for x in times) else float("nan")
+    out["decision_time"] = td[OD_AGC] * 1e9 if math.isfinite(td[OD_AGC]) else float("nan")     # ns
+    resolved = [od for od in OD_LADDER if math.isfinite(td[od]) and td[od] < T_CLK / 2]
+    # the smallest overdrive of the ladder that resolves, each larger one resolving too
+    small = float("nan")
+    for od in OD_LADDER:
+        if od not in resolved:
+            break
+        small = od
+    out["metastable_overdrive"] = small * 1e6 if math.isfinite(small) else float("nan")          # uV
+    # regeneration: t_d = t0 + tau ln(1 / od) over the resolved ladder
+    if len(resolved) >= 3:
+        x = np.log(1 / np.array(resolved))
+        y = np.array([td[od] for od in resolved])
+        out["regeneration_tau"] = float(np.polyfit(x, y, 1)[0]) * 1e9                         # ns
+    else:
+        out["regeneration_tau"] = float("nan")
+    # input common-mode range: the contiguous run of common modes around VCM_IN deciding +-1 mV
+    # correctly within T_ICMR
+    icm = [k for k in d if k.startswith("v(out_cm")]
+    cms = icm_list("full" if len(icm) == len(ICM) else "short")
+    good = []
+    for i, cm in enumerate(cms):
+        times, ok = _decisions(t, d[f"v(out_cm{i})"], edges, vdd, first_sign=+1)
+        good.append(ok and all(x <= T_ICMR for x in times))
+    mid = int(np.argmin([abs(c - VCM_IN) for c in cms]))
+    lo = hi = mid
+    if good[mid]:
+        while lo > 0 and good[lo - 1]:
+            lo -= 1
+        while hi < len(cms) - 1 and good[hi + 1]:
+            hi += 1
+        out["icm_min"], out["icm_max"] = cms[lo], cms[hi]
+    else:
+        out["icm_min"] = out["icm_max"] = float("nan")
+    # OUT at its rail for the whole period: the worst distance from the rail it was set to, from
+    # 1 us after each decision to the next edge (1 mV overdrive copy)
+    o = d["v(out_od0)"]
+    worst = 0.0
+    for k, e in enumerate(edges[1:], start=1):
+        w = (t > e + 1e-6) & (t < e + T_CLK - T_EDGE)
+        if not np.any(w):
+            continue
+        ow = o[w]
+        rail = vdd if ow[0] > vdd / 2 else 0.0
+        worst = max(worst, float(np.max(np.abs(ow - rail))))
+    out["output_rail_error"] = worst * 1e3                                                      # mV
+    # energy: supply charge over the last two clocks (one decision each way), 1 mV overdrive
+    w = (t >= edges[-3] - T_CLK / 4) & (t <= edges[-1] - T_CLK / 4)
+    q = -np.trapezoid(d["i(vdd_od0)"][w], t[w])
+    out["energy_per_decision"] = float(q * vdd / 2) * 1e15                                      # fJ
+    out["supply_current"] = float(q / (2 * T_CLK)) * 1e9                                        # nA
+    # kickback on an input driven through the detector's impedance: the largest excursion from
+    # its source, and its mean shift over the last two clocks
+    vp = d["v(inp_kb)"] - (VCM_IN + 5e-3)
+    vn = d["v(inn_kb)"] - (VCM_IN - 5e-3)
+    w1 = t > edges[1] - T_CLK / 4
+    out["kickback_peak"] = float(max(np.max(np.abs(vp[w1])), np.max(np.abs(vn[w1])))) * 1e3     # mV
+    wl = (t >= edges[-3]) & (t <= edges[-1])
+    span = t[wl][-1] - t[wl][0]
+    out["kickback_shift"] = float(max(abs(np.trapezoid(vp[wl], t[wl])), abs(np.trapezoid(vn[wl], t[wl])))
+                                  / span) * 1e3                                                  # mV
+    return out
+
+
+# ---- offset: tracking loop and hysteresis staircase --------------------------------------------
+
+def tracker(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
+    """The bench integrates OUT back onto the differential input (INP = cm + vd, INN = cm): each
+    clock vd moves by step(t) against the last decision, the step shrinking by TRACK_RATIO per
+    clock, so vd settles on the comparator's trip point (its input-referred offset)."""
+    g = f"{TRACK_STEP0 / T_CLK:.6g}*pow({TRACK_RATIO}, time/{T_CLK:.6g})"
+    return [f"vcm_{tag} cm_{tag} 0 {cm}",
+            f"bvd_{tag} 0 vd_{tag} i={g}*({case.vdd / 2}-v(out_{tag}))/{case.vdd / 2}",
+            f"cvd_{tag} vd_{tag} 0 1", f"rvd_{tag} vd_{tag} 0 1e15",
+            f"evp_{tag} inp_{tag} cm_{tag} vd_{tag} 0 1"] + dut(tag, case, f"inp_{tag}", f"cm_{tag}", subckt)
+
+
+def staircase(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
+    """vd (INP - INN) at rising edge k: (k - STAIR_N/2) steps for k <= STAIR_N, then back down one
+    step a clock; each step taken at mid-reset, a quarter period before its edge."""
+    v = [(k - STAIR_N / 2) * STAIR_STEP for k in range(STAIR_N + 1)]
+    v += [v[STAIR_N] - j * STAIR_STEP for j in range(1, STAIR_N + 1)]
+    pts = [f"0 {cm + v[0]:.9g}"]
+    for k in range(1, len(v)):
+        tk = T_CLK / 4 + k * T_CLK
+        pts += [f"{tk:.6g} {cm + v[k - 1]:.9g}", f"{tk + T_EDGE:.6g} {cm + v[k]:.9g}"]
+    return [f"vcm_{tag} cm_{tag} 0 {cm}", f"vst_{tag} inp_{tag} 0 pwl({' '.join(pts)})"] + \
+        dut(tag, case, f"inp_{tag}", f"cm_{tag}", subckt)
+
+
+def deck_offset(case, netlist, form="short"):
+    L = header("comp offset", case, netlist) + tracker("tr", case) + staircase("st", case)
+    tstop = (2 * STAIR_N + 1) * T_CLK
+    ctl = [f"tran 50n {tstop:.6g} 0 200n",
+           "wrdata comp_offset.dat v(clk_tr) v(vd_tr) v(out_tr) v(inp_st) v(cm_st) v(out_st)"]
+    return bench.deck(L, ctl), ["comp_offset.dat"]
+
+
+def tracked_offset(t, vd, clk, vdd, ncycles=N_TRACK):
+    """The trip point the loop settled on: the mean of vd at the last four rising edges inside
+    the loop's clocks."""
+    e = [x for x in _edges(t, clk, vdd) if x < (ncycles + 0.5) * T_CLK][-4:]
+    return float(np.mean(np.interp(e, t, vd)))
+
+
+def measure_offset(res):
+    d = res["comp_offset.dat"]
+    t = d["time"]
+    vdd = float(np.max(d["v(clk_tr)"]))
+    out = {"offset_systematic": tracked_offset(t, d["v(vd_tr)"], d["v(clk_tr)"], vdd) * 1e3}   # mV
+    # hysteresis: the trip going up (first edge deciding 1) minus the trip going down (first edge
+    # deciding 0), less one step: a comparator without memory trips between two grid points each
+    # way, so up - down is one step (resolution +-1 step)
+    edges = _edges(t, d["v(clk_tr)"], vdd)
+    vin = np.interp(edges, t, d["v(inp_st)"] - d["v(cm_st)"])
+    dec = [float(np.interp(e + T_CLK / 4, t, d["v(out_st)"])) > vdd / 2 for e in edges]
+    up = next((vin[k] for k in range(1, STAIR_N + 1) if dec[k]), float("nan"))
+    down = next((vin[k] for k in range(STAIR_N + 1, len(edges)) if not dec[k]), float("nan"))
+    out["hysteresis"] = float(up - down - STAIR_STEP) * 1e3 if math.isfinite(up) and math.isfinite(down) \
+        else float("nan")
+    return out
+
+
+# ---- Monte Carlo ------------------------------------------------------------------------------
+
+def deck_mc(case, netlist, n, seed):
+    L = header(f"comp mc seed {seed}", case, netlist, seed=seed)
+    for k in range(n):
+        L += tracker(f"m{k}", case)
+    tstop = (N_TRACK + 0.5) * T_CLK
+    ctl = [f"tran 50n {tstop:.6g} 0 200n",
+           "wrdata comp_mc.dat v(clk_m0) " + " ".join(f"v(vd_m{k})" for k in range(n))]
+    return bench.deck(L, ctl), ["comp_mc.dat"]
+
+
+def measure_mc(res, n):
+    d = res["comp_mc.dat"]
+    vdd = float(np.max(d["v(clk_m0)"]))
+    return {"offset_mV": [tracked_offset(d["time"], d[f"v(vd_m{k})"], d["v(clk_m0)"], vdd) * 1e3
+                          for k in range(n)]}
+
+
+def mc_figures(samples, rows):
+    off = np.array(samples["offset_mV"])
+    out = []
+    if len(off) < 2:
+        return out
+    sd = float(off.std(ddof=1))
+    stats = dict(mean=float(off.mean()), sigma=sd, worst=float(np.abs(off).max()))
+    if "offset_sigma" in rows:
+        out.append(("offset_sigma", sd, stats))
+    return out
+
+
+BENCHES = {"tran": Bench(deck_tran, measure_tran), "offset": Bench(deck_offset, measure_offset)}
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=30, full_samples=300, unit="copies")
