@@ -3,10 +3,10 @@ digital block (CLK low resets, CLK high evaluates: the decision is taken at the 
 the load of a digital input on OUT. Ideal sources only here.
 
   tran   : 16 kHz, the input's sign alternating every clock so that OUT toggles at each rising
-           edge: decision time at the overdrive ladder (1 mV .. 100 nV, metastability and the
-           regeneration time constant), the input common-mode range at +-1 mV, kickback on inputs
-           driven through the detector's output impedance, energy per decision and average
-           current, OUT held at its rail for the whole period
+           edge: decision time at the overdrive ladder (1 mV, 100 uV, 10 uV: metastability and the
+           regeneration time constant), kickback on the detector's capacitive OUT and REF, energy
+           per decision and average current, OUT held at its rail for the whole period
+  icmr   : the same at +-1 mV over input common modes: the input common-mode range
   offset : a tracking loop (the bench integrates OUT back onto the input, with a step that halves
            about every four clocks) that settles on the input at which the comparator trips:
            its systematic offset; and a staircase up and down through the trip point: hysteresis
@@ -25,21 +25,30 @@ T_CLK = 1 / F_CLK
 T_EDGE = 5e-9                  # clock and input edges (1.8 V logic)
 VCM_IN = 0.9                   # V: the inputs' common mode (detector output and its reference)
 C_OUT = 20e-15                 # F: a digital input and its wire on OUT
-OD_LADDER = (1e-3, 1e-4, 1e-5, 1e-6, 1e-7)     # V: overdrives of the decision-time copies
+OD_LADDER = (1e-3, 1e-4, 1e-5)                 # V: overdrives of the decision-time copies (below 10 uV the
+                                               # simulator, not the circuit, sets the result)
 OD_AGC = 1e-3                  # V: the smallest overdrive the AGC relies on (README: window budget)
-ICM = tuple(round(0.2 + 0.1 * k, 2) for k in range(15))    # 0.2 .. 1.6 V
+ICM = tuple(round(0.2 + 0.1 * k, 2) for k in range(16))    # 0.2 .. 1.7 V
+ICM_SHORT = (0.4, 0.5, 0.6, 0.9, 1.4, 1.5, 1.6, 1.7)
 T_ICMR = 1e-6                  # s: a decision counts inside the common-mode range within this
-# the detector's output impedance seen by the comparator inputs in the kickback copy
-R_SRC, C_SRC = 10e6, 1e-12
-N_TRAN = 5                     # rising edges in the tran bench
-N_TRACK = 48                   # clocks of the tracking loop
-TRACK_STEP0, TRACK_RATIO = 3e-3, 0.85   # V first step, ratio per clock (reach 20 mV, last 1.2 uV)
-STAIR_STEP, STAIR_N = 50e-6, 40         # hysteresis staircase: 40 steps of 50 uV up, then down
+# the kickback copy's inputs: the detector's OUT (held on 5 pF) and REF (4 pF), capacitive nodes
+# with no DC path (kuwen_envdet params.yaml, transfer: loads); the bench's 1e15 ohm only gives the
+# operating point
+R_SRC, C_INP, C_INN = 1e15, 5e-12, 4e-12
+N_TRAN = 3                     # rising edges in the tran and icmr benches (the first is not judged)
+N_TRACK = 24                   # clocks of the tracking loop
+TRACK_STEP0, TRACK_RATIO = 4e-3, 0.7    # V first step, ratio per clock (reach 13 mV, last 1 uV)
+STAIR_STEP, STAIR_N = 40e-6, 20         # hysteresis staircase: 20 steps of 40 uV up, then down
+# Newton tolerance: with ngspice's default reltol (1e-3, 1.8 mV on a node at VDD) and with 1e-4 the
+# simulator's own error decided +-1 mV the wrong way and showed a "memory" of a millivolt; at 1e-5
+# and 1e-6 every input decides right (+-0.3 mV and +-1 mV, six clocks each): 1e-5, at 6 x less time
+OPTIONS = ".option reltol=1e-5"
 
 
 def icm_list(form):
-    """Common modes of the range copies: every 0.1 V in the full form, every 0.2 V in the short."""
-    return ICM if form == "full" else ICM[::2]
+    """Common modes of the range copies: every 0.1 V in the full form, around the range's ends in
+    the short."""
+    return ICM if form == "full" else ICM_SHORT
 
 
 def clock(tag, case, delay=0.0):
@@ -63,31 +72,34 @@ def alternating(tag, node, cm, od):
 
 
 def deck_tran(case, netlist, form="short"):
-    L = header("comp tran", case, netlist)
+    L = header("comp tran", case, netlist) + [OPTIONS]
     tags = []
     for i, od in enumerate(OD_LADDER):
         t = f"od{i}"
         L += alternating(t, f"inp_{t}", VCM_IN, od / 2) + alternating(t, f"inn_{t}", VCM_IN, -od / 2)
         L += dut(t, case, f"inp_{t}", f"inn_{t}")
         tags.append(t)
-    icm = icm_list(form)
-    for i, cm in enumerate(icm):
+    # kickback: the inputs on the detector's capacitive OUT and REF, 10 mV apart
+    t = "kb"
+    L += [f"vsp_{t} sp_{t} 0 {VCM_IN + 5e-3}", f"vsn_{t} sn_{t} 0 {VCM_IN - 5e-3}",
+          f"rsp_{t} sp_{t} inp_{t} {R_SRC:g}", f"csp_{t} inp_{t} 0 {C_INP:g}",
+          f"rsn_{t} sn_{t} inn_{t} {R_SRC:g}", f"csn_{t} inn_{t} 0 {C_INN:g}"]
+    L += dut(t, case, f"inp_{t}", f"inn_{t}")
+    tags.append(t)
+    vecs = ["v(clk_od0)"] + [f"v(out_{t})" for t in tags] + ["i(vdd_od0)", "v(inp_kb)", "v(inn_kb)"]
+    ctl = [f"tran 20n {N_TRAN * T_CLK:.6g} 0 1u", "wrdata comp_tran.dat " + " ".join(vecs)]
+    return bench.deck(L, ctl), ["comp_tran.dat"]
+
+
+def deck_icmr(case, netlist, form="short"):
+    L = header("comp icmr", case, netlist) + [OPTIONS]
+    for i, cm in enumerate(icm_list(form)):
         t = f"cm{i}"
         L += alternating(t, f"inp_{t}", cm, OD_AGC / 2) + alternating(t, f"inn_{t}", cm, -OD_AGC / 2)
         L += dut(t, case, f"inp_{t}", f"inn_{t}")
-        tags.append(t)
-    # kickback: both inputs driven through the detector's output impedance, 10 mV apart
-    t = "kb"
-    L += [f"vsp_{t} sp_{t} 0 {VCM_IN + 5e-3}", f"vsn_{t} sn_{t} 0 {VCM_IN - 5e-3}",
-          f"rsp_{t} sp_{t} inp_{t} {R_SRC:g}", f"csp_{t} inp_{t} 0 {C_SRC:g}",
-          f"rsn_{t} sn_{t} inn_{t} {R_SRC:g}", f"csn_{t} inn_{t} 0 {C_SRC:g}"]
-    L += dut(t, case, f"inp_{t}", f"inn_{t}")
-    tags.append(t)
-    vecs = ["v(clk_od0)"] + [f"v(out_{t})" for t in tags] + [f"i(vdd_{t})" for t in ("od0", "kb")] + \
-        ["v(inp_kb)", "v(inn_kb)"]
-    tstop = (N_TRAN + 0.5) * T_CLK
-    ctl = [f"tran 20n {tstop:.6g} 0 50n", "wrdata comp_tran.dat " + " ".join(vecs)]
-    return bench.deck(L, ctl), ["comp_tran.dat"]
+    vecs = ["v(clk_cm0)"] + [f"v(out_cm{i})" for i in range(len(icm_list(form)))]
+    ctl = [f"tran 20n {N_TRAN * T_CLK:.6g} 0 1u", "wrdata comp_icmr.dat " + " ".join(vecs)]
+    return bench.deck(L, ctl), ["comp_icmr.dat"]
 
 
 def _edges(t, clk, vdd):
@@ -129,73 +141,81 @@ def measure_tran(res):
     vdd = float(np.max(d["v(clk_od0)"]))
     edges = _edges(t, d["v(clk_od0)"], vdd)
     out = {}
-    # decision time at each overdrive (worst edge), and which resolve inside half a clock
+    # decision time at each overdrive (worst judged edge); which resolve inside half a clock
     td = {}
     for i, od in enumerate(OD_LADDER):
         times, ok = _decisions(t, d[f"v(out_od{i})"], edges, vdd, first_sign=+1)
         td[od] = max(times) if ok and times and all(math.isfinite(x) for x in times) else float("nan")
     out["decision_time"] = td[OD_AGC] * 1e9 if math.isfinite(td[OD_AGC]) else float("nan")     # ns
-    resolved = [od for od in OD_LADDER if math.isfinite(td[od]) and td[od] < T_CLK / 2]
-    # the smallest overdrive of the ladder that resolves, each larger one resolving too
+    # the smallest overdrive of the ladder that resolves, every larger one resolving too
     small = float("nan")
     for od in OD_LADDER:
-        if od not in resolved:
+        if not (math.isfinite(td[od]) and td[od] < T_CLK / 2):
             break
         small = od
     out["metastable_overdrive"] = small * 1e6 if math.isfinite(small) else float("nan")          # uV
-    # regeneration: t_d = t0 + tau ln(1 / od) over the resolved ladder
-    if len(resolved) >= 3:
-        x = np.log(1 / np.array(resolved))
-        y = np.array([td[od] for od in resolved])
-        out["regeneration_tau"] = float(np.polyfit(x, y, 1)[0]) * 1e9                         # ns
+    # regeneration: t_d = t0 + tau ln(1 / od) over the ladder (every rung must resolve)
+    if all(math.isfinite(td[od]) for od in OD_LADDER):
+        x = np.log(1 / np.array(OD_LADDER))
+        y = np.array([td[od] for od in OD_LADDER])
+        out["regeneration_tau"] = float(np.polyfit(x, y, 1)[0]) * 1e9                          # ns
     else:
         out["regeneration_tau"] = float("nan")
-    # input common-mode range: the contiguous run of common modes around VCM_IN deciding +-1 mV
-    # correctly within T_ICMR
-    icm = [k for k in d if k.startswith("v(out_cm")]
-    cms = icm_list("full" if len(icm) == len(ICM) else "short")
-    good = []
-    for i, cm in enumerate(cms):
-        times, ok = _decisions(t, d[f"v(out_cm{i})"], edges, vdd, first_sign=+1)
-        good.append(ok and all(x <= T_ICMR for x in times))
-    mid = int(np.argmin([abs(c - VCM_IN) for c in cms]))
-    lo = hi = mid
-    if good[mid]:
-        while lo > 0 and good[lo - 1]:
-            lo -= 1
-        while hi < len(cms) - 1 and good[hi + 1]:
-            hi += 1
-        out["icm_min"], out["icm_max"] = cms[lo], cms[hi]
-    else:
-        out["icm_min"] = out["icm_max"] = float("nan")
     # OUT at its rail for the whole period: the worst distance from the rail it was set to, from
-    # 1 us after each decision to the next edge (1 mV overdrive copy)
+    # 100 ns after each judged decision to the next edge (or the end), 1 mV overdrive
     o = d["v(out_od0)"]
-    worst = 0.0
-    for k, e in enumerate(edges[1:], start=1):
-        w = (t > e + 1e-6) & (t < e + T_CLK - T_EDGE)
+    times, _ = _decisions(t, o, edges, vdd, first_sign=+1)
+    worst = 0.0 if times and all(math.isfinite(x) for x in times) else float("nan")
+    for e, tdk in zip(edges[1:], times):
+        if not math.isfinite(tdk):
+            continue
+        w = (t > e + tdk + 100e-9) & (t < min(e + T_CLK, t[-1]) - T_EDGE)
         if not np.any(w):
             continue
         ow = o[w]
         rail = vdd if ow[0] > vdd / 2 else 0.0
         worst = max(worst, float(np.max(np.abs(ow - rail))))
     out["output_rail_error"] = worst * 1e3                                                      # mV
-    # energy: supply charge over the last two clocks (one decision each way), 1 mV overdrive
-    w = (t >= edges[-3] - T_CLK / 4) & (t <= edges[-1] - T_CLK / 4)
+    # energy: supply charge over one clock holding one (toggling) decision, 1 mV overdrive
+    w = (t >= edges[1] - T_CLK / 4) & (t <= edges[1] + 3 * T_CLK / 4)
     q = -np.trapezoid(d["i(vdd_od0)"][w], t[w])
-    out["energy_per_decision"] = float(q * vdd / 2) * 1e15                                      # fJ
-    out["supply_current"] = float(q / (2 * T_CLK)) * 1e9                                        # nA
-    # kickback on an input driven through the detector's impedance: the largest excursion from
-    # its source, and its mean shift over the last two clocks
+    out["energy_per_decision"] = float(q * vdd) * 1e15                                          # fJ
+    out["supply_current"] = float(q / T_CLK) * 1e9                                              # nA
+    # kickback on the detector's capacitive nodes: the largest excursion from the source after
+    # the first edge, and what one decision leaves behind (from just before one rising edge to
+    # just before the next)
     vp = d["v(inp_kb)"] - (VCM_IN + 5e-3)
     vn = d["v(inn_kb)"] - (VCM_IN - 5e-3)
-    w1 = t > edges[1] - T_CLK / 4
+    w1 = t > edges[0] - T_CLK / 4
     out["kickback_peak"] = float(max(np.max(np.abs(vp[w1])), np.max(np.abs(vn[w1])))) * 1e3     # mV
-    wl = (t >= edges[-3]) & (t <= edges[-1])
-    span = t[wl][-1] - t[wl][0]
-    out["kickback_shift"] = float(max(abs(np.trapezoid(vp[wl], t[wl])), abs(np.trapezoid(vn[wl], t[wl])))
-                                  / span) * 1e3                                                  # mV
+    before = [e - 2 * T_EDGE for e in edges[1:3]]
+    res_p = np.diff(np.interp(before, t, vp))[0]
+    res_n = np.diff(np.interp(before, t, vn))[0]
+    out["kickback_residual"] = float(max(abs(res_p), abs(res_n))) * 1e6                          # uV
     return out
+
+
+def measure_icmr(res):
+    d = res["comp_icmr.dat"]
+    t = d["time"]
+    vdd = float(np.max(d["v(clk_cm0)"]))
+    edges = _edges(t, d["v(clk_cm0)"], vdd)
+    n = len([k for k in d if k.startswith("v(out_cm")])
+    cms = icm_list("full" if n == len(ICM) else "short")
+    # the contiguous run of common modes around VCM_IN that decide +-1 mV right within T_ICMR
+    good = []
+    for i, cm in enumerate(cms):
+        times, ok = _decisions(t, d[f"v(out_cm{i})"], edges, vdd, first_sign=+1)
+        good.append(ok and all(x <= T_ICMR for x in times))
+    mid = int(np.argmin([abs(c - VCM_IN) for c in cms]))
+    if not good[mid]:
+        return {"icm_min": float("nan"), "icm_max": float("nan")}
+    lo = hi = mid
+    while lo > 0 and good[lo - 1]:
+        lo -= 1
+    while hi < len(cms) - 1 and good[hi + 1]:
+        hi += 1
+    return {"icm_min": cms[lo], "icm_max": cms[hi]}
 
 
 # ---- offset: tracking loop and hysteresis staircase --------------------------------------------
@@ -204,7 +224,8 @@ def tracker(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
     """The bench integrates OUT back onto the differential input (INP = cm + vd, INN = cm): each
     clock vd moves by step(t) against the last decision, the step shrinking by TRACK_RATIO per
     clock, so vd settles on the comparator's trip point (its input-referred offset)."""
-    g = f"{TRACK_STEP0 / T_CLK:.6g}*pow({TRACK_RATIO}, time/{T_CLK:.6g})"
+    # off at the operating point (time 0), where the integrating capacitor is open
+    g = f"u(time-1n)*{TRACK_STEP0 / T_CLK:.6g}*pow({TRACK_RATIO}, time/{T_CLK:.6g})"
     return [f"vcm_{tag} cm_{tag} 0 {cm}",
             f"bvd_{tag} 0 vd_{tag} i={g}*({case.vdd / 2}-v(out_{tag}))/{case.vdd / 2}",
             f"cvd_{tag} vd_{tag} 0 1", f"rvd_{tag} vd_{tag} 0 1e15",
@@ -219,15 +240,16 @@ def staircase(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
     pts = [f"0 {cm + v[0]:.9g}"]
     for k in range(1, len(v)):
         tk = T_CLK / 4 + k * T_CLK
-        pts += [f"{tk:.6g} {cm + v[k - 1]:.9g}", f"{tk + T_EDGE:.6g} {cm + v[k]:.9g}"]
-    return [f"vcm_{tag} cm_{tag} 0 {cm}", f"vst_{tag} inp_{tag} 0 pwl({' '.join(pts)})"] + \
+        pts += [f"{tk:.9g} {cm + v[k - 1]:.9g}", f"{tk + T_EDGE:.9g} {cm + v[k]:.9g}"]
+    # one pair of points a line: ngspice reads a long pwl badly on one line
+    return [f"vcm_{tag} cm_{tag} 0 {cm}", f"vst_{tag} inp_{tag} 0 pwl("] + [f"+ {p}" for p in pts] + ["+ )"] + \
         dut(tag, case, f"inp_{tag}", f"cm_{tag}", subckt)
 
 
 def deck_offset(case, netlist, form="short"):
-    L = header("comp offset", case, netlist) + tracker("tr", case) + staircase("st", case)
+    L = header("comp offset", case, netlist) + [OPTIONS] + tracker("tr", case) + staircase("st", case)
     tstop = (2 * STAIR_N + 1) * T_CLK
-    ctl = [f"tran 50n {tstop:.6g} 0 200n",
+    ctl = [f"tran 50n {tstop:.6g} 0 1u",
            "wrdata comp_offset.dat v(clk_tr) v(vd_tr) v(out_tr) v(inp_st) v(cm_st) v(out_st)"]
     return bench.deck(L, ctl), ["comp_offset.dat"]
 
@@ -260,11 +282,11 @@ def measure_offset(res):
 # ---- Monte Carlo ------------------------------------------------------------------------------
 
 def deck_mc(case, netlist, n, seed):
-    L = header(f"comp mc seed {seed}", case, netlist, seed=seed)
+    L = header(f"comp mc seed {seed}", case, netlist, seed=seed) + [OPTIONS]
     for k in range(n):
         L += tracker(f"m{k}", case)
     tstop = (N_TRACK + 0.5) * T_CLK
-    ctl = [f"tran 50n {tstop:.6g} 0 200n",
+    ctl = [f"tran 50n {tstop:.6g} 0 1u",
            "wrdata comp_mc.dat v(clk_m0) " + " ".join(f"v(vd_m{k})" for k in range(n))]
     return bench.deck(L, ctl), ["comp_mc.dat"]
 
@@ -288,5 +310,6 @@ def mc_figures(samples, rows):
     return out
 
 
-BENCHES = {"tran": Bench(deck_tran, measure_tran), "offset": Bench(deck_offset, measure_offset)}
+BENCHES = {"tran": Bench(deck_tran, measure_tran), "icmr": Bench(deck_icmr, measure_icmr),
+           "offset": Bench(deck_offset, measure_offset)}
 MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=30, full_samples=300, unit="copies")
