@@ -3,7 +3,7 @@ from pathlib import Path
 
 from kuwen.block import Block
 
-from . import benches, generator
+from . import benches, generator, layout
 
 BLOCK = Block(
     name="kuwen_comp",
@@ -11,4 +11,5 @@ BLOCK = Block(
     netlist=generator.write_netlist,
     benches=benches.BENCHES,
     mc=benches.MC,
+    layouts=(layout,),
 )

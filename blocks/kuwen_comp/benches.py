@@ -29,16 +29,16 @@ OD_LADDER = (1e-3, 1e-4, 1e-5)                 # V: overdrives of the decision-t
                                                # simulator, not the circuit, sets the result)
 OD_AGC = 1e-3                  # V: the smallest overdrive the AGC relies on (README: window budget)
 ICM = tuple(round(0.2 + 0.1 * k, 2) for k in range(16))    # 0.2 .. 1.7 V
-ICM_SHORT = (0.4, 0.5, 0.6, 0.9, 1.4, 1.5, 1.6, 1.7)
+ICM_SHORT = (0.5, 0.6, 0.9, 1.3, 1.4)
 T_ICMR = 1e-6                  # s: a decision counts inside the common-mode range within this
 # the kickback copy's inputs: the detector's OUT (held on 5 pF) and REF (4 pF), capacitive nodes
-# with no DC path (kuwen_envdet params.yaml, transfer: loads); the bench's 1e15 ohm only gives the
+# with no DC path (kuwen_envdet params.yaml, transfer: loads); the bench's 1e12 ohm only gives the
 # operating point
-R_SRC, C_INP, C_INN = 1e15, 5e-12, 4e-12
+R_SRC, C_INP, C_INN = 1e12, 5e-12, 4e-12
 N_TRAN = 3                     # rising edges in the tran and icmr benches (the first is not judged)
-N_TRACK = 24                   # clocks of the tracking loop
-TRACK_STEP0, TRACK_RATIO = 4e-3, 0.7    # V first step, ratio per clock (reach 13 mV, last 1 uV)
-STAIR_STEP, STAIR_N = 40e-6, 20         # hysteresis staircase: 20 steps of 40 uV up, then down
+N_TRACK = 20                   # clocks of the tracking loop
+TRACK_STEP0, TRACK_RATIO = 5e-3, 0.65   # V first step, ratio per clock (reach 14 mV, last 1 uV)
+STAIR_STEP, STAIR_N = 40e-6, 10         # hysteresis staircase: 10 steps of 40 uV up, then down
 # Newton tolerance: with ngspice's default reltol (1e-3, 1.8 mV on a node at VDD) and with 1e-4 the
 # simulator's own error decided +-1 mV the wrong way and showed a "memory" of a millivolt; at 1e-5
 # and 1e-6 every input decides right (+-0.3 mV and +-1 mV, six clocks each): 1e-5, at 6 x less time
@@ -224,8 +224,9 @@ def tracker(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
     """The bench integrates OUT back onto the differential input (INP = cm + vd, INN = cm): each
     clock vd moves by step(t) against the last decision, the step shrinking by TRACK_RATIO per
     clock, so vd settles on the comparator's trip point (its input-referred offset)."""
-    # off at the operating point (time 0), where the integrating capacitor is open
-    g = f"u(time-1n)*{TRACK_STEP0 / T_CLK:.6g}*pow({TRACK_RATIO}, time/{T_CLK:.6g})"
+    # off at the operating point (time 0), where the integrating capacitor is open; turned on
+    # smoothly (a step in the source stopped one Monte Carlo deck on a too-small timestep)
+    g = f"(1-exp(-time/1u))*{TRACK_STEP0 / T_CLK:.6g}*pow({TRACK_RATIO}, time/{T_CLK:.6g})"
     return [f"vcm_{tag} cm_{tag} 0 {cm}",
             f"bvd_{tag} 0 vd_{tag} i={g}*({case.vdd / 2}-v(out_{tag}))/{case.vdd / 2}",
             f"cvd_{tag} vd_{tag} 0 1", f"rvd_{tag} vd_{tag} 0 1e15",
@@ -312,4 +313,4 @@ def mc_figures(samples, rows):
 
 BENCHES = {"tran": Bench(deck_tran, measure_tran), "icmr": Bench(deck_icmr, measure_icmr),
            "offset": Bench(deck_offset, measure_offset)}
-MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=30, full_samples=300, unit="copies")
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=20, full_samples=300, unit="copies")

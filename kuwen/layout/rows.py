@@ -114,13 +114,16 @@ def _assign_tracks(intervals):
     return out
 
 
-def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, trunks=(), label_nets=False) -> Layout:
+def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, trunks=(), label_nets=False,
+          balance=()) -> Layout:
     """rows: bottom to top. ports: pin names (nets). trunk_order_last: nets whose trunks go
     rightmost, in that order (the capacitor array's nets). cap: optional callable that draws the
     MiM array to the right of the trunks: cap(L, x0, y_top, trunk_x) -> None. trunks: nets that get a
     trunk even if they stay in one channel (devices drawn by `cap` join them there). label_nets:
     label every internal net on its first track (not a port), so an extraction keeps the
-    schematic's names (the benches set first guesses on them)."""
+    schematic's names (the benches set first guesses on them). balance: pairs of nets whose tracks
+    are drawn equally long in every channel both use (the span of the two together), so that a
+    differential circuit's two sides carry the same wiring capacitance."""
     L = Layout(cell)
     geo = devices.probe({(u.model, u.w, u.l) for r in rows for u in r.units})
     # horizontal placement: units left to right, GAP between tap rings
@@ -180,7 +183,16 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, tru
         for n in iv:
             if n in tx:
                 iv[n] = (iv[n][0], tx[n])
+        for a, b in balance:
+            if a in iv and b in iv:
+                iv[a] = iv[b] = (min(iv[a][0], iv[b][0]), max(iv[a][1], iv[b][1]))
         tr = _assign_tracks(iv)
+        # a balanced pair's risers all rise to the higher of its two tracks (the lower net's end
+        # as a stub above its via), so both sides carry equally long risers too
+        riser_top = {}
+        for a, b in balance:
+            if a in tr and b in tr:
+                riser_top[a] = riser_top[b] = tops[ri] + 200 + max(tr[a], tr[b]) * TRACK + TRACK // 2
         for n, k in tr.items():
             ty = tops[ri] + 200 + k * TRACK + TRACK // 2
             a, b = iv[n]
@@ -195,7 +207,7 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, tru
                 s[1] = ty if s[1] is None else max(s[1], ty)
             for _, net, x, py in pins:
                 if net == n:
-                    L.rect("metal2", x - RISER // 2, py - 40, x + RISER // 2, ty + 40)
+                    L.rect("metal2", x - RISER // 2, py - 40, x + RISER // 2, riser_top.get(n, ty) + 40)
                     L.sq("via2", x, ty, V2)
     for p in L.placed:
         _draw_unit(L, p)
