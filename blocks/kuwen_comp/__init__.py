@@ -3,7 +3,7 @@ from pathlib import Path
 
 from kuwen.block import Block
 
-from . import benches, generator, layout
+from . import benches, faults, generator, layout
 
 BLOCK = Block(
     name="kuwen_comp",
@@ -12,4 +12,5 @@ BLOCK = Block(
     benches=benches.BENCHES,
     mc=benches.MC,
     layouts=(layout,),
+    faults=faults.faults,
 )

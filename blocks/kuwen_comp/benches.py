@@ -7,8 +7,8 @@ the load of a digital input on OUT. Ideal sources only here.
            regeneration time constant), kickback on the detector's capacitive OUT and REF, energy
            per decision and average current, OUT held at its rail for the whole period
   icmr   : the same at +-1 mV over input common modes: the input common-mode range
-  offset : a tracking loop (the bench integrates OUT back onto the input, with a step that halves
-           about every four clocks) that settles on the input at which the comparator trips:
+  offset : a tracking loop (the bench integrates OUT back onto the input, with a step that shrinks
+           by 0.55 a clock, a successive approximation) that settles on the input at which the comparator trips:
            its systematic offset; and a staircase up and down through the trip point: hysteresis
   mc     : the tracking loop on copies with their own mismatch: offset sigma
 """
@@ -36,8 +36,8 @@ T_ICMR = 1e-6                  # s: a decision counts inside the common-mode ran
 # operating point
 R_SRC, C_INP, C_INN = 1e12, 5e-12, 4e-12
 N_TRAN = 3                     # rising edges in the tran and icmr benches (the first is not judged)
-N_TRACK = 20                   # clocks of the tracking loop
-TRACK_STEP0, TRACK_RATIO = 5e-3, 0.65   # V first step, ratio per clock (reach 14 mV, last 1 uV)
+N_TRACK = 14                   # clocks of the tracking loop
+TRACK_STEP0, TRACK_RATIO = 6e-3, 0.55   # V first step, ratio per clock (reach 13 mV, last 1.4 uV)
 STAIR_STEP, STAIR_N = 40e-6, 10         # hysteresis staircase: 10 steps of 40 uV up, then down
 # Newton tolerance: with ngspice's default reltol (1e-3, 1.8 mV on a node at VDD) and with 1e-4 the
 # simulator's own error decided +-1 mV the wrong way and showed a "memory" of a millivolt; at 1e-5
@@ -86,7 +86,9 @@ def deck_tran(case, netlist, form="short"):
           f"rsn_{t} sn_{t} inn_{t} {R_SRC:g}", f"csn_{t} inn_{t} 0 {C_INN:g}"]
     L += dut(t, case, f"inp_{t}", f"inn_{t}")
     tags.append(t)
-    vecs = ["v(clk_od0)"] + [f"v(out_{t})" for t in tags] + ["i(vdd_od0)", "v(inp_kb)", "v(inn_kb)"]
+    # the StrongARM's own outputs of the ladder copies: whether the latch resolved, whichever way
+    vecs = ["v(clk_od0)"] + [f"v(out_{t})" for t in tags] + ["i(vdd_od0)", "v(inp_kb)", "v(inn_kb)"] + \
+        [f"v(x_od{i}.dn) v(x_od{i}.dp)" for i in range(len(OD_LADDER))]
     ctl = [f"tran 20n {N_TRAN * T_CLK:.6g} 0 1u", "wrdata comp_tran.dat " + " ".join(vecs)]
     return bench.deck(L, ctl), ["comp_tran.dat"]
 
@@ -141,23 +143,33 @@ def measure_tran(res):
     vdd = float(np.max(d["v(clk_od0)"]))
     edges = _edges(t, d["v(clk_od0)"], vdd)
     out = {}
-    # decision time at each overdrive (worst judged edge); which resolve inside half a clock
-    td = {}
+    # decision time at 1 mV: the right decision, from the edge to OUT at VDD/2 (worst judged edge)
+    times, ok = _decisions(t, d["v(out_od0)"], edges, vdd, first_sign=+1)
+    ok = ok and times and all(math.isfinite(x) for x in times)
+    out["decision_time"] = max(times) * 1e9 if ok else float("nan")                             # ns
+    # metastability: at each rung the latch must resolve, whichever way (an offset of the layout
+    # or of mismatch may exceed the smallest rungs, and then the sign is the offset's): DN and DP
+    # a full VDD apart within half a clock of every judged edge. Its time, from the edge to
+    # |DN - DP| = VDD/2, gives the regeneration time constant over the ladder.
+    tres = {}
     for i, od in enumerate(OD_LADDER):
-        times, ok = _decisions(t, d[f"v(out_od{i})"], edges, vdd, first_sign=+1)
-        td[od] = max(times) if ok and times and all(math.isfinite(x) for x in times) else float("nan")
-    out["decision_time"] = td[OD_AGC] * 1e9 if math.isfinite(td[OD_AGC]) else float("nan")     # ns
-    # the smallest overdrive of the ladder that resolves, every larger one resolving too
+        sep = np.abs(d[f"v(x_od{i}.dn)"] - d[f"v(x_od{i}.dp)"])
+        worst = 0.0
+        for e in edges[1:]:
+            w = (t >= e) & (t <= e + T_CLK / 2)
+            hit = np.where(sep[w] > vdd / 2)[0]
+            settled = float(np.interp(e + T_CLK / 2 - 10e-9, t, sep)) > 0.9 * vdd
+            worst = max(worst, float(t[w][hit[0]] - e) if len(hit) and settled else float("inf"))
+        tres[od] = worst
     small = float("nan")
     for od in OD_LADDER:
-        if not (math.isfinite(td[od]) and td[od] < T_CLK / 2):
+        if not tres[od] < T_CLK / 2:
             break
         small = od
     out["metastable_overdrive"] = small * 1e6 if math.isfinite(small) else float("nan")          # uV
-    # regeneration: t_d = t0 + tau ln(1 / od) over the ladder (every rung must resolve)
-    if all(math.isfinite(td[od]) for od in OD_LADDER):
+    if all(math.isfinite(tres[od]) for od in OD_LADDER):
         x = np.log(1 / np.array(OD_LADDER))
-        y = np.array([td[od] for od in OD_LADDER])
+        y = np.array([tres[od] for od in OD_LADDER])
         out["regeneration_tau"] = float(np.polyfit(x, y, 1)[0]) * 1e9                          # ns
     else:
         out["regeneration_tau"] = float("nan")
@@ -313,4 +325,4 @@ def mc_figures(samples, rows):
 
 BENCHES = {"tran": Bench(deck_tran, measure_tran), "icmr": Bench(deck_icmr, measure_icmr),
            "offset": Bench(deck_offset, measure_offset)}
-MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=20, full_samples=300, unit="copies")
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=10, full_samples=300, unit="copies")

@@ -1,0 +1,80 @@
+"""kuwen_comp (the StrongARM comparator of the slicer and the AGC): its sign-off at the CI cases
+with a small Monte Carlo, its layout through both DRC decks, LVS, R+C extraction and the same
+benches on the extracted netlist. Its planted faults run in `make faults` (test_postlayout)."""
+import math
+
+import numpy as np
+import pytest
+
+from blocks.kuwen_comp import benches
+from kuwen import block, cases, signoff, spec
+from kuwen.layout import drc, lvs
+
+COMP = block.get("kuwen_comp")
+ROWS = {r["name"]: r for r in COMP.spec()["rows"]}
+# the one row that fails its limit (on OPEN.md through make signoff): the Monte Carlo offset
+# sigma, 2.4 mV against the 1.2 mV the window budget allows (README)
+OPEN_ROWS = {"offset_sigma"}
+
+
+@pytest.fixture(scope="module")
+def ci_signoff():
+    return signoff.run(COMP, "schematic", cases.CI, "short", COMP.mc.ci_samples, 1,
+                       name="schematic_kuwen_comp_ci")
+
+
+def test_every_row_is_measured_at_every_ci_case(ci_signoff):
+    res, recs, rc = ci_signoff
+    assert {r["row"] for r in recs} == set(ROWS)
+    for row, r in ROWS.items():
+        if r["corners"] in ("mc", ["layout"]):
+            continue
+        got = {x["corner"].split(" ")[0] for x in recs if x["row"] == row}
+        assert got == {"tt_27", "ss_85", "ff_-20"}, row
+        assert all(x["value"] is not None and math.isfinite(x["value"]) for x in recs if x["row"] == row), row
+    assert rc == (1 if any(r["passed"] is False for r in recs) else 0)
+
+
+def test_decides_right_and_forgets_the_last_decision(ci_signoff):
+    """At every CI case: 1 mV decided the right way within its limit each clock, 10 uV resolved
+    within half a clock, no systematic offset or hysteresis beyond their rows, OUT at its rail."""
+    _, recs, _ = ci_signoff
+    bad = sorted((r["row"], r["corner"]) for r in recs if r["passed"] is False and r["row"] not in OPEN_ROWS)
+    assert not bad, bad
+    mc = [r for r in recs if r["row"] == "offset_sigma"]
+    assert len(mc) == 1 and 0.5 < mc[0]["value"] < 10, mc
+
+
+def test_a_comparator_that_does_not_decide_fails_its_rows():
+    """Synthetic waveforms: an OUT that never leaves VSS reads no decision time and fails the row;
+    one that toggles 12 ns after each edge reads 12 ns."""
+    t = np.linspace(0, benches.N_TRAN * benches.T_CLK, 200001)
+    clk = np.where((t % benches.T_CLK) >= benches.T_CLK / 2, 1.8, 0.0)
+    edges = benches._edges(t, clk, 1.8)
+    times, ok = benches._decisions(t, np.zeros_like(t), edges, 1.8, first_sign=+1)
+    assert not ok and not spec.judge(ROWS["decision_time"], max(times) * 1e9)[0]
+    k = np.floor((t - benches.T_CLK / 2 - 12e-9) / benches.T_CLK)
+    out = np.where((k >= 0) & (k % 2 == 0), 1.8, 0.0)
+    out[t < benches.T_CLK / 2] = 1.8
+    times, ok = benches._decisions(t, out, edges, 1.8, first_sign=+1)
+    assert ok and all(abs(x - 12e-9) < 2e-9 for x in times), times
+
+
+def test_layout_is_clean_matches_and_meets_its_spec_extracted():
+    """Both DRC decks 0, LVS unique with sizes, R+C extraction, and the benches at tt 27 C on the
+    extracted netlist: every row passes, the systematic offset of the wiring included."""
+    from kuwen.layout import flow
+    assert flow.main(["layout", "--block", "kuwen_comp"]) == 0
+    mod = COMP.top_cell
+    gds = mod.build()["gds"]
+    r = drc.run(gds, mod.CELL)
+    assert (r["magic"], r["klayout"]) == (0, 0), r
+    r = lvs.run(gds, mod.CELL, mod.schematic_netlist())
+    assert r["match"], r["report"]
+    assert flow.main(["pex", "--block", "kuwen_comp"]) == 0
+    net = signoff.PEXDIR / "kuwen_comp.rcx.spice"
+    res, recs, rc = signoff.run(COMP, "rcx_ci", cases.TT, "short", 0, 1, net, name="rcx_ci_kuwen_comp_tt")
+    assert {r["row"] for r in recs} == set(ROWS) - {"offset_sigma"}
+    bad = [(r["row"], r["value"]) for r in recs if not r["passed"]]
+    assert not bad and rc == 0, bad
+    assert abs(res["cases"]["tt_27"]["offset_systematic"]) < ROWS["offset_systematic"]["limit"]["max"]
