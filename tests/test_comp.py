@@ -12,9 +12,10 @@ from kuwen.layout import drc, lvs
 
 COMP = block.get("kuwen_comp")
 ROWS = {r["name"]: r for r in COMP.spec()["rows"]}
-# the one row that fails its limit (on OPEN.md through make signoff): the Monte Carlo offset
-# sigma, 2.4 mV against the 1.2 mV the window budget allows (README)
-OPEN_ROWS = {"offset_sigma"}
+# rows that fail their limits (on OPEN.md through make signoff, README): the thresholds' PTAT drift
+# at ss 85 C and ff -20 C, the thresholds' mismatch spread and with it the window error; the
+# comparator's offset sigma lies at its limit (0.9-2.4 mV against 1.2 mV over different draws)
+OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma"}
 
 
 @pytest.fixture(scope="module")
@@ -43,6 +44,8 @@ def test_decides_right_and_forgets_the_last_decision(ci_signoff):
     assert not bad, bad
     mc = [r for r in recs if r["row"] == "offset_sigma"]
     assert len(mc) == 1 and 0.5 < mc[0]["value"] < 10, mc
+    tt = {r["row"]: r for r in recs if r["corner"] == "tt_27"}
+    assert tt["threshold_high"]["passed"] and tt["threshold_low"]["passed"]
 
 
 def test_a_comparator_that_does_not_decide_fails_its_rows():

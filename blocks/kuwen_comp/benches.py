@@ -10,7 +10,11 @@ the load of a digital input on OUT. Ideal sources only here.
   offset : a tracking loop (the bench integrates OUT back onto the input, with a step that shrinks
            by 0.55 a clock, a successive approximation) that settles on the input at which the comparator trips:
            its systematic offset; and a staircase up and down through the trip point: hysteresis
-  mc     : the tracking loop on copies with their own mismatch: offset sigma
+  ref    : kuwen_compref at its operating point: the thresholds VTH and VTL above REF, the
+           buffered mid-level VTM, the current drawn from REF, the supply; IREF from the tile's
+           PTAT as the bench emulates it (below)
+  mc     : the tracking loop on copies with their own mismatch: offset sigma; and copies of
+           kuwen_compref: the thresholds' spread
 """
 import math
 
@@ -43,6 +47,67 @@ STAIR_STEP, STAIR_N = 40e-6, 10         # hysteresis staircase: 10 steps of 40 u
 # simulator's own error decided +-1 mV the wrong way and showed a "memory" of a millivolt; at 1e-5
 # and 1e-6 every input decides right (+-0.3 mV and +-1 mV, six clocks each): 1e-5, at 6 x less time
 OPTIONS = ".option reltol=1e-5"
+
+
+# ---- the reference string ---------------------------------------------------------------------
+REF_LEVEL = 0.95               # V: the detector's REF (the stage's output common mode, 0.9-0.97 V)
+WINDOW_V = 0.25                # V: OUT - REF at 0.5 Vpp (k = 1, kuwen_envdet transfer)
+IREF_RATIO = 0.1               # IREF / the PTAT core's current: the tile's copy at W 0.8 / L 8 of its 8 / 8
+
+
+def ptat_iref(tag, case, node):
+    """IREF as the tile makes it: the PTAT core's current VT ln 8 / R through the core's own kit
+    resistor (kuwen_ptat params: res_xhigh_po 0.35 x 14 um), an ideal delta-VBE across it, copied
+    by IREF_RATIO into `node`. The resistor's temperature coefficient is the kit's, as in the core."""
+    from blocks.kuwen_ptat import generator as ptat_gen
+    r = ptat_gen.load_params()["r"]
+    return [f"bdv_{tag} dv_{tag} 0 v=8.617333e-5*(temper+273.15)*log(8)",
+            f"xrp_{tag} dv_{tag} rq_{tag} 0 sky130_fd_pr__res_xhigh_po w={r['w']} l={r['l']}",
+            f"vrq_{tag} rq_{tag} 0 0",
+            f"f_{tag} vdd_{tag} {node} vrq_{tag} {IREF_RATIO}"]
+
+
+def reference_netlist(netlist):
+    """The reference cell beside the comparator's netlist: the same file (the schematic holds both
+    cells), or for an extracted comparator the reference string extracted beside it
+    (build/pex/kuwen_compref.rcx.spice, make pex)."""
+    from pathlib import Path
+    netlist = Path(netlist)
+    if ".subckt kuwen_compref" in netlist.read_text().lower():
+        return []
+    sib = netlist.with_name("kuwen_compref" + netlist.name[len("kuwen_comp"):])
+    if not sib.is_file():
+        from kuwen.pdk import SetupError
+        raise SetupError(f"{sib} missing: the reference string is extracted beside the comparator (make pex)")
+    return [f".include {sib}"]
+
+
+def reference_copy(tag, case, ref=REF_LEVEL):
+    """kuwen_compref with IREF and the string current (2 IREF, into VTH) from the PTAT emulator."""
+    return bench.supply(tag, case) + ptat_iref(tag, case, f"ir_{tag}") + [
+        f"fs_{tag} vdd_{tag} th_{tag} vrq_{tag} {2 * IREF_RATIO}",
+        f"vref_{tag} rf_{tag} 0 {ref}",
+        f"xr_{tag} vdd_{tag} vss_{tag} ir_{tag} rf_{tag} th_{tag} tl_{tag} tm_{tag} kuwen_compref"]
+
+
+def deck_ref(case, netlist, form="short"):
+    L = header("compref op", case, netlist) + reference_netlist(netlist) + reference_copy("r", case)
+    ctl = ["op", "let vth = v(th_r) - v(rf_r)", "let vtl = v(tl_r) - v(rf_r)", "let vtm = v(tm_r) - v(rf_r)",
+           "let iref = -i(vref_r)", "let idd = -i(vdd_r)",
+           "wrdata comp_ref.dat vth vtl vtm iref idd"]
+    return bench.deck(L, ctl), ["comp_ref.dat"]
+
+
+def measure_ref(res):
+    d = res["comp_ref.dat"]
+    g = lambda k: float(d[k][0])
+    return {"threshold_high": 20 * math.log10(g("vth") / WINDOW_V) if g("vth") > 0 else float("nan"),   # dB
+            "threshold_low": 20 * math.log10(g("vtl") / WINDOW_V) if g("vtl") > 0 else float("nan"),     # dB
+            "slicer_level_error": g("vtm") * 1e3,                                                        # mV
+            "ref_current": abs(g("iref")) * 1e12,                                                        # pA
+            # from VDD: the cell's own draw and the tile's copies IREF and 2 IREF (the bench's
+            # current-controlled sources draw them from the copy's VDD, as the tile's PMOS do)
+            "ref_supply_current": g("idd") * 1e9}                                                        # nA
 
 
 def icm_list(form):
@@ -295,20 +360,27 @@ def measure_offset(res):
 # ---- Monte Carlo ------------------------------------------------------------------------------
 
 def deck_mc(case, netlist, n, seed):
-    L = header(f"comp mc seed {seed}", case, netlist, seed=seed) + [OPTIONS]
+    L = header(f"comp mc seed {seed}", case, netlist, seed=seed) + reference_netlist(netlist) + [OPTIONS]
     for k in range(n):
-        L += tracker(f"m{k}", case)
+        L += tracker(f"m{k}", case) + reference_copy(f"q{k}", case)
     tstop = (N_TRACK + 0.5) * T_CLK
-    ctl = [f"tran 50n {tstop:.6g} 0 1u",
+    ctl = ["op"] + [f"let tl{k} = v(tl_q{k}) - v(rf_q{k})\nlet th{k} = v(th_q{k}) - v(rf_q{k})\n"
+                    f"let tm{k} = v(tm_q{k}) - v(rf_q{k})" for k in range(n)] + [
+           "wrdata comp_ref_mc.dat " + " ".join(f"tl{k} th{k} tm{k}" for k in range(n)),
+           f"tran 50n {tstop:.6g} 0 1u",
            "wrdata comp_mc.dat v(clk_m0) " + " ".join(f"v(vd_m{k})" for k in range(n))]
-    return bench.deck(L, ctl), ["comp_mc.dat"]
+    return bench.deck(L, ctl), ["comp_mc.dat", "comp_ref_mc.dat"]
 
 
 def measure_mc(res, n):
     d = res["comp_mc.dat"]
     vdd = float(np.max(d["v(clk_m0)"]))
+    r = res["comp_ref_mc.dat"]
     return {"offset_mV": [tracked_offset(d["time"], d[f"v(vd_m{k})"], d["v(clk_m0)"], vdd) * 1e3
-                          for k in range(n)]}
+                          for k in range(n)],
+            "vtl_mV": [float(r[f"tl{k}"][0]) * 1e3 for k in range(n)],
+            "vth_mV": [float(r[f"th{k}"][0]) * 1e3 for k in range(n)],
+            "vtm_mV": [float(r[f"tm{k}"][0]) * 1e3 for k in range(n)]}
 
 
 def mc_figures(samples, rows):
@@ -320,9 +392,20 @@ def mc_figures(samples, rows):
     stats = dict(mean=float(off.mean()), sigma=sd, worst=float(np.abs(off).max()))
     if "offset_sigma" in rows:
         out.append(("offset_sigma", sd, stats))
+    vtl = np.array(samples.get("vtl_mV", []))
+    if "threshold_sigma" in rows and len(vtl) > 1:
+        s = float(vtl.std(ddof=1))
+        out.append(("threshold_sigma", s, dict(mean=float(vtl.mean()), sigma=s,
+                                                worst=float(np.abs(vtl - vtl.mean()).max()))))
+    if "window_error" in rows and len(vtl) > 1:
+        # the lower threshold's 3-sigma error as seen by the AGC: comparator offset and the
+        # threshold's own spread, independent, at the threshold's nominal level
+        s3 = 3 * math.hypot(sd, float(vtl.std(ddof=1)))
+        out.append(("window_error", 20 * math.log10(1 + s3 / float(vtl.mean())),
+                    dict(mean=float(vtl.mean()), sigma=s3 / 3, worst=s3)))
     return out
 
 
 BENCHES = {"tran": Bench(deck_tran, measure_tran), "icmr": Bench(deck_icmr, measure_icmr),
-           "offset": Bench(deck_offset, measure_offset)}
+           "offset": Bench(deck_offset, measure_offset), "ref": Bench(deck_ref, measure_ref)}
 MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=10, full_samples=300, unit="copies")

@@ -70,6 +70,43 @@ def comparator(p: dict) -> h.Module:
     return b.m
 
 
+REF_PORTS = ("VDD", "VSS", "IREF", "REF", "VTH", "VTL", "VTM")
+
+
+def reference(p: dict) -> h.Module:
+    """kuwen_compref VDD VSS IREF REF VTH VTL VTM: the comparators' thresholds on top of the
+    detector's zero-signal replica REF, which may carry no DC current (kuwen_envdet contract).
+
+    A 5-transistor OTA in unity gain buffers REF onto VTM (the slicer's mid-level). A string of
+    res_xhigh_po units stands on VTM: VTL = VTM + 3 Ru I, VTH = VTM + 4 Ru I. I is a PTAT copy from
+    the tile's kuwen_ptat (2 x IREF) sourced straight into VTH, the string's top (no mirror of this
+    cell between it and the string); an NMOS copy of IREF (x2 = ISTR) sinks the same current out of VTM, so the OTA carries
+    only the copies' mismatch, not the string current. I Ru is VT ln 8 times a resistor ratio:
+    PTAT (README, temperature)."""
+    r = p["reference"]
+    d = r["devices"]
+    b = ModuleBuilder("kuwen_compref", REF_PORTS)
+    # bias: IREF into the diode; copies sink the string current at VTM and bias the OTA's tail
+    b.mos("MRB", d["MRB"], "IREF", "IREF", "VSS", "VSS")
+    b.mos("MRS", d["MRS"], "VTM", "IREF", "VSS", "VSS")
+    b.mos("MRT", d["MRT"], "ot", "IREF", "VSS", "VSS")
+    # OTA: REF on MA1, VTM fed back on MA2; the mirror's copy drives VTM
+    b.mos("MA1", d["MA"], "om", "REF", "ot", "VSS")
+    b.mos("MA2", d["MA"], "VTM", "VTM", "ot", "VSS")
+    b.mos("MM1", d["MM"], "om", "om", "VDD", "VDD")
+    b.mos("MM2", d["MM"], "VTM", "om", "VDD", "VDD")
+    # string: units of one size, so the thresholds' ratio (3 : 4) is a count of equal units
+    nodes = ["VTM"] + [f"s{k}" for k in range(1, r["units_low"])] + ["VTL"]
+    nodes += [f"s{k}" for k in range(r["units_low"] + 1, r["units_low"] + r["units_high"])] + ["VTH"]
+    for k in range(len(nodes) - 1):
+        b.res(f"RU{k}", nodes[k + 1], nodes[k], r["unit_r"]["w"], r["unit_r"]["l"])
+    return b.m
+
+
 def write_netlist(path=NET) -> Path:
-    check_kit_only(netlist(comparator(load_params()), path), path)
+    """Both cells in one file: the comparator and the reference string."""
+    p = load_params()
+    text = netlist(comparator(p), path) + netlist(reference(p), path.with_name("kuwen_compref.spice"))
+    path.write_text(text)
+    check_kit_only(text, path)
     return path
