@@ -3,7 +3,7 @@ from pathlib import Path
 
 from kuwen.block import Block
 
-from . import benches, faults, generator, layout
+from . import benches, compref_layout, faults, generator, layout
 
 BLOCK = Block(
     name="kuwen_comp",
@@ -11,6 +11,6 @@ BLOCK = Block(
     netlist=generator.write_netlist,
     benches=benches.BENCHES,
     mc=benches.MC,
-    layouts=(layout,),
+    layouts=(layout, compref_layout),
     faults=faults.faults,
 )
