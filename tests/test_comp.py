@@ -55,7 +55,8 @@ def test_a_comparator_that_does_not_decide_fails_its_rows():
     clk = np.where((t % benches.T_CLK) >= benches.T_CLK / 2, 1.8, 0.0)
     edges = benches._edges(t, clk, 1.8)
     times, ok = benches._decisions(t, np.zeros_like(t), edges, 1.8, first_sign=+1)
-    assert not ok and not spec.judge(ROWS["decision_time"], max(times) * 1e9)[0]
+    assert not ok and any(math.isnan(x) for x in times)
+    assert not spec.judge(ROWS["decision_time"], float("nan"))[0]
     k = np.floor((t - benches.T_CLK / 2 - 12e-9) / benches.T_CLK)
     out = np.where((k >= 0) & (k % 2 == 0), 1.8, 0.0)
     out[t < benches.T_CLK / 2] = 1.8
@@ -64,20 +65,25 @@ def test_a_comparator_that_does_not_decide_fails_its_rows():
 
 
 def test_layout_is_clean_matches_and_meets_its_spec_extracted():
-    """Both DRC decks 0, LVS unique with sizes, R+C extraction, and the benches at tt 27 C on the
-    extracted netlist: every row passes, the systematic offset of the wiring included."""
+    """Both cells (the comparator and the reference string): both DRC decks 0, LVS unique with
+    sizes, the string's units' lengths through the round trip; R+C extraction, and the benches at
+    tt 27 C on the extracted netlists: every row passes, the wiring's systematic offset included."""
     from kuwen.layout import flow
     assert flow.main(["layout", "--block", "kuwen_comp"]) == 0
-    mod = COMP.top_cell
-    gds = mod.build()["gds"]
-    r = drc.run(gds, mod.CELL)
-    assert (r["magic"], r["klayout"]) == (0, 0), r
-    r = lvs.run(gds, mod.CELL, mod.schematic_netlist())
-    assert r["match"], r["report"]
+    for mod in COMP.layouts:
+        gds = mod.build()["gds"]
+        r = drc.run(gds, mod.CELL)
+        assert (r["magic"], r["klayout"]) == (0, 0), (mod.CELL, r)
+        r = lvs.run(gds, mod.CELL, mod.schematic_netlist())
+        assert r["match"], r["report"]
+        if hasattr(mod, "check_round_trip"):
+            text = open(r["extracted"]).read()
+            assert mod.check_round_trip(text) == []
+            assert mod.check_round_trip(text.replace(" l=95", " l=96")) != []
     assert flow.main(["pex", "--block", "kuwen_comp"]) == 0
     net = signoff.PEXDIR / "kuwen_comp.rcx.spice"
     res, recs, rc = signoff.run(COMP, "rcx_ci", cases.TT, "short", 0, 1, net, name="rcx_ci_kuwen_comp_tt")
-    assert {r["row"] for r in recs} == set(ROWS) - {"offset_sigma"}
+    assert {r["row"] for r in recs} == {n for n, r in ROWS.items() if r["bench"] != "mc"}
     bad = [(r["row"], r["value"]) for r in recs if not r["passed"]]
     assert not bad and rc == 0, bad
     assert abs(res["cases"]["tt_27"]["offset_systematic"]) < ROWS["offset_systematic"]["limit"]["max"]

@@ -408,4 +408,5 @@ def mc_figures(samples, rows):
 
 BENCHES = {"tran": Bench(deck_tran, measure_tran), "icmr": Bench(deck_icmr, measure_icmr),
            "offset": Bench(deck_offset, measure_offset), "ref": Bench(deck_ref, measure_ref)}
-MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=10, full_samples=300, unit="copies")
+# five copies a deck: the CI sample (10) runs as two decks, one on each core
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=5, ci_samples=10, full_samples=300, unit="copies")
