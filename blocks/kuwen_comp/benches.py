@@ -5,12 +5,12 @@ the load of a digital input on OUT. Ideal sources only here.
   tran   : 16 kHz, the input's sign alternating every clock so that OUT toggles at each rising
            edge: decision time at the overdrive ladder (1 mV, 100 uV, 10 uV: metastability and the
            regeneration time constant), kickback on the detector's capacitive OUT and REF, energy
-           per decision and average current, OUT held at its rail for the whole period
-  icmr   : the same at +-1 mV over input common modes: the input common-mode range
+           per decision and average current, OUT held at its rail for the whole period; and
+           copies at +-1 mV over input common modes: the input common-mode range
   offset : a tracking loop (the bench integrates OUT back onto the input, with a step that shrinks
            by 0.55 a clock, a successive approximation) that settles on the input at which the comparator trips:
-           its systematic offset; and a staircase up and down through the trip point: hysteresis
-  ref    : kuwen_compref at its operating point: the thresholds VTH and VTL above REF, the
+           its systematic offset; a staircase up and down through the trip point: hysteresis;
+           and kuwen_compref at its operating point: the thresholds VTH and VTL above REF, the
            buffered mid-level VTM, the current drawn from REF, the supply; IREF from the tile's
            PTAT as the bench emulates it (below)
   mc     : the tracking loop on copies with their own mismatch: offset sigma; and copies of
@@ -35,10 +35,10 @@ OD_AGC = 1e-3                  # V: the smallest overdrive the AGC relies on (RE
 ICM = tuple(round(0.2 + 0.1 * k, 2) for k in range(16))    # 0.2 .. 1.7 V
 ICM_SHORT = (0.5, 0.6, 0.9, 1.3, 1.4)
 T_ICMR = 1e-6                  # s: a decision counts inside the common-mode range within this
-# the kickback copy's inputs: the detector's OUT (held on 5 pF) and REF (4 pF), capacitive nodes
+# the kickback copy's inputs: the detector's OUT (held on 6 pF) and REF (4 pF), capacitive nodes
 # with no DC path (kuwen_envdet params.yaml, transfer: loads); the bench's 1e12 ohm only gives the
 # operating point
-R_SRC, C_INP, C_INN = 1e12, 5e-12, 4e-12
+R_SRC, C_INP, C_INN = 1e12, 6e-12, 4e-12
 N_TRAN = 3                     # rising edges in the tran and icmr benches (the first is not judged)
 N_TRACK = 14                   # clocks of the tracking loop
 TRACK_STEP0, TRACK_RATIO = 6e-3, 0.55   # V first step, ratio per clock (reach 13 mV, last 1.4 uV)
@@ -90,12 +90,8 @@ def reference_copy(tag, case, ref=REF_LEVEL):
         f"xr_{tag} vdd_{tag} vss_{tag} ir_{tag} rf_{tag} th_{tag} tl_{tag} tm_{tag} kuwen_compref"]
 
 
-def deck_ref(case, netlist, form="short"):
-    L = header("compref op", case, netlist) + reference_netlist(netlist) + reference_copy("r", case)
-    ctl = ["op", "let vth = v(th_r) - v(rf_r)", "let vtl = v(tl_r) - v(rf_r)", "let vtm = v(tm_r) - v(rf_r)",
-           "let iref = -i(vref_r)", "let idd = -i(vdd_r)",
-           "wrdata comp_ref.dat vth vtl vtm iref idd"]
-    return bench.deck(L, ctl), ["comp_ref.dat"]
+REF_OP = ["op", "let vth = v(th_r) - v(rf_r)", "let vtl = v(tl_r) - v(rf_r)", "let vtm = v(tm_r) - v(rf_r)",
+          "let iref = -i(vref_r)", "let idd = -i(vdd_r)", "wrdata comp_ref.dat vth vtl vtm iref idd"]
 
 
 def measure_ref(res):
@@ -154,19 +150,19 @@ def deck_tran(case, netlist, form="short"):
     # the StrongARM's own outputs of the ladder copies: whether the latch resolved, whichever way
     vecs = ["v(clk_od0)"] + [f"v(out_{t})" for t in tags] + ["i(vdd_od0)", "v(inp_kb)", "v(inn_kb)"] + \
         [f"v(x_od{i}.dn) v(x_od{i}.dp)" for i in range(len(OD_LADDER))]
-    ctl = [f"tran 20n {N_TRAN * T_CLK:.6g} 0 1u", "wrdata comp_tran.dat " + " ".join(vecs)]
-    return bench.deck(L, ctl), ["comp_tran.dat"]
+    L, icm_vecs = icmr_copies(L, case, form)
+    ctl = [f"tran 20n {N_TRAN * T_CLK:.6g} 0 1u", "wrdata comp_tran.dat " + " ".join(vecs),
+           "wrdata comp_icmr.dat " + " ".join(icm_vecs)]
+    return bench.deck(L, ctl), ["comp_tran.dat", "comp_icmr.dat"]
 
 
-def deck_icmr(case, netlist, form="short"):
-    L = header("comp icmr", case, netlist) + [OPTIONS]
+def icmr_copies(L, case, form):
+    """The common-mode range copies (in the tran deck: one model load for both)."""
     for i, cm in enumerate(icm_list(form)):
         t = f"cm{i}"
         L += alternating(t, f"inp_{t}", cm, OD_AGC / 2) + alternating(t, f"inn_{t}", cm, -OD_AGC / 2)
         L += dut(t, case, f"inp_{t}", f"inn_{t}")
-    vecs = ["v(clk_cm0)"] + [f"v(out_cm{i})" for i in range(len(icm_list(form)))]
-    ctl = [f"tran 20n {N_TRAN * T_CLK:.6g} 0 1u", "wrdata comp_icmr.dat " + " ".join(vecs)]
-    return bench.deck(L, ctl), ["comp_icmr.dat"]
+    return L, ["v(clk_cm0)"] + [f"v(out_cm{i})" for i in range(len(icm_list(form)))]
 
 
 def _edges(t, clk, vdd):
@@ -203,6 +199,10 @@ def _decisions(t, out, edges, vdd, first_sign):
 
 
 def measure_tran(res):
+    return measure_ladder(res) | measure_icmr(res)
+
+
+def measure_ladder(res):
     d = res["comp_tran.dat"]
     t = d["time"]
     vdd = float(np.max(d["v(clk_od0)"]))
@@ -325,11 +325,13 @@ def staircase(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
 
 
 def deck_offset(case, netlist, form="short"):
-    L = header("comp offset", case, netlist) + [OPTIONS] + tracker("tr", case) + staircase("st", case)
+    """The tracking loop, the staircase, and kuwen_compref at its operating point (one model load)."""
+    L = header("comp offset", case, netlist) + reference_netlist(netlist) + [OPTIONS] + \
+        tracker("tr", case) + staircase("st", case) + reference_copy("r", case)
     tstop = (2 * STAIR_N + 1) * T_CLK
-    ctl = [f"tran 50n {tstop:.6g} 0 1u",
+    ctl = REF_OP + [f"tran 50n {tstop:.6g} 0 1u",
            "wrdata comp_offset.dat v(clk_tr) v(vd_tr) v(out_tr) v(inp_st) v(cm_st) v(out_st)"]
-    return bench.deck(L, ctl), ["comp_offset.dat"]
+    return bench.deck(L, ctl), ["comp_offset.dat", "comp_ref.dat"]
 
 
 def tracked_offset(t, vd, clk, vdd, ncycles=N_TRACK):
@@ -340,6 +342,10 @@ def tracked_offset(t, vd, clk, vdd, ncycles=N_TRACK):
 
 
 def measure_offset(res):
+    return measure_tracking(res) | measure_ref(res)
+
+
+def measure_tracking(res):
     d = res["comp_offset.dat"]
     t = d["time"]
     vdd = float(np.max(d["v(clk_tr)"]))
@@ -406,7 +412,6 @@ def mc_figures(samples, rows):
     return out
 
 
-BENCHES = {"tran": Bench(deck_tran, measure_tran), "icmr": Bench(deck_icmr, measure_icmr),
-           "offset": Bench(deck_offset, measure_offset), "ref": Bench(deck_ref, measure_ref)}
+BENCHES = {"tran": Bench(deck_tran, measure_tran), "offset": Bench(deck_offset, measure_offset)}
 # five copies a deck: the CI sample (10) runs as two decks, one on each core
 MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=5, ci_samples=10, full_samples=300, unit="copies")

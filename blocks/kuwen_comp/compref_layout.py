@@ -9,7 +9,7 @@ tops of RU2 and RU3 (VTL); VTM at RU0's bottom, VTH at RU3's. Each reaches its t
 bar below the units. The units are equal, so the thresholds' ratio is a count (3 : 4).
 
 Pins: VDD VSS IREF REF VTH VTL VTM on metal4, the top ends of their trunks, at the cell's top edge
-in the trunk column between the rows and the string.
+(level with the string's top) in the trunk column between the rows and the string.
 """
 import io
 import re
@@ -133,6 +133,11 @@ def layout(m=None):
             lo = y_top if n in ("VTH", "VTL") else y
             s[0] = lo if s[0] is None else min(s[0], lo)
             s[1] = y if s[1] is None else max(s[1], y)
+        # every pin's trunk runs up to the string's top: all pins at the cell's top edge
+        y_edge = max(yts) + 300
+        for n in PINS:
+            if n in span and span[n][0] is not None:
+                span[n][1] = max(span[n][1], y_edge)
 
     return rows.build(CELL, floorplan(mos), list(PINS), cap=extra, trunks=("VTH", "VTL"), label_nets=True)
 

@@ -1,0 +1,121 @@
+# kuwen_comp
+
+The receiver's dynamic comparators (issue 16): a clocked StrongARM with a PMOS input pair, two
+skewed buffer inverters, a NAND SR latch and an output inverter (cell `kuwen_comp`, pins
+`VDD VSS CLK INP INN OUT`), and the thresholds they compare against (cell `kuwen_compref`, pins
+`VDD VSS IREF REF VTH VTL VTM`). OUT is 1 when INP > INN at CLK's rising edge and holds, rail to
+rail, until the next rising edge: a digital input as it is.
+
+**How the tile uses it.** Three `kuwen_comp` clocked together at 16 kHz by the digital block, and
+one `kuwen_compref` on the detector's REF (kuwen_envdet):
+
+| instance | INP | INN | OUT means |
+|---|---|---|---|
+| XSLICE | the stage's output (kuwen_envdet VIN) | VTM (REF, buffered) | the data bit |
+| XHI | kuwen_envdet OUT | VTH = REF + 0.2887 V | 1: amplitude above the window's upper threshold |
+| XLO | kuwen_envdet OUT | VTL = REF + 0.2165 V | 0: amplitude below the window's lower threshold |
+
+`kuwen_compref` takes two PTAT copies from the tile's `kuwen_ptat`: IREF (about 55 nA at 27 C, a
+W 0.8 / L 8 copy of its 8 / 8 mirror) into IREF, and twice that (W 1.6 / L 8) into VTH, the
+string's top. Why the references are a cell of this block and not of the tile: they are the
+comparators' thresholds, their accuracy is part of the comparators' window budget, and their
+benches and Monte Carlo run with the comparator's.
+
+**Pins for the tile.** Both cells: every pin on **metal4 at the cell's top edge**, the top end of
+its trunk (0.4 um wide, 0.9 um pitch) in the trunk column right of the MOS rows; the exact
+positions are the ports of the written `.mag` (`kuwen.layout.magic.cell_info`). `kuwen_comp` is
+0.0035 mm2 (the area row); `kuwen_compref` about 0.02 mm2, most of it the four 95 um resistors.
+
+| file | what it is |
+|---|---|
+| `spec.yaml` | decision time, metastability, regeneration, common-mode range, kickback, energy and current, OUT's levels, offset and hysteresis, thresholds, slicer level, REF's current, the references' current, Monte Carlo offset, threshold spread and window error, area |
+| `params.yaml` | sizes, each with its reason; the reference string |
+| `generator.py` | Hdl21 modules `kuwen_comp` and `kuwen_compref` (one netlist file) |
+| `benches.py` | decks `tran` (decisions, metastability, kickback, energy, common-mode range) and `offset` (tracking loop, staircase, the reference cell at its operating point), and the Monte Carlo |
+| `layout.py`, `compref_layout.py` | the two cells: MOS rows (kuwen/layout/rows.py), the string from the kit's res_xhigh_po generator |
+| `faults.py` | input pair unequal (offset row), MINN's gate opened in the layout (LVS) |
+
+`make -C blocks/kuwen_comp check`, `check-full`, `layout`, `drc`, `lvs`, `pex`, `postlayout`,
+`faults`, `datasheet`.
+
+## Hand analysis: which comparator
+
+The comparator decides at 16 kHz (a 31 us half clock for ns of work), on inputs that are the
+detector's capacitive nodes (OUT held on 6 pF by a peak detector's one-way charger, REF on 4 pF
+behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of nA.
+
+1. **StrongARM, not double-tail.** Speed is no constraint, so the double-tail's advantages (a
+   separate latch current, low-voltage operation) buy nothing, and it needs both clock phases into
+   two stages and twice the clocked nodes. The StrongARM draws no static current (after the
+   decision one side is at each rail), needs one clock (CLKB from one inverter), and its offset is
+   set by one pair. Its weakness, kickback, is handled by the pair's type (3).
+2. **Output held for the whole period.** The StrongARM's outputs return to VSS every reset; a NAND
+   SR latch holds the decision. Directly driven from DN and DP, the latch's gates load them with a
+   capacitance that depends on the held state (the series device's source floats or not), and the
+   comparator remembered: it alternated its decisions on a staircase, more than 1 mV of memory.
+   Two inverters between them, switching high (strong PMOS, weak NMOS), stay still while DN and DP
+   rise together and so present the same load every clock: hysteresis 0.00-0.04 mV (one 40 uV
+   step of the staircase) at the CI cases.
+3. **PMOS input pair: kickback that cannot ratchet.** A pair that conducts holds channel charge;
+   its gates give it up while the pair conducts (at and after the decision) and take it back at
+   reset. With an NMOS pair the inputs are pulled down during evaluation: on the detector's OUT,
+   whose charger restores any droop below VIN's peak while a one-bit lasts, that charge would be
+   added every clock and returned at reset as an overshoot, a ratchet of the whole kick (about 4 mV
+   with the 8/8 pair on 6 pF, 1.7 % of the lower threshold). A PMOS pair pushes the inputs up
+   instead; the charger never acts on a node above VIN, and a capacitive node returns exactly at
+   reset: the residual per clock is under 1.1 uV (the kickback_residual row), the excursion 25-27
+   mV on 4 pF (kickback_peak). On a resistive node the excursion would shift the mean by about
+   half of it; so no comparator input sits on REF: the slicer and the window comparators see VTM,
+   VTH and VTL, driven by the buffer and the string, and REF sees only the buffer's gate.
+4. **Sizes.** The pair (pfet_01v8_lvt 8 / 8 um) sets the offset: Monte Carlo sigma 3.9 mV at 4 / 4,
+   2.4 mV at 8 / 8, 1.75 mV at 12 / 12 (ten copies each); a 4x latch or 4x reset switches moved it
+   little. The standard-VT pfet matches better (1.7 mV at 8 / 8) but barely conducts at 0.9 V
+   common mode. The latch devices are short (1 / 0.2 um): with 2 / 1 um ones the latch's
+   gate-source capacitance coupled the faster drain into the opposite output and the comparator
+   decided inverted below 10 mV. 0.2 um, not 0.15 um, because the row placer needs 0.48 um between
+   a device's source and drain risers.
+5. **Simulation tolerance.** With ngspice's default reltol (1e-3) and with 1e-4 the simulator's own
+   error decided +-1 mV the wrong way and showed a millivolt of "memory"; at 1e-5 and 1e-6 every
+   input decides right, so the benches run at 1e-5. Below 10 uV of overdrive the simulator, not the
+   circuit, decides: the metastability ladder stops at 10 uV, and the regeneration time constant
+   (0.25-0.28 ns) gives the rest: a half clock holds 1e5 time constants.
+6. **Layout symmetry.** The StrongARM decides on the difference of its two sides' charging: 0.22 fF
+   more on one drain gave 1 mV of offset. `rows.build(balance=...)` draws the two nets of each
+   differential pair (x/y, dn/dp, sn/rn, q/qb) with equally long tracks and risers; the extracted
+   comparator's offset went from 9 mV to -0.17 mV.
+
+## The window budget and the references
+
+The AGC holds 0.5 Vpp +-2 dB at the stage's output, seen as OUT - REF = k Apk with k = 1 (kuwen_envdet
+contract): 0.199 / 0.250 / 0.315 V. The thresholds sit inside, at -1.25 dB and +1.25 dB:
+VTL - REF = 0.2165 V and VTH - REF = 0.2887 V, leaving 0.75 dB to each edge. Issue 16 gives
+detector, comparators and gain steps together about 0.5 dB. The detector takes 0.25 dB (its
+spec); this block's share:
+
+| error | at the lower threshold | row |
+|---|---|---|
+| comparator offset, 3 sigma | 1.2 mV sigma -> 0.15 dB | offset_sigma |
+| threshold spread (buffer, sink, string), 3 sigma | 0.8 mV sigma -> 0.1 dB | threshold_sigma |
+| both, 3 sigma together | <= 0.25 dB | window_error |
+| threshold systematic (buffer offset, unit length) | +-0.25 dB | threshold_high, threshold_low |
+
+`kuwen_compref`: a 5-transistor OTA (nfet_01v8_lvt 8 / 8 pair) in unity gain buffers REF onto VTM
+(REF sees a gate only: 0.0004 pA extracted). Four equal res_xhigh_po units (0.35 x 95 um) stand
+on VTM: VTL three units up, VTH four, so the thresholds' ratio (2.5 dB) is a count. The string's
+current, a PTAT copy, enters at VTH from the tile; an NMOS copy of IREF (x2) sinks the same current
+out of VTM, so the OTA carries only the copies' mismatch. The threshold is (VT ln 8) times a
+resistor ratio times the copy ratio.
+
+**What fails (OPEN).**
+- **The thresholds drift with temperature**: I Ru is PTAT, +-1.5 dB over -20..85 C
+  (threshold_high 2.68 dB at ss 85 C, -0.41 dB at ff -20 C against 1.0-1.5 dB). The detector's k
+  does not move with temperature, so the thresholds must not: the string needs a
+  temperature-independent current (a bandgap-style sum of the PTAT current and a VBE / R current,
+  as the kit's resistors all have positive temperature coefficients against the PTAT current's
+  +3300 ppm/K). Not built.
+- **The thresholds' mismatch spread** (threshold_sigma about 4 mV against 0.8 mV, Monte Carlo):
+  the string units' own mismatch (I Ru with a fixed current) and the buffer's offset (VTM - REF
+  sigma about 1.7 mV). Wider or more units (the kit's generator draws 0.35 um only) and a larger
+  buffer pair would cut it.
+- **The comparator's offset sigma** lies at its 1.2 mV limit: 0.9-2.4 mV over different ten-copy
+  draws; the full Monte Carlo (`make -C blocks/kuwen_comp mc`) decides it.
