@@ -21,6 +21,7 @@ from kuwen.layout.kit_devices import place_resistor, res_geometry
 from kuwen.layout.lvs import RES
 
 from . import generator as comp_gen
+from . import layout as comp_layout
 
 CELL = "kuwen_compref"
 PINS = comp_gen.REF_PORTS
@@ -32,40 +33,18 @@ def module():
 
 
 def parts(m):
+    """(MOS units by instance, [(resistor name, w, l, connections)] sorted by name)."""
     res = []
     for name, inst in m.instances.items():
-        model = inst.of.module.name
-        if "res_xhigh" in model:
+        if "res_xhigh" in inst.of.module.name:
             res.append((name, round(float(inst.of.params.w), 3), round(float(inst.of.params.l), 3),
                         {k: v.name for k, v in inst.conns.items()}))
-    return _mos_of_filtered(m), sorted(res)
-
-
-def _mos_of_filtered(m):
-    out = {}
-    for name, inst in m.instances.items():
-        if "res_xhigh" in inst.of.module.name:
-            continue
-        model = inst.of.module.name.replace("sky130_fd_pr__", "")
-        conns = {k: v.name for k, v in inst.conns.items()}
-        p = inst.of.params
-        out[name] = [rows.Unit(f"{name}_{k}" if int(p.m) > 1 else name, model, round(float(p.w), 3),
-                               round(float(p.l), 3), conns) for k in range(int(p.m))]
-    return out
+    return comp_layout.devices_of(m), sorted(res)
 
 
 NMOS_ROW = ("MRB", "MRS", "MRT", "MA1", "MA2")
 PMOS_ROW = ("MM1", "MM2")
 GAP_R = 400                    # between neighbouring units' tap rings (2 um)
-
-
-def floorplan(mos):
-    plan = [rows.Row([u for n in names for u in mos[n]]) for names in (NMOS_ROW, PMOS_ROW)]
-    used = {u.name for r in plan for u in r.units}
-    left = {u.name for us in mos.values() for u in us} - used
-    if left:
-        raise ValueError(f"floor plan has no place for {sorted(left)}")
-    return plan
 
 
 def layout(m=None):
@@ -139,7 +118,7 @@ def layout(m=None):
             if n in span and span[n][0] is not None:
                 span[n][1] = max(span[n][1], y_edge)
 
-    return rows.build(CELL, floorplan(mos), list(PINS), cap=extra, trunks=("VTH", "VTL"), label_nets=True)
+    return rows.build(CELL, comp_layout.floorplan(mos, (NMOS_ROW, PMOS_ROW)), list(PINS), cap=extra, trunks=("VTH", "VTL"), label_nets=True)
 
 
 def tcl() -> str:

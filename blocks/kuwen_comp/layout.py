@@ -28,9 +28,12 @@ def module():
 
 
 def devices_of(m):
+    """MOS units of a module, by instance name (other kit devices, the string's resistors, left out)."""
     mos = {}
     for name, inst in m.instances.items():
         model = inst.of.module.name.replace("sky130_fd_pr__", "")
+        if not model.startswith(("nfet", "pfet")):
+            continue
         conns = {k: v.name for k, v in inst.conns.items()}
         p = inst.of.params
         mos[name] = [rows.Unit(f"{name}_{k}" if int(p.m) > 1 else name, model, round(float(p.w), 3),
@@ -44,8 +47,9 @@ NMOS_ROW = ("MCKN", "MRX", "MRY", "MRDN", "MRDP", "MLNA", "MLNB", "MBNN", "MBPN"
             "MSNA", "MSNB", "MRNA", "MRNB", "MON")
 
 
-def floorplan(mos):
-    plan = [rows.Row([u for n in names for u in mos[n]]) for names in (NMOS_ROW, PMOS_ROW, INPUT_ROW)]
+def floorplan(mos, row_names=(NMOS_ROW, PMOS_ROW, INPUT_ROW)):
+    """Rows bottom to top, each the named instances' units; every unit must find a row."""
+    plan = [rows.Row([u for n in names for u in mos[n]]) for names in row_names]
     used = {u.name for r in plan for u in r.units}
     left = {u.name for us in mos.values() for u in us} - used
     if left:
