@@ -61,16 +61,19 @@ behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of 
    reset. With an NMOS pair the inputs are pulled down during evaluation: on the detector's OUT,
    whose charger restores any droop below VIN's peak while a one-bit lasts, that charge would be
    added every clock and returned at reset as an overshoot, a ratchet of the whole kick (about 4 mV
-   with the 8/8 pair on 6 pF, 1.7 % of the lower threshold). A PMOS pair pushes the inputs up
+   with the 8 / 8 pair on 6 pF, 1.7 % of the lower threshold). A PMOS pair pushes the inputs up
    instead; the charger never acts on a node above VIN, and a capacitive node returns exactly at
    reset: the residual per clock is under 1.1 uV (the kickback_residual row), the excursion 25-27
    mV on 4 pF (kickback_peak). On a resistive node the excursion would shift the mean by about
    half of it; so no comparator input sits on REF: the slicer and the window comparators see VTM,
    VTH and VTL, driven by the buffer and the string, and REF sees only the buffer's gate.
-4. **Sizes.** The pair (pfet_01v8_lvt 8 / 8 um) sets the offset: Monte Carlo sigma 3.9 mV at 4 / 4,
-   2.4 mV at 8 / 8, 1.75 mV at 12 / 12 (ten copies each); a 4x latch or 4x reset switches moved it
-   little. The standard-VT pfet matches better (1.7 mV at 8 / 8) but barely conducts at 0.9 V
-   common mode. The latch devices are short (1 / 0.2 um): with 2 / 1 um ones the latch's
+4. **Sizes.** The pair (pfet_01v8_lvt, 64 um^2) sets the offset: Monte Carlo sigma 3.9 mV at
+   4 / 4, 2.4 mV at 8 / 8, 1.75 mV at 12 / 12 (ten copies each); a 4x latch or 4x reset switches
+   moved it little. The standard-VT pfet matches better (1.7 mV at 8 / 8) but barely conducts at
+   0.9 V common mode. At 8 / 8 the full corners showed the common-mode range ending at 1.1-1.2 V
+   (sf and ss at -20 C: 0.5 V of VSG left at 1.3 V); the same area drawn 40 / 1.6 um conducts
+   five times more and reaches 1.3 V there, and kicks less (8-12 mV against 25 mV at -20 C).
+   The latch devices are short (1 / 0.2 um): with 2 / 1 um ones the latch's
    gate-source capacitance coupled the faster drain into the opposite output and the comparator
    decided inverted below 10 mV. 0.2 um, not 0.15 um, because the row placer needs 0.48 um between
    a device's source and drain risers.
