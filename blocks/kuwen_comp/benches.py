@@ -17,6 +17,7 @@ the load of a digital input on OUT. Ideal sources only here.
            kuwen_compref: the thresholds' spread
 """
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -71,7 +72,6 @@ def reference_netlist(netlist):
     """The reference cell beside the comparator's netlist: the same file (the schematic holds both
     cells), or for an extracted comparator the reference string extracted beside it
     (build/pex/kuwen_compref.rcx.spice, make pex)."""
-    from pathlib import Path
     netlist = Path(netlist)
     if ".subckt kuwen_compref" in netlist.read_text().lower():
         return []
@@ -306,7 +306,7 @@ def tracker(tag, case, cm=VCM_IN, subckt="kuwen_comp"):
     g = f"(1-exp(-time/1u))*{TRACK_STEP0 / T_CLK:.6g}*pow({TRACK_RATIO}, time/{T_CLK:.6g})"
     return [f"vcm_{tag} cm_{tag} 0 {cm}",
             f"bvd_{tag} 0 vd_{tag} i={g}*({case.vdd / 2}-v(out_{tag}))/{case.vdd / 2}",
-            f"cvd_{tag} vd_{tag} 0 1", f"rvd_{tag} vd_{tag} 0 1e15",
+            f"cvd_{tag} vd_{tag} 0 1", f"rvd_{tag} vd_{tag} 0 1e12",
             f"evp_{tag} inp_{tag} cm_{tag} vd_{tag} 0 1"] + dut(tag, case, f"inp_{tag}", f"cm_{tag}", subckt)
 
 
@@ -367,26 +367,32 @@ def measure_tracking(res):
 
 def deck_mc(case, netlist, n, seed):
     L = header(f"comp mc seed {seed}", case, netlist, seed=seed) + reference_netlist(netlist) + [OPTIONS]
+    # the reference cell's copies only on the schematic: extracted (880 resistors each, with
+    # mismatch), one deck's operating point did not converge (gmin and source stepping failed) and
+    # the transient's own operating point ran past ngspice's time limit. The extracted Monte Carlo
+    # is the comparator's; the thresholds' spread is the schematic's (README).
+    with_ref = ".rcx" not in Path(netlist).name
     for k in range(n):
-        L += tracker(f"m{k}", case) + reference_copy(f"q{k}", case)
+        L += tracker(f"m{k}", case) + (reference_copy(f"q{k}", case) if with_ref else [])
     tstop = (N_TRACK + 0.5) * T_CLK
-    ctl = ["op"] + [f"let tl{k} = v(tl_q{k}) - v(rf_q{k})\nlet th{k} = v(th_q{k}) - v(rf_q{k})\n"
-                    f"let tm{k} = v(tm_q{k}) - v(rf_q{k})" for k in range(n)] + [
-           "wrdata comp_ref_mc.dat " + " ".join(f"tl{k} th{k} tm{k}" for k in range(n)),
+    ctl = (["op"] + [f"let tl{k} = v(tl_q{k}) - v(rf_q{k})\nlet th{k} = v(th_q{k}) - v(rf_q{k})\n"
+                     f"let tm{k} = v(tm_q{k}) - v(rf_q{k})" for k in range(n)] + [
+           "wrdata comp_ref_mc.dat " + " ".join(f"tl{k} th{k} tm{k}" for k in range(n))] if with_ref else []) + [
            f"tran 50n {tstop:.6g} 0 1u",
            "wrdata comp_mc.dat v(clk_m0) " + " ".join(f"v(vd_m{k})" for k in range(n))]
-    return bench.deck(L, ctl), ["comp_mc.dat", "comp_ref_mc.dat"]
+    return bench.deck(L, ctl), ["comp_mc.dat"] + (["comp_ref_mc.dat"] if with_ref else [])
 
 
 def measure_mc(res, n):
     d = res["comp_mc.dat"]
     vdd = float(np.max(d["v(clk_m0)"]))
-    r = res["comp_ref_mc.dat"]
-    return {"offset_mV": [tracked_offset(d["time"], d[f"v(vd_m{k})"], d["v(clk_m0)"], vdd) * 1e3
-                          for k in range(n)],
-            "vtl_mV": [float(r[f"tl{k}"][0]) * 1e3 for k in range(n)],
-            "vth_mV": [float(r[f"th{k}"][0]) * 1e3 for k in range(n)],
-            "vtm_mV": [float(r[f"tm{k}"][0]) * 1e3 for k in range(n)]}
+    out = {"offset_mV": [tracked_offset(d["time"], d[f"v(vd_m{k})"], d["v(clk_m0)"], vdd) * 1e3
+                         for k in range(n)]}
+    r = res.get("comp_ref_mc.dat")
+    if r is not None:
+        out |= {f"{v}_mV": [float(r[f"{c}{k}"][0]) * 1e3 for k in range(n)]
+                for v, c in (("vtl", "tl"), ("vth", "th"), ("vtm", "tm"))}
+    return out
 
 
 def mc_figures(samples, rows):

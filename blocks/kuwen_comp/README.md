@@ -22,9 +22,14 @@ comparators' thresholds, their accuracy is part of the comparators' window budge
 benches and Monte Carlo run with the comparator's.
 
 **Pins for the tile.** Both cells: every pin on **metal4 at the cell's top edge**, the top end of
-its trunk (0.4 um wide, 0.9 um pitch) in the trunk column right of the MOS rows; the exact
-positions are the ports of the written `.mag` (`kuwen.layout.magic.cell_info`). `kuwen_comp` is
-0.0035 mm2 (the area row); `kuwen_compref` about 0.02 mm2, most of it the four 95 um resistors.
+its trunk (0.4 um wide, 0.9 um pitch) in the trunk column right of the MOS rows (the ports of the
+written `.mag`, read back by `kuwen.layout.magic.cell_info`):
+
+- `kuwen_comp`, 68.4 x 83.5 um (0.0057 mm2, the area row): pins' left edges at x = 55.2 (CLK),
+  56.1 (INN), 57.0 (INP), 57.9 (OUT), 58.8 (VDD), 59.7 (VSS) um, top edge y = 83.3 um.
+- `kuwen_compref`, 145 x 136 um (about 0.02 mm2, most of it the four 95 um resistors): x = 121.8
+  (IREF), 122.7 (REF), 123.6 (VDD), 124.5 (VSS), 125.4 (VTH), 126.3 (VTL), 127.2 (VTM) um, top
+  edge y = 135.7 um.
 
 | file | what it is |
 |---|---|
@@ -55,16 +60,17 @@ behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of 
    comparator remembered: it alternated its decisions on a staircase, more than 1 mV of memory.
    Two inverters between them, switching high (strong PMOS, weak NMOS), stay still while DN and DP
    rise together and so present the same load every clock: hysteresis 0.00-0.04 mV (one 40 uV
-   step of the staircase) at the CI cases.
+   step of the staircase) at every corner.
 3. **PMOS input pair: kickback that cannot ratchet.** A pair that conducts holds channel charge;
    its gates give it up while the pair conducts (at and after the decision) and take it back at
    reset. With an NMOS pair the inputs are pulled down during evaluation: on the detector's OUT,
    whose charger restores any droop below VIN's peak while a one-bit lasts, that charge would be
-   added every clock and returned at reset as an overshoot, a ratchet of the whole kick (about 4 mV
-   with the 8 / 8 pair on 6 pF, 1.7 % of the lower threshold). A PMOS pair pushes the inputs up
-   instead; the charger never acts on a node above VIN, and a capacitive node returns exactly at
-   reset: the residual per clock is under 1.1 uV (the kickback_residual row), the excursion 25-27
-   mV on 4 pF (kickback_peak). On a resistive node the excursion would shift the mean by about
+   added every clock and returned at reset as an overshoot, a ratchet of the whole kick (the kick
+   measured here, up to 47 mV on 4 pF, is up to 31 mV on 6 pF: 15 % of the lower threshold). A
+   PMOS pair pushes the inputs up instead; the charger never acts on a node above VIN, and a
+   capacitive node returns exactly at reset: the residual per clock is under 0.5 uV (the
+   kickback_residual row), the excursion 8-47 mV on 4 pF over the corners (kickback_peak, worst
+   fs 85 C). On a resistive node the excursion would shift the mean by about
    half of it; so no comparator input sits on REF: the slicer and the window comparators see VTM,
    VTH and VTL, driven by the buffer and the string, and REF sees only the buffer's gate.
 4. **Sizes.** The pair (pfet_01v8_lvt, 64 um^2) sets the offset: Monte Carlo sigma 3.9 mV at
@@ -81,7 +87,7 @@ behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of 
    error decided +-1 mV the wrong way and showed a millivolt of "memory"; at 1e-5 and 1e-6 every
    input decides right, so the benches run at 1e-5. Below 10 uV of overdrive the simulator, not the
    circuit, decides: the metastability ladder stops at 10 uV, and the regeneration time constant
-   (0.25-0.28 ns) gives the rest: a half clock holds 1e5 time constants.
+   (at most 0.44 ns over the corners) gives the rest: a half clock holds 7e4 time constants.
 6. **Layout symmetry.** The StrongARM decides on the difference of its two sides' charging: 0.22 fF
    more on one drain gave 1 mV of offset. `rows.build(balance=...)` draws the two nets of each
    differential pair (x/y, dn/dp, sn/rn, q/qb) with equally long tracks and risers; the extracted
@@ -109,16 +115,45 @@ current, a PTAT copy, enters at VTH from the tile; an NMOS copy of IREF (x2) sin
 out of VTM, so the OTA carries only the copies' mismatch. The threshold is (VT ln 8) times a
 resistor ratio times the copy ratio.
 
+## Results
+
+`make -C blocks/kuwen_comp check` (CI cases, ten Monte Carlo copies) and, for the figures below,
+`python -m kuwen.signoff --block kuwen_comp --cases full --form full --mc 60 --seed 1001 --report`
+(15 corner-temperature cases and 1.71 / 1.89 V, 60 copies): `reports/kuwen_comp_signoff.md`.
+Post-layout (`make -C blocks/kuwen_comp postlayout`, both cells extracted with R and C):
+`reports/kuwen_comp_postlayout.md`.
+
+| row | worst over the corners | limit |
+|---|---|---|
+| decision_time (1 mV) | 6.5 ns (sf -20 C) | <= 1000 ns |
+| metastable_overdrive | 10 uV resolves everywhere (the ladder's floor) | <= 10 uV |
+| regeneration_tau | 0.44 ns | <= 100 ns |
+| icm_min / icm_max | 0.2 V / 1.3 V (ss -20 C) | <= 0.6 / >= 1.3 V |
+| kickback_peak / kickback_residual | 47.2 mV (fs 85 C) / 0.44 uV | <= 50 mV / <= 4 uV |
+| energy_per_decision / supply_current | 1.40 pJ / 12.5 nA (fs 85 C) | <= 2 pJ / <= 20 nA |
+| output_rail_error | 2.2 mV | <= 50 mV |
+| offset_systematic / hysteresis | 0.004 mV / 0.04 mV | +-0.5 / +-0.1 mV |
+| offset_sigma (60 copies) | **1.98 mV** | <= 1.2 mV |
+| threshold_high / threshold_low | **-0.26 .. 2.83 dB / -2.84 .. 0.31 dB** (tt 27 C: 1.26 / -1.28) | 1.0 .. 1.5 / -1.5 .. -1.0 dB |
+| slicer_level_error | -4.5 mV (sf -20 C) | +-5 mV |
+| ref_current / ref_supply_current | 0 pA / 316 nA | <= 0.01 pA / <= 400 nA |
+| threshold_sigma / window_error (60 copies) | **5.07 mV / 0.63 dB** | <= 0.8 mV / <= 0.25 dB |
+| area (kuwen_comp) | 0.0057 mm2 | <= 0.006 mm2 |
+
 **What fails (OPEN).**
-- **The thresholds drift with temperature**: I Ru is PTAT, +-1.5 dB over -20..85 C
-  (threshold_high 2.68 dB at ss 85 C, -0.41 dB at ff -20 C against 1.0-1.5 dB). The detector's k
-  does not move with temperature, so the thresholds must not: the string needs a
-  temperature-independent current (a bandgap-style sum of the PTAT current and a VBE / R current,
-  as the kit's resistors all have positive temperature coefficients against the PTAT current's
-  +3300 ppm/K). Not built.
-- **The thresholds' mismatch spread** (threshold_sigma about 4 mV against 0.8 mV, Monte Carlo):
-  the string units' own mismatch (I Ru with a fixed current) and the buffer's offset (VTM - REF
-  sigma about 1.7 mV). Wider or more units (the kit's generator draws 0.35 um only) and a larger
-  buffer pair would cut it.
-- **The comparator's offset sigma** lies at its 1.2 mV limit: 0.9-2.4 mV over different ten-copy
-  draws; the full Monte Carlo (`make -C blocks/kuwen_comp mc`) decides it.
+- **The thresholds drift with temperature**: I Ru is PTAT, about +-1.55 dB over -20..85 C at
+  every process corner (threshold_high -0.26 dB at -20 C and 2.83 dB at 85 C against 1.0-1.5 dB).
+  The detector's k does not move with temperature, so the thresholds must not: the string needs a
+  temperature-independent current (a bandgap-style sum of the PTAT current and a VBE / R current;
+  the kit's other resistors all have positive temperature coefficients, so no resistor ratio
+  cancels the PTAT current's +3300 ppm/K). Not built.
+- **The thresholds' mismatch spread** (threshold_sigma 5.1 mV against 0.8 mV): the string units'
+  own mismatch (I Ru with a fixed current) and the buffer's offset (VTM - REF). Wider or more units
+  (the kit's generator draws 0.35 um only) and a larger buffer pair would cut it.
+- **The comparator's offset sigma** (1.98 mV against the 1.2 mV the budget allows): the pair
+  dominates; 1.2 mV wants about 2.7 x its area, which the kickback row (47 mV of 50 at fs 85 C)
+  does not leave room for with this topology; a preamplifier or offset calibration would.
+- The window_error row (0.63 dB against 0.25 dB) is the sum of the last two.
+- The extracted Monte Carlo holds the comparator only: with the extracted reference cell's copies
+  one deck's operating point did not converge, so threshold_sigma and window_error are measured
+  on the schematic only.
