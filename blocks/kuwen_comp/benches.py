@@ -419,5 +419,5 @@ def mc_figures(samples, rows):
 
 
 BENCHES = {"tran": Bench(deck_tran, measure_tran), "offset": Bench(deck_offset, measure_offset)}
-# five copies a deck: the CI sample (10) runs as two decks, one on each core
-MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=5, ci_samples=10, full_samples=300, unit="copies")
+# ten copies a deck (with five a deck, the extracted deck of seed 2 did not converge in 5 minutes)
+MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=10, ci_samples=10, full_samples=300, unit="copies")
