@@ -7,16 +7,20 @@ from kuwen.layout import rows
 
 from . import generator, layout
 
-UNEQUAL_W = 6.0                # MINN's width in the fault, against the pair's 8 um
+UNEQUAL = 0.75                 # MINN's width in the fault, as a fraction of the pair's
+
+
+def _pair_w():
+    return generator.load_params()["devices"]["MIN"]["w"]
 
 
 def _pair_unequal(folder):
-    """MINN drawn 6 um wide against MINP's 8 um: a 25 % current imbalance, about 10 mV of offset in
+    """MINN drawn three quarters as wide as MINP: a 25 % current imbalance, about 10 mV of offset in
     weak inversion."""
     folder.mkdir(parents=True, exist_ok=True)
     text = generator.write_netlist().read_text()
-    w = generator.load_params()["devices"]["MIN"]["w"]
-    text, n = re.subn(rf"(xMINN\n\+ [^\n]+\n\+ [^\n]+\n\+ w=')({w:g})'", rf"\g<1>{UNEQUAL_W:g}'", text)
+    w = _pair_w()
+    text, n = re.subn(rf"(xMINN\n\+ [^\n]+\n\+ [^\n]+\n\+ w=')({w:g})'", rf"\g<1>{UNEQUAL * w:g}'", text)
     if n != 1:
         raise RuntimeError("fault edit found no MINN instance with the pair's width in the netlist")
     out = folder / "kuwen_comp.spice"
@@ -35,7 +39,8 @@ def _minn_gate_open():
 
 def faults():
     return [
-        SpecFault("comp_pair_unequal", f"input pair unequal: MINN {UNEQUAL_W:g} um wide against 8 um (schematic)",
+        SpecFault("comp_pair_unequal", f"input pair unequal: MINN {UNEQUAL * _pair_w():g} um wide against "
+                  f"{_pair_w():g} um (schematic)",
                   ("offset_systematic",), _pair_unequal),
         LayoutFault("comp: net opened (MINN's gate via1 removed)", layout.CELL, "lvs", _minn_gate_open),
     ]
