@@ -9,7 +9,7 @@ STAMP  := .venv/.installed
 BLOCKS  = $(shell $(RUN) -m kuwen.block)
 PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
-.PHONY: all signoff open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
+.PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
         layout drc lvs rules pex postlayout faults datasheet cace test clean help
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
@@ -42,6 +42,22 @@ open: setup
 release: setup
 	@$(RUN) -m kuwen.release --release
 
+# The whole sign-off on this machine: every block's schematic over every case of kuwen/cases.py FULL
+# (5 MOS corners x 3 temperatures, supply +-5 %, 5 MOS corners x 4 R/C extremes x 3 temperatures) and
+# its full Monte Carlo, mismatch only and process with mismatch; layout, DRC, LVS, rules and
+# extraction; the same on every extracted netlist; the table in reports/signoff_full.md.
+# FORM=short runs the benches' short form (what CI runs), FORM=full (default) the full form.
+FORM ?= full
+signoff-full: setup tools $(NPZ)
+	@t0=$$(date +%s); rc=0; \
+	$(MAKE) --no-print-directory signoff-full-schematic FORM=$(FORM) || rc=1; \
+	for s in layout drc lvs rules pex; do $(MAKE) --no-print-directory $$s || rc=1; done; \
+	$(MAKE) --no-print-directory signoff-full-rcx FORM=$(FORM) || rc=1; \
+	$(RUN) -m kuwen.signoff_full --form $(FORM) --seconds $$(( $$(date +%s) - t0 )) || rc=1; exit $$rc
+
+signoff-full-schematic signoff-full-rcx: setup tools
+	$(call each,$@ FORM=$(FORM),$(if $(filter %rcx,$@),$(PEXED),$(BLOCKS)))
+
 help:
 	@echo "make            set up .venv and run the whole flow, stage by stage, ending with the sign-off table"
 	@echo "make signoff    the sign-off table from the results on disk; writes OPEN.md (figures not yet met)"
@@ -58,6 +74,7 @@ help:
 	@echo "make mc         every block's Monte Carlo, full sample count"
 	@echo "make check      CI set (tt 27, ss 85, ff -20) + Monte Carlo, every row against the spec; reports"
 	@echo "make check-full corners + full Monte Carlo against the spec; reports"
+	@echo "make signoff-full every block, every MOS and R/C corner, temperature, supply, both Monte Carlos, schematic and extracted (reports/signoff_full.md; FORM=short|full)"
 	@echo "make layout     Magic layouts of every block's cells, pictures and areas"
 	@echo "make drc        Magic drc(full) and KLayout sky130A_mr.drc (feol, beol) on the written GDS"
 	@echo "make lvs        Magic extraction of the GDS against the schematic netlist in netgen, and the round trip"

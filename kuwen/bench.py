@@ -54,14 +54,15 @@ def mim_units(name, a, b, units, side):
 
 
 def header(title, case, netlist: Path, seed=None, klu=True, source_stepping=False):
-    """The first lines of a deck: title, model library at the case's corner, temperature, solver
-    options, the DUT's netlist, and the Monte Carlo seed."""
+    """The first lines of a deck: title, model library at the case's MOS corner and resistor/MiM
+    corner (kuwen/pdk.py lib_lines), temperature, solver options, the DUT's netlist, and the Monte
+    Carlo seed."""
     # KLU for extracted netlists only: with thousands of parasitic nodes it is 2.7x faster than the
     # default sparse solver (one swing bench: 27 s against 74 s). Schematic benches keep the sparse
     # solver: under KLU the gain stage's step bench at tt -20 C stopped at its falling edge
     # (timestep too small at the PTAT core), and converged with the sparse solver.
     # ngspice 45 has no noise analysis under KLU, so benches with .noise keep the sparse solver too.
-    lines = [f"* {title} {case.key}", pdk.lib_line(case.corner, case.models), f".temp {case.temp:g}"]
+    lines = [f"* {title} {case.key}", *pdk.lib_lines(case.corner, case.rc, case.models), f".temp {case.temp:g}"]
     # Source stepping alone (gminsteps=0) for benches of circuits biased through res_xhigh_po. With
     # ngspice's default gmin stepping the gain stage at tt -20 C landed on a non-physical root of the
     # res_xhigh_po model: its body resistance grows with |V| through the voltage coefficient, so its

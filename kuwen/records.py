@@ -81,12 +81,16 @@ def load(block) -> list:
 
 
 def _kind(r):
-    return (r["row"], r["corner"].startswith("mc "))
+    """A record's row and kind: a corner record, or a Monte Carlo record of one model section
+    ('mc tt_mm n=...': mismatch only; 'mc mc_mm n=...': process and mismatch), which replace only
+    records of their own kind."""
+    c = r["corner"]
+    return (r["row"], c.split(" ")[1] if c.startswith("mc ") else False)
 
 
 def write_json(recs, block, view):
     """Replace this view's records of the rows this run measured (its corner records, or its Monte
-    Carlo records, or both); other rows, other views and the other kind stay."""
+    Carlo records of one model section, or both); other rows, other views and other kinds stay."""
     path = SPEC_RECORDS / f"{block}.json"
     new_kinds = {_kind(r) for r in recs}
     keep = [r for r in load(block) if r.get("view") != view or _kind(r) not in new_kinds]

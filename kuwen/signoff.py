@@ -71,7 +71,8 @@ def run_mc(blk, netlist, samples, seed0=1, view="schematic", corner=None) -> dic
     for k, start in enumerate(range(0, samples, mc.chunk)):
         n = min(mc.chunk, samples - start)
         text, files = mc.deck(cs.Case(corner), Path(netlist).resolve(), n, seed0 + k)
-        jobs.append(ng.Job(f"mc{seed0 + k}", text, sim_dir(blk, view) / "mc" / f"seed{seed0 + k}", files))
+        sub = "mc" if corner == mc.corner else f"mc_{corner}"
+        jobs.append(ng.Job(f"mc{seed0 + k}", text, sim_dir(blk, view) / sub / f"seed{seed0 + k}", files))
         sizes.append(n)
     t0 = time.time()
     out = {}
@@ -106,18 +107,21 @@ def save(obj, name) -> Path:
 
 
 def run(blk, view="schematic", case_list=cs.CI, form="short", mc_samples=0, seed=1, netlist=None,
-        rows=None, doc=None, name=None, report=False, quiet=False):
-    """Run, check, record. Returns (results, records, exit code)."""
+        rows=None, doc=None, name=None, report=False, quiet=False, mc_corner=None):
+    """Run, check, record. Returns (results, records, exit code). mc_corner: the Monte Carlo's
+    model section, the block's own (mismatch only, tt_mm) when None, or mc_mm (the kit's process
+    Monte Carlo with mismatch on: kuwen/pdk.py)."""
     doc = doc or blk.spec()
     netlist = Path(netlist) if netlist else default_netlist(blk, view)
     t0 = time.time()
     benches = benches_for(blk, doc, rows) if case_list else []
     print(f"== {blk.name} ({view}): {len(case_list)} cases x benches {', '.join(benches) or '-'} ({form})"
-          + (f", monte carlo {mc_samples}" if mc_samples and wants_mc(blk, doc, rows) else "") + " ==")
+          + (f", monte carlo {mc_samples} ({mc_corner or blk.mc.corner})" if mc_samples and wants_mc(blk, doc, rows)
+             else "") + " ==")
     res = {"view": view, "block": blk.name, "form": form, "netlist": str(netlist),
            "cases": run_cases(blk, netlist, case_list, form, view, benches) if benches else {}}
     if mc_samples and wants_mc(blk, doc, rows):
-        res["mc"] = run_mc(blk, netlist, mc_samples, seed, view)
+        res["mc"] = run_mc(blk, netlist, mc_samples, seed, view, mc_corner)
     recs = check(blk, doc, res, view)
     if rows is not None:
         recs = [r for r in recs if r["row"] in rows]
@@ -144,6 +148,8 @@ def main(argv=None):
     ap.add_argument("--form", default="short", choices=("short", "full"))
     ap.add_argument("--mc", default="0", help="Monte Carlo samples: a number, 'ci' or 'full' (the block's)")
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--mc-corner", default=None, help="Monte Carlo model section: the block's (tt_mm, "
+                    "mismatch only) or mc_mm (process and mismatch)")
     ap.add_argument("--view", default="schematic")
     ap.add_argument("--netlist", default=None, help="default: the block's schematic, or build/pex for rcx views")
     ap.add_argument("--rows", default=None, help="only these spec rows (and so only their benches)")
@@ -177,6 +183,8 @@ def main(argv=None):
             n = int(a.mc)
             if n < 0:
                 raise pdk.SetupError("--mc must be 0 or more")
+        if a.mc_corner:
+            pdk.check_corner(a.mc_corner)
         if a.netlist and not Path(a.netlist).is_file():
             raise pdk.SetupError(f"{a.netlist} missing")
     except (pdk.SetupError, spec.SpecError, ValueError, FileNotFoundError, json.JSONDecodeError) as e:
@@ -184,7 +192,7 @@ def main(argv=None):
         return 2
     try:
         _, _, rc = run(blk, a.view, case_list, a.form, n, a.seed, a.netlist, rows, doc,
-                       a.name or f"{a.view}_{blk.name}_{a.cases}", a.report)
+                       a.name or f"{a.view}_{blk.name}_{a.cases}", a.report, mc_corner=a.mc_corner)
     except pdk.SetupError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -3,8 +3,10 @@
 TOP  := $(abspath $(ROOT))
 RUN  := cd $(TOP) && PYTHONPATH=$(TOP) $(TOP)/.venv/bin/python
 SIGN := $(RUN) -m kuwen.signoff --block $(BLOCK)
+FORM ?= full
 
-.PHONY: netlist sim corners mc check check-full layout drc lvs rules pex postlayout faults datasheet
+.PHONY: netlist sim corners mc check check-full layout drc lvs rules pex postlayout faults datasheet \
+        signoff-full-schematic signoff-full-rcx
 
 netlist:     ; @$(RUN) -c "from kuwen import block; print(block.get('$(BLOCK)').netlist())"
 sim:         ; @$(SIGN) --cases tt --name schematic_$(BLOCK)_tt
@@ -18,3 +20,14 @@ postlayout:
 	 $(RUN) -m kuwen.postlayout --block $(BLOCK) && exit $$rc
 faults:      ; @$(RUN) -m kuwen.faults --block $(BLOCK)
 datasheet:   ; @$(RUN) -m kuwen.datasheet --cell $(BLOCK)
+# make signoff-full, one block: every case of kuwen/cases.py FULL (MOS x temperature x supply, MOS x
+# R/C extremes x temperature) and the full Monte Carlo twice, mismatch only (tt_mm) and process
+# with mismatch (mc_mm); the schematic, then the extracted netlist (rcx)
+signoff-full-schematic:
+	@$(SIGN) --cases full --form $(FORM) --mc full --seed 1001 --report --name schematic_$(BLOCK)_full; a=$$?; \
+	 $(SIGN) --cases none --mc full --mc-corner mc_mm --seed 2001 --name schematic_$(BLOCK)_mc_process; b=$$?; \
+	 exit $$(( a | b ))
+signoff-full-rcx:
+	@$(SIGN) --view rcx --cases full --form $(FORM) --mc full --seed 1001 --name rcx_$(BLOCK)_full; a=$$?; \
+	 $(SIGN) --view rcx --cases none --mc full --mc-corner mc_mm --seed 2001 --name rcx_$(BLOCK)_mc_process; b=$$?; \
+	 $(RUN) -m kuwen.postlayout --block $(BLOCK); exit $$(( a | b ))

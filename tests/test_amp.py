@@ -50,7 +50,7 @@ def test_every_row_passes_at_ci_corners_and_mc(ci_run):
     res, recs, rc = ci_run
     fails = [(r["row"], r["corner"], r["value"]) for r in recs if r["passed"] is False]
     assert not fails and rc == 0
-    assert {r["corner"].split(" ")[0] for r in recs if r["row"] == "gbw"} == {"tt_27", "ss_85", "ff_-20"}
+    assert {r["corner"].split(" ")[0] for r in recs if r["row"] == "gbw"} == {c.key for c in cases.CI}
     assert any(r["row"] == "offset_sigma" for r in recs)
     s = res["mc"]["samples"]
     assert len(s["offset_mV"]) == 30 and len(s["phase_margin"]) == 30

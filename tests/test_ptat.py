@@ -51,7 +51,7 @@ def test_signoff_measures_every_row_and_agrees_with_the_characterisation(ci_sign
     rows = {r["name"] for r in PTAT.spec()["rows"]}
     assert {r["row"] for r in recs} == rows
     for row in rows - {"output_current_sigma"}:
-        assert {r["corner"].split(" ")[0] for r in recs if r["row"] == row} == {"tt_27", "ss_85", "ff_-20"}, row
+        assert {r["corner"].split(" ")[0] for r in recs if r["row"] == row} == {c.key for c in cases.CI}, row
     d = ptat["temp"][("combined", "tt", "generic")]
     tt = res["cases"]["tt_27"]
     assert tt["output_current"] == pytest.approx(float(np.interp(27, d["T"], d["i"])) * 1e6, rel=0.01)
