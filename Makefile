@@ -9,7 +9,7 @@ STAMP  := .venv/.installed
 BLOCKS  = $(shell $(RUN) -m kuwen.block)
 PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
-.PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
+.PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx kpex coupling open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
         layout drc lvs rules pex postlayout faults datasheet cace test clean help
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
@@ -58,6 +58,23 @@ signoff-full: setup tools $(NPZ)
 signoff-full-schematic signoff-full-rcx: setup tools
 	$(call each,$@ FORM=$(FORM),$(if $(filter %rcx,$@),$(PEXED),$(BLOCKS)))
 
+# The second extractor (KLayout-PEX, kuwen/layout/kpex.py) in its own venv: it is served for
+# Python 3.12 only, the project's venv is the machine's python3.
+PY312      ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+KPEX_STAMP := .venv-kpex/.installed
+
+kpex: $(KPEX_STAMP)
+
+$(KPEX_STAMP): requirements-kpex.txt
+	@test -x "$(PY312)" || { echo "error: Python 3.12 not found (set PY312=...): KLayout-PEX needs it" >&2; exit 2; }
+	$(PY312) -m venv .venv-kpex
+	.venv-kpex/bin/pip install -q -r requirements-kpex.txt
+	@touch $@
+
+# the gain stage's couplings, two extractors, and the cross-check on the bank: reports/coupling.md
+coupling: setup tools kpex
+	@$(RUN) -m kuwen.layout.kpex --report
+
 help:
 	@echo "make            set up .venv and run the whole flow, stage by stage, ending with the sign-off table"
 	@echo "make signoff    the sign-off table from the results on disk; writes OPEN.md (figures not yet met)"
@@ -84,6 +101,8 @@ help:
 	@echo "make faults     every planted fault of every block, applied to a copy; exit 1 if one is missed"
 	@echo "make datasheet  docs/<block>.md from the records"
 	@echo "make cace       cace/<block>.yaml: each spec in the CACE 5.2 datasheet format"
+	@echo "make kpex       KLayout-PEX (the second extractor) in .venv-kpex (Python 3.12)"
+	@echo "make coupling   the gain stage's couplings by two extractors, the cross-check on the bank (reports/coupling.md)"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make clean      remove build/"
 	@echo "In one block: make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet"
@@ -136,7 +155,7 @@ faults: setup tools $(NPZ)
 cace: setup
 	@$(RUN) -m kuwen.cace_export
 
-test: setup tools
+test: setup tools kpex
 	@$(RUN) -m pytest -q --durations=12 tests
 
 clean:

@@ -1,0 +1,130 @@
+"""reports/signoff_full.md: the table of `make signoff-full`, from the records on disk.
+
+  python -m kuwen.signoff_full [--form short|full] [--seconds N]
+
+Every row of every block: its worst value and case over every record of the schematic and of the
+extracted netlist (the sign-off table of kuwen/release.py), then what the records cover against
+the full case set (kuwen/cases.py FULL: MOS x temperature x supply, MOS x R/C extremes x
+temperature) and the two Monte Carlos (tt_mm: mismatch; mc_mm: the kit's process section with
+mismatch on), every failing record, and the layout checks. What a record set lacks is listed by
+case, never filled in. Exit 1 if any row fails or any case or Monte Carlo lacks a record.
+"""
+import argparse
+import sys
+import time
+
+from kuwen import REPORTS, block as registry, cases, records, release, spec, write_atomic
+
+OUT = REPORTS / "signoff_full.md"
+VIEWS = release.VIEWS
+
+
+def _key(corner):
+    return corner.split(" ")[0]
+
+
+def coverage(blk, recs, view):
+    """{row: missing case keys} for corner rows, and {mc section: samples} of the Monte Carlo."""
+    full = {c.key: c for c in cases.FULL}
+    missing, mc = {}, {}
+    for row in blk.spec()["rows"]:
+        if row["bench"] == "layout_area":
+            continue
+        rr = [r for r in recs if r["view"] == view and r["row"] == row["name"]]
+        if row["corners"] == "mc":
+            for r in rr:
+                sec, n = r["corner"].split(" ")[1], int(r["corner"].split("n=")[1].split(" ")[0])
+                mc[sec] = max(mc.get(sec, 0), n)
+            continue
+        have = {_key(r["corner"]) for r in rr if r["value"] is not None}
+        want = {k for k, c in full.items() if not c.supply_case or row.get("supply", False)}
+        if want - have:
+            missing[row["name"]] = sorted(want - have)
+    return missing, mc
+
+
+def _fails(recs, view):
+    return [r for r in recs if r["view"] == view and r["pass"] is False]
+
+
+def write(blocks, form, seconds=None):
+    L = ["# Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos", "",
+         f"Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM={form}`) on "
+         f"{time.strftime('%Y-%m-%d %H:%M')} from the records in build/spec/"
+         + (f", after {seconds / 3600:.1f} h of simulation" if seconds else "") + ". "
+         f"Cases: {len(cases.PVT)} with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at "
+         f"1.71 and 1.89 V) and {len(cases.RCX)} with the R/C extremes (every MOS corner with each of "
+         "rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; "
+         "kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws "
+         "mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the "
+         "sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). "
+         f"Bench form: {form}.", "",
+         "Worst value and case per row; a row counts when every record of it passes in both views. "
+         "Coverage below lists every case a row has no record of: those were not run.", ""]
+    bad_rows, gaps = [], []
+    for blk in blocks:
+        recs = records.load(blk.name)
+        table, bad = release.spec_table(blk)
+        bad_rows += bad
+        L += [f"## {blk.name}", "", "| row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for name, unit, lim, brief, sch, rcx, ok in table:
+            n = [len([r for r in recs if r["view"] == v and r["row"] == name]) for v in VIEWS]
+            f = [len([r for r in _fails(recs, v) if r["row"] == name]) for v in VIEWS]
+            L.append(f"| {name} | {unit} | {lim} | {brief} | {sch} | {rcx} | {n[0]} / {n[1]} | {f[0]} / {f[1]} | "
+                     f"{'yes' if ok else '**NO**'} |")
+        L.append("")
+        for view in VIEWS:
+            missing, mc = coverage(blk, recs, view)
+            mc_text = ", ".join(f"{s} n={n}" for s, n in sorted(mc.items())) or "none"
+            want_mc = {"tt_mm", "mc_mm"} if blk.mc else set()
+            lack_mc = sorted(want_mc - set(mc))
+            L.append(f"- {view}: Monte Carlo {mc_text}" + (f"; no record of {', '.join(lack_mc)}" if lack_mc else ""))
+            if lack_mc:
+                gaps.append(f"{blk.name} {view} monte carlo {', '.join(lack_mc)}")
+            if not missing:
+                L.append(f"  - every row has a record at all {len(cases.FULL)} cases")
+            groups = {}
+            for row, keys in missing.items():
+                gaps.append(f"{blk.name} {view} {row}")
+                groups.setdefault(tuple(keys), []).append(row)
+            for keys, rows in groups.items():
+                n_all = len([c for c in cases.FULL if not c.supply_case])
+                if len(keys) >= n_all:
+                    what = "no record at any case"
+                else:
+                    what = f"no record at {len(keys)} case(s): " + ", ".join(keys[:12]) + \
+                        (f" and {len(keys) - 12} more" if len(keys) > 12 else "")
+                L.append(f"  - {', '.join(rows)}: {what}")
+        fails = _fails(recs, "schematic") + _fails(recs, "rcx")
+        if fails:
+            L += ["", f"Failing records ({len(fails)}):", "", "| row | view | case | value | our limit | brief |",
+                  "|---|---|---|---|---|---|"]
+            for r in sorted(fails, key=lambda r: (r["row"], r["view"], r["margin"] if r["margin"] is not None else -1e9)):
+                L.append(f"| {r['row']} | {r['view']} | {r['corner']} | {records.fmt(r['value'])} {r['unit']} | "
+                         f"{spec.fmt_bound(r['limit'])} | {spec.fmt_bound(r['brief'])} |")
+        L.append("")
+    vrows, vbad = release.verify_table()
+    L += ["## Layout checks", "", "| check | cell | result | ok |", "|---|---|---|---|"]
+    L += [f"| {w} | {c} | {d} | {'yes' if ok else '**NO**'} |" for w, c, d, ok in vrows]
+    verdict = "PASS" if not (bad_rows or vbad or gaps) else "FAIL"
+    L += ["", f"**Verdict: {verdict}.** Rows failing: {', '.join(bad_rows) or 'none'}. "
+          f"Layout checks failing: {', '.join(vbad) or 'none'}. Record sets incomplete: {len(gaps)}."]
+    write_atomic(OUT, "\n".join(L) + "\n")
+    return verdict, bad_rows, vbad, gaps
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--form", default="full", choices=("short", "full"))
+    ap.add_argument("--seconds", type=float, default=None)
+    a = ap.parse_args(argv)
+    release.write_open(registry.all_blocks())
+    verdict, bad, vbad, gaps = write(registry.all_blocks(), a.form, a.seconds)
+    print(OUT.read_text())
+    print(f"wrote {OUT}: {verdict}")
+    return 0 if verdict == "PASS" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
