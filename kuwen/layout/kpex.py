@@ -57,6 +57,10 @@ def run_kpex(cell, gds=None, wd=None) -> dict:
     gds = Path(gds or _gds(cell))
     wd = Path(wd or WORK / cell)
     wd.mkdir(parents=True, exist_ok=True)
+    done = sorted(wd.glob(f"*/{cell}_k25d_pex_netlist.csv"), key=lambda f: f.stat().st_mtime)
+    if done and done[-1].stat().st_mtime > gds.stat().st_mtime and (wd / "gds.path").is_file() \
+            and (wd / "gds.path").read_text() == str(gds.resolve()):
+        return _read_csv(done[-1])                    # this GDS was extracted already
     env = dict(os.environ, PDK="sky130A")
     cmd = [str(KPEX), "extract", "--pdk", "sky130A", "--gds", str(gds.resolve()), "--cell", cell, "--2.5D",
            "--blackbox", "True", "--out-dir", str(wd.resolve()), "--threads", "1",
@@ -66,8 +70,13 @@ def run_kpex(cell, gds=None, wd=None) -> dict:
     csv = sorted(wd.glob(f"*/{cell}_k25d_pex_netlist.csv"), key=lambda f: f.stat().st_mtime)
     if p.returncode != 0 or not csv:
         raise RuntimeError(f"kpex failed (exit {p.returncode}); see {wd / 'kpex.out'}")
+    (wd / "gds.path").write_text(str(gds.resolve()))
+    return _read_csv(csv[-1])
+
+
+def _read_csv(csv):
     out = collections.Counter()
-    for line in csv[-1].read_text().splitlines()[1:]:
+    for line in csv.read_text().splitlines()[1:]:
         _, a, b, c, _ = line.split(";")
         a, b = (SUB if n == "VSUBS" else n for n in (a, b))
         if a != b and c:
@@ -126,7 +135,47 @@ PGA_PAIRS = [("sum", "OUT", "adds to Cf: gain error"), ("sum", "VDD", "PSRR+"), 
     [(f"bot{i}", "sum", "adds to the group's Cin") for i in range(5)]
 
 
-def report(bank_rows, mag_pga, kp_pga=None) -> Path:
+def _named(n):
+    return n != SUB and "," not in n and not n.startswith("$") and not re.match(r"^[a-z]\w*_\d+_\d+#$", n) \
+        and "." not in n and n not in ("VSS", "VSUBS")
+
+
+def device_pairs(ext: Path) -> set:
+    """Net pairs that are two terminals of one device in a Magic .ext."""
+    out = set()
+    for *_, terms in pex._devices(Path(ext).read_text()):
+        out |= {frozenset((a, b)) for a in terms for b in terms if a != b}
+    return out
+
+
+def union_netlist(cell, mag, kp, floor=0.1, ext=None) -> tuple:
+    """The cell's Magic netlist with, between every two named nets that are not two terminals of
+    one device, the coupling KLayout-PEX sees beyond Magic's (where it sees more by at least `floor`
+    fF): the larger of the two extractors per pair. Pairs on one device are left out: KLayout-PEX
+    black-boxes the MiM only, so its pairs across a MOS (the pseudo-resistors, the switches) hold
+    the transistor's own overlap, which the model has. Written beside the netlist as
+    <cell>.rcx_union.spice; returns (path, [(a, b, fF)])."""
+    src = BUILD / "pex" / f"{cell}.rcx.spice"
+    text = src.read_text()
+    nodes = set(re.findall(r"(?<=\s)([A-Za-z]\w*)(?=\s|$)", text))
+    on_device = device_pairs(ext or BUILD / "pex" / cell / "work" / f"{cell}.ext")
+    added = []
+    for k, c in kp.items():
+        a, b = sorted(k)
+        if not (_named(a) and _named(b)) or a not in nodes or b not in nodes or k in on_device:
+            continue
+        d = c - pair(mag, a, b)
+        if d >= floor:
+            added.append((a, b, d))
+    lines = [f"Cunion_{i} {a} {b} {d:.4g}f" for i, (a, b, d) in enumerate(sorted(added))]
+    head, sep, tail = text.rpartition(".ends")
+    out = BUILD / "pex" / f"{cell}.rcx_union.spice"
+    write_atomic(out, head + "* couplings KLayout-PEX sees beyond Magic's (kuwen/layout/kpex.py)\n"
+                 + "\n".join(lines) + "\n" + sep + tail)
+    return out, sorted(added, key=lambda t: -t[2])
+
+
+def report(bank_rows, mag_pga, kp_pga=None, union=None) -> Path:
     from kuwen.records import fmt
     L = ["# Coupling capacitance: what the extraction now holds", "",
          f"Written by `python -m kuwen.layout.kpex --report` (`make coupling`) on {time.strftime('%Y-%m-%d')} "
@@ -152,9 +201,35 @@ def report(bank_rows, mag_pga, kp_pga=None) -> Path:
     for n, m, k, r in bank_rows:
         ok = TOTAL_RATIO[0] <= r <= TOTAL_RATIO[1]
         L.append(f"| {n} | {m:.2f} | {k:.2f} | {r:.2f} | {'yes' if ok else '**NO**'} |")
+    if union:
+        added, recs = union
+        L += ["", "## The gain stage with the larger coupling of the two per pair", "",
+              f"`build/pex/kuwen_pga.rcx_union.spice`: Magic's netlist plus, between named nets, what "
+              f"KLayout-PEX sees beyond it ({len(added)} pairs, {sum(d for *_, d in added):.1f} fF; largest: "
+              + ", ".join(f"{a}-{b} +{d:.2f} fF" for a, b, d in added[:6]) + "). Its `ac` bench at tt 27 C "
+              "beside the Magic netlist's (view rcx_union in build/spec; not a sign-off view):", "",
+              "| row | Magic netlist | larger of the two | our limit | brief |", "|---|---|---|---|---|"]
+        from kuwen import spec as sp
+        for r_mag, r_uni in recs:
+            L.append(f"| {r_uni['row']} ({r_uni['unit']}) | {fmt(r_mag['value']) if r_mag else '-'} | "
+                     f"{fmt(r_uni['value'])}{'' if r_uni['passed'] else ' **FAIL**'} | {sp.fmt_bound(r_uni['limit'])} | "
+                     f"{sp.fmt_bound(r_uni['brief'])} |")
     out = REPORTS / "coupling.md"
     write_atomic(out, "\n".join(L) + "\n")
     return out
+
+
+def ac_both(union_net):
+    """The gain stage's `ac` bench at tt 27 C on the Magic netlist and on the union: [(rec, rec)]."""
+    from kuwen import block as registry, cases, signoff
+    pga = registry.get("kuwen_pga")
+    rows = {r["name"] for r in pga.spec()["rows"] if r["bench"] == "ac"}
+    _, mag, _ = signoff.run(pga, "rcx_magic_tt", cases.TT, rows=rows, quiet=True, name="rcx_magic_tt_kuwen_pga",
+                            netlist=BUILD / "pex" / "kuwen_pga.rcx.spice")
+    _, uni, _ = signoff.run(pga, "rcx_union", cases.TT, rows=rows, netlist=union_net, quiet=True,
+                            name="rcx_union_kuwen_pga")
+    by = {r["row"]: r for r in mag}
+    return [(by.get(r["row"]), r) for r in uni]
 
 
 def main(argv=None):
@@ -171,7 +246,10 @@ def main(argv=None):
         if not ext.is_file():
             print(f"error: {ext} missing: run `make pex`", file=sys.stderr)
             return 2
-        print(f"wrote {report(rows, magic_caps(ext), run_kpex('kuwen_pga'))}")
+        mag, kp = magic_caps(ext), run_kpex("kuwen_pga")
+        net, added = union_netlist("kuwen_pga", mag, kp)
+        print(f"wrote {net}: {len(added)} couplings added")
+        print(f"wrote {report(rows, mag, kp, (added, ac_both(net)))}")
     print(f"{a.cell}: {len(rows) - len(bad)} of {len(rows)} nets inside {TOTAL_RATIO}")
     return 1 if bad or not rows else 0
 

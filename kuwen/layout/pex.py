@@ -182,6 +182,7 @@ def remove_device_coupling(ext: Path, wd: Path) -> dict:
 
 
 EXTRACT = f"""extract no all
+extract do resistance
 extract do capacitance
 extract do coupling
 extract halo {HALO_UNITS}
@@ -201,8 +202,9 @@ select top cell"""
 
 
 def extract_c(gds: Path, cell: str, wd: Path) -> Path:
-    """Capacitance only (coupling on, one-unit halo, the devices' own coupling taken off): the .ext
-    the cross-check reads (kuwen/layout/kpex.py)."""
+    """The extraction of run() up to the edited .ext (coupling on, one-unit halo, the devices' own
+    coupling taken off), without extresist: the capacitances the cross-check reads
+    (kuwen/layout/kpex.py) are the netlist's."""
     wd.mkdir(parents=True, exist_ok=True)
     for f in wd.glob("*.ext"):
         f.unlink()
@@ -222,9 +224,7 @@ def run(gds: Path, cell: str, pins: list, tag=None, ignore=SUPPLIES) -> dict:
     out = PEX / f"{tag or cell}.rcx.spice"
     # two sessions: extract; take the devices' own coupling off the .ext; then extresist and
     # ext2spice read the edited .ext
-    magic.run(_flat(gds, cell) + "\n" + EXTRACT.replace("extract do capacitance",
-                                                          "extract do resistance\nextract do capacitance"),
-              wd, "pex_extract")
+    magic.run(_flat(gds, cell) + "\n" + EXTRACT, wd, "pex_extract")
     ext = wd / f"{cell}.ext"
     if not ext.is_file():
         raise RuntimeError(f"Magic wrote no {ext}; see {wd / 'pex_extract.out'}")
