@@ -3,7 +3,7 @@ from kuwen import BUILD
 from kuwen.hdl import ModuleBuilder, check_kit_only, netlist
 
 PORTS = ("A", "B", "VSS")
-W, L = 0.35, 10.0
+W, L = 0.35, 8.5        # centres the kit's -15/+15 % R corners in the spec window
 
 
 def module():

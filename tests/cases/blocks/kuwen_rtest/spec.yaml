@@ -1,4 +1,4 @@
-# kuwen_rtest: one res_xhigh_po, w = 0.35 um, l = 10 um (a test block, not part of the receiver).
+# kuwen_rtest: one res_xhigh_po, w = 0.35 um, l = 8.5 um (a test block, not part of the receiver).
 block: kuwen_rtest
 description: One res_xhigh_po resistor between A and B (test block)
 pins:
@@ -12,8 +12,9 @@ rows:
     limit: {min: 45, max: 80}
     unit: kOhm
     reason: >-
-      About 2 kOhm per square of res_xhigh_po over 28.6 squares (10 / 0.35 um) and its contacts;
-      the window takes the model's process and temperature spread.
+      About 2.6 kOhm per square of res_xhigh_po with its heads, over 24.3 squares (8.5 / 0.35 um):
+      62.5 kOhm at tt; the kit's R corners move it -15/+15 % (53.1 at rlcl 85 C, 71.9 at rhch
+      -20 C), inside the window. At 10 um (73.6 kOhm) the high-R corner read 84.6.
     bench: dc
     corners: full
   - name: area
