@@ -10,7 +10,7 @@ from kuwen import BUILD, REPORTS
 from kuwen.records import fmt as _fmt
 
 
-VIEWS = {"rcx": "the whole cell extracted (Magic R+C of the written GDS)",
+VIEWS = {"rcx": "the whole cell extracted (Magic R+C of the written GDS, wire-to-wire coupling included: kuwen/layout/pex.py)",
          "rcx_ci": "the whole cell extracted, CI's short form (tt 27 C, fewer Monte Carlo copies)"}
 
 
