@@ -25,6 +25,7 @@ STAGES = {
     "test_ptat": "PTAT bias and its sign-off", "test_pga": "gain-stage benches and MC",
     "test_layout": "layout, DRC, LVS, rules", "test_blocks": "block registry and a new block",
     "test_release": "release views and the open-figures list",
+    "test_corners": "R/C corners and the process Monte Carlo", "test_coupling": "coupling, two extractors",
     "test_postlayout": "extraction, post-layout benches and planted faults",
 }
 _times = {}
