@@ -47,7 +47,7 @@ def _fails(recs, view):
     return [r for r in recs if r["view"] == view and r["pass"] is False]
 
 
-def write(blocks, form, seconds=None):
+def write(blocks, form, seconds=None, note=None):
     L = ["# Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos", "",
          f"Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM={form}`) on "
          f"{time.strftime('%Y-%m-%d %H:%M')} from the records in build/spec/"
@@ -58,7 +58,7 @@ def write(blocks, form, seconds=None):
          "kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws "
          "mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the "
          "sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). "
-         f"Bench form: {form}.", "",
+         f"Bench form: {form}." + (f" {note}" if note else ""), "",
          "Worst value and case per row; a row counts when every record of it passes in both views. "
          "Coverage below lists every case a row has no record of: those were not run.", ""]
     bad_rows, gaps = [], []
@@ -118,9 +118,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", default="full", choices=("short", "full"))
     ap.add_argument("--seconds", type=float, default=None)
+    ap.add_argument("--note", default=None, help="how the records were run, when not by make signoff-full alone")
     a = ap.parse_args(argv)
     release.write_open(registry.all_blocks())
-    verdict, bad, vbad, gaps = write(registry.all_blocks(), a.form, a.seconds)
+    verdict, bad, vbad, gaps = write(registry.all_blocks(), a.form, a.seconds, a.note)
     print(OUT.read_text())
     print(f"wrote {OUT}: {verdict}")
     return 0 if verdict == "PASS" else 1

@@ -6,11 +6,11 @@ Written by `make signoff` (`kuwen/release.py`) on 2026-12-16 from the records on
 
 | block | row | what | worst value | at | view | brief | our limit |
 |---|---|---|---|---|---|---|---|
-| kuwen_amp | settling_1pct | misses the brief | 56.26 | fs-rhch_85 (nspf) | schematic | <= 10 | <= 100 |
+| kuwen_amp | settling_1pct | misses the brief | 57.04 | fs-rhch_85 (nspf) | rcx | <= 10 | <= 100 |
 | kuwen_ptat | supply_current | fails our limit | 3.095 | fs-rlcl_85 (nspf) | rcx | - | <= 3 |
 | kuwen_ptat | output_current_sigma | fails our limit | 4.493 | mc tt_mm n=300 seeds 1001-1030 | schematic | - | <= 4 |
 | kuwen_pga | supply_current | fails our limit | 16.02 | ff-rlcl_85 (nfpf) | rcx | - | <= 15 |
-| kuwen_pga | settling_1pct | misses the brief | 71.6 | ss-rhch_-20 (nsps) | rcx | <= 10 | <= 100 |
+| kuwen_pga | settling_1pct | misses the brief | 71.64 | sf-rhch_-20 (nfps) | rcx | <= 10 | <= 100 |
 
 ## Brief requirements not built yet (OPEN.hand.md)
 

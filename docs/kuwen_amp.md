@@ -27,14 +27,14 @@ min / typ / max over every corner measured (typ: tt 27 C) and the Monte Carlo ro
 | open_loop_gain | dB | >= 80 | >= 80 | 96.63 | 97.21 | 97.54 | 77 | pass | 96.63 | 97.2 | 97.42 | 8 | pass |
 | gbw | kHz | >= 200 | >= 200 | 216.8 | 272.5 | 340.7 | 77 | pass | 217 | 272.8 | 295.9 | 8 | pass |
 | phase_margin | deg | >= 55 | >= 50 | 56.84 | 63.66 | 65.18 | 79 | pass | 59.51 | 62.84 | 63.68 | 9 | pass |
-| slew_rate | V/us | >= 0.1 | >= 0.1 | 0.1535 | 0.21 | 0.239 | 77 | pass | 0.1773 | 0.2073 | 0.2076 | 4 | pass |
-| output_swing_low | V | <= 0.2 | <= 0.2 | 0.1477 | 0.1692 | 0.1909 | 75 | pass | 0.148 | 0.1694 | 0.1906 | 4 | pass |
-| output_swing_high | V | >= 1.6 | >= 1.6 | 1.618 | 1.634 | 1.651 | 75 | pass | 1.618 | 1.634 | 1.651 | 4 | pass |
-| thd | dB | <= -50 | <= -50 | -96.39 | -94.72 | -92.37 | 77 | pass | -95.8 | -94.64 | -93.42 | 4 | pass |
+| slew_rate | V/us | >= 0.1 | >= 0.1 | 0.1535 | 0.21 | 0.239 | 77 | pass | 0.1527 | 0.2073 | 0.2356 | 8 | pass |
+| output_swing_low | V | <= 0.2 | <= 0.2 | 0.1477 | 0.1692 | 0.1909 | 75 | pass | 0.1479 | 0.1694 | 0.1911 | 8 | pass |
+| output_swing_high | V | >= 1.6 | >= 1.6 | 1.618 | 1.634 | 1.651 | 75 | pass | 1.618 | 1.634 | 1.651 | 8 | pass |
+| thd | dB | <= -50 | <= -50 | -96.39 | -94.72 | -92.37 | 77 | pass | -95.8 | -94.64 | -92.28 | 8 | pass |
 | input_noise_10k | nV/rtHz | <= 100 | <= 100 | 60.51 | 70 | 81.53 | 77 | pass | 61.14 | 70.11 | 81.65 | 8 | pass |
 | offset_sigma | mV | <= 3 | <= 3 | 0.8795 | n/a | 0.9343 | 2 | pass | 1.074 | 1.074 | 1.074 | 1 | pass |
 | psrr_plus_1k | dB | >= 50 | >= 50 | 78.32 | 89.85 | 91.19 | 77 | pass | 78.29 | 89.79 | 91.13 | 8 | pass |
-| settling_1pct | us | <= 100 | <= 10 | 36.38 | 45.22 | 56.26 | 77 | pass | 42.44 | 45.98 | 49.16 | 4 | pass |
+| settling_1pct | us | <= 100 | <= 10 | 36.38 | 45.22 | 56.26 | 77 | pass | 42.44 | 45.98 | 57.04 | 8 | pass |
 | area | mm2 | <= 0.04 | <= 0.04 | 0.02982 | 0.02982 | 0.02982 | 1 | pass | 0.02982 | 0.02982 | 0.02982 | 1 | pass |
 
 Corners and Monte Carlo sets in the records: ff-rhch_-20 (nfpf); ff-rhch_27 (nfpf); ff-rhch_85 (nfpf); ff-rhcl_-20 (nfpf); ff-rhcl_27 (nfpf); ff-rhcl_85 (nfpf); ff-rlch_-20 (nfpf); ff-rlch_27 (nfpf); ff-rlch_85 (nfpf); ff-rlcl_-20 (nfpf); ff-rlcl_27 (nfpf); ff-rlcl_85 (nfpf); ff_-20 (nfpf); ff_27 (nfpf); ff_85 (nfpf); fs-rhch_-20 (nspf); fs-rhch_27 (nspf); fs-rhch_85 (nspf); fs-rhcl_-20 (nspf); fs-rhcl_27 (nspf); fs-rhcl_85 (nspf); fs-rlch_-20 (nspf); fs-rlch_27 (nspf); fs-rlch_85 (nspf); fs-rlcl_-20 (nspf); fs-rlcl_27 (nspf); fs-rlcl_85 (nspf); fs_-20 (nspf); fs_27 (nspf); fs_85 (nspf); layout; mc mc_mm n=300 seeds 2001-2030; mc tt_mm n=30 seeds 1-3; mc tt_mm n=300 seeds 1001-1030; sf-rhch_-20 (nfps); sf-rhch_27 (nfps); sf-rhch_85 (nfps); sf-rhcl_-20 (nfps); sf-rhcl_27 (nfps); sf-rhcl_85 (nfps); sf-rlch_-20 (nfps); sf-rlch_27 (nfps); sf-rlch_85 (nfps); sf-rlcl_-20 (nfps); sf-rlcl_27 (nfps); sf-rlcl_85 (nfps); sf_-20 (nfps); sf_27 (nfps); sf_85 (nfps); ss-rhch_-20 (nsps); ss-rhch_27 (nsps); ss-rhch_85 (nsps); ss-rhcl_-20 (nsps); ss-rhcl_27 (nsps); ss-rhcl_85 (nsps); ss-rlch_-20 (nsps); ss-rlch_27 (nsps); ss-rlch_85 (nsps); ss-rlcl_-20 (nsps); ss-rlcl_27 (nsps); ss-rlcl_85 (nsps); ss_-20 (nsps); ss_27 (nsps); ss_85 (nsps); tt-rhch_-20; tt-rhch_27; tt-rhch_85; tt-rhcl_-20; tt-rhcl_27; tt-rhcl_85; tt-rlch_-20; tt-rlch_27; tt-rlch_85; tt-rlcl_-20; tt-rlcl_27; tt-rlcl_85; tt_-20; tt_27; tt_27_1.71V; tt_27_1.89V; tt_85
