@@ -9,7 +9,7 @@ STAMP  := .venv/.installed
 BLOCKS  = $(shell $(RUN) -m kuwen.block)
 PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
-.PHONY: all signoff open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
+.PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx kpex coupling open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
         layout drc lvs rules pex postlayout faults datasheet cace views test clean help
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
@@ -42,6 +42,39 @@ open: setup
 release: setup
 	@$(RUN) -m kuwen.release --release
 
+# The whole sign-off on this machine: every block's schematic over every case of kuwen/cases.py FULL
+# (5 MOS corners x 3 temperatures, supply +-5 %, 5 MOS corners x 4 R/C extremes x 3 temperatures) and
+# its full Monte Carlo, mismatch only and process with mismatch; layout, DRC, LVS, rules and
+# extraction; the same on every extracted netlist; the table in reports/signoff_full.md.
+# FORM=short runs the benches' short form (what CI runs), FORM=full (default) the full form.
+FORM ?= full
+signoff-full: setup tools $(NPZ)
+	@t0=$$(date +%s); rc=0; \
+	$(MAKE) --no-print-directory signoff-full-schematic FORM=$(FORM) || rc=1; \
+	for s in layout drc lvs rules pex; do $(MAKE) --no-print-directory $$s || rc=1; done; \
+	$(MAKE) --no-print-directory signoff-full-rcx FORM=$(FORM) || rc=1; \
+	$(RUN) -m kuwen.signoff_full --form $(FORM) --seconds $$(( $$(date +%s) - t0 )) || rc=1; exit $$rc
+
+signoff-full-schematic signoff-full-rcx: setup tools
+	$(call each,$@ FORM=$(FORM),$(if $(filter %rcx,$@),$(PEXED),$(BLOCKS)))
+
+# The second extractor (KLayout-PEX, kuwen/layout/kpex.py) in its own venv: it is served for
+# Python 3.12 only, the project's venv is the machine's python3.
+PY312      ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+KPEX_STAMP := .venv-kpex/.installed
+
+kpex: $(KPEX_STAMP)
+
+$(KPEX_STAMP): requirements-kpex.txt
+	@test -x "$(PY312)" || { echo "error: Python 3.12 not found (set PY312=...): KLayout-PEX needs it" >&2; exit 2; }
+	$(PY312) -m venv .venv-kpex
+	.venv-kpex/bin/pip install -q -r requirements-kpex.txt
+	@touch $@
+
+# the gain stage's couplings, two extractors, and the cross-check on the bank: reports/coupling.md
+coupling: setup tools kpex
+	@$(RUN) -m kuwen.layout.kpex --report
+
 help:
 	@echo "make            set up .venv and run the whole flow, stage by stage, ending with the sign-off table"
 	@echo "make signoff    the sign-off table from the results on disk; writes OPEN.md (figures not yet met)"
@@ -58,6 +91,7 @@ help:
 	@echo "make mc         every block's Monte Carlo, full sample count"
 	@echo "make check      CI set (tt 27, ss 85, ff -20) + Monte Carlo, every row against the spec; reports"
 	@echo "make check-full corners + full Monte Carlo against the spec; reports"
+	@echo "make signoff-full every block, every MOS and R/C corner, temperature, supply, both Monte Carlos, schematic and extracted (reports/signoff_full.md; FORM=short|full)"
 	@echo "make layout     Magic layouts of every block's cells, pictures and areas"
 	@echo "make drc        Magic drc(full) and KLayout sky130A_mr.drc (feol, beol) on the written GDS"
 	@echo "make lvs        Magic extraction of the GDS against the schematic netlist in netgen, and the round trip"
@@ -68,6 +102,8 @@ help:
 	@echo "make datasheet  docs/<block>.md from the records"
 	@echo "make cace       cace/<block>.yaml: each spec in the CACE 5.2 datasheet format"
 	@echo "make views      views/: xschem symbols and schematics, LEF abstracts, the amplifier's Verilog-A model; checked"
+	@echo "make kpex       KLayout-PEX (the second extractor) in .venv-kpex (Python 3.12)"
+	@echo "make coupling   the gain stage's couplings by two extractors, the cross-check on the bank (reports/coupling.md)"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make clean      remove build/"
 	@echo "In one block: make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet"
@@ -124,7 +160,7 @@ cace: setup
 views: setup tools
 	@$(RUN) -m kuwen.views
 
-test: setup tools
+test: setup tools kpex
 	@$(RUN) -m pytest -q --durations=12 tests
 
 clean:
