@@ -1,0 +1,42 @@
+"""kuwen_agc's logic (blocks/kuwen_agc): lint, synthesis without latches, the Verilator testbench
+(settling from every start code over 2-200 mVpp, hunting, wake at and beyond the threshold, wake
+never before 16 bits, random slicer data, reset) for the 5-bit and the 6-bit stage, and the
+SymbiYosys proofs (code in range, no hunting with a constant input, wake only after 16 bits).
+The runs of one test go in parallel on KUWEN_JOBS cores."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from blocks.kuwen_agc import ladder, logic
+
+
+def _parallel(fn, args):
+    with ThreadPoolExecutor(int(os.environ.get("KUWEN_JOBS", "2"))) as ex:
+        return list(ex.map(fn, args))
+
+
+def test_ladder_file_is_the_gain_plans():
+    assert ladder.VH.read_text() == ladder.verilog()
+    for w in logic.CODE_WIDTHS:
+        lad = ladder.ladder(w)
+        gains = [g for g, _ in lad]
+        assert gains == sorted(gains) and len(lad) <= 32
+        assert all(1 <= n2 <= n1 < 2 ** w for _, (n1, n2) in lad)
+
+
+def test_lint_and_synthesis_without_latches():
+    for w in logic.CODE_WIDTHS:
+        ok, out = logic.lint(w)
+        assert ok, out
+        ok, out = logic.synth(w)
+        assert ok, out
+
+
+def test_testbench():
+    for ok, out in _parallel(logic.testbench, logic.CODE_WIDTHS):
+        assert ok, out[-4000:]
+        assert "settling: worst" in out
+
+
+def test_proofs():
+    for task, (ok, out) in zip(logic.FORMAL_TASKS, _parallel(logic.formal, logic.FORMAL_TASKS)):
+        assert ok, f"{task}: {out[-4000:]}"
