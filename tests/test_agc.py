@@ -40,3 +40,27 @@ def test_testbench():
 def test_proofs():
     for task, (ok, out) in zip(logic.FORMAL_TASKS, _parallel(logic.formal, logic.FORMAL_TASKS)):
         assert ok, f"{task}: {out[-4000:]}"
+
+
+def test_cosim_logic_drives_the_real_stages():
+    """d_cosim: the logic's codes on the two transistor-level kuwen_pga stages; the cascade's gain,
+    measured from the waveform at every ladder entry the logic walks through, is the gain plan's."""
+    from kuwen import block, cases, signoff
+    blk = block.get("kuwen_agc")
+    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows={"stages_gain_error", "stages_entries"},
+                                name="schematic_kuwen_agc_stages_ci")
+    assert rc == 0 and len(recs) == 2, recs
+    walk = res["cases"]["tt_27"]["stages_walk"]
+    assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
+
+
+def test_cosim_chain_range_wake_and_no_false_wake():
+    """d_cosim with the whole transistor chain (stages, envelope detector, comparators and their
+    references): at 2, 6.3, 20, 63 and 200 mVpp the output settles to 0.5 Vpp +-2 dB within the
+    stated bits and the code wakes; noise alone and a code one bit beyond the threshold do not."""
+    from kuwen import block, cases, signoff
+    blk = block.get("kuwen_agc")
+    rows = {r["name"] for r in blk.spec()["rows"] if r["bench"].startswith(("range_", "noise", "wrong_code"))}
+    _, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_chain_ci")
+    assert len(recs) == len(rows) == 17
+    assert rc == 0, [r for r in recs if not r["passed"]]

@@ -12,7 +12,7 @@ CASE = ROOT / "tests" / "cases" / "blocks" / "kuwen_rtest"
 
 def test_repository_blocks_in_the_order_they_use_each_other():
     names = block.names()
-    assert set(names) == {"kuwen_amp", "kuwen_ptat", "kuwen_pga"}
+    assert set(names) == {"kuwen_amp", "kuwen_ptat", "kuwen_pga", "kuwen_agc"}
     assert names.index("kuwen_pga") > max(names.index("kuwen_amp"), names.index("kuwen_ptat"))
     for b in block.all_blocks():
         assert b.folder == ROOT / "blocks" / b.name

@@ -89,7 +89,7 @@ def main(argv=None):
             print(out[-3000:])
         else:
             for line in out.splitlines():
-                if line.startswith(("settling:", "noise:", "PASS")):
+                if line.startswith(("settling:", "random bits", "noise alone", "PASS")):
                     print("      " + line)
     return 1 if bad else 0
 

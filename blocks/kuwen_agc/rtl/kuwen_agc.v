@@ -32,7 +32,9 @@
 // after a move down (it would hold the higher peak); HOLD_BITS windows are not judged after a move.
 //
 // Wake. Decided bits shift into a 16-bit register; once 16 bits have been received since reset,
-// wake rises (and stays until reset) when at most wake_thr bits differ from wake_code.
+// wake rises (and stays until reset) when at most wake_thr bits differ from wake_code and the
+// level is locked inside the window (the last judged window in it, no move since): on noise
+// alone the level is under the window and the slicer's random bits cannot wake it.
 // wake_code[15] is the first bit sent.
 module kuwen_agc #(
     parameter integer CODE_W    = 5,   // bank bits of one gain stage (5: gain n/2, n = 1..31)
@@ -154,7 +156,11 @@ module kuwen_agc #(
             n_diff = n_diff + {4'd0, diff[k]};
     end
     wire full_now = (nbits == 5'd16) | (nbits == 5'd15);
-    wire match    = decide & full_now & (n_diff <= wake_thr);
+    // the signal's level is inside the window: the last judged window was neither over nor under,
+    // with no move since. Noise alone leaves the detector under the window at the top gain, so
+    // the correlator cannot wake on noise's random bits (README: false wakes).
+    reg  locked;
+    wire match    = decide & full_now & (n_diff <= wake_thr) & locked;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -174,10 +180,11 @@ module kuwen_agc #(
             gain_idx  <= IDX0;
             g1        <= N1_0[CODE_W-1:0];
             g2        <= N2_0[CODE_W-1:0];
-            det_rst   <= 1'b0;
+            det_rst   <= 1'b1;          // the detector starts empty
             sr        <= 15'd0;
             nbits     <= 5'd0;
             wake      <= 1'b0;
+            locked    <= 1'b0;
             bit_stb   <= 1'b0;
             bit_val   <= 1'b0;
         end else begin
@@ -200,6 +207,8 @@ module kuwen_agc #(
                     if (nbits != 5'd16) nbits <= nbits + 5'd1;
                     if (match) wake <= 1'b1;
                     if (hold != 2'd0) hold <= hold - 2'd1;
+                    if (move | (judge & (over | under))) locked <= 1'b0;
+                    else if (judge) locked <= 1'b1;
                     up_run <= move ? 2'd0 : up_run_now;
                     if (move) begin
                         gain_idx  <= idx_next;

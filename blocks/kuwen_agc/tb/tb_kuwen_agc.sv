@@ -224,18 +224,22 @@ module tb_kuwen_agc;
         wake_case(3, 2, 2, 0, 17);
 
         // 3. wake never before 16 bits: threshold 16 accepts any code, so wake rises at the 16th
-        //    decided bit and not one earlier
+        //    decided bit and not one earlier (the level held inside the window at the top gain)
+        frame(400, 16'h0000, 0);
+        phase0 = 3;
         wake_thr = 5'd16;
         random_data = 1;
         reset_dut(-1);
+        in_db = TARGET_DB - gain_db(int'(g1), int'(g2));
         repeat (15) @(posedge bit_stb);
         @(posedge clk); @(posedge clk);
         if (wake) fail("wake before 16 bits");
         @(posedge bit_stb); @(posedge clk); @(posedge clk);
         if (!wake) fail("threshold 16 did not wake at the 16th bit");
 
-        // 4. random slicer data, threshold 2: false wakes over 200 records of 40 bits, against
-        //    the binomial rate (137 / 65536 per bit position after the 16th)
+        // 4. random slicer data with the level inside the window, threshold 2: false wakes over 200
+        //    records of 40 bits against the binomial rate (137 / 65536 per bit position after the
+        //    16th); then noise alone (the level under the window): no wake at all
         wake_thr = 5'd2;
         n_false = 0;
         trials = 200;
@@ -245,10 +249,20 @@ module tb_kuwen_agc;
             @(posedge clk);
             n_false += wake;
         end
+        $display("random bits in the window: %0d false wakes in %0d records of 40 bits (binomial expectation %.2f)",
+                 n_false, trials, trials * (1.0 - (1.0 - 137.0 / 65536.0) ** 24));
+        if (n_false < 3 || n_false > 25) fail("false-wake rate of random data not the binomial figure");
+        in_db = -120.0;
+        n_false = 0;
+        for (int t = 0; t < trials; t++) begin
+            reset_dut(-1);
+            repeat (40) @(posedge bit_stb);
+            @(posedge clk);
+            n_false += wake;
+        end
+        $display("noise alone (under the window): %0d wakes in %0d records of 40 bits", n_false, trials);
+        if (n_false != 0) fail("wake on noise alone");
         random_data = 0;
-        $display("noise: %0d false wakes in %0d records of 40 bits (binomial expectation %.2f)",
-                 n_false, trials, trials * (1.0 - (1.0 - 137.0 / 65536.0) ** 25));
-        if (n_false > 25) fail("false-wake rate of random data above 4x the binomial figure");
 
         // 5. reset in the middle of a frame: index back to the top, wake cleared
         in_db = TARGET_DB - 20.0;

@@ -1,0 +1,3 @@
+BLOCK := kuwen_agc
+ROOT  := ../..
+include $(ROOT)/make/block.mk

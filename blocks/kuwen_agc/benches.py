@@ -1,0 +1,265 @@
+"""kuwen_agc's benches: ngspice decks in which the logic runs as d_cosim (cosim.py) against the
+transistor chain (chain.py). Bench sources are ideal and live only here: the supply, the OOK
+input, the logic's clock and reset, the constant wake code and threshold, the bridges.
+
+- stages: the logic's codes drive the two real kuwen_pga stages. The level decisions are bench
+  stimuli (above the window for the first bits, below it after), so the logic walks the ladder
+  down and up again; at every code it holds, the cascade's gain is measured from the waveform
+  against the gain plan. Shows that the codes reach the banks and the gain follows them.
+- range_<level>: the whole chain closed by the logic, input at one level; after settling, the
+  second stage's output amplitude from the waveform, the settling in bits, and wake.
+- noise: the chain at the top gain with a noise-only input; wrong_code: a code at the allowed
+  distance plus one. Neither may raise wake.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from kuwen import bench
+from kuwen.bench import VCM
+from kuwen.block import Bench
+
+from . import chain, cosim, ladder as ladder_mod
+
+STAGES_VIN = 1e-3              # Vpp at the input of the stages bench: linear at the top gain
+STAGES_BITS = 26
+STAGES_OVER_S = 11e-3          # lvl_hi until then, lvl_lo after
+STEP_S = 2e-6                  # largest time step (the comparator clock's edges set their own)
+
+
+def _dut(case, netlist):
+    # ngspice's default operating-point algorithm, not the stages' own source stepping alone: with
+    # the XSPICE event nodes of the d_cosim instance in the deck, source stepping alone ended in the
+    # latched state of the gain stage (OUT at VDD, the filtered VCM at 0.2 V) although the stage's
+    # .nodeset guesses were given; the default algorithm finds the running stage (OUT 0.921 V at tt
+    # 27 C), the same as the stage's own benches without the logic.
+    # Gear integration as the stage's transient benches.
+    return bench.header("kuwen_agc", case, netlist) + [".option method=gear"]
+
+
+def deck_stages(case, netlist, form="short"):
+    w = chain.code_width_of(netlist)
+    so = cosim.build_lib(cosim.rtl_of(netlist), w)
+    vdd = case.vdd
+    bits = [(k + 1) % 2 for k in range(STAGES_BITS)]
+    t0 = cosim.RESET_S + 0.3e-3
+    outs = cosim.output_nodes(w)
+    L = _dut(case, netlist)
+    L += [f"vdd vdd 0 {vdd}", f".param {cosim.BASELINE_PARAM}={VCM}",
+          f"vin vin 0 pwl({cosim.ook_pwl(bits, cosim.BASELINE_PARAM, STAGES_VIN, t0)})",
+          # slicer and level decisions: bench stimuli (the bit pattern one comparator period late)
+          f"vsl slice_a 0 pwl({cosim.ook_pwl(bits, 0, vdd, t0 + 62.5e-6)})",
+          f"vhi hi_a 0 pwl(0 {vdd} {STAGES_OVER_S:.6g} {vdd} {STAGES_OVER_S + 1e-6:.6g} 0)",
+          f"vlo lo_a 0 pwl(0 0 {STAGES_OVER_S:.6g} 0 {STAGES_OVER_S + 1e-6:.6g} {vdd})",
+          "abr_lvl [slice_a hi_a lo_a] [slice lvl_hi lvl_lo] to_d"]
+    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs)
+    g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
+    L.append(f"xdut vdd 0 vin out1 out2 {g} kuwen_agc_stages")
+    L += chain.pga_nodesets(netlist, ("xdut.xs1", "xdut.xs2"), ("out1", "out2"))
+    tstop = t0 + STAGES_BITS * cosim.BIT_S
+    vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "g2_", "idx_")))
+    ctl = cosim.baseline_control("out1") + [
+        f"tran {STEP_S:.3g} {tstop:.6g} 0 {STEP_S:.3g}", "linearize",
+        f"wrdata agc_stages.dat v(vin) v(out1) v(out2) {vecs}"]
+    return bench.deck(L, ctl), ["agc_stages.dat"]
+
+
+def measure_stages(res):
+    d = res["agc_stages.dat"]
+    t = d["time"]
+    vdd = 1.8
+    w = sum(1 for k in d if k.startswith("v(g1_"))
+    lad = ladder_mod.ladder(w)
+    bits = [(k + 1) % 2 for k in range(STAGES_BITS)]
+    t0 = cosim.RESET_S + 0.3e-3
+    idx = cosim.code_of(d, "idx", cosim.IDX_W, vdd)
+    g1 = cosim.code_of(d, "g1", w, vdd)
+    g2 = cosim.code_of(d, "g2", w, vdd)
+    errs, visited, mism = {}, [], 0
+    for k in range(0, STAGES_BITS - 2):
+        if bits[k] != 1:
+            continue
+        # the code in force from the one's start to the following zero's first third
+        ta, tb = t0 + k * cosim.BIT_S, t0 + (k + 1.35) * cosim.BIT_S
+        sel = (t >= ta) & (t <= tb)
+        codes = set(zip(idx[sel], g1[sel], g2[sel]))
+        if len(codes) != 1:
+            continue
+        (i, n1, n2), = codes
+        if (n1, n2) != tuple(lad[i][1]):
+            mism += 1                              # the banks do not get the plan's pair
+        one = np.interp(t0 + (k + 0.75) * cosim.BIT_S, t, d["v(out2)"])
+        zero = np.interp(t0 + (k + 1.3) * cosim.BIT_S, t, d["v(out2)"])
+        gain_db = 20 * math.log10(abs(one - zero) / STAGES_VIN)
+        errs.setdefault(int(i), []).append(gain_db - lad[i][0])
+        if not visited or visited[-1] != int(i):
+            visited.append(int(i))
+    worst = max((abs(e) for v in errs.values() for e in v), default=float("nan"))
+    return {"stages_gain_error": worst if mism == 0 else float("nan"),
+            "stages_entries": float(len(errs)),
+            "stages_walk": visited, "stages_gain_by_entry": {i: float(np.mean(v)) for i, v in errs.items()}}
+
+
+BENCHES = {"stages": Bench(deck_stages, measure_stages)}
+
+
+# ---- the whole chain closed by the logic ---------------------------------------------------------
+LEVELS = {"2mV": 2e-3, "6p3mV": 6.3e-3, "20mV": 20e-3, "63mV": 63e-3, "200mV": 200e-3}
+LEVELS_FULL_DB = [20 * math.log10(2e-3) + 2 * k for k in range(21)]     # 2 dB spacing, 2..200 mVpp
+WRONG_FLIPS = (1, 6, 11)        # bits of the code flipped for the wrong-code bench (threshold + 1)
+WRONG_VPP = 20e-3
+NOISE_BITS = 40                 # bit times of the noise-only record
+TRNOISE_STEP = 10e-6            # trnoise sample interval: white to 50 kHz, above the 5 kHz stage band
+
+
+def _missing_deck(case, netlist, tag):
+    """The chain is not complete (a block is not found): a deck that says so and measures nothing."""
+    why = next((l for l in Path(netlist).read_text().splitlines() if l.startswith("* kuwen_agc_chain not")),
+               "* kuwen_agc_chain not written")
+    L = [f"* kuwen_agc {tag} {case.key}: {why[2:]}", "vdd vdd 0 1", "rdummy vdd 0 1k"]
+    return bench.deck(L, ["op", f"echo \"{why[2:]}\"", "let missing = 1", "wrdata chain_missing.dat missing"]), \
+        ["chain_missing.dat"]
+
+
+def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
+    if not chain.has_chain(netlist):
+        return _missing_deck(case, netlist, tag)
+    w = chain.code_width_of(netlist)
+    so = cosim.build_lib(cosim.rtl_of(netlist), w)
+    vdd = case.vdd
+    t0 = cosim.RESET_S + 0.3e-3
+    outs = cosim.output_nodes(w)
+    L = _dut(case, netlist)
+    L += [f"vdd vdd 0 {vdd}", f".param {cosim.BASELINE_PARAM}={VCM}"]
+    if noise:
+        # noise only: the chain's own input-referred noise (its .noise, first in the control block)
+        # as a fixed-seed white source at the input, alterparam'd to that density before the record
+        L += [".param nz_rms=1e-5", f"vin vin 0 dc {{{cosim.BASELINE_PARAM}}} ac 1 trnoise({{nz_rms}} {TRNOISE_STEP:g} 0 0)",
+              ".option seed=17"]
+    else:
+        L.append(f"vin vin 0 pwl({cosim.ook_pwl(bits, cosim.BASELINE_PARAM, vpp, t0)})")
+    L += ["abr_cmp [slice_a hi_a lo_a] [slice lvl_hi lvl_lo] to_d"]
+    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs)
+    g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
+    L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
+    L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
+    tstop = t0 + len(bits) * cosim.BIT_S
+    vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("idx_", "wake", "bit_stb", "bit_val")))
+    ctl = ["op", "let vb_op = v(xdut.out1)"]
+    if noise:
+        ctl += ["noise v(out2) vin dec 20 100 10k", "setplot noise2",
+                f"let nz_dens = inoise_total / sqrt({10e3 - 100:g})",
+                f"let nz_rms_set = nz_dens * sqrt({0.5 / TRNOISE_STEP:g})",
+                "wrdata agc_noise_in.dat inoise_total nz_dens nz_rms_set",
+                "alterparam nz_rms = $&nz_rms_set"]
+    ctl += [f"alterparam {cosim.BASELINE_PARAM} = $&vb_op", "reset"]
+    ctl += [f"tran {STEP_S:.3g} {tstop:.6g} 0 {STEP_S:.3g}", "linearize",
+            f"wrdata agc_{tag}.dat v(vin) v(out2) v(det) v(ref) {vecs}"]
+    files = [f"agc_{tag}.dat"] + (["agc_noise_in.dat"] if noise else [])
+    return bench.deck(L, ctl), files
+
+
+def _decisions(d, vdd=1.8):
+    """(time, bit) of every decision: bit_val read where bit_stb is high."""
+    t, stb, val = d["time"], d["v(bit_stb_a)"] > vdd / 2, d["v(bit_val_a)"] > vdd / 2
+    rise = np.flatnonzero(stb[1:] & ~stb[:-1]) + 1
+    return t[rise], val[np.minimum(rise + 1, len(val) - 1)].astype(int)
+
+
+def measure_chain(res, tag, bits, vpp):
+    if "chain_missing.dat" in res:
+        return {}
+    d = res[f"agc_{tag}.dat"]
+    t, vdd = d["time"], 1.8
+    t0 = cosim.RESET_S + 0.3e-3
+    idx = cosim.code_of(d, "idx", cosim.IDX_W, vdd)
+    wake = bool((d["v(wake_a)"] > vdd / 2).any())
+    moves = np.flatnonzero(np.diff(idx) != 0)
+    last_move_t = t[moves[-1] + 1] if len(moves) else t0
+    settle_bits = max(0.0, (last_move_t - t0) / cosim.BIT_S)
+    code_first = len(bits) - 16 - cosim.TRAILER
+    out = {"settle_bits": float(np.ceil(settle_bits)), "wake": 1.0 if wake else 0.0,
+           "final_entry": int(idx[-1])}
+    if vpp:
+        v = cosim.vpp_over(t, d["v(out2)"], bits, t0, code_first, code_first + 16)
+        out["vpp"] = v
+        out["vpp_db"] = 20 * math.log10(v / 0.5) if v > 0 else float("nan")
+        # bit errors: decisions against the bits sent, aligned by the decision's bit slot
+        td, bv = _decisions(d, vdd)
+        slot = np.floor((td - t0) / cosim.BIT_S - 0.2).astype(int)
+        ok = (slot >= code_first) & (slot < len(bits))
+        errs = int(sum(b != bits[s] for s, b in zip(slot[ok], bv[ok])))
+        out["bit_errors"], out["bits_checked"] = errs, int(ok.sum())
+    return out
+
+
+def _range_measure(tag, vpp):
+    bits = cosim.frame_bits()
+
+    def m(res):
+        r = measure_chain(res, "range", bits, vpp)
+        if not r:
+            return {f"out_{tag}": None, f"wake_{tag}": None, f"settle_{tag}": None}
+        return {f"out_{tag}": r["vpp_db"], f"wake_{tag}": r["wake"], f"settle_{tag}": r["settle_bits"],
+                f"detail_{tag}": r}
+    return m
+
+
+def _range_deck(vpp):
+    return lambda case, netlist, form="short": _chain_deck(case, netlist, "range", cosim.frame_bits(), vpp)
+
+
+def deck_noise(case, netlist, form="short"):
+    return _chain_deck(case, netlist, "noise", [0] * NOISE_BITS, 0.0, noise=True)
+
+
+def measure_noise(res):
+    r = measure_chain(res, "noise", [0] * NOISE_BITS, 0.0)
+    if not r:
+        return {"false_wake_noise": None}
+    nz = res["agc_noise_in.dat"]
+    return {"false_wake_noise": r["wake"], "noise_in_rms": float(nz["inoise_total"][0]),
+            "noise_final_entry": r["final_entry"]}
+
+
+def wrong_code():
+    c = cosim.WAKE_CODE
+    for k in WRONG_FLIPS:
+        c ^= 1 << k
+    return c
+
+
+def deck_wrong(case, netlist, form="short"):
+    return _chain_deck(case, netlist, "wrong", cosim.frame_bits(wrong_code()), WRONG_VPP)
+
+
+def measure_wrong(res):
+    r = measure_chain(res, "wrong", cosim.frame_bits(wrong_code()), WRONG_VPP)
+    return {"false_wake_wrong_code": r["wake"] if r else None}
+
+
+BENCHES.update({f"range_{tag}": Bench(_range_deck(v), _range_measure(tag, v)) for tag, v in LEVELS.items()})
+BENCHES["noise"] = Bench(deck_noise, measure_noise)
+BENCHES["wrong_code"] = Bench(deck_wrong, measure_wrong)
+
+
+def report(doc, recs, res, view):
+    """Below the sign-off table: the walk of the stages bench and, per level, the detail of the
+    chain's run (final entry, bit errors, false-wake figures)."""
+    L = []
+    for key, vals in (res or {}).get("cases", {}).items():
+        if "stages_walk" in vals:
+            L += [f"Stages bench at {key}: the logic's walk over the ladder {vals['stages_walk']}; measured gain "
+                  "minus the plan's per entry (dB): " + ", ".join(f"{i}: {e:+.2f}" for i, e in
+                                                                  sorted(vals["stages_gain_by_entry"].items())), ""]
+        for tag in LEVELS:
+            det = vals.get(f"detail_{tag}")
+            if det:
+                L.append(f"- {tag} at {key}: output {det['vpp']:.3f} Vpp ({det['vpp_db']:+.2f} dB re 0.5), "
+                         f"settled in {det['settle_bits']:.0f} bits at entry {det['final_entry']}, "
+                         f"{det['bit_errors']} bit errors in {det['bits_checked']}, wake {det['wake']:.0f}")
+        if vals.get("noise_in_rms") is not None:
+            L.append(f"- noise at {key}: input-referred {vals['noise_in_rms'] * 1e6:.1f} uV rms over 100 Hz-10 kHz "
+                     f"at the top gain as a trnoise source; entry at the end {vals['noise_final_entry']}")
+    return L
