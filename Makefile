@@ -10,7 +10,8 @@ BLOCKS  = $(shell $(RUN) -m kuwen.block)
 PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
 .PHONY: all signoff open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
-        layout drc lvs rules pex postlayout faults datasheet cace test clean help
+        layout drc lvs rules pex postlayout faults datasheet cace test clean help \
+        agc-logic cosim cosim-full cosim-postlayout
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
 # that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
@@ -67,6 +68,10 @@ help:
 	@echo "make faults     every planted fault of every block, applied to a copy; exit 1 if one is missed"
 	@echo "make datasheet  docs/<block>.md from the records"
 	@echo "make cace       cace/<block>.yaml: each spec in the CACE 5.2 datasheet format"
+	@echo "make agc-logic  kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs"
+	@echo "make cosim      kuwen_agc co-simulated (d_cosim) with the transistor chain, every bench at tt 27 C"
+	@echo "make cosim-full the same over 2-200 mVpp in 2 dB steps"
+	@echo "make cosim-postlayout  the co-simulation with the extracted chain (build/pex/*.rcx.spice)"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make clean      remove build/"
 	@echo "In one block: make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet"
@@ -118,6 +123,23 @@ faults: setup tools $(NPZ)
 
 cace: setup
 	@$(RUN) -m kuwen.cace_export
+
+# kuwen_agc (blocks/kuwen_agc): the logic's own checks, and its co-simulation with the transistor
+# chain (d_cosim): every bench at tt 27 C (schematic; extracted chain from build/pex/*.rcx.spice),
+# and the 2 dB sweep of 2-200 mVpp
+agc-logic: setup
+	@$(RUN) -m blocks.kuwen_agc.logic
+
+cosim: setup tools
+	@$(RUN) -m kuwen.signoff --block kuwen_agc --cases tt --report --name schematic_kuwen_agc_cosim
+
+cosim-full: setup tools
+	@$(RUN) -m blocks.kuwen_agc.sweep
+
+cosim-postlayout: setup tools
+	@$(RUN) -m blocks.kuwen_agc.chain --rcx && \
+	 $(RUN) -m kuwen.signoff --block kuwen_agc --view rcx --netlist build/netlist/kuwen_agc_chain_rcx.spice \
+	   --cases tt --report --name rcx_kuwen_agc_cosim
 
 test: setup tools
 	@$(RUN) -m pytest -q --durations=12 tests

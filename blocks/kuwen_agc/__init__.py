@@ -12,5 +12,6 @@ BLOCK = Block(
     benches=benches.BENCHES,
     faults=faults.faults,
     report=benches.report,
+    plots=benches.plots,
     uses=("kuwen_pga",),
 )

@@ -145,7 +145,7 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
     L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
     tstop = t0 + len(bits) * cosim.BIT_S
-    vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("idx_", "wake", "bit_stb", "bit_val")))
+    vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake", "bit_stb", "bit_val")))
     ctl = ["op", "let vb_op = v(xdut.out1)"]
     if noise:
         ctl += ["noise v(out2) vin dec 20 100 10k", "setplot noise2",
@@ -180,7 +180,7 @@ def measure_chain(res, tag, bits, vpp):
     settle_bits = max(0.0, (last_move_t - t0) / cosim.BIT_S)
     code_first = len(bits) - 16 - cosim.TRAILER
     out = {"settle_bits": float(np.ceil(settle_bits)), "wake": 1.0 if wake else 0.0,
-           "final_entry": int(idx[-1])}
+           "final_entry": int(idx[-1]), "code_w": sum(1 for k in d if k.startswith("v(g1_"))}
     if vpp:
         v = cosim.vpp_over(t, d["v(out2)"], bits, t0, code_first, code_first + 16)
         out["vpp"] = v
@@ -263,3 +263,44 @@ def report(doc, recs, res, view):
             L.append(f"- noise at {key}: input-referred {vals['noise_in_rms'] * 1e6:.1f} uV rms over 100 Hz-10 kHz "
                      f"at the top gain as a trnoise source; entry at the end {vals['noise_final_entry']}")
     return L
+
+
+def plots(view, res, outdir):
+    """Input, gain entry (as the plan's dB), the second stage's output with the detector's reading
+    (2 (DET - REF) = its Vpp) and wake over time, at the smallest and the largest input (tt 27 C)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from kuwen import block as registry, ngspice as ng, signoff
+    blk = registry.get("kuwen_agc")
+    made = []
+    for tag in ("2mV", "200mV"):
+        f = signoff.sim_dir(blk, view) / "tt_27" / f"range_{tag}" / "agc_range.dat"
+        if not f.is_file() or ("tt_27" not in (res or {}).get("cases", {})):
+            continue
+        d = ng.read_wrdata(f)
+        t = d["time"] * 1e3
+        w = int(res["cases"]["tt_27"].get(f"detail_{tag}", {}).get("code_w", 5))
+        lad = ladder_mod.ladder(w)
+        idx = cosim.code_of(d, "idx", cosim.IDX_W, 1.8)
+        fig, ax = plt.subplots(4, 1, figsize=(9, 8), sharex=True)
+        ax[0].plot(t, (d["v(vin)"] - d["v(vin)"][0]) * 1e3)
+        ax[0].set_ylabel("input (mV)")
+        ax[1].step(t, [lad[min(i, len(lad) - 1)][0] for i in idx], where="post")
+        ax[1].set_ylabel("gain (dB)")
+        ax[2].plot(t, d["v(out2)"], lw=0.6, label="second stage's output")
+        ax[2].plot(t, d["v(ref)"] + 0.25, "k--", lw=0.6, label="REF + 0.25 V (0.5 Vpp)")
+        ax[2].plot(t, 2 * (d["v(det)"] - d["v(ref)"]), lw=0.8, label="2 (DET - REF): detected Vpp")
+        ax[2].axhspan(0.5 * 10 ** (-2 / 20), 0.5 * 10 ** (2 / 20), color="g", alpha=0.15, label="0.5 Vpp +-2 dB")
+        ax[2].set_ylabel("V")
+        ax[2].legend(fontsize=7, loc="upper right")
+        ax[3].plot(t, d["v(wake_a)"] > 0.9)
+        ax[3].set_ylabel("wake")
+        ax[3].set_xlabel("time (ms)")
+        fig.suptitle(f"kuwen_agc co-simulation, {tag.replace('p', '.')}pp OOK input ({view}, tt 27 C)")
+        fig.tight_layout()
+        name = f"cosim_{tag}.png"
+        fig.savefig(outdir / name, dpi=90)
+        plt.close(fig)
+        made.append(name)
+    return made

@@ -34,7 +34,7 @@ def subckt_pins(text, name):
     m = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
     if not m:
         return None
-    return m.group(1).replace("\n+", " ").split()
+    return [p for p in m.group(1).split() if p != "+"]
 
 
 def code_width(pga_text):

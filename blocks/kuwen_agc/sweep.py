@@ -1,0 +1,48 @@
+"""The co-simulation's full form: the range bench at every 2 dB of 2-200 mVpp (21 levels), tt 27 C,
+through the block's own deck and measurement (benches.py) and the project's runner. Prints one row
+per level and writes build/results/schematic_kuwen_agc_sweep.json; exits 1 if a level misses the
+brief's window or does not wake.
+
+  python -m blocks.kuwen_agc.sweep [--view rcx]
+"""
+import argparse
+import sys
+
+from kuwen import block as registry, cases as cs, ngspice as ng, signoff
+
+from . import benches, chain, cosim
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--view", default="schematic", choices=("schematic", "rcx"))
+    a = ap.parse_args(argv)
+    blk = registry.get("kuwen_agc")
+    net = chain.write(chain.NET.with_name(f"kuwen_agc_chain_{a.view}.spice"), a.view)
+    case = cs.Case("tt", 27)
+    bits = cosim.frame_bits()
+    jobs, levels = [], []
+    for k, db in enumerate(benches.LEVELS_FULL_DB):
+        vpp = 10 ** (db / 20)
+        text, files = benches._chain_deck(case, net.resolve(), "range", bits, vpp)
+        jobs.append(ng.Job(f"sweep{k}", text, signoff.sim_dir(blk, f"{a.view}_sweep") / f"level{k}", files))
+        levels.append(vpp)
+    out, bad = [], 0
+    print(f"{'input mVpp':>10s} {'output Vpp':>10s} {'dB re 0.5':>9s} {'settle bits':>11s} {'wake':>5s} {'bit errors':>10s}")
+    for vpp, r in zip(levels, ng.run_all(jobs, progress="kuwen_agc sweep")):
+        m = benches.measure_chain(r, "range", bits, vpp)
+        ok = bool(m) and abs(m["vpp_db"]) <= 2 and m["wake"] == 1
+        bad += not ok
+        out.append(dict(vin_vpp=vpp, **m))
+        if m:
+            print(f"{vpp * 1e3:10.2f} {m['vpp']:10.3f} {m['vpp_db']:+9.2f} {m['settle_bits']:11.0f} {m['wake']:5.0f} "
+                  f"{m['bit_errors']:5d}/{m['bits_checked']:<4d} {'' if ok else 'FAIL'}")
+        else:
+            print(f"{vpp * 1e3:10.2f} {'the chain is incomplete: not measured':>48s} FAIL")
+    signoff.save({"view": a.view, "levels": out}, f"{a.view}_kuwen_agc_sweep")
+    print(f"{len(levels) - bad} of {len(levels)} levels inside 0.5 Vpp +-2 dB and woken")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
