@@ -60,13 +60,18 @@ def build_lib(rtl_dir: Path = RTL, code_w: int = 5) -> Path:
     tmp = d.with_name(d.name + f".tmp{os.getpid()}")
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
-    p = subprocess.run(["ngspice", "vlnggen", f"+incdir+{rtl_dir}", f"-GCODE_W={code_w}", str(srcs[0])],
+    # "--": the arguments after it are Verilator's (ngspice would take -G... as its own option)
+    p = subprocess.run(["ngspice", "vlnggen", "--", f"+incdir+{rtl_dir}", f"-GCODE_W={code_w}", str(srcs[0])],
                        cwd=tmp, capture_output=True, text=True, timeout=600)
     (tmp / "vlnggen.log").write_text(p.stdout + p.stderr)
     if not (tmp / "kuwen_agc.so").is_file():
         raise RuntimeError(f"vlnggen built no library (log in {tmp / 'vlnggen.log'})")
     if "-march=native" in p.stdout + p.stderr:
         raise RuntimeError("the library was compiled with -march=native")
+    # the ports d_cosim will map, in order: the stage codes must have CODE_W bits
+    outs = (tmp / "kuwen_agc_obj_dir" / "outputs.h").read_text()
+    if f"VL_DATA(8,g1,{code_w - 1},0)" not in outs:
+        raise RuntimeError(f"vlnggen built a library whose g1 is not {code_w} bits wide: {outs}")
     shutil.rmtree(d, ignore_errors=True)
     tmp.rename(d)
     return so
