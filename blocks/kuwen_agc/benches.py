@@ -220,7 +220,7 @@ def measure_noise(res):
         return {"false_wake_noise": None}
     nz = res["agc_noise_in.dat"]
     return {"false_wake_noise": r["wake"], "noise_in_rms": float(nz["inoise_total"][0]),
-            "noise_final_entry": r["final_entry"]}
+            "noise_final_entry": r["final_entry"], "noise_code_w": r["code_w"]}
 
 
 def wrong_code():
@@ -244,6 +244,45 @@ BENCHES["noise"] = Bench(deck_noise, measure_noise)
 BENCHES["wrong_code"] = Bench(deck_wrong, measure_wrong)
 
 
+def p_match_random(thr=cosim.WAKE_THR):
+    """Probability that 16 random bits lie within thr of the code."""
+    return sum(math.comb(16, k) for k in range(thr + 1)) / 2 ** 16
+
+
+def p_miss(ber, thr=cosim.WAKE_THR):
+    """Probability that the sent code arrives with more than thr bits wrong at bit-error rate ber."""
+    return sum(math.comb(16, k) * ber ** k * (1 - ber) ** (16 - k) for k in range(thr + 1, 17))
+
+
+def false_wake_lines(vals):
+    """False wakes per hour from the threshold, the measured bit-error rate and the chain's noise."""
+    L = []
+    errs = sum(vals[f"detail_{t}"]["bit_errors"] for t in LEVELS if vals.get(f"detail_{t}"))
+    nbits = sum(vals[f"detail_{t}"]["bits_checked"] for t in LEVELS if vals.get(f"detail_{t}"))
+    pm = p_match_random()
+    L.append(f"- Threshold {cosim.WAKE_THR} of 16: random bits match with probability {pm:.3g} per bit "
+             f"(sum of C(16,k), k <= {cosim.WAKE_THR}, over 2^16); a slicer reading noise decides 3.6e6 bits an "
+             f"hour, so without the level lock it would wake {pm * 3.6e6:.3g} times an hour.")
+    if nbits:
+        ber = errs / nbits
+        ub = 3.0 / nbits if errs == 0 else ber
+        L.append(f"- Measured bit errors over the wake codes of the range runs: {errs} in {nbits} bits "
+                 f"(BER {ber:.3g}; 95 % upper bound {ub:.3g}). Missed wake at that bound: {p_miss(ub):.3g} per frame.")
+    if vals.get("noise_in_rms") is not None:
+        w = vals.get("noise_code_w", 5)
+        g_top = 10 ** (ladder_mod.ladder(w)[-1][0] / 20)
+        s_out = vals["noise_in_rms"] * g_top
+        x = 0.199 / s_out
+        q = 0.5 * math.erfc(x / math.sqrt(2))
+        per_hour = 2 * 10e3 * 3600 * q
+        L.append(f"- Noise alone: the chain's input-referred noise {vals['noise_in_rms'] * 1e6:.1f} uV rms (100 Hz-10 kHz) "
+                 f"times the top gain {g_top:.0f} gives {s_out * 1e3:.1f} mV rms at the detector's input; the lock "
+                 f"needs its peak 0.199 V above REF ({x:.1f} sigma): about {per_hour:.2g} openings an hour "
+                 f"(2 x 10 kHz independent samples a second), each of which must still meet the code: "
+                 f"false wakes per hour <= {per_hour:.2g} x 1.")
+    return L
+
+
 def report(doc, recs, res, view):
     """Below the sign-off table: the walk of the stages bench and, per level, the detail of the
     chain's run (final entry, bit errors, false-wake figures)."""
@@ -259,6 +298,8 @@ def report(doc, recs, res, view):
                 L.append(f"- {tag} at {key}: output {det['vpp']:.3f} Vpp ({det['vpp_db']:+.2f} dB re 0.5), "
                          f"settled in {det['settle_bits']:.0f} bits at entry {det['final_entry']}, "
                          f"{det['bit_errors']} bit errors in {det['bits_checked']}, wake {det['wake']:.0f}")
+        if any(vals.get(f"detail_{t}") for t in LEVELS) or vals.get("noise_in_rms") is not None:
+            L += ["", f"False wakes and misses at {key}:", ""] + false_wake_lines(vals)
         if vals.get("noise_in_rms") is not None:
             L.append(f"- noise at {key}: input-referred {vals['noise_in_rms'] * 1e6:.1f} uV rms over 100 Hz-10 kHz "
                      f"at the top gain as a trnoise source; entry at the end {vals['noise_final_entry']}")
@@ -304,3 +345,36 @@ def plots(view, res, outdir):
         plt.close(fig)
         made.append(name)
     return made
+
+
+# ---- the correlator through the same library, slicer bits as stimuli -------------------------------
+def _code_deck(code):
+    def deck(case, netlist, form="short"):
+        w = chain.code_width_of(netlist)
+        so = cosim.build_lib(cosim.rtl_of(netlist), w)
+        vdd = case.vdd
+        bits = cosim.frame_bits(code)
+        t0 = cosim.RESET_S + 0.3e-3
+        outs = cosim.output_nodes(w)
+        # the slicer's bits one comparator period after the bit edges; the level held inside the
+        # window (both level decisions 0), so the logic locks and only the correlator decides
+        L = [f"* kuwen_agc correlator {case.key}", f"vsl slice_a 0 pwl({cosim.ook_pwl(bits, 0, vdd, t0 + 62.5e-6)})",
+             "vlv lvl_a 0 0", "abr_lvl [slice_a lvl_a lvl_a] [slice lvl_hi lvl_lo] to_d"]
+        L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs)
+        tstop = t0 + len(bits) * cosim.BIT_S
+        return bench.deck(L, [f"tran 1u {tstop:.6g}", "linearize",
+                              "wrdata agc_code.dat v(wake_a) v(bit_stb_a) v(bit_val_a)"]), ["agc_code.dat"]
+    return deck
+
+
+def _code_measure(row, code):
+    def m(res):
+        d = res["agc_code.dat"]
+        woke = float((d["v(wake_a)"] > 0.9).any())
+        td, bv = _decisions(d)
+        return {row: woke, f"{row}_bits": bv.tolist()}
+    return m
+
+
+BENCHES["code_right"] = Bench(_code_deck(cosim.WAKE_CODE), _code_measure("code_wake", cosim.WAKE_CODE))
+BENCHES["code_wrong"] = Bench(_code_deck(wrong_code()), _code_measure("code_wrong_wake", wrong_code()))

@@ -5,8 +5,8 @@
       is signed off with), codes from the logic.
   kuwen_agc_chain   VDD VSS VIN OUT2 DET REF G1.. G2.. CLK RST SLICE HI LO
       the stages, kuwen_envdet on OUT2 (reset by the logic), three kuwen_comp clocked by the logic
-      (data slicer OUT2 against REF, level comparators DET against the window references of
-      kuwen_compref), and the bias of the detector and the references from a kuwen_ptat copy.
+      (data slicer OUT2 against the mid-level tap VTM, level comparators DET against the window
+      references VTH, VTL of kuwen_compref), and the bias of the detector and the references from a kuwen_ptat copy.
       Written only when every one of those blocks is found (the registry, or KUWEN_BLOCKS).
 
 No ideal element is in either subcircuit; every device is the kit's or a block's. The netlist
@@ -163,8 +163,11 @@ def chain_lines(code_w, texts):
                                                  RST="RST", OUT="DET", REF="REF"), "kuwen_envdet"),
          _inst("xref", pins["kuwen_compref"], dict(VDD="VDD", VSS="VSS", IREF="ibias_ref", REF="REF",
                                                   VTH="vth", VTM="vtm", VTL="vtl"), "kuwen_compref"),
-         # data slicer: the second stage's output against its mean (the detector's REF, its contract)
-         _inst("xsl", pins["kuwen_comp"], dict(VDD="VDD", VSS="VSS", CLK="CLK", INP="OUT2", INN="REF",
+         # data slicer: the second stage's output against the string's mid-level tap VTM (the
+         # comparator block's tile plan). Not REF: in a burst after silence the zeros sit at the
+         # stage's baseline, which is REF (the mean over seconds), so a slicer at REF has no margin
+         # for them (a co-simulation with the first detector found them 8 mV below REF).
+         _inst("xsl", pins["kuwen_comp"], dict(VDD="VDD", VSS="VSS", CLK="CLK", INP="OUT2", INN="vtm",
                                               OUT="SLICE"), "kuwen_comp"),
          # level comparators: HI = 1 above the upper reference; LO = 1 below the lower one (inputs
          # swapped, so the logic reads 1 for "under")

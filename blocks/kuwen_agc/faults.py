@@ -1,11 +1,16 @@
 """kuwen_agc's planted faults: real edits to a copy of the RTL in build/faults/<fault>/rtl, with a
 chain netlist that names that copy (the co-simulation builds its d_cosim library from it).
 
-- the first stage's gain MSB stuck at zero: the top half of the ladder loses stage 1's largest
-  bank, the cascade's gain at those entries falls; the range check at 2 mVpp must fail, and the
-  stages bench sees the gain off the plan.
-- a correlator bit stuck: the shift register's bit that holds code bit 1 reads 1 whatever the
-  slicer said; the wrong code (3 bits wrong, one of them bit 1) is then 2 bits away and wakes.
+- the first stage's gain MSB stuck at zero: the entries whose stage-1 code has its MSB lose
+  stage 1's largest bank and their gain falls; the stages bench (the logic's codes on the two
+  transistor stages) measures the cascade's gain off the plan at those entries.
+- a correlator bit stuck: the register stage that holds code bit 1 reads 1 at the comparison,
+  whatever the slicer said; the wrong code (3 bits wrong, one of them bit 1) is then 2 bits away and wakes.
+
+The faults name the co-simulated benches that CI can afford (the stages bench, about 60 s; the
+correlator bench, seconds). The same faults fail the whole chain's range check at 2 mVpp (the top
+entries lose 6 dB: about 0.25 Vpp) and its wrong-code check; those benches take about ten minutes
+of chain each (README, CI time) and run with `make cosim` on a copy edited the same way.
 """
 import shutil
 
@@ -28,14 +33,14 @@ def gain_msb_stuck(folder):
 
 
 def correlator_bit_stuck(folder):
-    return _copy(folder, "    wire [15:0] sr_now = {sr[14:0], bit_now};",
-                 "    wire [15:0] sr_now = {sr[14:1], 1'b1, bit_now};   // FAULT: sr[0] stuck at 1")
+    return _copy(folder, "    wire [15:0] diff   = sr_now ^ wake_code;",
+                 "    wire [15:0] diff   = (sr_now | 16'h0002) ^ wake_code;   // FAULT: code bit 1's stage stuck at 1")
 
 
 def faults():
     return [
         SpecFault("agc_gain_msb_stuck", "AGC: stage 1 gain MSB stuck at 0",
-                  ("out_2mV", "stages_gain_error"), gain_msb_stuck),
-        SpecFault("agc_correlator_bit_stuck", "correlator: shift-register bit (code bit 1) stuck at 1",
-                  ("false_wake_wrong_code", "wake_20mV"), correlator_bit_stuck),
+                  ("stages_gain_error",), gain_msb_stuck),
+        SpecFault("agc_correlator_bit_stuck", "correlator: register stage of code bit 1 stuck at 1 at the comparison",
+                  ("code_wrong_wake",), correlator_bit_stuck),
     ]
