@@ -42,14 +42,15 @@ def test_proofs():
         assert ok, f"{task}: {out[-4000:]}"
 
 
-def test_cosim_logic_drives_the_real_stages():
+def test_cosim_logic_drives_the_real_stages_and_the_correlator_decides():
     """d_cosim: the logic's codes on the two transistor-level kuwen_pga stages; the cascade's gain,
-    measured from the waveform at every ladder entry the logic walks through, is the gain plan's."""
+    measured from the waveform at every ladder entry the logic walks through, is the gain plan's.
+    The correlator in the same library: the code wakes, the code at the threshold plus one does not."""
     from kuwen import block, cases, signoff
     blk = block.get("kuwen_agc")
-    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows={"stages_gain_error", "stages_entries"},
-                                name="schematic_kuwen_agc_stages_ci")
-    assert rc == 0 and len(recs) == 2, recs
+    rows = {"stages_gain_error", "stages_entries", "code_wake", "code_wrong_wake"}
+    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_stages_ci")
+    assert rc == 0 and {r["row"] for r in recs} == rows, recs
     walk = res["cases"]["tt_27"]["stages_walk"]
     assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
 
