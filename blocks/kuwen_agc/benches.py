@@ -169,7 +169,7 @@ def _decisions(d, vdd=1.8):
 
 def measure_chain(res, tag, bits, vpp):
     if "chain_missing.dat" in res:
-        return {}
+        return {}   # the rows read None (n/a) and fail
     d = res[f"agc_{tag}.dat"]
     t, vdd = d["time"], 1.8
     t0 = cosim.RESET_S + 0.3e-3
@@ -286,12 +286,18 @@ def false_wake_lines(vals):
 def report(doc, recs, res, view):
     """Below the sign-off table: the walk of the stages bench and, per level, the detail of the
     chain's run (final entry, bit errors, false-wake figures)."""
-    L = []
+    L = ["", "## Co-simulation", ""]
+    net = Path(res.get("netlist", "")) if res else None
+    if net and net.is_file() and not chain.has_chain(net):
+        why = next((l[2:] for l in net.read_text().splitlines() if l.startswith("* kuwen_agc_chain not")), "")
+        L += [f"**The whole chain was not simulated: {why}.** Its rows (range, wake, settling, false wakes) "
+              "read n/a and fail; nothing stands in for the missing block.", ""]
     for key, vals in (res or {}).get("cases", {}).items():
         if "stages_walk" in vals:
             L += [f"Stages bench at {key}: the logic's walk over the ladder {vals['stages_walk']}; measured gain "
-                  "minus the plan's per entry (dB): " + ", ".join(f"{i}: {e:+.2f}" for i, e in
-                                                                  sorted(vals["stages_gain_by_entry"].items())), ""]
+                  "minus the plan's per entry (dB): " + ", ".join(f"{i}: {e:+.3f}" for i, e in
+                                                                  sorted(vals["stages_gain_by_entry"].items(),
+                                                                         key=lambda x: int(x[0]))), ""]
         for tag in LEVELS:
             det = vals.get(f"detail_{tag}")
             if det:
@@ -315,6 +321,28 @@ def plots(view, res, outdir):
     from kuwen import block as registry, ngspice as ng, signoff
     blk = registry.get("kuwen_agc")
     made = []
+    f = signoff.sim_dir(blk, view) / "tt_27" / "stages" / "agc_stages.dat"
+    if f.is_file():
+        d = ng.read_wrdata(f)
+        t = d["time"] * 1e3
+        w = sum(1 for k in d if k.startswith("v(g1_"))
+        lad = ladder_mod.ladder(w)
+        idx = cosim.code_of(d, "idx", cosim.IDX_W, 1.8)
+        fig, ax = plt.subplots(3, 1, figsize=(9, 6.5), sharex=True)
+        ax[0].plot(t, (d["v(vin)"] - d["v(vin)"][0]) * 1e3)
+        ax[0].set_ylabel("input (mV)")
+        ax[1].step(t, [lad[min(i, len(lad) - 1)][0] for i in idx], where="post")
+        ax[1].set_ylabel("plan gain (dB)")
+        ax[2].plot(t, d["v(out1)"], lw=0.7, label="first stage")
+        ax[2].plot(t, d["v(out2)"], lw=0.7, label="second stage")
+        ax[2].set_ylabel("output (V)")
+        ax[2].set_xlabel("time (ms)")
+        ax[2].legend(fontsize=7)
+        fig.suptitle(f"kuwen_agc stages bench: the logic's codes on the two kuwen_pga stages ({view}, tt 27 C)")
+        fig.tight_layout()
+        fig.savefig(outdir / "cosim_stages.png", dpi=90)
+        plt.close(fig)
+        made.append("cosim_stages.png")
     for tag in ("2mV", "200mV"):
         f = signoff.sim_dir(blk, view) / "tt_27" / f"range_{tag}" / "agc_range.dat"
         if not f.is_file() or ("tt_27" not in (res or {}).get("cases", {})):
