@@ -133,10 +133,9 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     L = _dut(case, netlist)
     L += [f"vdd vdd 0 {vdd}", f".param {cosim.BASELINE_PARAM}={VCM}"]
     if noise:
-        # noise only: the chain's own input-referred noise (its .noise, first in the control block)
-        # as a fixed-seed white source at the input, alterparam'd to that density before the record
-        L += [".param nz_rms=1e-5", f"vin vin 0 dc {{{cosim.BASELINE_PARAM}}} ac 1 trnoise({{nz_rms}} {TRNOISE_STEP:g} 0 0)",
-              ".option seed=17"]
+        # noise only: the chain's own input-referred noise density (its .noise at the top gain,
+        # measured first by chain_noise) as a fixed-seed white source at the input
+        L += [f"vin vin 0 dc {{{cosim.BASELINE_PARAM}}} trnoise({noise:.6g} {TRNOISE_STEP:g} 0 0)", ".option seed=17"]
     else:
         L.append(f"vin vin 0 pwl({cosim.ook_pwl(bits, cosim.BASELINE_PARAM, vpp, t0)})")
     L += ["abr_cmp [slice_a hi_a lo_a] [slice lvl_hi lvl_lo] to_d"]
@@ -146,18 +145,10 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
     tstop = t0 + len(bits) * cosim.BIT_S
     vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake", "bit_stb", "bit_val")))
-    ctl = ["op", "let vb_op = v(xdut.out1)"]
-    if noise:
-        ctl += ["noise v(out2) vin dec 20 100 10k", "setplot noise2",
-                f"let nz_dens = inoise_total / sqrt({10e3 - 100:g})",
-                f"let nz_rms_set = nz_dens * sqrt({0.5 / TRNOISE_STEP:g})",
-                "wrdata agc_noise_in.dat inoise_total nz_dens nz_rms_set",
-                "alterparam nz_rms = $&nz_rms_set"]
-    ctl += [f"alterparam {cosim.BASELINE_PARAM} = $&vb_op", "reset"]
+    ctl = ["op", "let vb_op = v(xdut.out1)", f"alterparam {cosim.BASELINE_PARAM} = $&vb_op", "reset"]
     ctl += [f"tran {STEP_S:.3g} {tstop:.6g} 0 {STEP_S:.3g}", "linearize",
             f"wrdata agc_{tag}.dat v(vin) v(out2) v(det) v(ref) {vecs}"]
-    files = [f"agc_{tag}.dat"] + (["agc_noise_in.dat"] if noise else [])
-    return bench.deck(L, ctl), files
+    return bench.deck(L, ctl), [f"agc_{tag}.dat"]
 
 
 def _decisions(d, vdd=1.8):
@@ -210,16 +201,47 @@ def _range_deck(vpp):
     return lambda case, netlist, form="short": _chain_deck(case, netlist, "range", cosim.frame_bits(), vpp)
 
 
+def chain_noise(case, netlist):
+    """The chain's input-referred noise over the OOK band (100 Hz-10 kHz) at the top gain: a .noise
+    deck of the two stages (with their hold capacitors) at the top entry's codes, gate levels from
+    bench sources. The detector and comparators come after 48 dB of gain and add nothing
+    input-referred that matters. Returns (rms V, density V/sqrt(Hz))."""
+    from kuwen import BUILD, ngspice as ng
+    w = chain.code_width_of(netlist)
+    n1, n2 = ladder_mod.ladder(w)[-1][1]
+    L = bench.header("kuwen_agc chain noise", case, netlist) + [f"vdd vdd 0 {case.vdd}", f"vin vin 0 dc {VCM} ac 1"]
+    g = [case.vdd if (n >> k) & 1 else 0 for n in (n1, n2) for k in reversed(range(w))]
+    L += [f"vg{i} gate{i} 0 {v}" for i, v in enumerate(g)]
+    L.append("xdut vdd 0 vin out1 out2 " + " ".join(f"gate{i}" for i in range(len(g))) + " kuwen_agc_stages")
+    L += chain.pga_nodesets(netlist, ("xdut.xs1", "xdut.xs2"), ("out1", "out2"))
+    text = bench.deck(L, [f"noise v(out2) vin dec 20 {bench.NOISE_BAND[0]:g} {bench.NOISE_BAND[1]:g}",
+                          "print inoise_total", "let nz = inoise_total", "wrdata agc_nz.dat nz"])
+    r = ng.run(ng.Job("chain_noise", text, BUILD / "agc" / "noise" / case.key, ["agc_nz.dat"]))
+    rms = float(r["agc_nz.dat"]["nz"][0])
+    return rms, rms / (bench.NOISE_BAND[1] - bench.NOISE_BAND[0]) ** 0.5
+
+
 def deck_noise(case, netlist, form="short"):
-    return _chain_deck(case, netlist, "noise", [0] * NOISE_BITS, 0.0, noise=True)
+    """Noise alone. The transient has no device noise, so the chain's own noise is put at its input:
+    a white source of the chain's input-referred density (chain_noise), sampled every 10 us (flat to
+    50 kHz, above the stages' 5 kHz band: rms = density x sqrt(50 kHz)), fixed seed. Over 100 Hz-
+    10 kHz it carries the chain's own input-referred rms, so the detector and the slicer see the
+    output noise the receiver has with no signal, at whatever gain the logic sets (the top)."""
+    if not chain.has_chain(netlist):
+        return _missing_deck(case, netlist, "noise")
+    rms, dens = chain_noise(case, netlist)
+    text, files = _chain_deck(case, netlist, "noise", [0] * NOISE_BITS, 0.0,
+                              noise=dens * (0.5 / TRNOISE_STEP) ** 0.5)
+    return text + f"* chain input-referred noise {rms:.6g} V rms, {dens:.6g} V/rtHz\n", files
 
 
 def measure_noise(res):
     r = measure_chain(res, "noise", [0] * NOISE_BITS, 0.0)
     if not r:
         return {"false_wake_noise": None}
-    nz = res["agc_noise_in.dat"]
-    return {"false_wake_noise": r["wake"], "noise_in_rms": float(nz["inoise_total"][0]),
+    deck = next(Path(res["_dir"]).glob("*.sp")).read_text()
+    rms = float(deck.rsplit("* chain input-referred noise ", 1)[1].split()[0])
+    return {"false_wake_noise": r["wake"], "noise_in_rms": rms,
             "noise_final_entry": r["final_entry"], "noise_code_w": r["code_w"]}
 
 

@@ -27,7 +27,9 @@ from . import cosim
 
 NET = BUILD / "netlist" / "kuwen_agc_chain.spice"
 PEX = BUILD / "pex"
-ANALOG = ("kuwen_pga", "kuwen_envdet", "kuwen_comp", "kuwen_compref")
+ANALOG = ("kuwen_pga", "kuwen_envdet", "kuwen_comp")          # blocks whose netlists the chain includes
+CELLS = ("kuwen_pga", "kuwen_envdet", "kuwen_comp", "kuwen_compref")   # subcircuits it instantiates
+                                                                     # (kuwen_compref: in kuwen_comp's netlist)
 
 
 def subckt_pins(text, name):
@@ -98,9 +100,9 @@ def write(path=NET, view="schematic", overrides=None, rtl=cosim.RTL) -> Path:
         L.append(f".include {p.resolve()}")
         defined |= names
     L += stages(w)
-    missing = [b for b in ANALOG if b not in src]
+    missing = [c for c in CELLS if c not in defined]
     if missing:
-        L.append(f"* kuwen_agc_chain not written: no netlist of {', '.join(missing)}")
+        L.append(f"* kuwen_agc_chain not written: no subcircuit {', '.join(missing)} in the blocks found")
     else:
         L.append(f".include {bias_netlist().resolve()}")
         L += chain_lines(w, texts)
@@ -110,15 +112,18 @@ def write(path=NET, view="schematic", overrides=None, rtl=cosim.RTL) -> Path:
     return path
 
 
-# The chain's bias: a kuwen_ptat copy's IOUT (0.5 uA) into an nfet diode, a 1:5 nfet mirror, and a
-# pfet diode whose 1:1 copies source 0.1 uA into the detector's IBIAS (its contract: 0.1 uA from a
-# PTAT copy, params.yaml) and into the reference string's IREF. IVCM's 0.5 uA into a second diode.
+# The chain's bias: a kuwen_ptat copy's IOUT (0.55 uA at 27 C) into an nfet diode, a 1:5 nfet mirror,
+# and a pfet diode whose copies source 0.11 uA into the detector's IBIAS (its contract: 0.1 uA from a
+# PTAT copy), 55 nA into the reference string's IREF and 0.11 uA, the string current, into its VTH
+# (kuwen_comp params.yaml: IREF about 55 nA, the string current twice that, both PTAT copies).
+# IVCM's 0.55 uA into a second diode.
 BIAS_DEVICES = {
-    "MND": {"model": "nfet_01v8", "w": 5.0, "l": 8.0},    # IOUT's diode, 0.5 uA
-    "MNM": {"model": "nfet_01v8", "w": 1.0, "l": 8.0},    # 1:5 copy, 0.1 uA
-    "MPD": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # pfet diode of the 0.1 uA
-    "MPE": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # into kuwen_envdet IBIAS
-    "MPR": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # into kuwen_compref IREF
+    "MND": {"model": "nfet_01v8", "w": 5.0, "l": 8.0},    # IOUT's diode, 0.55 uA at 27 C
+    "MNM": {"model": "nfet_01v8", "w": 1.0, "l": 8.0},    # 1:5 copy, 0.11 uA
+    "MPD": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # pfet diode of the 0.11 uA
+    "MPE": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # 0.11 uA into kuwen_envdet IBIAS (0.1 uA PTAT)
+    "MPR": {"model": "pfet_01v8", "w": 0.8, "l": 8.0},    # 55 nA into kuwen_compref IREF
+    "MPS": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # 0.11 uA, the string current, into VTH
     "MNV": {"model": "nfet_01v8", "w": 5.0, "l": 8.0},    # IVCM's diode (keeps that copy saturated)
 }
 BIAS_NET = BUILD / "netlist" / "kuwen_agc_bias.spice"
@@ -126,13 +131,14 @@ BIAS_NET = BUILD / "netlist" / "kuwen_agc_bias.spice"
 
 def bias_netlist(path=BIAS_NET) -> Path:
     from kuwen.hdl import ModuleBuilder, check_kit_only, netlist
-    b = ModuleBuilder("kuwen_agc_bias", ("VDD", "VSS", "IIN", "IVIN", "IDET", "IREF"))
+    b = ModuleBuilder("kuwen_agc_bias", ("VDD", "VSS", "IIN", "IVIN", "IDET", "IREF", "ISTR"))
     d = BIAS_DEVICES
     b.mos("MND", d["MND"], "IIN", "IIN", "VSS", "VSS")
     b.mos("MNM", d["MNM"], "pb", "IIN", "VSS", "VSS")
     b.mos("MPD", d["MPD"], "pb", "pb", "VDD", "VDD")
     b.mos("MPE", d["MPE"], "IDET", "pb", "VDD", "VDD")
     b.mos("MPR", d["MPR"], "IREF", "pb", "VDD", "VDD")
+    b.mos("MPS", d["MPS"], "ISTR", "pb", "VDD", "VDD")
     b.mos("MNV", d["MNV"], "IVIN", "IVIN", "VSS", "VSS")
     check_kit_only(netlist(b.m, path), path)
     return path
@@ -149,7 +155,8 @@ def _inst(name, pins, conn, cell):
 def chain_lines(code_w, texts):
     """kuwen_agc_chain: the stages, the detector on OUT2, the reference string, the three
     comparators and the bias; blocks connected by their pins' names."""
-    pins = {c: subckt_pins(texts[c], c) for c in ("kuwen_envdet", "kuwen_comp", "kuwen_compref")}
+    alltext = "\n".join(texts.values())
+    pins = {c: subckt_pins(alltext, c) for c in ("kuwen_envdet", "kuwen_comp", "kuwen_compref")}
     for c, p in pins.items():
         if not p:
             raise spec.SpecError(f"no subcircuit {c} in its netlist")
@@ -158,7 +165,7 @@ def chain_lines(code_w, texts):
     L = [f".subckt kuwen_agc_chain VDD VSS VIN OUT2 DET REF {' '.join(g1)} {' '.join(g2)} CLK RST SLICE HI LO",
          f"xst VDD VSS VIN OUT1 OUT2 {' '.join(g1)} {' '.join(g2)} kuwen_agc_stages",
          "xptat VDD VSS iout ivcm kuwen_ptat",
-         "xbias VDD VSS iout ivcm ibias_det ibias_ref kuwen_agc_bias",
+         "xbias VDD VSS iout ivcm ibias_det ibias_ref vth kuwen_agc_bias",
          _inst("xdet", pins["kuwen_envdet"], dict(VDD="VDD", VSS="VSS", VIN="OUT2", IBIAS="ibias_det",
                                                  RST="RST", OUT="DET", REF="REF"), "kuwen_envdet"),
          _inst("xref", pins["kuwen_compref"], dict(VDD="VDD", VSS="VSS", IREF="ibias_ref", REF="REF",
