@@ -343,57 +343,53 @@ def plots(view, res, outdir):
     from kuwen import block as registry, ngspice as ng, signoff
     blk = registry.get("kuwen_agc")
     made = []
-    f = signoff.sim_dir(blk, view) / "tt_27" / "stages" / "agc_stages.dat"
-    if f.is_file():
-        d = ng.read_wrdata(f)
+
+    def input_and_gain(ax, d, w):
         t = d["time"] * 1e3
-        w = sum(1 for k in d if k.startswith("v(g1_"))
         lad = ladder_mod.ladder(w)
         idx = cosim.code_of(d, "idx", cosim.IDX_W, 1.8)
-        fig, ax = plt.subplots(3, 1, figsize=(9, 6.5), sharex=True)
         ax[0].plot(t, (d["v(vin)"] - d["v(vin)"][0]) * 1e3)
         ax[0].set_ylabel("input (mV)")
         ax[1].step(t, [lad[min(i, len(lad) - 1)][0] for i in idx], where="post")
         ax[1].set_ylabel("plan gain (dB)")
+        return t
+
+    def save(fig, ax, title, name):
+        ax[-1].set_xlabel("time (ms)")
+        fig.suptitle(title)
+        fig.tight_layout()
+        fig.savefig(outdir / name, dpi=90)
+        plt.close(fig)
+        made.append(name)
+
+    f = signoff.sim_dir(blk, view) / "tt_27" / "stages" / "agc_stages.dat"
+    if f.is_file():
+        d = ng.read_wrdata(f)
+        fig, ax = plt.subplots(3, 1, figsize=(9, 6.5), sharex=True)
+        t = input_and_gain(ax, d, sum(1 for k in d if k.startswith("v(g1_")))
         ax[2].plot(t, d["v(out1)"], lw=0.7, label="first stage")
         ax[2].plot(t, d["v(out2)"], lw=0.7, label="second stage")
         ax[2].set_ylabel("output (V)")
-        ax[2].set_xlabel("time (ms)")
         ax[2].legend(fontsize=7)
-        fig.suptitle(f"kuwen_agc stages bench: the logic's codes on the two kuwen_pga stages ({view}, tt 27 C)")
-        fig.tight_layout()
-        fig.savefig(outdir / "cosim_stages.png", dpi=90)
-        plt.close(fig)
-        made.append("cosim_stages.png")
+        save(fig, ax, f"kuwen_agc stages bench: the logic's codes on the two kuwen_pga stages ({view}, tt 27 C)",
+             "cosim_stages.png")
     for tag in ("2mV", "200mV"):
         f = signoff.sim_dir(blk, view) / "tt_27" / f"range_{tag}" / "agc_range.dat"
         if not f.is_file() or ("tt_27" not in (res or {}).get("cases", {})):
             continue
         d = ng.read_wrdata(f)
-        t = d["time"] * 1e3
-        w = int(res["cases"]["tt_27"].get(f"detail_{tag}", {}).get("code_w", 5))
-        lad = ladder_mod.ladder(w)
-        idx = cosim.code_of(d, "idx", cosim.IDX_W, 1.8)
         fig, ax = plt.subplots(4, 1, figsize=(9, 8), sharex=True)
-        ax[0].plot(t, (d["v(vin)"] - d["v(vin)"][0]) * 1e3)
-        ax[0].set_ylabel("input (mV)")
-        ax[1].step(t, [lad[min(i, len(lad) - 1)][0] for i in idx], where="post")
-        ax[1].set_ylabel("gain (dB)")
-        ax[2].plot(t, d["v(out2)"], lw=0.6, label="second stage's output")
-        ax[2].plot(t, d["v(ref)"] + 0.25, "k--", lw=0.6, label="REF + 0.25 V (0.5 Vpp)")
-        ax[2].plot(t, 2 * (d["v(det)"] - d["v(ref)"]), lw=0.8, label="2 (DET - REF): detected Vpp")
-        ax[2].axhspan(0.5 * 10 ** (-2 / 20), 0.5 * 10 ** (2 / 20), color="g", alpha=0.15, label="0.5 Vpp +-2 dB")
+        t = input_and_gain(ax, d, sum(1 for k in d if k.startswith("v(g1_")))
+        ax[2].plot(t, d["v(out2)"] - d["v(ref)"], lw=0.6, label="second stage's output - REF")
+        ax[2].plot(t, d["v(det)"] - d["v(ref)"], lw=0.8, label="detector: DET - REF")
+        ax[2].axhspan(0.5 * 10 ** (-2 / 20), 0.5 * 10 ** (2 / 20), color="g", alpha=0.15,
+                      label="a one's height for 0.5 Vpp +-2 dB")
         ax[2].set_ylabel("V")
         ax[2].legend(fontsize=7, loc="upper right")
         ax[3].plot(t, d["v(wake_a)"] > 0.9)
         ax[3].set_ylabel("wake")
-        ax[3].set_xlabel("time (ms)")
-        fig.suptitle(f"kuwen_agc co-simulation, {tag.replace('p', '.')}pp OOK input ({view}, tt 27 C)")
-        fig.tight_layout()
         name = f"cosim_{tag}.png"
-        fig.savefig(outdir / name, dpi=90)
-        plt.close(fig)
-        made.append(name)
+        save(fig, ax, f"kuwen_agc co-simulation, {tag.replace('p', '.')}pp OOK input ({view}, tt 27 C)", name)
     return made
 
 

@@ -191,6 +191,17 @@ module tb_kuwen_agc;
         samples_per_bit = 16;
     endtask
 
+    // records of 40 decided bits from reset, counting those that woke
+    task automatic count_wakes(input integer n, output integer woke);
+        woke = 0;
+        for (int t = 0; t < n; t++) begin
+            reset_dut(-1);
+            repeat (40) @(posedge bit_stb);
+            @(posedge clk);
+            woke += wake;
+        end
+    endtask
+
     integer lv, st, lm, d, thr, ph, n_false, trials;
     real level;
     initial begin
@@ -241,25 +252,13 @@ module tb_kuwen_agc;
         //    records of 40 bits against the binomial rate (137 / 65536 per bit position after the
         //    16th); then noise alone (the level under the window): no wake at all
         wake_thr = 5'd2;
-        n_false = 0;
         trials = 200;
-        for (int t = 0; t < trials; t++) begin
-            reset_dut(-1);
-            repeat (40) @(posedge bit_stb);
-            @(posedge clk);
-            n_false += wake;
-        end
+        count_wakes(trials, n_false);
         $display("random bits in the window: %0d false wakes in %0d records of 40 bits (binomial expectation %.2f)",
                  n_false, trials, trials * (1.0 - (1.0 - 137.0 / 65536.0) ** 24));
         if (n_false < 3 || n_false > 25) fail("false-wake rate of random data not the binomial figure");
         in_db = -120.0;
-        n_false = 0;
-        for (int t = 0; t < trials; t++) begin
-            reset_dut(-1);
-            repeat (40) @(posedge bit_stb);
-            @(posedge clk);
-            n_false += wake;
-        end
+        count_wakes(trials, n_false);
         $display("noise alone (under the window): %0d wakes in %0d records of 40 bits", n_false, trials);
         if (n_false != 0) fail("wake on noise alone");
         random_data = 0;
