@@ -55,13 +55,19 @@ def test_cosim_logic_drives_the_real_stages_and_the_correlator_decides():
     assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
 
 
-def test_cosim_chain_range_wake_and_no_false_wake():
+# The whole chain costs about ten CPU-minutes a level (three clocked comparators force the time
+# step of the whole transistor chain at every 16 kHz decision): CI runs the two ends of the range in
+# parallel, `make cosim` every level, the noise-only record and the wrong code (README, CI time).
+CI_CHAIN_LEVELS = ("2mV", "200mV")
+
+
+def test_cosim_chain_range_and_wake_at_both_ends():
     """d_cosim with the whole transistor chain (stages, envelope detector, comparators and their
-    references): at 2, 6.3, 20, 63 and 200 mVpp the output settles to 0.5 Vpp +-2 dB within the
-    stated bits and the code wakes; noise alone and a code one bit beyond the threshold do not."""
+    references): at 2 and 200 mVpp the output settles to 0.5 Vpp +-2 dB within the stated bits and
+    the code wakes."""
     from kuwen import block, cases, signoff
     blk = block.get("kuwen_agc")
-    rows = {r["name"] for r in blk.spec()["rows"] if r["bench"].startswith(("range_", "noise", "wrong_code"))}
+    rows = {f"{k}_{lv}" for k in ("out", "wake", "settle") for lv in CI_CHAIN_LEVELS}
     _, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_chain_ci")
-    assert len(recs) == len(rows) == 17
+    assert {r["row"] for r in recs} == rows
     assert rc == 0, [r for r in recs if not r["passed"]]
