@@ -37,6 +37,9 @@ def read_wrdata(path: Path) -> dict:
 
 
 def run(job: Job, timeout: float = 900) -> dict:
+    # KUWEN_SIM_TIMEOUT (s) for decks that run longer on a loaded machine (kuwen_agc's co-simulation
+    # of the whole chain: about ten CPU-minutes a deck)
+    timeout = float(os.environ.get("KUWEN_SIM_TIMEOUT", timeout))
     job.workdir.mkdir(parents=True, exist_ok=True)
     deck = job.workdir / f"{job.name}.sp"
     deck.write_text(job.deck)
