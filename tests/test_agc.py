@@ -61,11 +61,12 @@ def test_cosim_logic_drives_the_real_stages_and_the_correlator_decides():
 CI_CHAIN_LEVELS = ("2mV", "200mV")
 
 
-def test_cosim_chain_range_and_wake_at_both_ends():
+def test_cosim_chain_range_and_wake_at_both_ends(monkeypatch):
     """d_cosim with the whole transistor chain (stages, envelope detector, comparators and their
     references): at 2 and 200 mVpp the output settles to 0.5 Vpp +-2 dB within the stated bits and
     the code wakes."""
     from kuwen import block, cases, signoff
+    monkeypatch.setenv("KUWEN_SIM_TIMEOUT", "3600")     # one deck: about ten CPU-minutes
     blk = block.get("kuwen_agc")
     rows = {f"{k}_{lv}" for k in ("out", "wake", "settle") for lv in CI_CHAIN_LEVELS}
     _, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_chain_ci")
