@@ -33,8 +33,8 @@
 //
 // Wake. Decided bits shift into a 16-bit register; once 16 bits have been received since reset,
 // wake rises (and stays until reset) when at most wake_thr bits differ from wake_code and the
-// level is locked inside the window (the last judged window in it, no move since): on noise
-// alone the level is under the window and the slicer's random bits cannot wake it.
+// level is locked (the last judged window inside it, or over it at the lowest gain; no move
+// since): on noise alone the level is under the window and the slicer's random bits cannot wake it.
 // wake_code[15] is the first bit sent.
 module kuwen_agc #(
     parameter integer CODE_W    = 5,   // bank bits of one gain stage (5: gain n/2, n = 1..31)
@@ -207,7 +207,10 @@ module kuwen_agc #(
                     if (nbits != 5'd16) nbits <= nbits + 5'd1;
                     if (match) wake <= 1'b1;
                     if (hold != 2'd0) hold <= hold - 2'd1;
-                    if (move | (judge & (over | under))) locked <= 1'b0;
+                    // locked: the last judged window inside the references, or over them at the
+                    // lowest gain (an input above the range is a signal too, and cannot be brought
+                    // lower); under them at the top gain is what noise alone gives: never locked
+                    if (move | (judge & under) | (judge & over & (gain_idx != {IDX_W{1'b0}}))) locked <= 1'b0;
                     else if (judge) locked <= 1'b1;
                     up_run <= move ? 2'd0 : up_run_now;
                     if (move) begin

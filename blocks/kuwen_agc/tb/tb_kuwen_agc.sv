@@ -173,13 +173,13 @@ module tb_kuwen_agc;
 
     // the wake correlator: sent code at distance d from the programmed one
     task automatic wake_case(input integer d, input integer thr, input integer ph, input bit expect_wake,
-                             input integer spb);
+                             input integer spb, input real level_db = TARGET_DB - 30.0);
         bit [15:0] sent_code;
         integer k;
         sent_code = wake_code;
         for (k = 0; k < d; k++) sent_code[(k * 5 + 3) % 16] = ~sent_code[(k * 5 + 3) % 16];
         wake_thr = thr[4:0];
-        in_db = TARGET_DB - 30.0;   // gain settles in the preamble
+        in_db = level_db;           // the gain settles in the preamble
         phase0 = ph;
         samples_per_bit = spb;
         frame(24, sent_code, 4);
@@ -230,6 +230,8 @@ module tb_kuwen_agc;
             for (d = 0; d <= thr + 1; d++)
                 wake_case(d, thr, 5, d <= thr, 16);
         for (ph = 0; ph < 16; ph += 3) wake_case(0, 0, ph, 1, 16);
+        // an input above the range: the lowest gain, over the window, still wakes
+        wake_case(0, 2, 5, 1, 16, TARGET_DB - gain_db(4, 2) + 4.0);
         wake_case(0, 0, 2, 1, 15);
         wake_case(0, 0, 2, 1, 17);
         wake_case(3, 2, 2, 0, 17);
