@@ -309,6 +309,8 @@ def report(doc, recs, res, view):
     """Below the sign-off table: the walk of the stages bench and, per level, the detail of the
     chain's run (final entry, bit errors, false-wake figures)."""
     L = ["", "## Co-simulation", ""]
+    if res and res.get("provenance"):
+        L += [res["provenance"], ""]
     net = Path(res.get("netlist", "")) if res else None
     if net and net.is_file() and not chain.has_chain(net):
         why = next((l[2:] for l in net.read_text().splitlines() if l.startswith("* kuwen_agc_chain not")), "")
