@@ -97,3 +97,52 @@ default algorithm finds the running stage at tt 27 C.
 Targets: `make cosim` (every bench at tt 27 C, report `reports/kuwen_agc_signoff.md` with plots),
 `make cosim-full` (2 dB sweep), `make cosim-postlayout` (the chain from `build/pex/*.rcx.spice`),
 `make -C blocks/kuwen_agc check` (the CI cases of every block).
+
+## Results (tt 27 C; `reports/kuwen_agc_signoff.md`, `reports/kuwen_agc_schematic_chain_signoff.md`)
+
+On this branch (`make cosim`):
+
+| row | value | our limit | brief |
+|---|---|---|---|
+| stages_gain_error (logic's codes on the two transistor stages, 11 entries) | 0.008 dB (5-bit stage); 0.079 dB with issue 14's 6-bit stage and CODE_W = 6 | <= 1 dB | - |
+| stages_entries | 11 | >= 8 | - |
+| code_wake / code_wrong_wake (correlator in the co-simulated library) | 1 / 0 | >= 1 / <= 0 | >= 1 / <= 0 |
+| every row of the whole chain | n/a: kuwen_envdet, kuwen_comp and kuwen_compref are not on this branch | | |
+
+The whole chain with the detector and comparator blocks from their designers' clones (pre-merge,
+KUWEN_BLOCKS; provenance in `reports/kuwen_agc_schematic_chain_signoff.md`), tt 27 C:
+
+| input | output (dB re 0.5 Vpp; brief +-2) | settled (bits; ours <= 16) | wake | bit errors |
+|---|---|---|---|---|
+| 2 mVpp | -4.48 (0.299 Vpp) FAIL | 6, entry 15 | yes | 0 / 18 |
+| 6.3 mVpp | not run before the deadline (n/a, FAIL) | | | |
+| 20 mVpp | -1.21 | 36 FAIL (moves again at 28 ms) | no FAIL | 0 / 18 |
+| 63 mVpp | -1.34 | 36 FAIL (moves again late in the code) | no FAIL | - |
+| 200 mVpp | -1.95 | 10, entry 0 | yes | 0 / 18 |
+| noise alone | top gain, never locked | | no wake: pass | |
+| wrong code (3 bits) | not run on the chain before the deadline; the correlator bench passes | | | |
+
+Plots: `reports/kuwen_agc/cosim_2mV.png`, `cosim_200mV.png` (input, gain, output and detector
+against REF, wake).
+
+**Why the chain misses the window: the detector's transfer assumes a DC-balanced signal.** The
+window references are REF + 0.217 / 0.290 V (kuwen_compref) for OUT - REF = Vpp / 2 (the
+detector's contract: ones at mean + Vpp/2, zeros at mean - Vpp/2). A wake-up frame arrives after
+silence; the stages are AC-coupled over seconds, so during the frame the zeros sit at the old
+baseline, which is REF, and DET - REF is the whole Vpp: the AGC holds Vpp near 0.25-0.3 V, 4-6 dB
+under the brief's 0.5 Vpp. REF, the mean over the detector's pseudo-resistor, also climbs during
+the frame (0.922 to 0.958 V over 36 ms at 20 mVpp), so DET - REF falls through the lower reference
+and the AGC moves again mid-code (and loses its lock). A fix belongs to the window's definition
+(the references at REF + 0.397 / 0.629 V for a burst, and a REF that holds the zero level over a
+frame), not to the logic; it is in OPEN.hand.md.
+
+## CI time
+
+`tests/test_agc.py` on two cores (`taskset -c 0,1`, KUWEN_JOBS=2, shared machine): 203 s, of
+which the proofs 105-130 s (wake5 is the long one), the testbench for both widths 24 s, the stages
+and correlator co-simulations 48 s (the d_cosim library builds in about 20 s); `make faults` adds
+about 95 s for the two planted faults (a library build each). The whole chain's test
+(`test_cosim_chain_range_and_wake_at_both_ends`) fails at once while the chain is incomplete; once
+the detector and comparators are merged it costs two decks of about ten CPU-minutes each in
+parallel (17 minutes wall on the shared machine): above this block's 300 s share. The three clocked
+comparators set the whole transistor chain's time step at every 16 kHz decision.
