@@ -297,11 +297,12 @@ def false_wake_lines(vals):
         x = 0.199 / s_out
         q = 0.5 * math.erfc(x / math.sqrt(2))
         per_hour = 2 * 10e3 * 3600 * q
+        ph = f"{per_hour:.2g}" if per_hour > 0 else "below 1e-300 (double precision)"
         L.append(f"- Noise alone: the chain's input-referred noise {vals['noise_in_rms'] * 1e6:.1f} uV rms (100 Hz-10 kHz) "
                  f"times the top gain {g_top:.0f} gives {s_out * 1e3:.1f} mV rms at the detector's input; the lock "
-                 f"needs its peak 0.199 V above REF ({x:.1f} sigma): about {per_hour:.2g} openings an hour "
-                 f"(2 x 10 kHz independent samples a second), each of which must still meet the code: "
-                 f"false wakes per hour <= {per_hour:.2g} x 1.")
+                 f"needs its peak 0.199 V above REF (the contract's lower reference; kuwen_compref's is 0.217 V; {x:.1f} sigma, Gaussian): {ph} openings an hour "
+                 f"(2 x 10 kHz independent samples a second), each of which must still meet the code, so "
+                 f"false wakes per hour <= {ph}. The measured record (40 bits) did not lock or wake.")
     return L
 
 
