@@ -115,12 +115,12 @@ KUWEN_BLOCKS; provenance in `reports/kuwen_agc_schematic_chain_signoff.md`), tt 
 | input | output (dB re 0.5 Vpp; brief +-2) | settled (bits; ours <= 16) | wake | bit errors |
 |---|---|---|---|---|
 | 2 mVpp | -4.48 (0.299 Vpp) FAIL | 6, entry 15 | yes | 0 / 18 |
-| 6.3 mVpp | not run before the deadline (n/a, FAIL) | | | |
+| 6.3 mVpp | -3.61 FAIL | 36 FAIL (moves again late in the code) | no FAIL | 0 / 18 |
 | 20 mVpp | -1.21 | 36 FAIL (moves again at 28 ms) | no FAIL | 0 / 18 |
-| 63 mVpp | -1.34 | 36 FAIL (moves again late in the code) | no FAIL | - |
+| 63 mVpp | -1.34 | 36 FAIL (moves again late in the code) | no FAIL | 0 / 18 |
 | 200 mVpp | -1.95 | 10, entry 0 | yes | 0 / 18 |
 | noise alone | top gain, never locked | | no wake: pass | |
-| wrong code (3 bits) | not run on the chain before the deadline; the correlator bench passes | | | |
+| wrong code (3 bits wrong, 20 mVpp) | | | no wake: pass | |
 
 Plots: `reports/kuwen_agc/cosim_2mV.png`, `cosim_200mV.png` (input, gain, output and detector
 against REF, wake).
