@@ -10,7 +10,8 @@ BLOCKS  = $(shell $(RUN) -m kuwen.block)
 PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
 .PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx kpex coupling open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
-        layout drc lvs rules pex postlayout faults datasheet cace views test clean help
+        layout drc lvs rules pex postlayout faults datasheet cace views test clean help \
+        agc-logic cosim cosim-full cosim-postlayout
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
 # that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
@@ -104,6 +105,10 @@ help:
 	@echo "make views      views/: xschem symbols and schematics, LEF abstracts, the amplifier's Verilog-A model; checked"
 	@echo "make kpex       KLayout-PEX (the second extractor) in .venv-kpex (Python 3.12)"
 	@echo "make coupling   the gain stage's couplings by two extractors, the cross-check on the bank (reports/coupling.md)"
+	@echo "make agc-logic  kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs"
+	@echo "make cosim      kuwen_agc co-simulated (d_cosim) with the transistor chain, every bench at tt 27 C"
+	@echo "make cosim-full the same over 2-200 mVpp in 2 dB steps"
+	@echo "make cosim-postlayout  the co-simulation with the extracted chain (build/pex/*.rcx.spice)"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make clean      remove build/"
 	@echo "In one block: make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet"
@@ -159,6 +164,23 @@ cace: setup
 # hand-over views of every block (xschem symbol and schematic, LEF, Verilog-A model), checked
 views: setup tools
 	@$(RUN) -m kuwen.views
+
+# kuwen_agc (blocks/kuwen_agc): the logic's own checks, and its co-simulation with the transistor
+# chain (d_cosim): every bench at tt 27 C (schematic; extracted chain from build/pex/*.rcx.spice),
+# and the 2 dB sweep of 2-200 mVpp
+agc-logic: setup
+	@$(RUN) -m blocks.kuwen_agc.logic
+
+cosim: setup tools
+	@$(RUN) -m kuwen.signoff --block kuwen_agc --cases tt --report --name schematic_kuwen_agc_cosim
+
+cosim-full: setup tools
+	@$(RUN) -m blocks.kuwen_agc.sweep
+
+cosim-postlayout: setup tools
+	@$(RUN) -m blocks.kuwen_agc.chain --rcx && \
+	 $(RUN) -m kuwen.signoff --block kuwen_agc --view rcx --netlist build/netlist/kuwen_agc_chain_rcx.spice \
+	   --cases tt --report --name rcx_kuwen_agc_cosim
 
 test: setup tools kpex
 	@$(RUN) -m pytest -q --durations=12 tests

@@ -1,0 +1,74 @@
+"""kuwen_agc's logic (blocks/kuwen_agc): lint, synthesis without latches, the Verilator testbench
+(settling from every start code over 2-200 mVpp, hunting, wake at and beyond the threshold, wake
+never before 16 bits, random slicer data, reset) for the 5-bit and the 6-bit stage, and the
+SymbiYosys proofs (code in range, no hunting with a constant input, wake only after 16 bits).
+The runs of one test go in parallel on KUWEN_JOBS cores."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from blocks.kuwen_agc import ladder, logic
+
+
+def _parallel(fn, args):
+    with ThreadPoolExecutor(int(os.environ.get("KUWEN_JOBS", "2"))) as ex:
+        return list(ex.map(fn, args))
+
+
+def test_ladder_file_is_the_gain_plans():
+    assert ladder.VH.read_text() == ladder.verilog()
+    for w in logic.CODE_WIDTHS:
+        lad = ladder.ladder(w)
+        gains = [g for g, _ in lad]
+        assert gains == sorted(gains) and len(lad) <= 32
+        assert all(1 <= n2 <= n1 < 2 ** w for _, (n1, n2) in lad)
+
+
+def test_lint_and_synthesis_without_latches():
+    for w in logic.CODE_WIDTHS:
+        ok, out = logic.lint(w)
+        assert ok, out
+        ok, out = logic.synth(w)
+        assert ok, out
+
+
+def test_testbench():
+    for ok, out in _parallel(logic.testbench, logic.CODE_WIDTHS):
+        assert ok, out[-4000:]
+        assert "settling: worst" in out
+
+
+def test_proofs():
+    for task, (ok, out) in zip(logic.FORMAL_TASKS, _parallel(logic.formal, logic.FORMAL_TASKS)):
+        assert ok, f"{task}: {out[-4000:]}"
+
+
+def test_cosim_logic_drives_the_real_stages_and_the_correlator_decides():
+    """d_cosim: the logic's codes on the two transistor-level kuwen_pga stages; the cascade's gain,
+    measured from the waveform at every ladder entry the logic walks through, is the gain plan's.
+    The correlator in the same library: the code wakes, the code at the threshold plus one does not."""
+    from kuwen import block, cases, signoff
+    blk = block.get("kuwen_agc")
+    rows = {"stages_gain_error", "stages_entries", "code_wake", "code_wrong_wake"}
+    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_stages_ci")
+    assert rc == 0 and {r["row"] for r in recs} == rows, recs
+    walk = res["cases"]["tt_27"]["stages_walk"]
+    assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
+
+
+# The whole chain costs about ten CPU-minutes a level (three clocked comparators force the time
+# step of the whole transistor chain at every 16 kHz decision): CI runs the two ends of the range in
+# parallel, `make cosim` every level, the noise-only record and the wrong code (README, CI time).
+CI_CHAIN_LEVELS = ("2mV", "200mV")
+
+
+def test_cosim_chain_range_and_wake_at_both_ends(monkeypatch):
+    """d_cosim with the whole transistor chain (stages, envelope detector, comparators and their
+    references): at 2 and 200 mVpp the output settles to 0.5 Vpp +-2 dB within the stated bits and
+    the code wakes."""
+    from kuwen import block, cases, signoff
+    monkeypatch.setenv("KUWEN_SIM_TIMEOUT", "3600")     # one deck: about ten CPU-minutes
+    blk = block.get("kuwen_agc")
+    rows = {f"{k}_{lv}" for k in ("out", "wake", "settle") for lv in CI_CHAIN_LEVELS}
+    _, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_chain_ci")
+    assert {r["row"] for r in recs} == rows
+    assert rc == 0, [r for r in recs if not r["passed"]]
