@@ -13,11 +13,13 @@ from kuwen.bench import NOISE_BAND, VCM, header
 from kuwen.block import Bench, MonteCarlo
 from kuwen.ngspice import WRDATA_OPTS
 
+from .generator import BITS
+
 STEP_V = 0.4                    # V, output step of the settling bench
 
-CODES_SHORT = (1, 2, 4, 8, 16, 31)
-CODES_FULL = tuple(range(1, 32))
-TOP = 31
+CODES_SHORT = (1, 2, 4, 8, 16, 32, 63)     # every bank bit alone, and the top code (CI)
+CODES_FULL = tuple(range(1, 2 ** BITS))
+TOP = 2 ** BITS - 1
 CELL = "kuwen_pga"
 
 
@@ -52,10 +54,10 @@ def names_of(netlist):
 
 
 def stage(tag, case, vin, out, code, vdd_ac=0, load=True, nodes=None):
-    bits = [(code >> k) & 1 for k in range(5)]
+    bits = [(code >> k) & 1 for k in range(BITS)]
     L = [f"vdd_{tag} vdd_{tag} 0 dc {case.vdd} ac {vdd_ac}"]
     L += [f"vg{k}_{tag} g{k}_{tag} 0 dc {case.vdd if b else 0}" for k, b in enumerate(bits)]
-    L.append(f"xp_{tag} vdd_{tag} 0 {vin} {out} " + " ".join(f"g{k}_{tag}" for k in range(5)) + f" {CELL}")
+    L.append(f"xp_{tag} vdd_{tag} 0 {vin} {out} " + " ".join(f"g{k}_{tag}" for k in range(BITS)) + f" {CELL}")
     # First guess of the operating point. The summing node, the filtered VCM and the pseudo-resistor
     # taps have DC paths only through pseudo-resistors, 1e14 ohm and more at -20 C, weaker than the
     # solver's own gmin shunts: from an all-zero guess ngspice found a gmin-made latched state (OUT
@@ -81,9 +83,9 @@ def deck_ac(case, netlist, form="short"):
         L += [f"vin_c{n} in_c{n} 0 dc {VCM} ac 1"] + stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
     L += [f"vin_ps in_ps 0 dc {VCM}"] + stage("ps", case, "in_ps", "out_ps", TOP, vdd_ac=1, nodes=nm["nodes"])
     names = " ".join(f"g{n}" for n in codes)
-    bias_dev = f"@m.xp_c31.{nm['bias']}.msky130_fd_pr__pfet_01v8_lvt[id]"
+    bias_dev = f"@m.xp_c{TOP}.{nm['bias']}.msky130_fd_pr__pfet_01v8_lvt[id]"
     L += [".control", WRDATA_OPTS.strip(), "save all " + bias_dev, "op",
-          f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", "let vout = v(out_c31)",
+          f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", f"let vout = v(out_c{TOP})",
           "wrdata pga_op.dat idd ibias vout", "reset", "ac dec 20 0.01 10meg"]
     L += [f"let g{n} = db(v(out_c{n}))" for n in codes]
     L += ["let gps = db(v(out_ps))", f"wrdata pga_ac.dat {names} gps", ".endc", ".end"]
@@ -168,7 +170,7 @@ def measure(res):
     return out
 
 
-MC_CODES = (1, 16, 31)
+MC_CODES = (1, 32, 63)
 
 
 def deck_mc(case, netlist, n, seed):
@@ -219,7 +221,7 @@ BENCHES = {"ac": Bench(deck_ac, measure), "noise": Bench(deck_noise, measure),
            "step": Bench(deck_step, measure), "thd": Bench(deck_thd, measure)}
 # MC_CHUNK copies per code per deck (3 codes: 12 stages per deck); samples count copies per code
 MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=4,
-                ci_samples=30, full_samples=100, unit="copies per code at codes 1, 16, 31")
+                ci_samples=30, full_samples=100, unit="copies per code at codes 1, 32, 63")
 
 
 def open_16x(netlist_text: str) -> str:

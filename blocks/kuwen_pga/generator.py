@@ -1,9 +1,9 @@
 """Hdl21 generator of the closed-loop gain stage `kuwen_pga`.
 
-kuwen_pga  VDD VSS VIN OUT G0 G1 G2 G3 G4
+kuwen_pga  VDD VSS VIN OUT G0 G1 G2 G3 G4 G5
   - kuwen_amp in inverting capacitive feedback: Cin = sum of the selected binary bank groups
-    (1, 2, 4, 8, 16 unit squares of cap_mim_m3_1), Cf = 2 units: gain n/2, n = 1..31 (the gain
-    plan of reports/milestone1.md).  A deselected group's bottom plate goes to VCM instead of VIN,
+    (1, 2, 4, 8, 16, 32 unit squares of cap_mim_m3_1), Cf = 2 units: gain n/2, n = 1..63, -6 to
+    +29.96 dB (kuwen/gain_plan.py; the brief's 0-30 dB in 6 dB steps at n = 2, 4, 8, 16, 32, 63).  A deselected group's bottom plate goes to VCM instead of VIN,
     so the loading of the summing node, hence the loop's feedback factor, is the same at every code.
   - DC feedback: pseudo-resistor across Cf (series pairs of diode-connected pfets), which sets the
     summing node to the output's DC and gives a high-pass corner far below the OOK band.
@@ -24,7 +24,7 @@ from kuwen.hdl import ModuleBuilder, check_kit_only, netlist
 
 PARAMS = Path(__file__).with_name("params.yaml")
 NET = BUILD / "netlist" / "kuwen_pga.spice"
-BITS = 5
+BITS = 6
 PORTS = ("VDD", "VSS", "VIN", "OUT") + tuple(f"G{i}" for i in range(BITS))
 
 def load_params(path=PARAMS) -> dict:
@@ -73,7 +73,7 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
         else:
             b.mos(f"MR{i}", d["MR"], a, a, c, a)
     # binary input bank with its switches
-    for k in range(5):
+    for k in range(BITS):
         g, gb, bot = f"G{k}", f"g{k}b", f"bot{k}"
         b.mos(f"MI{k}N", d["INVN"], gb, g, "VSS", "VSS")
         b.mos(f"MI{k}P", d["INVP"], gb, g, "VDD", "VDD")
