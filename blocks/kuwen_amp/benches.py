@@ -8,8 +8,15 @@ Decks per case (corner, temperature, supply):
   ac    : op (supply current), AC open loop with a DC servo, loop gain by voltage injection
           (Middlebrook), PSRR+ and PSRR- in unity gain, CMRR, and .noise
   swing : open-loop DC gain at output levels set through the servo
-  step  : slew up/down in unity gain, and 1 % settling of capacitive closed loops at gain codes
-  thd   : coherent-sampled FFT of the top gain code at 0.8 Vpp, 1 kHz
+  step  : slew up/down in unity gain, and 1 % settling in the gain stage's feedback network at gain
+          codes (CMFULL low)
+  thd   : least-squares THD of the top gain code at 0.8 Vpp, 1 kHz (stage network, CMFULL low)
+
+Two uses, both held by the spec: the op-amp alone in unity gain with pin CMFULL high (all nine Cm
+squares: ac, swing, slew, Monte Carlo), and inside kuwen_pga with CMFULL low (one square), whose
+loop has feedback factor Cf/(Cf + bank + Cpar), about 1/34, at every code: the `stage` loop of the
+ac deck, the settling and the THD decks present that network (Cf = 2 units, the 63-unit bank with
+the code's plates on the source and the idle ones on VCM).
 """
 import math
 import re
@@ -24,22 +31,35 @@ from kuwen.ngspice import WRDATA_OPTS
 from . import design
 
 PGA_CU = 0.1e-12                # unit capacitor of the closed-loop benches (the gain stage's)
-CF_UNITS = 2                    # feedback capacitor of the gain plan: 2 units
+CF_UNITS = 2                    # feedback capacitor of the gain stage: 2 units (kuwen/gain_plan.py)
+BANK_UNITS = 63                 # the stage's 6-bit bank: every unit on the summing node at every code
+TOP_CODE = 63
 R_DC = "10T"                    # bench DC feedback across Cf: corner far below 1 Hz
 STEP_V = 0.4                    # V, output step of the settling bench
 CU_SIDE = bench.mim_side(PGA_CU)
 
 
-def dut(tag, case, subckt, inp, inn, out, vdd_ac=0, vss_ac=0, load=True, bottom="0"):
-    """One DUT with its own supplies, bias source and 20 pF MiM load (bottom plates on `bottom`)."""
+def dut(tag, case, subckt, inp, inn, out, vdd_ac=0, vss_ac=0, load=True, bottom="0", cmfull=True):
+    """One DUT with its own supplies, bias source and 20 pF MiM load (bottom plates on `bottom`);
+    CMFULL on its VDD (unity-gain use, full Cm) or, with cmfull=False, on its VSS (stage use)."""
     L = bench.supply(tag, case, vdd_ac, vss_ac) + [
         f"ib_{tag} vdd_{tag} ib_{tag} dc {design.DEFAULT.ibias}",
-        f"x_{tag} vdd_{tag} vss_{tag} {inp} {inn} {out} ib_{tag} {subckt}"]
+        f"x_{tag} vdd_{tag} vss_{tag} {inp} {inn} {out} ib_{tag} {'vdd' if cmfull else 'vss'}_{tag} {subckt}"]
     return L + (bench.hold_cap(tag, out, bottom) if load else [])
 
 
 def cap(name, a, b, units):
     return bench.mim_units(name, a, b, units, CU_SIDE)
+
+
+def stage_network(t, src, inn, fb, n):
+    """The gain stage's capacitor network around INN at code n: n bank units from src, the idle
+    63 - n on VCM (their own bench source), Cf = 2 units to fb, and the bench DC feedback."""
+    L = [f"vidle_{t} idle_{t} 0 dc {VCM}", f"rdc_{t} {fb} {inn} {R_DC}"]
+    L += cap(f"ci_{t}", src, inn, n)
+    if BANK_UNITS - n:
+        L += cap(f"cx_{t}", f"idle_{t}", inn, BANK_UNITS - n)
+    return L + cap(f"cf_{t}", inn, fb, CF_UNITS)
 
 
 # ---- deck generators --------------------------------------------------------------------------
@@ -57,6 +77,10 @@ def deck_ac(case, netlist, form="short", subckt="kuwen_amp"):
     for t, a, b in (("pp", 1, 0), ("pm", 0, 1)):
         L += [f"vin_{t} inp_{t} 0 dc {VCM}"]
         L += dut(t, case, subckt, f"inp_{t}", f"out_{t}", f"out_{t}", vdd_ac=a, vss_ac=b)
+    # 6: loop gain inside the gain stage's network (CMFULL low), voltage injected between OUT and Cf
+    L += [f"vin_sl inp_sl 0 dc {VCM}", "vinj_sl x_sl out_sl dc 0 ac 1"]
+    L += stage_network("sl", f"idle_sl", "inn_sl", "x_sl", 1)
+    L += dut("sl", case, subckt, "inp_sl", "inn_sl", "out_sl", cmfull=False)
     # 5: common mode through both inputs, servo referred to the same source
     L += [f"vin_cm inp_cm 0 dc {VCM} ac 1", "vcm_cm ref_cm 0 dc 0 ac 1",
           "rs_cm out_cm inn_cm 1G", "cs_cm inn_cm ref_cm 1"]
@@ -69,7 +93,8 @@ def deck_ac(case, netlist, form="short", subckt="kuwen_amp"):
           "let lg = -v(out_lg)/v(x_lg)", "let lg_db = db(lg)", "let lg_ph = 180/pi*cph(lg)",
           "let psrrp = -db(v(out_pp))", "let psrrm = -db(v(out_pm))",
           "let cm_db = db(v(out_cm))",
-          "wrdata ac.dat ol_db ol_ph lg_db lg_ph psrrp psrrm cm_db",
+          "let sl = -v(out_sl)/v(x_sl)", "let sl_db = db(sl)", "let sl_ph = 180/pi*cph(sl)",
+          "wrdata ac.dat ol_db ol_ph lg_db lg_ph psrrp psrrm cm_db sl_db sl_ph",
           f"noise v(out_ol) vin_ol dec {pts} 1 1meg",
           "setplot noise1", "wrdata noise.dat inoise_spectrum",
           ".endc", ".end"]
@@ -94,36 +119,33 @@ def deck_swing(case, netlist, form="short", subckt="kuwen_amp"):
 
 
 def deck_step(case, netlist, form="short", subckt="kuwen_amp"):
-    codes = (1, 2, 8, 31) if form == "short" else tuple(range(1, 32))
+    codes = (1, 2, 8, 32, TOP_CODE) if form == "short" else tuple(range(1, BANK_UNITS + 1))
     L = header("step", case, netlist)
     # slew: unity gain, 0.8 V step both ways
     L += [f"vin_sr inp_sr 0 pulse({VCM - 0.4} {VCM + 0.4} 5u 2n 2n 95u 200u)"]
     L += dut("sr", case, subckt, "inp_sr", "out_sr", "out_sr")
-    # settling: inverting capacitive stage of gain n/CF_UNITS at each code, STEP_V at the output
+    # settling: the gain stage's network at each code (feedback factor about 1/34 at every code),
+    # CMFULL low, STEP_V at the output
     for n in codes:
         g = n / CF_UNITS
         dv = STEP_V / g
         t = f"c{n}"
-        L += [f"vin_{t} src_{t} 0 pulse({VCM} {VCM - dv:.6f} 5u 2n 2n 95u 200u)",
-              f"vcmi_{t} inp_{t} 0 dc {VCM}", f"rdc_{t} out_{t} inn_{t} {R_DC}"]
-        L += cap(f"ci_{t}", "src_" + t, "inn_" + t, n)
-        L += cap(f"cf_{t}", "inn_" + t, "out_" + t, CF_UNITS)
-        L += dut(t, case, subckt, f"inp_{t}", f"inn_{t}", f"out_{t}")
+        L += [f"vin_{t} src_{t} 0 pulse({VCM} {VCM - dv:.6f} 5u 2n 2n 95u 200u)", f"vcmi_{t} inp_{t} 0 dc {VCM}"]
+        L += stage_network(t, f"src_{t}", f"inn_{t}", f"out_{t}", n)
+        L += dut(t, case, subckt, f"inp_{t}", f"inn_{t}", f"out_{t}", cmfull=False)
     outs = " ".join(["v(out_sr)", "v(inp_sr)"] + [f"v(out_c{n})" for n in codes])
     L += [".control", WRDATA_OPTS.strip(), "tran 20n 200u 0 20n",
           "linearize", f"wrdata step.dat {outs}", ".endc", ".end"]
     return "\n".join(L) + "\n", ["step.dat"]
 
 
-def deck_thd(case, netlist, form="short", subckt="kuwen_amp", n_code=31):
+def deck_thd(case, netlist, form="short", subckt="kuwen_amp", n_code=TOP_CODE):
     g = n_code / CF_UNITS
     amp = 0.4 / g
     L = header("thd", case, netlist)
-    L += [f"vin_th src_th 0 dc {VCM} sin({VCM} {amp:.6f} 1k)", f"vcmi_th inp_th 0 dc {VCM}",
-          f"rdc_th out_th inn_th {R_DC}"]
-    L += cap("ci_th", "src_th", "inn_th", n_code)
-    L += cap("cf_th", "inn_th", "out_th", CF_UNITS)
-    L += dut("th", case, subckt, "inp_th", "inn_th", "out_th")
+    L += [f"vin_th src_th 0 dc {VCM} sin({VCM} {amp:.6f} 1k)", f"vcmi_th inp_th 0 dc {VCM}"]
+    L += stage_network("th", "src_th", "inn_th", "out_th", n_code)
+    L += dut("th", case, subckt, "inp_th", "inn_th", "out_th", cmfull=False)
     L += [".control", WRDATA_OPTS.strip(), "tran 1u 8m 4m 1u", "linearize",
           "wrdata thd.dat v(out_th)", ".endc", ".end"]
     return "\n".join(L) + "\n", ["thd.dat"]
@@ -145,6 +167,9 @@ def measure_ac(res):
     fu_lg = 10 ** ms.cross(lf, ac["lg_db"], 0.0)
     out["loop_gain_crossover"] = fu_lg / 1e3
     out["loop_gain_pm"] = 180.0 + ms.at(f, ac["lg_ph"], fu_lg)
+    fu_sl = 10 ** ms.cross(lf, ac["sl_db"], 0.0)
+    out["stage_loop_crossover"] = fu_sl / 1e3
+    out["phase_margin_stage"] = 180.0 + ms.at(f, ac["sl_ph"], fu_sl)
     out["psrr_plus_1k"] = ms.at(f, ac["psrrp"], 1e3)
     out["psrr_minus_1k"] = ms.at(f, ac["psrrm"], 1e3)
     out["cmrr_1k"] = ms.at(f, ac["ol_db"], 1e3) - ms.at(f, ac["cm_db"], 1e3)

@@ -45,7 +45,14 @@ class AmpDesign:
     i2: float = 1.0e-6             # A, stage-2 tail
     iout: float = 4.5e-6           # A, quiescent output current
     pair_units: int = 5            # fingers of each input device (layout: common centroid)
-    cm: float = 13.0e-12           # F, Miller capacitor
+    cm: float = 13.0e-12           # F, Miller capacitor with pin CMFULL high (unity-gain use)
+    cm_units: int = 9              # Cm as equal MiM squares (layout: 3 x 3 array)
+    cm_stage_units: int = 1        # squares always on node 1; the other ones join through a
+                                   # transmission gate when CMFULL is high. With CMFULL low the
+                                   # amplifier runs inside kuwen_pga, whose loop has feedback factor
+                                   # about 1/34 at every code: the loop crossover is beta gm1/Cm,
+                                   # and one square (1.44 pF) puts it near 90 kHz, 1 % settling in
+                                   # 7 us (blocks/kuwen_amp/hand/loop.py)
     cl: float = CL                 # F, hold capacitor
     devs: dict = field(default_factory=lambda: {
         "nbias": Dev("nfet_01v8", 2.0, 16.0),       # MB0 diode, MB1, M8 tail: low VDSsat for M8

@@ -16,7 +16,7 @@ from kuwen.hdl import check_kit_only, netlist  # noqa: F401  (the flow's netlist
 
 PARAMS = Path(__file__).with_name("params.yaml")
 NETDIR = BUILD / "netlist"
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "CMFULL")
 from kuwen.hdl import MOS  # noqa: E402
 
 
@@ -33,7 +33,8 @@ def _check(p: dict):
             raise ValueError(f"{n}: unknown device model {d['model']!r}")
         if not (d["w"] >= 0.42 and d["l"] >= 0.35 and int(d["m"]) == d["m"] >= 1):
             raise ValueError(f"{n}: bad size w={d['w']} l={d['l']} m={d['m']}")
-    if not (p["cm"]["w"] >= 1.0 and p["cm"]["units"] >= 1):
+    cm = p["cm"]
+    if not (cm["w"] >= 1.0 and cm["units"] >= 1 and 1 <= cm.get("stage_units", cm["units"]) <= cm["units"]):
         raise ValueError(f"bad Miller capacitor {p['cm']}")
 
 
@@ -83,11 +84,24 @@ def amp(p: dict, name: str | None = None) -> h.Module:
     mos("ML", "OUT", "n2", "VDD", "VDD")
     mos("MF", "OUT", "n1", "VSS", "VSS")
     # Miller capacitor: top plate (c0) on the high-impedance node 1, bottom plate (c1, met3, with
-    # its substrate parasitic) on the low-impedance output
+    # its substrate parasitic) on the low-impedance output. stage_units squares are always on
+    # node 1 (the closed loop of kuwen_pga, feedback factor about 1/34); the others join through a
+    # transmission gate when CMFULL is high, for the full Cm a unity-gain loop needs. The gate sits
+    # on the node-1 side, so the squares' free plate, off, rides on OUT and loads node 1 only with
+    # the gate's junctions.
     cm = p["cm"]
+    k = cm.get("stage_units", cm["units"])
     for i in range(cm["units"]):
-        m.add(prim.MIM_M3(sky.Sky130MimParams(w=cm["w"], l=cm["w"]))(p=net("n1"), n=net("OUT")),
-              name=f"CM{i}")
+        m.add(prim.MIM_M3(sky.Sky130MimParams(w=cm["w"], l=cm["w"]))(p=net("n1" if i < k else "n1s"),
+                                                                     n=net("OUT")), name=f"CM{i}")
+    if k < cm["units"]:
+        mos("MCIN", "cmfb", "CMFULL", "VSS", "VSS")
+        mos("MCIP", "cmfb", "CMFULL", "VDD", "VDD")
+        mos("MCSN", "n1s", "CMFULL", "n1", "VSS")
+        mos("MCSP", "n1s", "cmfb", "n1", "VDD")
+    else:
+        # every square always on node 1: CMFULL ties to nothing but must not float in the layout
+        raise ValueError("stage_units must leave squares for CMFULL to switch")
     return m
 
 

@@ -17,6 +17,16 @@ GAMMA = 0.7          # channel thermal-noise factor between weak (n/2) and stron
 W_MIN, W_GRID = 0.42, 0.01
 CM_UNITS = 9         # Cm as a 3 x 3 array of equal cap_mim_m3_1 squares: the kit's generator
                      # draws at most 30 um a side (4 squares of 13 pF would be 40 um)
+# The transmission gate that joins the other Cm squares to node 1 when CMFULL is high, and the
+# inverter of CMFULL. Node 1 sits near 0.55 V; the gate's on-resistance in series with 11.5 pF puts
+# a zero near 1 MHz, above the unity-gain crossover (it only adds phase there). Off, the squares'
+# free plate floats on the gate's junctions (a few fF on node 1).
+CM_SWITCH = {
+    "MCSN": {"model": "nfet_01v8", "w": 2.0, "l": 0.35, "m": 1},
+    "MCSP": {"model": "pfet_01v8", "w": 2.0, "l": 0.35, "m": 1},
+    "MCIN": {"model": "nfet_01v8", "w": 0.42, "l": 0.35, "m": 1},
+    "MCIP": {"model": "pfet_01v8", "w": 0.84, "l": 0.35, "m": 1},
+}
 MIM_CA, MIM_CP = 2.0e-15, 0.150e-15   # F/um^2, F/um: combined library, measured in reports/hand_model.md
 C_ROUTE = 20e-15     # F, wiring allowance on each internal node
 
@@ -115,9 +125,10 @@ def params(d: design.AmpDesign, lut: LUT) -> dict:
     return {
         "topology": d.topology,
         "ibias": d.ibias,
-        "cm": {"value": d.cm, "units": CM_UNITS, "w": mim_square(d.cm / CM_UNITS)},
+        "cm": {"value": d.cm, "units": d.cm_units, "w": mim_square(d.cm / d.cm_units),
+               "stage_units": d.cm_stage_units},
         "devices": {n: {"model": x.model, "w": x.w_unit, "l": x.L, "m": x.units}
-                    for n, x in s.items()},
+                    for n, x in s.items()} | {n: dict(x) for n, x in CM_SWITCH.items()},
     }
 
 

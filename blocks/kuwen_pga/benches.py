@@ -53,10 +53,21 @@ def names_of(netlist):
     return {"nodes": nodes, "bias": m.group(1).lower()}
 
 
-def stage(tag, case, vin, out, code, vdd_ac=0, load=True, nodes=None):
-    bits = [(code >> k) & 1 for k in range(BITS)]
+def bit_sources(tag, case, code, code_to=None, t_switch=None):
+    """The gain pins of one copy: DC at `code`, or switching to `code_to` at t_switch (5 ns edges,
+    1.8 V logic), only the bits that change."""
+    L = []
+    for k in range(BITS):
+        a, b = (code >> k) & 1, ((code if code_to is None else code_to) >> k) & 1
+        va, vb = case.vdd * a, case.vdd * b
+        L.append(f"vg{k}_{tag} g{k}_{tag} 0 dc {va}" if a == b else
+                 f"vg{k}_{tag} g{k}_{tag} 0 dc {va} pulse({va} {vb} {t_switch} 5n 5n 1 2)")
+    return L
+
+
+def stage(tag, case, vin, out, code, vdd_ac=0, load=True, nodes=None, code_to=None, t_switch=None):
     L = [f"vdd_{tag} vdd_{tag} 0 dc {case.vdd} ac {vdd_ac}"]
-    L += [f"vg{k}_{tag} g{k}_{tag} 0 dc {case.vdd if b else 0}" for k, b in enumerate(bits)]
+    L += bit_sources(tag, case, code, code_to, t_switch)
     L.append(f"xp_{tag} vdd_{tag} 0 {vin} {out} " + " ".join(f"g{k}_{tag}" for k in range(BITS)) + f" {CELL}")
     # First guess of the operating point. The summing node, the filtered VCM and the pseudo-resistor
     # taps have DC paths only through pseudo-resistors, 1e14 ohm and more at -20 C, weaker than the
@@ -87,8 +98,10 @@ def deck_ac(case, netlist, form="short"):
     L += [".control", WRDATA_OPTS.strip(), "save all " + bias_dev, "op",
           f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", f"let vout = v(out_c{TOP})",
           "wrdata pga_op.dat idd ibias vout", "reset", "ac dec 20 0.01 10meg"]
-    L += [f"let g{n} = db(v(out_c{n}))" for n in codes]
-    L += ["let gps = db(v(out_ps))", f"wrdata pga_ac.dat {names} gps", ".endc", ".end"]
+    L += [f"let g{n} = db(v(out_c{n}))\nlet re{n} = real(v(out_c{n}))\nlet im{n} = imag(v(out_c{n}))"
+          for n in codes]
+    L += ["let gps = db(v(out_ps))",
+          f"wrdata pga_ac.dat {names} gps " + " ".join(f"re{n} im{n}" for n in codes), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_op.dat", "pga_ac.dat"]
 
 
@@ -114,6 +127,72 @@ def deck_step(case, netlist, form="short"):
     L += [".control", WRDATA_OPTS.strip(), "tran 20n 200u 0 20n", "linearize",
           "wrdata pga_step.dat " + " ".join(f"v(out_c{n})" for n in codes), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_step.dat"]
+
+
+T_IN, T_SWITCH, T_END = 5e-6, 40e-6, 80e-6     # s: input level applied, code switched, record ends
+GAIN_CHANGE_V = 0.4             # V from VCM at the output, at the larger of the two codes
+
+
+def gain_changes(form="short"):
+    """(from, to) code pairs. Short: onto every bank bit alone and the top code from the code below
+    (onto 32 from 31, every bit toggling: the largest charge injection), onto 1 from 2, and down from
+    32 to 31. Full: onto every code from the code below, and down across every carry."""
+    if form == "short":
+        return [(2, 1)] + [(b - 1, b) for b in CODES_SHORT if b > 1] + [(32, 31)]
+    up = [(2, 1)] + [(b - 1, b) for b in CODES_FULL if b > 1]
+    return up + [(2 ** k, 2 ** k - 1) for k in range(2, BITS)]
+
+
+def deck_gain_change(case, netlist, form="short"):
+    """The AGC's move: a held input level (the envelope of the OOK signal) at T_IN, then the code
+    switches at T_SWITCH with that signal present. Every copy's output settles to 1 % of its new
+    value (output minus its DC before the input arrived); charge injection of the bank's switches
+    and the glitch of the bits that toggle are in the record."""
+    L = header("pga gain change", case, netlist, source_stepping=True) + [".option method=gear"]
+    nm = names_of(netlist)
+    pairs = gain_changes(form)
+    for a, b in pairs:
+        t = f"k{a}_{b}"
+        dv = GAIN_CHANGE_V / (max(a, b) / 2)
+        L += [f"vin_{t} in_{t} 0 pulse({VCM} {VCM - dv:.6f} {T_IN} 2n 2n 1 2)"]
+        L += stage(t, case, f"in_{t}", f"out_{t}", a, nodes=nm["nodes"], code_to=b, t_switch=T_SWITCH)
+    L += [".control", WRDATA_OPTS.strip(), f"tran 20n {T_END} 0 20n", "linearize",
+          "wrdata pga_gain_change.dat " + " ".join(f"v(out_k{a}_{b})" for a, b in pairs), ".endc", ".end"]
+    return "\n".join(L) + "\n", ["pga_gain_change.dat"]
+
+
+def settle_to_value(t, v, t_switch, t_end, tol=0.01):
+    """Time after t_switch until v stays within tol of its new value; the value is the output's
+    mean over the last 5 us before t_end, measured from the output's DC before the input arrived."""
+    zero = v[t < T_IN].mean()
+    final = v[(t > t_end - 5e-6) & (t < t_end)].mean()
+    band = tol * abs(final - zero)
+    w = t >= t_switch
+    bad = np.where(np.abs(v[w] - final) > band)[0]
+    return float(t[w][bad[-1]] - t_switch) if len(bad) else 0.0
+
+
+LOOP_BAND = (1e3, 1e7)          # Hz: where the loop gain is read from the closed-loop response
+
+
+def loop_margin(f, h, code):
+    """Phase margin and crossover of the stage's loop from its closed-loop response h = OUT/VIN.
+    With the asymptotic-gain model h = G_inf T/(1 + T) (the direct feedthrough, Cin Cf/(Ctot CL),
+    is 1e-4 of G_inf and left out), G_inf = -code/2 exactly (the MiM ratio), so
+    T = X/(1 - X), X = h/G_inf. Read in LOOP_BAND only: below 1 kHz the pseudo-resistors make G_inf
+    a high-pass and X is not the loop's."""
+    w = (f >= LOOP_BAND[0]) & (f <= LOOP_BAND[1])
+    x = h[w] / (-code / 2)
+    T = x / (1 - x)
+    lf, mag = np.log10(f[w]), np.log10(np.abs(T))
+    idx = np.where((mag[:-1] >= 0) & (mag[1:] < 0))[0]
+    if len(idx) == 0:
+        return float("nan"), float("nan")
+    i = idx[0]
+    a = mag[i] / (mag[i] - mag[i + 1])
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    ph -= 360 * np.round(ph[0] / 360)
+    return 180.0 + float(ph[i] + a * (ph[i + 1] - ph[i])), float(10 ** (lf[i] + a * (lf[i + 1] - lf[i])))
 
 
 def deck_thd(case, netlist, form="short"):
@@ -150,6 +229,11 @@ def measure(res):
         out["hp_corner"] = max(hps.values())
         out["lp_corner"] = min(lps.values()) / 1e3
         out["psrr_plus_1k"] = gains[TOP] - ms.at(f, ac["gps"], 1e3)
+        pms = {n: loop_margin(f, ac[f"re{n}"] + 1j * ac[f"im{n}"], n) for n in codes if f"re{n}" in ac}
+        if pms:
+            out["loop_pm_by_code"] = {n: v[0] for n, v in pms.items()}
+            out["loop_crossover_by_code"] = {n: v[1] / 1e3 for n, v in pms.items()}
+            out["loop_phase_margin"] = min(v[0] for v in pms.values())
     if "pga_noise.dat" in res:
         nz = res["pga_noise.dat"]
         out["noise_band"] = ms.noise_rms(nz["frequency"], nz["inoise_spectrum"], NOISE_BAND) * 1e6
@@ -160,6 +244,15 @@ def measure(res):
               for k in d if k.startswith("v(out_c")}
         out["settling_by_code"] = by
         out["settling_1pct"] = max(by.values())
+    if "pga_gain_change.dat" in res:
+        d = res["pga_gain_change.dat"]
+        by = {}
+        for k in d:
+            if k.startswith("v(out_k"):
+                a, b = (int(x) for x in k[7:-1].split("_"))
+                by[f"{a}->{b}"] = settle_to_value(d["time"], d[k], T_SWITCH, T_END) * 1e6
+        out["gain_change_by_code"] = by
+        out["settling_gain_change"] = max(by.values())
     if "pga_thd.dat" in res:
         for key, col, vpp in (("thd", "v(out_a)", 0.8), ("output_swing_thd", "v(out_b)", 1.2)):
             m = ms.thd_fit(res["pga_thd.dat"][col])
@@ -185,28 +278,36 @@ def deck_mc(case, netlist, n, seed):
         L += stage(t, case, f"in_{t}", f"out_{t}", code, load=False, nodes=nm["nodes"])
     L += [".control", WRDATA_OPTS.strip(), "op"]
     L += [f"let o_{t} = v(out_{t}) - v(xp_{t}.vcm)" for t in tags]
-    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac lin 1 1k 1k"]
-    L += [f"let a_{t} = db(v(out_{t}))" for t in tags]
-    L += ["wrdata pga_mc_ac.dat " + " ".join(f"a_{t}" for t in tags), ".endc", ".end"]
+    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac dec 20 1k 10meg"]
+    L += [f"let r_{t} = real(v(out_{t}))\nlet i_{t} = imag(v(out_{t}))" for t in tags]
+    L += ["wrdata pga_mc_ac.dat " + " ".join(f"r_{t} i_{t}" for t in tags), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_mc_op.dat", "pga_mc_ac.dat"]
 
 
 def measure_mc(res, n):
-    """(output offsets in mV, gain errors in dB) of every copy."""
-    off, gerr = [], []
+    """Output offset (mV), gain error at 1 kHz (dB) and loop phase margin (deg) of every copy."""
+    off, gerr, pm = [], [], []
+    ac = res["pga_mc_ac.dat"]
+    f = ac["frequency"]
     for c in MC_CODES:
         for i in range(n):
             t = f"m{c}_{i}"
+            h = ac[f"r_{t}"] + 1j * ac[f"i_{t}"]
             off.append(float(res["pga_mc_op.dat"][f"o_{t}"][0]) * 1e3)
-            gerr.append(float(res["pga_mc_ac.dat"][f"a_{t}"][0]) - nominal_db(c))
-    return {"offset_mV": off, "gain_error_dB": gerr}
+            gerr.append(ms.at(f, 20 * np.log10(np.abs(h)), 1e3) - nominal_db(c))
+            pm.append(loop_margin(f, h, c)[0])
+    return {"offset_mV": off, "gain_error_dB": gerr, "loop_pm": pm}
 
 
 def mc_figures(samples, rows):
     """output_offset_sigma: spread of OUT - VCM over every copy; gain_error_mc: the worst copy's
     gain error against n/2."""
     off, g = np.array(samples["offset_mV"]), np.array(samples["gain_error_dB"])
+    pm = np.array(samples.get("loop_pm", []))
     out = []
+    if "loop_phase_margin_mc" in rows and len(pm) > 1:
+        out.append(("loop_phase_margin_mc", float(pm.min()),
+                    dict(mean=float(pm.mean()), sigma=float(pm.std(ddof=1)), worst=float(pm.min()))))
     if "output_offset_sigma" in rows and len(off) > 1:
         out.append(("output_offset_sigma", float(off.std(ddof=1)),
                     dict(mean=float(off.mean()), sigma=float(off.std(ddof=1)), worst=float(np.abs(off).max()))))
@@ -218,7 +319,8 @@ def mc_figures(samples, rows):
 
 # one measurement per bench: each reads only its own data file
 BENCHES = {"ac": Bench(deck_ac, measure), "noise": Bench(deck_noise, measure),
-           "step": Bench(deck_step, measure), "thd": Bench(deck_thd, measure)}
+           "step": Bench(deck_step, measure), "gain_change": Bench(deck_gain_change, measure),
+           "thd": Bench(deck_thd, measure)}
 # MC_CHUNK copies per code per deck (3 codes: 12 stages per deck); samples count copies per code
 MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=4,
                 ci_samples=30, full_samples=100, unit="copies per code at codes 1, 32, 63")

@@ -58,9 +58,10 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
     b.mos("MRV1", d["MR"], "vcmx", "vcmx", "vcmf", "vcmx")
     for i in range(p["vcm"]["filter_units"]):
         b.mim(f"CV{i}", "vcmf", "VSS", side)
-    # amplifier
+    # amplifier, its compensation select low: one Cm square, for this loop's feedback factor of
+    # Cf/(Cf + 63 units + Cpar), about 1/34 at every code (blocks/kuwen_amp/hand/loop.py)
     b.m.add(amp_module()(VDD=b.net("VDD"), VSS=b.net("VSS"), INP=b.net("vcmf"), INN=b.net("sum"),
-                         OUT=b.net("OUT"), IBIAS=b.net("ibias")), name="XAMP")
+                         OUT=b.net("OUT"), IBIAS=b.net("ibias"), CMFULL=b.net("VSS")), name="XAMP")
     # feedback capacitor and pseudo-resistor
     for i in range(p["cf_units"]):
         b.mim(f"CF{i}", "sum", "OUT", side)
