@@ -2,7 +2,8 @@
 import math
 
 from blocks.kuwen_amp import design, sizing
-from kuwen import REPORTS, gain_plan, spec
+from blocks.kuwen_amp.hand import loop
+from kuwen import REPORTS, bench, gain_plan, spec
 from kuwen.gmid.lut import LUT
 from kuwen import mim
 
@@ -20,6 +21,22 @@ def overshoot_from_pm(pm_deg):
         pm = math.degrees(math.atan(2 * z / math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z ** 2)))
         lo, hi = (z, hi) if pm < pm_deg else (lo, z)
     return z, (math.exp(-math.pi * z / math.sqrt(1 - z * z)) if z < 1 else 0.0)
+
+
+def mim_areas():
+    """MiM area of the stage's bank (with its dummy ring), its INP filter and the hold capacitor, in
+    mm2, from the layout generators' pitches (blocks/kuwen_pga/bank_layout.py, kuwen/layout/
+    mim_array.py: side + 612 internal units a column, 200 units a micron)."""
+    from blocks.kuwen_pga import bank_layout, generator as pga_gen
+    p = pga_gen.load_params()
+    R, C = bank_layout.CORE
+    unit = bank_layout.PX * bank_layout.PY / 200 ** 2
+    side = lambda s_um: (s_um * 200 + 612) / 200
+    bank = (R + 2) * (C + 2) * unit * 1e-6
+    bank_old = (3 + 2) * (11 + 2) * unit * 1e-6
+    filt = p["vcm"]["filter_units"] * side(p["cu_side"]) ** 2 * 1e-6
+    hold = bench.CL_UNITS * side(bench.CL_SIDE) ** 2 * 1e-6
+    return dict(bank=bank, bank_old=bank_old, filter=filt, filter_old=33 / 65 * filt, hold=hold)
 
 
 def review(lut: LUT):
@@ -61,7 +78,9 @@ def review(lut: LUT):
                         thd=math.sqrt(hd3_pair ** 2 + hd2_out ** 2)))
     r["thd"] = thd
     r["agc"] = {"brief": (gain_plan.brief_ladder(), gain_plan.coverage(gain_plan.brief_ladder())),
-                "plan": (gain_plan.cascade_ladder(2, 2.5), gain_plan.coverage(gain_plan.cascade_ladder(2, 2.5)))}
+                "plan": (gain_plan.ladder(), gain_plan.coverage(gain_plan.ladder()))}
+    r["loop"] = loop.review(p, d)
+    r["area"] = mim_areas()
     r["pm_tight"] = overshoot_from_pm(55.0)
     smc = sizing.predict(d.with_(topology="smc"), lut)
     r["smc"] = smc
@@ -86,24 +105,47 @@ def write(lut: LUT, caps=None):
           f"Hand-model figures at tt, 27 °C for the chosen SMFFC sizing: GBW {p['gbw'] / 1e3:.0f} kHz, "
           f"PM {p['pm']:.1f}°, A0 {p['a0_db']:.1f} dB, slew {p['slew']:.2f} V/µs, thermal input noise "
           f"{p['noise_thermal'] * 1e9:.0f} nV/√Hz, supply {p['idd'] * 1e6:.1f} µA.", "",
-          "### 1 % settling against GBW", "",
-          "Linear settling of a capacitive stage of gain G: t = ln(100) (1 + G) / (2π GBW). "
-          "Needed for 10 µs: the GBW, the Gmeff that puts p3 at 4 GBW into 20 pF, and the output "
-          "current that buys it with both push-pull devices at gm/ID = 22.", "",
-          "| case | t(1 %) at predicted GBW (µs) | GBW for 10 µs | Gmeff for 10 µs | output current for 10 µs |",
-          "|---|---|---|---|---|"]
-    for s in r["settle"]:
-        L.append(f"| {s['label']} | {s['ts'] * 1e6:.1f} | {s['gbw10'] / 1e6:.2f} MHz | "
-                 f"{s['gmeff10'] * 1e3:.2f} mS | {s['iout10'] * 1e6:.1f} µA |")
-    L += ["", "The brief's 10 µs at the 30 dB code cannot be had inside 12 µA: the settling row is "
-          "revised to 100 µs (reason in the table). The 0 dB code meets 10 µs.", "",
+          "### 1 % settling: the loop gain has the stage's feedback factor", "",
+          "**Correction.** Milestone one revised the settling row from the brief's 10 µs to 100 µs with "
+          "t = ln(100)(1 + G)/(2π GBW) and the rule that p3 must sit at 4 GBW: 10 µs at the top code "
+          "'needed GBW 1.2 MHz, so Gmeff 0.6 mS', above the current budget. That rule is the unity-gain "
+          "stability condition of refs/smc-smffc-ncff-slides.txt:140-144 (SMC) and :206-211 (SMFFC), "
+          "which place the crossover of A(s). The stage never runs at unity gain: its idle bank plates "
+          "go to VCM, so its loop gain is beta A(s) with beta = Cf/(Cf + bank + Cpar) at every code, "
+          f"1/{1 / r['loop']['beta']:.1f} for the stage below, and the conditions hold with gm1 -> beta gm1. "
+          "The revision rested on the wrong rule and is withdrawn: the row is the brief's 10 µs again, in "
+          "both specs, at every code, for an input step and for a gain change.", "",
+          "| case | loop crossover (kHz) | PM (°) | 1 % settling of 0.4 V (µs) |", "|---|---|---|---|"]
+    lp = r["loop"]
+    L += [f"| milestone one's formula, G = 31.5, predicted GBW | - | - | {lp['milestone_rule']['ts_formula'] * 1e6:.0f} |",
+          f"| stage, all nine Cm squares (beta = 1/{1 / lp['beta']:.1f}) | {lp['milestone_rule']['fc'] / 1e3:.1f} | "
+          f"{lp['milestone_rule']['pm']:.0f} | {lp['milestone_rule']['ts'] * 1e6:.0f} |",
+          f"| stage, one Cm square (CMFULL low) | {lp['stage']['fc'] / 1e3:.1f} | {lp['stage']['pm']:.0f} | "
+          f"{lp['stage']['ts'] * 1e6:.1f} |",
+          f"| op-amp alone in unity gain, nine squares (CMFULL high) | {lp['unity']['fc'] / 1e3:.0f} | "
+          f"{lp['unity']['pm']:.0f} | {lp['unity']['ts'] * 1e6:.1f} |", "",
+          f"1 % in 10 µs needs a loop crossover of {lp['need_fc'] / 1e3:.0f} kHz; at beta = 1/{1 / lp['beta']:.0f} "
+          "one Cm square gives it at no extra current. The amplifier keeps its own datasheet rows (GBW and "
+          "PM into 20 pF in unity gain) through its pin CMFULL, which joins the other eight squares; "
+          "`reports/hand_model.md` has the sweep over the number of squares, the conditions with beta and "
+          "the closed-loop poles.", "",
+          "**What the transistor-level stage showed (tt 27 °C, `make -C blocks/kuwen_pga check`).** beta is "
+          "not the same at every code in the stage as built: the idle plates sit on the VCM node, which is "
+          "a PTAT current into res_xhigh_po over a pnp (about 0.48 MΩ, 1 pF of decoupling). An input step "
+          "kicks that node through the idle plates, and it recovers with a time constant of R (Cidle + Cd), "
+          "about 3 µs, which the output sees as an error of Cidle/Cf times the kick: code 63 (no idle "
+          "plates) settles in 6.9 µs, code 1 in 19.7 µs. The amplifier-alone bench, whose idle plates sit "
+          "on an ideal VCM, settles in 6.6 µs at every code. See the sign-off report for the rows.", "",
+          ]
+    L += [
           "### Slew against settling", "",
           f"A full-swing step of {SWING[1] - SWING[0]:.1f} V at the predicted slew rate "
           f"{p['slew']:.2f} V/µs (min of I1/Cm = {d.i1 / d.cm * 1e-6:.2f} and 2 Iout/CL = "
           f"{2 * d.iout / d.cl * 1e-6:.2f} V/µs) slews for {r['t_slew']:.1f} µs. At the brief's "
           f"slew floor of 0.1 V/µs it would take {(SWING[1] - SWING[0]) / 0.1:.0f} µs, already above "
           "the brief's 10 µs settling: the brief's slew and settling rows are not consistent for a "
-          "full-swing step. Within our 100 µs row, slewing uses at most 14 % of the budget.", "",
+          "full-swing step. The settling benches step the output by 0.4 V (the AGC window's top), "
+          "which the stage's output stage (2 Iout/CL = 0.45 V/µs) follows without slewing.", "",
           "### Input noise against first-stage current", "",
           f"Thermal input noise 2·4kTγ/gm1·(1 + gm3/gm1), γ = {sizing.GAMMA}: 100 nV/√Hz needs "
           f"gm1 >= {r['noise']['gm1_min'] * 1e6:.2f} µS, a stage-1 tail of "
@@ -133,18 +175,28 @@ def write(lut: LUT, caps=None):
           "| plan | gains (dB) | largest step (dB) | inputs held in the window |", "|---|---|---|---|",
           f"| brief: one stage 0-30 dB, 6 dB steps | {cb['gain_db'][0]:.0f}-{cb['gain_db'][1]:.0f} | "
           f"{cb['max_step']:.1f} | {cb['fraction'] * 100:.0f} % |",
-          f"| ours: two cascaded stages, G = n/2 each | {cp_['gain_db'][0]:.1f}-{cp_['gain_db'][1]:.1f} | "
+          f"| ours: two cascaded stages, G = n/2 each, n = 1..63 | {cp_['gain_db'][0]:.1f}-{cp_['gain_db'][1]:.1f} | "
           f"{cp_['max_step']:.2f} | {cp_['fraction'] * 100:.0f} % |", "",
-          "The brief's range is 10 dB short and its 6 dB step is wider than the 4 dB window. "
-          "**The plan the closed-loop stage follows**: `kuwen_pga` has Cf = 2 Cu and a 5-bit binary "
-          "input bank (1, 2, 4, 8, 16 Cu; the 16x capacitor is the largest), gain n/2 for n = 1..31 "
-          "(-6.0 to +23.8 dB; the brief's 6 dB points are n = 2, 4, 8, 16 at 0, 6, 12, 18 dB). Two "
-          "identical stages in cascade give the ladder below; the first stage carries the larger "
-          "share of the gain for noise, and the first stage's output never exceeds the window's "
-          "top, 0.63 Vpp, on any entry, so it stays inside its own swing.", "",
+          "One stage of the brief's 0-30 dB covers 30 of the 40 dB and its 6 dB step is wider than the "
+          "window's 3 dB (4 dB less the gain-error allowance). **The stage**: `kuwen_pga` has Cf = 2 Cu "
+          "and a 6-bit binary input bank (1, 2, 4, 8, 16, 32 Cu on pins G0..G5), gain n/2 for n = 1..63: "
+          "the brief's 0, 6, 12, 18, 24 and 30 dB are the codes 2, 4, 8, 16, 32 and 63 (29.96 dB), the "
+          "codes between them are the AGC's finer steps. Cf = 2 and not 1: with the idle plates on VCM "
+          "the whole bank loads the summing node, and Cf = 1 with the same bank would reach 36 dB and "
+          "halve beta (1/64 against 2/65). Two stages in cascade make the 40 dB window; the first "
+          "stage carries the larger share of the gain for noise, and the second never attenuates "
+          "(n2 >= 2), so the first stage's output stays below the window's top, 0.63 Vpp. The AGC reads "
+          "this ladder from `kuwen/gain_plan.py` (`ladder()`).", "",
           "| step | total gain (dB) | n1 | n2 | stage-1 gain (dB) | stage-2 gain (dB) |", "|---|---|---|---|---|---|"]
     for i, (g, (n1, n2)) in enumerate(r["agc"]["plan"][0]):
         L.append(f"| {i} | {g:.2f} | {n1} | {n2} | {20 * math.log10(n1 / 2):.2f} | {20 * math.log10(n2 / 2):.2f} |")
+    ar = r["area"]
+    L += ["", "**Area of the sixth bit.** The bank with its dummy ring grows from 5 x 13 to 7 x 15 unit "
+          f"pitches, {ar['bank_old']:.4f} to {ar['bank']:.4f} mm², and the INP filter, which must equal "
+          f"Cin + Cf on INN for PSRR+, from 33 to 65 units, {ar['filter_old']:.4f} to {ar['filter']:.4f} mm²: "
+          f"{ar['bank'] - ar['bank_old'] + ar['filter'] - ar['filter_old']:.4f} mm² more per stage. The 20 pF "
+          f"hold capacitor takes {ar['hold']:.4f} mm²: it is still the largest single capacitor of the tile, "
+          f"but the bank and filter together ({ar['bank'] + ar['filter']:.4f} mm²) now exceed it.", ""]
     cmA = mim.area_um2(d.cm, ca, cp)
     L += ["", "## SMC or SMFFC", "",
           "| figure | SMC | SMFFC |", "|---|---|---|",
@@ -171,8 +223,8 @@ def write(lut: LUT, caps=None):
 
 if __name__ == "__main__":
     r = write(LUT.load())
-    for s in r["settle"]:
-        print(f"settling {s['label']}: {s['ts'] * 1e6:.1f} us; for 10 us: GBW {s['gbw10'] / 1e6:.2f} MHz, "
-              f"Gmeff {s['gmeff10'] * 1e3:.2f} mS, Iout {s['iout10'] * 1e6:.1f} uA")
+    lp = r["loop"]
+    print(f"stage loop: beta 1/{1 / lp['beta']:.1f}, one Cm square: crossover {lp['stage']['fc'] / 1e3:.1f} kHz, "
+          f"PM {lp['stage']['pm']:.1f} deg, 1 % settling {lp['stage']['ts'] * 1e6:.1f} us")
     print(f"overshoot at 55 deg: {r['pm_tight'][1] * 100:.1f} %")
     print("wrote reports/milestone1.md")

@@ -27,7 +27,7 @@ def ci_run(netlists):
 def test_netlist_is_self_contained_with_pin_order(netlists):
     text = netlists["kuwen_amp"].read_text()
     m = re.search(r"\.SUBCKT kuwen_amp\s*\n\+ (.*)\n", text)
-    assert m and m.group(1).split() == ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+    assert m and m.group(1).split() == ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "CMFULL"]
     assert m.group(1).split() == list(AMP.spec()["pins"])
     assert ".lib" not in text.lower()
     models = set(re.findall(r"^\+ (sky130_fd_pr__\w+)", text, re.M))
@@ -67,6 +67,27 @@ def test_rows_schedule_the_benches():
     res, recs, rc = signoff.run(AMP, "rows_only", cases.TT, rows={"slew_rate"}, name="rows_only_amp")
     assert list(res["cases"]["tt_27"]["_benches"]) == ["step"]
     assert {r["row"] for r in recs} == {"slew_rate"} and rc == 0
+
+
+def test_cmfull_selects_the_miller_capacitor(netlists):
+    """One square always on node 1, eight more on n1s that the CMFULL gate joins to it."""
+    text = netlists["kuwen_amp"].read_text()
+    tops = re.findall(r"^xCM\d+\n\+ (\S+) OUT", text, re.M)
+    assert sorted(tops) == ["n1"] + ["n1s"] * 8
+    assert re.search(r"^xMCSN\n\+ n1s CMFULL n1 VSS", text, re.M)
+    assert re.search(r"^xMCSP\n\+ n1s cmfb n1 VDD", text, re.M)
+
+
+def test_both_uses_meet_their_margins(ci_run):
+    """The op-amp alone (CMFULL high, unity gain) and inside the stage's network (CMFULL low, beta
+    about 1/34): each loop at its own margin, the stage's crossover above the 73 kHz that 1 % in
+    10 us needs, and the stage's settling the brief's 10 us."""
+    for key, v in ci_run[0]["cases"].items():
+        assert v["phase_margin"] >= 55 and v["gbw"] >= 200, key
+        assert v["phase_margin_stage"] >= 55, key
+        assert v["stage_loop_crossover"] > 73, key
+        assert v["settling_1pct"] <= 10, key
+        assert set(v["settling_by_code"]) == {1, 2, 8, 32, 63}
 
 
 def test_loop_gain_probe_agrees_with_open_loop(ci_run):

@@ -90,3 +90,34 @@ def test_psrr_plus_closed_form_agrees_with_node_equations():
     lec = 20 * np.log10(np.abs(psrr.psrr_lecture(v, f, "+")))
     assert np.max(np.abs(ex - lec)) < 1.0
     assert ex[0] == pytest.approx(psrr.dc_psrr_db(v, "+"), abs=0.5)
+
+
+def test_conditions_with_beta_scale_the_cm_bound(table):
+    """The slides' Cm >= 4 gm1 CL/Gmeff (:144, :211) with gm1 -> beta gm1: the bound scales with
+    beta, and the stage's one square meets it while a quarter of the bound does not."""
+    from blocks.kuwen_amp import design, sizing
+    from blocks.kuwen_amp.hand import loop
+    p = sizing.predict(design.DEFAULT, table)
+    v = dict(p["ss"], Cm=design.DEFAULT.cm / design.DEFAULT.cm_units)
+    beta = loop.feedback_factor(p["sized"]["M1"].cgg)
+    c1 = {n: (lhs, rhs, ok) for n, lhs, rhs, ok in loop.conditions_with_beta(v, 1.0)}
+    cb = {n: (lhs, rhs, ok) for n, lhs, rhs, ok in loop.conditions_with_beta(v, beta)}
+    key = "Cm >= 4 gm1 CL / Gmeff"
+    assert cb[key][1] == pytest.approx(beta * c1[key][1], rel=1e-9)
+    assert cb[key][2] and not c1[key][2]
+    fc_small, pm_small = loop.loop(dict(v, Cm=cb[key][1] / 4), beta)
+    assert pm_small < 55
+
+
+def test_closed_loop_settling_is_first_order_at_high_margin(table):
+    """With the margin near 90 deg (all nine squares in the stage) the closed loop is nearly one
+    pole at the loop crossover: 1 % in ln(100)/(2 pi fc), within 15 %."""
+    from blocks.kuwen_amp import design, sizing
+    from blocks.kuwen_amp.hand import loop
+    p = sizing.predict(design.DEFAULT, table)
+    v = dict(p["ss"], Cm=design.DEFAULT.cm)
+    beta = loop.feedback_factor(p["sized"]["M1"].cgg)
+    fc, pm = loop.loop(v, beta)
+    ts, poles, overshoot, t_slew = loop.settling(v, beta, slew=1e9, t_end=200e-6)
+    assert pm > 80 and overshoot < 0.01 and t_slew == 0
+    assert ts == pytest.approx(math.log(100) / (2 * math.pi * fc), rel=0.15)

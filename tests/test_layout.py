@@ -73,7 +73,7 @@ def test_pga_top_cell_holds_every_device_of_the_schematic():
     assert "kuwen_amp (1)" in rep and "kuwen_ptat (1)" in rep
     p = pga_layout.pga_gen.load_params()
     R, C = cap_bank.CORE
-    units = 31 + p["cf_units"] + p["vcm"]["decap_units"] + p["vcm"]["filter_units"] + (R + 2) * (C + 2) - R * C
+    units = 63 + p["cf_units"] + p["vcm"]["decap_units"] + p["vcm"]["filter_units"] + (R + 2) * (C + 2) - R * C
     # netgen's summary of the top level, both sides: MiM units before parallel merging
     top = rep[rep.rindex("Subcircuit summary"):]
     assert re.findall(r"sky130_fd_pr__cap_mim_m3_1 \((\d+)->", top) == [str(units)] * 2

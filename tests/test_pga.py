@@ -75,3 +75,30 @@ def test_thd_of_a_stage_without_its_swing_is_no_figure():
     assert m["output_swing_thd"] != m["output_swing_thd"]          # NaN
     row = spec.rows(PGA.spec())["output_swing_thd"]
     assert spec.judge(row, m["output_swing_thd"])[0] is False
+
+
+def test_loop_margin_from_the_closed_loop_response():
+    """A loop of known margin (integrator and one pole, T = wc p / (s (s + p)) scaled to cross at
+    wc): the margin read back from the closed-loop OUT/VIN = -G T/(1 + T) is the loop's."""
+    f = np.logspace(3, 7, 801)
+    s_ = 2j * np.pi * f
+    for pm_true in (45.0, 60.0, 75.0):
+        wc = 2 * np.pi * 80e3
+        p = wc * np.tan(np.radians(pm_true))
+        k = wc * np.hypot(wc, p)
+        T = k / (s_ * (s_ + p))
+        h = -31.5 * T / (1 + T)
+        pm, fc = pb.loop_margin(f, h, 63)
+        assert pm == pytest.approx(pm_true, abs=0.5) and fc == pytest.approx(80e3, rel=0.02)
+
+
+def test_gain_change_without_the_new_gain_is_no_figure():
+    """A code change whose charge never reaches the output (parked on a high-impedance node) leaves
+    the output still: that must fail the row, not read as settled at once."""
+    t = np.linspace(0, pb.T_END, 4001)
+    base = 0.9 + 0.35 * (t > pb.T_IN)
+    good = base + 0.05 * (t > pb.T_SWITCH) * (1 - np.exp(-(t - pb.T_SWITCH) / 1e-6))
+    m = pb.measure({"pga_gain_change.dat": {"time": t, "v(out_k7_8)": base}})
+    assert m["settling_gain_change"] != m["settling_gain_change"]            # NaN
+    m = pb.measure({"pga_gain_change.dat": {"time": t, "v(out_k7_8)": good}})
+    assert 2.3 < m["settling_gain_change"] < 2.8                             # tau ln(0.05 / 0.004)

@@ -49,9 +49,10 @@ def test_whole_gain_stage_meets_its_spec_after_extraction():
     net = BUILD / "pex" / "kuwen_pga.rcx.spice"
     assert "Xkuwen_ptat." in net.read_text()          # the PTAT too is extracted, not schematic
     _, recs, rc = signoff.run(pga, "rcx_ci", cases.TT, "short", 0, 1, net, name="rcx_ci_kuwen_pga_tt")
-    assert len(recs) == 12 and all(r["passed"] for r in recs), [(r["row"], r["value"]) for r in recs]
+    n_rows = sum(1 for r in pga.spec()["rows"] if r["corners"] != "mc")
+    assert len(recs) == n_rows == 14 and all(r["passed"] for r in recs), [(r["row"], r["value"]) for r in recs]
     assert rc == 0
-    assert len([r for r in records.load("kuwen_pga") if r["view"] == "rcx_ci"]) == 12
+    assert len([r for r in records.load("kuwen_pga") if r["view"] == "rcx_ci"]) == 14
 
 
 def test_make_faults_catches_every_planted_fault():

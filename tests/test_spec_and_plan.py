@@ -68,24 +68,39 @@ def test_missing_pdk_root_is_a_clear_error(monkeypatch):
 def test_brief_gain_plan_fails_and_ours_covers():
     b = gain_plan.coverage(gain_plan.brief_ladder())
     assert b["fraction"] < 0.5 and b["max_step"] == 6
-    ladder = gain_plan.cascade_ladder(2, 2.5)
+    ladder = gain_plan.ladder()
     c = gain_plan.coverage(ladder)
     assert c["fraction"] == 1.0 and c["max_step"] <= 2 * (gain_plan.WINDOW_DB - gain_plan.GAIN_ERR_DB)
     assert all(n2 >= 2 for _, (_, n2) in ladder)          # stage 2 never attenuates
+    assert all(1 <= n <= 63 for _, pair in ladder for n in pair)
 
 
-def test_settling_revision_quotes_the_hand_model(table):
-    """The figures written into the settling row's reason are the ones the hand model gives."""
+def test_stage_has_the_brief_range_at_its_binary_codes():
+    """0, 6, 12, 18, 24 and 30 dB (within 0.1 dB) at the codes of the brief's points, six gain pins."""
+    for brief_db, code in gain_plan.BRIEF_POINTS.items():
+        assert abs(gain_plan.stage_gain_db(code) - brief_db) < 0.1, code
+    assert set(gain_plan.BINARY_CODES[1:]) <= set(gain_plan.BRIEF_POINTS.values())
+    pins = list(spec.load("kuwen_pga")["pins"])
+    assert pins[4:] == [f"G{k}" for k in range(gain_plan.BITS)] == ["G0", "G1", "G2", "G3", "G4", "G5"]
+    # Cf = 2 keeps the feedback factor twice what Cf = 1 with the same bank would give
+    assert gain_plan.feedback_factor() == pytest.approx(2 / 65)
+    assert gain_plan.feedback_factor(cf_units=1) < gain_plan.feedback_factor() / 1.9
+
+
+def test_settling_is_the_brief_figure_with_the_loops_feedback_factor(table):
+    """The settling rows are the brief's 10 us in both specs; their reason names the unity-gain rule
+    milestone one used, and the hand model with beta gives the loop crossover that 10 us needs with
+    one Cm square, while all nine squares (the unity-gain Cm) would not make it."""
     r = milestone.review(table)
-    row = spec.rows(spec.load("kuwen_amp"))["settling_1pct"]
-    top = r["settle"][1]
-    m = re.search(r"it is (\d+) us", row["reason"])
-    assert m and int(m.group(1)) == round(top["ts"] * 1e6)
-    assert top["ts"] * 1e6 < row["limit"]["max"]
-    m = re.search(r"predicted GBW of (\d+) kHz", row["reason"])
-    assert m and int(m.group(1)) == round(r["pred"]["gbw"] / 1e3)
-    # the brief's 10 us needs more output current than the whole budget
-    assert top["iout10"] * 1e6 > 12
+    lp = r["loop"]
+    for blk in ("kuwen_amp", "kuwen_pga"):
+        row = spec.rows(spec.load(blk))["settling_1pct"]
+        assert row["limit"] == row["brief"] == {"max": 10}, blk
+        assert "refs/smc-smffc-ncff-slides.txt:140" in row["reason"].replace("\n", " ")
+    assert lp["stage"]["fc"] > lp["need_fc"] * 0.9
+    assert lp["stage"]["ts"] * 1e6 < 10 and lp["stage"]["pm"] > 55
+    assert lp["milestone_rule"]["ts"] * 1e6 > 10 and lp["unity"]["pm"] > 55
+    assert 1 / 40 < lp["beta"] < 1 / 30
 
 
 def test_gain_stage_spec_is_well_formed():
@@ -93,6 +108,7 @@ def test_gain_stage_spec_is_well_formed():
     rows = spec.rows(doc)
     assert rows["thd"]["brief"] == {"max": -50} and rows["psrr_plus_1k"]["brief"] == {"min": 50}
     assert rows["settling_1pct"]["limit"] == spec.rows(spec.load("kuwen_amp"))["settling_1pct"]["limit"]
+    assert rows["settling_gain_change"]["bench"] == "gain_change" and rows["loop_phase_margin_mc"]["bench"] == "mc"
     for r in doc["rows"]:
         if r["brief"] is None or r["limit"] != r["brief"]:
             assert len(r["reason"]) > 40, r["name"]

@@ -27,9 +27,14 @@ def _sized(edit_params):
 
 
 def _cm_quarter_bound(p):
+    """The stage's Cm (the squares on node 1 with CMFULL low) at a quarter of the stability bound
+    with the stage's feedback factor, Cm >= 4 beta gm1 CL/Gmeff (blocks/kuwen_amp/hand/loop.py)."""
+    from blocks.kuwen_amp.hand import loop
     from kuwen.gmid.lut import LUT
-    bound = sizing.predict(design.DEFAULT, LUT.load())["cm_min"]
-    p["cm"]["w"] = sizing.mim_square(bound / 4 / p["cm"]["units"])
+    pred = sizing.predict(design.DEFAULT, LUT.load())
+    beta = loop.feedback_factor(pred["sized"]["M1"].cgg)
+    bound = 4 * beta * pred["ss"]["gm1"] * design.DEFAULT.cl / pred["gmeff"]
+    p["cm"]["stage_w"] = sizing.mim_square(bound / 4 / p["cm"]["stage_units"])
 
 
 def _ml_quarter(p):
@@ -79,7 +84,8 @@ def _amp_faults():
 
 def faults():
     return [
-        SpecFault("cm_quarter_bound", "Cm at a quarter of 4 gm1 CL / Gmeff", ("phase_margin",),
+        SpecFault("cm_quarter_bound", "stage Cm (CMFULL low) at a quarter of 4 beta gm1 CL / Gmeff",
+                  ("phase_margin_stage",),
                   _sized(_cm_quarter_bound)),
         SpecFault("gmL_width_quartered", "output pull-up ML at a quarter of its width", ("phase_margin", "gbw"),
                   _sized(_ml_quarter)),

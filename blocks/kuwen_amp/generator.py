@@ -92,8 +92,9 @@ def amp(p: dict, name: str | None = None) -> h.Module:
     cm = p["cm"]
     k = cm.get("stage_units", cm["units"])
     for i in range(cm["units"]):
-        m.add(prim.MIM_M3(sky.Sky130MimParams(w=cm["w"], l=cm["w"]))(p=net("n1" if i < k else "n1s"),
-                                                                     n=net("OUT")), name=f"CM{i}")
+        w = cm.get("stage_w", cm["w"]) if i < k else cm["w"]     # stage_w: only a planted fault sets it
+        m.add(prim.MIM_M3(sky.Sky130MimParams(w=w, l=w))(p=net("n1" if i < k else "n1s"),
+                                                         n=net("OUT")), name=f"CM{i}")
     if k < cm["units"]:
         mos("MCIN", "cmfb", "CMFULL", "VSS", "VSS")
         mos("MCIP", "cmfb", "CMFULL", "VDD", "VDD")

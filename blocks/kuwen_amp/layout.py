@@ -4,7 +4,10 @@
 Floor plan, bottom to top:
   output stage (MF) | second stage and bias mirrors | PMOS loads and output source |
   guard ring [ first-stage mirror M3/M4 | tail M0 | input pair block ]
-and the Miller capacitor (a square array of cap_mim_m3_1) right of the trunks.
+and the Miller capacitor right of the trunks: one cap_mim_m3_1 square always on node 1 and an array
+of the other squares on n1s, which the CMFULL transmission gate (MCSN/MCSP, in the second-stage
+and PMOS rows with the CMFULL inverter) joins to node 1. Both arrays' bottoms are aligned, so their
+OUT bars share one height; the taller array's n1s bar runs above the single square's n1 bar.
 
 The input pair is common-centroid in two dimensions: three rows of four (M1 = A, M2 = B),
 B A B A / A D B D / A B B A, whose A and B units have equal counts in every row and equal sums
@@ -69,9 +72,9 @@ def floorplan(mos):
         pair_rows.append(rows.Row(r, guard=True))
     pair_rows.append(rows.Row([dummy() for _ in range(width)], guard=True))
     used = {"M1", "M2", "MF", "M3", "M4", "M0"}
-    second = [u for n in ("MB0", "MB1", "M8", "M5A", "M5B") for u in mos[n]]
-    loads = [u for n in ("MB2", "M7A", "M7B", "ML") for u in mos[n]]
-    used |= {"MB0", "MB1", "M8", "M5A", "M5B", "MB2", "M7A", "M7B", "ML"}
+    second = [u for n in ("MB0", "MB1", "M8", "M5A", "M5B", "MCIN", "MCSN") for u in mos.get(n, [])]
+    loads = [u for n in ("MB2", "M7A", "M7B", "ML", "MCIP", "MCSP") for u in mos.get(n, [])]
+    used |= {"MB0", "MB1", "M8", "M5A", "M5B", "MB2", "M7A", "M7B", "ML", "MCIN", "MCSN", "MCIP", "MCSP"}
     left = set(mos) - used
     if left:
         raise ValueError(f"floor plan has no place for {sorted(left)}")
@@ -79,26 +82,26 @@ def floorplan(mos):
             rows.Row(mos["M3"] + mos["M4"], guard=True), rows.Row(mos["M0"], guard=True)] + pair_rows
 
 
-def mim_array_tcl(name, side, n, top_net, bot_net, x0, y_top):
-    """A square n x n cap_mim_m3_1 array, top plates strapped to a metal4 bar above it and bottom
-    plates to a bar below it (the generator's column lines reach both edges); returns Tcl that also
-    joins each bar to its net's trunk. Column pitch and line offsets as measured on the
-    generator's output (kuwen/layout/cl_hold.py): pitch = side + 612 units, top-plate line at
-    side / 2 + 40 and bottom-plate line at side + 320 from the column's left edge."""
+def mim_array_tcl(name, side, nx, ny, x0, y_top, reach=700):
+    """An nx x ny cap_mim_m3_1 array with its top edge near y_top + 1000, its top-plate column lines
+    run `reach` up to a metal4 bar above it and its bottom-plate lines down to a bar below it (the
+    generator's column lines reach both edges); leaves its bounding box in $bb. Column pitch and
+    line offsets as measured on the generator's output (kuwen/layout/mim_array.py): pitch =
+    side + 612 units, top-plate line at side / 2 + 40 and bottom-plate line at side + 320 from the
+    column's left edge."""
     s = int(round(side * 200))
     pitch = s + 612
-    est_h = n * pitch
-    y0 = y_top + 1000 - est_h
+    y0 = y_top + 1000 - ny * pitch
     return f"""
 box {x0}i {y0}i {x0}i {y0}i
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {name} w {side} l {side} nx {n} ny {n}
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {name} w {side} l {side} nx {nx} ny {ny}
 select cell {name}
 move to {x0}i {y0}i
 set bb [select bbox]
 select clear
-for {{set i 0}} {{$i < {n}}} {{incr i}} {{
+for {{set i 0}} {{$i < {nx}}} {{incr i}} {{
     set xt [expr {{[lindex $bb 0] + {s // 2 + 40} + $i * {pitch}}}]
-    box [expr {{$xt - 52}}]i [lindex $bb 3]i [expr {{$xt + 52}}]i [expr {{[lindex $bb 3] + 700}}]i
+    box [expr {{$xt - 52}}]i [lindex $bb 3]i [expr {{$xt + 52}}]i [expr {{[lindex $bb 3] + {reach}}}]i
     paint metal4
     set xb [expr {{[lindex $bb 0] + {s + 320} + $i * {pitch}}}]
     box [expr {{$xb - 52}}]i [expr {{[lindex $bb 1] - 700}}]i [expr {{$xb + 52}}]i [lindex $bb 1]i
@@ -107,37 +110,68 @@ for {{set i 0}} {{$i < {n}}} {{incr i}} {{
 """
 
 
+def cm_groups(caps):
+    """The Miller squares by top-plate net: [(net, count)], node 1's own first, then the switched."""
+    side = caps[0][1]
+    if any(c[1] != side for c in caps):
+        raise ValueError("the Miller capacitor must be made of equal squares")
+    nets = {}
+    for c in caps:
+        nets[c[3]["p"]] = nets.get(c[3]["p"], 0) + 1
+    bot = {c[3]["n"] for c in caps}
+    if len(bot) != 1 or set(nets) - {"n1", "n1s"} or "n1" not in nets:
+        raise ValueError(f"Miller squares on {nets} / {bot}: expected n1 (and n1s) to OUT")
+    return side, sorted(nets.items(), key=lambda kv: kv[0] != "n1"), bot.pop()
+
+
+def grid_of(n, max_rows=4):
+    """(columns, rows) of an array of n squares: the fewest columns with at most max_rows rows
+    (four squares are about as tall as the rows of transistors beside them)."""
+    nx = min(d for d in range(1, n + 1) if n % d == 0 and n // d <= max_rows)
+    return nx, n // nx
+
+
 def layout(module=None):
     module = module or amp_gen.amp(amp_gen.load_params("smffc"))
     mos, caps = units_of(module)
-    side = caps[0][1]
-    n = int(round(math.sqrt(len(caps))))
-    if n * n != len(caps) or any(c[1] != side for c in caps):
-        raise ValueError("the Miller capacitor must be a square array of equal squares")
-    top_net, bot_net = caps[0][3]["p"], caps[0][3]["n"]
+    side, groups, bot_net = cm_groups(caps)
+    s = int(round(side * 200))
+    pitch = s + 612
 
     def cap(L, x0, y_top, tx, span):
-        L.tcl.append(mim_array_tcl("XCM", side, n, top_net, bot_net, x0, y_top))
-        # bars, and the trunks' extensions to them (bottom net's trunk is the rightmost)
-        L.tcl.append(f"""
-box [expr {{{tx[top_net]} - 40}}]i [expr {{[lindex $bb 3] + 300}}]i [lindex $bb 2]i [expr {{[lindex $bb 3] + 700}}]i
+        # arrays left to right, tops aligned; array k's top bar lies 600 k higher, so the bar of an
+        # array further right passes above the bars (and trunk ends) of those to its left
+        L.tcl.append(f"set xnext {x0}")
+        for k, (net, n) in enumerate(groups):
+            nx, ny = grid_of(n)
+            lo, hi = 300 + 600 * k, 700 + 600 * k
+            L.tcl.append(mim_array_tcl(f"XCM{k}", side, nx, ny, "${xnext}", y_top, hi))
+            L.tcl.append(f"""
+box [expr {{{tx[net]} - 40}}]i [expr {{[lindex $bb 3] + {lo}}}]i [lindex $bb 2]i [expr {{[lindex $bb 3] + {hi}}}]i
+paint metal4
+box {tx[net] - 40}i {span[net][0]}i {tx[net] + 40}i [expr {{[lindex $bb 3] + {hi}}}]i
 paint metal4
 box [expr {{{tx[bot_net]} - 40}}]i [expr {{[lindex $bb 1] - 700}}]i [lindex $bb 2]i [expr {{[lindex $bb 1] - 300}}]i
 paint metal4
-box {tx[top_net] - 40}i {span[top_net][0]}i {tx[top_net] + 40}i [expr {{[lindex $bb 3] + 700}}]i
-paint metal4
-box {tx[bot_net] - 40}i [expr {{[lindex $bb 1] - 700}}]i {tx[bot_net] + 40}i {span[bot_net][1]}i
-paint metal4
+set xnext [expr {{[lindex $bb 2] + 600}}]
+set ylow [expr {{[lindex $bb 1] - 700}}]
 """)
+            if k == 0:
+                L.tcl.append("set ymin $ylow")
+            else:
+                L.tcl.append("if {$ylow < $ymin} {set ymin $ylow}")
+        L.tcl.append(f"box {tx[bot_net] - 40}i ${{ymin}}i {tx[bot_net] + 40}i {span[bot_net][1]}i\npaint metal4")
 
     ports = list(module.ports)
     if tuple(ports) != PINS:
         raise ValueError(f"kuwen_amp pins {ports}, the layout expects {PINS}")
-    L = rows.build(CELL, floorplan(mos), ports, trunk_order_last=(top_net, bot_net), cap=cap)
+    # trunk order: the higher bars' nets further left, so no bar crosses another net's trunk
+    order = tuple(net for net, _ in reversed(groups)) + (bot_net,)
+    L = rows.build(CELL, floorplan(mos), ports, trunk_order_last=order, cap=cap)
     return L
 
 
-PINS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+PINS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "CMFULL")
 RULES = dict(pair=True)        # the layout rule script: pair common-centroid, dummies, guard ring
 PEX = True                     # extracted with R and C for the post-layout benches
 

@@ -161,11 +161,19 @@ def deck_gain_change(case, netlist, form="short"):
     return "\n".join(L) + "\n", ["pga_gain_change.dat"]
 
 
-def settle_to_value(t, v, t_switch, t_end, tol=0.01):
+GAIN_CHANGE_ALLOWANCE_DB = 0.5      # the gain_error row's allowance
+
+
+def settle_to_value(t, v, t_switch, t_end, expected, tol=0.01):
     """Time after t_switch until v stays within tol of its new value; the value is the output's
-    mean over the last 5 us before t_end, measured from the output's DC before the input arrived."""
+    mean over the last 5 us before t_end, measured from the output's DC before the input arrived.
+    That value must be the new code's (`expected`, from the output's DC) within the gain-error
+    allowance: a stage whose code change has not yet reached the output (charge parked on a
+    high-impedance node) has no settling figure (NaN), however still its output lies."""
     zero = v[t < T_IN].mean()
     final = v[(t > t_end - 5e-6) & (t < t_end)].mean()
+    if not (final - zero) / expected > 0 or abs(20 * math.log10((final - zero) / expected)) > GAIN_CHANGE_ALLOWANCE_DB:
+        return float("nan")
     band = tol * abs(final - zero)
     w = t >= t_switch
     bad = np.where(np.abs(v[w] - final) > band)[0]
@@ -250,9 +258,10 @@ def measure(res):
         for k in d:
             if k.startswith("v(out_k"):
                 a, b = (int(x) for x in k[7:-1].split("_"))
-                by[f"{a}->{b}"] = settle_to_value(d["time"], d[k], T_SWITCH, T_END) * 1e6
+                expected = (b / 2) * GAIN_CHANGE_V / (max(a, b) / 2)        # inverting: OUT rises
+                by[f"{a}->{b}"] = settle_to_value(d["time"], d[k], T_SWITCH, T_END, expected) * 1e6
         out["gain_change_by_code"] = by
-        out["settling_gain_change"] = max(by.values())
+        out["settling_gain_change"] = float("nan") if any(math.isnan(x) for x in by.values()) else max(by.values())
     if "pga_thd.dat" in res:
         for key, col, vpp in (("thd", "v(out_a)", 0.8), ("output_swing_thd", "v(out_b)", 1.2)):
             m = ms.thd_fit(res["pga_thd.dat"][col])

@@ -8,7 +8,7 @@ import numpy as np
 import sympy as sp
 
 from blocks.kuwen_amp import design
-from blocks.kuwen_amp.hand import psrr, smc
+from blocks.kuwen_amp.hand import loop, psrr, smc
 from kuwen import REPORTS, mim
 
 REF = "refs/smc-smffc-ncff-slides.txt"
@@ -182,6 +182,7 @@ def write(caps=None, sized=None):
               "| capacitor | value (pF) | cap_mim_m3_1 area (µm²) |", "|---|---|---|"]
         L += [f"| {n} | {c * 1e12:.2f} | {a:.0f} |" for n, c, a in caps_rows]
         L += [""]
+        L += loop.lines(loop.review(sized))
     # PSRR cross-check model
     pv = dict(GI=2e-8, GII=1e-7, gmI=1e-5, gmII=4e-5, gds6=5e-8, gds7=5e-8, Cc=5e-12, CI=1e-13,
               CII=2e-11)
