@@ -14,7 +14,7 @@ Decks per case (corner, temperature, supply):
 
 Two uses, both held by the spec: the op-amp alone in unity gain with pin CMFULL high (all nine Cm
 squares: ac, swing, slew, Monte Carlo), and inside kuwen_pga with CMFULL low (one square), whose
-loop has feedback factor Cf/(Cf + bank + Cpar), about 1/34, at every code: the `stage` loop of the
+loop has feedback factor Cf/(Cf + bank + Cpar), about 1/36, at every code: the `stage` loop of the
 ac deck, the settling and the THD decks present that network (Cf = 2 units, the 63-unit bank with
 the code's plates on the source and the idle ones on VCM).
 """
@@ -124,7 +124,7 @@ def deck_step(case, netlist, form="short", subckt="kuwen_amp"):
     # slew: unity gain, 0.8 V step both ways
     L += [f"vin_sr inp_sr 0 pulse({VCM - 0.4} {VCM + 0.4} 5u 2n 2n 95u 200u)"]
     L += dut("sr", case, subckt, "inp_sr", "out_sr", "out_sr")
-    # settling: the gain stage's network at each code (feedback factor about 1/34 at every code),
+    # settling: the gain stage's network at each code (feedback factor about 1/36 at every code),
     # CMFULL low, STEP_V at the output
     for n in codes:
         g = n / CF_UNITS

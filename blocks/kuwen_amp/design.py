@@ -50,9 +50,10 @@ class AmpDesign:
     cm_stage_units: int = 1        # squares always on node 1; the other ones join through a
                                    # transmission gate when CMFULL is high. With CMFULL low the
                                    # amplifier runs inside kuwen_pga, whose loop has feedback factor
-                                   # about 1/34 at every code: the loop crossover is beta gm1/Cm,
-                                   # and one square (1.44 pF) puts it near 90 kHz, 1 % settling in
-                                   # 7 us (blocks/kuwen_amp/hand/loop.py)
+                                   # about 1/36 at every code: the loop crossover is beta gm1/Cm
+    cm_stage: float = 0.98e-12     # F, that square (22 um): loop crossover near 100 kHz, PM 65 deg at
+                                   # the top code; one 1.44 pF square crossed at 72 kHz, 1 % in 10 us
+                                   # needs 73 kHz (blocks/kuwen_amp/hand/loop.py)
     cl: float = CL                 # F, hold capacitor
     devs: dict = field(default_factory=lambda: {
         "nbias": Dev("nfet_01v8", 2.0, 16.0),       # MB0 diode, MB1, M8 tail: low VDSsat for M8

@@ -84,15 +84,15 @@ def amp(p: dict, name: str | None = None) -> h.Module:
     mos("ML", "OUT", "n2", "VDD", "VDD")
     mos("MF", "OUT", "n1", "VSS", "VSS")
     # Miller capacitor: top plate (c0) on the high-impedance node 1, bottom plate (c1, met3, with
-    # its substrate parasitic) on the low-impedance output. stage_units squares are always on
-    # node 1 (the closed loop of kuwen_pga, feedback factor about 1/34); the others join through a
+    # its substrate parasitic) on the low-impedance output. stage_units squares of side stage_w are
+    # always on node 1 (the closed loop of kuwen_pga, feedback factor about 1/36); the others join through a
     # transmission gate when CMFULL is high, for the full Cm a unity-gain loop needs. The gate sits
     # on the node-1 side, so the squares' free plate, off, rides on OUT and loads node 1 only with
     # the gate's junctions.
     cm = p["cm"]
     k = cm.get("stage_units", cm["units"])
     for i in range(cm["units"]):
-        w = cm.get("stage_w", cm["w"]) if i < k else cm["w"]     # stage_w: only a planted fault sets it
+        w = cm.get("stage_w", cm["w"]) if i < k else cm["w"]
         m.add(prim.MIM_M3(sky.Sky130MimParams(w=w, l=w))(p=net("n1" if i < k else "n1s"),
                                                          n=net("OUT")), name=f"CM{i}")
     if k < cm["units"]:

@@ -4,10 +4,11 @@
 Floor plan, bottom to top:
   output stage (MF) | second stage and bias mirrors | PMOS loads and output source |
   guard ring [ first-stage mirror M3/M4 | tail M0 | input pair block ]
-and the Miller capacitor right of the trunks: one cap_mim_m3_1 square always on node 1 and an array
-of the other squares on n1s, which the CMFULL transmission gate (MCSN/MCSP, in the second-stage
-and PMOS rows with the CMFULL inverter) joins to node 1. Both arrays' bottoms are aligned, so their
-OUT bars share one height; the taller array's n1s bar runs above the single square's n1 bar.
+and the Miller capacitor right of the trunks: one cap_mim_m3_1 square (the stage's 0.98 pF) always
+on node 1 and a 2 x 4 array of the other squares on n1s, which the CMFULL transmission gate joins
+to node 1 (MCSN in the first stage's ring, since it touches node 1; MCSP and the CMFULL inverter in
+the second-stage and PMOS rows). The arrays' tops lie near one line; each array's top-plate bar
+runs above the highest one, the array further right higher, so no bar crosses another net.
 
 The input pair is common-centroid in two dimensions: three rows of four (M1 = A, M2 = B),
 B A B A / A D B D / A B B A, whose A and B units have equal counts in every row and equal sums
@@ -72,23 +73,24 @@ def floorplan(mos):
         pair_rows.append(rows.Row(r, guard=True))
     pair_rows.append(rows.Row([dummy() for _ in range(width)], guard=True))
     used = {"M1", "M2", "MF", "M3", "M4", "M0"}
-    second = [u for n in ("MB0", "MB1", "M8", "M5A", "M5B", "MCIN", "MCSN") for u in mos.get(n, [])]
+    second = [u for n in ("MB0", "MB1", "M8", "M5A", "M5B", "MCIN") for u in mos.get(n, [])]
     loads = [u for n in ("MB2", "M7A", "M7B", "ML", "MCIP", "MCSP") for u in mos.get(n, [])]
     used |= {"MB0", "MB1", "M8", "M5A", "M5B", "MB2", "M7A", "M7B", "ML", "MCIN", "MCSN", "MCIP", "MCSP"}
     left = set(mos) - used
     if left:
         raise ValueError(f"floor plan has no place for {sorted(left)}")
     return [rows.Row(mos["MF"]), rows.Row(second), rows.Row(loads),
-            rows.Row(mos["M3"] + mos["M4"], guard=True), rows.Row(mos["M0"], guard=True)] + pair_rows
+            # MCSN, the CMFULL gate's nfet, has a terminal on node 1: inside the first stage's ring
+            rows.Row(mos["M3"] + mos["M4"] + mos.get("MCSN", []), guard=True),
+            rows.Row(mos["M0"], guard=True)] + pair_rows
 
 
-def mim_array_tcl(name, side, nx, ny, x0, y_top, reach=700):
-    """An nx x ny cap_mim_m3_1 array with its top edge near y_top + 1000, its top-plate column lines
-    run `reach` up to a metal4 bar above it and its bottom-plate lines down to a bar below it (the
-    generator's column lines reach both edges); leaves its bounding box in $bb. Column pitch and
-    line offsets as measured on the generator's output (kuwen/layout/mim_array.py): pitch =
-    side + 612 units, top-plate line at side / 2 + 40 and bottom-plate line at side + 320 from the
-    column's left edge."""
+def mim_array_tcl(name, side, nx, ny, x0, y_top, var):
+    """An nx x ny cap_mim_m3_1 array with its top edge near y_top + 1000; its bounding box is left
+    in the Tcl variable `var`, and Tcl lists `var`_t / `var`_b hold the x of its top-plate and
+    bottom-plate column lines. Column pitch and line offsets as measured on the generator's output
+    (kuwen/layout/mim_array.py): pitch = side + 612 units, top-plate line at side / 2 + 40 and
+    bottom-plate line at side + 320 from the column's left edge."""
     s = int(round(side * 200))
     pitch = s + 612
     y0 = y_top + 1000 - ny * pitch
@@ -97,31 +99,30 @@ box {x0}i {y0}i {x0}i {y0}i
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {name} w {side} l {side} nx {nx} ny {ny}
 select cell {name}
 move to {x0}i {y0}i
-set bb [select bbox]
+set {var} [select bbox]
 select clear
+set {var}_t {{}}
+set {var}_b {{}}
 for {{set i 0}} {{$i < {nx}}} {{incr i}} {{
-    set xt [expr {{[lindex $bb 0] + {s // 2 + 40} + $i * {pitch}}}]
-    box [expr {{$xt - 52}}]i [lindex $bb 3]i [expr {{$xt + 52}}]i [expr {{[lindex $bb 3] + {reach}}}]i
-    paint metal4
-    set xb [expr {{[lindex $bb 0] + {s + 320} + $i * {pitch}}}]
-    box [expr {{$xb - 52}}]i [expr {{[lindex $bb 1] - 700}}]i [expr {{$xb + 52}}]i [lindex $bb 1]i
-    paint metal4
+    lappend {var}_t [expr {{[lindex ${var} 0] + {s // 2 + 40} + $i * {pitch}}}]
+    lappend {var}_b [expr {{[lindex ${var} 0] + {s + 320} + $i * {pitch}}}]
 }}
 """
 
 
 def cm_groups(caps):
-    """The Miller squares by top-plate net: [(net, count)], node 1's own first, then the switched."""
-    side = caps[0][1]
-    if any(c[1] != side for c in caps):
-        raise ValueError("the Miller capacitor must be made of equal squares")
+    """The Miller squares by top-plate net: [(net, count, side)], node 1's own first, then the
+    switched; each group of equal squares."""
     nets = {}
     for c in caps:
-        nets[c[3]["p"]] = nets.get(c[3]["p"], 0) + 1
+        n, side = nets.get(c[3]["p"], (0, c[1]))
+        if side != c[1]:
+            raise ValueError(f"the Miller squares on {c[3]['p']} must be equal")
+        nets[c[3]["p"]] = (n + 1, side)
     bot = {c[3]["n"] for c in caps}
     if len(bot) != 1 or set(nets) - {"n1", "n1s"} or "n1" not in nets:
         raise ValueError(f"Miller squares on {nets} / {bot}: expected n1 (and n1s) to OUT")
-    return side, sorted(nets.items(), key=lambda kv: kv[0] != "n1"), bot.pop()
+    return [(k, n, sd) for k, (n, sd) in sorted(nets.items(), key=lambda kv: kv[0] != "n1")], bot.pop()
 
 
 def grid_of(n, max_rows=4):
@@ -134,39 +135,46 @@ def grid_of(n, max_rows=4):
 def layout(module=None):
     module = module or amp_gen.amp(amp_gen.load_params("smffc"))
     mos, caps = units_of(module)
-    side, groups, bot_net = cm_groups(caps)
-    s = int(round(side * 200))
-    pitch = s + 612
+    groups, bot_net = cm_groups(caps)
 
     def cap(L, x0, y_top, tx, span):
-        # arrays left to right, tops aligned; array k's top bar lies 600 k higher, so the bar of an
-        # array further right passes above the bars (and trunk ends) of those to its left
+        # arrays left to right, tops near one line; then every array's top-plate stubs rise to a
+        # bar of its own above the highest array, array k's bar 600 k higher, so the bar of an
+        # array further right passes above the bars and trunk ends of those to its left. Stubs reach
+        # into the cell onto the plate (a single square's plate stops short of its edge).
         L.tcl.append(f"set xnext {x0}")
-        for k, (net, n) in enumerate(groups):
+        for k, (net, n, side) in enumerate(groups):
             nx, ny = grid_of(n)
+            L.tcl.append(mim_array_tcl(f"XCM{k}", side, nx, ny, "${xnext}", y_top, f"bb{k}"))
+            L.tcl.append(f"set xnext [expr {{[lindex $bb{k} 2] + 600}}]")
+        tops = " ".join(f"[lindex $bb{k} 3]" for k in range(len(groups)))
+        bots = " ".join(f"[lindex $bb{k} 1]" for k in range(len(groups)))
+        L.tcl.append(f"set ytop [tcl::mathfunc::max {tops}]\nset ybot [tcl::mathfunc::min {bots}]")
+        for k, (net, n, side) in enumerate(groups):
             lo, hi = 300 + 600 * k, 700 + 600 * k
-            L.tcl.append(mim_array_tcl(f"XCM{k}", side, nx, ny, "${xnext}", y_top, hi))
             L.tcl.append(f"""
-box [expr {{{tx[net]} - 40}}]i [expr {{[lindex $bb 3] + {lo}}}]i [lindex $bb 2]i [expr {{[lindex $bb 3] + {hi}}}]i
+foreach xt $bb{k}_t {{
+    box [expr {{$xt - 52}}]i [expr {{[lindex $bb{k} 3] - 500}}]i [expr {{$xt + 52}}]i [expr {{$ytop + {hi}}}]i
+    paint metal4
+}}
+foreach xb $bb{k}_b {{
+    box [expr {{$xb - 52}}]i [expr {{[lindex $bb{k} 1] - 700}}]i [expr {{$xb + 52}}]i [expr {{[lindex $bb{k} 1] + 100}}]i
+    paint metal4
+}}
+box {tx[net] - 40}i [expr {{$ytop + {lo}}}]i [lindex $bb{k} 2]i [expr {{$ytop + {hi}}}]i
 paint metal4
-box {tx[net] - 40}i {span[net][0]}i {tx[net] + 40}i [expr {{[lindex $bb 3] + {hi}}}]i
+box {tx[net] - 40}i {span[net][0]}i {tx[net] + 40}i [expr {{$ytop + {hi}}}]i
 paint metal4
-box [expr {{{tx[bot_net]} - 40}}]i [expr {{[lindex $bb 1] - 700}}]i [lindex $bb 2]i [expr {{[lindex $bb 1] - 300}}]i
+box {tx[bot_net] - 40}i [expr {{[lindex $bb{k} 1] - 700}}]i [lindex $bb{k} 2]i [expr {{[lindex $bb{k} 1] - 300}}]i
 paint metal4
-set xnext [expr {{[lindex $bb 2] + 600}}]
-set ylow [expr {{[lindex $bb 1] - 700}}]
 """)
-            if k == 0:
-                L.tcl.append("set ymin $ylow")
-            else:
-                L.tcl.append("if {$ylow < $ymin} {set ymin $ylow}")
-        L.tcl.append(f"box {tx[bot_net] - 40}i ${{ymin}}i {tx[bot_net] + 40}i {span[bot_net][1]}i\npaint metal4")
+        L.tcl.append(f"box {tx[bot_net] - 40}i [expr {{$ybot - 700}}]i {tx[bot_net] + 40}i {span[bot_net][1]}i\npaint metal4")
 
     ports = list(module.ports)
     if tuple(ports) != PINS:
         raise ValueError(f"kuwen_amp pins {ports}, the layout expects {PINS}")
     # trunk order: the higher bars' nets further left, so no bar crosses another net's trunk
-    order = tuple(net for net, _ in reversed(groups)) + (bot_net,)
+    order = tuple(g[0] for g in reversed(groups)) + (bot_net,)
     L = rows.build(CELL, floorplan(mos), ports, trunk_order_last=order, cap=cap)
     return L
 

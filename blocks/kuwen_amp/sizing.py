@@ -126,7 +126,7 @@ def params(d: design.AmpDesign, lut: LUT) -> dict:
         "topology": d.topology,
         "ibias": d.ibias,
         "cm": {"value": d.cm, "units": d.cm_units, "w": mim_square(d.cm / d.cm_units),
-               "stage_units": d.cm_stage_units},
+               "stage_units": d.cm_stage_units, "stage_w": mim_square(d.cm_stage / d.cm_stage_units)},
         "devices": {n: {"model": x.model, "w": x.w_unit, "l": x.L, "m": x.units}
                     for n, x in s.items()} | {n: dict(x) for n, x in CM_SWITCH.items()},
     }

@@ -154,7 +154,11 @@ def deck_gain_change(case, netlist, form="short"):
     for a, b in pairs:
         t = f"k{a}_{b}"
         dv = GAIN_CHANGE_V / (max(a, b) / 2)
-        L += [f"vin_{t} in_{t} 0 pulse({VCM} {VCM - dv:.6f} {T_IN} 2n 2n 1 2)"]
+        # the input's DC is the stage's own common mode (its filtered VCM, INP), as the first stage's
+        # output gives the second: the bench's 0.9 V against a VCM of 0.87-0.95 V over temperature
+        # would add a DC step of (n_b - n_a)/2 times that difference to every code change
+        L += [f"ein_{t} dc_{t} 0 xp_{t}.{nm['nodes']['vcmf']} 0 1",
+              f"vin_{t} in_{t} dc_{t} pulse(0 {-dv:.6f} {T_IN} 2n 2n 1 2)"]
         L += stage(t, case, f"in_{t}", f"out_{t}", a, nodes=nm["nodes"], code_to=b, t_switch=T_SWITCH)
     L += [".control", WRDATA_OPTS.strip(), f"tran 20n {T_END} 0 20n", "linearize",
           "wrdata pga_gain_change.dat " + " ".join(f"v(out_k{a}_{b})" for a, b in pairs), ".endc", ".end"]

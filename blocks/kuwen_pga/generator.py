@@ -7,7 +7,8 @@ kuwen_pga  VDD VSS VIN OUT G0 G1 G2 G3 G4 G5
     so the loading of the summing node, hence the loop's feedback factor, is the same at every code.
   - DC feedback: pseudo-resistor across Cf (series pairs of diode-connected pfets), which sets the
     summing node to the output's DC and gives a high-pass corner far below the OOK band.
-  - VCM: a res_xhigh_po divider, decoupled by a MiM square; it feeds INP and the idle plates.
+  - VCM: PTAT current into res_xhigh_po over a pnp, decoupled by MiM; it feeds INP through a
+    pseudo-resistor filter and, through a unity-gain OTA, the idle plates.
   - Bias: kuwen_ptat, a delta-VBE/R PTAT core (pnp_05v5 1:8, res_xhigh_po) with start-up, whose
     PMOS mirror sources IBIAS into the amplifier.
 Sizes come from params.yaml beside this file (the PTAT's from blocks/kuwen_ptat/params.yaml).
@@ -58,8 +59,8 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
     b.mos("MRV1", d["MR"], "vcmx", "vcmx", "vcmf", "vcmx")
     for i in range(p["vcm"]["filter_units"]):
         b.mim(f"CV{i}", "vcmf", "VSS", side)
-    # amplifier, its compensation select low: one Cm square, for this loop's feedback factor of
-    # Cf/(Cf + 63 units + Cpar), about 1/34 at every code (blocks/kuwen_amp/hand/loop.py)
+    # amplifier, its compensation select low: one 0.98 pF Cm square, for this loop's feedback factor
+    # of Cf/(Cf + 63 units + Cpar), about 1/36 at every code (blocks/kuwen_amp/hand/loop.py)
     b.m.add(amp_module()(VDD=b.net("VDD"), VSS=b.net("VSS"), INP=b.net("vcmf"), INN=b.net("sum"),
                          OUT=b.net("OUT"), IBIAS=b.net("ibias"), CMFULL=b.net("VSS")), name="XAMP")
     # feedback capacitor and pseudo-resistor
@@ -73,6 +74,19 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
             b.mos(f"MR{i}", d["MR"], c, c, a, c)
         else:
             b.mos(f"MR{i}", d["MR"], a, a, c, a)
+    # VCM buffer for the idle plates. The idle plates keep the loop's feedback factor the same at
+    # every code only if their node is an AC ground: on the VCM string itself (0.48 MOhm, 1 pF) an
+    # input step's kick through the 62 idle units of code 1 came back with R (Cidle + Cd) = 3 us,
+    # times Cidle/Cf = 31 at the output: code 1 settled in 19.7 us, code 63 (no idle plates) in 6.9.
+    # A unity-gain OTA (1 uA tail) holds it: code 1 then settled in 5-7 us over the CI cases. The filtered INP
+    # node was no AC ground either: idle plates there parked the charge of a code change on INP's
+    # filter, and the output never took the new gain.
+    for i in range(2):
+        b.mos(f"MBT{i}", d["MBT"], "btail", "ibias", "VSS", "VSS")
+    b.mos("MBN1", d["MBN"], "bpm", "vcm", "btail", "VSS")
+    b.mos("MBN2", d["MBN"], "vcmb", "vcmb", "btail", "VSS")
+    b.mos("MBP1", d["MBP"], "bpm", "bpm", "VDD", "VDD")
+    b.mos("MBP2", d["MBP"], "vcmb", "bpm", "VDD", "VDD")
     # binary input bank with its switches
     for k in range(BITS):
         g, gb, bot = f"G{k}", f"g{k}b", f"bot{k}"
@@ -80,8 +94,8 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
         b.mos(f"MI{k}P", d["INVP"], gb, g, "VDD", "VDD")
         b.mos(f"MS{k}N", d["SWN"], bot, g, "VIN", "VSS")      # to VIN when Gk = 1
         b.mos(f"MS{k}P", d["SWP"], bot, gb, "VIN", "VDD")
-        b.mos(f"MC{k}N", d["SWN"], bot, gb, "vcm", "VSS")     # to VCM when Gk = 0
-        b.mos(f"MC{k}P", d["SWP"], bot, g, "vcm", "VDD")
+        b.mos(f"MC{k}N", d["SWN"], bot, gb, "vcmb", "VSS")    # to the buffered VCM when Gk = 0
+        b.mos(f"MC{k}P", d["SWP"], bot, g, "vcmb", "VDD")
         for u in range(2 ** k):
             b.mim(f"CI{k}_{u}", "sum", bot, side)              # top plate on the summing node
     return b.m

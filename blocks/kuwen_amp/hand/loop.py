@@ -99,14 +99,17 @@ def review(pred, d=design.DEFAULT):
     unit = d.cm / d.cm_units
     slew_full = min(d.i1 / d.cm, 2 * d.iout / d.cl)
     out = {"beta": beta, "cpar": cpar, "unit_cm": unit, "rows": []}
-    for n in range(1, d.cm_units + 1):
-        v = dict(v_full, Cm=n * unit)
+    sweep = [(f"{d.cm_stage_units} of {d.cm_stage / d.cm_stage_units * 1e12:.2f} pF (stage, CMFULL low)", d.cm_stage)]
+    sweep += [(f"{n} of {unit * 1e12:.2f} pF" + (" (CMFULL high)" if n == d.cm_units else ""), n * unit)
+              for n in range(1, d.cm_units + 1)]
+    for label, cm in sweep:
+        v = dict(v_full, Cm=cm)
         fc, pm = loop(v, beta)
-        sr = min(d.i1 / (n * unit), 2 * d.iout / d.cl)
+        sr = min(d.i1 / cm, 2 * d.iout / d.cl)
         ts, poles, os_, tsl = settling(v, beta, sr)
-        out["rows"].append(dict(units=n, cm=n * unit, fc=fc, pm=pm, ts=ts, overshoot=os_, t_slew=tsl,
+        out["rows"].append(dict(label=label, cm=cm, fc=fc, pm=pm, ts=ts, overshoot=os_, t_slew=tsl,
                                 slew=sr, poles=poles, cm_min=4 * beta * v["gm1"] * d.cl / pred["gmeff"]))
-    out["stage"] = next(r for r in out["rows"] if r["units"] == d.cm_stage_units)
+    out["stage"] = out["rows"][0]
     # unity gain with the full Cm: the op-amp's own use (CMFULL high)
     fc1, pm1 = loop(dict(v_full, Cm=d.cm), 1.0)
     ts1, _, os1, tsl1 = settling(dict(v_full, Cm=d.cm), 1.0, slew_full)
@@ -136,11 +139,10 @@ def lines(r, d=design.DEFAULT):
          "gm1 replaced by beta gm1. Milestone one applied them at beta = 1 and so relaxed the settling row "
          "to 100 µs: that revision rested on the unity-gain rule and is withdrawn.", "",
          f"1 % in 10 µs needs a loop crossover of at least ln(100)/(2π 10 µs) = {r['need_fc'] / 1e3:.0f} kHz.", "",
-         "| Cm squares (CMFULL low: 1) | Cm (pF) | loop crossover beta GBW (kHz) | loop PM (°) | slew (V/µs) "
+         "| Cm squares on node 1 | Cm (pF) | loop crossover beta GBW (kHz) | loop PM (°) | slew (V/µs) "
          "| 1 % settling, 0.4 V (µs) | of it slewing (µs) | overshoot |", "|---|---|---|---|---|---|---|---|"]
     for x in r["rows"]:
-        mark = " (stage)" if x is st else (" (CMFULL high)" if x["units"] == d.cm_units else "")
-        L.append(f"| {x['units']}{mark} | {x['cm'] * 1e12:.2f} | {x['fc'] / 1e3:.1f} | {x['pm']:.1f} | "
+        L.append(f"| {x['label']} | {x['cm'] * 1e12:.2f} | {x['fc'] / 1e3:.1f} | {x['pm']:.1f} | "
                  f"{x['slew'] * 1e-6:.2f} | {x['ts'] * 1e6:.1f} | {x['t_slew'] * 1e6:.1f} | {x['overshoot'] * 100:.0f} % |")
     u = r["unity"]
     mr = r["milestone_rule"]
@@ -148,9 +150,11 @@ def lines(r, d=design.DEFAULT):
     L += ["", f"The condition with beta asks Cm >= 4 beta gm1 CL/Gmeff = {slides_min * 1e12:.2f} pF with the "
           f"slides' Gmeff = gm2 gmL/gp2 ({st['cm_min'] * 1e12:.2f} pF with the push-pull gmf2 counted); below a "
           "square the node-1 capacitance Cp1 (MF's and M5A's gates, about 3 pF, not in the slides' model) "
-          "takes the margin: the inner Miller loop crosses over at p3 Cm/(Cm + Cp1). One square is the "
-          "fewest with margin and overshoot in hand; it settles in "
-          f"{st['ts'] * 1e6:.1f} µs with PM {st['pm']:.0f}°. With all nine squares in the stage the loop "
+          "takes the margin: the inner Miller loop crosses over at p3 Cm/(Cm + Cp1). One square of the "
+          "unity-gain array (1.44 pF) crosses at about the 73 kHz that 10 µs needs and leaves no margin; "
+          f"the stage's square is {d.cm_stage * 1e12:.2f} pF (22 µm), which settles in "
+          f"{st['ts'] * 1e6:.1f} µs with PM {st['pm']:.0f}° here and keeps 65° at the top code in the "
+          "transistor-level stage (a what-if with the step bench put 0.8 pF at 14 % overshoot). With all nine squares in the stage the loop "
           f"crosses at {mr['fc'] / 1e3:.1f} kHz and settles in {mr['ts'] * 1e6:.0f} µs (milestone one's formula "
           f"ln(100)(1 + G)/(2π GBW) gives {mr['ts_formula'] * 1e6:.0f} µs at G = 31.5; the stage signed off with "
           "nine squares and 31 codes measured 45-55 µs).", "",
@@ -160,7 +164,7 @@ def lines(r, d=design.DEFAULT):
           f"({u['t_slew'] * 1e6:.1f} µs of it slewing at {u['slew'] * 1e-6:.2f} V/µs). kuwen_pga ties CMFULL "
           "to VSS. A code-dependent Cm array was not chosen, because the stage's beta does not depend on "
           "the code; a compensation pin to node 1 would hand the high-impedance node to the outside.", "",
-          "Stability conditions in the stage (one square, gm1 -> beta gm1; frequencies in rad/s):", "",
+          "Stability conditions in the stage (the stage's square, gm1 -> beta gm1; frequencies in rad/s):", "",
           "| condition | value | bound | met |", "|---|---|---|---|"]
     for n, lhs, rhs, ok in r["cond_stage"]:
         L.append(f"| {n.replace('gm1', 'beta gm1')} | {lhs:.3g} | {rhs:.3g} | {'yes' if ok else 'no'} |")
@@ -171,7 +175,7 @@ def lines(r, d=design.DEFAULT):
     for c, g, b, ts in r["codes"]:
         L.append(f"| {c} | {g:.2f} | 1/{1 / b:.1f} | {ts * 1e6:.1f} |")
     poles = sorted(st["poles"], key=lambda p: abs(p))
-    L += ["", "Closed-loop poles of the stage (one square), Hz: " + ", ".join(
+    L += ["", "Closed-loop poles of the stage (the stage's square), Hz: " + ", ".join(
         f"{abs(p) / (2 * math.pi) / 1e3:.1f} k" + (f" (damping {-p.real / abs(p):.2f})" if abs(p.imag) > 1e-6 * abs(p) else "")
         for p in poles) + ".", ""]
     return L
