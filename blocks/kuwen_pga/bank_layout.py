@@ -1,10 +1,10 @@
 """kuwen_pga_bank: the gain stage's input bank and feedback capacitor as one common-centroid array
 of unit cap_mim_m3_1 squares (kit generator), with a ring of dummies.
 
-Pins: SUM (every top plate: the amplifier's summing node), B0..B4 (bottom plates of the 1, 2, 4,
-8 and 16 unit groups), OUT (bottom plates of the 2-unit Cf), VSS (dummies, both plates).
+Pins: SUM (every top plate: the amplifier's summing node), B0..B5 (bottom plates of the 1, 2, 4,
+8, 16 and 32 unit groups), OUT (bottom plates of the 2-unit Cf), VSS (dummies, both plates).
 
-Arrangement: the active core is 3 x 11 units, odd by odd, so the single unit of B0 sits on the
+Arrangement: the active core is 5 x 13 units (63 + 2), odd by odd, so the single unit of B0 sits on the
 centre and every other group is made of point-symmetric pairs: all centroids coincide on the
 centre by construction, and kuwen/layout/rules.py measures it on the extracted layout. Pairs are
 dealt to the groups in order of distance from the centre, so each group spans the array alike.
@@ -19,9 +19,9 @@ from kuwen.layout import magic
 from . import generator as pga_gen
 
 CELL = "kuwen_pga_bank"
-CORE = (3, 11)                          # rows, columns of the active core (odd x odd)
-GROUPS = ("B0", "B1", "B2", "B3", "B4", "OUT")
-SIZES = {"B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16, "OUT": 2}
+CORE = (5, 13)                          # rows, columns of the active core (odd x odd)
+GROUPS = ("B0", "B1", "B2", "B3", "B4", "B5", "OUT")
+SIZES = {"B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16, "B5": 32, "OUT": 2}
 LINES = GROUPS + ("VSS",)               # metal1 lines under each column, left to right
 PINS = ("SUM",) + GROUPS + ("VSS",)
 RULES = dict(pair=False, banks=("SUM", {g: g for g in GROUPS}))   # groups common-centroid

@@ -1,8 +1,9 @@
-"""kuwen_pga layout: the whole gain stage, pins VDD VSS VIN OUT G0..G4, from the same Hdl21 module as
+"""kuwen_pga layout: the whole gain stage, pins VDD VSS VIN OUT G0..G5, from the same Hdl21 module as
 the schematic (generator.py, params.yaml beside this file).
 
 Floor plan. Left: the stage's own MOS devices in rows (kuwen/layout/rows.py), bottom to top: the
-gain bits' NMOS (inverters, VIN and VCM switches), their PMOS, and the pseudo-resistors (feedback
+gain bits' NMOS (inverters, VIN and VCM switches) and the idle-plate VCM buffer's NMOS (tail, pair),
+their PMOS and the buffer's mirror, and the pseudo-resistors (feedback
 MR0..3 and the VCM filter's MRV0..1, each pfet with its body on its own node, so in its own well).
 Right of the trunks, in one line above the rows, the cells of their own, each built, DRC-checked
 and LVS-checked alone:
@@ -61,8 +62,10 @@ def mos_units(m):
 
 def floorplan(mos):
     bits = sorted({int(n[2]) for n in mos if re.fullmatch(r"M[ISC]\dN", n)})
-    plan = [rows.Row([mos[f"M{t}{k}N"] for k in bits for t in "ISC"]),
-            rows.Row([mos[f"M{t}{k}P"] for k in bits for t in "ISC"]),
+    buf_n = [mos[n] for n in sorted(mos) if re.fullmatch(r"MB(T|N)\d", n)]     # idle-plate VCM buffer
+    buf_p = [mos[n] for n in sorted(mos) if re.fullmatch(r"MBP\d", n)]
+    plan = [rows.Row([mos[f"M{t}{k}N"] for k in bits for t in "ISC"] + buf_n),
+            rows.Row([mos[f"M{t}{k}P"] for k in bits for t in "ISC"] + buf_p),
             rows.Row([mos[n] for n in sorted(mos) if n.startswith("MR")])]
     left = set(mos) - {u.name for r in plan for u in r.units}
     if left:
@@ -83,11 +86,12 @@ def children():
     """[(cell, {child pin: net}, builder, escapes)] in placement order, left to right. escapes: pin ->
     "up" | "down" | "left" (bank buses) | "via4" (bank SUM)."""
     mims = mim_cells()
-    bank_map = {"SUM": "sum", "OUT": "OUT", "VSS": "VSS", **{f"B{k}": f"bot{k}" for k in range(5)}}
+    bank_map = {"SUM": "sum", "OUT": "OUT", "VSS": "VSS", **{f"B{k}": f"bot{k}" for k in range(pga_gen.BITS)}}
     return [
         ("kuwen_pga_bank", bank_map, cap_bank.build,
          {n: ("via4" if n == "SUM" else "left") for n in bank_map}),
-        ("kuwen_amp", {"VDD": "VDD", "VSS": "VSS", "INP": "vcmf", "INN": "sum", "OUT": "OUT", "IBIAS": "ibias"},
+        ("kuwen_amp", {"VDD": "VDD", "VSS": "VSS", "INP": "vcmf", "INN": "sum", "OUT": "OUT", "IBIAS": "ibias",
+                       "CMFULL": "VSS"},
          amp_layout.build, {"OUT": "down"}),   # up, OUT would cross the Miller cap's n1 bar
         ("kuwen_ptat", {"VDD": "VDD", "VSS": "VSS", "IOUT": "ibias", "IVCM": "vcm"}, ptat_layout.build, {}),
         ("kuwen_vcmref", {"VCM": "vcm", "VSS": "VSS"}, vcm_layout.build, {"VSS": "down"}),

@@ -10,7 +10,7 @@ from kuwen import BUILD
 
 from . import generator
 
-BANK_PINS = ("sum", "bot0", "bot1", "bot2", "bot3", "bot4", "OUT", "VSS")
+BANK_PINS = ("sum", "bot0", "bot1", "bot2", "bot3", "bot4", "bot5", "OUT", "VSS")
 
 
 def _drop_subckt(text, name):
@@ -25,8 +25,9 @@ def mixed(schematic: str, amp_rcx: str, bank_rcx: str) -> str:
     # every unit of the bank and Cf: an instance block of the Hdl21 netlist, four lines
     text, n = re.subn(r"^x(?:CF\d+|CI\d+_\d+)\n\+ [^\n]+\n\+ sky130_fd_pr__cap_mim_m3_1\n\+ [^\n]+\n\n?", "",
                       text, flags=re.M)
-    if n != 33:
-        raise ValueError(f"expected 33 bank and feedback capacitors in the schematic, found {n}")
+    want = 2 ** generator.BITS - 1 + generator.load_params()["cf_units"]
+    if n != want:
+        raise ValueError(f"expected {want} bank and feedback capacitors in the schematic, found {n}")
     head, sep, tail = text.rpartition(".ENDS")
     if not re.search(r"^\.SUBCKT kuwen_pga\n", head, re.M):
         raise ValueError("kuwen_pga must be the last subcircuit of the schematic netlist")
