@@ -120,22 +120,28 @@ def write(lut: LUT, caps=None):
     L += [f"| milestone one's formula, G = 31.5, predicted GBW | - | - | {lp['milestone_rule']['ts_formula'] * 1e6:.0f} |",
           f"| stage, all nine Cm squares (beta = 1/{1 / lp['beta']:.1f}) | {lp['milestone_rule']['fc'] / 1e3:.1f} | "
           f"{lp['milestone_rule']['pm']:.0f} | {lp['milestone_rule']['ts'] * 1e6:.0f} |",
-          f"| stage, one Cm square (CMFULL low) | {lp['stage']['fc'] / 1e3:.1f} | {lp['stage']['pm']:.0f} | "
+          f"| stage, its {d.cm_stage * 1e12:.2f} pF square (CMFULL low) | {lp['stage']['fc'] / 1e3:.1f} | {lp['stage']['pm']:.0f} | "
           f"{lp['stage']['ts'] * 1e6:.1f} |",
           f"| op-amp alone in unity gain, nine squares (CMFULL high) | {lp['unity']['fc'] / 1e3:.0f} | "
           f"{lp['unity']['pm']:.0f} | {lp['unity']['ts'] * 1e6:.1f} |", "",
           f"1 % in 10 µs needs a loop crossover of {lp['need_fc'] / 1e3:.0f} kHz; at beta = 1/{1 / lp['beta']:.0f} "
-          "one Cm square gives it at no extra current. The amplifier keeps its own datasheet rows (GBW and "
-          "PM into 20 pF in unity gain) through its pin CMFULL, which joins the other eight squares; "
+          "a Cm of about 1 pF gives it at no extra current in the amplifier. The amplifier keeps its own "
+          "datasheet rows (GBW and PM into 20 pF in unity gain) through its pin CMFULL, which joins the "
+          "eight 1.44 pF squares of the unity-gain Cm; "
           "`reports/hand_model.md` has the sweep over the number of squares, the conditions with beta and "
           "the closed-loop poles.", "",
-          "**What the transistor-level stage showed (tt 27 °C, `make -C blocks/kuwen_pga check`).** beta is "
-          "not the same at every code in the stage as built: the idle plates sit on the VCM node, which is "
-          "a PTAT current into res_xhigh_po over a pnp (about 0.48 MΩ, 1 pF of decoupling). An input step "
-          "kicks that node through the idle plates, and it recovers with a time constant of R (Cidle + Cd), "
-          "about 3 µs, which the output sees as an error of Cidle/Cf times the kick: code 63 (no idle "
-          "plates) settles in 6.9 µs, code 1 in 19.7 µs. The amplifier-alone bench, whose idle plates sit "
-          "on an ideal VCM, settles in 6.6 µs at every code. See the sign-off report for the rows.", "",
+          "**What the transistor-level stage showed (tt 27 °C, step bench).** With one 1.44 pF square and "
+          "the idle plates on the VCM string (a PTAT current into res_xhigh_po over a pnp: about 0.48 MΩ, "
+          "1 pF of decoupling), beta was not the same at every code: an input step kicks that node "
+          "through the idle plates, it recovers with R (Cidle + Cd), about 3 µs, and the output sees "
+          "Cidle/Cf times the kick. Code 63 (no idle plates) settled in 6.9 µs, code 1 in 19.7 µs. Twice "
+          "the string's current at half its resistance gave 14.5 µs; a larger decoupling capacitor made it "
+          "slower; the idle plates on the filtered INP node instead parked a code change's charge on "
+          "INP, and the output never took the new gain. The stage now holds the idle plates with a "
+          "unity-gain OTA (1 µA tail, a copy of the amplifier's bias), and its Cm square is 0.98 pF: "
+          "code 1 then settled in 5.0-6.7 µs and a gain change in 3.8-7.0 µs at tt 27, ss 85 and "
+          "ff -20 °C (what-if runs; the rows are in `reports/kuwen_pga_signoff.md`). The buffer costs "
+          "1 µA (1.25 µA at 85 °C): the stage's supply limit moves from 15 to 16.5 µA, with that reason.", "",
           ]
     L += [
           "### Slew against settling", "",

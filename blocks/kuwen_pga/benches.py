@@ -16,6 +16,7 @@ from kuwen.ngspice import WRDATA_OPTS
 from .generator import BITS
 
 STEP_V = 0.4                    # V, output step of the settling bench
+STEP_T = (5e-6, 55e-6, 105e-6)  # s: step out, step back, record end (50 us a step: 5 x the 10 us row)
 
 CODES_SHORT = (1, 2, 4, 8, 16, 32, 63)     # every bank bit alone, and the top code (CI)
 CODES_FULL = tuple(range(1, 2 ** BITS))
@@ -122,14 +123,15 @@ def deck_step(case, netlist, form="short"):
     nm = names_of(netlist)
     for n in codes:
         dv = STEP_V / (n / 2)
-        L += [f"vin_c{n} in_c{n} 0 pulse({VCM} {VCM - dv:.6f} 5u 2n 2n 95u 200u)"]
+        L += [f"vin_c{n} in_c{n} 0 pulse({VCM} {VCM - dv:.6f} {STEP_T[0] * 1e6:g}u 2n 2n "
+              f"{(STEP_T[1] - STEP_T[0]) * 1e6:g}u {STEP_T[2] * 1e6:g}u)"]
         L += stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
-    L += [".control", WRDATA_OPTS.strip(), "tran 20n 200u 0 20n", "linearize",
+    L += [".control", WRDATA_OPTS.strip(), f"tran 20n {STEP_T[2] * 1e6:g}u 0 20n", "linearize",
           "wrdata pga_step.dat " + " ".join(f"v(out_c{n})" for n in codes), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_step.dat"]
 
 
-T_IN, T_SWITCH, T_END = 5e-6, 40e-6, 80e-6     # s: input level applied, code switched, record ends
+T_IN, T_SWITCH, T_END = 5e-6, 30e-6, 60e-6     # s: input level applied, code switched, record ends
 GAIN_CHANGE_V = 0.4             # V from VCM at the output, at the larger of the two codes
 
 
@@ -252,7 +254,8 @@ def measure(res):
     if "pga_step.dat" in res:
         d = res["pga_step.dat"]
         t = d["time"]
-        by = {int(k[7:-1]): max(ms.settle(t, d[k], 5e-6, 100e-6), ms.settle(t, d[k], 100e-6, 200e-6)) * 1e6
+        t0, t1, t2 = STEP_T
+        by = {int(k[7:-1]): max(ms.settle(t, d[k], t0, t1), ms.settle(t, d[k], t1, t2)) * 1e6
               for k in d if k.startswith("v(out_c")}
         out["settling_by_code"] = by
         out["settling_1pct"] = max(by.values())
@@ -280,18 +283,21 @@ MC_CODES = (1, 32, 63)
 
 
 def deck_mc(case, netlist, n, seed):
-    """n copies at each of MC_CODES, each copy with its own mismatch: gain at 1 kHz, and the
-    output's DC against the stage's own VCM (the offset that eats the output swing)."""
+    """n copies at each of MC_CODES, each copy with its own mismatch and its 20 pF load: gain at
+    1 kHz, the loop's phase margin, and the output's DC against the stage's own VCM (the offset
+    that eats the output swing)."""
     L = header(f"pga mc seed {seed}", case, netlist, seed=seed, source_stepping=True)
     nm = names_of(netlist)
     tags = [f"m{c}_{i}" for c in MC_CODES for i in range(n)]
     for t in tags:
         code = int(t[1:].split("_")[0])
         L += [f"vin_{t} in_{t} 0 dc {VCM} ac 1"]
-        L += stage(t, case, f"in_{t}", f"out_{t}", code, load=False, nodes=nm["nodes"])
+        # with the hold capacitor: the loop's phase margin is read from this copy's response
+        L += stage(t, case, f"in_{t}", f"out_{t}", code, nodes=nm["nodes"])
     L += [".control", WRDATA_OPTS.strip(), "op"]
     L += [f"let o_{t} = v(out_{t}) - v(xp_{t}.vcm)" for t in tags]
-    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac dec 20 1k 10meg"]
+    # from 1 kHz (the gain's frequency) over the loop's crossover, about 100 kHz
+    L += ["wrdata pga_mc_op.dat " + " ".join(f"o_{t}" for t in tags), "reset", "ac dec 10 1k 2meg"]
     L += [f"let r_{t} = real(v(out_{t}))\nlet i_{t} = imag(v(out_{t}))" for t in tags]
     L += ["wrdata pga_mc_ac.dat " + " ".join(f"r_{t} i_{t}" for t in tags), ".endc", ".end"]
     return "\n".join(L) + "\n", ["pga_mc_op.dat", "pga_mc_ac.dat"]

@@ -23,6 +23,7 @@ evaluated below, over the number of Cm squares; the sweep is the hand version of
 set `cm_stage_units` (blocks/kuwen_amp/design.py).
 """
 import math
+import warnings
 
 import numpy as np
 import sympy as sp
@@ -68,9 +69,13 @@ def settling(v, beta, slew, topology="smffc", step=STEP_V, t_end=60e-6):
     # time in microseconds (s = 1e6 s_us) for a well-conditioned polynomial
     k = np.arange(len(den))[::-1].astype(float)
     numu, denu = num * 1e6 ** k[-len(num):], den * 1e6 ** k
-    sys_ = signal.lti(numu / denu[-1], denu / denu[-1])
     t = np.linspace(0, t_end * 1e6, 60001)
-    _, y = signal.step(sys_, T=t)
+    with warnings.catch_warnings():
+        # the numerator's leading coefficients are tiny (zeros far above the band): scipy warns,
+        # and test_closed_loop_settling_is_first_order_at_high_margin checks the result
+        warnings.simplefilter("ignore", signal.BadCoefficients)
+        sys_ = signal.lti(numu / denu[-1], denu / denu[-1])
+        _, y = signal.step(sys_, T=t)
     y = y / y[-1]
     rate = np.max(np.abs(np.diff(y)) / np.diff(t)) * step * 1e6       # V/s the linear step asks for
     t_slew = 0.0
@@ -110,10 +115,13 @@ def review(pred, d=design.DEFAULT):
         out["rows"].append(dict(label=label, cm=cm, fc=fc, pm=pm, ts=ts, overshoot=os_, t_slew=tsl,
                                 slew=sr, poles=poles, cm_min=4 * beta * v["gm1"] * d.cl / pred["gmeff"]))
     out["stage"] = out["rows"][0]
-    # unity gain with the full Cm: the op-amp's own use (CMFULL high)
-    fc1, pm1 = loop(dict(v_full, Cm=d.cm), 1.0)
-    ts1, _, os1, tsl1 = settling(dict(v_full, Cm=d.cm), 1.0, slew_full)
-    out["unity"] = dict(fc=fc1, pm=pm1, ts=ts1, overshoot=os1, t_slew=tsl1, slew=slew_full)
+    # unity gain with the full Cm: the op-amp's own use (CMFULL high): the stage's square and the
+    # other squares of the unity-gain array
+    cm_full = d.cm_stage + (d.cm_units - d.cm_stage_units) * unit
+    slew_full = min(d.i1 / cm_full, 2 * d.iout / d.cl)
+    fc1, pm1 = loop(dict(v_full, Cm=cm_full), 1.0)
+    ts1, _, os1, tsl1 = settling(dict(v_full, Cm=cm_full), 1.0, slew_full)
+    out["unity"] = dict(fc=fc1, pm=pm1, ts=ts1, overshoot=os1, t_slew=tsl1, slew=slew_full, cm=cm_full)
     # milestone one's reading: the full Cm and beta = 1/(1 + G) at the top code
     g_top = 63 / 2
     fco, pmo = loop(dict(v_full, Cm=d.cm), beta)
@@ -159,7 +167,7 @@ def lines(r, d=design.DEFAULT):
           f"ln(100)(1 + G)/(2π GBW) gives {mr['ts_formula'] * 1e6:.0f} µs at G = 31.5; the stage signed off with "
           "nine squares and 31 codes measured 45-55 µs).", "",
           f"**Two uses, one cell.** Pin CMFULL high joins the other eight squares through a transmission "
-          f"gate: the op-amp alone in unity gain crosses at {u['fc'] / 1e3:.0f} kHz with PM {u['pm']:.0f}° "
+          f"gate (Cm = {u['cm'] * 1e12:.2f} pF): the op-amp alone in unity gain crosses at {u['fc'] / 1e3:.0f} kHz with PM {u['pm']:.0f}° "
           f"(its GBW and phase_margin rows), and settles a 0.4 V step in {u['ts'] * 1e6:.1f} µs "
           f"({u['t_slew'] * 1e6:.1f} µs of it slewing at {u['slew'] * 1e-6:.2f} V/µs). kuwen_pga ties CMFULL "
           "to VSS. A code-dependent Cm array was not chosen, because the stage's beta does not depend on "
