@@ -22,3 +22,9 @@ Pins `VDD VSS VIN OUT G0..G5`. The idle plates keep the loop's feedback factor a
 
 `make -C blocks/kuwen_pga check`, `check-full`, `layout`, `drc`, `lvs`, `pex`, `postlayout`,
 `faults`, `datasheet`.
+
+Not done yet (issue 14): the full form of the `step` and `gain_change` benches (all 63 codes in one
+deck, 67 code changes in another) ran past the ngspice runner's 900 s deck timeout at tt 27 C on
+the shared machine, so settling at every code is measured only at the CI codes (1, 2, 4, 8, 16, 32,
+63; changes onto each of them from the code below, 2 to 1 and 32 to 31). The full form needs its
+copies split over several decks.
