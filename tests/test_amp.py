@@ -87,7 +87,7 @@ def test_both_uses_meet_their_margins(ci_run):
         assert v["phase_margin_stage"] >= 55, key
         assert v["stage_loop_crossover"] > 73, key
         assert v["settling_1pct"] <= 10, key
-        assert set(v["settling_by_code"]) == {1, 2, 8, 32, 63}
+        assert set(v["settling_by_code"]) == {1, 63}
 
 
 def test_loop_gain_probe_agrees_with_open_loop(ci_run):

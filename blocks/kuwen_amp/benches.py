@@ -119,7 +119,10 @@ def deck_swing(case, netlist, form="short", subckt="kuwen_amp"):
 
 
 def deck_step(case, netlist, form="short", subckt="kuwen_amp"):
-    codes = (1, 2, 8, 32, TOP_CODE) if form == "short" else tuple(range(1, BANK_UNITS + 1))
+    # short form: the lowest and the top code. Every code presents the same feedback factor here
+    # (the idle units sit on VCM), so the codes between differ only in the input step's size; the
+    # stage's own step bench covers every bank bit (kuwen_pga).
+    codes = (1, TOP_CODE) if form == "short" else tuple(range(1, BANK_UNITS + 1))
     L = header("step", case, netlist)
     # slew: unity gain, 0.8 V step both ways
     L += [f"vin_sr inp_sr 0 pulse({VCM - 0.4} {VCM + 0.4} 5u 2n 2n 95u 200u)"]
