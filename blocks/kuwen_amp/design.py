@@ -45,7 +45,15 @@ class AmpDesign:
     i2: float = 1.0e-6             # A, stage-2 tail
     iout: float = 4.5e-6           # A, quiescent output current
     pair_units: int = 5            # fingers of each input device (layout: common centroid)
-    cm: float = 13.0e-12           # F, Miller capacitor
+    cm: float = 13.0e-12           # F, Miller capacitor with pin CMFULL high (unity-gain use)
+    cm_units: int = 9              # Cm as equal MiM squares (layout: 3 x 3 array)
+    cm_stage_units: int = 1        # squares always on node 1; the other ones join through a
+                                   # transmission gate when CMFULL is high. With CMFULL low the
+                                   # amplifier runs inside kuwen_pga, whose loop has feedback factor
+                                   # about 1/36 at every code: the loop crossover is beta gm1/Cm
+    cm_stage: float = 0.98e-12     # F, that square (22 um): loop crossover near 100 kHz, PM 65 deg at
+                                   # the top code; one 1.44 pF square crossed at 72 kHz, 1 % in 10 us
+                                   # needs 73 kHz (blocks/kuwen_amp/hand/loop.py)
     cl: float = CL                 # F, hold capacitor
     devs: dict = field(default_factory=lambda: {
         "nbias": Dev("nfet_01v8", 2.0, 16.0),       # MB0 diode, MB1, M8 tail: low VDSsat for M8
