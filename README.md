@@ -24,7 +24,10 @@ One folder per block under `blocks/`, holding what a designer looks for when pic
 |---|---|---|---|
 | [`kuwen_amp`](blocks/kuwen_amp/README.md) | three-stage SMFFC amplifier into the 20 pF `cap_mim_m3_1` hold capacitor | `reports/kuwen_amp_signoff.md` | `docs/kuwen_amp.md` |
 | [`kuwen_ptat`](blocks/kuwen_ptat/README.md) | PTAT bias: delta-VBE/R core (`pnp_05v5` 1:8, `res_xhigh_po`), start-up, two copies | `reports/kuwen_ptat_signoff.md` | `docs/kuwen_ptat.md` |
-| [`kuwen_pga`](blocks/kuwen_pga/README.md) | capacitive-feedback gain stage around `kuwen_amp`, biased by `kuwen_ptat` | `reports/kuwen_pga_signoff.md` | `docs/kuwen_pga.md` |
+| [`kuwen_pga`](blocks/kuwen_pga/README.md) | capacitive-feedback gain stage around `kuwen_amp`, 6-bit binary MiM bank, gain n/2 (-6 to +29.96 dB), biased by `kuwen_ptat` | `reports/kuwen_pga_signoff.md` | `docs/kuwen_pga.md` |
+| [`kuwen_envdet`](blocks/kuwen_envdet/README.md) | envelope (level) detector: peak detector closed around an OTA, reset instead of leak, 6 pF MiM hold, zero-signal replica REF, PTAT-copy bias (0.1 uA) | `reports/kuwen_envdet_signoff.md` | `docs/kuwen_envdet.md` |
+| [`kuwen_comp`](blocks/kuwen_comp/README.md) | clocked StrongARM comparator (PMOS input, SR-latched output) and the AGC threshold cell `kuwen_compref` (REF buffer and res_xhigh_po string) | `reports/kuwen_comp_signoff.md` | `docs/kuwen_comp.md` |
+| [`kuwen_agc`](blocks/kuwen_agc/README.md) | AGC of the two cascaded gain stages and 16-bit wake-code correlator (Verilog, one 32 kHz clock), co-simulated in ngspice (`d_cosim`, library from `ngspice vlnggen`) with the transistor chain | `reports/kuwen_agc_signoff.md`, `reports/kuwen_agc_schematic_chain_signoff.md` | - |
 
 Each folder: `spec.yaml` (one row per figure: name, brief's figure, our limit, unit, reason for any
 difference, the bench that measures it; and the pins with type and direction), `params.yaml`,
@@ -56,14 +59,19 @@ the `ac` deck; the planted faults run only the benches of the rows they must fai
 | `make bias` | PTAT characterisation over temperature, corners, both model libraries, start-up | `reports/kuwen_ptat.md` |
 | `make netlist` | every block's Hdl21 netlist, checked to hold kit devices only | `build/netlist/` |
 | `make sim` | every block's benches, short form, tt 27 °C | `build/results/` |
-| `make corners` | every block's benches, full form: tt/ss/ff/sf/fs at -20/27/85 °C, and 1.71/1.89 V at tt | `build/results/` |
+| `make corners` | every block's benches, full form, at the 77 cases of `kuwen/cases.py` FULL (below) | `build/results/` |
 | `make mc` | every block's Monte Carlo, full sample count (300; the gain stage 100 per code) | `build/results/` |
-| `make check` | every block at the CI cases (tt 27 °C, ss 85 °C, ff -20 °C, short benches) and its CI Monte Carlo; every row against its spec; exit 1 on a failing row | `build/spec/<block>.json`, `reports/<block>_signoff.md` |
+| `make check` | every block at the CI cases (tt 27 °C, ss 85 °C, ff -20 °C and `ss-rhch_-20`, short benches) and its CI Monte Carlo; every row against its spec; exit 1 on a failing row | `build/spec/<block>.json`, `reports/<block>_signoff.md` |
 | `make check-full` | the same at every corner and the full Monte Carlo | same |
 | `make layout`, `drc`, `lvs`, `rules`, `pex` | every block's cells: Magic layout, both DRC decks, LVS with sizes and the round trip, the layout rule script, R+C extraction | `build/`, `reports/<cell>_layout.png` |
 | `make postlayout` | every extracted block's benches at the CI cases and its CI Monte Carlo on its extracted netlist (view `rcx`) | `reports/<block>_postlayout.md` |
 | `make datasheet` | `docs/<block>.md` from the records | `docs/` |
 | `make cace` | `cace/<block>.yaml` in the CACE 5.2 datasheet format | `cace/` |
+| `make signoff-full` | every block over the 77 cases and both Monte Carlos (`tt_mm`, `mc_mm`), schematic then extracted; `FORM=short\|full` | records, `reports/signoff_full.md` |
+| `make kpex`, `make coupling` | KLayout-PEX (the second extractor) in `.venv-kpex` (Python 3.12); the gain stage's couplings by both extractors and the cross-check on the bank | `.venv-kpex/`, `reports/coupling.md` |
+| `make views` | xschem symbols and schematics, LEF abstracts, Verilog-A models, each checked | `views/`, `reports/<cell>_symbol.png`, `reports/views.md` |
+| `make agc-logic` | kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs | - |
+| `make cosim`, `cosim-full`, `cosim-postlayout` | kuwen_agc co-simulated (d_cosim) with the transistor chain at tt 27 °C; the 2 dB sweep of 2-200 mVpp; the extracted chain | `reports/kuwen_agc*_signoff.md` |
 | `make faults` | every block's planted faults applied to a copy in `build/faults/`; exit 1 if one is missed | table on stdout |
 | `make signoff` | the sign-off table from the records on disk (`make` ends with it); exit 1 on any failure or missing view; writes `OPEN.md` | `OPEN.md` |
 | `make open` | writes and prints `OPEN.md` (CI prints it at the end of every run) | `OPEN.md` |
@@ -98,39 +106,69 @@ corner sets in `kuwen/cases.py`; the ngspice runner in `kuwen/ngspice.py`.
   servo), `step` (slew up/down in unity gain, 1 % settling of capacitive closed loops at gain
   codes), `thd` (coherent 4-cycle fit at 0.8 Vpp, 1 kHz, top gain code); Monte Carlo: ten copies a
   deck, offset and phase margin.
-- `kuwen_pga`: `ac` (gain per code, band corners, PSRR+), `noise`, `step`, `thd`; Monte Carlo at
-  codes 1, 16 and 31, four copies per code a deck.
+- `kuwen_pga`: `ac` (gain per code, band corners, PSRR+), `noise`, `step` (every bank bit and the
+  top code in CI), `gain_change` (the code switched with a held input present, charge injection
+  included), loop phase margin from the closed-loop response, `thd`; Monte Carlo at codes 1, 32
+  and 63.
 - `kuwen_ptat`: `dc` (IOUT into 0.65 V, supply current, IOUT over VDD 1.71-1.89 V and over
   -20..85 °C), `startup` (VDD ramped in 10 us, no initial guess); Monte Carlo of IOUT.
 
-Monte Carlo draws each copy's mismatch from the kit's `tt_mm` section with a fixed `.option seed`.
+- `kuwen_envdet`: `tran` (ten copies after a reset: 0-1.2 Vpp OOK at 1 kbit/s, 1010 preamble, 15
+  zeros, 1010; one with a 20 mV VDD sine: transfer, k, attack, droop, ripple, input range,
+  zero-signal offset, supply current, PSRR); Monte Carlo: gain at 0.5 Vpp and zero-signal offset.
+- `kuwen_comp`: `tran` (overdrive ladder 1 mV-10 uV, common-mode range, kickback on capacitive
+  nodes, energy, OUT held), `offset` (tracking-loop offset, hysteresis staircase, `kuwen_compref`
+  operating point); Monte Carlo: comparator offset and threshold spread.
+- `kuwen_agc`: `stages` (the logic's codes on the two transistor stages), `code_right`/`code_wrong`
+  (the correlator through the d_cosim library), `range_<level>`, `noise`, `wrong_code` (the whole
+  chain).
+
+Monte Carlo draws each copy's mismatch from the kit's `tt_mm` section with a fixed `.option seed`;
+`--mc-corner mc_mm` draws process and mismatch from the kit's `mc` section.
+
+## Corners
+
+A case is a MOS corner, a resistor/MiM corner, a temperature and a supply (`kuwen/cases.py`). The
+R/C corners are the kit's `ll`/`hh`/`hl`/`lh` resistor and MiM lines, read where they lie in the
+kit's library and swapped into the MOS corner's section by the deck header (`kuwen/pdk.py`); they
+are named for what they move: `rlcl`, `rhch`, `rhcl`, `rlch` (keys such as `ff-rlcl_85`). The full
+set is 77 cases: five MOS corners at -20/27/85 °C, the two supply cases, and five MOS corners by
+four R/C corners by three temperatures. CI adds `ss-rhch_-20` to its three cases. The kit writes the
+process spread of its sheet resistances as `GAUSS(0,rel,1)`, which ngspice evaluates as zero, so the
+process Monte Carlo (`mc_mm`) leaves `res_xhigh_po` at nominal and the R/C corners carry the
+resistor's spread (a test holds this fact). `make signoff-full` ran on this machine for the blocks
+before the merge of the 6-bit gain stage (`reports/signoff_full.md` says what ran and what did not).
 
 ## Gain stage
 
-`blocks/kuwen_pga/generator.py` generates `kuwen_pga` (pins VDD VSS VIN OUT G0..G4): the amplifier in capacitive
-feedback, Cf = 2 Cu and a 5-bit binary input bank (gain n/2), pseudo-resistor DC feedback, a VCM of
-PTAT current through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and
-`kuwen_ptat` (delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). Every row of
-`blocks/kuwen_pga/spec.yaml` passes at the CI cases and in the Monte Carlo (`reports/kuwen_pga_signoff.md`),
-and at every corner and temperature with the short benches (below). PSRR+ at 1 kHz is 82.1-84.4 dB
-at the CI cases against 50. It rests on two things: the PTAT core's two devices whose drains follow
-VDD are sized to stay in saturation, and INP's VCM filter capacitance equals INN's Cin + Cf. Sizes in `blocks/kuwen_pga/params.yaml` and `blocks/kuwen_ptat/params.yaml`. `make bias` characterises the
+`kuwen_pga` (pins `VDD VSS VIN OUT G0..G5`): `kuwen_amp` with `CMFULL` low (one 0.98 pF Miller
+square) in capacitive feedback, Cf = 2 Cu, a 6-bit binary bank of 1..32 Cu. Gain n/2 for n = 1..63
+(-6 to +29.96 dB); the brief's 0/6/12/18/24/30 dB are codes 2/4/8/16/32/63. The idle plates sit on
+the PTAT VCM through a 1 uA unity-gain buffer, so the loop's feedback factor is 2/(65 + Cpar/Cu),
+about 1/36, at every code. Milestone one's 100 us settling revision rested on the unity-gain
+stability rule and is withdrawn (`blocks/kuwen_amp/hand/loop.py`, `reports/milestone1.md`): the
+settling rows hold the brief's 10 us. At the CI cases: 1 % settling 7.2 us or less after an input
+step, 8.1 us or less after a gain change, loop phase margin 64° or more (62.9° worst in Monte
+Carlo); extracted at tt: 7.2 / 7.8 us and 64.9°. `kuwen_amp` with `CMFULL` high (12.5 pF) keeps its
+unity-gain rows (GBW 262 kHz, PM 63.7° worst). The AGC reads its ladder from `kuwen/gain_plan.py`:
+two stages, 18 steps from 6 to 48.5 dB, largest step 2.92 dB. The stage's supply limit is 16.5 uA
+(was 15): the VCM buffer draws 1 uA (reason in the spec). The stage at the R/C corners is in
+`OPEN.md` (low resistance at 85 °C raises every PTAT current).
+
+`blocks/kuwen_pga/generator.py` builds it with a pseudo-resistor DC feedback, a VCM of PTAT current
+through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and `kuwen_ptat`
+(delta-VBE/R core with start-up and two PMOS copies, IOUT and IVCM). PSRR+ rests on two things:
+the PTAT core's two devices whose drains follow VDD are sized to stay in saturation, and INP's VCM
+filter capacitance equals INN's Cin + Cf (65 units with the 6-bit bank). Sizes in
+`blocks/kuwen_pga/params.yaml` and `blocks/kuwen_ptat/params.yaml`. `make bias` characterises the
 PTAT bias over temperature, corners and both model libraries and checks its start-up
 (`reports/kuwen_ptat.md`). `make -C blocks/kuwen_pga check` runs the gain-stage benches at the CI
-cases plus a 30-copy Monte Carlo per code (1, 16, 31), and writes `build/spec/kuwen_pga.json` and
-`reports/kuwen_pga_signoff.md`; `check-full` does every corner and temperature, all 31 codes and 100
-copies per code (not completed yet: its full-form step decks take about 10 minutes each).
+cases plus a 30-copy Monte Carlo per code (1, 32, 63). The full form of the settling benches (all 63
+codes, 67 code changes) has not completed yet: its deck passes the runner's 15-minute limit and must
+be split over several decks (`OPEN.md`).
 
-At every corner and temperature with the short benches (`python -m kuwen.signoff --block kuwen_pga --cases full
---form short --mc 100 --seed 1001 --view schematic_fullcorners`, run with the code before the block folders, 2026-12-16): all 182 records
-pass at the 15 cases (tt/ss/ff/sf/fs at -20/27/85 C) and in the Monte Carlo with 100 copies per code.
-Worst cases:
-
-- PSRR+: 68.5 dB at sf -20 C.
-- Supply current: 14.63 uA at ff 85 C (limit 15).
-- THD: -81.7 dB at fs -20 C.
-- Settling: 55.8 us (our limit 100, brief 10).
-- Monte Carlo: offset sigma 1.0 mV, gain error 0.053 dB.
+The 5-bit stage before it passed all 182 records at the 15 MOS cases with 100 copies per code
+(2026-12-16); the records below are its history, kept for the solver fixes they explain.
 
 Three changes since the run that failed 10 records:
 
@@ -180,11 +218,14 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 
 | cell | generator | what it is | DRC (Magic / KLayout) | LVS | rules |
 |---|---|---|---|---|---|
-| `kuwen_amp` | `blocks/kuwen_amp/layout.py` over `rows.py` | the whole amplifier, Cm as a 3 x 3 MiM array; 0.0298 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
-| `kuwen_pga_bank` | `blocks/kuwen_pga/bank_layout.py` | the gain stage's 31-unit input bank and 2-unit Cf, 3 x 11 common-centroid core, dummy ring | 0 / 0 | match, sizes | bank groups' centroids coincide |
+| `kuwen_amp` | `blocks/kuwen_amp/layout.py` over `rows.py` | the whole amplifier; Cm as a 0.98 pF square plus a 2 x 4 array of 1.44 pF behind the CMFULL gate; 0.0332 mm² | 0 / 0 | match, sizes | pair common-centroid, dummies on four sides, guard ring closed |
+| `kuwen_pga_bank` | `blocks/kuwen_pga/bank_layout.py` | the gain stage's 63-unit input bank and 2-unit Cf, 5 x 13 common-centroid core, dummy ring; 0.0133 mm² | 0 / 0 | match, sizes | bank groups' centroids coincide |
 | `kuwen_cl20p` | `blocks/kuwen_amp/hold_cap.py` over `mim_array.py` | the 20 pF hold capacitor | 0 / 0 | match, sizes | - |
-| `kuwen_pga` | `blocks/kuwen_pga/layout.py` over `rows.py` | the whole gain stage. Its own MOS (switches, inverters, pseudo-resistors) sit in rows. The cells below are placed in one line and joined to the trunks on metal3 bars from their read-back pins; 0.187 mm² | 0 / 0 | match, sizes; `kuwen_amp` and `kuwen_ptat` matched as cells, the rest flat; pnp counts and both resistor lengths checked | - |
+| `kuwen_pga` | `blocks/kuwen_pga/layout.py` over `rows.py` | the whole gain stage. Its own MOS (switches, inverters, pseudo-resistors) sit in rows. The cells below are placed in one line and joined to the trunks on metal3 bars from their read-back pins; 0.228 mm² | 0 / 0 | match, sizes; `kuwen_amp` and `kuwen_ptat` matched as cells, the rest flat; pnp counts and both resistor lengths checked | - |
 | `kuwen_vcmref` | `blocks/kuwen_pga/vcm_layout.py` | VCM string: res_xhigh_po (58 um) over a 2 x 2 pnp_05v5 array | 0 / 0 | match, sizes, round trip | - |
+| `kuwen_envdet` | `blocks/kuwen_envdet/layout.py` over `rows.py`, `mim_array.py` | MOS rows and the C_H and C_R MiM cells; seven pins on metal4 at the top edge; 0.0173 mm² | 0 / 0 | match, sizes | - |
+| `kuwen_comp` | `blocks/kuwen_comp/layout.py` over `rows.py` | comparator in three rows, differential nets balanced (`balance=`); pins on metal4 at the top edge; 0.0057 mm² | 0 / 0 | match, sizes | - |
+| `kuwen_compref` | `blocks/kuwen_comp/compref_layout.py` over `rows.py`, `kit_devices.py` | REF buffer OTA and a res_xhigh_po string; about 0.02 mm² | 0 / 0 | match, sizes, round trip | - |
 | `kuwen_ptat` | `blocks/kuwen_ptat/layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0117 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
 
 - `rows.py` places kit MOS units (one finger, own tap ring) in rows; every terminal rises on metal2 to
@@ -203,14 +244,23 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 - `make pex` writes `build/pex/<cell>.rcx.spice` for every cell whose layout module sets `PEX`
   (`kuwen_amp`, `kuwen_ptat`, `kuwen_pga_bank`, `kuwen_pga`; same subcircuit names and pins as the
   schematics): flattened Magic extraction with `extract do resistance`,
-  `extresist`, `ext2spice extresist on`, cthresh and rthresh 0. Four written choices, in
+  `extresist`, `ext2spice extresist on`, cthresh and rthresh 0. Written choices, in
   `kuwen/layout/pex.py`: VDD/VSS are not resistively extracted (ideal bench sources; 25 000 tap-ring
-  resistors took one bench to 10 GB); coupling capacitance is off, because Magic 8.3.629 extracts each
-  transistor's poly over diffusion as a gate-drain coupling capacitor (988 fF on one pair unit; it
-  halved the GBW), so wire capacitance goes to substrate; the substrate capacitance that `extresist`
-  drops on resistive nets is put back, lumped; and resistors under 1 ohm are merged afterwards (down to
-  8 milliohm, 16 decades from the gain stage's pseudo-resistors: the solver put the pseudo-resistor-fed
-  input at 0.58 V instead of 0.92 V, and the amplifier's THD read -87.6 dB instead of -94.7 dB).
+  resistors took one bench to 10 GB); the substrate capacitance that `extresist` drops on resistive
+  nets is put back, lumped; resistors under 1 ohm are merged afterwards (down to 8 milliohm, 16
+  decades from the gain stage's pseudo-resistors broke the operating point); and **coupling
+  capacitance is on at a one-unit halo**. Magic 8.3.629 counts the fringe from a shape's edge onto
+  another layer once per internal unit of halo (5 nm) with no decay, which is where the 988 fF
+  "gate-drain coupling" on one pair unit came from (`tests/test_coupling.py` reproduces it: two lines
+  3 um apart read 127 fF, 200 times the tech's coefficient). At one unit each fringe counts once; each
+  kit device is also extracted alone once and its own terminal coupling taken off the cell (a MiM
+  unit's plate-to-plate coupling is already in its model). The one-unit halo misses same-plane
+  sidewall coupling and fringe onto shapes not directly under an edge. KLayout-PEX, a second
+  extractor (`make kpex`, `kuwen/layout/kpex.py`), cross-checks the total capacitance of every
+  signal net of `kuwen_pga_bank` (Magic / KLayout-PEX within 0.9-2.6, measured 1.4-2.4: Magic counts
+  each fringe at full coefficient, and twice on a crossing). `reports/coupling.md` lists the
+  couplings that set this design's accuracy (summing node to OUT 10.7 / 5.6 fF, summing node and
+  filtered VCM to VDD, gain bits to the summing node) by both extractors.
 - `make postlayout` runs every extracted block's benches at the CI cases and its CI Monte Carlo on
   its extracted netlist (`view: rcx` records in `build/spec/<block>.json`) and writes
   `reports/<block>_postlayout.md`, schematic and extracted side by side. Benches use the KLU
@@ -248,13 +298,17 @@ Each block lists its own in `blocks/<block>/faults.py`: a spec fault is an edite
 through the benches of the rows it must fail, a layout fault an edited layout script that DRC, LVS,
 the round trip or the rule script must fail. `make faults` (`kuwen/faults.py`) applies each to a
 copy in `build/faults/` and prints fault, check, caught:
-Cm at a quarter of the stability bound (PM row), output device ML at a quarter width (PM or GBW),
-the 16x bank group cut in the gain-stage netlist (gain-step row), hold cap and bank MiM spacing cuts
-(DRC), the guard ring removed (layout rules), M5A drawn 0.1 um longer (LVS property error), INP and
-INN shorted and the IBIAS trunk opened (LVS), the 16x bank group's vias removed in layout (LVS, and
-the gain-step row of the stage with that extracted bank), the hold cap's open and short (LVS), the
-PTAT's resistor drawn 2 um longer (round trip) and Q1's emitter shorted to Q2's (LVS): 15 faults.
-It exits 1 if one is missed. `make test` runs `make faults` itself and asserts the table: 15 of 15.
+the stage's Cm at a quarter of 4·beta·gm1·CL/Gmeff (phase_margin_stage row), output device ML at a
+quarter width (PM or GBW), the 16x bank group cut in the gain-stage netlist (gain-step row), hold cap
+and bank MiM spacing cuts (DRC), the guard ring removed (layout rules), M5A drawn 0.1 um longer (LVS
+property error), INP and INN shorted and the IBIAS trunk opened (LVS), the 16x bank group's vias
+removed in layout (LVS, and the gain-step row of the stage with that extracted bank), the hold cap's
+open and short (LVS), the PTAT's resistor drawn 2 um longer (round trip) and Q1's emitter shorted to
+Q2's (LVS), the detector's OTA pair unequal (offset rows) and C_H cut from OUT (LVS), the
+comparator's input pair unequal (offset row) and MINN's gate via removed (LVS), the AGC's stage-1
+gain MSB stuck at 0 in a copy of the Verilog (`stages_gain_error`) and a correlator bit stuck
+(`code_wrong_wake`): 21 faults. It exits 1 if one is missed. `make test` runs `make faults` itself
+and asserts the table: 21 of 21.
 
 ## CI time
 
@@ -290,9 +344,40 @@ extractions of the same GDS give netlists that differ in node names, and the ext
 differ in the fourth digit (for example the extracted gain error at ss 85 C: 0.02185 and 0.0219 dB).
 Schematic results repeat exactly for the same seeds, and a test asserts this.
 
+## Hand-over views (`make views`)
+
+`make views` (`kuwen/views/`) regenerates every block's views under `views/` from its own sources
+and checks each; nothing there is edited by hand (`views/README.md`).
+- **xschem**: `<cell>.sym` from the spec's pins (order, directions; the kit's symbol conventions)
+  and `<cell>.sch` drawn from the Hdl21 netlist with the kit's device symbols; xschem netlists it in
+  batch and netgen compares it with the Hdl21 netlist.
+- **LEF**: Magic `lef write -hide -pinonly` of the GDS, read back by KLayout against the GDS (size,
+  each pin's metal and place).
+- **Verilog-A** (OpenVAF, ngspice `pre_osdi`): `kuwen_amp_va`, fitted by code to the extracted
+  amplifier's records, checked on the cell's own benches (gain, GBW, phase margin, supply current,
+  swing, slew, noise, settling within 10 %), and faster on long transients; `kuwen_pga_va` is the
+  gain stage for system simulation.
+- **CACE**: `cace cace/kuwen_amp.yaml` runs templates for supply current, gain, GBW, phase margin,
+  PSRR, noise and slew, and a test compares its figures with our benches (`reports/views.md`).
+- Datasheets show the symbol, the pin table with directions and LEF metal, and the LEF size.
+
+## AGC, correlator and co-simulation
+
+`blocks/kuwen_agc`: synthesizable Verilog (one 32 kHz clock, asynchronous reset, no latches, no
+initial blocks; `comp_clk` = 16 kHz clocks the comparators), its Verilator testbench, SymbiYosys
+proofs (gain code in range, no hunting with a constant input, wake only after 16 bits), Yosys
+`read_slang` synthesis checked for latches. `make cosim` builds a `d_cosim` library from the same
+RTL with `ngspice vlnggen` and runs the logic against the transistor chain at tt 27 °C: two
+`kuwen_pga` into their 20 pF hold capacitors, `kuwen_envdet`, `kuwen_compref` and three `kuwen_comp`,
+biased from a `kuwen_ptat` copy; only the OOK input is behavioural. The chain's range and wake
+results are in `reports/kuwen_agc_schematic_chain_signoff.md` and, with what still fails, in
+`OPEN.md`. A chain deck takes about ten CPU-minutes; `KUWEN_SIM_TIMEOUT` raises the runner's
+15-minute limit.
+
 ## Tools expected on the machine
 
-ngspice 45, Magic, Netgen, KLayout, and the sky130A kit under `$PDK_ROOT`. Python 3.11 for the venv.
+ngspice 45 (with `vlnggen`), Magic, Netgen, KLayout, xschem, Verilator, Yosys, SymbiYosys, OpenVAF,
+and the sky130A kit under `$PDK_ROOT`. Python 3.11 for the venv; Python 3.12 (pyenv's) for KLayout-PEX's venv.
 Nothing of theirs is copied into this repository.
 
 ## Models
@@ -321,6 +406,9 @@ ngspice 45's raw header); noise and measurement control blocks are written by ha
 | `kuwen/faults.py` | planted-fault kinds and the runner |
 | `kuwen/bench.py`, `measure.py`, `cases.py`, `ngspice.py`, `hdl.py`, `spec.py`, `pdk.py` | bench conventions, measurements, corners, the ngspice runner, Hdl21 builder and netlister, spec files, the kit |
 | `kuwen/layout/` | row placer, MiM arrays, kit resistor and pnp arrays, Magic runner, DRC, LVS, rules, extraction, the layout flow |
+| `kuwen/views/` | hand-over views: xschem, LEF, Verilog-A fits, CACE runs |
+| `views/` | the committed views (`xschem/`, `lef/`, `veriloga/`) |
+| `kuwen/signoff_full.py`, `kuwen/layout/kpex.py` | the full sign-off report; the second extractor |
 | `kuwen/gmid/`, `kuwen/mim.py`, `kuwen/gain_plan.py`, `kuwen/milestone.py` | device characterisation, MiM density, the AGC gain plan, the milestone review |
 | `make/block.mk` | the shared make library of the blocks' Makefiles |
 | `OPEN.md`, `OPEN.hand.md` | the figures not yet met (written), and the brief's requirements not built yet (kept by hand) |
