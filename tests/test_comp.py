@@ -31,7 +31,7 @@ def test_every_row_is_measured_at_every_ci_case(ci_signoff):
         if r["corners"] in ("mc", ["layout"]):
             continue
         got = {x["corner"].split(" ")[0] for x in recs if x["row"] == row}
-        assert got == {"tt_27", "ss_85", "ff_-20"}, row
+        assert got == {c.key for c in cases.CI}, row
         assert all(x["value"] is not None and math.isfinite(x["value"]) for x in recs if x["row"] == row), row
     assert rc == (1 if any(r["passed"] is False for r in recs) else 0)
 
