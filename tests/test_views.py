@@ -33,18 +33,46 @@ def fresh_xschem(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", BLOCKS)
 def test_xschem_views_are_current_and_netlist_as_the_hdl21_module(cell, fresh_xschem):
-    for ext in ("sym", "sch"):
+    """A transistor block: symbol and schematic, netgen against the Hdl21 netlist. A logic block
+    (Verilog, kuwen_agc): its symbol, whose pins are the Verilog module's ports in order."""
+    logic = xschem.rtl(cell) is not None
+    for ext in ("sym",) if logic else ("sym", "sch"):
         assert (fresh_xschem / f"{cell}.{ext}").read_text() == (xschem.XSCHEM_DIR / f"{cell}.{ext}").read_text(), \
             f"views/xschem/{cell}.{ext} is stale: run `make views`"
     assert (fresh_xschem / "xschemrc").read_text() == (xschem.XSCHEM_DIR / "xschemrc").read_text()
     r = xschem.check(cell)
-    print(f"{cell}: netgen {'match' if r['match'] else 'NO MATCH'}, {r['devices']} devices, ports {r['ports']}")
-    assert r["match"] and not r["device_diff"], (r["report"], r["device_diff"])
-    assert r["ports"] == list(block.get(cell).spec()["pins"])
-    # the symbol's pins: the spec's names, directions and order
-    pins = xschem.symbol_pins((xschem.XSCHEM_DIR / f"{cell}.sym").read_text())
+    print(f"{cell}: {'symbol vs Verilog' if logic else 'netgen'} {'match' if r['match'] else 'NO MATCH'}, "
+          f"{r['devices']} devices, ports {r['ports']}")
+    assert r["ok"] and r["match"] and not r["device_diff"], (r["report"], r["device_diff"])
+    # the symbol's pins: the spec's names and directions, in the subcircuit's (the spec's) order or,
+    # for a logic block, the Verilog module's
+    pins = [(n, d) for n, d, _ in xschem.symbol_pins((xschem.XSCHEM_DIR / f"{cell}.sym").read_text())]
     dirs = {"input": "in", "output": "out", "inout": "inout"}
-    assert [(n, d) for n, d, _ in pins] == [(p, dirs[d]) for p, (_, d, _) in block.get(cell).spec()["pins"].items()]
+    want = [(p, dirs[d]) for p, (_, d, _) in block.get(cell).spec()["pins"].items()]
+    if logic:
+        assert pins == [(n, dirs[d]) for n, d in xschem.verilog_ports(xschem.rtl(cell), cell)]
+        assert sorted(pins) == sorted(want)
+    else:
+        assert r["ports"] == list(block.get(cell).spec()["pins"])
+        assert pins == want
+
+
+def test_a_logic_symbol_off_its_verilog_module_is_caught(tmp_path, monkeypatch):
+    """kuwen_agc's symbol with two pins swapped, then with one pin renamed: each is a failed check."""
+    for f in xschem.XSCHEM_DIR.iterdir():
+        shutil.copy(f, tmp_path / f.name)
+    monkeypatch.setattr(xschem, "XSCHEM_DIR", tmp_path)
+    sym = tmp_path / "kuwen_agc.sym"
+    good = sym.read_text()
+    assert xschem.check("kuwen_agc")["ok"]
+    swapped = good.replace("{name=lvl_hi ", "{name=@@ ").replace("{name=lvl_lo ", "{name=lvl_hi ") \
+        .replace("{name=@@ ", "{name=lvl_lo ")
+    assert swapped != good
+    sym.write_text(swapped)
+    r = xschem.check("kuwen_agc")
+    assert not r["match"] and not r["ok"], r
+    sym.write_text(good.replace("{name=wake_thr ", "{name=wake_th "))
+    assert not xschem.check("kuwen_agc")["ok"]
 
 
 def test_a_changed_schematic_is_caught(tmp_path, monkeypatch):

@@ -3,7 +3,8 @@ conditions (CACE{corner}, CACE{temperature}, CACE{vdd}) and the netlist under te
 (CACE{DUT_path}, schematic or extracted). Drawn by kuwen/cace_export.py (`make cace`) into
 cace/templates/kuwen_amp/.
 
-Each is the circuit of one of benches.py's decks (`ac`; the slew copy of `step`), same values (VCM, IBIAS, the 20 pF hold capacitor of
+Each is the circuit of one of benches.py's decks (`ac`; the slew copy of `step`), same values (VCM,
+IBIAS, CMFULL high as benches.dut ties it for the op-amp's own rows, the 20 pF hold capacitor of
 16 kit MiM squares with its bottom-plate capacitance, the 1 Gohm / 1 F DC servo, 10 points a decade
 from 0.1 Hz), with ngspice `meas` doing what benches.measure_ac does in Python; each writes its
 figures in SI units (CACE converts them to the spec's units) to the file CACE reads.
@@ -21,13 +22,14 @@ HELD_TO = {"slew_up": "slew_rate", "slew_down": "slew_rate"}
 
 
 def _dut(t, inp, inn, out, vdd_ac=0, vss_ac=0):
-    """One DUT copy as benches.dut draws it: own supplies, IBIAS source, 20 pF MiM load."""
+    """One DUT copy as benches.dut draws it: own supplies, IBIAS source, 20 pF MiM load, and CMFULL
+    on its VDD (all nine Cm squares: the op-amp alone, whose rows these templates measure)."""
     side = bench.CL_SIDE
     return [
         ("vsource.sym", {"name": f"Vdd_{t}", "value": f"dc CACE{{vdd}} ac {vdd_ac}"}, [f"vdd_{t}", "0"]),
         ("vsource.sym", {"name": f"Vss_{t}", "value": f"dc 0 ac {vss_ac}"}, [f"vss_{t}", "0"]),
         ("isource.sym", {"name": f"Ib_{t}", "value": f"dc {design.DEFAULT.ibias:g}"}, [f"vdd_{t}", f"ib_{t}"]),
-        ("kuwen_amp.sym", {"name": f"x_{t}"}, [f"vdd_{t}", f"vss_{t}", inp, inn, out, f"ib_{t}"]),
+        ("kuwen_amp.sym", {"name": f"x_{t}"}, [f"vdd_{t}", f"vss_{t}", inp, inn, out, f"ib_{t}", f"vdd_{t}"]),
         ("sky130_fd_pr/cap_mim_m3_1.sym", {"name": f"CL_{t}", "model": "cap_mim_m3_1", "W": side, "L": side,
                                             "MF": bench.CL_UNITS, "spiceprefix": "X"}, [out, f"cb_{t}"]),
         ("vsource.sym", {"name": f"Vcb_{t}", "value": "dc 0"}, [f"cb_{t}", "0"]),

@@ -36,8 +36,13 @@ def main(argv=None):
         for f in xschem.generate(n):
             print(f"wrote {f}")
         r = xschem.check(n)
-        print(f"{n}: xschem netlist vs Hdl21: netgen {'match' if r['match'] else 'NO MATCH'}, "
-              f"{r['devices']} devices, device diff {r['device_diff'] or 'none'}, ports {r['ports']}")
+        print(f"{n}: " + (f"symbol vs Verilog module {xschem.rtl(n).name}: {'match' if r['match'] else 'NO MATCH'}"
+                          if xschem.rtl(n) else
+                          f"xschem netlist vs Hdl21: netgen {'match' if r['match'] else 'NO MATCH'}, "
+                          f"{r['devices']} devices, device diff {r['device_diff'] or 'none'}") + f", ports {r['ports']}")
+        if r.get("spec_order") is False:
+            print(f"{n}: NOTE the spec lists its pins in another order than the Verilog module "
+                  f"({', '.join(r['ports'])}); the symbol follows the module")
         bad += not r["ok"]
         print(f"wrote {xschem.render_png(n, REPORTS / f'{n}_symbol.png')}")
         if n in lef.cells():

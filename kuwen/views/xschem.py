@@ -249,13 +249,44 @@ def block_pins(cell: str) -> dict:
         return None
 
 
+def rtl(cell: str) -> Path | None:
+    """The Verilog source of a logic block (blocks/<cell>/rtl/<cell>.v, its module `cell`): a block
+    made of Verilog has a symbol and no transistor schematic (its SPICE netlist is the
+    co-simulation bench's, not a subcircuit of its own name)."""
+    f = registry.get(cell).folder / "rtl" / f"{cell}.v"
+    return f if f.is_file() and re.search(rf"^\s*module\s+{cell}\b", f.read_text(), re.M) else None
+
+
+def verilog_ports(path: Path, module: str) -> list:
+    """[(name, direction)] of an ANSI-style Verilog module header, in order."""
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    m = re.search(rf"\bmodule\s+{module}\b\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\((.*?)\);", text, re.S)
+    if not m:
+        raise ValueError(f"{path}: no module {module}")
+    out, direction = [], None
+    for part in m.group(1).split(","):
+        d = re.match(r"\s*(input|output|inout)\b", part)
+        direction = d.group(1) if d else direction
+        name = re.findall(r"(\w+)\s*$", part.strip())
+        out.append((name[0], direction))
+    return out
+
+
 def generate(cell: str) -> list:
     """Symbol and schematic of `cell` (a block) and of every subcircuit its netlist holds that is
-    not another block's; returns the files written."""
+    not another block's; a logic block (`rtl`): its symbol only. Returns the files written."""
     b = registry.get(cell)
+    pins = b.spec()["pins"]
+    if rtl(cell):
+        # pins in the Verilog module's order (what an instance of the module binds by position),
+        # each with the spec's type and description
+        order = [n for n, _ in verilog_ports(rtl(cell), cell)]
+        if sorted(order) != sorted(pins):
+            raise ValueError(f"{cell}: spec pins {list(pins)} differ from the Verilog module's {order}")
+        return [write_atomic(XSCHEM_DIR / "xschemrc", RC),
+                write_atomic(XSCHEM_DIR / f"{cell}.sym", symbol(cell, {n: pins[n] for n in order}))]
     subs = spice.parse(Path(b.netlist()).read_text())
     blocks = set(registry.names())
-    pins = b.spec()["pins"]
     if list(pins) != subs[cell].ports:
         raise ValueError(f"{cell}: spec pins {list(pins)} differ from the netlist's {subs[cell].ports}")
     written = [write_atomic(XSCHEM_DIR / "xschemrc", RC)]
@@ -306,6 +337,8 @@ def check(cell: str) -> dict:
     (connections, pins, sizes) and a device-by-device count of model and sizes."""
     from kuwen.layout import lvs
     b = registry.get(cell)
+    if rtl(cell):
+        return check_rtl(cell)
     hdl = Path(b.netlist())
     xs = netlist_schematic(cell)
     wd = WORK / f"{cell}_netgen"
@@ -318,6 +351,20 @@ def check(cell: str) -> dict:
     res.update(xschem_netlist=str(xs), device_diff=diff, devices=sum(h.values()), ports=xs_ports,
                ok=res["match"] and not diff and xs_ports == spec_ports)
     return res
+
+
+def check_rtl(cell: str) -> dict:
+    """A logic block's symbol against its Verilog module: the module's port names, directions and
+    order, and the spec's pins with their directions (no devices to compare). `spec_order` says
+    whether the spec lists its pins in the module's order."""
+    want = verilog_ports(rtl(cell), cell)
+    dirs = {"in": "input", "out": "output", "inout": "inout"}
+    got = [(n, dirs[d]) for n, d, _ in symbol_pins((XSCHEM_DIR / f"{cell}.sym").read_text())]
+    spec = [(n, d) for n, (_, d, _) in registry.get(cell).spec()["pins"].items()]
+    match = got == want
+    report = "symbol pins = Verilog ports" if match else f"symbol {got}\nVerilog {want}"
+    return {"match": match, "report": report, "device_diff": [], "devices": 0, "ports": [n for n, _ in got],
+            "spec_order": spec == want, "ok": match and sorted(spec) == sorted(want)}
 
 
 def render_png(cell: str, out: Path) -> Path:

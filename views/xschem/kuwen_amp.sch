@@ -10,6 +10,7 @@ C {ipin.sym} -200 80 0 0 {name=p2 lab=INP}
 C {ipin.sym} -200 120 0 0 {name=p3 lab=INN}
 C {opin.sym} -200 160 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -200 200 0 0 {name=p5 lab=IBIAS}
+C {ipin.sym} -200 240 0 0 {name=p6 lab=CMFULL}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB0 W=0.68 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l0_D lab=IBIAS}
 C {lab_pin.sym} 180 0 0 0 {name=l0_G lab=IBIAS}
@@ -85,30 +86,50 @@ C {lab_pin.sym} 2140 210 0 1 {name=l14_D lab=OUT}
 C {lab_pin.sym} 2100 240 0 0 {name=l14_G lab=n1}
 C {lab_pin.sym} 2140 270 0 1 {name=l14_S lab=VSS}
 C {lab_pin.sym} 2140 240 0 1 {name=l14_B lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 240 0 0 {name=CM0 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 240 0 0 {name=CM0 W=21.99 L=21.99 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 210 0 0 {name=l15_c0 lab=n1}
 C {lab_pin.sym} 2440 270 0 0 {name=l15_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CM1 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 450 0 0 {name=l16_c0 lab=n1}
+C {lab_pin.sym} 200 450 0 0 {name=l16_c0 lab=n1s}
 C {lab_pin.sym} 200 510 0 0 {name=l16_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 480 0 0 {name=CM2 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 520 450 0 0 {name=l17_c0 lab=n1}
+C {lab_pin.sym} 520 450 0 0 {name=l17_c0 lab=n1s}
 C {lab_pin.sym} 520 510 0 0 {name=l17_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 480 0 0 {name=CM3 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 840 450 0 0 {name=l18_c0 lab=n1}
+C {lab_pin.sym} 840 450 0 0 {name=l18_c0 lab=n1s}
 C {lab_pin.sym} 840 510 0 0 {name=l18_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 480 0 0 {name=CM4 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1160 450 0 0 {name=l19_c0 lab=n1}
+C {lab_pin.sym} 1160 450 0 0 {name=l19_c0 lab=n1s}
 C {lab_pin.sym} 1160 510 0 0 {name=l19_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 480 0 0 {name=CM5 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1480 450 0 0 {name=l20_c0 lab=n1}
+C {lab_pin.sym} 1480 450 0 0 {name=l20_c0 lab=n1s}
 C {lab_pin.sym} 1480 510 0 0 {name=l20_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 480 0 0 {name=CM6 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1800 450 0 0 {name=l21_c0 lab=n1}
+C {lab_pin.sym} 1800 450 0 0 {name=l21_c0 lab=n1s}
 C {lab_pin.sym} 1800 510 0 0 {name=l21_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 480 0 0 {name=CM7 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 0 {name=l22_c0 lab=n1}
+C {lab_pin.sym} 2120 450 0 0 {name=l22_c0 lab=n1s}
 C {lab_pin.sym} 2120 510 0 0 {name=l22_c1 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 480 0 0 {name=CM8 W=26.72 L=26.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2440 450 0 0 {name=l23_c0 lab=n1}
+C {lab_pin.sym} 2440 450 0 0 {name=l23_c0 lab=n1s}
 C {lab_pin.sym} 2440 510 0 0 {name=l23_c1 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MCIN W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 690 0 1 {name=l24_D lab=cmfb}
+C {lab_pin.sym} 180 720 0 0 {name=l24_G lab=CMFULL}
+C {lab_pin.sym} 220 750 0 1 {name=l24_S lab=VSS}
+C {lab_pin.sym} 220 720 0 1 {name=l24_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=MCIP W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 750 0 1 {name=l25_D lab=cmfb}
+C {lab_pin.sym} 500 720 0 0 {name=l25_G lab=CMFULL}
+C {lab_pin.sym} 540 690 0 1 {name=l25_S lab=VDD}
+C {lab_pin.sym} 540 720 0 1 {name=l25_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 840 720 0 0 {name=MCSN W=2 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 690 0 1 {name=l26_D lab=n1s}
+C {lab_pin.sym} 820 720 0 0 {name=l26_G lab=CMFULL}
+C {lab_pin.sym} 860 750 0 1 {name=l26_S lab=n1}
+C {lab_pin.sym} 860 720 0 1 {name=l26_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 720 0 0 {name=MCSP W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 750 0 1 {name=l27_D lab=n1s}
+C {lab_pin.sym} 1140 720 0 0 {name=l27_G lab=cmfb}
+C {lab_pin.sym} 1180 690 0 1 {name=l27_S lab=n1}
+C {lab_pin.sym} 1180 720 0 1 {name=l27_B lab=VDD}

@@ -23,12 +23,13 @@ C {isource.sym} 520 240 0 0 {name=Ib_ol value="dc 5e-07"}
 C {lab_pin.sym} 520 210 0 0 {name=l5_p lab=vdd_ol}
 C {lab_pin.sym} 520 270 0 0 {name=l5_m lab=ib_ol}
 C {kuwen_amp.sym} 840 240 0 0 {name=x_ol}
-C {lab_pin.sym} 840 180 0 0 {name=l6_VDD lab=vdd_ol}
+C {lab_pin.sym} 840 160 0 0 {name=l6_VDD lab=vdd_ol}
 C {lab_pin.sym} 840 300 0 0 {name=l6_VSS lab=vss_ol}
-C {lab_pin.sym} 680 220 0 0 {name=l6_INP lab=inp_ol}
-C {lab_pin.sym} 680 240 0 0 {name=l6_INN lab=inn_ol}
-C {lab_pin.sym} 1000 220 0 1 {name=l6_OUT lab=out_ol}
-C {lab_pin.sym} 680 260 0 0 {name=l6_IBIAS lab=ib_ol}
+C {lab_pin.sym} 660 200 0 0 {name=l6_INP lab=inp_ol}
+C {lab_pin.sym} 660 220 0 0 {name=l6_INN lab=inn_ol}
+C {lab_pin.sym} 1020 200 0 1 {name=l6_OUT lab=out_ol}
+C {lab_pin.sym} 660 240 0 0 {name=l6_IBIAS lab=ib_ol}
+C {lab_pin.sym} 660 260 0 0 {name=l6_CMFULL lab=vdd_ol}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 240 0 0 {name=CL_ol model=cap_mim_m3_1 W=24.85 L=24.85 MF=16 spiceprefix=X}
 C {lab_pin.sym} 1160 210 0 0 {name=l7_c0 lab=out_ol}
 C {lab_pin.sym} 1160 270 0 0 {name=l7_c1 lab=cb_ol}

@@ -17,12 +17,13 @@ C {isource.sym} 1160 0 0 0 {name=Ib_pp value="dc 5e-07"}
 C {lab_pin.sym} 1160 -30 0 0 {name=l3_p lab=vdd_pp}
 C {lab_pin.sym} 1160 30 0 0 {name=l3_m lab=ib_pp}
 C {kuwen_amp.sym} 200 240 0 0 {name=x_pp}
-C {lab_pin.sym} 200 180 0 0 {name=l4_VDD lab=vdd_pp}
+C {lab_pin.sym} 200 160 0 0 {name=l4_VDD lab=vdd_pp}
 C {lab_pin.sym} 200 300 0 0 {name=l4_VSS lab=vss_pp}
-C {lab_pin.sym} 40 220 0 0 {name=l4_INP lab=inp_pp}
-C {lab_pin.sym} 40 240 0 0 {name=l4_INN lab=out_pp}
-C {lab_pin.sym} 360 220 0 1 {name=l4_OUT lab=out_pp}
-C {lab_pin.sym} 40 260 0 0 {name=l4_IBIAS lab=ib_pp}
+C {lab_pin.sym} 20 200 0 0 {name=l4_INP lab=inp_pp}
+C {lab_pin.sym} 20 220 0 0 {name=l4_INN lab=out_pp}
+C {lab_pin.sym} 380 200 0 1 {name=l4_OUT lab=out_pp}
+C {lab_pin.sym} 20 240 0 0 {name=l4_IBIAS lab=ib_pp}
+C {lab_pin.sym} 20 260 0 0 {name=l4_CMFULL lab=vdd_pp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 240 0 0 {name=CL_pp model=cap_mim_m3_1 W=24.85 L=24.85 MF=16 spiceprefix=X}
 C {lab_pin.sym} 520 210 0 0 {name=l5_c0 lab=out_pp}
 C {lab_pin.sym} 520 270 0 0 {name=l5_c1 lab=cb_pp}
@@ -45,12 +46,13 @@ C {isource.sym} 1160 480 0 0 {name=Ib_pm value="dc 5e-07"}
 C {lab_pin.sym} 1160 450 0 0 {name=l11_p lab=vdd_pm}
 C {lab_pin.sym} 1160 510 0 0 {name=l11_m lab=ib_pm}
 C {kuwen_amp.sym} 200 720 0 0 {name=x_pm}
-C {lab_pin.sym} 200 660 0 0 {name=l12_VDD lab=vdd_pm}
+C {lab_pin.sym} 200 640 0 0 {name=l12_VDD lab=vdd_pm}
 C {lab_pin.sym} 200 780 0 0 {name=l12_VSS lab=vss_pm}
-C {lab_pin.sym} 40 700 0 0 {name=l12_INP lab=inp_pm}
-C {lab_pin.sym} 40 720 0 0 {name=l12_INN lab=out_pm}
-C {lab_pin.sym} 360 700 0 1 {name=l12_OUT lab=out_pm}
-C {lab_pin.sym} 40 740 0 0 {name=l12_IBIAS lab=ib_pm}
+C {lab_pin.sym} 20 680 0 0 {name=l12_INP lab=inp_pm}
+C {lab_pin.sym} 20 700 0 0 {name=l12_INN lab=out_pm}
+C {lab_pin.sym} 380 680 0 1 {name=l12_OUT lab=out_pm}
+C {lab_pin.sym} 20 720 0 0 {name=l12_IBIAS lab=ib_pm}
+C {lab_pin.sym} 20 740 0 0 {name=l12_CMFULL lab=vdd_pm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=CL_pm model=cap_mim_m3_1 W=24.85 L=24.85 MF=16 spiceprefix=X}
 C {lab_pin.sym} 520 690 0 0 {name=l13_c0 lab=out_pm}
 C {lab_pin.sym} 520 750 0 0 {name=l13_c1 lab=cb_pm}

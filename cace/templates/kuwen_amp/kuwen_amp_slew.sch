@@ -17,12 +17,13 @@ C {isource.sym} 1160 0 0 0 {name=Ib_sr value="dc 5e-07"}
 C {lab_pin.sym} 1160 -30 0 0 {name=l3_p lab=vdd_sr}
 C {lab_pin.sym} 1160 30 0 0 {name=l3_m lab=ib_sr}
 C {kuwen_amp.sym} 200 240 0 0 {name=x_sr}
-C {lab_pin.sym} 200 180 0 0 {name=l4_VDD lab=vdd_sr}
+C {lab_pin.sym} 200 160 0 0 {name=l4_VDD lab=vdd_sr}
 C {lab_pin.sym} 200 300 0 0 {name=l4_VSS lab=vss_sr}
-C {lab_pin.sym} 40 220 0 0 {name=l4_INP lab=inp_sr}
-C {lab_pin.sym} 40 240 0 0 {name=l4_INN lab=out_sr}
-C {lab_pin.sym} 360 220 0 1 {name=l4_OUT lab=out_sr}
-C {lab_pin.sym} 40 260 0 0 {name=l4_IBIAS lab=ib_sr}
+C {lab_pin.sym} 20 200 0 0 {name=l4_INP lab=inp_sr}
+C {lab_pin.sym} 20 220 0 0 {name=l4_INN lab=out_sr}
+C {lab_pin.sym} 380 200 0 1 {name=l4_OUT lab=out_sr}
+C {lab_pin.sym} 20 240 0 0 {name=l4_IBIAS lab=ib_sr}
+C {lab_pin.sym} 20 260 0 0 {name=l4_CMFULL lab=vdd_sr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 240 0 0 {name=CL_sr model=cap_mim_m3_1 W=24.85 L=24.85 MF=16 spiceprefix=X}
 C {lab_pin.sym} 520 210 0 0 {name=l5_c0 lab=out_sr}
 C {lab_pin.sym} 520 270 0 0 {name=l5_c1 lab=cb_sr}
