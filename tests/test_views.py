@@ -131,14 +131,16 @@ def _extracted_records():
 def test_amp_model_fitted_from_the_records_matches_the_extracted_amplifier(tmp_path, monkeypatch):
     """The fit run as `make views` runs it, into a folder of its own, at tt (and at the extracted
     case of least phase margin when make postlayout's records are on disk): every fitted figure
-    within 10 % on the same benches; then the THD transient on both, one run, and the speed-up."""
+    within 10 % on the same benches, with pin CMFULL high (the op-amp's own rows) and low (the gain
+    stage's loop: its crossover and margin, and the settling at the codes); then the THD transient
+    on both, one run, and the speed-up."""
     src = _extracted_records()
     _, recs = amp_model.records(src)
     keys = ["tt_27"] + ([amp_model.worst_case(recs)] if amp_model.worst_case(recs) != "tt_27" else [])
     monkeypatch.setattr(amp_model, "VA", tmp_path / "kuwen_amp_va.va")
     monkeypatch.setattr(amp_model, "CARDS", tmp_path / "kuwen_amp_va.cards.spice")
     monkeypatch.setattr(amp_model, "WORK", tmp_path / "work")
-    d = amp_model.derive(src, refine_rounds=2, only=keys)
+    d = amp_model.derive(src, only=keys)
     # the committed source is this code's output: same text but for the fitted numbers
     def keep(t):
         return [l for l in t.splitlines() if "parameter real" not in l and "build/results/" not in l]
@@ -147,8 +149,10 @@ def test_amp_model_fitted_from_the_records_matches_the_extracted_amplifier(tmp_p
     cmp = amp_model.compare(keys, d["cases"])
     print(f"\nVerilog-A model against the extracted amplifier ({src}):\n" + amp_model.table(cmp))
     off = [(k, f, round(e, 2)) for k, rows in cmp.items() for f, (_, _, e) in rows.items()
-           if f in amp_model.FIGURES and abs(e) > 10]
+           if f in amp_model.HELD and abs(e) > 10]
     assert not off, off
+    # both settings of pin CMFULL are held: the op-amp alone and the gain stage's loop
+    assert {"gbw", "phase_margin", "stage_loop_crossover", "phase_margin_stage", "settling_1pct"} <= set(cmp["tt_27"])
     s = amp_model.speedup("tt_27")
     print(f"{s['bench']} bench at {s['case']}, one run: extracted {s['extracted']['wall']:.1f} s, model "
           f"{s['model']['wall']:.1f} s, speed-up {s['speedup']:.1f}x; THD extracted "

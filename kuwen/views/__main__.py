@@ -65,8 +65,10 @@ def main(argv=None):
         report += [f"## Verilog-A model against the extracted amplifier", "",
                    f"`views/veriloga/kuwen_amp_va.va` with the cards of `kuwen_amp_va.cards.spice`, fitted to "
                    f"`build/results/{d['source']}.json`; the same benches (ac, swing, step, short form) on both. "
-                   f"Least phase margin among the extracted cases: {worst}. Fitted figures must agree within 10 %; "
-                   f"the others show how far the model carries beyond its fit.", "", amp_model.table(cmp), "",
+                   f"Least phase margin among the extracted cases: {worst}. Pin CMFULL high (the op-amp alone) for the "
+                   f"unity-gain rows, low (one Cm square) for the stage loop and the settling at the codes. Fitted "
+                   f"figures and the settling must agree within 10 %; the others show how far the model carries "
+                   f"beyond its fit.", "", amp_model.table(cmp), "",
                    "Long transients, one run of both decks each (wall time of each deck):", "",
                    "| bench | case | extracted (s) | model (s) | speed-up | bench figure: extracted / model |",
                    "|---|---|---|---|---|---|"]
@@ -79,7 +81,7 @@ def main(argv=None):
                    "time includes loading the kit's model library for the bench's MiM load.", ""]
         print("\n".join(report))
         off = [(k, f) for k, rows in cmp.items() for f, (_, _, e) in rows.items()
-               if f in amp_model.FIGURES and abs(e) > 10]
+               if f in amp_model.HELD and abs(e) > 10]
         if off:
             print(f"model off by more than 10 %: {off}")
         bad += bool(off)

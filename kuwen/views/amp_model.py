@@ -3,15 +3,23 @@
 Source of every parameter: the sign-off engine's results of the extracted amplifier
 (build/results/rcx_kuwen_amp_ci.json written by `make postlayout`, or the CI's tt run
 rcx_ci_kuwen_amp_tt.json), per case: supply current, open-loop gain, GBW and phase margin into the
-20 pF load, slew up and down, output swing ends, input noise at 10 kHz. The fit:
+20 pF load, slew up and down, output swing ends, input noise at 10 kHz (all with pin CMFULL high,
+the op-amp alone with its full Miller capacitor), and with CMFULL low (one Cm square, the loop
+inside kuwen_pga): the stage loop's crossover and the settling at the gain codes. The fit:
 
 1. closed form: two-stage Miller model (views/veriloga/kuwen_amp_va.va) whose open-loop response
    into CL = the spec's load is solved for gm1, gm2 and R1 so that its DC gain, unity-gain
    frequency and phase there are the records' (least squares on the exact transfer function);
-   i1_up/dn = slew x Cm; the swing edges from the swing ends; iq = supply current - IBIAS.
+   i1_up/dn = slew x Cm; the swing edges from the swing ends; iq = supply current - IBIAS;
+   cm_lo, the Miller capacitance CMFULL low selects, from the stage loop's crossover against the
+   unity-gain GBW (crossover = beta gm1 / 2 pi cm_lo, beta = Cf / (Cf + bank) of the bench).
 2. then the same benches as the cell's (ac, swing, step of blocks/kuwen_amp/benches.py) run on the
    compiled model, and each figure's own parameter is corrected by the ratio of record to model
-   (GBW -> gm1, phase margin -> gm2, gain -> R1, slew -> i1, swing -> edges), twice.
+   (GBW -> gm1, phase margin -> gm2, gain -> R1, slew -> i1, swing -> edges, stage loop
+   crossover -> cm_lo, stage loop phase margin -> c1: with Cm small against node x's capacitance
+   the output pole moves down), four times. The settling at the codes is not fitted: it follows
+   from the stage loop's crossover and margin, and is held within 10 % beside the fitted figures.
+   cin stays 0: the benches cannot tell the feedback factor it lowers from cm_lo.
 
 When the amplifier changes (its Cm, its sizes), `make postlayout` and `make views` move the model
 with it: nothing here holds a figure of the amplifier.
@@ -44,10 +52,13 @@ A2 = 100.0          # second-stage gain gm2 * ro
 V_S = 0.03          # V, width of the output's gain roll-off at each rail
 # figures the model is fitted to and compared on, with the parameter each one moves
 FIGURES = ("supply_current", "open_loop_gain", "gbw", "phase_margin", "slew_up", "slew_down",
-           "output_swing_low", "output_swing_high", "input_noise_10k", "input_noise_band", "settling_1pct")
+           "output_swing_low", "output_swing_high", "input_noise_10k", "input_noise_band",
+           "stage_loop_crossover", "phase_margin_stage")
 # figures the model is not fitted to, printed beside (how far the model carries beyond its fit)
-UNFITTED = ("loop_gain_pm",)
-PARAM_ORDER = ("ib_nom", "vb_nom", "iq", "gm1", "r1", "c1", "cm", "gm2", "ro", "i1_up", "i1_dn",
+UNFITTED = ("loop_gain_pm", "settling_1pct")
+# figures held within 10 % of the records: the fitted ones and the settling that follows from them
+HELD = FIGURES + ("settling_1pct",)
+PARAM_ORDER = ("ib_nom", "vb_nom", "iq", "gm1", "r1", "c1", "cm", "cm_lo", "gm2", "ro", "i1_up", "i1_dn",
                "v_lo", "dv_hi", "v_s", "vn_w", "fc_n", "cin")
 
 # ------------------------------------------------------------------------- records
@@ -110,7 +121,9 @@ def fit(fig: dict, cl: float, ibias: float, vdd: float) -> dict:
     sol = least_squares(err, np.log([gm1, gm2, r1]), x_scale=1.0)
     p = params(sol.x)
     vs = V_S
-    p.update(ib_nom=ibias, vb_nom=0.6, iq=(fig["supply_current"] * 1e-6 - ibias),
+    from blocks.kuwen_amp import benches as amp_benches
+    beta = amp_benches.CF_UNITS / (amp_benches.CF_UNITS + amp_benches.BANK_UNITS)
+    p.update(cm_lo=CM * beta * fig["gbw"] / fig["stage_loop_crossover"], ib_nom=ibias, vb_nom=0.6, iq=(fig["supply_current"] * 1e-6 - ibias),
              i1_up=fig["slew_up"] * 1e6 * CM, i1_dn=fig["slew_down"] * 1e6 * CM,
              v_lo=fig["output_swing_low"] + vs * math.log(9),
              dv_hi=vdd - (fig["output_swing_high"] - vs * math.log(9)), v_s=vs,
@@ -127,15 +140,16 @@ def flicker(vn_10k, v_band):
     return {"vn_w": math.sqrt(a), "fc_n": b / a}
 
 # ------------------------------------------------------------------------- files
-PINS = "VDD VSS INP INN OUT IBIAS"
+PINS = "VDD VSS INP INN OUT IBIAS CMFULL"
 DOC = {"ib_nom": "A, bias current the records were measured at", "vb_nom": "V, IBIAS pin at ib_nom",
        "iq": "A, supply current without IBIAS", "gm1": "S, first-stage transconductance",
-       "r1": "ohm, first-stage output resistance", "c1": "F, node x to VSS", "cm": "F, Miller capacitance (scale)",
+       "r1": "ohm, first-stage output resistance", "c1": "F, node x to VSS", "cm": "F, Miller capacitance, CMFULL high (scale)",
+       "cm_lo": "F, Miller capacitance, CMFULL low",
        "gm2": "S, output transconductance", "ro": "ohm, output resistance",
        "i1_up": "A, first-stage current limit, output rising", "i1_dn": "A, same, output falling",
        "v_lo": "V, low output edge (gain halved)", "dv_hi": "V, high output edge below VDD (gain halved)",
        "v_s": "V, width of the edges", "vn_w": "V/rtHz, input-referred white noise",
-       "fc_n": "Hz, 1/f noise corner", "cin": "F, each input to VSS"}
+       "fc_n": "Hz, 1/f noise corner", "cin": "F, each input to VSS (0 in the fit: folded into cm_lo)"}
 
 def write_sources(fits: dict, typical: str, source: str) -> list:
     """The Verilog-A source (defaults: the typical case's fit) and one model card per case."""
@@ -173,9 +187,6 @@ MOVES = {"gbw": ("gm1", 1.0), "open_loop_gain": ("r1", None), "slew_up": ("i1_up
 
 def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
     """Correct each parameter by its figure's ratio of record to model, on the model's own benches."""
-    from blocks.kuwen_amp import benches as amp_benches
-    # the step bench's slowest loop: the top code of the 5-bit bank, input and feedback capacitors
-    c_loop = (2 ** 5 - 1 + amp_benches.CF_UNITS) * amp_benches.PGA_CU
     tmp_cards = WORK / "refine.cards.spice"
     osdi = compile_osdi()
     for _ in range(rounds):
@@ -185,6 +196,8 @@ def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
         for key, p in fits.items():
             got, want = runs[key], cases[key]
             p["gm1"] *= want["gbw"] / got["gbw"]
+            # CMFULL low: the stage loop's crossover is beta gm1 / 2 pi cm_lo
+            p["cm_lo"] *= (got["stage_loop_crossover"] / want["stage_loop_crossover"]) * (want["gbw"] / got["gbw"])
             p["r1"] *= 10 ** ((want["open_loop_gain"] - got["open_loop_gain"]) / 20)
             p["i1_up"] *= want["slew_up"] / got["slew_up"]
             p["i1_dn"] *= want["slew_down"] / got["slew_down"]
@@ -192,15 +205,16 @@ def refine(fits: dict, cases: dict, rounds: int = 2) -> dict:
             # phase margin: the output pole gm2/CL against the crossover; 1 deg ~ a few % of gm2
             p["gm2"] *= math.exp((want["phase_margin"] - got["phase_margin"]) / 30.0)
             p["ro"] = A2 / p["gm2"]
+            # CMFULL low: with Cm no longer large against node x's own capacitance the output pole
+            # falls to about gm2/CL x cm_lo / (cm_lo + c1): c1 sets the stage loop's phase margin
+            p["c1"] *= math.exp((got["phase_margin_stage"] - want["phase_margin_stage"]) / 20.0)
             p["vn_w"] *= want["input_noise_10k"] / got["input_noise_10k"]
             p["fc_n"] *= (want["input_noise_band"] / got["input_noise_band"]) ** 2
-            # settling of the capacitive loops: 1/beta = (C_loop + cin) / Cf, the top code's loop
-            p["cin"] = max(0.0, (c_loop + p["cin"]) * want["settling_1pct"] / got["settling_1pct"] - c_loop)
             p["v_lo"] += want["output_swing_low"] - got["output_swing_low"]
             p["dv_hi"] -= want["output_swing_high"] - got["output_swing_high"]
     return fits
 
-def derive(source: str | None = None, refine_rounds: int = 2, only: list | None = None) -> dict:
+def derive(source: str | None = None, refine_rounds: int = 4, only: list | None = None) -> dict:
     """Fit every extracted case on disk (or `only` those), write the sources; {case: params}."""
     src, cases = records(source)
     if only:
@@ -233,7 +247,7 @@ def table(cmp: dict) -> str:
     L = ["| case | figure | extracted | model | model - extracted | fitted |", "|---|---|---|---|---|---|"]
     for key, rows in cmp.items():
         for f, (x, m, e) in rows.items():
-            L.append(f"| {key} | {f} | {x:.4g} | {m:.4g} | {e:+.1f} % | {'yes' if f in FIGURES else 'no'} |")
+            L.append(f"| {key} | {f} | {x:.4g} | {m:.4g} | {e:+.1f} % | {'yes' if f in FIGURES else ('no, held' if f in HELD else 'no')} |")
     return "\n".join(L)
 
 def speedup(key: str = "tt_27", bench: str = "thd", extracted: Path | None = None) -> dict:

@@ -6,14 +6,19 @@ rcx_kuwen_pga_ci.json from `make postlayout`, the CI's rcx_ci_kuwen_pga_tt.json;
 schematic's from `make check` or `make sim`), per case: gain per code at 1 kHz, the band's corners,
 output DC level, supply current; the output's swing ends are the extracted amplifier's (the stage's
 output is the amplifier's, kuwen.views.amp_model's records). The fit, all in closed form:
-g_unit = least squares of the linear gain over n; f_hp = the highest high-pass corner of the codes;
-gbw_eff from the lowest low-pass corner (the top code's, f_lp = gbw_eff * 2 / (n + 2)).
+gain = g_unit n + g_off (g_off: a fixed coupling of VIN into the summing node, the bank's wiring,
+at every code), least squares of the relative gain error over the codes; f_hp = the highest high-pass corner of the codes;
+f_lp = the lowest low-pass corner of the codes. The stage keeps every unit of its 6-bit bank on the
+summing node at every code (the deselected plates on VCM), so its feedback factor, and with it the
+closed loop's low-pass corner, is the same at every code: one f_lp for all.
 
 The check (`compare`) runs the gain stage's own ac bench (blocks/kuwen_pga/benches.py) on the
 model and prints the figures beside the records.
 """
 import json
 import re
+
+import numpy as np
 from pathlib import Path
 
 from kuwen import BUILD, ROOT, block as registry, cases as cs
@@ -29,10 +34,11 @@ WORK = BUILD / "views" / "veriloga"
 SOURCES = ("rcx_kuwen_pga_ci", "rcx_ci_kuwen_pga_tt", "schematic_kuwen_pga_ci", "schematic_kuwen_pga_tt")
 FIGURES = ("gain_error", "hp_corner", "lp_corner", "output_dc", "supply_current")
 R_OUT = 1e3          # ohm: the model's output resistance (a behavioural output, not a fitted figure)
-PINS = "VDD VSS VIN OUT G0 G1 G2 G3 G4"
-PARAM_ORDER = ("g_unit", "f_hp", "gbw_eff", "cp_units", "vout_dc", "v_lo", "dv_hi", "iq", "r_out")
-DOC = {"g_unit": "gain per code step (n/2 nominally: 0.5)", "f_hp": "Hz, high-pass corner",
-       "gbw_eff": "Hz, closed-loop low-pass corner x (n + 2) / 2", "cp_units": "summing-node parasitic, in Cu",
+PINS = "VDD VSS VIN OUT G0 G1 G2 G3 G4 G5"
+PARAM_ORDER = ("g_unit", "g_off", "f_hp", "f_lp", "vout_dc", "v_lo", "dv_hi", "iq", "r_out")
+DOC = {"g_unit": "gain per code step (n/2 nominally: 0.5)", "g_off": "gain at every code from VIN's fixed coupling",
+       "f_hp": "Hz, high-pass corner",
+       "f_lp": "Hz, closed-loop low-pass corner (every code)",
        "vout_dc": "V, output DC level", "v_lo": "V, low swing end", "dv_hi": "V, high swing end below VDD",
        "iq": "A, supply current", "r_out": "ohm, output resistance"}
 
@@ -51,10 +57,10 @@ def records(source=None):
 
 def fit(fig: dict, swing: dict, vdd: float) -> dict:
     g = {int(n): 10 ** (v / 20) for n, v in fig["gain_by_code"].items()}
-    g_unit = sum(n * a for n, a in g.items()) / sum(n * n for n in g)
-    top = max(g)
-    return {"g_unit": g_unit, "f_hp": fig["hp_corner"], "gbw_eff": fig["lp_corner"] * 1e3 * (top + 2) / 2,
-            "cp_units": 0.0, "vout_dc": fig["output_dc"], "v_lo": swing["output_swing_low"],
+    # (g_unit n + g_off) / g_n = 1 at every code, least squares: each code's error in relative terms
+    a = np.array([[n / v, 1 / v] for n, v in g.items()])
+    (g_unit, g_off), *_ = np.linalg.lstsq(a, np.ones(len(g)), rcond=None)
+    return {"g_unit": float(g_unit), "g_off": float(g_off), "f_hp": fig["hp_corner"], "f_lp": fig["lp_corner"] * 1e3, "vout_dc": fig["output_dc"], "v_lo": swing["output_swing_low"],
             "dv_hi": vdd - swing["output_swing_high"], "iq": fig["supply_current"] * 1e-6, "r_out": R_OUT}
 
 
