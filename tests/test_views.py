@@ -102,7 +102,7 @@ def test_lef_is_current_and_matches_the_layout(cell, tmp_path, monkeypatch):
     c = lef.check(cell)
     print(f"{cell}: LEF {c['size_um'][0]:.3f} x {c['size_um'][1]:.3f} um, obstructions on {c['obs_layers']}")
     assert c["ok"], c["problems"]
-    assert set(c["pins"]) == set(block.get(cell).spec()["pins"])
+    assert set(c["pins"]) == set(lef.pins_of(cell))
     assert {"met1", "met2"} <= set(c["obs_layers"])
     # a LEF with one pin moved 5 um is caught
     moved = re.sub(r"(PIN VDD\n(?:.*\n)*?\s*RECT )(\S+)", lambda m: m.group(1) + f"{float(m.group(2)) + 5:.3f}",

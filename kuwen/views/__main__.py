@@ -32,6 +32,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     names = a.block or registry.names()
     bad = 0
+    laid_out, owner = lef.cells(), registry.layout_cells()
     for n in names:
         for f in xschem.generate(n):
             print(f"wrote {f}")
@@ -45,10 +46,10 @@ def main(argv=None):
                   f"({', '.join(r['ports'])}); the symbol follows the module")
         bad += not r["ok"]
         print(f"wrote {xschem.render_png(n, REPORTS / f'{n}_symbol.png')}")
-        if n in lef.cells():
-            print(f"wrote {lef.generate(n)}")
-            c = lef.check(n)
-            print(f"{n}: LEF {c['size_um'][0]:.3f} x {c['size_um'][1]:.3f} um, pins "
+        for cell in [c for c in laid_out if owner[c][0].name == n]:      # the block's cell and those placed alone
+            print(f"wrote {lef.generate(cell)}")
+            c = lef.check(cell)
+            print(f"{cell}: LEF {c['size_um'][0]:.3f} x {c['size_um'][1]:.3f} um, pins "
                   + ", ".join(f"{p} {v[0][0]}" if v else f"{p} -" for p, v in c["pins"].items())
                   + ("; " + "; ".join(c["problems"]) if c["problems"] else "; matches the GDS"))
             bad += not c["ok"]

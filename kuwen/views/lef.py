@@ -21,8 +21,34 @@ GRID_TOL = 2 * 0.005 + 1e-6      # um
 
 
 def cells() -> dict:
-    """Every block's own laid-out cell: {cell: layout module}."""
-    return {b.name: b.top_cell for b in registry.all_blocks() if b.top_cell is not None}
+    """Every laid-out cell placed on its own: each block's cell, and a cell the block's netlist holds
+    beside it that the block's own cell does not use (kuwen_comp's kuwen_compref, the thresholds
+    the tile places once): {cell: layout module}."""
+    from kuwen.views import spice
+    out = {}
+    for b in registry.all_blocks():
+        if b.top_cell is None:
+            continue
+        out[b.name] = b.top_cell
+        others = [m for m in b.layouts if m.CELL != b.name]
+        if not others:
+            continue
+        subs = spice.parse(Path(b.netlist()).read_text())
+        used, todo = set(), [b.name]
+        while todo:
+            for i in subs[todo.pop()].insts:
+                if i.model in subs and i.model not in used:
+                    used.add(i.model)
+                    todo.append(i.model)
+        out.update({m.CELL: m for m in others if m.CELL in subs and m.CELL not in used})
+    return out
+
+
+def pins_of(cell: str) -> list:
+    """The cell's pins: a block's spec pins, or the layout module's (its subcircuit's ports)."""
+    if cell in registry.names():
+        return list(registry.get(cell).spec()["pins"])
+    return list(registry.layout_cells()[cell][1].PINS)
 
 
 def gds_of(cell: str) -> Path:
@@ -64,7 +90,7 @@ def check(cell: str) -> dict:
     # well is a derived layer there): the outline may differ by one grid step on each side
     if abs(lw - gw) > GRID_TOL or abs(lh - gh) > GRID_TOL:
         problems.append(f"size: LEF {lw:.3f} x {lh:.3f}, GDS {gw:.3f} x {gh:.3f} um")
-    spec_pins = list(registry.get(cell).spec()["pins"])
+    spec_pins = pins_of(cell)
     for p in spec_pins:
         rects = lef["pins"].get(p, [])
         labels = gds["labels"].get(p, [])
