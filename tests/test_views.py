@@ -33,18 +33,46 @@ def fresh_xschem(tmp_path_factory):
 
 @pytest.mark.parametrize("cell", BLOCKS)
 def test_xschem_views_are_current_and_netlist_as_the_hdl21_module(cell, fresh_xschem):
-    for ext in ("sym", "sch"):
+    """A transistor block: symbol and schematic, netgen against the Hdl21 netlist. A logic block
+    (Verilog, kuwen_agc): its symbol, whose pins are the Verilog module's ports in order."""
+    logic = xschem.rtl(cell) is not None
+    for ext in ("sym",) if logic else ("sym", "sch"):
         assert (fresh_xschem / f"{cell}.{ext}").read_text() == (xschem.XSCHEM_DIR / f"{cell}.{ext}").read_text(), \
             f"views/xschem/{cell}.{ext} is stale: run `make views`"
     assert (fresh_xschem / "xschemrc").read_text() == (xschem.XSCHEM_DIR / "xschemrc").read_text()
     r = xschem.check(cell)
-    print(f"{cell}: netgen {'match' if r['match'] else 'NO MATCH'}, {r['devices']} devices, ports {r['ports']}")
-    assert r["match"] and not r["device_diff"], (r["report"], r["device_diff"])
-    assert r["ports"] == list(block.get(cell).spec()["pins"])
-    # the symbol's pins: the spec's names, directions and order
-    pins = xschem.symbol_pins((xschem.XSCHEM_DIR / f"{cell}.sym").read_text())
+    print(f"{cell}: {'symbol vs Verilog' if logic else 'netgen'} {'match' if r['match'] else 'NO MATCH'}, "
+          f"{r['devices']} devices, ports {r['ports']}")
+    assert r["ok"] and r["match"] and not r["device_diff"], (r["report"], r["device_diff"])
+    # the symbol's pins: the spec's names and directions, in the subcircuit's (the spec's) order or,
+    # for a logic block, the Verilog module's
+    pins = [(n, d) for n, d, _ in xschem.symbol_pins((xschem.XSCHEM_DIR / f"{cell}.sym").read_text())]
     dirs = {"input": "in", "output": "out", "inout": "inout"}
-    assert [(n, d) for n, d, _ in pins] == [(p, dirs[d]) for p, (_, d, _) in block.get(cell).spec()["pins"].items()]
+    want = [(p, dirs[d]) for p, (_, d, _) in block.get(cell).spec()["pins"].items()]
+    if logic:
+        assert pins == [(n, dirs[d]) for n, d in xschem.verilog_ports(xschem.rtl(cell), cell)]
+        assert sorted(pins) == sorted(want)
+    else:
+        assert r["ports"] == list(block.get(cell).spec()["pins"])
+        assert pins == want
+
+
+def test_a_logic_symbol_off_its_verilog_module_is_caught(tmp_path, monkeypatch):
+    """kuwen_agc's symbol with two pins swapped, then with one pin renamed: each is a failed check."""
+    for f in xschem.XSCHEM_DIR.iterdir():
+        shutil.copy(f, tmp_path / f.name)
+    monkeypatch.setattr(xschem, "XSCHEM_DIR", tmp_path)
+    sym = tmp_path / "kuwen_agc.sym"
+    good = sym.read_text()
+    assert xschem.check("kuwen_agc")["ok"]
+    swapped = good.replace("{name=lvl_hi ", "{name=@@ ").replace("{name=lvl_lo ", "{name=lvl_hi ") \
+        .replace("{name=@@ ", "{name=lvl_lo ")
+    assert swapped != good
+    sym.write_text(swapped)
+    r = xschem.check("kuwen_agc")
+    assert not r["match"] and not r["ok"], r
+    sym.write_text(good.replace("{name=wake_thr ", "{name=wake_th "))
+    assert not xschem.check("kuwen_agc")["ok"]
 
 
 def test_a_changed_schematic_is_caught(tmp_path, monkeypatch):
@@ -74,7 +102,7 @@ def test_lef_is_current_and_matches_the_layout(cell, tmp_path, monkeypatch):
     c = lef.check(cell)
     print(f"{cell}: LEF {c['size_um'][0]:.3f} x {c['size_um'][1]:.3f} um, obstructions on {c['obs_layers']}")
     assert c["ok"], c["problems"]
-    assert set(c["pins"]) == set(block.get(cell).spec()["pins"])
+    assert set(c["pins"]) == set(lef.pins_of(cell))
     assert {"met1", "met2"} <= set(c["obs_layers"])
     # a LEF with one pin moved 5 um is caught
     moved = re.sub(r"(PIN VDD\n(?:.*\n)*?\s*RECT )(\S+)", lambda m: m.group(1) + f"{float(m.group(2)) + 5:.3f}",
@@ -103,14 +131,16 @@ def _extracted_records():
 def test_amp_model_fitted_from_the_records_matches_the_extracted_amplifier(tmp_path, monkeypatch):
     """The fit run as `make views` runs it, into a folder of its own, at tt (and at the extracted
     case of least phase margin when make postlayout's records are on disk): every fitted figure
-    within 10 % on the same benches; then the THD transient on both, one run, and the speed-up."""
+    within 10 % on the same benches, with pin CMFULL high (the op-amp's own rows) and low (the gain
+    stage's loop: its crossover and margin, and the settling at the codes); then the THD transient
+    on both, one run, and the speed-up."""
     src = _extracted_records()
     _, recs = amp_model.records(src)
     keys = ["tt_27"] + ([amp_model.worst_case(recs)] if amp_model.worst_case(recs) != "tt_27" else [])
     monkeypatch.setattr(amp_model, "VA", tmp_path / "kuwen_amp_va.va")
     monkeypatch.setattr(amp_model, "CARDS", tmp_path / "kuwen_amp_va.cards.spice")
     monkeypatch.setattr(amp_model, "WORK", tmp_path / "work")
-    d = amp_model.derive(src, refine_rounds=2, only=keys)
+    d = amp_model.derive(src, only=keys)
     # the committed source is this code's output: same text but for the fitted numbers
     def keep(t):
         return [l for l in t.splitlines() if "parameter real" not in l and "build/results/" not in l]
@@ -119,8 +149,10 @@ def test_amp_model_fitted_from_the_records_matches_the_extracted_amplifier(tmp_p
     cmp = amp_model.compare(keys, d["cases"])
     print(f"\nVerilog-A model against the extracted amplifier ({src}):\n" + amp_model.table(cmp))
     off = [(k, f, round(e, 2)) for k, rows in cmp.items() for f, (_, _, e) in rows.items()
-           if f in amp_model.FIGURES and abs(e) > 10]
+           if f in amp_model.HELD and abs(e) > 10]
     assert not off, off
+    # both settings of pin CMFULL are held: the op-amp alone and the gain stage's loop
+    assert {"gbw", "phase_margin", "stage_loop_crossover", "phase_margin_stage", "settling_1pct"} <= set(cmp["tt_27"])
     s = amp_model.speedup("tt_27")
     print(f"{s['bench']} bench at {s['case']}, one run: extracted {s['extracted']['wall']:.1f} s, model "
           f"{s['model']['wall']:.1f} s, speed-up {s['speedup']:.1f}x; THD extracted "

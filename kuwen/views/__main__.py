@@ -32,18 +32,24 @@ def main(argv=None):
     a = ap.parse_args(argv)
     names = a.block or registry.names()
     bad = 0
+    laid_out, owner = lef.cells(), registry.layout_cells()
     for n in names:
         for f in xschem.generate(n):
             print(f"wrote {f}")
         r = xschem.check(n)
-        print(f"{n}: xschem netlist vs Hdl21: netgen {'match' if r['match'] else 'NO MATCH'}, "
-              f"{r['devices']} devices, device diff {r['device_diff'] or 'none'}, ports {r['ports']}")
+        print(f"{n}: " + (f"symbol vs Verilog module {xschem.rtl(n).name}: {'match' if r['match'] else 'NO MATCH'}"
+                          if xschem.rtl(n) else
+                          f"xschem netlist vs Hdl21: netgen {'match' if r['match'] else 'NO MATCH'}, "
+                          f"{r['devices']} devices, device diff {r['device_diff'] or 'none'}") + f", ports {r['ports']}")
+        if r.get("spec_order") is False:
+            print(f"{n}: NOTE the spec lists its pins in another order than the Verilog module "
+                  f"({', '.join(r['ports'])}); the symbol follows the module")
         bad += not r["ok"]
         print(f"wrote {xschem.render_png(n, REPORTS / f'{n}_symbol.png')}")
-        if n in lef.cells():
-            print(f"wrote {lef.generate(n)}")
-            c = lef.check(n)
-            print(f"{n}: LEF {c['size_um'][0]:.3f} x {c['size_um'][1]:.3f} um, pins "
+        for cell in [c for c in laid_out if owner[c][0].name == n]:      # the block's cell and those placed alone
+            print(f"wrote {lef.generate(cell)}")
+            c = lef.check(cell)
+            print(f"{cell}: LEF {c['size_um'][0]:.3f} x {c['size_um'][1]:.3f} um, pins "
                   + ", ".join(f"{p} {v[0][0]}" if v else f"{p} -" for p, v in c["pins"].items())
                   + ("; " + "; ".join(c["problems"]) if c["problems"] else "; matches the GDS"))
             bad += not c["ok"]
@@ -60,8 +66,10 @@ def main(argv=None):
         report += [f"## Verilog-A model against the extracted amplifier", "",
                    f"`views/veriloga/kuwen_amp_va.va` with the cards of `kuwen_amp_va.cards.spice`, fitted to "
                    f"`build/results/{d['source']}.json`; the same benches (ac, swing, step, short form) on both. "
-                   f"Least phase margin among the extracted cases: {worst}. Fitted figures must agree within 10 %; "
-                   f"the others show how far the model carries beyond its fit.", "", amp_model.table(cmp), "",
+                   f"Least phase margin among the extracted cases: {worst}. Pin CMFULL high (the op-amp alone) for the "
+                   f"unity-gain rows, low (one Cm square) for the stage loop and the settling at the codes. Fitted "
+                   f"figures and the settling must agree within 10 %; the others show how far the model carries "
+                   f"beyond its fit.", "", amp_model.table(cmp), "",
                    "Long transients, one run of both decks each (wall time of each deck):", "",
                    "| bench | case | extracted (s) | model (s) | speed-up | bench figure: extracted / model |",
                    "|---|---|---|---|---|---|"]
@@ -74,7 +82,7 @@ def main(argv=None):
                    "time includes loading the kit's model library for the bench's MiM load.", ""]
         print("\n".join(report))
         off = [(k, f) for k, rows in cmp.items() for f, (_, _, e) in rows.items()
-               if f in amp_model.FIGURES and abs(e) > 10]
+               if f in amp_model.HELD and abs(e) > 10]
         if off:
             print(f"model off by more than 10 %: {off}")
         bad += bool(off)
