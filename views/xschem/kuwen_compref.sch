@@ -46,19 +46,19 @@ C {lab_pin.sym} 2140 30 0 1 {name=l6_D lab=VTM}
 C {lab_pin.sym} 2100 0 0 0 {name=l6_G lab=om}
 C {lab_pin.sym} 2140 -30 0 1 {name=l6_S lab=VDD}
 C {lab_pin.sym} 2140 0 0 1 {name=l6_B lab=VDD}
-C {sky130_fd_pr/res_xhigh_po.sym} 2440 0 0 0 {name=RU0 W=0.35 L=95 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 2440 0 0 0 {name=RU0 W=0.35 L=101.8 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 2440 30 0 0 {name=l7_M lab=s1}
 C {lab_pin.sym} 2440 -30 0 0 {name=l7_P lab=VTM}
 C {lab_pin.sym} 2420 0 0 0 {name=l7_B lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 240 0 0 {name=RU1 W=0.35 L=95 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 240 0 0 {name=RU1 W=0.35 L=101.8 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l8_M lab=s2}
 C {lab_pin.sym} 200 210 0 0 {name=l8_P lab=s1}
 C {lab_pin.sym} 180 240 0 0 {name=l8_B lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 520 240 0 0 {name=RU2 W=0.35 L=95 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 520 240 0 0 {name=RU2 W=0.35 L=101.8 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l9_M lab=VTL}
 C {lab_pin.sym} 520 210 0 0 {name=l9_P lab=s2}
 C {lab_pin.sym} 500 240 0 0 {name=l9_B lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 840 240 0 0 {name=RU3 W=0.35 L=95 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 840 240 0 0 {name=RU3 W=0.35 L=101.8 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 840 270 0 0 {name=l10_M lab=VTH}
 C {lab_pin.sym} 840 210 0 0 {name=l10_P lab=VTL}
 C {lab_pin.sym} 820 240 0 0 {name=l10_B lab=VSS}
