@@ -25,7 +25,9 @@
 // sits at its baseline and the switched bank plates move no signal charge (a move taken during a
 // one would shift the AC-coupled stage's baseline by the switched capacitance times the signal,
 // for the pseudo-resistor's 80 ms). A move up is also taken after UP_WAIT under-window windows
-// with no 0 decided: a signal too small for the slicer to read. The search: moves in one
+// with no 0 decided: a signal too small for the slicer to read; and a move down after as many
+// over-window windows with no 0 decided: a signal so large that the clipping stages hold their
+// output's baseline above the slicer's level (seen with the 0-30 dB stage at 200 mVpp). The search: moves in one
 // direction double the step (1, 2, 4, 8 ladder entries); after the first reversal the target
 // lies within the last step, and every further move halves it (binary search down to 1); a bit
 // window inside the window ends the search. det_rst clears the detector for one comparator period
@@ -40,7 +42,7 @@ module kuwen_agc #(
     parameter integer CODE_W    = 5,   // bank bits of one gain stage (5: gain n/2, n = 1..31)
     parameter integer IDX_W     = 5,   // ladder index width (the gain plan's 18 entries)
     parameter integer HOLD_BITS = 0,   // bit windows not judged after a gain move (detector attack)
-    parameter integer UP_WAIT   = 2,   // under-window windows with no 0 decided before a move up
+    parameter integer UP_WAIT   = 2,   // over- or under-window windows with no 0 decided before a move
     parameter integer DEC_PH    = 10,  // phase of the bit decision (0 = the bit's edge)
     parameter integer FORCE_AT  = 20,  // samples after a decision that force the next one
     parameter [IDX_W-1:0] RESET_IDX = {IDX_W{1'b1}}  // entry after reset (above the top: the top gain,
@@ -116,6 +118,7 @@ module kuwen_agc #(
     // ---- AGC state ---------------------------------------------------------------------------
     reg  [1:0] hold;                      // bit windows still not judged
     reg  [1:0] up_run;                    // under-window windows in a row
+    reg  [1:0] down_run;                  // over-window windows in a row
     reg  [3:0] last_step;                 // ladder entries of the last move
     reg        last_up;                   // direction of the last move
     reg        searching;                 // moves since the window was left (last_up meaningful)
@@ -125,9 +128,12 @@ module kuwen_agc #(
     wire want_down  = judge & over & (gain_idx != {IDX_W{1'b0}});
     wire want_up    = judge & ~over & under & (gain_idx != TOP);
     wire [1:0] up_run_now = want_up ? ((up_run == 2'd3) ? 2'd3 : up_run + 2'd1) : 2'd0;
+    wire [1:0] down_run_now = want_down ? ((down_run == 2'd3) ? 2'd3 : down_run + 2'd1) : 2'd0;
     // moves at a bit decided 0 (the input at its baseline); a move up also after UP_WAIT
-    // under-window windows with no 0 decided (too small a signal for the slicer to read)
-    wire move_down  = want_down & ~bit_now;
+    // under-window windows with no 0 decided (too small a signal for the slicer to read), and a
+    // move down after as many over-window windows with no 0 decided: a signal so large that the
+    // stages clip holds their outputs' baseline above the slicer's level, so no bit reads 0
+    wire move_down  = want_down & (~bit_now | (down_run_now >= UP_WAIT[1:0]));
     wire move_up    = want_up & (~bit_now | (up_run_now >= UP_WAIT[1:0]));
     wire move       = move_down | move_up;
     wire reversal   = searching & (last_up != move_up);
@@ -173,6 +179,7 @@ module kuwen_agc #(
             lo_all    <= 1'b1;
             hold      <= 2'd0;
             up_run    <= 2'd0;
+            down_run  <= 2'd0;
             last_step <= 4'd1;
             last_up   <= 1'b0;
             searching <= 1'b0;
@@ -213,6 +220,7 @@ module kuwen_agc #(
                     if (move | (judge & under) | (judge & over & (gain_idx != {IDX_W{1'b0}}))) locked <= 1'b0;
                     else if (judge) locked <= 1'b1;
                     up_run <= move ? 2'd0 : up_run_now;
+                    down_run <= move ? 2'd0 : down_run_now;
                     if (move) begin
                         gain_idx  <= idx_next;
                         last_step <= step_taken;  // short of step_now where the ladder ends

@@ -42,7 +42,10 @@ netlist reads the width from the `kuwen_pga` subcircuit's G pins and the library
   between bits, and only at a bit decided 0: the input sits at its baseline, so the switched bank
   plates move no signal charge (a move during a one would shift the AC-coupled stage's baseline by
   the switched capacitance times the signal for the pseudo-resistor's ~80 ms). A move up is also
-  taken after two under-window bits with no 0 decided (a signal too small for the slicer). The
+  taken after two under-window bits with no 0 decided (a signal too small for the slicer), and a
+  move down after two over-window bits with no 0 decided (a signal so large that the clipping
+  stages hold their output's baseline above the slicer's level: seen with the 0-30 dB stage at
+  200 mVpp, where the AGC stayed at the top gain). The
   search doubles the step while it moves one way (1, 2, 4, 8 entries) and halves it after the first
   reversal (binary search); a bit inside the window ends it. After a move down `det_rst` clears the
   peak detector for one comparator period (it would hold the higher peak).
