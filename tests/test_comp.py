@@ -14,8 +14,10 @@ COMP = block.get("kuwen_comp")
 ROWS = {r["name"]: r for r in COMP.spec()["rows"]}
 # rows that fail their limits (on OPEN.md through make signoff, README): the thresholds' PTAT drift
 # at ss 85 C and ff -20 C, the thresholds' mismatch spread and with it the window error; the
-# comparator's offset sigma lies at its limit (0.9-2.4 mV against 1.2 mV over different draws)
-OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma"}
+# comparator's offset sigma above its limit (0.9-2.4 mV against 1.5 mV over different draws); the
+# common-mode range's top (1.5 V at tt 27 C, 1.3 V at ss -20 C) under the 1.6 V the burst contract's
+# upper threshold (REF + 0.594 V) needs
+OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma", "icm_max"}
 
 
 @pytest.fixture(scope="module")

@@ -13,7 +13,7 @@ from kuwen.layout import flow as layout_flow
 
 ENV = block.get("kuwen_envdet")
 # the rows the AGC's window rests on (params.yaml transfer): held at every CI case
-CONTRACT_ROWS = ("transfer_error", "gain", "attack_time", "droop", "ripple", "supply_current")
+CONTRACT_ROWS = ("transfer_error", "gain", "attack_time", "droop", "ripple", "supply_current", "ref_hold")
 
 
 @pytest.fixture(scope="module")
@@ -39,15 +39,15 @@ def test_signoff_measures_every_row_at_every_ci_case(ci_signoff):
 
 
 def test_transfer_is_k_apk_over_the_range_at_every_ci_case(ci_signoff):
-    """OUT - REF = k Apk with k = 1 (the contract): at every amplitude of the brief's range the
-    detected level is Apk = Vpp / 2 within 10 % (the offset dominates at 0.05 Vpp), monotonic, and
-    the rows the AGC rests on pass at every CI case."""
+    """OUT - REF = k A with k = 1 (the burst contract: A the step of the ones above the zeros, which
+    sit at the baseline): at every step of the range the detected level is A within 10 % (the
+    offset dominates at 0.05 V), monotonic, and the rows the AGC rests on pass at every CI case."""
     res, recs, _ = ci_signoff
     for key, v in res["cases"].items():
         d = [v[f"transfer_{a:g}Vpp"] for a in eb.AMPS_VPP]
         assert all(b > a for a, b in zip(d, d[1:])), key
         for a, x in zip(eb.AMPS_VPP[1:], d[1:]):
-            assert x == pytest.approx(a / 2, rel=0.1, abs=2e-3), (key, a)
+            assert x == pytest.approx(a, rel=0.1, abs=2e-3), (key, a)
     bad = [(r["row"], r["corner"]) for r in recs if r["row"] in CONTRACT_ROWS and not r["passed"]]
     assert not bad, bad
 
@@ -55,12 +55,12 @@ def test_transfer_is_k_apk_over_the_range_at_every_ci_case(ci_signoff):
 def test_detect_reads_attack_droop_and_ripple_from_a_record():
     """The measurement on a record built by hand: a first-order rise of 100 us to 0.25 V after the
     first edge, then a fall of 2 mV over the zero run, with a 1 mV square ripple on the preamble."""
-    t = np.linspace(0, eb.TSTOP, 27501)
+    t = np.linspace(0, eb.TSTOP, int(round(eb.TSTOP / 1e-6)) + 1)      # 1 us steps
     d = np.where(t > eb.T0, 0.25 * (1 - np.exp(-(t - eb.T0) / 100e-6)), 0.0)
     t_pre = eb.T0 + eb.PRE * eb.BIT
     zero = (t > t_pre) & (t < t_pre + eb.ZEROS * eb.BIT)
     d = d - np.where(zero, 2e-3 * (t - t_pre) / (eb.ZEROS * eb.BIT), 0.0)
-    d = d + np.where((t > eb.T0 + 2e-3) & (t < t_pre - 1e-6), 0.5e-3 * np.sign(np.sin(2 * np.pi * 500 * t)), 0.0)
+    d = d + np.where((t > eb.T0 + 2e-3) & (t < t_pre), 0.5e-3 * np.sign(np.sin(2 * np.pi * 500 * t)), 0.0)
     m = eb.detect(t, d, 0.5)
     assert m["d"] == pytest.approx(0.2505, abs=1e-4)     # the ripple is at +0.5 mV at the preamble's end
     # within 1 % (2.5 mV) plus half the 1 mV ripple of the settled level's mid-point (0.25 V) once

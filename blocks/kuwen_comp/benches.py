@@ -34,7 +34,7 @@ OD_LADDER = (1e-3, 1e-4, 1e-5)                 # V: overdrives of the decision-t
                                                # simulator, not the circuit, sets the result)
 OD_AGC = 1e-3                  # V: the smallest overdrive the AGC relies on (README: window budget)
 ICM = tuple(round(0.2 + 0.1 * k, 2) for k in range(16))    # 0.2 .. 1.7 V
-ICM_SHORT = (0.5, 0.6, 0.9, 1.3, 1.4)
+ICM_SHORT = (0.5, 0.6, 0.9, 1.3, 1.4, 1.5, 1.6)   # the top: the upper threshold, REF + 0.594 V
 T_ICMR = 1e-6                  # s: a decision counts inside the common-mode range within this
 # the kickback copy's inputs: the detector's OUT (held on 6 pF) and REF (4 pF), capacitive nodes
 # with no DC path (kuwen_envdet params.yaml, transfer: loads); the bench's 1e12 ohm only gives the
@@ -52,7 +52,7 @@ OPTIONS = ".option reltol=1e-5"
 
 # ---- the reference string ---------------------------------------------------------------------
 REF_LEVEL = 0.95               # V: the detector's REF (the stage's output common mode, 0.9-0.97 V)
-WINDOW_V = 0.25                # V: OUT - REF at 0.5 Vpp (k = 1, kuwen_envdet transfer)
+WINDOW_V = 0.5                 # V: OUT - REF at the 0.5 V step the AGC holds (k = 1, kuwen_envdet transfer)
 IREF_RATIO = 0.1               # IREF / the PTAT core's current: the tile's copy at W 0.8 / L 8 of its 8 / 8
 
 
@@ -99,7 +99,10 @@ def measure_ref(res):
     g = lambda k: float(d[k][0])
     return {"threshold_high": 20 * math.log10(g("vth") / WINDOW_V) if g("vth") > 0 else float("nan"),   # dB
             "threshold_low": 20 * math.log10(g("vtl") / WINDOW_V) if g("vtl") > 0 else float("nan"),     # dB
-            "slicer_level_error": g("vtm") * 1e3,                                                        # mV
+            # the slicer's tap against the mid-level of the step at the window's centre (the
+            # geometric mean of the two thresholds), half of it: the data's mid-level whatever
+            # common factor (I Ru, temperature) moves the whole string
+            "slicer_level_error": (g("vtm") - 0.5 * math.sqrt(max(g("vtl") * g("vth"), 0.0))) * 1e3,  # mV
             "ref_current": abs(g("iref")) * 1e12,                                                        # pA
             # from VDD: the cell's own draw and the tile's copies IREF and 2 IREF (the bench's
             # current-controlled sources draw them from the copy's VDD, as the tile's PMOS do)

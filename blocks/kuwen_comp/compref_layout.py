@@ -2,11 +2,12 @@
 from the same Hdl21 module as the schematic (generator.reference, params.yaml).
 
 The MOS devices in two rows (kuwen/layout/rows.py): NMOS (IREF diode, the string's sink, the OTA's
-tail and pair) and PMOS (the OTA's mirror). Right of the trunks, above the rows, the string's four
+tail and pair) and PMOS (the OTA's mirror). Right of the trunks, above the rows, the string's 24
 res_xhigh_po units (the kit's generator, w = 0.35 um, each in its own tap ring) stand side by side
-and are wired as a serpentine on metal2: tops of RU0 and RU1 (s1), bottoms of RU1 and RU2 (s2),
-tops of RU2 and RU3 (VTL); VTM at RU0's bottom, VTH at RU3's. Each reaches its trunk on a metal3
-bar below the units. The units are equal, so the thresholds' ratio is a count (3 : 4).
+and are wired as a serpentine on metal2: tops of RU0 and RU1, bottoms of RU1 and RU2, tops of RU2
+and RU3, and so on; the foot vtb (the buffered REF) at RU0's bottom, VTH at RU23's. The taps vtb,
+VTM (node 10), VTL (17) and VTH (24) reach their trunks on metal3 bars below the units. The units
+are equal, so the thresholds' and the slicer's ratios are counts (10 : 17 : 24).
 
 Pins: VDD VSS IREF REF VTH VTL VTM on metal4, the top ends of their trunks, at the cell's top edge
 (level with the string's top) in the trunk column between the rows and the string.
@@ -51,24 +52,36 @@ def layout(m=None):
     m = m or module()
     if tuple(m.ports) != PINS:
         raise ValueError(f"kuwen_compref pins {tuple(m.ports)}, the layout expects {PINS}")
+    r = comp_gen.load_params()["reference"]
+    n_units = r["units"]
     mos, res = parts(m)
-    if len(res) != 4 or {r[1] for r in res} != {0.35} or len({r[2] for r in res}) != 1:
-        raise ValueError(f"the layout draws four equal w = 0.35 um units, the schematic has {res}")
+    if len(res) != n_units or {x[1] for x in res} != {0.35} or len({x[2] for x in res}) != 1:
+        raise ValueError(f"the layout draws {n_units} equal w = 0.35 um units, the schematic has {res}")
+    res = sorted(res, key=lambda x: int(x[0][2:]))           # RU0 .. RU<n-1>, the string's order
     l = res[0][2]
     geom = res_geometry(0.35, l)
     bb = geom[0]
     pitch = (bb[2] - bb[0]) + GAP_R
-    # the serpentine: unit k's (top, bottom) nets as drawn, from the schematic's connections
-    chain = ["VTM", "s1", "s2", "VTL", "VTH"]
+    # the serpentine: node k of the string (0 = vtb, the foot; n = VTH) joins the tops of units
+    # k - 1 and k when k is odd, their bottoms when k is even (unit 0's bottom is the foot, the
+    # last unit's bottom the top of the string, n being even)
+    chain = comp_gen.string_nodes(r)
+    if n_units % 2:
+        raise ValueError("the serpentine ends at a bottom pad: an even number of units")
     for k, (name, _, _, c) in enumerate(res):
         if {c["r0"], c["r1"]} != {chain[k], chain[k + 1]}:
             raise ValueError(f"{name} joins {c}, the layout expects {chain[k]} - {chain[k + 1]}")
-    tops = ["s1", "s1", "VTL", "VTL"]
-    bottoms = ["VTM", "s2", "s2", "VTH"]
+    taps = ["vtb", "VTM", "VTL", "VTH"]
+    # each tap's metal2 riser, down to its bar below the units: a bottom tap (node k even, the
+    # bottoms of units k - 1 and k) right of unit k (the foot: of unit 0; VTH: of the last); a top
+    # tap (k odd) between units k - 1 and k, where no bottom joint runs (those join k - 2 with k - 1
+    # and k with k + 1), so the riser crosses none
+    riser_at_top = {n: chain.index(n) % 2 == 1 for n in taps}
+    riser_unit = {n: chain.index(n) - 1 if riser_at_top[n] else min(chain.index(n), n_units - 1) for n in taps}
 
     def extra(L, x0, y_top, tx, span):
         yb = y_top + 2000
-        xs = [x0 + k * pitch - bb[0] for k in range(4)]
+        xs = [x0 + k * pitch - bb[0] for k in range(n_units)]
         yts, rings = [], []
         for k, (name, _, _, _) in enumerate(res):
             yt, ring_y = place_resistor(L, name, l, geom, xs[k], yb)
@@ -77,39 +90,37 @@ def layout(m=None):
             L.sq("via1", xs[k], yt, rows.V1)
             L.sq("metal2", xs[k], yt, 100)
         yt = yts[0]
-        # serpentine on metal2: tops 0-1 (s1) and 2-3 (VTL), bottoms 1-2 (s2)
-        L.rect("metal2", xs[0] - 40, yt - 40, xs[1] + 40, yt + 40)
-        L.rect("metal2", xs[2] - 40, yt - 40, xs[3] + 40, yt + 40)
-        L.rect("metal2", xs[1] - 40, yb - 40, xs[2] + 40, yb + 40)
-        for k, n in enumerate(tops):
-            if n.startswith("s"):
-                L.tcl.append(f"box {xs[k] - 40}i {yt - 40}i {xs[k] + 40}i {yt + 40}i\nlabel {n} c metal2")
-        L.tcl.append(f"box {xs[1] - 40}i {yb - 40}i {xs[1] + 40}i {yb + 40}i\nlabel s2 c metal2")
-        # down to the bars on metal2 verticals, then metal3 bars to the trunks
+        # serpentine on metal2: the tops of units (0, 1), (2, 3) ..., the bottoms of (1, 2), (3, 4) ...
+        for k in range(1, n_units):
+            y = yt if k % 2 == 1 else yb
+            L.rect("metal2", xs[k - 1] - 40, y - 40, xs[k] + 40, y + 40)
+            if chain[k].startswith("s"):
+                L.tcl.append(f"box {xs[k] - 40}i {y - 40}i {xs[k] + 40}i {y + 40}i\nlabel {chain[k]} c metal2")
+        # down to the bars on metal2 risers, then metal3 bars to the trunks
         low = min(rings) - 300
-        bars = {"VSS": low - 100, "VTM": low - 280, "VTH": low - 460, "VTL": low - 640}
-        ends = {"VTM": xs[0] + 300, "VTH": xs[3] + 300, "VTL": xs[2] + 300}
-        # VTM and VTH leave their units' bottom pads sideways, VTL its top bar
-        L.rect("metal2", xs[0] - 40, yb - 40, ends["VTM"] + 40, yb + 40)
-        L.rect("metal2", xs[3] - 40, yb - 40, ends["VTH"] + 40, yb + 40)
-        L.rect("metal2", xs[2] - 40, yt - 40, ends["VTL"] + 40, yt + 40)
-        for n, y0 in (("VTM", yb), ("VTH", yb), ("VTL", yt)):
+        bars = {"VSS": low - 100}
+        for i, n in enumerate(taps):
+            bars[n] = low - 280 - 180 * i
+        ends = {n: xs[riser_unit[n]] + 300 for n in taps}
+        for n in taps:
+            y0 = yt if riser_at_top[n] else yb
+            L.rect("metal2", xs[riser_unit[n]] - 40, y0 - 40, ends[n] + 40, y0 + 40)
             L.rect("metal2", ends[n] - 40, bars[n] - 40, ends[n] + 40, y0 + 40)
             L.sq("via2", ends[n], bars[n], rows.V2)
         # each unit's tap ring to VSS
-        for k in range(4):
+        for k in range(n_units):
             L.sq("via1", xs[k], rings[k], rows.V1)
             L.sq("metal2", xs[k], rings[k], 100)
             L.rect("metal2", xs[k] - 40, bars["VSS"] - 40, xs[k] + 40, rings[k] + 40)
             L.sq("via2", xs[k], bars["VSS"], rows.V2)
-        ends["VSS"] = xs[3]
+        ends["VSS"] = xs[-1]
         for n, y in bars.items():
             L.rect("metal3", tx[n] - 40, y - 40, ends[n] + 40, y + 40)
             L.sq("via3", tx[n], y, rows.V3)
             s = span[n]
-            # VTH and VTL touch no MOS: their trunks run down to the rows' top, so each pin is a
-            # metal4 line beside the others, not a dot at its bar
-            lo = y_top if n in ("VTH", "VTL") else y
+            # VTH, VTL and VTM touch no MOS: their trunks run down to the rows' top, so each pin is
+            # a metal4 line beside the others, not a dot at its bar
+            lo = y_top if n in STRING_ONLY else y
             s[0] = lo if s[0] is None else min(s[0], lo)
             s[1] = y if s[1] is None else max(s[1], y)
         # every pin's trunk runs up to the string's top: all pins at the cell's top edge
@@ -118,7 +129,11 @@ def layout(m=None):
             if n in span and span[n][0] is not None:
                 span[n][1] = max(span[n][1], y_edge)
 
-    return rows.build(CELL, comp_layout.floorplan(mos, (NMOS_ROW, PMOS_ROW)), list(PINS), cap=extra, trunks=("VTH", "VTL"), label_nets=True)
+    return rows.build(CELL, comp_layout.floorplan(mos, (NMOS_ROW, PMOS_ROW)), list(PINS), cap=extra,
+                      trunks=STRING_ONLY, label_nets=True)
+
+
+STRING_ONLY = ("VTH", "VTL", "VTM")     # nets of the string alone (no MOS): trunks drawn for them
 
 
 def tcl() -> str:
@@ -135,8 +150,9 @@ def schematic_netlist() -> str:
     buf = io.StringIO()
     h.netlist(module(), buf, fmt="spice")
     text, n = re.subn(r"sky130_fd_pr__res_xhigh_po\n\+ w='0\.35' ", f"{RES}\n+ ", buf.getvalue())
-    if n != 4:
-        raise RuntimeError(f"expected four w = 0.35 um res_xhigh_po units in kuwen_compref, found {n}")
+    units = comp_gen.load_params()["reference"]["units"]
+    if n != units:
+        raise RuntimeError(f"expected {units} w = 0.35 um res_xhigh_po units in kuwen_compref, found {n}")
     return text
 
 

@@ -75,32 +75,42 @@ REF_PORTS = ("VDD", "VSS", "IREF", "REF", "VTH", "VTL", "VTM")
 
 def reference(p: dict) -> h.Module:
     """kuwen_compref VDD VSS IREF REF VTH VTL VTM: the comparators' thresholds on top of the
-    detector's zero-signal replica REF, which may carry no DC current (kuwen_envdet contract).
+    detector's zero level REF, which may carry no DC current (kuwen_envdet contract).
 
-    A 5-transistor OTA in unity gain buffers REF onto VTM (the slicer's mid-level). A string of
-    res_xhigh_po units stands on VTM: VTL = VTM + 3 Ru I, VTH = VTM + 4 Ru I. I is a PTAT copy from
-    the tile's kuwen_ptat (2 x IREF) sourced straight into VTH, the string's top (no mirror of this
-    cell between it and the string); an NMOS copy of IREF (x2 = ISTR) sinks the same current out of VTM, so the OTA carries
+    A 5-transistor OTA in unity gain buffers REF onto vtb, the foot of a string of equal
+    res_xhigh_po units; the taps are counts of units above it: VTM (the slicer's mid-level) at 10,
+    VTL at 17, VTH at 24, the top (params.yaml taps). The string current I is a PTAT copy from the
+    tile's kuwen_ptat (2 x IREF) sourced straight into VTH (no mirror of this cell between it and the
+    string); an NMOS copy of IREF (x2 = ISTR) sinks the same current out of vtb, so the OTA carries
     only the copies' mismatch, not the string current. I Ru is VT ln 8 times a resistor ratio:
     PTAT (README, temperature)."""
     r = p["reference"]
     d = r["devices"]
+    taps = r["taps"]
+    if set(taps) != {"VTM", "VTL", "VTH"} or taps["VTH"] != r["units"] or \
+            not 0 < taps["VTM"] < taps["VTL"] < taps["VTH"]:
+        raise ValueError(f"kuwen_compref taps {taps}: VTM < VTL < VTH = units ({r['units']}) expected")
     b = ModuleBuilder("kuwen_compref", REF_PORTS)
-    # bias: IREF into the diode; copies sink the string current at VTM and bias the OTA's tail
+    # bias: IREF into the diode; copies sink the string current at the string's foot and bias the tail
     b.mos("MRB", d["MRB"], "IREF", "IREF", "VSS", "VSS")
-    b.mos("MRS", d["MRS"], "VTM", "IREF", "VSS", "VSS")
+    b.mos("MRS", d["MRS"], "vtb", "IREF", "VSS", "VSS")
     b.mos("MRT", d["MRT"], "ot", "IREF", "VSS", "VSS")
-    # OTA: REF on MA1, VTM fed back on MA2; the mirror's copy drives VTM
+    # OTA: REF on MA1, the string's foot fed back on MA2; the mirror's copy drives it
     b.mos("MA1", d["MA"], "om", "REF", "ot", "VSS")
-    b.mos("MA2", d["MA"], "VTM", "VTM", "ot", "VSS")
+    b.mos("MA2", d["MA"], "vtb", "vtb", "ot", "VSS")
     b.mos("MM1", d["MM"], "om", "om", "VDD", "VDD")
-    b.mos("MM2", d["MM"], "VTM", "om", "VDD", "VDD")
-    # string: units of one size, so the thresholds' ratio (3 : 4) is a count of equal units
-    nodes = ["VTM"] + [f"s{k}" for k in range(1, r["units_low"])] + ["VTL"]
-    nodes += [f"s{k}" for k in range(r["units_low"] + 1, r["units_low"] + r["units_high"])] + ["VTH"]
+    b.mos("MM2", d["MM"], "vtb", "om", "VDD", "VDD")
+    # string: units of one size, so the thresholds' and the slicer's ratios (10 : 17 : 24) are counts
+    nodes = string_nodes(r)
     for k in range(len(nodes) - 1):
         b.res(f"RU{k}", nodes[k + 1], nodes[k], r["unit_r"]["w"], r["unit_r"]["l"])
     return b.m
+
+
+def string_nodes(r: dict) -> list:
+    """The string's nodes from its foot (vtb) to its top (VTH): taps by name, s<k> between."""
+    by_count = {v: k for k, v in r["taps"].items()}
+    return ["vtb"] + [by_count.get(k, f"s{k}") for k in range(1, r["units"] + 1)]
 
 
 def write_netlist(path=NET) -> Path:

@@ -1,14 +1,16 @@
 """kuwen_envdet benches: the detector as the AGC uses it, at the second gain stage's output.
 
 Every copy has its own supply, its own PTAT-like bias source into IBIAS (bench sources are ideal)
-and its own OOK input: VIN_DC until T0, a reset pulse on RST before it, then at 1 kbit/s a 1010
-preamble of PRE bits, a run of ZEROS zeros (the longest a wake code can hold), and POST bits of
-1010. Ones sit at VIN_DC + Vpp/2, zeros at VIN_DC - Vpp/2 (the DC-balanced OOK at the AC-coupled
-stage's output); edges take 70 us (0.35 / 5 kHz, the stage's lp_corner row).
+and its own OOK input: VIN_DC (silence) until T0, a reset pulse on RST before it, then at 1 kbit/s a
+1010 preamble of PRE bits, a run of ZEROS zeros (the longest a wake code can hold), and POST bits of
+1010. The input is a burst after silence (the contract, params.yaml transfer): zeros at the stage's
+baseline VIN_DC, ones a step A above it (AMPS_VPP are the steps A, the stage output's Vpp); edges
+take 70 us (0.35 / 5 kHz, the stage's lp_corner row).
 
-  tran : copies at the amplitudes of AMPS_VPP (transfer and its error over the window, attack from a
-         reset, droop over the zero run, ripple, input range, zero-signal offset, supply current)
-         and one copy at the window's centre with a sine on its VDD (PSRR)
+  tran : copies at the steps of AMPS_VPP (transfer and its error over the window, attack from a
+         reset, droop over the zero run, ripple, input range, zero-signal offset, supply current),
+         one copy at the window's centre with a sine on its VDD (PSRR), and one frame of FRAME_BITS
+         alternating bits at the window's top (REF's hold over a frame)
   mc   : copies at the window's centre, each with its own mismatch: gain and zero-signal offset
 """
 import math
@@ -26,10 +28,14 @@ T0 = 0.5e-3                    # first bit
 RST = (0.1e-3, 0.3e-3)         # reset pulse before the first bit
 EDGE = 70e-6                   # edge time of the stage's output (0.35 / 5 kHz)
 PRE, ZEROS, POST = 8, 15, 4
-WINDOW_VPP = (0.5 * 10 ** (-2 / 20), 0.5, 0.5 * 10 ** (2 / 20))   # 0.397, 0.5, 0.629 Vpp
-AMPS_VPP = (0.0, 0.05, 0.2) + WINDOW_VPP + (0.8, 1.2)
+# the brief's window 0.5 Vpp +-2 dB as the step A (OUT - REF): 0.397, 0.5, 0.629 V
+WINDOW_VPP = (0.5 * 10 ** (-2 / 20), 0.5, 0.5 * 10 ** (2 / 20))
+# input range: 0.05 V (20 dB under the window) to 0.65 V, the step that takes the stage's output from
+# its baseline (0.95 V) to the top of its swing (1.6 V, the VIN pin's range)
+AMPS_VPP = (0.0, 0.05, 0.2) + WINDOW_VPP + (0.65,)
 PSRR_RIPPLE = (0.02, 1370.0)   # V amplitude and Hz of the sine on the PSRR copy's VDD
-TSTOP = T0 + (PRE + ZEROS + POST) * BIT
+FRAME_BITS = 36                # a wake-up frame: 16 preamble bits, the 16-bit code, 4 trailer bits
+TSTOP = T0 + max(PRE + ZEROS + POST, FRAME_BITS) * BIT
 
 
 def ibias(case):
@@ -41,11 +47,17 @@ def bits():
     return [1, 0] * (PRE // 2) + [0] * ZEROS + [1, 0] * (POST // 2)
 
 
-def pwl_ook(vpp, vdc=VIN_DC):
-    """PWL points of the OOK input (time, volts)."""
-    hi, lo = vdc + vpp / 2, vdc - vpp / 2
+def frame_bits():
+    """The densest frame for REF's hold: alternating bits (half of them ones) for FRAME_BITS."""
+    return [1, 0] * (FRAME_BITS // 2)
+
+
+def pwl_ook(step, vdc=VIN_DC, pattern=None):
+    """PWL points of the OOK burst (time, volts): silence and zeros at the baseline vdc, ones at
+    vdc + step."""
+    hi, lo = vdc + step, vdc
     pts, level = [(0.0, vdc), (T0, vdc)], vdc
-    for k, b in enumerate(bits()):
+    for k, b in enumerate(pattern or bits()):
         t = T0 + k * BIT
         v = hi if b else lo
         if v != level:
@@ -55,13 +67,13 @@ def pwl_ook(vpp, vdc=VIN_DC):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
 
-def copy(tag, case, vpp, vdd_sine=None):
+def copy(tag, case, vpp, vdd_sine=None, pattern=None):
     vdd = f"dc {case.vdd}" + (f" sin({case.vdd} {vdd_sine[0]} {vdd_sine[1]})" if vdd_sine else "")
     return [f"vdd_{tag} vdd_{tag} 0 {vdd}",
             f"ib_{tag} vdd_{tag} ib_{tag} dc {ibias(case):.6g}",
             f"vrst_{tag} rst_{tag} 0 pwl(0 0 {RST[0]:g} 0 {RST[0] + 1e-6:g} {case.vdd} {RST[1]:g} {case.vdd} "
             f"{RST[1] + 1e-6:g} 0)",
-            f"vin_{tag} in_{tag} 0 pwl({pwl_ook(vpp)})",
+            f"vin_{tag} in_{tag} 0 pwl({pwl_ook(vpp, pattern=pattern)})",
             f"x_{tag} vdd_{tag} 0 in_{tag} ib_{tag} rst_{tag} out_{tag} ref_{tag} {CELL}",
             f".nodeset v(out_{tag})={VIN_DC} v(ref_{tag})={VIN_DC}"]
 
@@ -70,8 +82,9 @@ def _tran(tags, name):
     c = [f"tran 2u {TSTOP:.6g} 0 2u"]
     vecs = []
     for t in tags:
-        c += [f"let d_{t} = v(out_{t}) - v(ref_{t})", f"let o_{t} = v(out_{t})", f"let i_{t} = -i(vdd_{t})"]
-        vecs += [f"d_{t}", f"o_{t}", f"i_{t}"]
+        c += [f"let d_{t} = v(out_{t}) - v(ref_{t})", f"let o_{t} = v(out_{t})", f"let i_{t} = -i(vdd_{t})",
+              f"let r_{t} = v(ref_{t})"]
+        vecs += [f"d_{t}", f"o_{t}", f"i_{t}", f"r_{t}"]
     c.append(f"wrdata {name} " + " ".join(vecs))
     return c
 
@@ -83,7 +96,8 @@ def deck_tran(case, netlist, form="short"):
         L += copy(f"a{k}", case, a)
         tags.append(f"a{k}")
     L += copy("ps", case, WINDOW_VPP[1], PSRR_RIPPLE)
-    tags.append("ps")
+    L += copy("fr", case, WINDOW_VPP[-1], pattern=frame_bits())
+    tags += ["ps", "fr"]
     return deck(L, _tran(tags, "envdet_tran.dat")), ["envdet_tran.dat"]
 
 
@@ -91,7 +105,7 @@ def _at(t, y, when):
     return float(np.interp(when, t, y))
 
 
-def detect(t, d, vpp):
+def detect(t, d, step):
     """Figures of one copy's OUT - REF: the detected amplitude at the preamble's end, the attack
     from the first one-bit's edge, droop over the zero run, ripple over the preamble's last bits."""
     t_pre = T0 + PRE * BIT - 1e-6                   # end of the preamble (last bit a zero)
@@ -118,7 +132,8 @@ def measure_tran(res):
         m = detect(t, r[f"d_a{k}"], a)
         m["i"] = float(np.trapezoid(r[f"i_a{k}"], t) / (t[-1] - t[0]))
         per[a] = m
-    err = lambda a: 20 * math.log10(per[a]["d"] / (a / 2)) if per[a]["d"] > 0 else float("nan")
+    # the contract: OUT - REF = k A, A the step of the ones above the zeros (the baseline)
+    err = lambda a: 20 * math.log10(per[a]["d"] / a) if per[a]["d"] > 0 else float("nan")
     # PSRR: the largest shift of OUT - REF that the supply sine makes over the preamble's last four
     # bits, against the same copy without it (the detector holds the largest offset the ripple
     # lends it, so the shift is read as its worst, not at one instant of the sine's phase)
@@ -126,7 +141,7 @@ def measure_tran(res):
     dd = float(np.abs(r["d_ps"][w] - r[f"d_a{AMPS_VPP.index(WINDOW_VPP[1])}"][w]).max())
     out = {
         "transfer_error": max(abs(err(a)) for a in WINDOW_VPP),
-        "gain": per[WINDOW_VPP[1]]["d"] / (WINDOW_VPP[1] / 2),
+        "gain": per[WINDOW_VPP[1]]["d"] / WINDOW_VPP[1],
         "attack_time": max(per[a]["attack"] for a in AMPS_VPP if a > 0) * 1e6,
         "droop": max(20 * math.log10(per[a]["d"] / (per[a]["d"] - per[a]["droop"])) for a in WINDOW_VPP),
         "ripple": max(per[a]["ripple"] for a in WINDOW_VPP) * 1e3,
@@ -135,6 +150,9 @@ def measure_tran(res):
         "zero_offset": per[0.0]["d"] * 1e3,
         "supply_current": max(m["i"] for m in per.values()) * 1e6,
         "psrr": 20 * math.log10(PSRR_RIPPLE[0] / max(dd, 1e-9)),
+        # REF's hold: how far REF leaves the zeros' level (the baseline) over a frame of alternating
+        # bits at the window's top; the AGC reads OUT - REF against that level to the frame's end
+        "ref_hold": float(np.abs(r["r_fr"][t >= T0] - _at(t, r["r_fr"], T0)).max()) * 1e3,
     }
     for a in AMPS_VPP:             # the transfer curve, for the datasheet and the plot
         out[f"transfer_{a:g}Vpp"] = per[a]["d"]
@@ -162,7 +180,7 @@ def measure_mc(res, n):
     r = res["envdet_mc.dat"]
     t = r["time"]
     when = T0 + MC_BITS * BIT - 1e-6
-    return {"gain_db": [20 * math.log10(_at(t, r[f"g{k}"], when) / (MC_VPP / 2)) for k in range(n)],
+    return {"gain_db": [20 * math.log10(_at(t, r[f"g{k}"], when) / MC_VPP) for k in range(n)],
             "offset_mV": [_at(t, r[f"z{k}"], when) * 1e3 for k in range(n)]}
 
 

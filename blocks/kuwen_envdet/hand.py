@@ -2,11 +2,11 @@
 beside the simulated worst case in the sign-off report (BLOCK.hand).
 
   supply current  IBIAS + the OTA's tail + the charger's bias branch, all 1:1 mirrors of IBIAS
-  attack          slope-limited charging of C_H by the charger's current source from VIN's DC to
-                  the largest peak (1.2 Vpp: 0.6 V), plus the input's own edge
+  attack          slope-limited charging of C_H by the charger's current source from the baseline to
+                  the largest step (0.65 V), plus the input's own edge
   gain            k = 1: the loop's gain takes the switch's threshold off OUT
   droop           the leakage of the reset nfet's drain (about 1 pA at 27 C) over the zero run,
-                  against Apk at the window's centre
+                  against the step at the window's centre
 """
 import math
 
@@ -28,9 +28,9 @@ def figures(p=None) -> dict:
     i_cs = ib * mirror(d["MNB"], d["MB"]) * mirror(d["MCS"], d["MPB"])
     c_h = p["c_hold"]["units"] * 0.2e-12
     slope = i_cs / c_h                                     # V/s
-    attack = benches.EDGE + max(0.0, max(benches.AMPS_VPP) / 2 - slope * benches.EDGE) / slope
+    attack = benches.EDGE + max(0.0, max(benches.AMPS_VPP) - slope * benches.EDGE) / slope
     i_leak = 1e-12
-    apk = benches.WINDOW_VPP[1] / 2
+    apk = benches.WINDOW_VPP[1]
     droop = 20 * math.log10(apk / (apk - i_leak * benches.ZEROS * benches.BIT / c_h))
     return {"supply_current": (ib + i_tail + ib * mirror(d["MNB"], d["MB"])) * 1e6,
             "attack_time": attack * 1e6, "gain": 1.0, "droop": droop,
