@@ -276,6 +276,11 @@ def p_miss(ber, thr=cosim.WAKE_THR):
     return sum(math.comb(16, k) * ber ** k * (1 - ber) ** (16 - k) for k in range(thr + 1, 17))
 
 
+# the level the lock needs: DET above VTL = REF + 0.421 V (kuwen_compref: 17 of the string's 24 units,
+# the 0.5 V step of the burst contract -1.5 dB; kuwen_envdet params.yaml transfer)
+LOCK_V = 0.5 * 10 ** (-1.5 / 20)
+
+
 def false_wake_lines(vals):
     """False wakes per hour from the threshold, the measured bit-error rate and the chain's noise."""
     L = []
@@ -294,13 +299,13 @@ def false_wake_lines(vals):
         w = vals.get("noise_code_w", 5)
         g_top = 10 ** (ladder_mod.ladder(w)[-1][0] / 20)
         s_out = vals["noise_in_rms"] * g_top
-        x = 0.199 / s_out
+        x = LOCK_V / s_out
         q = 0.5 * math.erfc(x / math.sqrt(2))
         per_hour = 2 * 10e3 * 3600 * q
         ph = f"{per_hour:.2g}" if per_hour > 0 else "below 1e-300 (double precision)"
         L.append(f"- Noise alone: the chain's input-referred noise {vals['noise_in_rms'] * 1e6:.1f} uV rms (100 Hz-10 kHz) "
                  f"times the top gain {g_top:.0f} gives {s_out * 1e3:.1f} mV rms at the detector's input; the lock "
-                 f"needs its peak 0.199 V above REF (the contract's lower reference; kuwen_compref's is 0.217 V; {x:.1f} sigma, Gaussian): {ph} openings an hour "
+                 f"needs its peak {LOCK_V:.3f} V above REF (kuwen_compref's lower reference VTL, the burst contract's 0.5 V step -1.5 dB; {x:.1f} sigma, Gaussian): {ph} openings an hour "
                  f"(2 x 10 kHz independent samples a second), each of which must still meet the code, so "
                  f"false wakes per hour <= {ph}. The measured record (40 bits) did not lock or wake.")
     return L

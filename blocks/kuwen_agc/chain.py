@@ -112,19 +112,26 @@ def write(path=NET, view="schematic", overrides=None, rtl=cosim.RTL) -> Path:
     return path
 
 
-# The chain's bias: a kuwen_ptat copy's IOUT (0.55 uA at 27 C) into an nfet diode, a 1:5 nfet mirror,
-# and a pfet diode whose copies source 0.11 uA into the detector's IBIAS (its contract: 0.1 uA from a
-# PTAT copy), 55 nA into the reference string's IREF and 0.11 uA, the string current, into its VTH
-# (kuwen_comp params.yaml: IREF about 55 nA, the string current twice that, both PTAT copies).
-# IVCM's 0.55 uA into a second diode.
+# The chain's bias: a kuwen_ptat copy's IOUT (0.51 uA at 27 C) into an nfet diode, a 3:16 nfet mirror,
+# and a pfet diode whose copies source 96 nA into the detector's IBIAS (its contract: 0.1 uA from a
+# PTAT copy), 48 nA into the reference string's IREF and 96 nA, the string current, into its VTH
+# (kuwen_comp params.yaml and its benches: IREF a tenth of the PTAT core's current, the string current
+# a fifth, both PTAT copies). IVCM's 0.55 uA into a second diode.
+# Every mirror is drawn from equal unit devices (m), so its ratio is a count: with the first version's
+# unequal widths (an nfet diode W 5 against a W 1 copy, a pfet W 1.6 diode against a W 0.8 copy) the
+# narrow devices' threshold shift took the string current to 75 nA instead of 102 (thresholds 2.9 dB
+# low) and the sink and string currents of kuwen_compref apart by 27 nA, which its buffer's finite
+# gain turned into a 36 mV offset of the string's foot. 3:16, not 1:5: IOUT is 1.06 times the core's
+# current that kuwen_comp's bench copies (0.512 against 0.483 uA at tt 27 C), so 3/16 of IOUT is the
+# bench's fifth of the core: thresholds REF + 0.416 / 0.589 V in the chain at tt 27 C.
 BIAS_DEVICES = {
-    "MND": {"model": "nfet_01v8", "w": 5.0, "l": 8.0},    # IOUT's diode, 0.55 uA at 27 C
-    "MNM": {"model": "nfet_01v8", "w": 1.0, "l": 8.0},    # 1:5 copy, 0.11 uA
-    "MPD": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # pfet diode of the 0.11 uA
-    "MPE": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # 0.11 uA into kuwen_envdet IBIAS (0.1 uA PTAT)
-    "MPR": {"model": "pfet_01v8", "w": 0.8, "l": 8.0},    # 55 nA into kuwen_compref IREF
-    "MPS": {"model": "pfet_01v8", "w": 1.6, "l": 8.0},    # 0.11 uA, the string current, into VTH
-    "MNV": {"model": "nfet_01v8", "w": 5.0, "l": 8.0},    # IVCM's diode (keeps that copy saturated)
+    "MND": {"model": "nfet_01v8", "w": 1.0, "l": 8.0, "m": 16},   # IOUT's diode, 16 units
+    "MNM": {"model": "nfet_01v8", "w": 1.0, "l": 8.0, "m": 3},    # 3:16 copy, 96 nA
+    "MPD": {"model": "pfet_01v8", "w": 0.8, "l": 8.0, "m": 2},    # pfet diode of the 96 nA, 2 units
+    "MPE": {"model": "pfet_01v8", "w": 0.8, "l": 8.0, "m": 2},    # 96 nA into kuwen_envdet IBIAS (0.1 uA PTAT)
+    "MPR": {"model": "pfet_01v8", "w": 0.8, "l": 8.0},            # 48 nA into kuwen_compref IREF
+    "MPS": {"model": "pfet_01v8", "w": 0.8, "l": 8.0, "m": 2},    # 96 nA, the string current, into VTH
+    "MNV": {"model": "nfet_01v8", "w": 5.0, "l": 8.0},            # IVCM's diode (keeps that copy saturated)
 }
 BIAS_NET = BUILD / "netlist" / "kuwen_agc_bias.spice"
 

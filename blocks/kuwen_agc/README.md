@@ -36,7 +36,8 @@ netlist reads the width from the `kuwen_pga` subcircuit's G pins and the library
   one, so the AGC keeps judging the level.
 - **AGC.** Per bit: *over* = detector above the upper reference in two samples or more: gain down;
   *under* = below the lower reference in every sample: gain up; else hold. The window between the
-  references (0.397-0.629 Vpp at the output, the detector's contract) is the hysteresis: it is wider
+  references (kuwen_compref: REF + 0.421 / 0.594 V, a step of 0.5 V -1.5 / +1.5 dB at the output
+  under the detector's burst contract; 2.99 dB, a count of string units) is the hysteresis: it is wider
   than the ladder's largest step (2.92 dB), so every constant input has an entry inside it and no
   constant input makes the AGC hunt (proved, below). Moves are taken only at a bit decision, i.e.
   between bits, and only at a bit decided 0: the input sits at its baseline, so the switched bank

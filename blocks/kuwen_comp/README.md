@@ -11,9 +11,16 @@ one `kuwen_compref` on the detector's REF (kuwen_envdet):
 
 | instance | INP | INN | OUT means |
 |---|---|---|---|
-| XSLICE | the stage's output (kuwen_envdet VIN) | VTM (REF, buffered) | the data bit |
-| XHI | kuwen_envdet OUT | VTH = REF + 0.2887 V | 1: amplitude above the window's upper threshold |
-| XLO | kuwen_envdet OUT | VTL = REF + 0.2165 V | 0: amplitude below the window's lower threshold |
+| XSLICE | the stage's output (kuwen_envdet VIN) | VTM = REF + 0.2476 V (tap 10 of 24) | the data bit |
+| XHI | kuwen_envdet OUT | VTH = REF + 0.594 V (tap 24) | 1: step above the window's upper threshold |
+| XLO | kuwen_envdet OUT | VTL = REF + 0.421 V (tap 17) | 0: step below the window's lower threshold |
+
+**Burst contract (2026-12-16).** kuwen_envdet's OUT - REF is now the step A of the ones above the
+zeros (the zeros sit at REF, the baseline of a frame after silence), not Vpp / 2. The thresholds
+doubled and the slicer moved from REF to the data's mid-level, REF + A / 2: one string of 24 equal
+units on the buffered REF (net vtb), taps at 10 (VTM), 17 (VTL) and 24 (VTH). Before: four units,
+VTL at 3 (REF + 0.2165 V), VTH at 4 (REF + 0.2887 V), the slicer on the buffer's output VTM = REF.
+The pins are unchanged; VTM now means the slicer's level, not REF buffered.
 
 `kuwen_compref` takes two PTAT copies from the tile's `kuwen_ptat`: IREF (about 55 nA at 27 C, a
 W 0.8 / L 8 copy of its 8 / 8 mirror) into IREF, and twice that (W 1.6 / L 8) into VTH, the
@@ -27,9 +34,9 @@ written `.mag`, read back by `kuwen.layout.magic.cell_info`):
 
 - `kuwen_comp`, 68.4 x 83.5 um (0.0057 mm2, the area row): pins' left edges at x = 55.2 (CLK),
   56.1 (INN), 57.0 (INP), 57.9 (OUT), 58.8 (VDD), 59.7 (VSS) um, top edge y = 83.3 um.
-- `kuwen_compref`, 145 x 136 um (about 0.02 mm2, most of it the four 95 um resistors): x = 121.8
-  (IREF), 122.7 (REF), 123.6 (VDD), 124.5 (VSS), 125.4 (VTH), 126.3 (VTL), 127.2 (VTM) um, top
-  edge y = 135.7 um.
+- `kuwen_compref`, 0.0163 mm2 (the 24 units of 34.7 um side by side right of the trunks; read the
+  pins' positions from the written cell with `kuwen.layout.magic.cell_info("kuwen_compref")`,
+  they moved with the string).
 
 | file | what it is |
 |---|---|
@@ -95,25 +102,48 @@ behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of 
 
 ## The window budget and the references
 
-The AGC holds 0.5 Vpp +-2 dB at the stage's output, seen as OUT - REF = k Apk with k = 1 (kuwen_envdet
-contract): 0.199 / 0.250 / 0.315 V. The thresholds sit inside, at -1.25 dB and +1.25 dB:
-VTL - REF = 0.2165 V and VTH - REF = 0.2887 V, leaving 0.75 dB to each edge. Issue 16 gives
-detector, comparators and gain steps together about 0.5 dB. The detector takes 0.25 dB (its
-spec); this block's share:
+The AGC holds 0.5 Vpp +-2 dB at the stage's output, seen as OUT - REF = k A with k = 1 (kuwen_envdet
+burst contract, A the step): 0.397 / 0.500 / 0.629 V. The thresholds sit inside at -1.5 dB and
++1.5 dB: VTL - REF = 0.421 V and VTH - REF = 0.594 V. Two conditions fix them:
 
-| error | at the lower threshold | row |
+- **No hunting**: the window must be wider than the AGC ladder's largest step (2.92 dB,
+  blocks/kuwen_agc README, kuwen/gain_plan.py), or a constant input can sit between two entries
+  with neither inside it. 24 : 17 units is 2.99 dB (a count of equal units, so it does not move
+  with I, Ru or temperature).
+- **Budget**: the 0.5 dB from each threshold to the brief's edge holds the errors issue 16 gives
+  about 0.5 dB for: the detector 0.25 dB (its spec), the gain steps 0.09 dB (kuwen_pga), and this
+  block's share below.
+
+| error | at the lower threshold (0.421 V) | row |
 |---|---|---|
-| comparator offset, 3 sigma | 1.2 mV sigma -> 0.15 dB | offset_sigma |
-| threshold spread (buffer, sink, string), 3 sigma | 0.8 mV sigma -> 0.1 dB | threshold_sigma |
-| both, 3 sigma together | <= 0.25 dB | window_error |
-| threshold systematic (buffer offset, unit length) | +-0.25 dB | threshold_high, threshold_low |
+| comparator offset, 3 sigma | 1.5 mV sigma -> 0.09 dB | offset_sigma |
+| threshold spread (buffer, sink, string), 3 sigma | 1.0 mV sigma -> 0.06 dB | threshold_sigma |
+| both, 3 sigma together | <= 0.11 dB | window_error |
+| thresholds' common systematic error | +-0.05 dB | threshold_high, threshold_low |
 
-`kuwen_compref`: a 5-transistor OTA (nfet_01v8_lvt 8 / 8 pair) in unity gain buffers REF onto VTM
-(REF sees a gate only: 0.0004 pA extracted). Four equal res_xhigh_po units (0.35 x 95 um) stand
-on VTM: VTL three units up, VTH four, so the thresholds' ratio (2.5 dB) is a count. The string's
-current, a PTAT copy, enters at VTH from the tile; an NMOS copy of IREF (x2) sinks the same current
-out of VTM, so the OTA carries only the copies' mismatch. The threshold is (VT ln 8) times a
-resistor ratio times the copy ratio.
+The window's 3 dB leaves only 0.07 dB over the ladder's step, and 0.5 dB to each edge: there is no
+room to give the thresholds' systematic error more than 0.05 dB, which they meet at tt 27 C only
+(temperature, below).
+
+The slicer's tap: the zeros at REF, the ones at REF + A, so the data's mid-level is REF + A / 2.
+VTM at 10 of 24 units is 0.2476 V, half of the step at the window's geometric centre
+(sqrt(0.421 x 0.594) / 2 = 0.250 V) less 2.5 mV; row `slicer_level_error` judges VTM against that
+half step, a ratio, so I Ru and temperature move both together.
+
+`kuwen_compref`: a 5-transistor OTA (nfet_01v8_lvt 8 / 8 pair) in unity gain buffers REF onto vtb,
+the string's foot (REF sees a gate only). 24 equal res_xhigh_po units (0.35 x 34.7 um) stand on
+vtb: VTM 10 units up, VTL 17, VTH 24. The string's current, a PTAT copy, enters at VTH from the
+tile; an NMOS copy of IREF (x2) sinks the same current out of vtb, so the OTA carries only the
+copies' mismatch. The threshold is (VT ln 8) times a resistor ratio times the copy ratio. The unit's
+length was set on the ref bench at tt 27 C (34.5 um: +1.45 / -1.57 dB; 34.7 um: +1.50 / -1.52 dB):
+the unit's resistance is less than proportional to its length at this size (32.6 um gave 23.2 mV a
+unit against 24.8 scaled from the 95 um units).
+
+**Common mode (fails).** The upper threshold now sits at REF + 0.594 V, 1.51-1.56 V for REF at
+0.92-0.97 V: XHI decides with both inputs there. The PMOS-input StrongARM's range (row `icm_max`,
+its limit raised from 1.3 to 1.6 V for this reason) ends at 1.5 V at tt 27 C and ff -20 C and at
+1.3 V at ss -20 C (CI cases). Fixes not built: an NMOS-input comparator for XHI (its range is at the
+top), or hanging a second string from a buffered OUT downward so that XHI and XLO compare near REF.
 
 ## Results
 

@@ -9,16 +9,56 @@ Pins `VDD VSS VIN IBIAS RST OUT REF`.
 5 pF the extracted ripple (2.08 mV) and droop (0.104 dB) failed at ss 85 C. Kickback of 1 fC now
 moves OUT by 0.17 mV.
 
-**Contract** (stable; `params.yaml` `transfer:`): OUT - REF = k Apk, k = 1, Apk = the input's
-positive peak above its own DC level, max(VIN) - mean(VIN) = Vpp / 2 for the DC-balanced OOK at
-the stage's output. The window 0.5 Vpp +-2 dB is OUT - REF = 0.199 / 0.250 / 0.315 V. OUT is the
-largest VIN since the last RST pulse (held on C_H = 6 pF); REF is the mean of VIN (pseudo-resistor
-onto C_R = 4 pF, a time constant of seconds) and equals OUT at zero input within the detector's
-offset. The data slicer's mid-level is REF. OUT and REF take capacitive loads only. RST (1.8 V
-logic, >= 20 us) pulls OUT to VSS; the AGC pulses it after each gain change and at the start of
-each decision interval (which must hold a one-bit) and reads OUT - REF at the interval's end.
-IBIAS sinks 0.1 uA from a PTAT copy in the tile (kuwen_ptat's mirror pfet at a fifth of its width);
-the benches model it with a bench source proportional to absolute temperature.
+**Contract change (2026-12-16, burst contract): OUT - REF = A, the step of the ones above the
+zeros** (`params.yaml` `transfer:`), not Vpp / 2. The co-simulation of the whole chain
+(`blocks/kuwen_agc` README) showed why: a wake-up frame arrives after silence, the stage's output
+idles at its baseline, and the zeros of the frame sit at that baseline, which is REF (the mean over
+seconds); the ones sit a whole step above it. Read as Vpp / 2, the AGC held the output 4-6 dB low.
+The circuit is unchanged: what changed is what its output means, its benches (a burst after
+silence) and the comparator block's thresholds (kuwen_compref, REF + 0.421 / 0.594 V, slicer at
+REF + 0.25 V). A new row, `ref_hold`, holds REF at the zero level through a frame.
+
+**Contract** (`params.yaml` `transfer:`): OUT - REF = k A, k = 1, A = the step of the ones above the
+zeros (the stage output's Vpp of a burst after silence). The brief's window 0.5 Vpp +-2 dB is
+OUT - REF = 0.397 / 0.500 / 0.629 V; kuwen_compref's thresholds sit inside at +-1.5 dB,
+0.421 / 0.594 V. OUT is the largest VIN since the last RST pulse (held on C_H = 6 pF); REF is VIN
+low-passed by a pseudo-resistor onto C_R = 4 pF over seconds: the baseline VIN idled at before the
+frame, held through the frame (row `ref_hold`), and equal to OUT at zero input within the
+detector's offset. The data's mid-level is REF + A / 2 (the slicer compares VIN with
+kuwen_compref's VTM = REF + 0.25 V). OUT and REF take capacitive loads only. RST (1.8 V logic,
+>= 20 us) pulls OUT to VSS; the AGC pulses it after each move down of the gain. IBIAS sinks 0.1 uA
+from a PTAT copy in the tile (kuwen_ptat's mirror pfet at a fifth of its width); the benches model
+it with a bench source proportional to absolute temperature.
+
+## Hand analysis: the zero level through a frame (burst contract)
+
+Three things can move the zeros away from REF during a 36-bit frame (16 preamble, 16 code, 4
+trailer; up to half of it ones):
+
+1. **REF itself, pulled by the signal through the pseudo-resistor.** Four elements in series
+   (`pseudo_pairs: 2`), each a pfet in weak inversion: with the ones 0.629 V above REF, each
+   element sees about 0.16 V half of the time, and the back-to-back pair's current is bounded by the
+   reverse element's subthreshold leakage, fA. Simulated: REF rises 0.79 mV over the frame at tt
+   27 C, 2.6 mV at ss 85 C (row `ref_hold`, limit 5 mV = 0.1 dB at the lower threshold 0.421 V).
+   Even a stage saturated at the rail for the first bits (0.9 V above REF, as the chain's top gain
+   gives at 20 mVpp) moved it 0.6 mV: the detector's pseudo-resistor is not what climbed in the
+   co-simulation. The same OUT2 waveform of that co-simulation, replayed into the detector alone,
+   moved REF by 0.5 mV in 36 ms where the chain's REF climbed 40 mV: the climb comes from what
+   else sits on REF in the chain (kuwen_compref's buffer and the comparators clocked beside it;
+   see kuwen_agc README), not from this cell.
+2. **The stage's own high-pass** (kuwen_pga `hp_corner`, 0.19 Hz at tt 27 C, up to 1.7 Hz at 85 C
+   on the R/C corners, limit 2 Hz): during a burst of duty D the stage output's mean relaxes back
+   to its DC, so the baseline (zeros and ones together) sinks by about D A t / tau per stage,
+   tau = 1 / (2 pi f_hp). Over 16 bits with D = 0.5 and A = 0.5 V: 2.4 mV per stage at 0.19 Hz
+   (tau 0.84 s), about 5 mV for the cascade, 0.09 dB; at 2 Hz (tau 80 ms) 25 mV per stage,
+   up to 50 mV, 0.9 dB, and over the whole frame twice that. OUT is the largest VIN since the last
+   reset, so it keeps the first ones' level as the baseline sinks: the error appears only after a
+   reset (a move down), where OUT re-acquires ones that sit lower by the droop so far. At tt it
+   is within the budget; at the hot R/C corners it is not, and it is not in any row yet. A valley
+   hold (REF as the lowest VIN since RST, reset with OUT) would follow the zeros down and read
+   the step free of the droop; it needs a second OTA and charger and was not built (OPEN).
+3. **Offsets**: the OTA's offset adds to OUT - REF at every step (row `zero_offset`, 3.4 mV at
+   tt 27 C; 0.07 dB at 0.421 V).
 
 **Pins for the tile**: all seven on **metal4 at the top edge** of the cell (231.8 x 74.55 um now),
 the trunks' top ends between the MOS rows and the MiM cells, 0.4 um wide at 0.9 um pitch, left to
@@ -40,6 +80,10 @@ The positions follow the rows' width: the tile reads them from the written cell
 `faults`, `datasheet`.
 
 ## Hand analysis: which detector
+
+(Written under the first, DC-balanced contract, Apk = Vpp / 2; under the burst contract the zeros
+sit at the baseline and the ones a step A = Vpp above it. The choice holds: a peak detector with a
+reset reads the ones' level whatever the zeros do.)
 
 The signal is the AC-coupled OOK at the stage's output: ones at mean + Apk, zeros at mean - Apk,
 edges of 70 us (the stage's 5 kHz band), one bit 1 ms, runs of zeros up to 15 bits (a 16-bit code
@@ -89,23 +133,23 @@ couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
-At the lower threshold (OUT - REF = 0.199 V), worst case, errors added linearly:
+The thresholds sit at +-1.5 dB (kuwen_compref, 3 dB apart: wider than the AGC ladder's largest
+step, 2.92 dB, so the AGC cannot hunt); the 0.5 dB from each to the brief's edge is the budget.
+At the lower threshold (OUT - REF = 0.421 V), worst case, errors added linearly:
 
 | term | allocation | measured | source |
 |---|---|---|---|
-| detector gain error, systematic | 0.15 dB | 0.045 dB schematic over 15 PVT cases (fs 27 C); 0.080 dB extracted (ff -20 C) | `transfer_error` |
-| detector spread, 3 sigma | 0.10 dB | 0.13 dB (sigma 0.043 dB, 200 copies); extracted 0.12 dB (20 copies) | `gain_sigma`: **fails its allocation** |
-| comparator offset, 3 sigma | 0.16 dB | its `offset_sigma` row, limit 1.2 mV (3.6 mV at 199 mV) | kuwen_comp |
+| detector gain error, systematic | 0.15 dB | burst contract, CI cases: 0.02 dB (tt 27 C); earlier, Vpp/2 contract: 0.045 dB over 15 PVT cases, 0.080 dB extracted | `transfer_error` |
+| detector spread, 3 sigma | 0.10 dB | burst contract: 0.065 dB (sigma 0.022 dB, 20 copies) | `gain_sigma` |
+| comparator offset and threshold spread, 3 sigma together | 0.11 dB | kuwen_comp `window_error` (fails: 0.71 dB, 10 copies) | kuwen_comp |
+| thresholds' common systematic error | 0.05 dB | kuwen_comp `threshold_high` / `threshold_low` at tt 27 C (fail over temperature) | kuwen_comp |
 | gain-step error | 0.09 dB | 0.044 dB (worst Monte Carlo gain error, codes 1, 16, 31) | kuwen_pga `gain_error_mc` |
-| **total** | **0.50 dB** | **0.41 dB** (extracted detector, comparator at its limit) | |
+| **total** | **0.50 dB** | | |
 
-The detector's share together (row `gain_error_mc`, worst copy of systematic plus spread: 0.13 dB
-of 200 against 0.25) fits with room; its spread alone takes 0.03 dB more than allotted, and the
-total stays within 0.5 dB because the systematic error and the gain steps take less than theirs.
-The spread is the OTA's offset (`zero_offset_sigma` 1.40 mV of 200 copies against 1.5): pair and
-mirror at 64 um^2 each. A larger pair couples more of the tail's bit-edge step onto C_H (ripple); a
-larger mirror slows the OTA (overshoot after a reset). Not done yet: a lower-mismatch mirror at the
-same capacitance.
+With the step twice the old Vpp / 2, the detector's offset and its spread are half as large in dB:
+`gain_sigma` (0.045 dB under the old contract) now passes its 0.033 dB. `zero_offset_sigma`
+(1.68 mV of 20 copies against 1.5) still fails; its limit is left where it was (its reason in dB
+got wider, 0.09 dB at 0.421 V, but the row is an absolute mV spread of the OTA and was not moved).
 
 Supply ripple is outside the budget: 20 mV at 1.37 kHz moves OUT - REF by at most 0.36 mV
 (0.016 dB) at the worst case, ff 85 C, where that is 35.0 dB against our own 40 dB row (below).
