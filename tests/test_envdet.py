@@ -32,7 +32,7 @@ def test_signoff_measures_every_row_at_every_ci_case(ci_signoff):
         if row["corners"] == "mc":
             assert len(got) == 1 and got[0]["value"] is not None, name
         elif row["bench"] != "layout_area":
-            assert {r["corner"].split(" ")[0] for r in got} == {"tt_27", "ss_85", "ff_-20"}, name
+            assert {r["corner"].split(" ")[0] for r in got} == {c.key for c in cases.CI}, name
             assert all(r["value"] is not None and math.isfinite(r["value"]) for r in got), name
     assert rc == (1 if any(r["passed"] is False for r in recs) else 0)
     assert len([r for r in records.load("kuwen_envdet") if r["view"] == "schematic"]) == len(recs)

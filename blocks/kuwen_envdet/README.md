@@ -154,6 +154,20 @@ got wider, 0.09 dB at 0.421 V, but the row is an absolute mV spread of the OTA a
 Supply ripple is outside the budget: 20 mV at 1.37 kHz moves OUT - REF by at most 0.36 mV
 (0.016 dB) at the worst case, ff 85 C, where that is 35.0 dB against our own 40 dB row (below).
 
+## Results under the burst contract (CI cases)
+
+`make -C blocks/kuwen_envdet check` (tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C and 20 Monte Carlo
+copies; `reports/kuwen_envdet_signoff.md`): 46 of 47 records pass. Worst cases: transfer_error
+0.027 dB (ff -20 C), gain 0.997, attack 430 us (ss-rhch -20 C), droop 0.061 dB, ripple 1.29 mV,
+input_range_low_error 0.19 dB, input_range_high_error 0.020 dB (0.65 V step, to 1.6 V), zero_offset
+3.8 mV, supply current 0.384 uA (ss 85 C), psrr 54.7 dB, **ref_hold 2.6 mV (ss 85 C; 0.79 mV at
+tt 27 C)**, gain_error_mc 0.051 dB, gain_sigma 0.022 dB, area 0.0173 mm2. Failing:
+zero_offset_sigma 1.68 mV of 20 copies against 1.5 (as before). Extracted (tests/test_envdet.py,
+tt 27 C): the contract's rows, ref_hold among them, pass.
+
+The full corners below were run under the first contract (Vpp / 2) and have not been re-run
+under the burst contract.
+
 ## Every corner
 
 `python -m kuwen.signoff --block kuwen_envdet --cases full --form full --mc 200 --seed 1001
