@@ -145,7 +145,33 @@ its limit raised from 1.3 to 1.6 V for this reason) ends at 1.5 V at tt 27 C and
 1.3 V at ss -20 C (CI cases). Fixes not built: an NMOS-input comparator for XHI (its range is at the
 top), or hanging a second string from a buffered OUT downward so that XHI and XLO compare near REF.
 
-## Results
+## Results under the burst contract (CI cases)
+
+`make -C blocks/kuwen_comp check` (tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C, ten Monte Carlo
+copies; `reports/kuwen_comp_signoff.md`). The comparator cell is unchanged; the rows the contract
+moved:
+
+| row | tt 27 C | worst CI case | limit (before) | brief |
+|---|---|---|---|---|
+| threshold_high | +1.497 dB (0.594 V) | +3.05 dB ss 85 C, -0.003 dB ff -20 C **FAIL** | 1.45 .. 1.55 dB (1.0 .. 1.5) | <= +2 dB |
+| threshold_low | -1.519 dB (0.420 V) | +0.04 dB ss 85 C, -3.03 dB ff -20 C **FAIL** | -1.55 .. -1.45 dB (-1.5 .. -1.0) | >= -2 dB |
+| slicer_level_error | -4.16 mV | -4.34 mV ss 85 C | +-10 mV, against half the central step (+-5 mV, VTM - REF) | - |
+| icm_max | 1.5 V **FAIL** | 1.3 V ss-rhch -20 C **FAIL** | >= 1.6 V (>= 1.3 V) | - |
+| threshold_sigma | | 11.9 mV (10 copies) **FAIL** | <= 1.0 mV (0.8) | - |
+| window_error | | 0.71 dB (10 copies) **FAIL** | <= 0.11 dB (0.25) | - |
+| offset_sigma | | 2.07 mV (10 copies) **FAIL** | <= 1.5 mV (1.2) | - |
+| ref_supply_current | 246 nA | 294 nA ss 85 C | <= 400 nA | - |
+
+Extracted at tt 27 C (`tests/test_comp.py`): threshold_high +1.498 dB, threshold_low -1.518 dB,
+slicer_level_error -4.16 mV, ref_current 0.0002 pA. The extracted **comparator** fails its tran
+rows (decision_time and the common-mode range unreadable, offset_systematic -2.22 mV, energy 2021
+fJ): this fails identically on main before this change (aafc118, same test), so it is not the
+burst contract's; it is listed in OPEN.
+
+The full-corner figures below are from the first contract (four units, thresholds at +-1.25 dB of
+0.25 V) and have not been re-run.
+
+## Results (first contract)
 
 `make -C blocks/kuwen_comp check` (CI cases, ten Monte Carlo copies) and, for the figures below,
 `python -m kuwen.signoff --block kuwen_comp --cases full --form full --mc 60 --seed 1001 --report`
@@ -171,6 +197,8 @@ Post-layout (`make -C blocks/kuwen_comp postlayout`, both cells extracted with R
 | area (kuwen_comp) | 0.0057 mm2 | <= 0.006 mm2 |
 
 **What fails (OPEN).**
+- **The common-mode range's top** (burst contract): `icm_max` 1.5 V at tt 27 C, 1.3 V at ss -20 C
+  against the 1.6 V the upper threshold (REF + 0.594 V) needs; XHI decides there.
 - **The thresholds drift with temperature**: I Ru is PTAT, about +-1.55 dB over -20..85 C at
   every process corner (threshold_high -0.26 dB at -20 C and 2.83 dB at 85 C against 1.0-1.5 dB).
   The detector's k does not move with temperature, so the thresholds must not: the string needs a
