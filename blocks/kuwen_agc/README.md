@@ -99,43 +99,49 @@ Targets: `make cosim` (every bench at tt 27 C, report `reports/kuwen_agc_signoff
 `make cosim-full` (2 dB sweep), `make cosim-postlayout` (the chain from `build/pex/*.rcx.spice`),
 `make -C blocks/kuwen_agc check` (the CI cases of every block).
 
-## Results (tt 27 C; `reports/kuwen_agc_signoff.md`, `reports/kuwen_agc_schematic_chain_signoff.md`)
+## Results (tt 27 C; `make cosim`, `reports/kuwen_agc_signoff.md`)
 
-On this branch (`make cosim`):
-
-| row | value | our limit | brief |
-|---|---|---|---|
-| stages_gain_error (logic's codes on the two transistor stages, 11 entries) | 0.008 dB (5-bit stage); 0.079 dB with issue 14's 6-bit stage and CODE_W = 6 | <= 1 dB | - |
-| stages_entries | 11 | >= 8 | - |
-| code_wake / code_wrong_wake (correlator in the co-simulated library) | 1 / 0 | >= 1 / <= 0 | >= 1 / <= 0 |
-| every row of the whole chain | n/a: kuwen_envdet, kuwen_comp and kuwen_compref are not on this branch | | |
-
-The whole chain with the detector and comparator blocks from their designers' clones (pre-merge,
-KUWEN_BLOCKS; provenance in `reports/kuwen_agc_schematic_chain_signoff.md`), tt 27 C:
+With the detector's burst contract (kuwen_envdet: OUT - REF = the step A, zeros at REF), kuwen_compref's
+thresholds at REF + 0.421 / 0.594 V and the slicer at REF + 0.248 V (string of 24 units, taps 10,
+17, 24), and the chain's bias drawn from unit devices (`chain.py`), tt 27 C:
 
 | input | output (dB re 0.5 Vpp; brief +-2) | settled (bits; ours <= 16) | wake | bit errors |
 |---|---|---|---|---|
-| 2 mVpp | -4.48 (0.299 Vpp) FAIL | 6, entry 15 | yes | 0 / 18 |
-| 6.3 mVpp | -3.61 FAIL | 36 FAIL (moves again late in the code) | no FAIL | 0 / 18 |
-| 20 mVpp | -1.21 | 36 FAIL (moves again at 28 ms) | no FAIL | 0 / 18 |
-| 63 mVpp | -1.34 | 36 FAIL (moves again late in the code) | no FAIL | 0 / 18 |
-| 200 mVpp | -1.95 | 10, entry 0 | yes | 0 / 18 |
-| noise alone | top gain, never locked | | no wake: pass | |
+| 2 mVpp | -0.36 (0.480 Vpp) | 0, entry 17 (top gain) | yes | 0 / 18 |
+| 6.3 mVpp | +0.48 (0.529 Vpp) | 8, entry 13 | yes | 0 / 18 |
+| 20 mVpp | +0.41 (0.524 Vpp) | 12, entry 9 | yes | 0 / 18 |
+| 63 mVpp | +0.59 (0.535 Vpp) | 12, entry 5 | yes | 0 / 18 |
+| 200 mVpp | -0.01 (0.499 Vpp) | 12, entry 1 | yes | 0 / 18 |
+| noise alone (11.0 uV rms input-referred, 40 bits) | top gain (entry 17), never locked | | no wake: pass | |
 | wrong code (3 bits wrong, 20 mVpp) | | | no wake: pass | |
+
+stages_gain_error 0.008 dB (11 entries), code_wake 1, code_wrong_wake 0. REF rose 3.5-3.8 mV
+over the 36-bit frame at every level (0.9038 to 0.9073-0.9076 V).
 
 Plots: `reports/kuwen_agc/cosim_2mV.png`, `cosim_200mV.png` (input, gain, output and detector
 against REF, wake).
 
-**Why the chain misses the window: the detector's transfer assumes a DC-balanced signal.** The
-window references are REF + 0.217 / 0.290 V (kuwen_compref) for OUT - REF = Vpp / 2 (the
-detector's contract: ones at mean + Vpp/2, zeros at mean - Vpp/2). A wake-up frame arrives after
-silence; the stages are AC-coupled over seconds, so during the frame the zeros sit at the old
-baseline, which is REF, and DET - REF is the whole Vpp: the AGC holds Vpp near 0.25-0.3 V, 4-6 dB
-under the brief's 0.5 Vpp. REF, the mean over the detector's pseudo-resistor, also climbs during
-the frame (0.922 to 0.958 V over 36 ms at 20 mVpp), so DET - REF falls through the lower reference
-and the AGC moves again mid-code (and loses its lock). A fix belongs to the window's definition
-(the references at REF + 0.397 / 0.629 V for a burst, and a REF that holds the zero level over a
-frame), not to the logic; it is in OPEN.hand.md.
+**History: what was wrong before (pre-merge chain, then the first run of this fix).**
+
+1. The detector's contract read OUT - REF as Vpp / 2 (DC-balanced OOK around REF), but a wake-up
+   frame arrives after silence: the zeros sit at the stage's baseline, which is REF, and OUT - REF
+   is the whole step. With thresholds at REF + 0.2165 / 0.2887 V the AGC held the output 4-6 dB
+   low (2 mVpp -4.48 dB, 6.3 mVpp -3.61 dB) and the slicer compared the signal with its own
+   zeros. Fixed in the blocks that own it: the contract (kuwen_envdet `params.yaml` `transfer:`),
+   the thresholds and the slicer's level (kuwen_compref).
+2. REF "climbing" 36-40 mV over a frame: the same OUT2 waveform of that co-simulation, replayed into
+   kuwen_envdet alone, moved REF by 0.5 mV, and with kuwen_compref and the three clocked comparators
+   beside it (old or new string) by 0.2-0.3 mV at reltol 1e-5. REF is a 4 pF node behind about
+   1e12 ohm: at ngspice's default reltol (1e-3, the chain decks' setting) the KCL tolerance on it is
+   relative to the largest current the node's neighbours carry at each clock edge, and the replay
+   with gear and the default reltol climbed 2.2 mV in 8 ms (0.5 mV at reltol 1e-4). Much of the climb
+   was the simulator's, not the circuit's; in the runs above it is 3.5-3.8 mV over the frame.
+3. The chain's bias copied the PTAT output through mirrors of unequal widths (an nfet diode W 5 and a
+   W 1 copy, a pfet W 1.6 diode and a W 0.8 copy): the narrow devices' threshold shift took the string
+   current to 75 nA instead of about 100, the thresholds 2.9 dB low, and kuwen_compref's sink and
+   string currents 27 nA apart (its buffer's foot 36 mV below REF). The first run of this fix, with
+   that bias, woke at every level and settled in 2-10 bits, but held the output at -1.88 to -2.09 dB
+   (6.3 and 63 mVpp failed by 0.02 and 0.09 dB). Now unit devices, 3:16 of IOUT.
 
 ## CI time
 
@@ -143,7 +149,7 @@ frame), not to the logic; it is in OPEN.hand.md.
 which the proofs 105-130 s (wake5 is the long one), the testbench for both widths 24 s, the stages
 and correlator co-simulations 48 s (the d_cosim library builds in about 20 s); `make faults` adds
 about 95 s for the two planted faults (a library build each). The whole chain's test
-(`test_cosim_chain_range_and_wake_at_both_ends`) fails at once while the chain is incomplete; once
-the detector and comparators are merged it costs two decks of about ten CPU-minutes each in
-parallel (17 minutes wall on the shared machine): above this block's 300 s share. The three clocked
+(`test_cosim_chain_range_and_wake_at_both_ends`, 2 and 200 mVpp) passes with the burst contract:
+874 s on the shared machine (8 cores loaded, KUWEN_JOBS=2), two decks of about ten CPU-minutes in
+parallel: above this block's 300 s share. The three clocked
 comparators set the whole transistor chain's time step at every 16 kHz decision.
