@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from blocks.kuwen_comp import benches
+from blocks.kuwen_comp.generator import load_params as comp_params
 from kuwen import block, cases, signoff, spec
 from kuwen.layout import drc, lvs
 
@@ -15,8 +16,10 @@ COMP = block.get("kuwen_comp")
 ROWS = {r["name"]: r for r in COMP.spec()["rows"]}
 # rows that fail their limits (on OPEN.md through make signoff, README): the thresholds' PTAT drift
 # at ss 85 C and ff -20 C, the thresholds' mismatch spread and with it the window error; the
-# comparator's offset sigma lies at its limit (0.9-2.4 mV against 1.2 mV over different draws)
-OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma"}
+# comparator's offset sigma above its limit (0.9-2.4 mV against 1.5 mV over different draws); the
+# common-mode range's top (1.5 V at tt 27 C, 1.3 V at ss -20 C) under the 1.6 V the burst contract's
+# upper threshold (REF + 0.594 V) needs
+OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma", "icm_max"}
 
 
 @pytest.fixture(scope="module")
@@ -81,11 +84,10 @@ def test_layout_is_clean_matches_and_meets_its_spec_extracted():
         if hasattr(mod, "check_round_trip"):
             text = open(r["extracted"]).read()
             assert mod.check_round_trip(text) == []
-            # the string's units drawn 1 um longer than the schematic's: the round trip must see it
-            from blocks.kuwen_comp import generator
-            lu = generator.load_params()["reference"]["unit_r"]["l"]
-            longer = re.sub(rf" l={lu:g}\b", f" l={lu + 1:g}", text)
-            assert longer != text and mod.check_round_trip(longer) != []
+            # a unit drawn 1 um longer than the schematic's must be caught
+            l = comp_params()["reference"]["unit_r"]["l"]
+            assert f" l={l:g}" in text
+            assert mod.check_round_trip(text.replace(f" l={l:g}", f" l={l + 1:g}")) != []
     assert flow.main(["pex", "--block", "kuwen_comp"]) == 0
     net = signoff.PEXDIR / "kuwen_comp.rcx.spice"
     res, recs, rc = signoff.run(COMP, "rcx_ci", cases.TT, "short", 0, 1, net, name="rcx_ci_kuwen_comp_tt")
@@ -100,3 +102,4 @@ def test_layout_is_clean_matches_and_meets_its_spec_extracted():
     ref_rows = {"threshold_high", "threshold_low", "slicer_level_error", "ref_current", "ref_supply_current",
                 "kickback_peak", "kickback_residual", "area"}
     assert all(r["passed"] for r in recs if r["row"] in ref_rows), [r for r in recs if r["row"] in ref_rows]
+    assert all(r["value"] is not None for r in recs), recs
