@@ -312,32 +312,31 @@ and asserts the table: 21 of 21.
 
 ## CI time
 
-`taskset -c 0,1 .ci/run` on a clean clone of commit "CI: amplifier post-layout at tt 27 C…",
-2026-12-16: **2450 s on two cores** (venv creation included), 67 passed, inside the 60 minutes.
-The machine's other six cores were idle except for one eight-minute test run at the start. The
-run ends with its stage times (time per test file):
+`.ci/run` on a clean clone of the merged code (before the last fixes to the chain test, the
+extracted gain stage's test and the open list's issue names), on this shared eight-core machine
+under a load of 7-11 from other runs, 2026-12-16: `make test` 2628 s, 126 passed and 3 failed (the
+three fixed since and re-run on their own). Stage times (time per test file):
 
 | stage | time |
 |---|---|
-| extraction and post-layout benches, and `make faults` | 1242 s |
-| - amplifier extracted: every bench at tt 27 C, 10 Monte Carlo copies | 485 s |
-| - whole gain stage extracted: every bench at tt 27 C | 444 s |
-| - `make faults` (15 faults) | 312 s |
-| gain-stage benches and Monte Carlo (CI cases, 30 copies per code) | 489 s |
-| layout, DRC, LVS, rules | 191 s |
-| PTAT bias | 145 s |
-| amplifier benches and Monte Carlo 30 (tt, ss 85 C, ff -20 C) | 140 s |
-| gm/ID sweeps | 115 s |
+| extraction, post-layout benches and `make faults` (21 faults) | 797 s |
+| kuwen_agc: logic, proofs, co-simulation of the stages and of the whole chain at 2 and 200 mVpp | 776 s (the chain 595 s) |
+| gain-stage benches and Monte Carlo (four CI cases, 30 copies per code) | 307 s |
+| kuwen_comp | 137 s |
+| layout, DRC, LVS, rules | 119 s |
+| kuwen_envdet | 109 s |
+| hand-over views | 72 s |
+| amplifier benches and Monte Carlo | 68 s |
+| coupling, two extractors | 50 s |
+| gm/ID sweeps | 44 s |
 
-To fit two cores, CI's post-layout checks are at tt 27 C, and the amplifier's extracted Monte
-Carlo has ten copies. `make postlayout` and `make postlayout-pga` run the three CI cases and 30
-copies; `make` runs both. ngspice jobs run one thread each (`.spiceinit`: `set num_threads=1`).
-Without that, ngspice spreads OpenMP threads over every core of the machine, whatever the affinity,
-and the same run was several times slower.
-
-`make` on a clean clone, on six cores (`taskset -c 2-7 make`), 2026-12-16: 2510 s, all 14 stages
-pass, and the sign-off table ends with PASS. The slowest stages are `postlayout-pga` (1091 s) and
-`postlayout` (545 s).
+**Not measured on two cores for this code.** The code before this merge took 2450 s on two
+cores; the blocks, corners, views and co-simulation added here roughly double the CPU time, and
+the whole-chain decks alone take 9-17 minutes on two cores, so the two-core CI time is expected to
+pass 60 minutes. Cutting it (the chain at one level in CI, the R/C corner only for the blocks whose
+rows depend on R and C) is the next piece of work. ngspice jobs run one thread each (`.spiceinit`:
+`set num_threads=1`): without it, ngspice spreads OpenMP threads over every core of the machine,
+whatever the affinity.
 
 Magic's resistance extraction numbers the split nodes differently from one run to the next. So two
 extractions of the same GDS give netlists that differ in node names, and the extracted figures
@@ -370,8 +369,18 @@ proofs (gain code in range, no hunting with a constant input, wake only after 16
 RTL with `ngspice vlnggen` and runs the logic against the transistor chain at tt 27 °C: two
 `kuwen_pga` into their 20 pF hold capacitors, `kuwen_envdet`, `kuwen_compref` and three `kuwen_comp`,
 biased from a `kuwen_ptat` copy; only the OOK input is behavioural. The chain's range and wake
-results are in `reports/kuwen_agc_schematic_chain_signoff.md` and, with what still fails, in
-`OPEN.md`. A chain deck takes about ten CPU-minutes; `KUWEN_SIM_TIMEOUT` raises the runner's
+results are in `reports/kuwen_agc_signoff.md` and, with what still fails, in `OPEN.md`.
+
+**Burst contract.** A wake-up frame arrives after silence: the zeros sit at the stage's baseline,
+held by `kuwen_envdet`'s REF through the frame, and the ones a step A above it, so OUT - REF = A
+(not Vpp/2, which a DC-balanced pattern would give). `kuwen_compref` puts the AGC window at
+REF + 0.421 / 0.594 V (0.5 V +-1.5 dB: 2.99 dB, wider than the ladder's 2.92 dB step, so the AGC
+cannot hunt) and the slicer at REF + 0.25 V, from taps 17, 24 and 10 of one 24-unit string. With
+the 5-bit stage the whole chain at tt 27 °C held 2-200 mVpp within -0.36 ... +0.59 dB of 0.5 Vpp,
+settled within 12 bits and woke at every level. With the 0-30 dB stage the AGC at first never left
+the top gain at 200 mVpp: the clipping stages held the output's baseline above the slicer, no bit
+read 0, and the logic moved down only on a 0. It now also moves down after two over-window bits
+with no 0 decided (the mirror of its move up), and 200 mVpp settles at -1.95 dB and wakes. A chain deck takes about ten CPU-minutes; `KUWEN_SIM_TIMEOUT` raises the runner's
 15-minute limit.
 
 ## Tools expected on the machine
