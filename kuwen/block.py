@@ -7,6 +7,7 @@ else in the repository lists blocks or cells: the registry below reads the folde
 """
 import importlib
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -80,10 +81,21 @@ def search_path() -> list[Path]:
 def _load(folder: Path) -> Block:
     # every search folder joins the `blocks` package's path, so a block imports its own modules
     # (`from . import benches`) and other blocks (`from blocks.kuwen_amp import generator`) alike
+    # (this folder's parent first: a folder named earlier, e.g. a test's temporary copy of a block of
+    # the same name, must not shadow it)
     parent = str(folder.parent)
-    if parent not in _blocks_pkg.__path__:
-        _blocks_pkg.__path__.append(parent)
-    mod = importlib.import_module(f"blocks.{folder.name}")
+    if parent in _blocks_pkg.__path__:
+        _blocks_pkg.__path__.remove(parent)
+    _blocks_pkg.__path__.insert(0, parent)
+    name = f"blocks.{folder.name}"
+    old = sys.modules.get(name)
+    if old is not None and Path(old.__file__).parent.resolve() != folder.resolve():
+        # a block of the same name imported earlier from another folder (a test's copy in a
+        # temporary folder): forget it and its modules, so this folder's own files are read
+        for k in [k for k in sys.modules if k == name or k.startswith(name + ".")]:
+            del sys.modules[k]
+        importlib.invalidate_caches()
+    mod = importlib.import_module(name)
     b = getattr(mod, "BLOCK", None)
     if not isinstance(b, Block):
         raise spec.SpecError(f"{folder}/__init__.py defines no BLOCK = Block(...)")

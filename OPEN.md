@@ -4,15 +4,50 @@ Written by `make signoff` (`kuwen/release.py`) on 2026-12-16 from the records on
 
 ## Measured figures not met
 
-None: every row of every block meets our limit and the brief's figure in every record.
+| block | row | what | worst value | at | view | brief | our limit |
+|---|---|---|---|---|---|---|---|
+| kuwen_pga | settling_gain_change | fails our limit | 12.4 | tt_27 | rcx_ci | <= 10 | <= 10 |
+| kuwen_pga | loop_phase_margin_mc | no record | - | - | - | - | >= 55 |
+| kuwen_pga | gain_error_mc | no record | - | - | - | - | <= 0.5 |
+| kuwen_pga | output_offset_sigma | no record | - | - | - | - | <= 20 |
+| kuwen_agc | out_2mV | fails our limit | -4.468 | tt_27 | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
+| kuwen_agc | out_6p3mV | no record | - | - | - | >= -2 and <= 2 | >= -2 and <= 2 |
+| kuwen_agc | wake_6p3mV | no record | - | - | - | >= 1 | >= 1 |
+| kuwen_agc | settle_6p3mV | no record | - | - | - | - | <= 16 |
+| kuwen_agc | out_20mV | no record | - | - | - | >= -2 and <= 2 | >= -2 and <= 2 |
+| kuwen_agc | wake_20mV | no record | - | - | - | >= 1 | >= 1 |
+| kuwen_agc | settle_20mV | no record | - | - | - | - | <= 16 |
+| kuwen_agc | out_63mV | no record | - | - | - | >= -2 and <= 2 | >= -2 and <= 2 |
+| kuwen_agc | wake_63mV | no record | - | - | - | >= 1 | >= 1 |
+| kuwen_agc | settle_63mV | no record | - | - | - | - | <= 16 |
+| kuwen_agc | false_wake_noise | no record | - | - | - | <= 0 | <= 0 |
+| kuwen_agc | false_wake_wrong_code | no record | - | - | - | <= 0 | <= 0 |
+| kuwen_comp | decision_time | fails our limit | n/a | tt_27 | rcx_ci | - | <= 1000 |
+| kuwen_comp | icm_min | fails our limit | n/a | tt_27 | rcx_ci | - | <= 0.6 |
+| kuwen_comp | icm_max | fails our limit | n/a | tt_27 | rcx_ci | - | >= 1.6 |
+| kuwen_comp | energy_per_decision | fails our limit | 2020 | tt_27 | rcx_ci | - | <= 2000 |
+| kuwen_comp | output_rail_error | fails our limit | n/a | tt_27 | rcx_ci | - | <= 50 |
+| kuwen_comp | offset_systematic | fails our limit | -2.221 | tt_27 | rcx_ci | - | >= -0.5 and <= 0.5 |
+| kuwen_comp | hysteresis | fails our limit | n/a | tt_27 | rcx_ci | - | >= -0.1 and <= 0.1 |
+| kuwen_comp | offset_sigma | fails our limit | 2.067 | mc tt_mm n=10 seeds 1-1 | schematic | - | <= 1.5 |
+| kuwen_comp | threshold_high | fails our limit | 3.047 | ss_85 (nsps) | schematic | <= 2 | >= 1.45 and <= 1.55 |
+| kuwen_comp | threshold_low | fails our limit | 0.03804 | ss_85 (nsps) | schematic | >= -2 | >= -1.55 and <= -1.45 |
+| kuwen_comp | threshold_sigma | fails our limit | 11.94 | mc tt_mm n=10 seeds 1-1 | schematic | - | <= 1 |
+| kuwen_comp | window_error | fails our limit | 0.7112 | mc tt_mm n=10 seeds 1-1 | schematic | - | <= 0.11 |
+| kuwen_envdet | zero_offset_sigma | fails our limit | 1.682 | mc tt_mm n=20 seeds 1-2 | schematic | - | <= 1.5 |
 
 ## Brief requirements not built yet (OPEN.hand.md)
 
-- One gain stage with the brief's 0-30 dB range in 6 dB steps from binary banks (ours gives n/2, -6 to +23.8 dB) (issue 14)
-- Settling at every gain code measured on gain changes too, and the phase margin at the stage's feedback factor as a row (issue 14)
-- Resistor and MiM corners (the kit's ll/hh/hl/lh) in every block's sign-off, full PVT and 300-sample Monte Carlo in `make signoff-full`, process-and-mismatch Monte Carlo (issue 15)
-- Extraction with wire-to-wire coupling capacitance, cross-checked by a second extractor (issue 15)
-- Envelope detector and dynamic comparators, signed off with layout (issue 16)
-- Verilog AGC and 16-bit wake-code correlator, co-simulated with the transistor chain (ngspice d_cosim + Verilator) over 2-200 mV, waking across the full 40 dB range; planted fault "AGC gain bit stuck at zero" caught by the range check (issue 17)
-- Hand-over views: xschem symbols and schematics, LEF, Verilog-A models matching the extracted amplifier, CACE templates that run (issue 18)
-- The whole receiver tile laid out, signed off with fill and density, and co-simulated after extraction (issue 19)
+- The gain stage's full-form settling and gain-change benches (all 63 codes, 67 code changes) split over several decks and run at every corner and temperature; its full Monte Carlo; `check-full` of the 6-bit stage (issue 14)
+- `make signoff-full` run to the end for the merged design: the 6-bit stage, the detector and the comparators at all 77 cases, the full bench form, and the extracted amplifier and gain stage at all 77 cases with both 300-copy Monte Carlos (`reports/signoff_full.md` lists what ran, before the 6-bit stage was merged) (issue 15)
+- A bias current that does not follow `res_xhigh_po`'s +-15 % (a trimmed resistor or a MOS-only reference), or a stage that draws less per uA of bias: the gain stage's and the PTAT's supply-current rows at low R, 85 C (issue 15)
+- Same-plane sidewall coupling is missing from the post-layout netlists (Magic at a one-unit halo); KLayout-PEX holds it, see `reports/coupling.md` (issue 15)
+- Temperature-independent AGC thresholds: `kuwen_compref`'s string current is PTAT (about +-1.5 dB over -20..85 C); needs a PTAT + VBE/R current (issue 16)
+- Comparator offset and threshold spread inside the window budget (offset sigma 2.07 mV against 1.5, threshold sigma 11.9 mV against 1.0, window error 0.71 dB against 0.11) and the detector's zero-signal offset spread: preamplifier or calibration, larger string units, a lower-mismatch mirror (issue 16)
+- `kuwen_comp` common-mode range: the burst contract's upper threshold REF + 0.594 V needs 1.6 V, the comparator decides up to 1.5 V at tt (1.3 V at ss -20 C): an NMOS-input XHI, or a string hung down from a buffered OUT (issue 16)
+- The extracted `kuwen_comp` with wire-to-wire coupling decides one way at 1 mV (offset about -2.2 mV at tt 27 C; -0.07 mV extracted without coupling): its layout's coupling made symmetric (issue 16)
+- Extracted Monte Carlo of `kuwen_compref` (its operating point does not converge with mismatch); full corners of `kuwen_envdet` and `kuwen_comp` under the burst contract (issue 16)
+- `kuwen_envdet`: the stage's high-pass droop within a frame (up to about 0.9 dB at a 2 Hz corner) is in no row; a valley-hold REF reset with RST would remove it (issue 16)
+- The tile's PTAT copies for `kuwen_envdet`'s IBIAS and `kuwen_compref`'s IREF and string current (issue 16, issue 19)
+- The whole-chain co-simulation at five levels in CI (a chain deck takes about ten CPU-minutes; CI runs 2 and 200 mVpp), at ss 85 / ff -20, with the extracted chain (`make cosim-postlayout`), and the 2 dB sweep (`make cosim-full`) (issue 17)
+- The whole receiver tile laid out (logic synthesized and placed on sky130_fd_sc_hd), signed off with fill and density, and co-simulated after extraction (issue 19)
