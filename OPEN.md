@@ -6,22 +6,10 @@ Written by `make signoff` (`kuwen/release.py`) on 2026-12-16 from the records on
 
 | block | row | what | worst value | at | view | brief | our limit |
 |---|---|---|---|---|---|---|---|
+| kuwen_ptat | output_current_sigma | fails our limit | 5.241 | mc tt_mm n=30 seeds 1-3 | schematic | - | <= 4 |
 | kuwen_pga | settling_gain_change | fails our limit | 12.4 | tt_27 | rcx_ci | <= 10 | <= 10 |
-| kuwen_pga | loop_phase_margin_mc | no record | - | - | - | - | >= 55 |
-| kuwen_pga | gain_error_mc | no record | - | - | - | - | <= 0.5 |
-| kuwen_pga | output_offset_sigma | no record | - | - | - | - | <= 20 |
 | kuwen_agc | out_2mV | fails our limit | -4.468 | tt_27 | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
-| kuwen_agc | out_6p3mV | no record | - | - | - | >= -2 and <= 2 | >= -2 and <= 2 |
-| kuwen_agc | wake_6p3mV | no record | - | - | - | >= 1 | >= 1 |
-| kuwen_agc | settle_6p3mV | no record | - | - | - | - | <= 16 |
-| kuwen_agc | out_20mV | no record | - | - | - | >= -2 and <= 2 | >= -2 and <= 2 |
-| kuwen_agc | wake_20mV | no record | - | - | - | >= 1 | >= 1 |
-| kuwen_agc | settle_20mV | no record | - | - | - | - | <= 16 |
-| kuwen_agc | out_63mV | no record | - | - | - | >= -2 and <= 2 | >= -2 and <= 2 |
-| kuwen_agc | wake_63mV | no record | - | - | - | >= 1 | >= 1 |
-| kuwen_agc | settle_63mV | no record | - | - | - | - | <= 16 |
-| kuwen_agc | false_wake_noise | no record | - | - | - | <= 0 | <= 0 |
-| kuwen_agc | false_wake_wrong_code | no record | - | - | - | <= 0 | <= 0 |
+| kuwen_agc | out_6p3mV | fails our limit | -2.015 | tt_27 | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
 | kuwen_comp | decision_time | fails our limit | n/a | tt_27 | rcx_ci | - | <= 1000 |
 | kuwen_comp | icm_min | fails our limit | n/a | tt_27 | rcx_ci | - | <= 0.6 |
 | kuwen_comp | icm_max | fails our limit | n/a | tt_27 | rcx_ci | - | >= 1.6 |
