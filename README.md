@@ -380,7 +380,10 @@ the 5-bit stage the whole chain at tt 27 °C held 2-200 mVpp within -0.36 ... +0
 settled within 12 bits and woke at every level. With the 0-30 dB stage the AGC at first never left
 the top gain at 200 mVpp: the clipping stages held the output's baseline above the slicer, no bit
 read 0, and the logic moved down only on a 0. It now also moves down after two over-window bits
-with no 0 decided (the mirror of its move up), and 200 mVpp settles at -1.95 dB and wakes. A chain deck takes about ten CPU-minutes; `KUWEN_SIM_TIMEOUT` raises the runner's
+with no 0 decided (the mirror of its move up). `make cosim` on the merged chain (tt 27 °C): 19 of
+21 rows pass; 20, 63 and 200 mVpp land at +0.49, +0.58 and -0.01 dB within 12 bits; 2 and 6.3 mVpp
+miss the window at -4.47 and -2.02 dB (OPEN.md); every level wakes, and neither noise alone nor
+the wrong code does. A chain deck takes about ten CPU-minutes; `KUWEN_SIM_TIMEOUT` raises the runner's
 15-minute limit.
 
 ## Tools expected on the machine
