@@ -11,7 +11,7 @@ PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
 .PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx kpex coupling open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
         layout drc lvs rules pex postlayout faults datasheet cace views test clean help \
-        agc-logic cosim cosim-full cosim-postlayout
+        agc-logic cosim cosim-full cosim-postlayout logic-layout logic-macro
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
 # that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
@@ -106,6 +106,8 @@ help:
 	@echo "make kpex       KLayout-PEX (the second extractor) in .venv-kpex (Python 3.12)"
 	@echo "make coupling   the gain stage's couplings by two extractors, the cross-check on the bank (reports/coupling.md)"
 	@echo "make agc-logic  kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs"
+	@echo "make logic-layout  the tile's logic macro: kuwen_agc (CODE_W 6) by Yosys read_slang + OpenROAD-flow-scripts on sky130_fd_sc_hd, GLS of the routed netlist, Magic and KLayout DRC, Magic+netgen LVS (build/logic/kuwen_agc/, reports/kuwen_agc_macro.md)"
+	@echo "make logic-macro   its place and route only: GDS, LEF, powered netlist in build/logic/kuwen_agc/ (python -m kuwen.logic_macro pnr)"
 	@echo "make cosim      kuwen_agc co-simulated (d_cosim) with the transistor chain, every bench at tt 27 C"
 	@echo "make cosim-full the same over 2-200 mVpp in 2 dB steps"
 	@echo "make cosim-postlayout  the co-simulation with the extracted chain (build/pex/*.rcx.spice)"
@@ -170,6 +172,16 @@ views: setup tools
 # and the 2 dB sweep of 2-200 mVpp
 agc-logic: setup
 	@$(RUN) -m blocks.kuwen_agc.logic
+
+# the receiver tile's logic as a hard macro (kuwen/logic_macro.py): synthesis (Yosys read_slang),
+# place and route (OpenROAD-flow-scripts, config in blocks/kuwen_agc/pnr/), the logic's testbench on
+# the routed netlist, DRC on both decks, LVS against the routed netlist; the tile's views in
+# build/logic/kuwen_agc/ (kuwen.logic_macro.macro() gives paths, size and pins)
+logic-layout: setup tools
+	@$(RUN) -m kuwen.logic_macro
+
+logic-macro: setup tools
+	@$(RUN) -m kuwen.logic_macro pnr
 
 cosim: setup tools
 	@$(RUN) -m kuwen.signoff --block kuwen_agc --cases tt --report --name schematic_kuwen_agc_cosim
