@@ -278,7 +278,7 @@ def gls_testbench(netlist: Path, out: Path) -> Path:
     return out
 
 
-def gls(netlist: Path | None = None, tag: str = "gls") -> dict:
+def gls(netlist: Path | None = None, tag: str = "gls", plusargs=()) -> dict:
     """Icarus Verilog, the kit's functional cell models (primitives.v, sky130_fd_sc_hd.v; flops
     with a 1 ns clock-to-Q, UNIT_DELAY, gates without delay), the routed netlist and the testbench
     copy; passes on the PASS line, no FAIL line and exit 0. (Verilator's reading of the kit's
@@ -296,13 +296,43 @@ def gls(netlist: Path | None = None, tag: str = "gls") -> dict:
     rc, out, t_build = _run(cmd, wd, wd / "build.log")
     if rc != 0:
         return {"ok": False, "tag": tag, "stage": "build", "log": str(wd / "build.log"), "tail": out[-3000:]}
-    rc, out, t_run = _run(["vvp", "-n", str(wd / "tb.vvp")], wd, wd / "run.log")
+    rc, out, t_run = _run(["vvp", "-n", str(wd / "tb.vvp"), *plusargs], wd, wd / "run.log")
     fails = [l for l in out.splitlines() if l.startswith(("FAIL", "FATAL"))]
     ok = rc == 0 and f"PASS tb_kuwen_agc CODE_W={CODE_W}" in out and not fails
     settle = re.search(r"^settling: worst (\d+) bits", out, re.M)
     return {"ok": ok, "tag": tag, "exit": rc, "fails": fails[:50], "n_fails": len(fails), "log": str(wd / "run.log"),
             "settling_bits": int(settle.group(1)) if settle else None,
             "build_s": round(t_build, 1), "run_s": round(t_run, 1), "tail": out[-1500:]}
+
+
+def stuck_flop(netlist: str, reg: str, bit: int) -> str:
+    """The netlist with the flop of reg[bit] fed back its own Q: stuck at its reset value."""
+    inst = re.search(rf"\\{re.escape(reg)}\[{bit}\]\$_DFF\S*\s+\((.*?)\);", netlist, re.S)
+    if not inst:
+        raise RuntimeError(f"no flop for {reg}[{bit}] in the netlist")
+    body = inst.group(1)
+    q = re.search(r"\.Q\(\s*(\S+?)\s*\)", body).group(1)
+    faulty = re.sub(r"\.D\(\s*\S+?\s*\)", f".D({q})", body, count=1)
+    return netlist[:inst.start(1)] + faulty + netlist[inst.end(1):]
+
+
+# the planted fault the gate-level run must catch: the first stage's bank MSB stuck at its reset
+# value 1 (the top gain's code 56); at 200 mVpp the plan needs n1 = 4 or 5, so the second stage's
+# output cannot reach the 0.5 Vpp +-2 dB window (one settling case of the testbench, +one_level)
+GLS_FAULT = {"reg": "g1", "bit": 5, "plusargs": ("+one_level=40", "+one_start=17", "+one_mode=0")}
+
+
+def gls_fault() -> dict:
+    src = paths()["netlist"]
+    wd = OUT / "gls_fault"
+    wd.mkdir(parents=True, exist_ok=True)
+    faulty = wd.parent / "gls_fault_g1_5_stuck.v"
+    faulty.write_text(stuck_flop(src.read_text(), GLS_FAULT["reg"], GLS_FAULT["bit"]))
+    good = gls(src, "gls_fault_reference", GLS_FAULT["plusargs"])
+    bad = gls(faulty, "gls_fault", GLS_FAULT["plusargs"])
+    # the same single case: clean on the routed netlist, FAIL with the fault
+    return {"reference_clean": good["n_fails"] == 0 and good["exit"] == 0, "caught": bad["n_fails"] > 0,
+            "fault_fails": bad["fails"][:5], "fault": f"{GLS_FAULT['reg']}[{GLS_FAULT['bit']}] stuck at reset"}
 
 
 # ---- DRC and LVS ------------------------------------------------------------------------------
@@ -397,6 +427,7 @@ def report(rec: dict) -> Path:
     rows = [
         ("read_slang synthesis, no latch", f"read_slang {s.get('read_slang')}, latches {s.get('latches')}, flops {s.get('flops')}", "none", yn(s.get("ok"))),
         ("gate-level sim (routed netlist)", f"{'PASS' if g.get('ok') else 'FAIL'} ({len(g.get('fails', []))} FAIL lines, settling {g.get('settling_bits')} bits)", "all tb checks", yn(g.get("ok"))),
+        ("GLS planted fault (g1[5] stuck)", "caught" if rec.get("gls_fault", {}).get("caught") else "MISSED", "caught", yn(rec.get("gls_fault", {}).get("caught"))),
         ("Magic drc(full)", f"{d.get('magic')}", "0", yn(d.get("magic") == 0)),
         ("KLayout sky130A_mr.drc", f"{d.get('klayout')}", "0", yn(d.get("klayout") == 0)),
         ("LVS netgen vs routed netlist", "match" if l.get("match") else "NO MATCH", "match", yn(l.get("match"))),
@@ -441,7 +472,8 @@ def main(argv=None) -> int:
             ok = rec["synth"]["ok"]
         elif w == "gls":
             rec["gls"] = gls()
-            ok = rec["gls"]["ok"]
+            rec["gls_fault"] = gls_fault()
+            ok = rec["gls"]["ok"] and rec["gls_fault"]["caught"] and rec["gls_fault"]["reference_clean"]
         elif w == "drc":
             rec["drc"] = drc()
             ok = rec["drc"]["clean"]
