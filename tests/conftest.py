@@ -28,6 +28,7 @@ STAGES = {
     "test_corners": "R/C corners and the process Monte Carlo", "test_coupling": "coupling, two extractors",
     "test_postlayout": "extraction, post-layout benches and planted faults",
     "test_views": "hand-over views: xschem, LEF, Verilog-A model, CACE",
+    "test_logic_layout": "logic macro: read_slang synthesis, ORFS place and route, GLS, DRC, LVS",
 }
 _times = {}
 

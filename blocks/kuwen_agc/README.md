@@ -156,3 +156,40 @@ about 95 s for the two planted faults (a library build each). The whole chain's 
 874 s on the shared machine (8 cores loaded, KUWEN_JOBS=2), two decks of about ten CPU-minutes in
 parallel: above this block's 300 s share. The three clocked
 comparators set the whole transistor chain's time step at every 16 kHz decision.
+
+## Hard macro for the receiver tile (issue 19; `make logic-layout`, `kuwen/logic_macro.py`)
+
+The same `rtl/kuwen_agc.v`, at CODE_W 6 (the chain's width), as a placed and routed macro on the
+kit's `sky130_fd_sc_hd` cells. Configuration in `pnr/`: `config.mk` (OpenROAD-flow-scripts at
+`$FLOW_HOME`, platform sky130hd, run in `build/pnr/kuwen_agc`), `constraint.sdc` (the real clock,
+32 kHz; inputs and outputs given 20 % of the period), `pins.tcl` (pins), `pdn.tcl` (supplies).
+
+- **Synthesis reads the design with `read_slang`.** `SYNTH_HDL_FRONTEND = slang` makes the flow's
+  synthesis (`scripts/synth_preamble.tcl`) call Yosys's built-in `read_slang` (no plugin is loaded)
+  with `-D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top kuwen_agc -I rtl
+  -G CODE_W=6`, instead of `read_verilog`; the test checks Yosys's own summary in the synthesis
+  log ("2x read_slang", no read_verilog) and that the routed netlist holds no latch.
+- **The kit's views.** `LIB_FILES`, `SC_LEF`, `TECH_LEF` (`sky130_fd_sc_hd__nom.tlef`) and
+  `GDS_FILES` are given on the flow's command line from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd`
+  (the platform's own copies differ from the kit's files).
+- **Pins.** All 48 signal pins on the north edge, met2, 2.76 um apart; from west to east the
+  chain's (slice, lvl_hi, lvl_lo, comp_clk, det_rst, g1[0..5], g2[0..5]) then the tile's (clk,
+  rst_n, wake_code, wake_thr, wake, bit_stb, bit_val, gain_idx). The tile turns the macro so that
+  this edge faces the chain. Supplies `DVDD`/`DVSS` (digital, apart from the analog ones) are met4
+  stripes over the full height; met5 is left to the tile. Every port is buffered inside the macro.
+- **Gate-level simulation** of the routed netlist (`6_final.v`) with the kit's Verilog models
+  (`primitives.v`, `sky130_fd_sc_hd.v`, `-DFUNCTIONAL -DUNIT_DELAY=#1`) in Icarus, running
+  `tb/tb_kuwen_agc.sv` itself through a generated copy whose edits are listed in
+  `logic_macro.gls_testbench()` (no parameters on the netlist; start code forced on the gain index
+  flops' Q nets; comp_clk seen 2 ns late by the testbench's model, for the flops' 1 ns clock-to-Q;
+  two internal names of a trace print as 0). Verilator was tried first: it ignores the UDP flops'
+  delay and the flops raced (1440 FAIL lines on a netlist that passes with the cells' Liberty
+  functions), so the kit models run in Icarus. Planted fault: g1[5]'s flop stuck at its reset
+  value must fail a settling case (it does: output 11.1 dB re 1 Vpp at 200 mVpp).
+- **Sign-off.** Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol) on the GDS; LVS: Magic
+  extraction of the GDS (kit cells extracted from their layout) against the powered netlist over
+  the kit's cell SPICE in netgen with `sky130A_setup.tcl`; a copy of the netlist with one NAND2
+  removed must not match.
+- **Hand-over** (`kuwen.logic_macro.macro()`): `build/logic/kuwen_agc/kuwen_agc.gds`, `.lef`,
+  `.pwr.v` (powered), `.v`, `_typ.lib`, `macro.json` (size, pins, supplies, figures). The figures
+  are in `reports/kuwen_agc_macro.md`.
