@@ -59,7 +59,7 @@ def paths() -> dict:
     """The macro's views, where `pnr()` leaves them (they exist once it has run)."""
     return {"gds": OUT / f"{DESIGN}.gds", "lef": OUT / f"{DESIGN}.lef", "netlist_powered": OUT / f"{DESIGN}.pwr.v",
             "netlist": OUT / f"{DESIGN}.v", "lib": OUT / f"{DESIGN}_typ.lib", "def": OUT / f"{DESIGN}.def",
-            "json": OUT / "macro.json"}
+            "netlist_spice": OUT / f"{DESIGN}.spice", "json": OUT / "macro.json"}
 
 
 def _run(cmd, cwd, log: Path, timeout=3600, env=None):
@@ -189,6 +189,57 @@ def macro() -> dict:
     d = json.loads(p["json"].read_text())
     d["paths"] = {k: str(v) for k, v in p.items()}
     return d
+
+
+def _cell_pins() -> dict:
+    """Pin order of every kit cell, from its SPICE subcircuit."""
+    text = (kit_cells() / "spice" / "sky130_fd_sc_hd.spice").read_text()
+    pins = {}
+    for m in re.finditer(r"^\.subckt (\S+)((?:[ \t]+\S+)*(?:\n\+(?:[ \t]+\S+)*)*)", text, re.M | re.I):
+        pins[m.group(1)] = m.group(2).replace("\n+", " ").split()
+    return pins
+
+
+def _net(name: str) -> str:
+    return name.strip().lstrip("\\")
+
+
+def spice_netlist(verilog: Path | None = None, out: Path | None = None) -> Path:
+    """The powered netlist as a SPICE subcircuit over the kit's cells (pin order from the kit's
+    cell SPICE), for a tile netlist written in SPICE: `.subckt kuwen_agc <ports>`, one X line per
+    instance, fill and tap cells included (netgen's setup ignores them)."""
+    verilog = verilog or paths()["netlist_powered"]
+    out = out or OUT / f"{DESIGN}.spice"
+    text = verilog.read_text()
+    if re.search(r"^\s*assign\b", text, re.M):
+        raise RuntimeError("the powered netlist has assign statements: not written as SPICE")
+    head = re.search(r"module\s+%s\s*\((.*?)\);" % DESIGN, text, re.S)
+    widths = {}
+    for m in re.finditer(r"^\s*(?:input|output|inout)\s+(?:\[(\d+):(\d+)\]\s+)?(\S+?)\s*;", text, re.M):
+        widths[m.group(3)] = (int(m.group(1)), int(m.group(2))) if m.group(1) else None
+    ports = []
+    for name in [p.strip() for p in head.group(1).split(",")]:
+        w = widths.get(name)
+        ports += [name] if w is None else [f"{name}[{i}]" for i in range(min(w), max(w) + 1)]
+    cells = _cell_pins()
+    lines = [f"* {DESIGN}: routed, powered netlist of the macro over the kit's sky130_fd_sc_hd cells",
+             f"* written by kuwen/logic_macro.py from {verilog.name}",
+             f".subckt {DESIGN} " + " ".join(ports)]
+    body = text[head.end():]
+    n_open = 0
+    for m in re.finditer(r"^\s*(sky130_\w+)\s+(\\\S+\s|\S+)\s*\((.*?)\);", body, re.M | re.S):
+        cell, inst, conns = m.group(1), _net(m.group(2)), m.group(3)
+        pins = dict((pm.group(1), _net(pm.group(2))) for pm in re.finditer(r"\.(\w+)\(\s*(\\\S+\s|[^)\s]*)\s*\)", conns))
+        nets = []
+        for pin in cells[cell]:
+            net = pins.get(pin, "")
+            if not net:
+                n_open += 1
+                net = f"_open_{n_open}_"
+            nets.append(net)
+        lines.append(f"X{inst} " + " ".join(nets) + f" {cell}")
+    lines.append(f".ends {DESIGN}")
+    return write_atomic(out, "\n".join(lines) + "\n")
 
 
 # ---- synthesis checks -------------------------------------------------------------------------
@@ -376,7 +427,7 @@ def compare(layout_net: Path, netlist: Path, wd: Path, name: str = "lvs") -> dic
     script = wd / f"{name}.tcl"
     script.write_text(f"""set c1 [readnet spice {layout_net}]
 set c2 [readnet spice {kit_cells() / 'spice' / 'sky130_fd_sc_hd.spice'}]
-readnet verilog {netlist} $c2
+readnet {"spice" if netlist.suffix == ".spice" else "verilog"} {netlist} $c2
 lvs "$c1 {DESIGN}" "$c2 {DESIGN}" {setup} {rep}
 quit
 """)
@@ -407,7 +458,10 @@ def lvs() -> dict:
     faulty, inst = _drop_one_cell(paths()["netlist_powered"].read_text())
     (wd / "fault_missing_cell.pwr.v").write_text(faulty)
     f = compare(ext, wd / "fault_missing_cell.pwr.v", wd, "fault_missing_cell")
-    res.update({"fault_cell_removed": inst, "fault_caught": not f["match"],
+    # the SPICE form of the same netlist (the tile's schematic uses it) matches the layout too
+    sp = compare(ext, spice_netlist(), wd, "spice_export")
+    res.update({"spice_export_match": sp["match"], "spice_export": str(OUT / f"{DESIGN}.spice"),
+                "fault_cell_removed": inst, "fault_caught": not f["match"],
                 "devices": len(re.findall(r"^X", ext.read_text(), re.M)),
                 "seconds": round(time.time() - t, 1)})
     return res
@@ -431,6 +485,7 @@ def report(rec: dict) -> Path:
         ("Magic drc(full)", f"{d.get('magic')}", "0", yn(d.get("magic") == 0)),
         ("KLayout sky130A_mr.drc", f"{d.get('klayout')}", "0", yn(d.get("klayout") == 0)),
         ("LVS netgen vs routed netlist", "match" if l.get("match") else "NO MATCH", "match", yn(l.get("match"))),
+        ("LVS vs the SPICE export (kuwen_agc.spice)", "match" if l.get("spice_export_match") else "NO MATCH", "match", yn(l.get("spice_export_match"))),
         ("LVS planted fault (cell removed)", "caught" if l.get("fault_caught") else "MISSED", "caught", yn(l.get("fault_caught"))),
         ("setup slack at 32 kHz", f"{f.get('setup_ws_ns', 0):.1f} ns", ">= 0", yn(f.get("setup_ws_ns", -1) >= 0)),
         ("hold slack", f"{f.get('hold_ws_ns', 0):.3f} ns", ">= 0", yn(f.get("hold_ws_ns", -1) >= 0)),
@@ -479,7 +534,7 @@ def main(argv=None) -> int:
             ok = rec["drc"]["clean"]
         elif w == "lvs":
             rec["lvs"] = lvs()
-            ok = rec["lvs"]["match"] and rec["lvs"]["fault_caught"]
+            ok = rec["lvs"]["match"] and rec["lvs"]["fault_caught"] and rec["lvs"]["spice_export_match"]
         elif w == "report":
             print(report(rec).read_text())
             continue

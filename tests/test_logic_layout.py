@@ -92,3 +92,6 @@ def test_lvs_match_and_a_missing_cell_caught(macro):
     assert l["match"], l["report"]
     assert l["devices"] > 500                 # the kit's cells, extracted from their layout
     assert l["fault_caught"], f"LVS matched with {l['fault_cell_removed']} removed"
+    # the SPICE export the tile's netlist instances matches the layout as well
+    assert l["spice_export_match"]
+    assert lm.paths()["netlist_spice"].read_text().startswith("* kuwen_agc")

@@ -171,7 +171,7 @@ kit's `sky130_fd_sc_hd` cells. Configuration in `pnr/`: `config.mk` (OpenROAD-fl
   log ("2x read_slang", no read_verilog) and that the routed netlist holds no latch.
 - **The kit's views.** `LIB_FILES`, `SC_LEF`, `TECH_LEF` (`sky130_fd_sc_hd__nom.tlef`) and
   `GDS_FILES` are given on the flow's command line from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd`
-  (the platform's own copies differ from the kit's files).
+  (the platform keeps copies of its own; the kit's are used where they lie).
 - **Pins.** All 48 signal pins on the north edge, met2, 2.76 um apart; from west to east the
   chain's (slice, lvl_hi, lvl_lo, comp_clk, det_rst, g1[0..5], g2[0..5]) then the tile's (clk,
   rst_n, wake_code, wake_thr, wake, bit_stb, bit_val, gain_idx). The tile turns the macro so that
