@@ -19,6 +19,7 @@ The hand-over views land at stable paths (paths()): build/logic/kuwen_agc/kuwen_
 pwr.v,v,lib} and macro.json (size, pins, figures). The tile calls `macro()` for them.
 
   python -m kuwen.logic_macro [pnr] [gls] [drc] [lvs] [report]     (no argument: all of them)
+  python -m kuwen.logic_macro view      copy the abstract to views/lef/kuwen_agc.lef (committed)
 """
 import json
 import os
@@ -40,6 +41,7 @@ WORK = BUILD / "pnr" / DESIGN                # ORFS WORK_HOME
 RESULTS = WORK / "results" / "sky130hd" / DESIGN / "base"
 LOGS = WORK / "logs" / "sky130hd" / DESIGN / "base"
 OUT = BUILD / "logic" / DESIGN               # the hand-over views, stable paths
+VIEW_LEF = ROOT / "views" / "lef" / f"{DESIGN}.lef"   # the committed abstract (`... view` writes it)
 CLK_HZ = 32e3
 SUPPLIES = ("DVDD", "DVSS")
 
@@ -535,6 +537,10 @@ def main(argv=None) -> int:
         elif w == "lvs":
             rec["lvs"] = lvs()
             ok = rec["lvs"]["match"] and rec["lvs"]["fault_caught"] and rec["lvs"]["spice_export_match"]
+        elif w == "view":
+            shutil.copyfile(paths()["lef"], VIEW_LEF)
+            print(f"wrote {VIEW_LEF.relative_to(ROOT)}")
+            continue
         elif w == "report":
             print(report(rec).read_text())
             continue

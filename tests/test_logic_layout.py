@@ -55,8 +55,12 @@ def test_pins_and_size(macro):
     # the chain's pins first (west), the tile's after them
     xs = {n: p["rect"][0] for n, p in f["pins"].items()}
     assert max(xs[n] for n in ("slice", "lvl_hi", "lvl_lo", "comp_clk", "det_rst", "g2[5]")) < xs["clk"]
+    # the fixed outline of config.mk, and the committed abstract is the one the flow writes
+    assert f["size_um"] == [155.48, 97.92]
     w, h = f["size_um"]
     assert w * h == pytest.approx(f["die_area_um2"], rel=1e-3)
+    assert lm.paths()["lef"].read_text() == lm.VIEW_LEF.read_text(), \
+        "views/lef/kuwen_agc.lef is stale: run `make logic-macro` and `python -m kuwen.logic_macro view`"
     assert 0.2 < f["utilisation"] < 0.7
 
 

@@ -23,13 +23,12 @@ export PDN_TCL        = $(PNR_DIR)/pdn.tcl
 export PWR_NETS_VOLTAGES = DVDD 1.8
 export GND_NETS_VOLTAGES = DVSS 0.0
 
-# The logic is a few hundred cells: the die is set by the pin edge (48 pins on the north edge)
-# and by the met4 supply stripes, not by the cells; low utilisation costs nothing at 32 kHz.
-export CORE_UTILIZATION = 35
-export CORE_ASPECT_RATIO = 0.6
-export CORE_MARGIN      = 4
+# A fixed outline (the tile places and routes to it, whatever the logic becomes): 155.48 x 97.92 um,
+# 338 sites by 36 rows; the core 314 sites by 32 rows inside a 5.5 um margin. Set by the pin edge
+# (48 pins 2.76 um apart) and by the few hundred cells at about 45 % utilisation; at 32 kHz a
+# sparse core costs nothing.
+export DIE_AREA  = 0 0 155.48 97.92
+export CORE_AREA = 5.52 5.44 149.96 92.48
 export PLACE_DENSITY    = 0.55
 export TNS_END_PERCENT  = 100
 export SKIP_LAST_GASP   = 1
-# pins 6 met2 tracks apart (2.76 um): room for the tile's router to reach each from the north
-export PLACE_PINS_ARGS  = -min_distance 6 -min_distance_in_tracks
