@@ -107,7 +107,7 @@ help:
 	@echo "make coupling   the gain stage's couplings by two extractors, the cross-check on the bank (reports/coupling.md)"
 	@echo "make agc-logic  kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs"
 	@echo "make logic-layout  the tile's logic macro: kuwen_agc (CODE_W 6) by Yosys read_slang + OpenROAD-flow-scripts on sky130_fd_sc_hd, GLS of the routed netlist, Magic and KLayout DRC, Magic+netgen LVS (build/logic/kuwen_agc/, reports/kuwen_agc_macro.md)"
-	@echo "make logic-macro   its place and route only: GDS, LEF, powered netlist in build/logic/kuwen_agc/ (python -m kuwen.logic_macro pnr)"
+	@echo "make logic-macro   its place and route only, unless current: GDS, LEF, powered netlist (Verilog, SPICE) in build/logic/kuwen_agc/"
 	@echo "make cosim      kuwen_agc co-simulated (d_cosim) with the transistor chain, every bench at tt 27 C"
 	@echo "make cosim-full the same over 2-200 mVpp in 2 dB steps"
 	@echo "make cosim-postlayout  the co-simulation with the extracted chain (build/pex/*.rcx.spice)"
@@ -180,8 +180,9 @@ agc-logic: setup
 logic-layout: setup tools
 	@$(RUN) -m kuwen.logic_macro
 
+# the tile's views only, rebuilt unless those on disk come from the same RTL, configuration and kit
 logic-macro: setup tools
-	@$(RUN) -m kuwen.logic_macro pnr
+	@$(RUN) -m kuwen.logic_macro macro
 
 cosim: setup tools
 	@$(RUN) -m kuwen.signoff --block kuwen_agc --cases tt --report --name schematic_kuwen_agc_cosim

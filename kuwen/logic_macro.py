@@ -19,8 +19,10 @@ The hand-over views land at stable paths (paths()): build/logic/kuwen_agc/kuwen_
 pwr.v,v,lib} and macro.json (size, pins, figures). The tile calls `macro()` for them.
 
   python -m kuwen.logic_macro [pnr] [gls] [drc] [lvs] [report]     (no argument: all of them)
+  python -m kuwen.logic_macro macro     the views for the tile, built unless current; paths and size
   python -m kuwen.logic_macro view      copy the abstract to views/lef/kuwen_agc.lef (committed)
 """
+import hashlib
 import json
 import os
 import re
@@ -74,10 +76,32 @@ def _run(cmd, cwd, log: Path, timeout=3600, env=None):
 
 # ---- place and route --------------------------------------------------------------------------
 
-def pnr(jobs: int | None = None) -> dict:
+def inputs_digest() -> str:
+    """What the macro is made from: the RTL, the flow's configuration, the kit's cell views used,
+    the flow's location. Equal digests give the same macro (the flow is deterministic: the
+    committed abstract is compared with each run's)."""
+    h = hashlib.sha256()
+    k = kit_cells()
+    files = sorted((BLOCK_DIR / "rtl").glob("*.v*")) + sorted(PNR_DIR.glob("*")) + [
+        k / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib", k / "lef" / "sky130_fd_sc_hd.lef",
+        k / "techlef" / "sky130_fd_sc_hd__nom.tlef", k / "gds" / "sky130_fd_sc_hd.gds"]
+    for f in files:
+        h.update(f.name.encode() + b"\0" + f.read_bytes())
+    h.update(str(flow_home()).encode())
+    return h.hexdigest()
+
+
+def pnr(jobs: int | None = None, reuse: bool = False) -> dict:
     """Synthesis, floor plan, placement, clock tree, routing, abstract: ORFS from a clean work
-    folder; then the powered netlist and the stable copies. Returns the figures (macro.json)."""
+    folder; then the powered netlist (Verilog and SPICE) and the stable copies. Returns the
+    figures (macro.json). reuse: keep the views on disk when they were made from the same inputs."""
+    digest = inputs_digest()
+    stamp = OUT / "inputs.sha256"
+    if reuse and stamp.is_file() and stamp.read_text() == digest and all(
+            v.is_file() for v in paths().values()):
+        return json.loads(paths()["json"].read_text())
     jobs = jobs or int(os.environ.get("KUWEN_JOBS", "2"))
+    stamp.unlink(missing_ok=True)
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     k = kit_cells()
@@ -109,6 +133,8 @@ def pnr(jobs: int | None = None) -> dict:
     fig["flow_seconds"] = round(secs, 1)
     fig["stage_seconds"] = stage_seconds()
     write_atomic(p["json"], json.dumps(fig, indent=1))
+    spice_netlist()
+    write_atomic(stamp, digest)
     return fig
 
 
@@ -183,8 +209,11 @@ def figures() -> dict:
     }
 
 
-def macro() -> dict:
-    """What the tile needs to place the macro: the views' paths, its size and pins (after pnr())."""
+def macro(build: bool = False) -> dict:
+    """What the tile needs to place the macro: the views' paths, its size and pins. build: run
+    the flow first unless the views on disk come from the same inputs (pnr(reuse=True))."""
+    if build:
+        pnr(reuse=True)
     p = paths()
     if not p["json"].is_file():
         raise RuntimeError("no macro yet: run `make logic-layout` (or python -m kuwen.logic_macro pnr)")
@@ -537,6 +566,10 @@ def main(argv=None) -> int:
         elif w == "lvs":
             rec["lvs"] = lvs()
             ok = rec["lvs"]["match"] and rec["lvs"]["fault_caught"] and rec["lvs"]["spice_export_match"]
+        elif w == "macro":
+            m = macro(build=True)
+            print(json.dumps({k: m[k] for k in ("paths", "size_um", "supplies")}, indent=1))
+            continue
         elif w == "view":
             shutil.copyfile(paths()["lef"], VIEW_LEF)
             print(f"wrote {VIEW_LEF.relative_to(ROOT)}")
