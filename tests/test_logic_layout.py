@@ -19,7 +19,8 @@ def macro():
         d = ex.submit(lm.drc)
         l = ex.submit(lm.lvs)
         f = ex.submit(lm.gls_fault)
-        res = {"figures": fig, "synth": lm.synth_checks(), "gls": g.result(), "drc": d.result(),
+        c = ex.submit(lm.cosim_smoke)
+        res = {"cosim": c.result(), "figures": fig, "synth": lm.synth_checks(), "gls": g.result(), "drc": d.result(),
                "lvs": l.result(), "gls_fault": f.result()}
     lm.report(res)
     return res
@@ -99,3 +100,11 @@ def test_lvs_match_and_a_missing_cell_caught(macro):
     # the SPICE export the tile's netlist instances matches the layout as well
     assert l["spice_export_match"]
     assert lm.paths()["netlist_spice"].read_text().startswith("* kuwen_agc")
+
+
+def test_routed_logic_runs_in_d_cosim_as_the_rtl(macro):
+    c = macro["cosim"]
+    assert c["agree"], c["mismatch"]
+    # the bench exercised the logic: the comparator clock ran and the AGC walked down its ladder
+    assert c["comp_clk_toggles"] > 1000
+    assert c["ladder_walk"][0] == 17 and c["ladder_walk"][-1] == 0 and len(c["ladder_walk"]) >= 4

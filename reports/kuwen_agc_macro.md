@@ -7,6 +7,7 @@ Written by `make logic-layout` (kuwen/logic_macro.py) from the run it reports.
 | read_slang synthesis, no latch | read_slang True, latches [], flops 68 | none | pass |
 | gate-level sim (routed netlist) | PASS (0 FAIL lines, settling 16 bits) | all tb checks | pass |
 | GLS planted fault (g1[5] stuck) | caught | caught | pass |
+| d_cosim: routed (Icarus) vs RTL (Verilator) | 0 differing samples of 5169, ladder [17, 16, 14, 10, 2, 0] | 0 | pass |
 | Magic drc(full) | 0 | 0 | pass |
 | KLayout sky130A_mr.drc | 0 | 0 | pass |
 | LVS netgen vs routed netlist | match | match | pass |
@@ -24,9 +25,9 @@ Written by `make logic-layout` (kuwen/logic_macro.py) from the run it reports.
 | logic cells (without fill and tap) | 498 (68 flops) |
 | cells with taps (fill excluded) | 668 |
 | power, flow's estimate (default activity, tt) | 0.50 uW |
-| ORFS wall time (2 jobs) | 295.3 s |
-| GLS build + run | 0.4 + 121.5 s |
-| DRC, LVS | 31.9 s, 10.9 s |
+| ORFS wall time (2 jobs) | 322.9 s |
+| GLS build + run | 0.2 + 135.6 s |
+| DRC, LVS | 28.7 s, 10.5 s |
 
 Pins: every signal pin on the north edge, met2; supplies DVDD/DVSS as met4 stripes across the macro (pins at both edges).
 

@@ -182,10 +182,18 @@ kit's `sky130_fd_sc_hd` cells. Configuration in `pnr/`: `config.mk` (OpenROAD-fl
   `tb/tb_kuwen_agc.sv` itself through a generated copy whose edits are listed in
   `logic_macro.gls_testbench()` (no parameters on the netlist; start code forced on the gain index
   flops' Q nets; comp_clk seen 2 ns late by the testbench's model, for the flops' 1 ns clock-to-Q;
-  two internal names of a trace print as 0). Verilator was tried first: it ignores the UDP flops'
-  delay and the flops raced (1440 FAIL lines on a netlist that passes with the cells' Liberty
-  functions), so the kit models run in Icarus. Planted fault: g1[5]'s flop stuck at its reset
+  two internal names of a trace print as 0). Verilator was tried first and cannot take the kit's
+  models: two `sky130_fd_sc_hd__dfrtp_1` in a shift register shoot through in Verilator 5.046 (the
+  second flop takes the new value at the first edge, with or without UNIT_DELAY), and the routed
+  netlist gave 1440 FAIL lines there while it passes with the cells' Liberty functions and in
+  Icarus (which shifts correctly), so the kit models run in Icarus. Planted fault: g1[5]'s flop stuck at its reset
   value must fail a settling case (it does: output 11.1 dB re 1 Vpp at 200 mVpp).
+- **In d_cosim.** The routed netlist runs inside ngspice's `d_cosim` through Icarus (`ivlng`,
+  with the kit's models), behind a wrapper with the RTL library's port order:
+  `kuwen.logic_macro.cosim_model()` returns the `.model` line that replaces the Verilator library's
+  in `cosim.digital_bench`. On the same digital bench (level under the window, then over it for
+  35 ms) every output agrees with the RTL library at every sample (5169 samples, the AGC walking
+  17, 16, 14, 10, 2, 0); this is the path for the tile's co-simulation with the routed logic.
 - **Sign-off.** Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol, beol) on the GDS; LVS: Magic
   extraction of the GDS (kit cells extracted from their layout) against the powered netlist over
   the kit's cell SPICE in netgen with `sky130A_setup.tcl`; a copy of the netlist with one NAND2
