@@ -1,0 +1,3 @@
+BLOCK := kuwen_tile
+ROOT  := ../..
+include $(ROOT)/make/block.mk
