@@ -17,7 +17,8 @@ from kuwen import ROOT, spec
 
 BLOCKS_DIR = ROOT / "blocks"
 # Benches the flow measures itself, from what other steps wrote (not ngspice decks of the block).
-ENGINE_BENCHES = {"layout_area": "the layout's bounding box (make layout)"}
+ENGINE_BENCHES = {"layout_area": "the layout's bounding box (make layout)",
+                  "layout_figures": "figures a block's layout flow measures on its GDS (DRC and LVS counts, density, areas), build/results/layout_figures_<block>.json"}
 
 
 @dataclass

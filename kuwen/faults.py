@@ -31,7 +31,7 @@ class SpecFault:
 class LayoutFault:
     name: str                      # what was done to the layout
     cell: str
-    check: str                     # drc | lvs | lvs-size | rules | round-trip
+    check: str                     # drc | lvs | lvs-size | rules | round-trip | density
     script: Callable               # () -> the generator's Tcl with the fault edited in
 
 

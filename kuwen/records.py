@@ -14,7 +14,7 @@ def _base(row, view):
     return dict(row=row["name"], view=view, limit=row["limit"], brief=row["brief"], unit=row["unit"])
 
 
-def records(doc, res, view="schematic", mc_figures=None, area=None):
+def records(doc, res, view="schematic", mc_figures=None, area=None, figures=None):
     """res: {'cases': {case key: {figure: value}}, 'mc': {...}}. mc_figures: [(row, value, stats)]
     from the block's Monte Carlo. area: the layout's bounding box (build/results/layout_area_<cell>
     .json, written by `make layout`) for rows measured by bench layout_area."""
@@ -29,6 +29,17 @@ def records(doc, res, view="schematic", mc_figures=None, area=None):
             else:
                 ok, m = spec.judge(row, area["area_mm2"])
                 out.append(dict(base, corner="layout", value=area["area_mm2"], passed=ok, margin=m))
+            continue
+        if row["bench"] == "layout_figures":
+            # measured on the written layout by the block's own layout flow (kuwen_tile: DRC, LVS,
+            # density, areas); no record is a failing row, not a pass
+            v = (figures or {}).get(row["name"])
+            if v is None:
+                out.append(dict(base, corner="-", value=None, passed=None, margin=None,
+                                note="measured on the layout (its block's layout flow)"))
+            else:
+                ok, m = spec.judge(row, v)
+                out.append(dict(base, corner="layout", value=v, passed=ok, margin=m))
             continue
         if row["corners"] == "mc":
             continue

@@ -69,7 +69,7 @@ def mc_section(recs, res):
 
 
 def every_case(doc, recs, res):
-    rows = [r["name"] for r in doc["rows"] if r["corners"] != "mc" and r["bench"] != "layout_area"]
+    rows = [r["name"] for r in doc["rows"] if r["corners"] != "mc" and r["bench"] not in ("layout_area", "layout_figures")]
     L = ["", "## Every row at every case", "", "| case | " + " | ".join(rows) + " |", "|---|" + "---|" * len(rows)]
     for c in res.get("cases", {}):
         vals = []

@@ -97,9 +97,14 @@ def area_of(blk):
     return json.loads(f.read_text()) if f.is_file() else None
 
 
+def figures_of(blk):
+    f = RESULTS / f"layout_figures_{blk.name}.json"
+    return json.loads(f.read_text()) if f.is_file() else None
+
+
 def check(blk, doc, res, view):
     mcf = blk.mc.figures(res["mc"]["samples"], spec.rows(doc)) if res.get("mc") else None
-    return records.records(doc, res, view, mcf, area_of(blk))
+    return records.records(doc, res, view, mcf, area_of(blk), figures_of(blk))
 
 
 def save(obj, name) -> Path:

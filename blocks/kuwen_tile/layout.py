@@ -33,18 +33,23 @@ and DVSS (its macro's power pins) up to the tile's pins.
 import re
 from pathlib import Path
 
+import yaml
+
 from blocks.kuwen_agc import chain
 from blocks.kuwen_amp import hold_cap
 from blocks.kuwen_comp import compref_layout, layout as comp_layout
 from blocks.kuwen_envdet import layout as envdet_layout
 from blocks.kuwen_pga import layout as pga_layout
 from blocks.kuwen_ptat import layout as ptat_layout
-from kuwen import BUILD, bench
+from kuwen import BUILD, bench, logic_macro
 from kuwen.layout import magic, rows
 
 from . import bias_layout
 
 CELL = "kuwen_tile"
+PINS = tuple(yaml.safe_load((Path(__file__).parent / "spec.yaml").read_text())["pins"])
+DENSITY = True                  # DRC includes the kit's density window (kuwen/layout/fill.py)
+FIGURES = True                  # DRC, LVS, density and areas are rows of the spec (bench layout_figures)
 HERE = Path(__file__).parent
 CHAIN = BUILD / "netlist" / "kuwen_tile_chain.spice"
 
@@ -53,17 +58,23 @@ MODULES = {"kuwen_pga": pga_layout, "kuwen_cl20p": hold_cap, "kuwen_ptat": ptat_
            "kuwen_agc_bias": bias_layout, "kuwen_compref": compref_layout,
            "kuwen_envdet": envdet_layout, "kuwen_comp": comp_layout}
 HOLD = {"ch1": "xch1", "ch2": "xch2"}          # chain's MiM unit prefixes -> hold cap instances
-ROWS = (("xs1", "xch1"), ("xs2", "xch2"), ("xptat", "xbias", "xref", "xdet", "xsl", "xhi", "xlo"))
+# the empty row gives the logic's pins a channel of their own: no analog pin rises into it, and the
+# logic's nets reach the comparators and the stages only through the trunk column
+ROWS = (("xs1", "xch1"), ("xs2", "xch2"), ("xsl", "xhi", "xlo", "xdet", "xref", "xbias", "xptat"), (),
+        ("xlogic",))
+LOGIC = "xlogic"                               # the AGC/correlator macro (kuwen/logic_macro.py, helper flow)
+LOGIC_CELL = "kuwen_agc"
+LOGIC_GAP = 1200                               # channel top to the macro's edge: ring and via stacks (6 um)
 DOWN = {("kuwen_cl20p", "BOT")}                # pins that leave their cell downwards
 # nets of the logic (gain bits, clocks, reset, decisions) and the supplies: the rest is analog
-DIGITAL_NET = re.compile(r"^(G\d_\d+|CLK|RST|SLICE|HI|LO)$")
+DIGITAL_NET = re.compile(r"^(G\d_\d+|CLK|RST|SLICE|HI|LO|DVDD|DVSS|clk|rst_n|wake.*|bit_.*|gain_idx.*)$")
 SUPPLY = ("VSS", "VDD")
+DIGITAL_SUPPLY = ("DVDD", "DVSS")              # the logic's own supply and ground, tile pins of their own
 SUPPLY_W = 400                                 # supply trunks 2 um wide
 SPACE = 1600                                   # between cells in a row (8 um)
 TRACK = 180                                    # metal3 track pitch (0.9 um), 0.4 um wide
 TRUNK = 180
 MARGIN = 500                                   # channel edge to first / last track
-DIGITAL_BOX = (0, 0, 40000, 30000)             # the logic's region until its macro is placed (200 x 150 um)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -116,7 +127,45 @@ def instances(path=None):
         if len(units) != cl["nx"] * cl["ny"] or len(tops) != 1 or len(bots) != 1 or sides != {cl["side"]}:
             raise RuntimeError(f"hold cap {k} in the chain is not kuwen_cl20p: {len(units)} units {sides}")
         out[HOLD[k]] = ("kuwen_cl20p", {"TOP": tops.pop(), "BOT": bots.pop()})
-    return ports, out
+    # the logic: its chain-side pins join the chain's nets, the rest (clock, reset, wake code, wake
+    # and status) and its supplies DVDD/DVSS are the tile's pins
+    m = logic_macro.macro()
+    lmap = {}
+    for pin in m["pins"]:
+        lmap[pin] = LOGIC_NETS.get(pin, pin)
+    for sup in m["supplies"]:
+        lmap[sup] = sup
+    missing = {v for v in LOGIC_NETS.values()} - {v for v in lmap.values()}
+    if missing:
+        raise RuntimeError(f"the logic macro has no pins for {sorted(missing)}")
+    out[LOGIC] = (LOGIC_CELL, lmap)
+    inner = set(LOGIC_NETS.values())
+    tile_ports = [p for p in ports if p not in inner] + list(DIGITAL_SUPPLY) + sorted(
+        (p for p in m["pins"] if p not in LOGIC_NETS), key=_natural)
+    return tile_ports, out
+
+
+# the logic's pins that the chain's nets meet (the rest are the tile's own pins)
+LOGIC_NETS = {"slice": "SLICE", "lvl_hi": "HI", "lvl_lo": "LO", "comp_clk": "CLK", "det_rst": "RST",
+              **{f"g{s}[{k}]": f"G{s}_{k}" for s in (1, 2) for k in range(6)}}
+
+
+def macro_info():
+    """The logic macro's bounding box (Magic, internal units, read from its GDS) and pins: signal
+    pins on metal2 at one edge, supply stripes on metal4 (kuwen/logic_macro.py macro())."""
+    m = logic_macro.macro()
+    gds = m["paths"]["gds"]
+    out = magic.run(f"gds read {Path(gds).resolve()}\nload {LOGIC_CELL}\nselect top cell\n"
+                    f"puts \"KUWEN_BBOX [box values]\"\n", BUILD / "layout" / "tile_macro_info", "info")
+    bb = tuple(int(v) for v in re.search(r"KUWEN_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out).groups())
+    U = 200
+    pins = {}
+    for n, p in m["pins"].items():
+        x0, y0, x1, y1 = (int(round(v * U)) for v in p["rect"])
+        pins[n] = (x0, y0, x1, y1, {"met2": "metal2", "met3": "metal3"}.get(p["layer"], p["layer"]))
+    stripes = {n: [(int(round(a * U)), int(round(b * U))) for a, b in sup["stripes"]]
+               for n, sup in m["supplies"].items()}
+    return {"bbox": bb, "pins": pins, "stripes": stripes, "edge": {p["edge"] for p in m["pins"].values()}}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -151,7 +200,7 @@ def plan(ports, insts, infos):
         for n in names:
             cell, pmap = insts[n]
             for pin, net in pmap.items():
-                c = r - 1 if (cell, pin) in DOWN else r
+                c = r - 1 if (cell, pin) in DOWN or n == LOGIC else r
                 chan_nets.setdefault(c, set()).add(net)
     chans = sorted(chan_nets)
     seen = {}
@@ -166,7 +215,7 @@ def plan(ports, insts, infos):
     # trunk x, right to left from the rows' left edge
     tx, tw, x = {}, {}, -1000
     for n in reversed(order):
-        w = SUPPLY_W if n in SUPPLY else 80
+        w = SUPPLY_W if n in SUPPLY + DIGITAL_SUPPLY else 80
         x -= w // 2
         tx[n], tw[n] = x, w
         x -= w // 2 + (TRUNK - 80)
@@ -182,7 +231,9 @@ def plan(ports, insts, infos):
             track[(c, n)] = y + MARGIN + k * TRACK + TRACK // 2
         y += 2 * MARGIN + len(nets) * TRACK
         if c + 1 < len(ROWS):
-            h = max(geo[n][4] for n in ROWS[c + 1])
+            if LOGIC in ROWS[c + 1]:
+                y += LOGIC_GAP
+            h = max((geo[n][4] for n in ROWS[c + 1]), default=0)
             row_y[c + 1] = y
             y += h
     y_top_routing = y
@@ -194,15 +245,21 @@ def plan(ports, insts, infos):
             dx, _, x0, w, h = geo[n]
             dy = row_y[r] - by0
             geo[n] = (dx, dy, x0, w, h)
+            # the logic macro upside down: its pins (its north edge) face the channel below it
+            flip = "upsidedown\n" if n == LOGIC else ""
             L.tcl.append(f"box {x0}i {row_y[r]}i {x0}i {row_y[r]}i\ngetcell {cell}\nidentify {n}\n"
-                         f"select cell {n}\nmove to {x0}i {row_y[r]}i\nselect clear")
+                         f"select cell {n}\n{flip}move to {x0}i {row_y[r]}i\nselect clear")
     # stubs and tracks
     ends = {}
     vstubs = []
+    stub_at = {}
     for r, names in enumerate(ROWS):
         for n in names:
             cell, pmap = insts[n]
             dx, dy, x0, w, h = geo[n]
+            if n == LOGIC:
+                _route_logic(L, n, infos[cell], pmap, geo[n], row_y[r], track, r - 1, vstubs, stub_at, ends)
+                continue
             for pin, net in pmap.items():
                 px0, py0, px1, py1, layer = infos[cell]["pins"][pin]
                 if layer != "metal4":
@@ -213,6 +270,7 @@ def plan(ports, insts, infos):
                 L.rect("metal4", px - 40, min(py, ty) - 40, px + 40, max(py, ty) + 40)
                 L.sq("via3", px, ty, rows.V3)
                 vstubs.append((px, min(py, ty), max(py, ty), net, f"{n}.{pin}"))
+                stub_at[(n, pin)] = (px, ty)
                 e = ends.setdefault((c, net), [px, px])
                 e[0], e[1] = min(e[0], px), max(e[1], px)
     _check_stubs(vstubs)
@@ -227,12 +285,11 @@ def plan(ports, insts, infos):
             s[1] = ty if s[1] is None else max(s[1], ty)
         L.rect("metal3", a - 40, ty - 40, b + 40, ty + 40)
         if net not in ports:
-            L.tcl.append(f"box {b - 40}i {ty - 40}i {b + 40}i {ty + 40}i\nlabel {net} c metal3")
-    # the logic's region above the last channel, in its guard ring
-    dx0, dy0, dx1, dy1 = DIGITAL_BOX
-    gx0, gy0 = 0, y_top_routing + 1000
-    region = (gx0 + dx0, gy0 + dy0, gx0 + dx1, gy0 + dy1)
-    ring = _guard_ring(L, region, tx["VSS"], span)
+            L.tcl.append(f"box {b - 40}i {ty - 40}i {b + 40}i {ty + 40}i\nlabel {{{net}}} c metal3")
+    # the logic's guard ring, tied to DVSS
+    _, _, lx0, lw, lh = geo[LOGIC]
+    region = (lx0, row_y[ROWS.index((LOGIC,))], lx0 + lw, row_y[ROWS.index((LOGIC,))] + lh)
+    ring = _guard_ring(L, region, tx["DVSS"], span, "DVSS")
     top_all = ring[3] + 600
     for n in order:
         a, b = span[n]
@@ -242,12 +299,13 @@ def plan(ports, insts, infos):
         w = tw[n]
         L.rect("metal4", tx[n] - w // 2, a - 40, tx[n] + w // 2, hi + 40)
         if n in ports:
-            L.tcl.append(f"box {tx[n] - 40}i {hi - 40}i {tx[n] + 40}i {hi + 40}i\nlabel {n} c metal4\n"
+            L.tcl.append(f"box {tx[n] - 40}i {hi - 40}i {tx[n] + 40}i {hi + 40}i\nlabel {{{n}}} c metal4\n"
                          f"port make\nport index {ports.index(n) + 1}")
     right = max(geo[n][2] + geo[n][3] for n in geo)
     L.bbox = (x_left, -600, max(right, region[2]) + 600, top_all)
     return L, dict(rows=row_y, channels=chan_y, trunks=order, region=region, ring=ring,
-                   geo=geo, top=top_all, digital=digital)
+                   geo=geo, top=top_all, digital=digital,
+                   stubs=stub_at, trunk_x=tx)
 
 
 def _natural(n):
@@ -265,10 +323,55 @@ def _check_stubs(vs):
                 raise RuntimeError(f"metal4 stubs of {who} and {who2} collide at x {x}")
 
 
-def _guard_ring(L, box, vss_x, span):
+def _route_logic(L, n, info, pmap, g, base, track, c, vstubs, stub_at, ends):
+    """The macro's pins (metal2, at its lower edge once flipped) run on down on metal2 past its guard
+    ring to a via stack (metal2-3-4) 4 um below the macro, then a metal4 stub to the net's track in
+    the channel below; each supply stripe (metal4) reaches its track by a metal4 stub from the
+    macro's edge, at a point of the stripe clear of the signal stubs."""
+    dx, dy, x0, w, h = g
+    bx0, by0, bx1, by1 = info["bbox"]
+    yv = base - 800
+    sig_x = []
+    for pin, net in pmap.items():
+        if pin in info["stripes"]:
+            continue
+        px0, py0, px1, py1, layer = info["pins"][pin]
+        if layer != "metal2":
+            raise RuntimeError(f"{LOGIC_CELL}.{pin} is on {layer}; the tile expects metal2 pins")
+        px = x0 + (px0 + px1) // 2 - bx0
+        ytop = base + (by1 - py0)              # the flipped pin's far end inside the macro
+        L.rect("metal2", px - 14, yv, px + 14, ytop)
+        L.sq("metal2", px, yv, 80)
+        L.sq("via2", px, yv, rows.V2)
+        L.sq("metal3", px, yv, 110)             # 0.3 um2, the metal3 minimum area (m3.6)
+        L.sq("via3", px, yv, rows.V3)
+        L.sq("metal4", px, yv, 80)
+        ty = track[(c, net)]
+        L.rect("metal4", px - 40, ty - 40, px + 40, yv + 40)
+        L.sq("via3", px, ty, rows.V3)
+        vstubs.append((px, ty, yv, net, f"{n}.{pin}"))
+        stub_at[(n, pin)] = (px, ty)
+        sig_x.append(px)
+        e = ends.setdefault((c, net), [px, px])
+        e[0], e[1] = min(e[0], px), max(e[1], px)
+    for sup, stripes in info["stripes"].items():
+        net = pmap[sup]
+        ty = track[(c, net)]
+        for a, b in stripes:
+            xs = [x0 - bx0 + v for v in range(a + 60, b - 59, 10)]
+            px = max(xs, key=lambda v: min((abs(v - q) for q in sig_x), default=1e9))
+            L.rect("metal4", px - 40, ty - 40, px + 40, base + 100)
+            L.sq("via3", px, ty, rows.V3)
+            vstubs.append((px, ty, base, net, f"{n}.{sup}"))
+            e = ends.setdefault((c, net), [px, px])
+            e[0], e[1] = min(e[0], px), max(e[1], px)
+
+
+def _guard_ring(L, box, vss_x, span, net="VSS"):
     """A p-tap ring (psubdiff, li, metal1) around the logic's region, 2 um outside it, tied to the
-    analog VSS trunk at its lower left corner by a via stack and a metal3 bar: the substrate
-    currents of the logic's switching are collected before they reach the analog rows."""
+    logic's ground trunk at its lower left corner by a via stack and a metal3 bar: the substrate
+    currents of the logic's switching are collected into its own ground before they reach the
+    analog rows."""
     x0, y0, x1, y1 = box[0] - 400, box[1] - 400, box[2] + 400, box[3] + 400
     L.tcl.append("# guard ring begin")
     for (a, b, c, d) in ((x0, y0, x1, y0 + 58), (x0, y1 - 58, x1, y1),
@@ -286,13 +389,24 @@ def _guard_ring(L, box, vss_x, span):
     L.sq("via2", x0 + 29, sy, rows.V2)
     L.rect("metal3", vss_x - 40, sy - 40, x0 + 69, sy + 40)
     L.sq("via3", vss_x, sy, rows.V3)
+    # the substrate inside the ring is the logic's: Magic's isosub (the kit's SUBCUT layer, GDS
+    # 81/53) marks it, so extraction sees the logic's taps on a substrate node of their own (DVSS)
+    # and the analog taps on the common one (VSS). In silicon both are one p-substrate, joined
+    # through its resistance; the ring, on DVSS, takes the logic's substrate current first.
+    L.rect("isosub", x0 - 200, y0 - 200, x1 + 200, y1 + 200)
     L.tcl.append("# guard ring end")
-    s = span["VSS"]
+    s = span[net]
     s[1] = max(s[1], sy)
     return (x0, y0, x1, y1)
 
 
 # ---------------------------------------------------------------------------------------------
+
+def gds_of(cell) -> Path:
+    if cell == LOGIC_CELL:
+        return Path(logic_macro.paths()["gds"]).resolve()
+    return (magic.LAYOUT / cell / (cell + ".gds")).resolve()
+
 
 def children(insts):
     return sorted({cell for cell, _ in insts.values()})
@@ -302,28 +416,73 @@ def layout(path=None):
     ports, insts = instances(path)
     infos = {}
     for cell in children(insts):
+        if cell == LOGIC_CELL:
+            infos[cell] = macro_info()
+            continue
         MODULES[cell].build()
         infos[cell] = magic.cell_info(cell)
         missing = {p for n, (c, pm) in insts.items() if c == cell for p in pm} - set(infos[cell]["pins"])
         if missing:
             raise RuntimeError(f"{cell}: pins {sorted(missing)} not found in its layout")
+    if tuple(ports) != PINS:
+        raise RuntimeError(f"the chain's pins and DVDD, DVSS {ports} are not the spec's {PINS}")
     L, fig = plan(ports, insts, infos)
     return L, fig, ports, insts
 
 
-def tcl(path=None) -> str:
+FILL_MARK = "# fill: the kit's wafflefill style on the flattened tile, read back as kuwen_tile_fill"
+
+
+def fill_tcl() -> str:
+    """Fill as the kit does it (libs.tech/magic/generate_fill.py drives the same style): the drawn
+    tile flattened, Magic's wafflefill() output style writes the fill of every layer (datatype
+    28), which is read back as one cell, kuwen_tile_fill, placed at its own coordinates."""
+    return f"""{FILL_MARK}
+select top cell
+flatten -nolabels {CELL}_flat
+load {CELL}_flat
+select top cell
+cif ostyle wafflefill()
+gds write {CELL}_fillonly.gds
+cif ostyle gdsii
+load {CELL}
+cellname delete {CELL}_flat
+gds read {CELL}_fillonly.gds
+cellname rename {CELL}_flat {CELL}_fill
+load {CELL}_fill
+select top cell
+set fb [box values]
+load {CELL}
+box 0 0 0 0
+getcell {CELL}_fill
+identify xfill
+select cell xfill
+move to [lindex $fb 0] [lindex $fb 1]
+select clear
+# fill placed
+"""
+
+
+def tcl(path=None, fill=True) -> str:
+    """One GDS write, at the end: a second `gds write` in the same session dropped the kit
+    resistors' marker layer (79/20) from the cells read from the children's GDS."""
     """The children are read from the GDS their own flows wrote and checked (their .mag files are
     rewritten by the sessions of the cells that place them, and Magic's .mag round trip moved
     kuwen_amp's MiM cells by one internal unit: a 5 nm sliver that both decks flag)."""
     L, _, _, insts = layout(path)
+    # the logic macro read-only: Magic writes its cells' original GDS back unchanged (read and
+    # written again through Magic's own layers, the kit's cells came out with npc, nsdm and hvtp
+    # slivers that the KLayout deck flags)
     reads = "gds noduplicates true\n" + "".join(
-        f"gds read {(magic.LAYOUT / c / (c + '.gds')).resolve()}\n" for c in children(insts))
+        (f"gds readonly true\ngds read {gds_of(c)}\ngds readonly false\n" if c == LOGIC_CELL else
+         f"gds read {gds_of(c)}\n") for c in sorted(children(insts), key=lambda c: c == LOGIC_CELL))
     return "\n".join(["# generated by blocks/kuwen_tile/layout.py", reads + f"load {CELL}", "snap internal"]
-                     + L.tcl + ["select top cell", f"writeall force {CELL}", f"gds write {CELL}.gds", ""])
+                     + L.tcl + ["select top cell", f"writeall force {CELL}"]
+                     + ([fill_tcl()] if fill else []) + ["select top cell", f"gds write {CELL}.gds", ""])
 
 
-def build(script=None, wd=None) -> dict:
-    return magic.build_cell(CELL, script or tcl(), wd)
+def build(script=None, wd=None, fill=True) -> dict:
+    return magic.build_cell(CELL, script or tcl(fill=fill), wd)
 
 
 def _subckts(text):
@@ -332,20 +491,131 @@ def _subckts(text):
             re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.M | re.S | re.I)]
 
 
-def schematic_netlist(path=None) -> str:
-    """What LVS compares the tile with: every child's own LVS netlist (each subcircuit once) and the
-    top cell kuwen_tile, the chain kuwen_agc_chain with its stages flattened and each hold cap's MiM
-    units as one kuwen_cl20p."""
-    ports, insts = instances(path)
+def analog_netlist(insts) -> str:
+    """Every analog child's own LVS netlist, each subcircuit once."""
     seen, out = set(), []
     for cell in children(insts):
+        if cell == LOGIC_CELL:
+            continue
         for name, block in _subckts(MODULES[cell].schematic_netlist()):
             if name not in seen:
                 seen.add(name)
                 out.append(block)
-    texts = "\n".join(out)
-    top = [f".subckt {CELL} {' '.join(ports)}"]
-    for n, (cell, pmap) in sorted(insts.items()):
-        pins = chain.subckt_pins(texts, cell)
-        top.append(f"x{n.lstrip('x')} " + " ".join(pmap[p] for p in pins) + f" {cell}")
-    return "\n".join(out + top + [".ends", ""])
+    return "\n".join(out) + "\n"
+
+
+def _verilog_ports(text, module):
+    """[(port, width)] of a Verilog module, in its header's order."""
+    head = re.search(rf"module {module}\s*\((.*?)\);", text, re.S).group(1)
+    names = [p.strip() for p in head.split(",")]
+    widths = {}
+    for m in re.finditer(r"^\s*(?:input|output|inout)\s*(?:\[(\d+):(\d+)\])?\s*([^;]+);", text, re.M):
+        w = abs(int(m.group(1)) - int(m.group(2))) + 1 if m.group(1) else 1
+        for n in m.group(3).split(","):
+            widths.setdefault(n.strip(), w)
+    return [(n, widths[n]) for n in names]
+
+
+def _buses(ports):
+    """Tile pins grouped: [(name, width or None)] in order, 'wake_code[3]' bits as one bus."""
+    out, seen = [], {}
+    for p in ports:
+        m = re.fullmatch(r"(\w+)\[(\d+)\]", p)
+        if m:
+            seen.setdefault(m.group(1), []).append(int(m.group(2)))
+            if m.group(1) not in [o[0] for o in out]:
+                out.append((m.group(1), None))
+        else:
+            out.append((p, None))
+    return [(n, max(seen[n]) + 1 if n in seen else None) for n, _ in out]
+
+
+def top_verilog(ports, insts) -> str:
+    """The tile's top cell as structural Verilog for netgen (named connections, so the logic
+    macro's buses and the analog subcircuits' pins are joined by name, not by position)."""
+    macro_text = Path(logic_macro.paths()["netlist_powered"]).read_text()
+    L = [f"module {CELL} ({', '.join(n for n, _ in _buses(ports))});"]
+    for n, w in _buses(ports):
+        L.append(f"  inout {f'[{w - 1}:0] ' if w else ''}{n};")
+    nets = sorted({v for _, pm in insts.values() for v in pm.values()} - set(ports))
+    L += [f"  wire {n};" for n in nets]
+    spice = analog_netlist(insts)
+    for name, (cell, pmap) in sorted(insts.items()):
+        if cell == LOGIC_CELL:
+            conns = []
+            for port, w in _verilog_ports(macro_text, LOGIC_CELL):
+                if w == 1:
+                    conns.append(f".{port}({pmap[port]})")
+                else:
+                    conns.append(f".{port}({{{', '.join(pmap[f'{port}[{k}]'] for k in reversed(range(w)))}}})")
+        else:
+            conns = [f".{p}({pmap[p]})" for p in chain.subckt_pins(spice, cell)]
+        L.append(f"  {cell} {name} ({', '.join(conns)});")
+    return "\n".join(L + ["endmodule", ""])
+
+
+def schematic_netlist(path=None) -> str:
+    """The analog part of what LVS compares the tile with (every child's own LVS netlist, each
+    subcircuit once); lvs_compare adds the logic macro's powered Verilog over the kit's cells and
+    the top cell (top_verilog): the chain kuwen_agc_chain with its stages flattened, each hold cap's
+    MiM units one kuwen_cl20p, and the macro."""
+    _, insts = instances(path)
+    return analog_netlist(insts)
+
+
+def lvs_compare(layout_net, wd) -> dict:
+    """netgen with the kit's setup: the tile's extraction against the kit's sky130_fd_sc_hd SPICE,
+    the macro's powered netlist, the analog cells' netlists and the top cell."""
+    from kuwen import pdk
+    ports, insts = instances()
+    wd = Path(wd)
+    (wd / "analog.spice").write_text(analog_netlist(insts))
+    (wd / "top.v").write_text(top_verilog(ports, insts))
+    setup = pdk.pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    rep = wd / "lvs.report"
+    script = wd / "lvs.tcl"
+    script.write_text(f"""set c1 [readnet spice {layout_net}]
+set c2 [readnet spice {logic_macro.kit_cells() / 'spice' / 'sky130_fd_sc_hd.spice'}]
+readnet verilog {Path(logic_macro.paths()['netlist_powered']).resolve()} $c2
+readnet spice {wd / 'analog.spice'} $c2
+readnet verilog {wd / 'top.v'} $c2
+lvs "$c1 {CELL}" "$c2 {CELL}" {setup} {rep}
+quit
+""")
+    import subprocess
+    p = subprocess.run(["netgen", "-batch", "source", str(script)], cwd=wd, capture_output=True, text=True,
+                       timeout=1800)
+    (wd / "netgen.out").write_text(p.stdout + p.stderr)
+    text = rep.read_text() if rep.is_file() else ""
+    final = text.rsplit("Final result:", 1)[-1] if "Final result:" in text else ""
+    unique = "Circuits match uniquely." in final
+    prop = "Property errors were found." in text
+    return {"cell": CELL, "match": unique and not prop, "unique": unique, "property_errors": prop,
+            "report": str(rep)}
+
+
+def area_figures(tile_mm2) -> dict:
+    """Each cell's own bounding box, their sum over the tile's instances, and the tile against it
+    (make layout writes them with the tile's area)."""
+    _, insts = instances()
+    per = {}
+    for n, (cell, _) in insts.items():
+        x0, y0, x1, y1 = (macro_info() if cell == LOGIC_CELL else magic.cell_info(cell))["bbox"]
+        per.setdefault(cell, [0, (x1 - x0) * (y1 - y0) * 25e-12])   # 5 nm units -> mm2
+        per[cell][0] += 1
+    total = sum(k * a for k, a in per.values())
+    out = {f"area_cell_{c}": a for c, (k, a) in per.items()}
+    out.update({f"count_cell_{c}": k for c, (k, a) in per.items()})
+    out.update(area_cells_sum=total, area_overhead=tile_mm2 / total)
+    return out
+
+
+NETLIST = BUILD / "netlist" / "kuwen_tile.spice"
+
+
+def write_netlist(path=NETLIST) -> Path:
+    """The tile's schematic netlist (what LVS compares with), for the flow's netlist step."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(schematic_netlist())
+    return path

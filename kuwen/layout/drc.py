@@ -51,12 +51,22 @@ def klayout_drc(gds: Path, cell: str, tag=None) -> tuple[int, str]:
     return len(items), "\n".join(f"{n} {c}" for c, n in sorted(cats.items()))
 
 
-def run(gds: Path, cell: str, tag=None) -> dict:
+def run(gds: Path, cell: str, tag=None, density=False) -> dict:
+    """density: also the kit's density window on every layer (a finished tile with its fill,
+    kuwen/layout/fill.py); a layer outside it counts as a DRC error."""
     nm, wm = magic_drc(gds, cell, tag)
     nk, wk = klayout_drc(gds, cell, tag)
     res = {"cell": cell, "magic": nm, "klayout": nk, "magic_why": wm, "klayout_why": wk,
            "clean": nm == 0 and nk == 0}
+    dtext = ""
+    if density:
+        from kuwen.layout import fill
+        d = fill.density(gds, cell, DRC / (tag or cell) / "density")
+        bad = fill.density_errors(d)
+        res.update(density=d, density_errors=bad, clean=res["clean"] and not bad)
+        dtext = ("density (kit window): " + ", ".join(f"{k} {v:.3f}" for k, v in d.items())
+                 + ("; outside: " + "; ".join(bad) if bad else "; every layer inside") + "\n")
     (DRC / f"{tag or cell}.txt").write_text(
-        f"{cell}: magic drc(full) {nm} errors, klayout sky130A_mr.drc (feol, beol) {nk} errors\n"
+        f"{cell}: magic drc(full) {nm} errors, klayout sky130A_mr.drc (feol, beol) {nk} errors\n" + dtext
         + (f"magic:\n{wm}\n" if wm else "") + (f"klayout:\n{wk}\n" if wk else ""))
     return res

@@ -28,11 +28,14 @@ def check_fault(f, wd, tag):
     the check it names fails on the GDS written."""
     mod = cells()[f.cell]
     gds = mod.build(f.script(), wd)["gds"]
+    if f.check == "density":
+        from kuwen.layout import fill
+        return bool(fill.density_errors(fill.density(gds, f.cell, wd / "density")))
     if f.check == "drc":
-        return not drc.run(gds, f.cell, tag=tag)["clean"]
+        return not drc.run(gds, f.cell, tag=tag, density=getattr(mod, "DENSITY", False))["clean"]
     if f.check == "rules":
         return not rules.run(gds, f.cell, tag=tag, **getattr(mod, "RULES", {}))["clean"]
-    r = lvs.run(gds, f.cell, mod.schematic_netlist(), tag=tag)
+    r = lvs.run(gds, f.cell, mod.schematic_netlist(), tag=tag, compare_with=getattr(mod, "lvs_compare", None))
     if f.check == "round-trip":
         return bool(mod.check_round_trip(open(r["extracted"]).read()))
     # a size fault must show as a property error: the wiring is intact, only a size differs
@@ -73,16 +76,23 @@ def main(argv=None):
             subprocess.run(["klayout", "-b", "-r", str(ROOT / "kuwen" / "layout" / "bbox.py"), "-rd",
                             f"gds={gds}", "-rd", f"out={box}"], check=True, timeout=300, capture_output=True)
             print(f"{c}: wrote {gds} and {png}; area {json.loads(box.read_text())['area_mm2']:.4f} mm2")
+            if hasattr(CELLS[c], "area_figures"):
+                _figures(c, CELLS[c], **CELLS[c].area_figures(json.loads(box.read_text())["area_mm2"]))
         elif a.what == "drc":
-            r = drc.run(gds, c)
-            print(f"{c}: magic drc(full) {r['magic']} errors, klayout {r['klayout']} errors")
+            r = drc.run(gds, c, density=getattr(CELLS[c], "DENSITY", False))
+            print(f"{c}: magic drc(full) {r['magic']} errors, klayout {r['klayout']} errors"
+                  + (f"; density {', '.join(f'{k} {v:.3f}' for k, v in r['density'].items())}"
+                     f" ({'; '.join(r['density_errors']) or 'inside the kit window'})" if "density" in r else ""))
+            _figures(c, CELLS[c], drc_magic_errors=r["magic"], drc_klayout_errors=r["klayout"],
+                     **{f"density_{k}": v for k, v in r.get("density", {}).items()})
             bad += not r["clean"]
             summary[c] = dict(ok=bool(r["clean"]), detail=f"magic {r['magic']}, klayout {r['klayout']} errors")
         elif a.what == "lvs":
-            r = lvs.run(gds, c, CELLS[c].schematic_netlist())
+            r = lvs.run(gds, c, CELLS[c].schematic_netlist(), compare_with=getattr(CELLS[c], "lvs_compare", None))
             print(f"{c}: LVS {'Circuits match uniquely' if r['match'] else 'FAILS'} ({r['report']})")
             bad += not r["match"]
             summary[c] = dict(ok=bool(r["match"]), detail="match uniquely" if r["match"] else "no match")
+            _figures(c, CELLS[c], lvs_match=int(bool(r["match"])))
             # kit devices that netgen compares only as black boxes: count and size checked here
             if hasattr(CELLS[c], "check_round_trip"):
                 diff = CELLS[c].check_round_trip(open(r["extracted"]).read())
@@ -100,6 +110,17 @@ def main(argv=None):
     if a.what in ("drc", "lvs", "rules"):
         _record(a.what, summary)
     return 1 if bad else 0
+
+
+def _figures(cell, mod, **vals):
+    """A block's layout figures (spec rows with bench layout_figures) of its top cell, merged into
+    build/results/layout_figures_<cell>.json; only for cells that declare FIGURES."""
+    if not getattr(mod, "FIGURES", False):
+        return
+    f = BUILD / "results" / f"layout_figures_{cell}.json"
+    f.parent.mkdir(parents=True, exist_ok=True)
+    old = json.loads(f.read_text()) if f.is_file() else {}
+    f.write_text(json.dumps(old | vals, indent=1))
 
 
 def _record(what, summary):

@@ -17,6 +17,8 @@ def extract(gds: Path, cell: str, wd: Path) -> Path:
 load {cell}
 select top cell
 extract path {wd}
+extract no capacitance
+extract no coupling
 extract all
 ext2spice lvs
 ext2spice -p {wd} -o {out}
@@ -40,13 +42,15 @@ def compare(layout_net: Path, schem_net: Path, cell: str, wd: Path) -> dict:
             "report": str(rep)}
 
 
-def run(gds: Path, cell: str, schematic_text: str, tag=None) -> dict:
+def run(gds: Path, cell: str, schematic_text: str, tag=None, compare_with=None) -> dict:
+    """compare_with: a cell's own netgen comparison (layout netlist, workdir) -> result, for a cell
+    whose reference is more than one SPICE file (kuwen_tile: its logic macro's Verilog)."""
     wd = LVS / (tag or cell)
     wd.mkdir(parents=True, exist_ok=True)
     schem = wd / f"{cell}.schematic.spice"
     schem.write_text(schematic_text)
     ext = extract(gds, cell, wd)
-    res = compare(ext, schem, cell, wd)
+    res = compare_with(ext, wd) if compare_with else compare(ext, schem, cell, wd)
     res["extracted"] = str(ext)
     (LVS / f"{tag or cell}.txt").write_text(
         f"{cell}: {'match' if res['match'] else 'NO MATCH'} (unique: {res['unique']}, property errors: "

@@ -1,0 +1,44 @@
+"""kuwen_tile (issue 19): the receiver tile built whole from the chain's netlist, the logic macro
+and the kit's fill; zero errors on Magic's drc(full) and the kit's KLayout deck with the fill in,
+every layer inside the kit's density window, LVS of the whole tile (analog cells against the
+chain, the macro against its powered netlist over the kit's cells) with pins and sizes; and the
+tile's planted faults (a gain bit opened between logic and stage, the analog and digital grounds
+shorted, the metal2 fill cut) each caught by its check."""
+import pytest
+
+from blocks.kuwen_tile import faults as tile_faults
+from blocks.kuwen_tile import layout as tile
+from kuwen import logic_macro
+from kuwen.faults import FAULTS
+from kuwen.layout import drc, flow, lvs
+
+
+@pytest.fixture(scope="module")
+def tile_gds():
+    if not logic_macro.paths()["gds"].is_file():      # a clean clone: the macro's own flow first
+        logic_macro.pnr()
+    return tile.build()["gds"]
+
+
+def test_tile_is_drc_clean_on_both_decks_with_fill_and_density(tile_gds):
+    r = drc.run(tile_gds, tile.CELL, density=True)
+    print({k: r[k] for k in ("magic", "klayout", "density", "density_errors")})
+    assert (r["magic"], r["klayout"]) == (0, 0), (r["magic_why"], r["klayout_why"])
+    assert r["density_errors"] == [], r["density"]
+    # the fill is what brings the layers into the window: without it metal2 is under 1 %
+    assert r["density"]["m2"] > 0.35
+
+
+def test_tile_matches_chain_and_macro(tile_gds):
+    r = lvs.run(tile_gds, tile.CELL, tile.schematic_netlist(), compare_with=tile.lvs_compare)
+    assert r["match"], r["report"]
+    text = open(r["extracted"]).read()
+    # every analog cell and the macro are in the extraction, each the number of times the chain holds it
+    for cell, n in (("kuwen_pga", 2), ("kuwen_cl20p", 2), ("kuwen_comp", 3), ("kuwen_agc", 1)):
+        assert text.count(f" {cell}\n") == n, cell
+
+
+@pytest.mark.parametrize("k", range(3), ids=["gain_bit_open", "grounds_shorted", "fill_cut"])
+def test_tile_planted_fault_is_caught(k):
+    f = tile_faults.faults()[k]
+    assert flow.check_fault(f, FAULTS / f"tile_{k}", tag=f"tile_fault_{k}"), f.name
