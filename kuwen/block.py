@@ -58,6 +58,8 @@ class Block:
     plots: Callable | None = None   # (view, res, outdir) -> [png names]
     hand: Callable | None = None    # () -> {row: hand-model figure} shown beside the worst case
     uses: tuple = ()               # blocks whose cells this one instantiates (build them first)
+    symbol_only: bool = False      # views: an xschem symbol from the spec's pins, no schematic (a tile
+                                   # whose logic is a placed macro: its reference is the LVS netlist)
 
     @property
     def spec_path(self) -> Path:

@@ -29,6 +29,7 @@ STAGES = {
     "test_postlayout": "extraction, post-layout benches and planted faults",
     "test_views": "hand-over views: xschem, LEF, Verilog-A model, CACE",
     "test_logic_layout": "logic macro: read_slang synthesis, ORFS place and route, GLS, DRC, LVS",
+    "test_tile": "receiver tile: build with fill, DRC, density, LVS",
 }
 _times = {}
 

@@ -12,14 +12,16 @@ CASE = ROOT / "tests" / "cases" / "blocks" / "kuwen_rtest"
 
 def test_repository_blocks_in_the_order_they_use_each_other():
     names = block.names()
-    assert set(names) == {"kuwen_amp", "kuwen_ptat", "kuwen_pga", "kuwen_envdet", "kuwen_comp", "kuwen_agc"}
+    assert set(names) == {"kuwen_amp", "kuwen_ptat", "kuwen_pga", "kuwen_envdet", "kuwen_comp", "kuwen_agc",
+                          "kuwen_tile"}
     assert names.index("kuwen_pga") > max(names.index("kuwen_amp"), names.index("kuwen_ptat"))
+    assert names.index("kuwen_tile") == len(names) - 1            # the tile places every other block
     for b in block.all_blocks():
         assert b.folder == ROOT / "blocks" / b.name
         assert (b.folder / "README.md").is_file() and (b.folder / "Makefile").is_file()
         assert len((b.folder / "Makefile").read_text().strip().splitlines()) == 3
         doc = b.spec()
-        assert {r["bench"] for r in doc["rows"]} <= set(b.benches) | {"mc", "layout_area"}
+        assert {r["bench"] for r in doc["rows"]} <= set(b.benches) | {"mc", "layout_area", "layout_figures"}
 
 
 def test_unknown_block_and_a_loop_are_refused(tmp_path, monkeypatch):

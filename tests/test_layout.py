@@ -134,4 +134,5 @@ def test_every_block_cell_is_known_to_the_flow():
     assert cells.index("kuwen_amp") < cells.index("kuwen_pga")
     assert cells.index("kuwen_ptat") < cells.index("kuwen_pga")
     assert set(cells) == {"kuwen_cl20p", "kuwen_amp", "kuwen_ptat", "kuwen_pga_bank", "kuwen_vcmref", "kuwen_pga",
-                          "kuwen_envdet", "kuwen_comp", "kuwen_compref"}
+                          "kuwen_envdet", "kuwen_comp", "kuwen_compref", "kuwen_agc_bias", "kuwen_tile"}
+    assert cells.index("kuwen_pga") < cells.index("kuwen_tile")

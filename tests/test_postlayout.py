@@ -71,12 +71,13 @@ def test_make_faults_catches_every_planted_fault():
     out = p.stdout
     m = re.search(r"(\d+) of (\d+) planted faults caught", out)
     assert m, out[-3000:] + p.stderr[-3000:]
-    assert int(m.group(2)) == sum(len(b.faults()) for b in block.all_blocks()) == 21, out
+    assert int(m.group(2)) == sum(len(b.faults()) for b in block.all_blocks()) == 24, out
     assert m.group(1) == m.group(2) and p.returncode == 0, out
     for name in ("cm_quarter_bound", "gmL_width_quartered", "pga_open_16x", "bank_open_16x_layout",
                  "MiM spacing cut", "guard ring", "drawn 0.1 um longer", "nets shorted", "net opened",
                  "res_xhigh_po drawn 2 um longer", "emitter shorted",
                  "envdet_pair_unequal", "C_H cut from OUT", "comp_pair_unequal",
-                 "MINN's gate via1 removed", "agc_gain_msb_stuck", "agc_correlator_bit_stuck"):
+                 "MINN's gate via1 removed", "agc_gain_msb_stuck", "agc_correlator_bit_stuck",
+                 "tile: gain bit opened", "tile: analog and digital grounds shorted", "tile: metal2 fill cut"):
         assert name in out, name
     assert "NO (missed)" not in out

@@ -3,14 +3,13 @@ and the kit's fill; zero errors on Magic's drc(full) and the kit's KLayout deck 
 every layer inside the kit's density window, LVS of the whole tile (analog cells against the
 chain, the macro against its powered netlist over the kit's cells) with pins and sizes; and the
 tile's planted faults (a gain bit opened between logic and stage, the analog and digital grounds
-shorted, the metal2 fill cut) each caught by its check."""
+shorted, the metal2 fill cut) are `make faults`'s (tests/test_postlayout.py asserts them)."""
 import pytest
 
 from blocks.kuwen_tile import faults as tile_faults
 from blocks.kuwen_tile import layout as tile
 from kuwen import logic_macro
-from kuwen.faults import FAULTS
-from kuwen.layout import drc, flow, lvs
+from kuwen.layout import drc, lvs
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +37,10 @@ def test_tile_matches_chain_and_macro(tile_gds):
         assert text.count(f" {cell}\n") == n, cell
 
 
-@pytest.mark.parametrize("k", range(3), ids=["gain_bit_open", "grounds_shorted", "fill_cut"])
-def test_tile_planted_fault_is_caught(k):
-    f = tile_faults.faults()[k]
-    assert flow.check_fault(f, FAULTS / f"tile_{k}", tag=f"tile_fault_{k}"), f.name
+def test_tile_faults_are_listed_for_make_faults():
+    """The tile's three planted faults run in `make faults` (tests/test_postlayout.py asserts each is
+    caught there; running them here too would build the filled tile twice more)."""
+    names = [f.name for f in tile_faults.faults()]
+    assert [f.check for f in tile_faults.faults()] == ["lvs", "lvs", "density"]
+    assert any("gain bit" in n for n in names) and any("grounds shorted" in n for n in names) \
+        and any("fill cut" in n for n in names)

@@ -36,7 +36,8 @@ def test_xschem_views_are_current_and_netlist_as_the_hdl21_module(cell, fresh_xs
     """A transistor block: symbol and schematic, netgen against the Hdl21 netlist. A logic block
     (Verilog, kuwen_agc): its symbol, whose pins are the Verilog module's ports in order."""
     logic = xschem.rtl(cell) is not None
-    for ext in ("sym",) if logic else ("sym", "sch"):
+    only_symbol = block.get(cell).symbol_only
+    for ext in ("sym",) if logic or only_symbol else ("sym", "sch"):
         assert (fresh_xschem / f"{cell}.{ext}").read_text() == (xschem.XSCHEM_DIR / f"{cell}.{ext}").read_text(), \
             f"views/xschem/{cell}.{ext} is stale: run `make views`"
     assert (fresh_xschem / "xschemrc").read_text() == (xschem.XSCHEM_DIR / "xschemrc").read_text()
@@ -52,6 +53,8 @@ def test_xschem_views_are_current_and_netlist_as_the_hdl21_module(cell, fresh_xs
     if logic:
         assert pins == [(n, dirs[d]) for n, d in xschem.verilog_ports(xschem.rtl(cell), cell)]
         assert sorted(pins) == sorted(want)
+    elif only_symbol:
+        assert pins == want and r["ports"] == list(block.get(cell).top_cell.PINS)
     else:
         assert r["ports"] == list(block.get(cell).spec()["pins"])
         assert pins == want

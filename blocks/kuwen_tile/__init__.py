@@ -12,5 +12,6 @@ BLOCK = Block(
     benches={},
     layouts=(bias_layout, layout),
     faults=faults.faults,
+    symbol_only=True,
     uses=("kuwen_agc", "kuwen_pga", "kuwen_envdet", "kuwen_comp", "kuwen_ptat", "kuwen_amp"),
 )

@@ -408,6 +408,9 @@ def gds_of(cell) -> Path:
     return (magic.LAYOUT / cell / (cell + ".gds")).resolve()
 
 
+_BUILT = set()
+
+
 def children(insts):
     return sorted({cell for cell, _ in insts.values()})
 
@@ -419,7 +422,9 @@ def layout(path=None):
         if cell == LOGIC_CELL:
             infos[cell] = macro_info()
             continue
-        MODULES[cell].build()
+        if cell not in _BUILT:                 # each child built once per run (its own generator)
+            MODULES[cell].build()
+            _BUILT.add(cell)
         infos[cell] = magic.cell_info(cell)
         missing = {p for n, (c, pm) in insts.items() if c == cell for p in pm} - set(infos[cell]["pins"])
         if missing:
@@ -613,9 +618,28 @@ def area_figures(tile_mm2) -> dict:
 NETLIST = BUILD / "netlist" / "kuwen_tile.spice"
 
 
+def spice_top(ports, insts) -> str:
+    """The tile's top cell in SPICE: the analog cells by their subcircuits' pin order, the logic
+    macro by its Verilog module's ports, buses expanded MSB first (its subcircuit is the powered
+    Verilog netlist over the kit's cells, which LVS reads as Verilog: lvs_compare)."""
+    spice = analog_netlist(insts)
+    macro_text = Path(logic_macro.paths()["netlist_powered"]).read_text()
+    L = [f".subckt {CELL} {' '.join(ports)}"]
+    for name, (cell, pmap) in sorted(insts.items()):
+        if cell == LOGIC_CELL:
+            nets = []
+            for port, w in _verilog_ports(macro_text, LOGIC_CELL):
+                nets += [pmap[port]] if w == 1 else [pmap[f"{port}[{k}]"] for k in reversed(range(w))]
+        else:
+            nets = [pmap[p] for p in chain.subckt_pins(spice, cell)]
+        L.append(f"{name} {' '.join(nets)} {cell}")
+    return "\n".join(L + [f".ends {CELL}", ""])
+
+
 def write_netlist(path=NETLIST) -> Path:
-    """The tile's schematic netlist (what LVS compares with), for the flow's netlist step."""
+    """The tile's netlist: the analog cells' LVS netlists and the top cell (spice_top)."""
+    ports, insts = instances()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(schematic_netlist())
+    path.write_text(analog_netlist(insts) + spice_top(ports, insts))
     return path

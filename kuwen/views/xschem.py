@@ -277,6 +277,8 @@ def generate(cell: str) -> list:
     not another block's; a logic block (`rtl`): its symbol only. Returns the files written."""
     b = registry.get(cell)
     pins = b.spec()["pins"]
+    if b.symbol_only:
+        return [write_atomic(XSCHEM_DIR / "xschemrc", RC), write_atomic(XSCHEM_DIR / f"{cell}.sym", symbol(cell, pins))]
     if rtl(cell):
         # pins in the Verilog module's order (what an instance of the module binds by position),
         # each with the spec's type and description
@@ -337,6 +339,8 @@ def check(cell: str) -> dict:
     (connections, pins, sizes) and a device-by-device count of model and sizes."""
     from kuwen.layout import lvs
     b = registry.get(cell)
+    if b.symbol_only:
+        return check_symbol(cell)
     if rtl(cell):
         return check_rtl(cell)
     hdl = Path(b.netlist())
@@ -351,6 +355,19 @@ def check(cell: str) -> dict:
     res.update(xschem_netlist=str(xs), device_diff=diff, devices=sum(h.values()), ports=xs_ports,
                ok=res["match"] and not diff and xs_ports == spec_ports)
     return res
+
+
+def check_symbol(cell: str) -> dict:
+    """A symbol-only block (the tile): the symbol's pins are the spec's, names, directions and
+    order, and the layout's pins (its layout module's PINS, which LVS holds)."""
+    b = registry.get(cell)
+    dirs = {"in": "input", "out": "output", "inout": "inout"}
+    got = [(n, dirs[d]) for n, d, _ in symbol_pins((XSCHEM_DIR / f"{cell}.sym").read_text())]
+    spec = [(n, d) for n, (_, d, _) in b.spec()["pins"].items()]
+    layout_pins = list(b.top_cell.PINS) if b.top_cell is not None else [n for n, _ in spec]
+    match = got == spec and [n for n, _ in got] == layout_pins
+    return {"match": match, "report": "symbol pins = spec pins = layout pins" if match else f"symbol {got}\nspec {spec}",
+            "device_diff": [], "devices": 0, "ports": [n for n, _ in got], "ok": match}
 
 
 def check_rtl(cell: str) -> dict:

@@ -1,7 +1,79 @@
 # kuwen_tile: the receiver tile, laid out whole
 
-The baseband of the wake-up receiver as one layout: the co-simulation chain `kuwen_agc_chain`
-(`blocks/kuwen_agc/chain.py`) and the AGC/correlator logic, placed, routed, filled and signed off
-(issue 19).
+The baseband of the wake-up receiver as one layout (issue 19): the co-simulation chain
+`kuwen_agc_chain` (`blocks/kuwen_agc/chain.py`: two `kuwen_pga` each into a 20 pF `cap_mim_m3_1`
+hold cap, the `kuwen_ptat` bias and its mirrors, `kuwen_envdet`, `kuwen_compref`, three
+`kuwen_comp`) and the AGC/correlator logic `kuwen_agc` as a hard macro (synthesized with Yosys
+`read_slang`, placed and routed by OpenROAD-flow-scripts on `sky130_fd_sc_hd`: `kuwen/logic_macro.py`,
+`make logic-macro`), placed, routed, filled and signed off.
 
-(results table below is written from the runs listed under "How it was measured")
+![kuwen_tile layout, fill hidden](../../reports/kuwen_tile_layout.png)
+
+## Results
+
+RESULTS_TABLE
+
+## Floor plan
+
+Bottom to top, each row's pins facing the routing channel above it:
+
+| row | cells | why there |
+|---|---|---|
+| 0 | `xs1` (stage 1), `xch1` (OUT1's 20 pF hold cap) | the most sensitive input farthest from the logic |
+| 1 | `xs2` (stage 2), `xch2` (OUT2's hold cap) | |
+| 2 | `xsl xhi xlo` (comparators), `xdet`, `xref`, `xbias`, `xptat` | the clocked cells at the left, under the logic: CLK, SLICE, HI, LO stay short |
+| 3 | empty: the logic's own channel | no analog pin rises into it; the logic's nets reach the analog only through the trunk column |
+| 4 | `xlogic` (`kuwen_agc`, upside down: its pins face the channel below) in a p-tap ring on DVSS | |
+
+- **Hold caps** at the right end of the stage rows: bottom plates (VSS) face the row below, top
+  plates are the outputs they load; no sensitive net runs under them.
+- **Routing** (`layout.py`): each pin leaves its cell on a metal4 stub to one metal3 track per net
+  in its channel; nets that leave a channel run to one metal4 trunk per net in the trunk column left
+  of the rows. One direction per metal, one track per net and channel: clean by construction, and
+  a check refuses two stubs of different nets closer than the metal4 spacing.
+- **Sensitive nets away from clock and gain bits**: trunks left to right are the logic's nets (gain
+  bits, CLK, RST, decisions, the logic's pins), then VSS and VDD (2 um wide: a shield between the
+  groups), then the analog nets; in a channel the analog tracks lie lowest, the supplies next, the
+  logic's tracks on top. A gain bit or the clock never runs beside VIN, OUT1, OUT2, the references
+  or the bias currents; they cross only at right angles, on the other metal. The summing nodes and
+  the filtered VCM stay inside `kuwen_pga` (no tile route touches them).
+- **Supplies**: VDD/VSS serve every analog cell; the logic keeps DVDD/DVSS (its macro's metal4
+  stripes) to the tile's own pins. The logic's substrate is marked with the kit's SUBCUT layer
+  (Magic `isosub`, GDS 81/53) under its guard ring: extraction then sees the logic's taps and the
+  ring on DVSS and the analog taps on VSS, so LVS can tell the two grounds apart (a short between
+  them fails it: planted fault). In silicon both are one p-substrate, joined through its
+  resistance; the ring takes the logic's substrate current into DVSS first.
+- **Fill** as the kit does it: Magic's `wafflefill()` output style of the kit's tech file (the one
+  `libs.tech/magic/generate_fill.py` drives) on the flattened tile, read back as one cell
+  `kuwen_tile_fill`. **Density** by Magic's `density` style over the tile, against the kit's
+  whole-chip window (`libs.tech/magic/check_density.py`); the kit checks 700 um windows, the tile is
+  smaller than one and is checked whole (`kuwen/layout/fill.py`).
+- Each child is built by its own block's generator and read from the GDS its own flow checked; the
+  floor plan reads every child's size and pins back from its layout, so a child that grows moves
+  its neighbours. The logic macro is read read-only (its kit cells written back unchanged).
+
+## LVS
+
+`lvs_compare`: netgen with the kit's setup, the tile's Magic extraction against the kit's
+`sky130_fd_sc_hd` SPICE, the macro's powered Verilog netlist, every analog cell's own LVS netlist
+and the top cell as structural Verilog (`top_verilog`: the chain's instances and nets read from
+`kuwen_agc_chain`, its stages flattened, each hold cap's 16 MiM units one `kuwen_cl20p`; the
+macro joined by name). Pins and sizes; "Circuits match uniquely" with no property error.
+
+## Planted faults (`make faults`)
+
+| fault | check |
+|---|---|
+| stage 2's G5 via3 removed: the gain bit opened between the logic and the stage | LVS |
+| a metal3 bar from the DVSS trunk to the VSS trunk: analog and digital grounds shorted | LVS |
+| the metal2 fill erased from the fill cell | density (metal2 below 35 %) |
+
+## Not done
+
+NOT_DONE
+
+## Files
+
+`layout.py` (floor plan, router, fill, LVS reference), `bias_layout.py` (`kuwen_agc_bias`, the
+chain's bias mirrors, from the chain's own netlist), `spec.yaml`, `faults.py`, `Makefile`;
+`make -C blocks/kuwen_tile layout drc lvs check faults` (after `make logic-macro`).
