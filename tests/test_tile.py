@@ -8,15 +8,12 @@ import pytest
 
 from blocks.kuwen_tile import faults as tile_faults
 from blocks.kuwen_tile import layout as tile
-from kuwen import logic_macro
 from kuwen.layout import drc, lvs
 
 
 @pytest.fixture(scope="module")
 def tile_gds():
-    if not logic_macro.paths()["gds"].is_file():      # a clean clone: the macro's own flow first
-        logic_macro.pnr()
-    return tile.build()["gds"]
+    return tile.build()["gds"]      # on a clean tree the logic macro's own flow runs first
 
 
 def test_tile_is_drc_clean_on_both_decks_with_fill_and_density(tile_gds):

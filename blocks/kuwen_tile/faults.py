@@ -39,7 +39,8 @@ def _grounds_shorted():
 
 def _fill_cut():
     text = layout.tcl(fill=True)
-    cut = (f"load {layout.CELL}_fill\nselect top cell\nerase m2fill\nload {layout.CELL}\n")
+    # fill types are locked in the kit's tech file: unlocked first, as the kit's generate_fill.py does
+    cut = (f"load {layout.CELL}_fill\nselect top cell\ntech unlock *\nerase m2fill\nload {layout.CELL}\n")
     return edit(text, "# fill placed\n", "# fill placed\n" + cut)
 
 

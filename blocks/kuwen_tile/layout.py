@@ -41,7 +41,7 @@ from blocks.kuwen_comp import compref_layout, layout as comp_layout
 from blocks.kuwen_envdet import layout as envdet_layout
 from blocks.kuwen_pga import layout as pga_layout
 from blocks.kuwen_ptat import layout as ptat_layout
-from kuwen import BUILD, bench, logic_macro
+from kuwen import BUILD, logic_macro
 from kuwen.layout import magic, rows
 
 from . import bias_layout
@@ -129,7 +129,7 @@ def instances(path=None):
         out[HOLD[k]] = ("kuwen_cl20p", {"TOP": tops.pop(), "BOT": bots.pop()})
     # the logic: its chain-side pins join the chain's nets, the rest (clock, reset, wake code, wake
     # and status) and its supplies DVDD/DVSS are the tile's pins
-    m = logic_macro.macro()
+    m = logic_macro_views()
     lmap = {}
     for pin in m["pins"]:
         lmap[pin] = LOGIC_NETS.get(pin, pin)
@@ -150,10 +150,18 @@ LOGIC_NETS = {"slice": "SLICE", "lvl_hi": "HI", "lvl_lo": "LO", "comp_clk": "CLK
               **{f"g{s}[{k}]": f"G{s}_{k}" for s in (1, 2) for k in range(6)}}
 
 
+def logic_macro_views() -> dict:
+    """The logic macro's views (kuwen/logic_macro.py), its place and route run first when a clean
+    tree has none (the macro's own flow, `make logic-macro`)."""
+    if not Path(logic_macro.paths()["json"]).is_file():
+        logic_macro.pnr()
+    return logic_macro.macro()
+
+
 def macro_info():
     """The logic macro's bounding box (Magic, internal units, read from its GDS) and pins: signal
     pins on metal2 at one edge, supply stripes on metal4 (kuwen/logic_macro.py macro())."""
-    m = logic_macro.macro()
+    m = logic_macro_views()
     gds = m["paths"]["gds"]
     out = magic.run(f"gds read {Path(gds).resolve()}\nload {LOGIC_CELL}\nselect top cell\n"
                     f"puts \"KUWEN_BBOX [box values]\"\n", BUILD / "layout" / "tile_macro_info", "info")
@@ -181,9 +189,7 @@ def plan(ports, insts, infos):
     if placed_all != set(insts):
         raise RuntimeError(f"floor plan and chain differ: {sorted(placed_all ^ set(insts))}")
     L = rows.Layout(CELL)
-    # channel heights depend on the nets in them: first collect the stubs per channel
-    stubs = []                   # (channel, net, x, pin y or None, inst, row)
-    y = 0
+    # channel heights depend on the nets in them: first the cells' x in their rows
     row_y = []
     geo = {}
     for r, names in enumerate(ROWS):
@@ -202,7 +208,6 @@ def plan(ports, insts, infos):
             for pin, net in pmap.items():
                 c = r - 1 if (cell, pin) in DOWN or n == LOGIC else r
                 chan_nets.setdefault(c, set()).add(net)
-    chans = sorted(chan_nets)
     seen = {}
     for c, nets in chan_nets.items():
         for net in nets:

@@ -11,7 +11,39 @@ hold cap, the `kuwen_ptat` bias and its mirrors, `kuwen_envdet`, `kuwen_compref`
 
 ## Results
 
-RESULTS_TABLE
+`make -C blocks/kuwen_tile layout drc lvs check` on this machine, 2026-12-16 (the finished tile:
+the logic macro placed, the kit's fill in; `reports/kuwen_tile_signoff.md`):
+
+| row | value | our limit | brief | result |
+|---|---|---|---|---|
+| Magic drc(full) errors | 0 | 0 | (zero errors on the kit's full decks) | pass |
+| KLayout sky130A_mr.drc (feol, beol) errors | 0 | 0 | | pass |
+| LVS, whole tile (chain + macro), pins and sizes | match uniquely | match | | pass |
+| density FOM / li / m1 / m2 / m3 / m4 / m5 | 0.494 / 0.556 / 0.546 / 0.526 / 0.513 / 0.513 / 0.562 | kit window (33-57 %, 35-60 %, m5 45-76 %) | | pass |
+| tile area (bounding box, fill included) | 0.9525 mm2 (1148.85 x 829.08 um) | <= 1.0 mm2 | - | pass |
+| tile / sum of its cells | 1.694 | <= 1.5 | - | **FAIL** |
+| tile power | not measured | - | sub-microwatt receiver | not built |
+
+Area per cell (each instance's own bounding box, `build/results/layout_figures_kuwen_tile.json`):
+
+| cell | instances | mm2 each | mm2 in the tile |
+|---|---|---|---|
+| `kuwen_pga` (stage, with its amplifier, bank, PTAT, VCM string) | 2 | 0.2278 | 0.4556 |
+| `kuwen_cl20p` (20 pF hold cap) | 2 | 0.0125 | 0.0249 |
+| `kuwen_envdet` | 1 | 0.0173 | 0.0173 |
+| `kuwen_compref` | 1 | 0.0164 | 0.0164 |
+| `kuwen_agc` (logic macro, 154 x 95.6 um die) | 1 | 0.0140 | 0.0140 |
+| `kuwen_ptat` | 1 | 0.0119 | 0.0119 |
+| `kuwen_comp` | 3 | 0.0057 | 0.0171 |
+| `kuwen_agc_bias` | 1 | 0.0050 | 0.0050 |
+| **sum of the cells** | | | **0.5622** |
+| **tile** | | | **0.9525** (1.69 x) |
+
+Where the area goes: the two gain stages are 81 % of the cells, and each is mostly its own routing
+channels (its README: "a compact floor plan" is open). The tile adds its trunk column (one 0.9 um pitch per net that leaves a
+channel, 2 um supplies), the channels, and one row for the logic: the logic row is as wide as the tile but holds a
+154 um macro. Rows 2 (1086 um) and the stage rows (967 um) set the width. A compact plan would put
+the logic beside the comparators in row 2 and fold row 2 (the failing row says so).
 
 ## Floor plan
 
@@ -70,7 +102,17 @@ macro joined by name). Pins and sizes; "Circuits match uniquely" with no propert
 
 ## Not done
 
-NOT_DONE
+- **Co-simulation of the extracted tile** (`make cosim-tile`: the extracted analog with the routed
+  logic through `d_cosim`, range and wake checks at tt, ss 85 / ff -20 in `make`): not built. The
+  tile's LVS reference already holds the chain's pins (`kuwen_agc_chain`), but no extracted
+  netlist of the tile is written yet, and a chain deck takes about ten CPU-minutes schematic.
+- **R+C extraction of the tile with coupling** (`kuwen/layout/pex.py` on the whole tile): not run.
+- **Tile power** (all blocks, the logic's switching at 32 kHz, from the extracted co-simulation):
+  not measured, no row yet.
+- The gain-bit fault is caught by LVS only; the issue also asks the range check to catch it (needs
+  the extracted co-simulation).
+- The tile's area against its cells (1.69, row limit 1.5): fails.
+- The kit checks density over 700 um windows of a chip; the tile (1149 x 829 um) is checked whole.
 
 ## Files
 
