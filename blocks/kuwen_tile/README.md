@@ -94,11 +94,22 @@ macro joined by name). Pins and sizes; "Circuits match uniquely" with no propert
 
 ## Planted faults (`make faults`)
 
-| fault | check |
-|---|---|
-| stage 2's G5 via3 removed: the gain bit opened between the logic and the stage | LVS |
-| a metal3 bar from the DVSS trunk to the VSS trunk: analog and digital grounds shorted | LVS |
-| the metal2 fill erased from the fill cell | density (metal2 below 35 %) |
+| fault | check | caught (2026-12-16) |
+|---|---|---|
+| stage 2's G5 via3 removed: the gain bit opened between the logic and the stage | LVS | yes |
+| a metal3 bar from the DVSS trunk to the VSS trunk: analog and digital grounds shorted | LVS | yes |
+| the metal2 fill erased from the fill cell (`tech unlock *` first: the kit locks its fill types) | density | yes: metal2 0.0058 against 0.35 |
+
+## Tests and time
+
+`tests/test_tile.py` (3 tests: the tile built with the macro and fill; both DRC decks zero and every
+layer inside the density window; LVS of the whole tile, each cell the number of times the chain
+holds it; the three faults listed for `make faults`): 3 passed, **887 s under `taskset -c 0,1`**
+on this machine at a load of about 20 (build with fill about 4.5 min, Magic drc(full) of the
+filled tile about 5 min, KLayout 1 min, density 1 min, LVS 1 min). The three tile faults in
+`make faults` (`tests/test_postlayout.py`, now 24 faults) add two builds without fill with LVS
+(about 1 min each) and one build with fill and the density check (about 6 min). The fill, drawn
+and read back flat by Magic, is most of it.
 
 ## Not done
 
