@@ -17,7 +17,8 @@ from kuwen import ROOT, spec
 
 BLOCKS_DIR = ROOT / "blocks"
 # Benches the flow measures itself, from what other steps wrote (not ngspice decks of the block).
-ENGINE_BENCHES = {"layout_area": "the layout's bounding box (make layout)"}
+ENGINE_BENCHES = {"layout_area": "the layout's bounding box (make layout)",
+                  "layout_figures": "figures a block's layout flow measures on its GDS (DRC and LVS counts, density, areas), build/results/layout_figures_<block>.json"}
 
 
 @dataclass
@@ -57,6 +58,8 @@ class Block:
     plots: Callable | None = None   # (view, res, outdir) -> [png names]
     hand: Callable | None = None    # () -> {row: hand-model figure} shown beside the worst case
     uses: tuple = ()               # blocks whose cells this one instantiates (build them first)
+    symbol_only: bool = False      # views: an xschem symbol from the spec's pins, no schematic (a tile
+                                   # whose logic is a placed macro: its reference is the LVS netlist)
 
     @property
     def spec_path(self) -> Path:

@@ -1,0 +1,132 @@
+# kuwen_tile: the receiver tile, laid out whole
+
+The baseband of the wake-up receiver as one layout (issue 19): the co-simulation chain
+`kuwen_agc_chain` (`blocks/kuwen_agc/chain.py`: two `kuwen_pga` each into a 20 pF `cap_mim_m3_1`
+hold cap, the `kuwen_ptat` bias and its mirrors, `kuwen_envdet`, `kuwen_compref`, three
+`kuwen_comp`) and the AGC/correlator logic `kuwen_agc` as a hard macro (synthesized with Yosys
+`read_slang`, placed and routed by OpenROAD-flow-scripts on `sky130_fd_sc_hd`: `kuwen/logic_macro.py`,
+`make logic-macro`), placed, routed, filled and signed off.
+
+![kuwen_tile layout, fill hidden](../../reports/kuwen_tile_layout.png)
+
+## Results
+
+`make -C blocks/kuwen_tile layout drc lvs check` on this machine, 2026-12-16 (the finished tile:
+the logic macro placed, the kit's fill in; `reports/kuwen_tile_signoff.md`):
+
+| row | value | our limit | brief | result |
+|---|---|---|---|---|
+| Magic drc(full) errors | 0 | 0 | (zero errors on the kit's full decks) | pass |
+| KLayout sky130A_mr.drc (feol, beol) errors | 0 | 0 | | pass |
+| LVS, whole tile (chain + macro), pins and sizes | match uniquely | match | | pass |
+| density FOM / li / m1 / m2 / m3 / m4 / m5 | 0.494 / 0.556 / 0.546 / 0.526 / 0.513 / 0.513 / 0.562 | kit window (33-57 %, 35-60 %, m5 45-76 %) | | pass |
+| tile area (bounding box, fill included) | 0.9525 mm2 (1148.85 x 829.08 um) | <= 1.0 mm2 | - | pass |
+| tile / sum of its cells | 1.694 | <= 1.5 | - | **FAIL** |
+| tile power | not measured | - | sub-microwatt receiver | not built |
+
+Area per cell (each instance's own bounding box, `build/results/layout_figures_kuwen_tile.json`):
+
+| cell | instances | mm2 each | mm2 in the tile |
+|---|---|---|---|
+| `kuwen_pga` (stage, with its amplifier, bank, PTAT, VCM string) | 2 | 0.2278 | 0.4556 |
+| `kuwen_cl20p` (20 pF hold cap) | 2 | 0.0125 | 0.0249 |
+| `kuwen_envdet` | 1 | 0.0173 | 0.0173 |
+| `kuwen_compref` | 1 | 0.0164 | 0.0164 |
+| `kuwen_agc` (logic macro, 154 x 95.6 um die) | 1 | 0.0140 | 0.0140 |
+| `kuwen_ptat` | 1 | 0.0119 | 0.0119 |
+| `kuwen_comp` | 3 | 0.0057 | 0.0171 |
+| `kuwen_agc_bias` | 1 | 0.0050 | 0.0050 |
+| **sum of the cells** | | | **0.5622** |
+| **tile** | | | **0.9525** (1.69 x) |
+
+Where the area goes: the two gain stages are 81 % of the cells, and each is mostly its own routing
+channels (its README: "a compact floor plan" is open). The tile adds its trunk column (one 0.9 um pitch per net that leaves a
+channel, 2 um supplies), the channels, and one row for the logic: the logic row is as wide as the tile but holds a
+154 um macro. Rows 2 (1086 um) and the stage rows (967 um) set the width. A compact plan would put
+the logic beside the comparators in row 2 and fold row 2 (the failing row says so).
+
+## Floor plan
+
+Bottom to top, each row's pins facing the routing channel above it:
+
+| row | cells | why there |
+|---|---|---|
+| 0 | `xs1` (stage 1), `xch1` (OUT1's 20 pF hold cap) | the most sensitive input farthest from the logic |
+| 1 | `xs2` (stage 2), `xch2` (OUT2's hold cap) | |
+| 2 | `xsl xhi xlo` (comparators), `xdet`, `xref`, `xbias`, `xptat` | the clocked cells at the left, under the logic: CLK, SLICE, HI, LO stay short |
+| 3 | empty: the logic's own channel | no analog pin rises into it; the logic's nets reach the analog only through the trunk column |
+| 4 | `xlogic` (`kuwen_agc`, upside down: its pins face the channel below) in a p-tap ring on DVSS | |
+
+- **Hold caps** at the right end of the stage rows: bottom plates (VSS) face the row below, top
+  plates are the outputs they load; no sensitive net runs under them.
+- **Routing** (`layout.py`): each pin leaves its cell on a metal4 stub to one metal3 track per net
+  in its channel; nets that leave a channel run to one metal4 trunk per net in the trunk column left
+  of the rows. One direction per metal, one track per net and channel: clean by construction, and
+  a check refuses two stubs of different nets closer than the metal4 spacing.
+- **Sensitive nets away from clock and gain bits**: trunks left to right are the logic's nets (gain
+  bits, CLK, RST, decisions, the logic's pins), then VSS and VDD (2 um wide: a shield between the
+  groups), then the analog nets; in a channel the analog tracks lie lowest, the supplies next, the
+  logic's tracks on top. A gain bit or the clock never runs beside VIN, OUT1, OUT2, the references
+  or the bias currents; they cross only at right angles, on the other metal. The summing nodes and
+  the filtered VCM stay inside `kuwen_pga` (no tile route touches them).
+- **Supplies**: VDD/VSS serve every analog cell; the logic keeps DVDD/DVSS (its macro's metal4
+  stripes) to the tile's own pins. The logic's substrate is marked with the kit's SUBCUT layer
+  (Magic `isosub`, GDS 81/53) under its guard ring: extraction then sees the logic's taps and the
+  ring on DVSS and the analog taps on VSS, so LVS can tell the two grounds apart (a short between
+  them fails it: planted fault). In silicon both are one p-substrate, joined through its
+  resistance; the ring takes the logic's substrate current into DVSS first.
+- **Fill** as the kit does it: Magic's `wafflefill()` output style of the kit's tech file (the one
+  `libs.tech/magic/generate_fill.py` drives) on the flattened tile, read back as one cell
+  `kuwen_tile_fill`. **Density** by Magic's `density` style over the tile, against the kit's
+  whole-chip window (`libs.tech/magic/check_density.py`); the kit checks 700 um windows, the tile is
+  smaller than one and is checked whole (`kuwen/layout/fill.py`).
+- Each child is built by its own block's generator and read from the GDS its own flow checked; the
+  floor plan reads every child's size and pins back from its layout, so a child that grows moves
+  its neighbours. The logic macro is read read-only (its kit cells written back unchanged).
+
+## LVS
+
+`lvs_compare`: netgen with the kit's setup, the tile's Magic extraction against the kit's
+`sky130_fd_sc_hd` SPICE, the macro's powered Verilog netlist, every analog cell's own LVS netlist
+and the top cell as structural Verilog (`top_verilog`: the chain's instances and nets read from
+`kuwen_agc_chain`, its stages flattened, each hold cap's 16 MiM units one `kuwen_cl20p`; the
+macro joined by name). Pins and sizes; "Circuits match uniquely" with no property error.
+
+## Planted faults (`make faults`)
+
+| fault | check | caught (2026-12-16) |
+|---|---|---|
+| stage 2's G5 via3 removed: the gain bit opened between the logic and the stage | LVS | yes |
+| a metal3 bar from the DVSS trunk to the VSS trunk: analog and digital grounds shorted | LVS | yes |
+| the metal2 fill erased from the fill cell (`tech unlock *` first: the kit locks its fill types) | density | yes: metal2 0.0058 against 0.35 |
+
+## Tests and time
+
+`tests/test_tile.py` (3 tests: the tile built with the macro and fill; both DRC decks zero and every
+layer inside the density window; LVS of the whole tile, each cell the number of times the chain
+holds it; the three faults listed for `make faults`): 3 passed, **887 s under `taskset -c 0,1`**
+on this machine at a load of about 20 (build with fill about 4.5 min, Magic drc(full) of the
+filled tile about 5 min, KLayout 1 min, density 1 min, LVS 1 min). The three tile faults in
+`make faults` (`tests/test_postlayout.py`, now 24 faults) add two builds without fill with LVS
+(about 1 min each) and one build with fill and the density check (about 6 min). The fill, drawn
+and read back flat by Magic, is most of it.
+
+## Not done
+
+- **Co-simulation of the extracted tile** (`make cosim-tile`: the extracted analog with the routed
+  logic through `d_cosim`, range and wake checks at tt, ss 85 / ff -20 in `make`): not built. The
+  tile's LVS reference already holds the chain's pins (`kuwen_agc_chain`), but no extracted
+  netlist of the tile is written yet, and a chain deck takes about ten CPU-minutes schematic.
+- **R+C extraction of the tile with coupling** (`kuwen/layout/pex.py` on the whole tile): not run.
+- **Tile power** (all blocks, the logic's switching at 32 kHz, from the extracted co-simulation):
+  not measured, no row yet.
+- The gain-bit fault is caught by LVS only; the issue also asks the range check to catch it (needs
+  the extracted co-simulation).
+- The tile's area against its cells (1.69, row limit 1.5): fails.
+- The kit checks density over 700 um windows of a chip; the tile (1149 x 829 um) is checked whole.
+
+## Files
+
+`layout.py` (floor plan, router, fill, LVS reference), `bias_layout.py` (`kuwen_agc_bias`, the
+chain's bias mirrors, from the chain's own netlist), `spec.yaml`, `faults.py`, `Makefile`;
+`make -C blocks/kuwen_tile layout drc lvs check faults` (after `make logic-macro`).
