@@ -107,10 +107,11 @@ def save(obj, name) -> Path:
 
 
 def run(blk, view="schematic", case_list=cs.CI, form="short", mc_samples=0, seed=1, netlist=None,
-        rows=None, doc=None, name=None, report=False, quiet=False, mc_corner=None):
+        rows=None, doc=None, name=None, report=False, quiet=False, mc_corner=None, merge=False):
     """Run, check, record. Returns (results, records, exit code). mc_corner: the Monte Carlo's
     model section, the block's own (mismatch only, tt_mm) when None, or mc_mm (the kit's process
-    Monte Carlo with mismatch on: kuwen/pdk.py)."""
+    Monte Carlo with mismatch on: kuwen/pdk.py). merge: replace only the records of the cases run
+    (kuwen.records.write_json; `make signoff-full` runs a block in parts and resumes from them)."""
     doc = doc or blk.spec()
     netlist = Path(netlist) if netlist else default_netlist(blk, view)
     t0 = time.time()
@@ -128,7 +129,7 @@ def run(blk, view="schematic", case_list=cs.CI, form="short", mc_samples=0, seed
     if not quiet:
         print(records.table(recs))
     save(res, name or f"{view}_{blk.name}")
-    records.write_json(recs, blk.name, view)
+    records.write_json(recs, blk.name, view, records.source(netlist, form), merge=merge)
     fails, na = records.summary(recs)
     if report:
         from kuwen import report as rep
@@ -172,7 +173,7 @@ def main(argv=None):
             res = json.loads(Path(a.check).read_text())
             recs = check(blk, doc, res, a.view)
             print(records.table(recs))
-            records.write_json(recs, blk.name, a.view)
+            records.write_json(recs, blk.name, a.view, records.source(res.get("netlist"), res.get("form")))
             fails, _ = records.summary(recs)
             print(f"{blk.name} ({a.view}): {len(fails)} failing record(s)")
             return 1 if fails else 0

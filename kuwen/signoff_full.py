@@ -1,6 +1,20 @@
-"""reports/signoff_full.md: the table of `make signoff-full`, from the records on disk.
+"""`make signoff-full`: run every block in parts, resumable; reports/signoff_full.md from the records.
 
-  python -m kuwen.signoff_full [--form short|full] [--seconds N]
+  python -m kuwen.signoff_full run --block kuwen_amp --view schematic --form short   # one block, one view
+  python -m kuwen.signoff_full run --block kuwen_ptat --view rcx --parts nom,mc       # some parts only
+  python -m kuwen.signoff_full [--form short|full] [--seconds N]                     # the report
+
+`run` splits a block's full sign-off into parts: the 17 cases with the kit's nominal R and C
+(`nom`), the 15 cases of each R/C extreme (`rlcl`, `rhch`, `rhcl`, `rlch`), and the two 300-copy
+Monte Carlos (`mc`: tt_mm, mismatch only; `mc_mm`: process and mismatch). Each part's decks run in
+parallel (KUWEN_JOBS at a time) and its records are written when it ends. A part whose records are
+all there already, from the same netlist (hash) and bench form, is skipped: an interrupted run
+resumes where it stopped, and `--force` runs it again. The time of each part goes to
+build/results/signoff_full_parts.json and into the report.
+
+Records of other build trees (other helpers' clones) are combined by copying build/spec/<block>.json
+whole, or by `python -m kuwen.records merge OTHER/build`; the report names, per block and view,
+the commit, tree, form and dates its records came from.
 
 Every row of every block: its worst value and case over every record of the schematic and of the
 extracted netlist (the sign-off table of kuwen/release.py), then what the records cover against
@@ -10,13 +24,93 @@ mismatch on), every failing record, and the layout checks. What a record set lac
 case, never filled in. Exit 1 if any row fails or any case or Monte Carlo lacks a record.
 """
 import argparse
+import json
+import os
 import sys
 import time
 
-from kuwen import REPORTS, block as registry, cases, records, release, spec, write_atomic
+from kuwen import BUILD, REPORTS, block as registry, cases, records, release, spec, write_atomic
 
 OUT = REPORTS / "signoff_full.md"
 VIEWS = release.VIEWS
+PARTS_LOG = BUILD / "results" / "signoff_full_parts.json"
+MC_PARTS = {"mc": (None, 1001), "mc_mm": ("mc_mm", 2001)}      # part: (model section, first seed)
+
+
+def part_cases(part):
+    if part == "nom":
+        return cases.PVT
+    return tuple(c for c in cases.RCX if c.rc == part)
+
+
+PARTS = ("nom",) + cases.RC + tuple(MC_PARTS)
+
+
+def _rows(blk, doc, rows=None):
+    return [r for r in doc["rows"] if r["bench"] not in ("layout_area",) and (rows is None or r["name"] in rows)]
+
+
+def part_done(blk, doc, view, part, form, net_hash, rows=None) -> bool:
+    """Whether the records hold every row of this part, from this netlist and form."""
+    recs = [r for r in records.load(blk.name) if r["view"] == view
+            and (r.get("source") or {}).get("netlist") == net_hash]
+    if part in MC_PARTS:
+        if not blk.mc or not any(r["corners"] == "mc" for r in _rows(blk, doc, rows)):
+            return True
+        sec = MC_PARTS[part][0] or blk.mc.corner
+        want = [r["name"] for r in _rows(blk, doc, rows) if r["corners"] == "mc"]
+        have = {r["row"] for r in recs if r["corner"].startswith(f"mc {sec} n={blk.mc.full_samples} ")}
+        return set(want) <= have
+    recs = [r for r in recs if (r.get("source") or {}).get("form") == form]
+    have = {(r["row"], r["corner"].split(" ")[0]) for r in recs}
+    for row in _rows(blk, doc, rows):
+        if row["corners"] == "mc":
+            continue
+        for c in part_cases(part):
+            if c.supply_case and not row.get("supply", False):
+                continue
+            if (row["name"], c.key) not in have:
+                return False
+    return True
+
+
+def _log_part(block, view, part, seconds, rc, form):
+    log = json.loads(PARTS_LOG.read_text()) if PARTS_LOG.is_file() else {}
+    log[f"{block} {view} {part}"] = dict(seconds=round(seconds), rc=rc, form=form,
+                                         date=time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
+                                         jobs=int(os.environ.get("KUWEN_JOBS", len(os.sched_getaffinity(0)))))
+    write_atomic(PARTS_LOG, json.dumps(log, indent=1))
+
+
+def run_block(blk, view, form, parts=PARTS, rows=None, force=False) -> int:
+    """The block's full sign-off in one view, part by part; returns 1 if any record failed."""
+    from kuwen import signoff
+    doc = blk.spec()
+    netlist = signoff.default_netlist(blk, view)
+    h = records.netlist_hash(netlist)
+    rc, t_all = 0, time.time()
+    for part in parts:
+        if not force and part_done(blk, doc, view, part, form, h, rows):
+            print(f"== {blk.name} {view} {part}: records complete (netlist {h}, form {form}), skipped ==")
+            continue
+        t0 = time.time()
+        if part in MC_PARTS:
+            sec, seed = MC_PARTS[part]
+            if not blk.mc:
+                continue
+            _, recs, r = signoff.run(blk, view, (), form, blk.mc.full_samples, seed, netlist, rows, doc,
+                                     name=f"{view}_{blk.name}_full_{part}", quiet=True, mc_corner=sec, merge=True)
+        else:
+            _, recs, r = signoff.run(blk, view, part_cases(part), form, 0, 1, netlist, rows, doc,
+                                     name=f"{view}_{blk.name}_full_{part}", quiet=True, merge=True)
+        rc |= r
+        _log_part(blk.name, view, part, time.time() - t0, r, form)
+        print(f"== {blk.name} {view} {part}: {len(recs)} records in {time.time() - t0:.0f} s ==", flush=True)
+    # a part run before this one may have failed too: the verdict is the records'
+    bad = [r for r in records.load(blk.name) if r["view"] == view and r["pass"] is False]
+    print(f"== {blk.name} {view}: full sign-off parts done in {time.time() - t_all:.0f} s; "
+          f"{len(bad)} failing record(s) ==")
+    return 1 if bad or rc else 0
 
 
 def _key(corner):
@@ -114,7 +208,34 @@ def write(blocks, form, seconds=None, note=None):
     return verdict, bad_rows, vbad, gaps
 
 
+def main_run(argv):
+    ap = argparse.ArgumentParser(prog="python -m kuwen.signoff_full run", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--block", required=True)
+    ap.add_argument("--view", default="schematic", choices=VIEWS)
+    ap.add_argument("--form", default="full", choices=("short", "full"))
+    ap.add_argument("--parts", default=",".join(PARTS), help=f"some of {','.join(PARTS)}")
+    ap.add_argument("--rows", default=None, help="only these spec rows (and so only their benches)")
+    ap.add_argument("--force", action="store_true", help="run parts whose records are complete again")
+    a = ap.parse_args(argv)
+    from kuwen import pdk
+    try:
+        blk = registry.get(a.block)
+        parts = a.parts.split(",")
+        unknown = set(parts) - set(PARTS)
+        if unknown:
+            raise pdk.SetupError(f"unknown parts {sorted(unknown)}; choose from {PARTS}")
+        rows = set(a.rows.split(",")) if a.rows else None
+        return run_block(blk, a.view, a.form, parts, rows, a.force)
+    except (pdk.SetupError, spec.SpecError, KeyError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["run"]:
+        return main_run(argv[1:])
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--form", default="full", choices=("short", "full"))
     ap.add_argument("--seconds", type=float, default=None)

@@ -20,14 +20,15 @@ postlayout:
 	 $(RUN) -m kuwen.postlayout --block $(BLOCK) && exit $$rc
 faults:      ; @$(RUN) -m kuwen.faults --block $(BLOCK)
 datasheet:   ; @$(RUN) -m kuwen.datasheet --cell $(BLOCK)
-# make signoff-full, one block: every case of kuwen/cases.py FULL (MOS x temperature x supply, MOS x
-# R/C extremes x temperature) and the full Monte Carlo twice, mismatch only (tt_mm) and process
-# with mismatch (mc_mm); the schematic, then the extracted netlist (rcx)
+# make signoff-full, one block (kuwen/signoff_full.py): every case of kuwen/cases.py FULL (MOS x
+# temperature x supply, MOS x R/C extremes x temperature) and the full Monte Carlo twice, mismatch
+# only (tt_mm) and process with mismatch (mc_mm); the schematic, then the extracted netlist (rcx).
+# Run in parts (nom, rlcl, rhch, rhcl, rlch, mc, mc_mm; PARTS=... picks some), KUWEN_JOBS decks at
+# a time; a part whose records are complete for this netlist and form is skipped, so a stopped run
+# resumes. FORCE=1 runs them again.
+PARTS ?=
+SFULL = $(RUN) -m kuwen.signoff_full run --block $(BLOCK) --form $(FORM) $(if $(PARTS),--parts $(PARTS)) $(if $(FORCE),--force)
 signoff-full-schematic:
-	@$(SIGN) --cases full --form $(FORM) --mc full --seed 1001 --report --name schematic_$(BLOCK)_full; a=$$?; \
-	 $(SIGN) --cases none --mc full --mc-corner mc_mm --seed 2001 --name schematic_$(BLOCK)_mc_process; b=$$?; \
-	 exit $$(( a | b ))
+	@$(SFULL) --view schematic
 signoff-full-rcx:
-	@$(SIGN) --view rcx --cases full --form $(FORM) --mc full --seed 1001 --name rcx_$(BLOCK)_full; a=$$?; \
-	 $(SIGN) --view rcx --cases none --mc full --mc-corner mc_mm --seed 2001 --name rcx_$(BLOCK)_mc_process; b=$$?; \
-	 $(RUN) -m kuwen.postlayout --block $(BLOCK); exit $$(( a | b ))
+	@$(SFULL) --view rcx; a=$$?; $(RUN) -m kuwen.postlayout --block $(BLOCK); exit $$a
