@@ -37,7 +37,7 @@ def ptat(p: dict) -> h.Module:
     # saturation at -20 C. Tried and dropped: cascodes (no headroom under 1.8 V), and a gate
     # low-pass on the copies (58 dB, but took tens of milliseconds to seconds to start).
     b.mos("MP3", dict(d["MP"], m=p["out_units"]), "IOUT", "pg", "VDD", "VDD")
-    b.mos("MP4", dict(d["MP"], m=p["vcm_units"]), "IVCM", "pg", "VDD", "VDD")
+    b.mos("MP4", dict(d.get("MPV", d["MP"]), m=p["vcm_units"]), "IVCM", "pg", "VDD", "VDD")
     # start-up: a weak always-on pull-up on 'su'; once the core runs, MS2 holds su low and MS3 off
     n = d["MS1"].get("stack", 1)
     chain = ["VDD"] + [f"s{i}" for i in range(1, n)] + ["su"]
