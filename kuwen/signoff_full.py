@@ -141,25 +141,52 @@ def _fails(recs, view):
     return [r for r in recs if r["view"] == view and r["pass"] is False]
 
 
+def provenance(recs, view):
+    """'commit form (tree, dates): n records' groups of one view's records."""
+    groups = {}
+    for r in recs:
+        if r["view"] != view:
+            continue
+        s = r.get("source") or {}
+        k = (s.get("commit", "no source recorded"), s.get("form") or "-", s.get("tree") or "-")
+        g = groups.setdefault(k, [0, None, None])
+        g[0] += 1
+        d = s.get("date")
+        if d:
+            g[1] = d if g[1] is None else min(g[1], d)
+            g[2] = d if g[2] is None else max(g[2], d)
+    out = []
+    for (commit, form, tree), (n, d0, d1) in sorted(groups.items(), key=lambda kv: -kv[1][0]):
+        when = "" if d0 is None else (f", {d0}" if d0 == d1 else f", {d0} to {d1}")
+        out.append(f"{commit} form {form} ({tree}{when} UTC): {n} records")
+    return out
+
+
+def part_times(block):
+    log = json.loads(PARTS_LOG.read_text()) if PARTS_LOG.is_file() else {}
+    return {k.split(" ", 1)[1]: v for k, v in log.items() if k.split(" ")[0] == block}
+
+
 def write(blocks, form, seconds=None, note=None):
-    L = ["# Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos", "",
-         f"Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM={form}`) on "
-         f"{time.strftime('%Y-%m-%d %H:%M')} from the records in build/spec/"
-         + (f", after {seconds / 3600:.1f} h of simulation" if seconds else "") + ". "
-         f"Cases: {len(cases.PVT)} with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at "
-         f"1.71 and 1.89 V) and {len(cases.RCX)} with the R/C extremes (every MOS corner with each of "
-         "rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; "
-         "kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws "
-         "mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the "
-         "sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). "
-         f"Bench form: {form}." + (f" {note}" if note else ""), "",
-         "Worst value and case per row; a row counts when every record of it passes in both views. "
-         "Coverage below lists every case a row has no record of: those were not run.", ""]
+    head = ["# Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos", "",
+            f"Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM={form}`) on "
+            f"{time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC from the records in build/spec/"
+            + (f", after {seconds / 3600:.1f} h" if seconds else "") + ". "
+            "Worst value and case per row over every record, schematic and extracted (with wire-to-wire "
+            "coupling: kuwen/layout/pex.py); a row counts when every record of it passes in both views. "
+            "The coverage under each block lists every case and Monte Carlo a row has no record of: those "
+            "were not run. Each block says which commit, tree and bench form its records came from.", ""]
+    summary = ["| block | rows | rows with a failing record | rows without a record in a view | schematic records | "
+               "extracted records | row x view not run at every case | time (sch / rcx) |",
+               "|---|---|---|---|---|---|---|---|"]
+    failing_all = []
+    L = []
     bad_rows, gaps = [], []
     for blk in blocks:
         recs = records.load(blk.name)
         table, bad = release.spec_table(blk)
         bad_rows += bad
+        n_gaps0 = len(gaps)
         L += [f"## {blk.name}", "", "| row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |",
               "|---|---|---|---|---|---|---|---|---|"]
         for name, unit, lim, brief, sch, rcx, ok in table:
@@ -168,12 +195,20 @@ def write(blocks, form, seconds=None, note=None):
             L.append(f"| {name} | {unit} | {lim} | {brief} | {sch} | {rcx} | {n[0]} / {n[1]} | {f[0]} / {f[1]} | "
                      f"{'yes' if ok else '**NO**'} |")
         L.append("")
+        times = part_times(blk.name)
+        secs = {v: sum(t["seconds"] for k, t in times.items() if k.startswith(v + " ")) for v in VIEWS}
         for view in VIEWS:
             missing, mc = coverage(blk, recs, view)
             mc_text = ", ".join(f"{s} n={n}" for s, n in sorted(mc.items())) or "none"
             want_mc = {"tt_mm", "mc_mm"} if blk.mc else set()
             lack_mc = sorted(want_mc - set(mc))
             L.append(f"- {view}: Monte Carlo {mc_text}" + (f"; no record of {', '.join(lack_mc)}" if lack_mc else ""))
+            for line in provenance(recs, view):
+                L.append(f"  - records from {line}")
+            tv = {k.split(" ", 1)[1]: t for k, t in times.items() if k.startswith(view + " ")}
+            if tv:
+                L.append("  - time per part: " + ", ".join(
+                    f"{k} {t['seconds'] / 60:.0f} min ({t['jobs']} jobs, {t['date']})" for k, t in tv.items()))
             if lack_mc:
                 gaps.append(f"{blk.name} {view} monte carlo {', '.join(lack_mc)}")
             if not missing:
@@ -192,19 +227,40 @@ def write(blocks, form, seconds=None, note=None):
                 L.append(f"  - {', '.join(rows)}: {what}")
         fails = _fails(recs, "schematic") + _fails(recs, "rcx")
         if fails:
-            L += ["", f"Failing records ({len(fails)}):", "", "| row | view | case | value | our limit | brief |",
-                  "|---|---|---|---|---|---|"]
-            for r in sorted(fails, key=lambda r: (r["row"], r["view"], r["margin"] if r["margin"] is not None else -1e9)):
+            shown = sorted(fails, key=lambda r: (r["margin"] if r["margin"] is not None else -1e9))[:12]
+            L += ["", f"Failing records ({len(fails)}; the {len(shown)} with the least margin):", "",
+                  "| row | view | case | value | our limit | brief |", "|---|---|---|---|---|---|"]
+            for r in sorted(shown, key=lambda r: (r["row"], r["view"])):
                 L.append(f"| {r['row']} | {r['view']} | {r['corner']} | {records.fmt(r['value'])} {r['unit']} | "
                          f"{spec.fmt_bound(r['limit'])} | {spec.fmt_bound(r['brief'])} |")
         L.append("")
+        nrec = [len([r for r in recs if r["view"] == v]) for v in VIEWS]
+        failing = [t[0] for t in table if any(r["row"] == t[0] for r in fails)]
+        unrecorded = [t[0] for t in table if t[0] not in failing and "missing" in (t[4], t[5])]
+        failing_all += [f"{blk.name}.{n}" for n in failing]
+        summary.append(f"| {blk.name} | {len(table)} | {', '.join(failing) or 'none'} | "
+                       f"{', '.join(unrecorded) if len(unrecorded) < len(table) else 'all'} | "
+                       f"{nrec[0]} | {nrec[1]} | {len(gaps) - n_gaps0} | "
+                       + " / ".join(f"{secs[v] / 60:.0f} min" if secs[v] else "-" for v in VIEWS) + " |")
     vrows, vbad = release.verify_table()
     L += ["## Layout checks", "", "| check | cell | result | ok |", "|---|---|---|---|"]
     L += [f"| {w} | {c} | {d} | {'yes' if ok else '**NO**'} |" for w, c, d, ok in vrows]
     verdict = "PASS" if not (bad_rows or vbad or gaps) else "FAIL"
-    L += ["", f"**Verdict: {verdict}.** Rows failing: {', '.join(bad_rows) or 'none'}. "
-          f"Layout checks failing: {', '.join(vbad) or 'none'}. Record sets incomplete: {len(gaps)}."]
-    write_atomic(OUT, "\n".join(L) + "\n")
+    summary += ["", f"**Verdict: {verdict}.** Rows with a failing record: {', '.join(failing_all) or 'none'}; "
+                f"rows not passing in both views (failing or without a record): {len(bad_rows)}. "
+                f"Layout checks failing: {', '.join(vbad) or 'none'}. Record sets incomplete (row x view not "
+                f"run at every case): {len(gaps)}.", "",
+                f"Cases: {len(cases.PVT)} with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at "
+                f"1.71 and 1.89 V) and {len(cases.RCX)} with the R/C extremes (every MOS corner with each of "
+                "rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; "
+                "kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws "
+                "mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the "
+                "sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). "
+                f"Bench form: {form}. Run with `make signoff-full` or per block `make -C blocks/<block> "
+                "signoff-full-schematic signoff-full-rcx FORM=short` (kuwen/signoff_full.py: in parts, "
+                "resumable); records of other clones merged with `python -m kuwen.records merge`."
+                + (f" {note}" if note else ""), ""]
+    write_atomic(OUT, "\n".join(head + summary + L) + "\n")
     return verdict, bad_rows, vbad, gaps
 
 
