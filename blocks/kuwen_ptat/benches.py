@@ -3,7 +3,8 @@ IBIAS diode) and IVCM into 0.9 V (the VCM string), from ideal bench sources.
 
   dc      : operating point (IOUT, supply current), IOUT over VDD 1.71..1.89 V at the case's
             temperature (supply sensitivity), IOUT over -20..85 C at the case's corner (slope)
-  startup : VDD ramped 0 to 1.8 V in 10 us with no initial guess: the core must start by itself
+  startup : VDD ramped 0 to 1.8 V in 10 us (the sinks with it) with no initial guess: the core
+            must start by itself
   mc      : copies with their own mismatch, IOUT of each
 """
 import re
@@ -63,9 +64,13 @@ def measure_dc(res):
 
 
 def deck_startup(case, netlist, form="short"):
+    # The sinks rise with the supply: the amplifier's IBIAS diode and the VCM string hold no 0.65 or
+    # 0.9 V while VDD is below them. Held at those voltages from VDD = 0 they forward-biased the
+    # copies' drains into the unpowered n-well, and the extracted cell's transient stopped at 7 ns
+    # (timestep too small at a pnp collector).
     L = header("ptat start-up", case, netlist)
-    L += [f"vdd_a vdd_a 0 pwl(0 0 10u {case.vdd} 200u {case.vdd})", f"vm_a io_a 0 {V_IOUT}",
-          f"vmv_a iv_a 0 {V_IVCM}", "xb_a vdd_a 0 io_a iv_a kuwen_ptat"]
+    L += [f"vdd_a vdd_a 0 pwl(0 0 10u {case.vdd} 200u {case.vdd})", f"vm_a io_a 0 pwl(0 0 10u {V_IOUT})",
+          f"vmv_a iv_a 0 pwl(0 0 10u {V_IVCM})", "xb_a vdd_a 0 io_a iv_a kuwen_ptat"]
     c = ["tran 0.1u 200u uic", "let iout = i(vm_a)", "wrdata ptat_start.dat iout"]
     return "\n".join(L + [".control", WRDATA_OPTS.strip()] + c + [".endc", ".end"]) + "\n", ["ptat_start.dat"]
 

@@ -8,27 +8,27 @@ C {iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
 C {opin.sym} -200 80 0 0 {name=p2 lab=IOUT}
 C {opin.sym} -200 120 0 0 {name=p3 lab=IVCM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1 W=2 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l0_D lab=ng}
 C {lab_pin.sym} 180 0 0 0 {name=l0_G lab=pg}
 C {lab_pin.sym} 220 -30 0 1 {name=l0_S lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP2 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP2 W=2 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l1_D lab=pg}
 C {lab_pin.sym} 500 0 0 0 {name=l1_G lab=pg}
 C {lab_pin.sym} 540 -30 0 1 {name=l1_S lab=VDD}
 C {lab_pin.sym} 540 0 0 1 {name=l1_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=MN1 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=MN1 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l2_D lab=ng}
 C {lab_pin.sym} 820 0 0 0 {name=l2_G lab=ng}
 C {lab_pin.sym} 860 30 0 1 {name=l2_S lab=e1}
 C {lab_pin.sym} 860 0 0 1 {name=l2_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 0 0 0 {name=MN2 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 0 0 0 {name=MN2 W=24 L=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l3_D lab=pg}
 C {lab_pin.sym} 1140 0 0 0 {name=l3_G lab=ng}
 C {lab_pin.sym} 1180 30 0 1 {name=l3_S lab=rtop}
 C {lab_pin.sym} 1180 0 0 1 {name=l3_B lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1480 0 0 0 {name=RP W=0.35 L=15 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 1480 0 0 0 {name=RP W=0.35 L=60 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 1480 30 0 0 {name=l4_M lab=rtop}
 C {lab_pin.sym} 1480 -30 0 0 {name=l4_P lab=e2}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_B lab=VSS}
@@ -68,12 +68,12 @@ C {sky130_fd_pr/pnp_05v5.sym} 1800 240 0 0 {name=Q2_7 m=1 model=pnp_05v5_W0p68L0
 C {lab_pin.sym} 1820 270 0 1 {name=l13_collector lab=VSS}
 C {lab_pin.sym} 1780 240 0 0 {name=l13_base lab=VSS}
 C {lab_pin.sym} 1820 210 0 1 {name=l13_emitter lab=e2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 240 0 0 {name=MP3 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 240 0 0 {name=MP3 W=2 L=20 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 270 0 1 {name=l14_D lab=IOUT}
 C {lab_pin.sym} 2100 240 0 0 {name=l14_G lab=pg}
 C {lab_pin.sym} 2140 210 0 1 {name=l14_S lab=VDD}
 C {lab_pin.sym} 2140 240 0 1 {name=l14_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 240 0 0 {name=MP4 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 240 0 0 {name=MP4 W=0.72 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2460 270 0 1 {name=l15_D lab=IVCM}
 C {lab_pin.sym} 2420 240 0 0 {name=l15_G lab=pg}
 C {lab_pin.sym} 2460 210 0 1 {name=l15_S lab=VDD}
