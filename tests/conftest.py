@@ -28,6 +28,8 @@ STAGES = {
     "test_corners": "R/C corners and the process Monte Carlo", "test_coupling": "coupling, two extractors",
     "test_postlayout": "extraction, post-layout benches and planted faults",
     "test_views": "hand-over views: xschem, LEF, Verilog-A model, CACE",
+    "test_agc": "AGC logic and the chain co-simulation", "test_comp": "comparators, their sign-off",
+    "test_envdet": "envelope detector, its sign-off",
 }
 _times = {}
 
