@@ -159,11 +159,12 @@ def write_json(recs, block, view, src=None, merge=False):
     return write_atomic(path, json.dumps(keep + new, indent=1))
 
 
-def merge_trees(sources, dest=BUILD) -> dict:
+def merge_trees(sources, dest=None) -> dict:
     """Combine the records of other build trees into dest: per block, each record slot (row, view,
     case) from whichever tree wrote it last (by its source date; a record without one counts as
     oldest), and the layout checks (results/verify_*.json) and areas cell by cell, the other
     tree's where it has the cell. Returns {block: records now}."""
+    dest = Path(dest) if dest else SPEC_RECORDS.parent
     out = {}
     for src in map(Path, sources):
         spec_dir = src / "spec" if (src / "spec").is_dir() else src
