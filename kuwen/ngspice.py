@@ -36,10 +36,27 @@ def read_wrdata(path: Path) -> dict:
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
+def reusable(job: Job) -> bool:
+    """Whether the job's workdir holds this very deck's outputs from a finished run: the same deck
+    text, every output written after the deck and after every file the deck includes (so not from
+    an older netlist at the same path). KUWEN_REUSE=1 (`make signoff-full`) reads them back instead
+    of simulating again, which makes a stopped run resumable deck by deck."""
+    deck = job.workdir / f"{job.name}.sp"
+    outs = [job.workdir / o for o in job.outputs]
+    if not outs or not deck.is_file() or not all(o.is_file() for o in outs) or deck.read_text() != job.deck:
+        return False
+    t_out = min(o.stat().st_mtime for o in outs)
+    inc = [Path(m) for m in re.findall(r"^\.(?:include|lib)\s+(\S+)", job.deck, re.M | re.I)]
+    return deck.stat().st_mtime <= t_out and all(not f.is_file() or f.stat().st_mtime < t_out for f in inc)
+
+
 def run(job: Job, timeout: float = 900) -> dict:
     # KUWEN_SIM_TIMEOUT (s) for decks that run longer on a loaded machine (kuwen_agc's co-simulation
     # of the whole chain: about ten CPU-minutes a deck)
     timeout = float(os.environ.get("KUWEN_SIM_TIMEOUT", timeout))
+    if os.environ.get("KUWEN_REUSE") == "1" and reusable(job):
+        res = {o: read_wrdata(job.workdir / o) for o in job.outputs}
+        return dict(res, _wall=0.0, _dir=job.workdir, _reused=True)
     job.workdir.mkdir(parents=True, exist_ok=True)
     deck = job.workdir / f"{job.name}.sp"
     deck.write_text(job.deck)

@@ -9,7 +9,10 @@
 Monte Carlos (`mc`: tt_mm, mismatch only; `mc_mm`: process and mismatch). Each part's decks run in
 parallel (KUWEN_JOBS at a time) and its records are written when it ends. A part whose records are
 all there already, from the same netlist (hash) and bench form, is skipped: an interrupted run
-resumes where it stopped, and `--force` runs it again. The time of each part goes to
+resumes where it stopped, and `--force` runs it again. A case part runs in chunks of five cases,
+each recorded when it ends, and a deck whose outputs are on disk from this very deck text and
+netlist is read back, not run again (kuwen/ngspice.py reusable): a stop loses at most the decks
+running at the time. The time of each part goes to
 build/results/signoff_full_parts.json and into the report.
 
 Records of other build trees (other helpers' clones) are combined by copying build/spec/<block>.json
@@ -61,12 +64,19 @@ def part_done(blk, doc, view, part, form, net_hash, rows=None) -> bool:
         want = [r["name"] for r in _rows(blk, doc, rows) if r["corners"] == "mc"]
         have = {r["row"] for r in recs if r["corner"].startswith(f"mc {sec} n={blk.mc.full_samples} ")}
         return set(want) <= have
+    return _cases_done(blk, doc, view, part_cases(part), form, net_hash, rows, recs)
+
+
+def _cases_done(blk, doc, view, case_list, form, net_hash, rows=None, recs=None) -> bool:
+    if recs is None:
+        recs = [r for r in records.load(blk.name) if r["view"] == view
+                and (r.get("source") or {}).get("netlist") == net_hash]
     recs = [r for r in recs if (r.get("source") or {}).get("form") == form]
     have = {(r["row"], r["corner"].split(" ")[0]) for r in recs}
     for row in _rows(blk, doc, rows):
         if row["corners"] == "mc":
             continue
-        for c in part_cases(part):
+        for c in case_list:
             if c.supply_case and not row.get("supply", False):
                 continue
             if (row["name"], c.key) not in have:
@@ -82,9 +92,10 @@ def _log_part(block, view, part, seconds, rc, form):
     write_atomic(PARTS_LOG, json.dumps(log, indent=1))
 
 
-def run_block(blk, view, form, parts=PARTS, rows=None, force=False) -> int:
+def run_block(blk, view, form, parts=PARTS, rows=None, force=False, chunk=5) -> int:
     """The block's full sign-off in one view, part by part; returns 1 if any record failed."""
     from kuwen import signoff
+    os.environ.setdefault("KUWEN_REUSE", "1")      # decks already simulated for this netlist are read back
     doc = blk.spec()
     netlist = signoff.default_netlist(blk, view)
     h = records.netlist_hash(netlist)
@@ -92,6 +103,21 @@ def run_block(blk, view, form, parts=PARTS, rows=None, force=False) -> int:
     for part in parts:
         if not force and part_done(blk, doc, view, part, form, h, rows):
             print(f"== {blk.name} {view} {part}: records complete (netlist {h}, form {form}), skipped ==")
+            continue
+        if part not in MC_PARTS:
+            # a case part in chunks of `chunk` cases, each recorded when it ends (resume by chunk)
+            todo = part_cases(part)
+            for k in range(0, len(todo), chunk):
+                sub = todo[k:k + chunk]
+                if not force and _cases_done(blk, doc, view, sub, form, h, rows):
+                    continue
+                t0 = time.time()
+                _, recs, r = signoff.run(blk, view, sub, form, 0, 1, netlist, rows, doc,
+                                         name=f"{view}_{blk.name}_full_{part}_{k // chunk}", quiet=True, merge=True)
+                rc |= r
+                _log_part(blk.name, view, f"{part}.{k // chunk}", time.time() - t0, r, form)
+                print(f"== {blk.name} {view} {part} cases {k + 1}-{k + len(sub)}: {len(recs)} records in "
+                      f"{time.time() - t0:.0f} s ==", flush=True)
             continue
         t0 = time.time()
         if part in MC_PARTS:
