@@ -48,6 +48,10 @@ release: setup
 # its full Monte Carlo, mismatch only and process with mismatch; layout, DRC, LVS, rules and
 # extraction; the same on every extracted netlist; the table in reports/signoff_full.md.
 # FORM=short runs the benches' short form (what CI runs), FORM=full (default) the full form.
+# Each block runs in parts (kuwen/signoff_full.py), KUWEN_JOBS decks at a time, and resumes from its
+# records and the decks on disk when run again. ONLY="kuwen_amp kuwen_ptat" runs some blocks, PARTS=
+# some parts (nom, rlcl, rhch, rhcl, rlch, mc, mc_mm). Records of other clones: `python -m
+# kuwen.records merge OTHER/build`, then `python -m kuwen.signoff_full --form short`.
 FORM ?= full
 signoff-full: setup tools $(NPZ)
 	@t0=$$(date +%s); rc=0; \
@@ -57,7 +61,7 @@ signoff-full: setup tools $(NPZ)
 	$(RUN) -m kuwen.signoff_full --form $(FORM) --seconds $$(( $$(date +%s) - t0 )) || rc=1; exit $$rc
 
 signoff-full-schematic signoff-full-rcx: setup tools
-	$(call each,$@ FORM=$(FORM),$(if $(filter %rcx,$@),$(PEXED),$(BLOCKS)))
+	$(call each,$@ FORM=$(FORM) $(if $(PARTS),PARTS=$(PARTS)),$(or $(ONLY),$(if $(filter %rcx,$@),$(PEXED),$(BLOCKS))))
 
 # The second extractor (KLayout-PEX, kuwen/layout/kpex.py) in its own venv: it is served for
 # Python 3.12 only, the project's venv is the machine's python3.

@@ -6,8 +6,9 @@ and the open-figures list read.
 Every record carries its `source`: the commit of the tree that ran it (and whether that tree had
 uncommitted edits), the tree's path, the bench form, the date and a hash of the netlist simulated.
 Records of several build trees combine into one (the lead's main) by copying a block's file whole, or
-by `python -m kuwen.records merge OTHER/build ...`, which takes each record from the tree that ran it
-last and the layout checks cell by cell; the reports name the commit and form of every record.
+by `python -m kuwen.records merge OTHER/build ... [--blocks B ...]`, which takes each record from the
+tree that ran it last (only the named blocks' files) and the layout checks cell by cell; the reports
+name the commit, form and netlist hash of every record.
 """
 import argparse
 import hashlib
@@ -159,7 +160,7 @@ def write_json(recs, block, view, src=None, merge=False):
     return write_atomic(path, json.dumps(keep + new, indent=1))
 
 
-def merge_trees(sources, dest=None) -> dict:
+def merge_trees(sources, dest=None, blocks=None) -> dict:
     """Combine the records of other build trees into dest: per block, each record slot (row, view,
     case) from whichever tree wrote it last (by its source date; a record without one counts as
     oldest), and the layout checks (results/verify_*.json) and areas cell by cell, the other
@@ -170,6 +171,8 @@ def merge_trees(sources, dest=None) -> dict:
         spec_dir = src / "spec" if (src / "spec").is_dir() else src
         for f in sorted(spec_dir.glob("*.json")):
             block = f.stem
+            if blocks and block not in blocks:
+                continue
             cur = {_slot(r): r for r in (json.loads((dest / "spec" / f.name).read_text())
                                           if (dest / "spec" / f.name).is_file() else [])}
             for r in json.loads(f.read_text()):
@@ -195,12 +198,14 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     m = sub.add_parser("merge", help="merge OTHER/build (or OTHER/build/spec) into this tree's build/")
     m.add_argument("trees", nargs="+")
+    m.add_argument("--blocks", nargs="+", default=None,
+                   help="take only these blocks' records from the trees (the blocks each clone owns)")
     a = ap.parse_args(argv)
     for t in a.trees:
         if not Path(t).is_dir():
             print(f"error: {t} is not a folder", file=sys.stderr)
             return 2
-    for block, n in merge_trees(a.trees).items():
+    for block, n in merge_trees(a.trees, blocks=a.blocks).items():
         print(f"{block}: {n} records")
     return 0
 

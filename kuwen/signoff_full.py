@@ -174,7 +174,8 @@ def provenance(recs, view):
         if r["view"] != view:
             continue
         s = r.get("source") or {}
-        k = (s.get("commit", "no source recorded"), s.get("form") or "-", s.get("tree") or "-")
+        k = (s.get("commit", "no source recorded"), s.get("form") or "-", s.get("tree") or "-",
+             s.get("netlist") or "-")
         g = groups.setdefault(k, [0, None, None])
         g[0] += 1
         d = s.get("date")
@@ -182,9 +183,9 @@ def provenance(recs, view):
             g[1] = d if g[1] is None else min(g[1], d)
             g[2] = d if g[2] is None else max(g[2], d)
     out = []
-    for (commit, form, tree), (n, d0, d1) in sorted(groups.items(), key=lambda kv: -kv[1][0]):
+    for (commit, form, tree, net), (n, d0, d1) in sorted(groups.items(), key=lambda kv: -kv[1][0]):
         when = "" if d0 is None else (f", {d0}" if d0 == d1 else f", {d0} to {d1}")
-        out.append(f"{commit} form {form} ({tree}{when} UTC): {n} records")
+        out.append(f"{commit} form {form} ({tree}{when} UTC, netlist {net}): {n} records")
     return out
 
 

@@ -78,6 +78,7 @@ def test_two_build_trees_merge_and_the_report_names_their_sources(tmp_path, monk
     assert {r["source"]["commit"] for r in recs if r["view"] == "rcx"} == {"rcx"}
     assert set(json.loads((main / "results" / "verify_drc.json").read_text())) == {"kuwen_ptat", "kuwen_pga"}
     assert records.main(["merge", str(tmp_path / "missing")]) == 2
+    assert records.merge_trees([a], dest=tmp_path / "none", blocks=["kuwen_amp"]) == {}
     # the report, from the merged records: its sources, the failing rcx records, what was not run
     from kuwen import release
     monkeypatch.setattr(release, "BUILD", main)
@@ -86,7 +87,7 @@ def test_two_build_trees_merge_and_the_report_names_their_sources(tmp_path, monk
     verdict, bad, _, gaps = signoff_full.write([PTAT], "short")
     text = (tmp_path / "signoff_full.md").read_text()
     assert verdict == "FAIL" and bad and gaps
-    assert "records from new form short (/x, 2026-12-16 12:00 UTC)" in text
+    assert "records from new form short (/x, 2026-12-16 12:00 UTC, netlist n1)" in text
     assert "records from rcx form short" in text
     assert "no record at 73 case(s)" in text and "no record of mc_mm, tt_mm" in text
     assert text.index("| block | rows |") < text.index("## kuwen_ptat")             # the table first
