@@ -1,9 +1,9 @@
 # kuwen_ptat
 
 PTAT bias of the gain stage: a delta-VBE/R core (`pnp_05v5` 1:8 in a 3 x 3 common-centroid
-array, `res_xhigh_po` 0.35 x 60 um) with a start-up and two PMOS copies of four units each, IOUT
+array, `res_xhigh_po` 0.35 x 44.5 um) with a start-up and two PMOS copies of three units each, IOUT
 (into the amplifier's IBIAS) and IVCM (into the VCM string). Pins `VDD VSS IOUT IVCM`. The core runs
-at Ic = VT ln 8 / R, about 0.127 uA at 27 C, and IOUT = IVCM = 4 Ic, about 0.51 uA.
+at Ic = VT ln 8 / R, about 0.17 uA at 27 C, and IOUT = IVCM = 3 Ic, about 0.51 uA.
 
 | file | what it is |
 |---|---|
@@ -28,11 +28,12 @@ at ff-rlcl 85 C against its 16.5.
 **Supply.** A delta-VBE/R current follows res_xhigh_po: the kit's low-R corner (sheet -15 %) raises
 it 18 %, and the hottest, lowest-R case sits at the window's 0.75 uA ceiling by design (the window's
 floor, 0.35 uA at high R and -20 C, is what the stage's speed rows need). The cell drew 4 IOUT (two
-core branches, two copies) plus the start-up pull-up. The core now runs at a quarter of IOUT (R four
-times as long, 60 um) and each copy is four units of the core's device: 2 x IOUT/4 + 2 IOUT = 2.5 IOUT.
-At ff-rlcl 85 C the cell draws 2.0 uA (limit 3.0) and the gain stage 16.14 uA (limit 16.5; 17.42
-with the 1 : 1 core). A trim would take the resistor's spread out of IOUT itself (below); the lean
-core meets both supply rows without one.
+core branches, two copies) plus the start-up pull-up. The core now runs at a third of IOUT (R three
+times as long, 44.5 um) and each copy is three units of the core's device: 2 x IOUT/3 + 2 IOUT =
+2.67 IOUT. At ff-rlcl 85 C the cell draws 2.1 uA (limit 3.0) and the gain stage 16.33 uA (limit 16.5;
+17.42 with the 1 : 1 core). A quarter core (2.5 IOUT, gain stage 16.14 uA) started too slowly (below).
+A trim would take the resistor's spread out of IOUT itself (below); the lean core meets both supply
+rows without one.
 
 **Mismatch** (hand analysis with the kit's Pelgrom coefficients, sigma of one device: nfet_01v8_lvt
 VT 5.46 mV um, pfet_01v8_lvt VT 10.9 mV um, res_xhigh_po 4.64 % um, all over sqrt(W L); pnp_05v5
@@ -40,29 +41,32 @@ IS 1.66 % per unit; `libs.tech/combined/continuous/models_global.spice`):
 
 | source | how it reaches IOUT | 1 : 1 core | this core |
 |---|---|---|---|
-| resistor | dI/I = -dR/R | 0.35 x 15 um: 2.0 % | 0.35 x 60 um: 1.0 % |
+| resistor | dI/I = -dR/R | 0.35 x 15 um: 2.0 % | 0.35 x 44.5 um: 1.2 % |
 | NMOS pair MN1/MN2 | offset adds to delta-VBE: dVos / (VT ln 8 = 53.8 mV) | 16 x 4 um: 0.96 mV, 1.8 % | 24 x 6 um: 0.64 mV, 1.2 % |
 | pnp Q1 : Q2 | VT dIS/IS over VT ln 8 | 0.85 % | 0.85 % |
-| PMOS: copy MP3 against diode MP2, and the core's MP1 : MP2 ratio (divided by ln 8) | (gm/I) dVT | 1 unit : 1 unit, 64 um2 each: gm/I x 2.1 mV | 1 : 4 units of 2 x 20 um: gm/I x 2.25 mV |
+| PMOS: copy MP3 against diode MP2, and the core's MP1 : MP2 ratio (divided by ln 8) | (gm/I) dVT | 1 unit : 1 unit, 64 um2 each: gm/I x 2.1 mV | 1 : 3 units of 2 x 20 um: gm/I x 2.3 mV |
 
 The PMOS term dominated (about 3.3 % of the 4.3 % that 100 copies read with the 1 : 1 sizes; area
-x4 of the PMOS alone brought 4.3 % to 3.2 %, of the NMOS alone to 4.2 %). The quarter-current core
+x4 of the PMOS alone brought 4.3 % to 3.2 %, of the NMOS alone to 4.2 %). A lower core current
 puts the 1 : 1 core's PMOS units into deep weak inversion (gm/I near 1/(n VT), about 30 /V: 4.7 % at
-8/8), so the PMOS unit is long and narrow, 2 x 20 um at the lvt bins' longest L: moderate
-inversion, gm/I about 11 /V as the table's numbers fit the measured sigma. A regular-VT pfet has half
-the lvt's VT mismatch, but its VSG left MN2 no headroom at -20 C (IOUT 0.05 uA). Measured (tt_mm):
-3.12 % over 100 copies (seeds 1-10), 3.94 % over CI's 30 (seeds 1-3; the 70 others read 2.95 %).
+8/8 with a quarter core), so the PMOS unit is long and narrow, 2 x 20 um at the lvt bins' longest L:
+moderate inversion, gm/I about 11 /V as the table's numbers fit the measured sigma. A regular-VT
+pfet has half the lvt's VT mismatch, but its VSG left MN2 no headroom at -20 C (IOUT 0.05 uA).
+Measured (tt_mm): 2.97 % over 100 copies (seeds 1-10), 3.71 % over CI's 30 (seeds 1-3, an unlucky
+draw: they read 3.94 % where the 70 others read 2.95 % in the quarter-core trial).
 
-**Start-up.** The settling after the start-up kick goes as C_pg / gm(MP2): a quarter of the core
-current on the same gate area is slower. 4 x 16 um PMOS units (3.5 % sigma) took 21 us at fs-rhch
--20 C; the 2 x 20 um units and an IVCM copy of smaller units (0.72 x 8 um, W/L 0.09 against the core's
-0.1 to take out the 10 % that channel-length modulation adds at 0.9 V; its mismatch moves only VCM)
-keep it at 17.8 us against 20 (it was 10 us with the 1 : 1 core). The start-up bench ramps the
+**Start-up.** The settling after the start-up kick goes as C_pg / gm(MP2): a fraction of the core
+current on the same gate area is slower. With a quarter core, 4 x 16 um PMOS units (3.5 % sigma)
+took 21 us at fs-rhch -20 C, 2 x 20 um units 17.8 us in the schematic and 20.5 us extracted (ss-rhch
+-20 C). The third core with 2 x 20 um units and an IVCM copy of smaller units (0.72 x 8 um, W/L 0.09
+against the core's 0.1 to take out the 10 % that channel-length modulation adds at 0.9 V; its
+mismatch moves only VCM) starts in 15.2 us, 17.3 us extracted (ss-rhch -20 C) against 20 (it was
+10 us with the 1 : 1 core). The start-up bench ramps the
 sinks with the supply: held at 0.65 and 0.9 V from VDD = 0 they forward-biased the copies' drains
 into the unpowered n-well, and the extracted cell's transient stopped at 7 ns.
 
-**Cost.** The cell is 219 x 126 um (was 149 x 79): the 20 um PMOS units and the 60 um resistor. The
-gain stage's layout places it by its bounding box and grew with it.
+**Cost.** The cell is 184 x 111 um (was 149 x 79): the 20 um PMOS units and the 44.5 um resistor.
+The gain stage's layout places it by its bounding box and grew with it (its LEF in views/).
 
 ## Trim (not built)
 
@@ -80,5 +84,5 @@ logic; not built, since the lean core meets every row without it.
 The current follows res_xhigh_po: the kit's low and high R corners (sheet 2000 -/+ 300 ohm/sq)
 move IOUT by +18 / -13 %. Over every MOS corner, R/C corner and -20..85 C (`make signoff-full`,
 reports/signoff_full.md) IOUT spans about 2.06 : 1, against a 0.35..0.75 uA window of 2.14 : 1:
-0.357 uA at sf-rhch -20 C to 0.735 uA at ff-rlcl 85 C (the resistor sets both ends; 61 um put
-ss-rhch -20 C at 0.352).
+0.357 uA at sf-rhch -20 C to 0.734 uA at ff-rlcl 85 C (the resistor sets both ends; 45 um put
+sf-rhch -20 C at 0.3535).
