@@ -28,7 +28,7 @@ C {lab_pin.sym} 1180 -30 0 1 {name=l3_D lab=pg}
 C {lab_pin.sym} 1140 0 0 0 {name=l3_G lab=ng}
 C {lab_pin.sym} 1180 30 0 1 {name=l3_S lab=rtop}
 C {lab_pin.sym} 1180 0 0 1 {name=l3_B lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1480 0 0 0 {name=RP W=0.35 L=60 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 1480 0 0 0 {name=RP W=0.35 L=44.5 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 1480 30 0 0 {name=l4_M lab=rtop}
 C {lab_pin.sym} 1480 -30 0 0 {name=l4_P lab=e2}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_B lab=VSS}
@@ -68,12 +68,12 @@ C {sky130_fd_pr/pnp_05v5.sym} 1800 240 0 0 {name=Q2_7 m=1 model=pnp_05v5_W0p68L0
 C {lab_pin.sym} 1820 270 0 1 {name=l13_collector lab=VSS}
 C {lab_pin.sym} 1780 240 0 0 {name=l13_base lab=VSS}
 C {lab_pin.sym} 1820 210 0 1 {name=l13_emitter lab=e2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 240 0 0 {name=MP3 W=2 L=20 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 240 0 0 {name=MP3 W=2 L=20 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 270 0 1 {name=l14_D lab=IOUT}
 C {lab_pin.sym} 2100 240 0 0 {name=l14_G lab=pg}
 C {lab_pin.sym} 2140 210 0 1 {name=l14_S lab=VDD}
 C {lab_pin.sym} 2140 240 0 1 {name=l14_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 240 0 0 {name=MP4 W=0.72 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 240 0 0 {name=MP4 W=0.72 L=8 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2460 270 0 1 {name=l15_D lab=IVCM}
 C {lab_pin.sym} 2420 240 0 0 {name=l15_G lab=pg}
 C {lab_pin.sym} 2460 210 0 1 {name=l15_S lab=VDD}
