@@ -8,12 +8,12 @@ C {iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
 C {opin.sym} -200 80 0 0 {name=p2 lab=IOUT}
 C {opin.sym} -200 120 0 0 {name=p3 lab=IVCM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1 W=2 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1 W=3.5 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l0_D lab=ng}
 C {lab_pin.sym} 180 0 0 0 {name=l0_G lab=pg}
 C {lab_pin.sym} 220 -30 0 1 {name=l0_S lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l0_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP2 W=2 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP2 W=3.5 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l1_D lab=pg}
 C {lab_pin.sym} 500 0 0 0 {name=l1_G lab=pg}
 C {lab_pin.sym} 540 -30 0 1 {name=l1_S lab=VDD}
@@ -68,12 +68,12 @@ C {sky130_fd_pr/pnp_05v5.sym} 1800 240 0 0 {name=Q2_7 m=1 model=pnp_05v5_W0p68L0
 C {lab_pin.sym} 1820 270 0 1 {name=l13_collector lab=VSS}
 C {lab_pin.sym} 1780 240 0 0 {name=l13_base lab=VSS}
 C {lab_pin.sym} 1820 210 0 1 {name=l13_emitter lab=e2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 240 0 0 {name=MP3 W=2 L=20 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 240 0 0 {name=MP3 W=3.5 L=20 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 270 0 1 {name=l14_D lab=IOUT}
 C {lab_pin.sym} 2100 240 0 0 {name=l14_G lab=pg}
 C {lab_pin.sym} 2140 210 0 1 {name=l14_S lab=VDD}
 C {lab_pin.sym} 2140 240 0 1 {name=l14_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 240 0 0 {name=MP4 W=0.72 L=8 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 240 0 0 {name=MP4 W=1.26 L=8 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2460 270 0 1 {name=l15_D lab=IVCM}
 C {lab_pin.sym} 2420 240 0 0 {name=l15_G lab=pg}
 C {lab_pin.sym} 2460 210 0 1 {name=l15_S lab=VDD}

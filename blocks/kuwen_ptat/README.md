@@ -44,28 +44,31 @@ IS 1.66 % per unit; `libs.tech/combined/continuous/models_global.spice`):
 | resistor | dI/I = -dR/R | 0.35 x 15 um: 2.0 % | 0.35 x 44.5 um: 1.2 % |
 | NMOS pair MN1/MN2 | offset adds to delta-VBE: dVos / (VT ln 8 = 53.8 mV) | 16 x 4 um: 0.96 mV, 1.8 % | 24 x 6 um: 0.64 mV, 1.2 % |
 | pnp Q1 : Q2 | VT dIS/IS over VT ln 8 | 0.85 % | 0.85 % |
-| PMOS: copy MP3 against diode MP2, and the core's MP1 : MP2 ratio (divided by ln 8) | (gm/I) dVT | 1 unit : 1 unit, 64 um2 each: gm/I x 2.1 mV | 1 : 3 units of 2 x 20 um: gm/I x 2.3 mV |
+| PMOS: copy MP3 against diode MP2, and the core's MP1 : MP2 ratio (divided by ln 8) | (gm/I) dVT | 1 unit : 1 unit, 64 um2 each: gm/I x 2.1 mV | 1 : 3 units of 3.5 x 20 um: gm/I x 1.75 mV |
 
 The PMOS term dominated (about 3.3 % of the 4.3 % that 100 copies read with the 1 : 1 sizes; area
 x4 of the PMOS alone brought 4.3 % to 3.2 %, of the NMOS alone to 4.2 %). A lower core current
 puts the 1 : 1 core's PMOS units into deep weak inversion (gm/I near 1/(n VT), about 30 /V: 4.7 % at
-8/8 with a quarter core), so the PMOS unit is long and narrow, 2 x 20 um at the lvt bins' longest L:
-moderate inversion, gm/I about 11 /V as the table's numbers fit the measured sigma. A regular-VT
-pfet has half the lvt's VT mismatch, but its VSG left MN2 no headroom at -20 C (IOUT 0.05 uA).
-Measured (tt_mm): 2.97 % over 100 copies (seeds 1-10), 3.71 % over CI's 30 (seeds 1-3, an unlucky
-draw: they read 3.94 % where the 70 others read 2.95 % in the quarter-core trial).
+8/8 with a quarter core), so the PMOS unit is long and narrow, 3.5 x 20 um at the lvt bins' longest
+L: moderate inversion. Its W/L is bounded from below by MN2's headroom: MN2's drain sits a VSG under
+VDD, and at W/L 0.1 (2 x 20 um) MN2 left saturation at 1.71 V at sf -20 C (supply sensitivity
+60 %/V at sf-rlcl -20 C against 30; 26 %/V at 3.5 x 20 um). A regular-VT pfet has half the lvt's
+VT mismatch, but its VSG left MN2 no headroom at all (IOUT 0.05 uA at -20 C). Measured (tt_mm): CI's
+30 copies (seeds 1-3, an unlucky draw: they read 3.94 % where the 70 others read 2.95 % in a trial)
+3.60 %; the full 300 in reports/signoff_full.md.
 
 **Start-up.** The settling after the start-up kick goes as C_pg / gm(MP2): a fraction of the core
 current on the same gate area is slower. With a quarter core, 4 x 16 um PMOS units (3.5 % sigma)
 took 21 us at fs-rhch -20 C, 2 x 20 um units 17.8 us in the schematic and 20.5 us extracted (ss-rhch
 -20 C). The third core with 2 x 20 um units and an IVCM copy of smaller units (0.72 x 8 um, W/L 0.09
 against the core's 0.1 to take out the 10 % that channel-length modulation adds at 0.9 V; its
-mismatch moves only VCM) starts in 15.2 us, 17.3 us extracted (ss-rhch -20 C) against 20 (it was
-10 us with the 1 : 1 core). The start-up bench ramps the
+mismatch moves only VCM) started in 15.2 us, 17.3 us extracted (ss-rhch -20 C); the 3.5 x 20 um
+units that the supply sensitivity needs (and an IVCM unit of 1.26 x 8 um) in 17.9 us extracted at
+ss-rhch -20 C against 20 (it was 10 us with the 1 : 1 core). The start-up bench ramps the
 sinks with the supply: held at 0.65 and 0.9 V from VDD = 0 they forward-biased the copies' drains
 into the unpowered n-well, and the extracted cell's transient stopped at 7 ns.
 
-**Cost.** The cell is 184 x 111 um (was 149 x 79): the 20 um PMOS units and the 44.5 um resistor.
+**Cost.** The cell is 184 x 112 um (was 149 x 79): the 20 um PMOS units and the 44.5 um resistor.
 The gain stage's layout places it by its bounding box and grew with it (its LEF in views/).
 
 ## Trim (not built)
