@@ -84,9 +84,11 @@ def _cases_done(blk, doc, view, case_list, form, net_hash, rows=None, recs=None)
     return True
 
 
-def _log_part(block, view, part, seconds, rc, form):
+def _log_part(block, view, part, seconds, rc, form, net=None):
     log = json.loads(PARTS_LOG.read_text()) if PARTS_LOG.is_file() else {}
-    log[f"{block} {view} {part}"] = dict(seconds=round(seconds), rc=rc, form=form,
+    # the times of another netlist's parts (an older circuit) leave the log
+    log = {k: v for k, v in log.items() if not k.startswith(f"{block} {view} ") or v.get("netlist") == net}
+    log[f"{block} {view} {part}"] = dict(seconds=round(seconds), rc=rc, form=form, netlist=net,
                                          date=time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
                                          jobs=int(os.environ.get("KUWEN_JOBS", len(os.sched_getaffinity(0)))))
     write_atomic(PARTS_LOG, json.dumps(log, indent=1))
@@ -115,7 +117,7 @@ def run_block(blk, view, form, parts=PARTS, rows=None, force=False, chunk=5) -> 
                 _, recs, r = signoff.run(blk, view, sub, form, 0, 1, netlist, rows, doc,
                                          name=f"{view}_{blk.name}_full_{part}_{k // chunk}", quiet=True, merge=True)
                 rc |= r
-                _log_part(blk.name, view, f"{part}.{k // chunk}", time.time() - t0, r, form)
+                _log_part(blk.name, view, f"{part}.{k // chunk}", time.time() - t0, r, form, h)
                 print(f"== {blk.name} {view} {part} cases {k + 1}-{k + len(sub)}: {len(recs)} records in "
                       f"{time.time() - t0:.0f} s ==", flush=True)
             continue
@@ -130,7 +132,7 @@ def run_block(blk, view, form, parts=PARTS, rows=None, force=False, chunk=5) -> 
             _, recs, r = signoff.run(blk, view, part_cases(part), form, 0, 1, netlist, rows, doc,
                                      name=f"{view}_{blk.name}_full_{part}", quiet=True, merge=True)
         rc |= r
-        _log_part(blk.name, view, part, time.time() - t0, r, form)
+        _log_part(blk.name, view, part, time.time() - t0, r, form, h)
         print(f"== {blk.name} {view} {part}: {len(recs)} records in {time.time() - t0:.0f} s ==", flush=True)
     # a part run before this one may have failed too: the verdict is the records'
     bad = [r for r in records.load(blk.name) if r["view"] == view and r["pass"] is False]
@@ -182,10 +184,13 @@ def provenance(recs, view):
         if d:
             g[1] = d if g[1] is None else min(g[1], d)
             g[2] = d if g[2] is None else max(g[2], d)
+    # the netlist of the newest records: records of another netlist are of an older circuit
+    newest = max(groups.items(), key=lambda kv: kv[1][2] or "")[0][3] if groups else None
     out = []
     for (commit, form, tree, net), (n, d0, d1) in sorted(groups.items(), key=lambda kv: -kv[1][0]):
         when = "" if d0 is None else (f", {d0}" if d0 == d1 else f", {d0} to {d1}")
-        out.append(f"{commit} form {form} ({tree}{when} UTC, netlist {net}): {n} records")
+        stale = "" if net == newest else " **(another netlist than the newest records: an older circuit)**"
+        out.append(f"{commit} form {form} ({tree}{when} UTC, netlist {net}): {n} records{stale}")
     return out
 
 
