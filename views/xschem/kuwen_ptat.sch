@@ -28,7 +28,7 @@ C {lab_pin.sym} 1180 -30 0 1 {name=l3_D lab=pg}
 C {lab_pin.sym} 1140 0 0 0 {name=l3_G lab=ng}
 C {lab_pin.sym} 1180 30 0 1 {name=l3_S lab=rtop}
 C {lab_pin.sym} 1180 0 0 1 {name=l3_B lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1480 0 0 0 {name=RP W=0.35 L=44.5 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 1480 0 0 0 {name=RP W=0.35 L=45.2 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 1480 30 0 0 {name=l4_M lab=rtop}
 C {lab_pin.sym} 1480 -30 0 0 {name=l4_P lab=e2}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_B lab=VSS}

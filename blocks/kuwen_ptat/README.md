@@ -1,7 +1,7 @@
 # kuwen_ptat
 
 PTAT bias of the gain stage: a delta-VBE/R core (`pnp_05v5` 1:8 in a 3 x 3 common-centroid
-array, `res_xhigh_po` 0.35 x 44.5 um) with a start-up and two PMOS copies of three units each, IOUT
+array, `res_xhigh_po` 0.35 x 45.2 um) with a start-up and two PMOS copies of three units each, IOUT
 (into the amplifier's IBIAS) and IVCM (into the VCM string). Pins `VDD VSS IOUT IVCM`. The core runs
 at Ic = VT ln 8 / R, about 0.17 uA at 27 C, and IOUT = IVCM = 3 Ic, about 0.51 uA.
 
@@ -29,8 +29,8 @@ at ff-rlcl 85 C against its 16.5.
 it 18 %, and the hottest, lowest-R case sits at the window's 0.75 uA ceiling by design (the window's
 floor, 0.35 uA at high R and -20 C, is what the stage's speed rows need). The cell drew 4 IOUT (two
 core branches, two copies) plus the start-up pull-up. The core now runs at a third of IOUT (R three
-times as long, 44.5 um) and each copy is three units of the core's device: 2 x IOUT/3 + 2 IOUT =
-2.67 IOUT. At ff-rlcl 85 C the cell draws 2.1 uA (limit 3.0) and the gain stage 16.33 uA (limit 16.5;
+times as long, 45.2 um) and each copy is three units of the core's device: 2 x IOUT/3 + 2 IOUT =
+2.67 IOUT. At ff-rlcl 85 C the cell draws 2.1 uA (limit 3.0) and the gain stage 16.26 uA (limit 16.5;
 17.42 with the 1 : 1 core). A quarter core (2.5 IOUT, gain stage 16.14 uA) started too slowly (below).
 A trim would take the resistor's spread out of IOUT itself (below); the lean core meets both supply
 rows without one.
@@ -41,7 +41,7 @@ IS 1.66 % per unit; `libs.tech/combined/continuous/models_global.spice`):
 
 | source | how it reaches IOUT | 1 : 1 core | this core |
 |---|---|---|---|
-| resistor | dI/I = -dR/R | 0.35 x 15 um: 2.0 % | 0.35 x 44.5 um: 1.2 % |
+| resistor | dI/I = -dR/R | 0.35 x 15 um: 2.0 % | 0.35 x 45.2 um: 1.2 % |
 | NMOS pair MN1/MN2 | offset adds to delta-VBE: dVos / (VT ln 8 = 53.8 mV) | 16 x 4 um: 0.96 mV, 1.8 % | 24 x 6 um: 0.64 mV, 1.2 % |
 | pnp Q1 : Q2 | VT dIS/IS over VT ln 8 | 0.85 % | 0.85 % |
 | PMOS: copy MP3 against diode MP2, and the core's MP1 : MP2 ratio (divided by ln 8) | (gm/I) dVT | 1 unit : 1 unit, 64 um2 each: gm/I x 2.1 mV | 1 : 3 units of 3.5 x 20 um: gm/I x 1.75 mV |
@@ -68,7 +68,7 @@ ss-rhch -20 C against 20 (it was 10 us with the 1 : 1 core). The start-up bench 
 sinks with the supply: held at 0.65 and 0.9 V from VDD = 0 they forward-biased the copies' drains
 into the unpowered n-well, and the extracted cell's transient stopped at 7 ns.
 
-**Cost.** The cell is 184 x 112 um (was 149 x 79): the 20 um PMOS units and the 44.5 um resistor.
+**Cost.** The cell is 184 x 112 um (was 149 x 79): the 20 um PMOS units and the 45.2 um resistor.
 The gain stage's layout places it by its bounding box and grew with it (its LEF in views/).
 
 ## Trim (not built)
@@ -87,5 +87,5 @@ logic; not built, since the lean core meets every row without it.
 The current follows res_xhigh_po: the kit's low and high R corners (sheet 2000 -/+ 300 ohm/sq)
 move IOUT by +18 / -13 %. Over every MOS corner, R/C corner and -20..85 C (`make signoff-full`,
 reports/signoff_full.md) IOUT spans about 2.06 : 1, against a 0.35..0.75 uA window of 2.14 : 1:
-0.357 uA at sf-rhch -20 C to 0.734 uA at ff-rlcl 85 C (the resistor sets both ends; 45 um put
-sf-rhch -20 C at 0.3535).
+0.356 uA at sf-rhch -20 C to 0.734 uA at fs-rlcl 85 C (the resistor sets both ends: at 44.5 um the top
+read 0.745 uA and the gain stage drew 16.51 uA at ff-rlcl 85 C against 16.5).
