@@ -271,7 +271,7 @@ def write(blocks, form, seconds=None, note=None):
         unrecorded = [t[0] for t in table if t[0] not in failing and "missing" in (t[4], t[5])]
         failing_all += [f"{blk.name}.{n}" for n in failing]
         summary.append(f"| {blk.name} | {len(table)} | {', '.join(failing) or 'none'} | "
-                       f"{', '.join(unrecorded) if len(unrecorded) < len(table) else 'all'} | "
+                       f"{(', '.join(unrecorded) or 'none') if len(unrecorded) < len(table) else 'all'} | "
                        f"{nrec[0]} | {nrec[1]} | {len(gaps) - n_gaps0} | "
                        + " / ".join(f"{secs[v] / 60:.0f} min" if secs[v] else "-" for v in VIEWS) + " |")
     vrows, vbad = release.verify_table()

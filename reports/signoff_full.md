@@ -1,116 +1,186 @@
 # Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos
 
-Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM=short`) on 2026-12-16 19:06 from the records in build/spec/, after 1.6 h of simulation. Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1.71 and 1.89 V) and 60 with the R/C extremes (every MOS corner with each of rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). Bench form: short. Run on this machine (load 7-19 on 8 shared cores), 16:58-19:06, as the same kuwen.signoff commands the target runs, split by rows so that the cheap benches of every block finished first; the schematic part in full; the extracted netlists (with coupling) at the CI cases (tt 27, ss 85, ff -20, ss-rhch -20) plus ff-rlcl 85, fs-rlcl 85, sf-rhch -20 and fs-rhch 85 for the amplifier and the gain stage, their CI Monte Carlo (30), and the PTAT at all 77 cases with both 300-copy Monte Carlos. The coverage lists below name every case that was not run.
+Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM=short`) on 2026-12-17 00:50 UTC from the records in build/spec/. Worst value and case per row over every record, schematic and extracted (with wire-to-wire coupling: kuwen/layout/pex.py); a row counts when every record of it passes in both views. The coverage under each block lists every case and Monte Carlo a row has no record of: those were not run. Each block says which commit, tree and bench form its records came from.
 
-Worst value and case per row; a row counts when every record of it passes in both views. Coverage below lists every case a row has no record of: those were not run.
+| block | rows | rows with a failing record | rows without a record in a view | schematic records | extracted records | row x view not run at every case | time (sch / rcx) |
+|---|---|---|---|---|---|---|---|
+| kuwen_amp | 14 | none | offset_sigma | 925 | 61 | 13 | 21 min / 10 min |
+| kuwen_ptat | 6 | none | none | 377 | 377 | 0 | 11 min / 10 min |
+| kuwen_pga | 17 | none | all | 0 | 0 | 30 | - / - |
+| kuwen_agc | 21 | none | all | 0 | 0 | 42 | - / - |
+| kuwen_comp | 21 | none | all | 0 | 0 | 36 | - / - |
+| kuwen_envdet | 15 | none | all | 0 | 0 | 24 | - / - |
+
+**Verdict: FAIL.** Rows with a failing record: none; rows not passing in both views (failing or without a record): 75. Layout checks failing: none. Record sets incomplete (row x view not run at every case): 145.
+
+Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1.71 and 1.89 V) and 60 with the R/C extremes (every MOS corner with each of rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). Bench form: short. Run with `make signoff-full` or per block `make -C blocks/<block> signoff-full-schematic signoff-full-rcx FORM=short` (kuwen/signoff_full.py: in parts, resumable); records of other clones merged with `python -m kuwen.records merge`. Run in this clone (/work/wt/hsign) for kuwen_amp and kuwen_ptat only; the other blocks' records come from their own clones (python -m kuwen.records merge).
 
 ## kuwen_amp
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | uA | <= 10 | <= 12 | 9.291 ff_85 | 9.292 ff-rlcl_85 | 77 / 8 | 0 / 0 | yes |
-| open_loop_gain | dB | >= 80 | >= 80 | 96.63 fs-rhch_85 | 96.63 fs-rhch_85 | 77 / 8 | 0 / 0 | yes |
-| gbw | kHz | >= 200 | >= 200 | 216.8 fs-rhch_85 | 217 fs-rhch_85 | 77 / 8 | 0 / 0 | yes |
-| phase_margin | deg | >= 55 | >= 50 | 56.84 mc | 59.51 mc | 79 / 9 | 0 / 0 | yes |
-| slew_rate | V/us | >= 0.1 | >= 0.1 | 0.1535 sf-rhch_-20 | 0.1527 sf-rhch_-20 | 77 / 8 | 0 / 0 | yes |
-| output_swing_low | V | <= 0.2 | <= 0.2 | 0.1909 ff-rlcl_85 | 0.1911 ff-rlcl_85 | 75 / 8 | 0 / 0 | yes |
-| output_swing_high | V | >= 1.6 | >= 1.6 | 1.618 ss-rlcl_85 | 1.618 ss_85 | 75 / 8 | 0 / 0 | yes |
-| thd | dB | <= -50 | <= -50 | -92.37 sf-rhch_-20 | -92.28 sf-rhch_-20 | 77 / 8 | 0 / 0 | yes |
-| input_noise_10k | nV/rtHz | <= 100 | <= 100 | 81.53 fs-rhch_85 | 81.65 fs-rhch_85 | 77 / 8 | 0 / 0 | yes |
-| offset_sigma | mV | <= 3 | <= 3 | 0.9343 mc | 1.074 mc | 2 / 1 | 0 / 0 | yes |
-| psrr_plus_1k | dB | >= 50 | >= 50 | 78.32 sf-rhch_-20 | 78.29 sf-rhch_-20 | 77 / 8 | 0 / 0 | yes |
-| settling_1pct | us | <= 100 | <= 10 | 56.26 fs-rhch_85 | 57.04 fs-rhch_85 | 77 / 8 | 0 / 0 | yes |
-| area | mm2 | <= 0.04 | <= 0.04 | 0.02982 layout | 0.02982 layout | 1 / 1 | 0 / 0 | yes |
+| supply_current | uA | <= 10 | <= 12 | 9.291 ff_85 | 9.218 tt_85 | 77 / 5 | 0 / 0 | yes |
+| open_loop_gain | dB | >= 80 | >= 80 | 96.63 fs-rhch_85 | 96.84 ss_-20 | 77 / 5 | 0 / 0 | yes |
+| gbw | kHz | >= 200 | >= 200 | 224.5 fs-rhch_85 | 260.3 tt_85 | 77 / 5 | 0 / 0 | yes |
+| phase_margin | deg | >= 55 | >= 50 | 57.78 mc | 63.15 tt_85 | 79 / 5 | 0 / 0 | yes |
+| slew_rate | V/us | >= 0.1 | >= 0.1 | 0.1611 sf-rhch_-20 | 0.2045 ss_-20 | 77 / 5 | 0 / 0 | yes |
+| output_swing_low | V | <= 0.2 | <= 0.2 | 0.1909 ff-rlcl_85 | 0.1909 tt_85 | 75 / 5 | 0 / 0 | yes |
+| output_swing_high | V | >= 1.6 | >= 1.6 | 1.618 ss-rlcl_85 | 1.618 tt_85 | 75 / 5 | 0 / 0 | yes |
+| thd | dB | <= -50 | <= -50 | -92.9 fs-rlcl_85 | -93.35 tt_85 | 77 / 5 | 0 / 0 | yes |
+| input_noise_10k | nV/rtHz | <= 100 | <= 100 | 81.4 fs-rhch_85 | 78.51 tt_85 | 77 / 5 | 0 / 0 | yes |
+| offset_sigma | mV | <= 3 | <= 3 | 0.9848 mc | missing | 2 / 0 | 0 / 0 | **NO** |
+| psrr_plus_1k | dB | >= 50 | >= 50 | 78.42 sf-rhch_-20 | 84.75 ss_-20 | 77 / 5 | 0 / 0 | yes |
+| settling_1pct | us | <= 10 | <= 10 | 8.68 fs-rhch_85 | 7.98 tt_85 | 77 / 5 | 0 / 0 | yes |
+| phase_margin_stage | deg | >= 55 | - | 60.71 ss-rlcl_85 | 61.99 ss_-20 | 77 / 5 | 0 / 0 | yes |
+| area | mm2 | <= 0.04 | <= 0.04 | 0.03322 layout | 0.03322 layout | 1 / 1 | 0 / 0 | yes |
 
 - schematic: Monte Carlo mc_mm n=300, tt_mm n=300
+  - records from 02ccc17fba form short (/work/wt/hsign, 2026-12-16 22:27 to 2026-12-16 22:42 UTC, netlist b9db7dc1c1f9): 925 records
+  - time per part: nom 6 min (2 jobs, 2026-12-16 22:27), rlcl 3 min (2 jobs, 2026-12-16 22:30), rhch 3 min (2 jobs, 2026-12-16 22:33), rhcl 1 min (2 jobs, 2026-12-16 22:34), rlch 1 min (2 jobs, 2026-12-16 22:36), mc 5 min (2 jobs, 2026-12-16 22:40), mc_mm 2 min (2 jobs, 2026-12-16 22:42)
   - every row has a record at all 77 cases
-- rcx: Monte Carlo tt_mm n=30; no record of mc_mm
-  - supply_current, open_loop_gain, gbw, phase_margin, slew_rate, thd, input_noise_10k, psrr_plus_1k, settling_1pct: no record at 69 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff_27 and 57 more
-  - output_swing_low, output_swing_high: no record at 67 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff_27 and 55 more
+- rcx: Monte Carlo none; no record of mc_mm, tt_mm
+  - records from d2d73440e0 form short (/work/wt/hsign, 2026-12-16 23:46 UTC, netlist bdd378591831): 61 records
+  - time per part: nom.0 10 min (2 jobs, 2026-12-16 23:46)
+  - supply_current, open_loop_gain, gbw, phase_margin, slew_rate, thd, input_noise_10k, psrr_plus_1k, settling_1pct, phase_margin_stage: no record at 72 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 60 more
+  - output_swing_low, output_swing_high: no record at 70 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 58 more
 
 ## kuwen_ptat
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| output_current | uA | >= 0.35 and <= 0.75 | - | 0.3569 sf-rhch_-20 | 0.357 sf-rhch_-20 | 75 / 75 | 0 / 0 | yes |
-| temperature_ratio | x | >= 1.41 and <= 1.9 | - | 1.481 ff-rhch_27 | 1.482 ff-rhch_-20 | 75 / 75 | 0 / 0 | yes |
-| supply_sensitivity | %/V | >= -30 and <= 30 | - | 24.31 sf-rlcl_-20 | 24.35 sf-rlcl_-20 | 75 / 75 | 0 / 0 | yes |
-| supply_current | uA | <= 3 | - | 3.094 fs-rlcl_85 FAIL | 3.095 fs-rlcl_85 FAIL | 75 / 75 | 10 / 10 | **NO** |
-| startup_time | us | <= 20 | - | 10.03 sf-rhch_-20 | 10.85 sf-rhch_-20 | 75 / 75 | 0 / 0 | yes |
-| output_current_sigma | % | <= 4 | - | 4.493 mc FAIL | 4.151 mc FAIL | 2 / 2 | 1 / 1 | **NO** |
+| output_current | uA | >= 0.35 and <= 0.75 | - | 0.3556 sf-rhch_-20 | 0.3556 sf-rhch_-20 | 75 / 75 | 0 / 0 | yes |
+| temperature_ratio | x | >= 1.41 and <= 1.9 | - | 1.476 ff-rhch_-20 | 1.476 ff-rhch_-20 | 75 / 75 | 0 / 0 | yes |
+| supply_sensitivity | %/V | >= -30 and <= 30 | - | 25.7 sf-rlcl_-20 | 25.72 sf-rlcl_-20 | 75 / 75 | 0 / 0 | yes |
+| supply_current | uA | <= 3 | - | 2.103 ff-rlcl_85 | 2.104 ff-rlcl_85 | 75 / 75 | 0 / 0 | yes |
+| startup_time | us | <= 20 | - | 17.15 fs-rhch_-20 | 18.25 fs-rhch_-20 | 75 / 75 | 0 / 0 | yes |
+| output_current_sigma | % | <= 4 | - | 2.964 mc | 2.947 mc | 2 / 2 | 0 / 0 | yes |
 
 - schematic: Monte Carlo mc_mm n=300, tt_mm n=300
+  - records from 2f2074bdbd+ form short (/work/wt/hsign, 2026-12-17 00:35 to 2026-12-17 00:39 UTC, netlist d38c31a308b6): 300 records
+  - records from 646af30801 form short (/work/wt/hsign, 2026-12-17 00:39 to 2026-12-17 00:45 UTC, netlist d38c31a308b6): 77 records
+  - time per part: nom.0 2 min (2 jobs, 2026-12-17 00:35), nom.1 1 min (2 jobs, 2026-12-17 00:37), nom.2 1 min (2 jobs, 2026-12-17 00:38), rlcl.0 0 min (2 jobs, 2026-12-17 00:38), rlcl.1 0 min (2 jobs, 2026-12-17 00:38), rlcl.2 0 min (2 jobs, 2026-12-17 00:38), rhch.0 0 min (2 jobs, 2026-12-17 00:38), rhch.1 0 min (2 jobs, 2026-12-17 00:39), rhch.2 0 min (2 jobs, 2026-12-17 00:39), rhcl.0 0 min (2 jobs, 2026-12-17 00:39), rhcl.1 0 min (2 jobs, 2026-12-17 00:39), rhcl.2 0 min (2 jobs, 2026-12-17 00:39), rlch.0 0 min (2 jobs, 2026-12-17 00:39), rlch.1 0 min (2 jobs, 2026-12-17 00:39), rlch.2 0 min (2 jobs, 2026-12-17 00:39), mc 5 min (2 jobs, 2026-12-17 00:44), mc_mm 1 min (2 jobs, 2026-12-17 00:45)
   - every row has a record at all 77 cases
 - rcx: Monte Carlo mc_mm n=300, tt_mm n=300
+  - records from 646af30801 form short (/work/wt/hsign, 2026-12-17 00:39 to 2026-12-17 00:46 UTC, netlist 805842f3bb7d): 327 records
+  - records from 2f2074bdbd+ form short (/work/wt/hsign, 2026-12-17 00:37 to 2026-12-17 00:38 UTC, netlist 805842f3bb7d): 50 records
+  - time per part: nom.0 1 min (2 jobs, 2026-12-17 00:37), nom.1 1 min (2 jobs, 2026-12-17 00:38), nom.2 1 min (2 jobs, 2026-12-17 00:39), rlcl.0 0 min (2 jobs, 2026-12-17 00:40), rlcl.1 0 min (2 jobs, 2026-12-17 00:40), rlcl.2 0 min (2 jobs, 2026-12-17 00:40), rhch.0 0 min (2 jobs, 2026-12-17 00:40), rhch.1 0 min (2 jobs, 2026-12-17 00:40), rhch.2 0 min (2 jobs, 2026-12-17 00:41), rhcl.0 0 min (2 jobs, 2026-12-17 00:41), rhcl.1 0 min (2 jobs, 2026-12-17 00:41), rhcl.2 0 min (2 jobs, 2026-12-17 00:41), rlch.0 0 min (2 jobs, 2026-12-17 00:41), rlch.1 0 min (2 jobs, 2026-12-17 00:42), rlch.2 0 min (2 jobs, 2026-12-17 00:42), mc 4 min (2 jobs, 2026-12-17 00:45), mc_mm 0 min (2 jobs, 2026-12-17 00:46)
   - every row has a record at all 77 cases
-
-Failing records (22):
-
-| row | view | case | value | our limit | brief |
-|---|---|---|---|---|---|
-| output_current_sigma | rcx | mc tt_mm n=300 seeds 1001-1030 | 4.151 % | <= 4 | - |
-| output_current_sigma | schematic | mc tt_mm n=300 seeds 1001-1030 | 4.493 % | <= 4 | - |
-| supply_current | rcx | fs-rlcl_85 (nspf) | 3.095 uA | <= 3 | - |
-| supply_current | rcx | fs-rlch_85 (nspf) | 3.095 uA | <= 3 | - |
-| supply_current | rcx | ff-rlcl_85 (nfpf) | 3.087 uA | <= 3 | - |
-| supply_current | rcx | ff-rlch_85 (nfpf) | 3.087 uA | <= 3 | - |
-| supply_current | rcx | tt-rlcl_85 | 3.048 uA | <= 3 | - |
-| supply_current | rcx | tt-rlch_85 | 3.048 uA | <= 3 | - |
-| supply_current | rcx | ss-rlcl_85 (nsps) | 3.007 uA | <= 3 | - |
-| supply_current | rcx | ss-rlch_85 (nsps) | 3.007 uA | <= 3 | - |
-| supply_current | rcx | sf-rlcl_85 (nfps) | 3.001 uA | <= 3 | - |
-| supply_current | rcx | sf-rlch_85 (nfps) | 3.001 uA | <= 3 | - |
-| supply_current | schematic | fs-rlcl_85 (nspf) | 3.094 uA | <= 3 | - |
-| supply_current | schematic | fs-rlch_85 (nspf) | 3.094 uA | <= 3 | - |
-| supply_current | schematic | ff-rlcl_85 (nfpf) | 3.086 uA | <= 3 | - |
-| supply_current | schematic | ff-rlch_85 (nfpf) | 3.086 uA | <= 3 | - |
-| supply_current | schematic | tt-rlcl_85 | 3.045 uA | <= 3 | - |
-| supply_current | schematic | tt-rlch_85 | 3.045 uA | <= 3 | - |
-| supply_current | schematic | ss-rlcl_85 (nsps) | 3.008 uA | <= 3 | - |
-| supply_current | schematic | ss-rlch_85 (nsps) | 3.008 uA | <= 3 | - |
-| supply_current | schematic | sf-rlcl_85 (nfps) | 3 uA | <= 3 | - |
-| supply_current | schematic | sf-rlch_85 (nfps) | 3 uA | <= 3 | - |
 
 ## kuwen_pga
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | uA | <= 15 | - | 16.01 ff-rlcl_85 FAIL | 16.02 ff-rlcl_85 FAIL | 75 / 8 | 10 / 2 | **NO** |
-| bias_current | uA | >= 0.35 and <= 0.75 | - | 0.3568 sf-rhch_-20 | 0.357 sf-rhch_-20 | 75 / 8 | 0 / 0 | yes |
-| gain_error | dB | <= 0.5 | - | 0.04772 fs-rhch_-20 | 0.2966 fs-rlcl_85 | 75 / 8 | 0 / 0 | yes |
-| gain_step_error | dB | <= 0.5 | - | 0.002926 fs-rhch_-20 | 0.1381 ff-rlcl_85 | 75 / 8 | 0 / 0 | yes |
-| settling_1pct | us | <= 100 | <= 10 | 68.98 fs-rhch_-20 | 71.64 sf-rhch_-20 | 75 / 8 | 0 / 0 | yes |
-| thd | dB | <= -50 | <= -50 | -80.46 fs-rlch_-20 | -80.05 ss-rhch_-20 | 75 / 8 | 0 / 0 | yes |
-| output_swing_thd | dB | <= -40 | - | -62.28 fs-rhcl_85 | -74.17 fs-rlcl_85 | 75 / 8 | 0 / 0 | yes |
-| noise_band | uV rms | <= 70 | - | 12.51 fs-rhcl_85 | 12.7 fs-rhch_85 | 75 / 8 | 0 / 0 | yes |
-| hp_corner | Hz | <= 2 | - | 1.72 fs-rlcl_85 | 1.592 fs-rlcl_85 | 75 / 8 | 0 / 0 | yes |
-| lp_corner | kHz | >= 5 | - | 10.29 fs-rhch_-20 | 9.957 sf-rhch_-20 | 75 / 8 | 0 / 0 | yes |
-| psrr_plus_1k | dB | >= 50 | >= 50 | 69.41 sf-rlch_-20 | 68.42 sf-rhch_-20 | 75 / 8 | 0 / 0 | yes |
-| output_dc | V | >= 0.8 and <= 1 | - | 0.8399 sf-rlcl_85 | 0.8422 ss_85 | 75 / 8 | 0 / 0 | yes |
-| gain_error_mc | dB | <= 0.5 | - | 0.1564 mc | 0.2817 mc | 2 / 1 | 0 / 0 | yes |
-| output_offset_sigma | mV | <= 20 | - | 1.007 mc | 0.8637 mc | 2 / 1 | 0 / 0 | yes |
+| supply_current | uA | <= 16.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| bias_current | uA | >= 0.35 and <= 0.75 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| gain_error | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| gain_step_error | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settling_1pct | us | <= 10 | <= 10 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settling_gain_change | us | <= 10 | <= 10 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| loop_phase_margin | deg | >= 55 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| loop_phase_margin_mc | deg | >= 55 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| thd | dB | <= -50 | <= -50 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| output_swing_thd | dB | <= -40 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| noise_band | uV rms | <= 70 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| hp_corner | Hz | <= 2 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| lp_corner | kHz | >= 5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| psrr_plus_1k | dB | >= 50 | >= 50 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| output_dc | V | >= 0.8 and <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| gain_error_mc | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| output_offset_sigma | mV | <= 20 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 
-- schematic: Monte Carlo mc_mm n=100, tt_mm n=100
-  - every row has a record at all 77 cases
-- rcx: Monte Carlo tt_mm n=30; no record of mc_mm
-  - supply_current, bias_current, gain_error, gain_step_error, settling_1pct, thd, output_swing_thd, noise_band, hp_corner, lp_corner, psrr_plus_1k, output_dc: no record at 67 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff_27 and 55 more
+- schematic: Monte Carlo none; no record of mc_mm, tt_mm
+  - supply_current, bias_current, gain_error, gain_step_error, settling_1pct, settling_gain_change, loop_phase_margin, thd, output_swing_thd, noise_band, hp_corner, lp_corner, psrr_plus_1k, output_dc: no record at any case
+- rcx: Monte Carlo none; no record of mc_mm, tt_mm
+  - supply_current, bias_current, gain_error, gain_step_error, settling_1pct, settling_gain_change, loop_phase_margin, thd, output_swing_thd, noise_band, hp_corner, lp_corner, psrr_plus_1k, output_dc: no record at any case
 
-Failing records (12):
+## kuwen_agc
 
-| row | view | case | value | our limit | brief |
-|---|---|---|---|---|---|
-| supply_current | rcx | ff-rlcl_85 (nfpf) | 16.02 uA | <= 15 | - |
-| supply_current | rcx | fs-rlcl_85 (nspf) | 15.93 uA | <= 15 | - |
-| supply_current | schematic | ff-rlcl_85 (nfpf) | 16.01 uA | <= 15 | - |
-| supply_current | schematic | ff-rlch_85 (nfpf) | 16.01 uA | <= 15 | - |
-| supply_current | schematic | fs-rlcl_85 (nspf) | 15.92 uA | <= 15 | - |
-| supply_current | schematic | fs-rlch_85 (nspf) | 15.92 uA | <= 15 | - |
-| supply_current | schematic | tt-rlcl_85 | 15.74 uA | <= 15 | - |
-| supply_current | schematic | tt-rlch_85 | 15.74 uA | <= 15 | - |
-| supply_current | schematic | sf-rlcl_85 (nfps) | 15.56 uA | <= 15 | - |
-| supply_current | schematic | sf-rlch_85 (nfps) | 15.56 uA | <= 15 | - |
-| supply_current | schematic | ss-rlcl_85 (nsps) | 15.44 uA | <= 15 | - |
-| supply_current | schematic | ss-rlch_85 (nsps) | 15.44 uA | <= 15 | - |
+| row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
+|---|---|---|---|---|---|---|---|---|
+| stages_gain_error | dB | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| stages_entries | entries | >= 8 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| out_2mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| wake_2mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_2mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| out_6p3mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| wake_6p3mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_6p3mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| out_20mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| wake_20mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_20mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| out_63mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| wake_63mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_63mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| out_200mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| wake_200mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_200mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| false_wake_noise | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| false_wake_wrong_code | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| code_wake | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| code_wrong_wake | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+
+- schematic: Monte Carlo none
+  - stages_gain_error, stages_entries, out_2mV, wake_2mV, settle_2mV, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, out_200mV, wake_200mV, settle_200mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake: no record at any case
+- rcx: Monte Carlo none
+  - stages_gain_error, stages_entries, out_2mV, wake_2mV, settle_2mV, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, out_200mV, wake_200mV, settle_200mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake: no record at any case
+
+## kuwen_comp
+
+| row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
+|---|---|---|---|---|---|---|---|---|
+| decision_time | ns | <= 1000 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| metastable_overdrive | uV | <= 10 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| regeneration_tau | ns | <= 100 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| icm_min | V | <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| icm_max | V | >= 1.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| kickback_peak | mV | <= 50 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| kickback_residual | uV | <= 4 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| energy_per_decision | fJ | <= 2000 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| supply_current | nA | <= 20 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| output_rail_error | mV | <= 50 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| offset_systematic | mV | >= -0.5 and <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| hysteresis | mV | >= -0.1 and <= 0.1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| offset_sigma | mV | <= 1.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| area | mm2 | <= 0.006 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| threshold_high | dB | >= 1.45 and <= 1.55 | <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| threshold_low | dB | >= -1.55 and <= -1.45 | >= -2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| slicer_level_error | mV | >= -10 and <= 10 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| ref_current | pA | <= 0.01 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| ref_supply_current | nA | <= 400 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| threshold_sigma | mV | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| window_error | dB | <= 0.11 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+
+- schematic: Monte Carlo none; no record of mc_mm, tt_mm
+  - decision_time, energy_per_decision, supply_current, output_rail_error, threshold_high, threshold_low, ref_supply_current: no record at any case
+  - metastable_overdrive, regeneration_tau, icm_min, icm_max, kickback_peak, kickback_residual, offset_systematic, hysteresis, slicer_level_error, ref_current: no record at any case
+- rcx: Monte Carlo none; no record of mc_mm, tt_mm
+  - decision_time, energy_per_decision, supply_current, output_rail_error, threshold_high, threshold_low, ref_supply_current: no record at any case
+  - metastable_overdrive, regeneration_tau, icm_min, icm_max, kickback_peak, kickback_residual, offset_systematic, hysteresis, slicer_level_error, ref_current: no record at any case
+
+## kuwen_envdet
+
+| row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
+|---|---|---|---|---|---|---|---|---|
+| transfer_error | dB | <= 0.15 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| gain | V/V | >= 0.97 and <= 1.03 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| attack_time | us | <= 1000 | <= 1000 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| droop | dB | <= 0.1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| ripple | mV | <= 2 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| input_range_low_error | dB | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| input_range_high_error | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| zero_offset | mV | >= -5 and <= 5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| supply_current | uA | <= 0.5 | <= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| psrr | dB | >= 40 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| ref_hold | mV | <= 5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| gain_error_mc | dB | <= 0.25 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| gain_sigma | dB | <= 0.033 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| zero_offset_sigma | mV | <= 1.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| area | mm2 | <= 0.02 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+
+- schematic: Monte Carlo none; no record of mc_mm, tt_mm
+  - transfer_error, gain, attack_time, droop, ripple, input_range_low_error, input_range_high_error, zero_offset, supply_current, psrr, ref_hold: no record at any case
+- rcx: Monte Carlo none; no record of mc_mm, tt_mm
+  - transfer_error, gain, attack_time, droop, ripple, input_range_low_error, input_range_high_error, zero_offset, supply_current, psrr, ref_hold: no record at any case
 
 ## Layout checks
 
@@ -118,24 +188,10 @@ Failing records (12):
 |---|---|---|---|
 | drc | kuwen_amp | magic 0, klayout 0 errors | yes |
 | drc | kuwen_cl20p | magic 0, klayout 0 errors | yes |
-| drc | kuwen_pga | magic 0, klayout 0 errors | yes |
-| drc | kuwen_pga_bank | magic 0, klayout 0 errors | yes |
 | drc | kuwen_ptat | magic 0, klayout 0 errors | yes |
-| drc | kuwen_rtest | magic 0, klayout 0 errors | yes |
-| drc | kuwen_vcmref | magic 0, klayout 0 errors | yes |
 | lvs | kuwen_amp | match uniquely | yes |
 | lvs | kuwen_cl20p | match uniquely | yes |
-| lvs | kuwen_pga | match uniquely | yes |
-| lvs | kuwen_pga round trip | pnp counts, resistor lengths | yes |
-| lvs | kuwen_pga_bank | match uniquely | yes |
 | lvs | kuwen_ptat | match uniquely | yes |
 | lvs | kuwen_ptat round trip | pnp counts, resistor lengths | yes |
-| lvs | kuwen_rtest | match uniquely | yes |
-| lvs | kuwen_rtest round trip | pnp counts, resistor lengths | yes |
-| lvs | kuwen_vcmref | match uniquely | yes |
-| lvs | kuwen_vcmref round trip | pnp counts, resistor lengths | yes |
 | rules | kuwen_amp | clean | yes |
-| rules | kuwen_pga_bank | clean | yes |
 | rules | kuwen_ptat | clean | yes |
-
-**Verdict: FAIL.** Rows failing: kuwen_ptat.supply_current, kuwen_ptat.output_current_sigma, kuwen_pga.supply_current. Layout checks failing: none. Record sets incomplete: 25.
