@@ -30,6 +30,8 @@ STAGES = {
     "test_views": "hand-over views: xschem, LEF, Verilog-A model, CACE",
     "test_logic_layout": "logic macro: read_slang synthesis, ORFS place and route, GLS, DRC, LVS",
     "test_tile": "receiver tile: build with fill, DRC, density, LVS",
+    "test_agc": "AGC logic and the chain co-simulation", "test_comp": "comparators, their sign-off",
+    "test_envdet": "envelope detector, its sign-off",
 }
 _times = {}
 
