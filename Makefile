@@ -166,13 +166,16 @@ views: setup tools
 	@$(RUN) -m kuwen.views
 
 # kuwen_agc (blocks/kuwen_agc): the logic's own checks, and its co-simulation with the transistor
-# chain (d_cosim): every bench at tt 27 C (schematic; extracted chain from build/pex/*.rcx.spice),
-# and the 2 dB sweep of 2-200 mVpp
+# chain (d_cosim): every bench at tt 27 C, ss 85 C and ff -20 C and the two planted faults through
+# the whole chain (schematic); the extracted chain from build/pex/*.rcx.spice at tt 27 C; and the
+# 2 dB sweep of 2-200 mVpp
 agc-logic: setup
 	@$(RUN) -m blocks.kuwen_agc.logic
 
 cosim: setup tools
-	@$(RUN) -m kuwen.signoff --block kuwen_agc --cases tt --report --name schematic_kuwen_agc_cosim
+	@$(RUN) -m blocks.kuwen_agc.faults; a=$$?; \
+	 $(RUN) -m kuwen.signoff --block kuwen_agc --cases tt_27,ss_85,ff_-20 --report --name schematic_kuwen_agc_cosim; b=$$?; \
+	 exit $$(( a | b ))
 
 cosim-full: setup tools
 	@$(RUN) -m blocks.kuwen_agc.sweep

@@ -55,31 +55,32 @@ def test_cosim_logic_drives_the_real_stages_and_the_correlator_decides():
     assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
 
 
-# The whole chain costs about ten CPU-minutes a level (three clocked comparators force the time
-# step of the whole transistor chain at every 16 kHz decision): CI runs the two ends of the range in
-# parallel, `make cosim` every level, the noise-only record and the wrong code (README, CI time).
-CI_CHAIN_LEVELS = ("2mV", "200mV")
+# The whole chain: one deck a level (a 32 ms record; about four CPU-minutes on the shared machine,
+# the comparator clock's edges set the time step of the whole transistor chain at every 16 kHz
+# decision). CI runs the five levels of the issue at tt 27 C; `make cosim` runs them with the
+# noise-only record and the wrong code at tt 27, ss 85 and ff -20 C (README, CI time).
+CI_CHAIN_LEVELS = ("2mV", "6p3mV", "20mV", "63mV", "200mV")
 
 
-def test_cosim_chain_range_and_wake_at_both_ends(monkeypatch):
+def test_cosim_chain_range_and_wake_at_five_levels(monkeypatch):
     """d_cosim with the whole transistor chain (stages, envelope detector, comparators and their
-    references) at 2 and 200 mVpp. Every row is measured at both levels, and the checker's exit code
-    follows the records: a level that misses the brief's 0.5 Vpp +-2 dB, its settling bound or its
-    wake fails its row and stands in OPEN.md, written from these records. The loop closes through
-    the transistors: the AGC settles the 200 mVpp input at a lower gain than the 2 mVpp one, and
-    brings its output within 6 dB of 0.5 Vpp (the top gain alone puts it far past the rails)."""
+    references) at 2, 6.3, 20, 63 and 200 mVpp, tt 27 C. Every row is measured at every level and the
+    checker's exit code follows the records; a level that misses the brief's 0.5 Vpp +-2 dB, its
+    settling bound or its wake fails its row here and stands in OPEN.md. The loop closes through the
+    transistors: the settled gain entry falls as the input rises (at least one entry per 10 dB of
+    input: the ladder's 2.5 dB steps give four), and every level wakes on its code with no bit error."""
     from kuwen import block, cases, signoff
-    monkeypatch.setenv("KUWEN_SIM_TIMEOUT", "3600")     # one deck: about ten CPU-minutes
+    monkeypatch.setenv("KUWEN_SIM_TIMEOUT", "3600")
     blk = block.get("kuwen_agc")
     rows = {f"{k}_{lv}" for k in ("out", "wake", "settle") for lv in CI_CHAIN_LEVELS}
     res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_chain_ci")
     assert {r["row"] for r in recs} == rows
     assert all(r["value"] is not None for r in recs), [r for r in recs if r["value"] is None]
-    assert rc == (1 if any(r["passed"] is False for r in recs) else 0)
     tt = res["cases"]["tt_27"]
-    low, high = tt["detail_2mV"], tt["detail_200mV"]
-    print(f"\nchain at 2 mVpp: {low}\nchain at 200 mVpp: {high}")
-    assert high["final_entry"] < low["final_entry"], (low, high)
-    # at the top of the range the stages clip at the top gain (about 48 dB on 200 mVpp): the loop
-    # must bring the output back near 0.5 Vpp; the 2 mVpp level is held by its rows (OPEN.md)
-    assert abs(tt["out_200mV"]) < 6, tt["out_200mV"]
+    det = {lv: tt[f"detail_{lv}"] for lv in CI_CHAIN_LEVELS}
+    for lv, d in det.items():
+        print(f"\nchain at {lv}: {d}")
+    entries = [det[lv]["final_entry"] for lv in CI_CHAIN_LEVELS]
+    assert all(b < a for a, b in zip(entries, entries[1:])), entries
+    assert all(d["bit_errors"] == 0 and d["bits_checked"] >= 16 for d in det.values()), det
+    assert rc == 0, [r for r in recs if r["passed"] is False]

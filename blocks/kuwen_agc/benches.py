@@ -11,12 +11,13 @@ input, the logic's clock and reset, the constant wake code and threshold, the br
 - noise: the chain at the top gain with a noise-only input; wrong_code: a code at the allowed
   distance plus one. Neither may raise wake.
 """
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 
-from kuwen import bench
+from kuwen import BUILD, bench
 from kuwen.bench import VCM
 from kuwen.block import Bench
 
@@ -25,7 +26,10 @@ from . import chain, cosim, ladder as ladder_mod
 STAGES_VIN = 1e-3              # Vpp at the input of the stages bench: linear at the top gain
 STAGES_BITS = 26
 STAGES_OVER_S = 11e-3          # lvl_hi until then, lvl_lo after
-STEP_S = 2e-6                  # largest time step (the comparator clock's edges set their own)
+STEP_S = 2e-6                  # print step (linearize)
+TMAX_S = 10e-6                 # largest time step: half the input's 20 us edge; the comparator
+                               # clock's edges set their own steps
+XTRTOL = 15                    # trtol with XSPICE devices in the deck (below)
 
 
 def _dut(case, netlist):
@@ -34,8 +38,21 @@ def _dut(case, netlist):
     # latched state of the gain stage (OUT at VDD, the filtered VCM at 0.2 V) although the stage's
     # .nodeset guesses were given; the default algorithm finds the running stage (OUT 0.921 V at tt
     # 27 C), the same as the stage's own benches without the logic.
-    # Gear integration as the stage's transient benches.
-    return bench.header("kuwen_agc", case, netlist) + [".option method=gear"]
+    # Trapezoidal integration and KLU: a chain deck's cost is the comparator clock's edges (two per
+    # 62.5 us, each about 28 time steps from ns to TMAX_S); against gear and the sparse solver the
+    # time steps and iterations fell 1.6x and the cost per iteration 1.2x, and OUT2, DET against REF
+    # moved by less than 6.5 mV (0.1 dB of 0.5 V) at every bit of a 4 ms 2 mVpp record (README, CI
+    # time). Relaxed reltol (2e-3) and device bypass changed the AGC's decisions and were not taken.
+    return bench.header("kuwen_agc", case, netlist) + [".option method=trap", ".options klu"]
+
+
+def _tran(tstop, vectors, out):
+    """Control lines of a co-simulated transient. ngspice lowers trtol to 1 for the whole circuit when
+    XSPICE devices are in it; xtrtol keeps the LTE control of an analog deck (trtol 7 by default,
+    15 here: the iterations of a chain deck fell from 77 to 17 thousand over 4 ms with OUT2 within
+    0.8 mV at trtol 7 and 6.5 mV at 15). Only the written vectors are kept."""
+    return [f"set xtrtol={XTRTOL}", f"save {vectors}",
+            f"tran {STEP_S:.3g} {tstop:.6g} 0 {TMAX_S:.3g}", "linearize", f"wrdata {out} {vectors}"]
 
 
 def deck_stages(case, netlist, form="short"):
@@ -53,15 +70,14 @@ def deck_stages(case, netlist, form="short"):
           f"vhi hi_a 0 pwl(0 {vdd} {STAGES_OVER_S:.6g} {vdd} {STAGES_OVER_S + 1e-6:.6g} 0)",
           f"vlo lo_a 0 pwl(0 0 {STAGES_OVER_S:.6g} 0 {STAGES_OVER_S + 1e-6:.6g} {vdd})",
           "abr_lvl [slice_a hi_a lo_a] [slice lvl_hi lvl_lo] to_d"]
-    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs)
+    tstop = t0 + STAGES_BITS * cosim.BIT_S
+    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop)
     g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
     L.append(f"xdut vdd 0 vin out1 out2 {g} kuwen_agc_stages")
     L += chain.pga_nodesets(netlist, ("xdut.xs1", "xdut.xs2"), ("out1", "out2"))
-    tstop = t0 + STAGES_BITS * cosim.BIT_S
     vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "g2_", "idx_")))
-    ctl = cosim.baseline_control("out1") + [
-        f"tran {STEP_S:.3g} {tstop:.6g} 0 {STEP_S:.3g}", "linearize",
-        f"wrdata agc_stages.dat v(vin) v(out1) v(out2) {vecs}"]
+    ctl = cosim.baseline_control(cosim.baseline_node(netlist, "xdut.xs1")) + \
+        _tran(tstop, f"v(vin) v(out1) v(out2) {vecs}", "agc_stages.dat")
     return bench.deck(L, ctl), ["agc_stages.dat"]
 
 
@@ -139,15 +155,14 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     else:
         L.append(f"vin vin 0 pwl({cosim.ook_pwl(bits, cosim.BASELINE_PARAM, vpp, t0)})")
     L += ["abr_cmp [slice_a hi_a lo_a] [slice lvl_hi lvl_lo] to_d"]
-    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs)
+    tstop = t0 + len(bits) * cosim.BIT_S
+    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop)
     g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
     L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
     L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
-    tstop = t0 + len(bits) * cosim.BIT_S
     vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake", "bit_stb", "bit_val")))
-    ctl = ["op", "let vb_op = v(xdut.out1)", f"alterparam {cosim.BASELINE_PARAM} = $&vb_op", "reset"]
-    ctl += [f"tran {STEP_S:.3g} {tstop:.6g} 0 {STEP_S:.3g}", "linearize",
-            f"wrdata agc_{tag}.dat v(vin) v(out2) v(det) v(ref) {vecs}"]
+    ctl = cosim.baseline_control(cosim.baseline_node(netlist, "xdut.xst.xs1"))
+    ctl += _tran(tstop, f"v(vin) v(out2) v(det) v(ref) {vecs}", f"agc_{tag}.dat")
     return bench.deck(L, ctl), [f"agc_{tag}.dat"]
 
 
@@ -322,6 +337,14 @@ def report(doc, recs, res, view):
         why = next((l[2:] for l in net.read_text().splitlines() if l.startswith("* kuwen_agc_chain not")), "")
         L += [f"**The whole chain was not simulated: {why}.** Its rows (range, wake, settling, false wakes) "
               "read n/a and fail; nothing stands in for the missing block.", ""]
+    fl = BUILD / "results" / "kuwen_agc_chain_faults.json"
+    if view == "schematic" and fl.is_file():
+        L += ["Planted faults through the whole chain (tt 27 C, `python -m blocks.kuwen_agc.faults`, run by "
+              "`make cosim`):", ""]
+        for r in json.loads(fl.read_text()):
+            L.append(f"- {r['fault']}: expected to fail {r['check']}; rows that failed: "
+                     f"{', '.join(r['failed']) or 'none'}: {'caught' if r['caught'] else '**missed**'}")
+        L.append("")
     for key, vals in (res or {}).get("cases", {}).items():
         if "stages_walk" in vals:
             L += [f"Stages bench at {key}: the logic's walk over the ladder {vals['stages_walk']}; measured gain "
@@ -414,8 +437,8 @@ def _code_deck(code):
         # window (both level decisions 0), so the logic locks and only the correlator decides
         L = [f"* kuwen_agc correlator {case.key}", f"vsl slice_a 0 pwl({cosim.ook_pwl(bits, 0, vdd, t0 + 62.5e-6)})",
              "vlv lvl_a 0 0", "abr_lvl [slice_a lvl_a lvl_a] [slice lvl_hi lvl_lo] to_d"]
-        L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs)
         tstop = t0 + len(bits) * cosim.BIT_S
+        L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop)
         return bench.deck(L, [f"tran 1u {tstop:.6g}", "linearize",
                               "wrdata agc_code.dat v(wake_a) v(bit_stb_a) v(bit_val_a)"]), ["agc_code.dat"]
     return deck

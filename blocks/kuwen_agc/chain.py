@@ -59,10 +59,14 @@ def sources(view="schematic", overrides=None):
                 out[b] = p
         elif b in have:
             out[b] = Path(registry.get(b).netlist())
-    if view.startswith("rcx") and "kuwen_pga" in out and "kuwen_ptat" not in out:
-        p = PEX / "kuwen_ptat.rcx.spice"
-        if p.is_file():
-            out["kuwen_ptat"] = p
+    if view.startswith("rcx"):
+        # cells the extracted netlists instantiate but do not hold: the flattened gain stage holds
+        # its own PTAT, not the chain's copy; kuwen_comp's extraction holds the comparator alone,
+        # the reference string is its own cell
+        for cell in ("kuwen_ptat", "kuwen_compref"):
+            p = PEX / f"{cell}.rcx.spice"
+            if cell not in out and p.is_file():
+                out[cell] = p
     return out
 
 

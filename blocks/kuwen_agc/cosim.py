@@ -32,8 +32,9 @@ RESET_S = 100e-6                # rst_n low while the chain's operating point se
 IDX_W = 5
 WAKE_CODE = 0xB38E              # 1011 0011 1000 1110: first bit sent is bit 15
 WAKE_THR = 2                    # bits that may differ
-PREAMBLE = 18                   # alternating bits, 1 first: covers the AGC's settling bound (16)
-TRAILER = 2
+PREAMBLE = 15                   # alternating bits, 1 first: one bit longer than the AGC's settling
+                                # bound from reset (14 bits: tb/tb_kuwen_agc.sv, 2..200 mVpp every 0.25 dB)
+TRAILER = 1                     # the last code bit is decided and measured inside it
 
 
 def rtl_marker(rtl_dir: Path) -> str:
@@ -100,12 +101,31 @@ def ook_pwl(bits, v0, vpp, t0):
     return " ".join(f"{t:.7g} {v}" for t, v in pts)
 
 
-# The input's baseline: the first stage's own VCM, read from the operating point (its OUT, which the
-# pseudo-resistor holds at VCM), as an AC-coupled front end presents it. A baseline elsewhere (the
-# benches' 0.9 V against the stage's 0.921 V at tt 27 C) moves the stage's output by the switched
-# bank times the difference at every gain change (31/2 x 21 mV = 0.33 V at the top code), a step
-# the pseudo-resistor takes seconds to remove: not the AGC's behaviour but the bench's.
+# The input's baseline: the node the first stage's idle bank plates park on (kuwen_pga's buffered
+# VCM, vcmb), read from the operating point, as an AC-coupled front end biased from that node
+# presents it. A gain change moves Delta-n unit plates between VIN and vcmb; with VIN's baseline
+# elsewhere it moves the charge Delta-n Cu (V_VIN - V_vcmb) onto the summing node, which the
+# pseudo-resistor holds for seconds: the stage's output steps by Delta-n / 2 (V_VIN - V_vcmb) and the
+# second stage multiplies it. The stage's OUT (and its filtered VCM, vcmf, the amplifier's INP) is
+# not that node: vcmb sits 1.9 mV below them at tt 27 C (the VCM buffer's systematic offset). With
+# the baseline at OUT1 the reset from code 0 to the top entry stepped OUT2's zeros 0.5 V above REF
+# (28 x 9.5 x 1.9 mV), the detector read that as signal, and the AGC held 2 mVpp at -4.5 dB and
+# 6.3 mVpp at -2.0 dB (make cosim of 2026-12-16, README). Stage 2's input is OUT1, so its own code
+# changes still step OUT2 by Delta-n2 / 2 x 1.9 mV (at most 18 mV on the ladder): that part is the
+# stage's (kuwen_pga), and stays in the runs.
 BASELINE_PARAM = "vbase"
+
+
+def baseline_node(netlist, instance):
+    """The hierarchical name of the gain stage's idle-plate node (vcmb) under `instance`, in the
+    schematic or the extracted stage (where extresist splits it into vcmb.nN pieces)."""
+    import re
+    from . import chain
+    text = Path(chain.block_netlist(netlist, "kuwen_pga")).read_text()
+    m = re.search(r"(?<=\s)(vcmb(?:\.[tn]\d+)?)(?=\s)", text, re.I)
+    if not m:
+        raise RuntimeError(f"no node vcmb in the gain stage's netlist of {netlist}")
+    return f"{instance}.{m.group(1).lower()}"
 
 
 def baseline_control(node):
@@ -113,19 +133,42 @@ def baseline_control(node):
     return ["op", f"let vb_op = v({node})", f"alterparam {BASELINE_PARAM} = $&vb_op", "reset"]
 
 
-def digital_bench(so, vdd, ins, outs):
+def clock_file(tstop) -> Path:
+    """The d_source stimulus of the logic's clock and reset (columns clk, rst_n): clk rises at odd
+    multiples of half a period from 0, rst_n rises at RESET_S. Purely digital: as an analog pulse
+    through an adc_bridge every 1 ns clock edge was an analog breakpoint (64 a millisecond, each
+    followed by a dozen time steps); as events the analog solver never stops for them."""
+    half = 0.5 / CLK_HZ
+    f = BUILD / "agc" / "stim" / f"clkrst_{tstop * 1e6:.0f}us.txt"
+    if f.is_file():
+        return f
+    lines, k, rst = ["0 0s 0s"], 1, False
+    while k * half <= tstop + 2 * half:
+        t = k * half
+        if not rst and t > RESET_S:
+            lines.append(f"{RESET_S:.9g} {(k + 1) % 2}s 1s")
+            rst = True
+        lines.append(f"{t:.9g} {k % 2}s {1 if rst else 0}s")
+        k += 1
+    f.parent.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_name(f.name + f".tmp{os.getpid()}")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.rename(f)
+    return f
+
+
+def digital_bench(so, vdd, ins, outs, tstop):
     """d_cosim instance, clock, reset and the bridges. ins: the logic's inputs in port order
     (clk rst_n slice lvl_hi lvl_lo wake_thr[4:0] wake_code[15:0]) as digital node names; outs:
     digital node names of the outputs in port order. Returns the lines; every output also appears
-    as an analog node <name>_a."""
-    half = 0.5 / CLK_HZ
+    as an analog node <name>_a. The clock and reset are a digital source (clock_file)."""
     L = [f".model agc_lib d_cosim simulation=\"{so}\"",
          f".model to_d adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1n fall_delay=1n",
          f".model to_a dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20n t_fall=20n",
-         f"vclk clk_a 0 pulse(0 {vdd} {half:.6g} 1n 1n {half - 1e-9:.6g} {2 * half:.6g})",
-         f"vrst rst_a 0 pwl(0 0 {RESET_S:.6g} 0 {RESET_S + 1e-9:.6g} {vdd})",
+         f".model clkrst_src d_source(input_file=\"{clock_file(tstop)}\")",
+         "a_clkrst [clk rst_n] clkrst_src",
          f"vone one_a 0 {vdd}", "vzero zero_a 0 0",
-         "abr_in [clk_a rst_a one_a zero_a] [clk rst_n d_one d_zero] to_d",
+         "abr_in [one_a zero_a] [d_one d_zero] to_d",
          f"a_agc [{' '.join(ins)}] [{' '.join(outs)}] agc_lib",
          f"abr_out [{' '.join(outs)}] [{' '.join(o + '_a' for o in outs)}] to_a"]
     return L

@@ -7,12 +7,18 @@ chain netlist that names that copy (the co-simulation builds its d_cosim library
 - a correlator bit stuck: the register stage that holds code bit 1 reads 1 at the comparison,
   whatever the slicer said; the wrong code (3 bits wrong, one of them bit 1) is then 2 bits away and wakes.
 
-The faults name the co-simulated benches that CI can afford (the stages bench, about 60 s; the
-correlator bench, seconds). The same faults fail the whole chain's range check at 2 mVpp (the top
-entries lose 6 dB: about 0.25 Vpp) and its wrong-code check; those benches take about ten minutes
-of chain each (README, CI time) and run with `make cosim` on a copy edited the same way.
+In `make faults` (CI) the faults name the co-simulated benches that CI can afford (the stages
+bench, about a minute; the correlator bench, seconds). The same edits run through the whole chain
+with `make cosim` (`python -m blocks.kuwen_agc.faults`, CHAIN_FAULTS): the gain MSB stuck must fail
+the range check at 2 mVpp (the top entries lose stage 1's 32-unit plate: 48.5 -> 41.2 dB, the
+output about 0.23 Vpp at the top gain), the correlator bit stuck must make the chain wake on the
+wrong code (false_wake_wrong_code).
+
+  python -m blocks.kuwen_agc.faults      # the chain faults at tt 27 C; exit 1 if one is missed
 """
+import json
 import shutil
+import sys
 
 from kuwen.faults import SpecFault, edit
 
@@ -44,3 +50,30 @@ def faults():
         SpecFault("agc_correlator_bit_stuck", "correlator: register stage of code bit 1 stuck at 1 at the comparison",
                   ("code_wrong_wake",), correlator_bit_stuck),
     ]
+
+
+def chain_faults():
+    return [
+        SpecFault("agc_gain_msb_stuck_chain", "AGC: stage 1 gain MSB stuck at 0, whole chain",
+                  ("out_2mV",), gain_msb_stuck),
+        SpecFault("agc_correlator_bit_stuck_chain", "correlator: code bit 1's stage stuck at 1, whole chain",
+                  ("false_wake_wrong_code",), correlator_bit_stuck),
+    ]
+
+
+def main():
+    from kuwen import BUILD, block as registry
+    from kuwen.faults import run_spec_fault
+    blk = registry.get("kuwen_agc")
+    res = [run_spec_fault(blk, f) for f in chain_faults()]
+    for r in res:
+        print(f"{r['fault']:70s} {r['check']:32s} {'caught' if r['caught'] else 'NO (missed)':12s} "
+              f"{', '.join(r['failed']) or '-'}")
+    out = BUILD / "results" / "kuwen_agc_chain_faults.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(res, indent=1))
+    return 0 if all(r["caught"] for r in res) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

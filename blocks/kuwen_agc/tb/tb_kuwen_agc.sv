@@ -9,6 +9,8 @@
 module tb_kuwen_agc;
     parameter integer CODE_W = 5;
     parameter integer SETTLE_BOUND = 16;      // bits, the README's stated bound
+    parameter integer RESET_SETTLE_BOUND = 14; // bits from reset (the top gain), any level: the
+                                               // co-simulation's preamble is one bit longer
     localparam integer IDX_W = 5;
     localparam integer CLK_HALF = 15625;          // 32 kHz
     localparam real TARGET_DB = 20.0 * 0.434294482 * $ln(0.5);   // 0.5 Vpp
@@ -223,6 +225,18 @@ module tb_kuwen_agc;
         end
         $display("settling: worst %0d bits from any start code, 2..200 mVpp in 1 dB steps", worst_settle);
         if (worst_settle > SETTLE_BOUND) fail($sformatf("settling took %0d bits, stated bound %0d", worst_settle, SETTLE_BOUND));
+
+        // 1b. settling from reset (the top gain, where a receiver listens) at every 0.25 dB of
+        //     2..200 mVpp and every slicer mode: the bound the co-simulation's preamble is sized by
+        worst_settle = 0;
+        for (lv = 0; lv <= 160; lv++) begin
+            level = 20.0 * 0.434294482 * $ln(2e-3) + 0.25 * lv;
+            for (lm = 0; lm < 3; lm++)
+                settle_case(level, -1, lm);
+        end
+        $display("settling from reset: worst %0d bits, 2..200 mVpp in 0.25 dB steps", worst_settle);
+        if (worst_settle > RESET_SETTLE_BOUND)
+            fail($sformatf("settling from reset took %0d bits, stated bound %0d", worst_settle, RESET_SETTLE_BOUND));
 
         // 2. wake: distance 0..thr wakes, thr+1 does not; thresholds 0, 2, 4; bit phases; the
         //    bit clock 1 sample slow and fast over the record
