@@ -156,13 +156,16 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
         L.append(f"vin vin 0 pwl({cosim.ook_pwl(bits, cosim.BASELINE_PARAM, vpp, t0)})")
     L += ["abr_cmp [slice_a hi_a lo_a] [slice lvl_hi lvl_lo] to_d"]
     tstop = t0 + len(bits) * cosim.BIT_S
-    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop)
+    # the logic's bit decisions stay event nodes (eprvcd below): no analog breakpoints for them
+    analog = [o for o in outs if o not in ("bit_stb", "bit_val")]
+    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop, analog)
     g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
     L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
     L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
-    vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake", "bit_stb", "bit_val")))
+    vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake")))
     ctl = cosim.baseline_control(cosim.baseline_node(netlist, "xdut.xst.xs1"))
     ctl += _tran(tstop, f"v(vin) v(out2) v(det) v(ref) {vecs}", f"agc_{tag}.dat")
+    ctl.append(f"eprvcd bit_stb bit_val > agc_{tag}_bits.vcd")
     return bench.deck(L, ctl), [f"agc_{tag}.dat"]
 
 
@@ -192,7 +195,10 @@ def measure_chain(res, tag, bits, vpp):
         out["vpp"] = v
         out["vpp_db"] = 20 * math.log10(v / 0.5) if v > 0 else float("nan")
         # bit errors: decisions against the bits sent, aligned by the decision's bit slot
-        td, bv = _decisions(d, vdd)
+        vcd, sp = Path(res["_dir"]) / f"agc_{tag}_bits.vcd", next(Path(res["_dir"]).glob("*.sp"))
+        if not vcd.is_file() or vcd.stat().st_mtime < sp.stat().st_mtime:
+            raise RuntimeError(f"{vcd}: no bit decisions written by this run")
+        td, bv = cosim.decisions_vcd(vcd)
         slot = np.floor((td - t0) / cosim.BIT_S - 0.2).astype(int)
         ok = (slot >= code_first) & (slot < len(bits))
         errs = int(sum(b != bits[s] for s, b in zip(slot[ok], bv[ok])))

@@ -157,11 +157,15 @@ def clock_file(tstop) -> Path:
     return f
 
 
-def digital_bench(so, vdd, ins, outs, tstop):
+def digital_bench(so, vdd, ins, outs, tstop, analog=None):
     """d_cosim instance, clock, reset and the bridges. ins: the logic's inputs in port order
     (clk rst_n slice lvl_hi lvl_lo wake_thr[4:0] wake_code[15:0]) as digital node names; outs:
-    digital node names of the outputs in port order. Returns the lines; every output also appears
-    as an analog node <name>_a. The clock and reset are a digital source (clock_file)."""
+    digital node names of the outputs in port order. Returns the lines; the outputs in `analog`
+    (default: every one) also appear as analog nodes <name>_a; the others stay event nodes, read
+    with eprvcd (a bridge's output edge is an analog breakpoint: bit_stb and bit_val through
+    bridges cost a chain deck about a tenth of its time steps). The clock and reset are a digital
+    source (clock_file)."""
+    bridged = [o for o in outs if analog is None or o in analog]
     L = [f".model agc_lib d_cosim simulation=\"{so}\"",
          f".model to_d adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1n fall_delay=1n",
          f".model to_a dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20n t_fall=20n",
@@ -170,8 +174,46 @@ def digital_bench(so, vdd, ins, outs, tstop):
          f"vone one_a 0 {vdd}", "vzero zero_a 0 0",
          "abr_in [one_a zero_a] [d_one d_zero] to_d",
          f"a_agc [{' '.join(ins)}] [{' '.join(outs)}] agc_lib",
-         f"abr_out [{' '.join(outs)}] [{' '.join(o + '_a' for o in outs)}] to_a"]
+         f"abr_out [{' '.join(bridged)}] [{' '.join(o + '_a' for o in bridged)}] to_a"]
     return L
+
+
+def read_vcd(path):
+    """{signal: [(time s, value 0/1), ...]} of a one-bit eprvcd dump (timescale read from it)."""
+    ids, out, scale, t = {}, {}, 1e-9, 0.0
+    for line in Path(path).read_text().splitlines():
+        line = line.strip()
+        if line.startswith("$timescale"):
+            num, unit = line.split()[1], line.split()[2]
+            scale = float(num) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[unit]
+        elif line.startswith("$var"):
+            f = line.split()
+            ids[f[3]] = f[4]
+            out[f[4]] = []
+        elif line.startswith("#"):
+            t = int(line[1:]) * scale
+        elif line and line[0] in "01xzXZ" and line[1:] in ids:
+            out[ids[line[1:]]].append((t, 1 if line[0] == "1" else 0))
+    return out
+
+
+def decisions_vcd(path):
+    """(times, bits) of the logic's bit decisions: bit_val where bit_stb rises (both registered at
+    the same clock edge)."""
+    v = read_vcd(path)
+    val = v["bit_val"]
+    ts, bs = [], []
+    for t, x in v["bit_stb"]:
+        if x == 1:
+            b = 0
+            for tv, xv in val:
+                if tv <= t:
+                    b = xv
+                else:
+                    break
+            ts.append(t)
+            bs.append(b)
+    return np.array(ts), np.array(bs, int)
 
 
 def const_bits(value, width):
