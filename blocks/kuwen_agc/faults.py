@@ -65,7 +65,9 @@ def main():
     from kuwen import BUILD, block as registry
     from kuwen.faults import run_spec_fault
     blk = registry.get("kuwen_agc")
-    res = [run_spec_fault(blk, f) for f in chain_faults()]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:          # one chain deck each: both at once
+        res = list(ex.map(lambda f: run_spec_fault(blk, f), chain_faults()))
     for r in res:
         print(f"{r['fault']:70s} {r['check']:32s} {'caught' if r['caught'] else 'NO (missed)':12s} "
               f"{', '.join(r['failed']) or '-'}")
