@@ -42,41 +42,34 @@ def test_proofs():
         assert ok, f"{task}: {out[-4000:]}"
 
 
-def test_cosim_logic_drives_the_real_stages_and_the_correlator_decides():
-    """d_cosim: the logic's codes on the two transistor-level kuwen_pga stages; the cascade's gain,
-    measured from the waveform at every ladder entry the logic walks through, is the gain plan's.
-    The correlator in the same library: the code wakes, the code at the threshold plus one does not."""
-    from kuwen import block, cases, signoff
-    blk = block.get("kuwen_agc")
-    rows = {"stages_gain_error", "stages_entries", "code_wake", "code_wrong_wake"}
-    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_stages_ci")
-    assert rc == 0 and {r["row"] for r in recs} == rows, recs
-    walk = res["cases"]["tt_27"]["stages_walk"]
-    assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
-
-
-# The whole chain: one deck a level (a 32 ms record; about four CPU-minutes on the shared machine,
-# the comparator clock's edges set the time step of the whole transistor chain at every 16 kHz
-# decision). CI runs the five levels of the issue at tt 27 C; `make cosim` runs them with the
+# The whole chain: one deck a level (a 32.4 ms record; four to seven CPU-minutes on the shared
+# machine: the comparator clock's edges set the time step of the whole transistor chain at every
+# 16 kHz decision). CI runs the five levels of the issue at tt 27 C in one pool with the stages and
+# correlator benches (eight decks on KUWEN_JOBS cores); `make cosim` runs every bench with the
 # noise-only record and the wrong code at tt 27, ss 85 and ff -20 C (README, CI time).
 CI_CHAIN_LEVELS = ("2mV", "6p3mV", "20mV", "63mV", "200mV")
 
 
-def test_cosim_chain_range_and_wake_at_five_levels(monkeypatch):
-    """d_cosim with the whole transistor chain (stages, envelope detector, comparators and their
-    references) at 2, 6.3, 20, 63 and 200 mVpp, tt 27 C. Every row is measured at every level and the
-    checker's exit code follows the records; a level that misses the brief's 0.5 Vpp +-2 dB, its
-    settling bound or its wake fails its row here and stands in OPEN.md. The loop closes through the
-    transistors: the settled gain entry falls as the input rises (at least one entry per 10 dB of
-    input: the ladder's 2.5 dB steps give four), and every level wakes on its code with no bit error."""
+def test_cosim_stages_correlator_and_chain_at_five_levels(monkeypatch):
+    """d_cosim, tt 27 C. The logic's codes on the two transistor-level kuwen_pga stages: the
+    cascade's gain, measured from the waveform at every ladder entry the logic walks through, is the
+    gain plan's, and the walk is the search's. The correlator in the same library: the code wakes,
+    the code at the threshold plus one does not. The whole chain (stages, envelope detector,
+    comparators and their references) at 2, 6.3, 20, 63 and 200 mVpp: every row is measured at every
+    level, the checker's exit code follows the records, and every row passes at tt (the brief's
+    0.5 Vpp +-2 dB, the settling bound from reset, wake); the loop closes through the transistors:
+    the settled entry falls as the input rises, and every code bit is decided right."""
     from kuwen import block, cases, signoff
     monkeypatch.setenv("KUWEN_SIM_TIMEOUT", "3600")
     blk = block.get("kuwen_agc")
-    rows = {f"{k}_{lv}" for k in ("out", "wake", "settle") for lv in CI_CHAIN_LEVELS}
-    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_chain_ci")
+    chain_rows = {f"{k}_{lv}" for k in ("out", "wake", "settle") for lv in CI_CHAIN_LEVELS}
+    rows = {"stages_gain_error", "stages_entries", "code_wake", "code_wrong_wake"} | chain_rows
+    res, recs, rc = signoff.run(blk, "schematic", cases.TT, rows=rows, name="schematic_kuwen_agc_ci")
     assert {r["row"] for r in recs} == rows
     assert all(r["value"] is not None for r in recs), [r for r in recs if r["value"] is None]
     tt = res["cases"]["tt_27"]
+    walk = tt["stages_walk"]
+    assert walk[:6] == [17, 16, 14, 10, 2, 0], walk
     det = {lv: tt[f"detail_{lv}"] for lv in CI_CHAIN_LEVELS}
     for lv, d in det.items():
         print(f"\nchain at {lv}: {d}")

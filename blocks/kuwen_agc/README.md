@@ -53,7 +53,9 @@ netlist reads the width from the `kuwen_pga` subcircuit's G pins and the library
 - **Settling: within 16 bits** from any start code, for any input of 2-200 mVpp in 1 dB steps and
   any slicer behaviour below its sensitivity (reads 0, 1 or noise), with an alternating preamble
   (testbench, worst case 16 bits; moves wait for zeros, so a preamble 1010... gives one move per
-  two bits). From the reset code (top gain) the co-simulated levels need at most 5 moves.
+  two bits). **From reset (the top gain, where an idle receiver listens): within 14 bits** for any
+  input of 2-200 mVpp in 0.25 dB steps and any slicer behaviour (testbench, section 1b); the
+  co-simulation's preamble (15 bits) is one bit longer, and the rows `settle_<level>` hold 14.
 - **Wake.** Decided bits shift into a 16-bit register; once 16 bits have been received since reset,
   `wake` rises (and stays until reset) when at most `wake_thr` bits differ from `wake_code` (bit 15
   is sent first) **and the level is locked in the window** (the last judged bit neither over nor
@@ -78,13 +80,29 @@ comparators report. Proved unbounded (abc pdr) for CODE_W 5 and 6:
 ## Co-simulation
 
 Bench sources (ideal, in the decks only): the supply, the OOK envelope at the input (1 kbit/s,
-20 us edges, ones at baseline + Vpp), the 32 kHz clock, reset, the constant wake code 0xB38E and
-threshold 2, and the XSPICE bridges (adc_bridge at VDD/2 with 1 ns delay, XSPICE's smallest: the
-logic reads the comparators 31 us after their decision, so it takes no timing margin;
-dac_bridge 0/VDD with 20 ns edges). The input's baseline is the first stage's own VCM read from the
-operating point, as an AC-coupled front end presents it: with the benches' 0.9 V against the
-stage's 0.921 V, every gain change stepped the output by the switched bank times 21 mV (0.33 V at
-the top code), which the pseudo-resistor removes only in seconds.
+20 us edges, ones at baseline + Vpp), the 32 kHz clock and reset (a digital `d_source`: events, no
+analog edges), the constant wake code 0xB38E and threshold 2, and the XSPICE bridges (adc_bridge at
+VDD/2 with 1 ns delay, XSPICE's smallest: the logic reads the comparators 31 us after their
+decision, so it takes no timing margin; dac_bridge 0/VDD with 20 ns edges). The logic's bit
+decisions (`bit_stb`, `bit_val`) are read as event nodes (`eprvcd`), not through bridges.
+
+The input's baseline is the node the first stage's idle bank plates park on (kuwen_pga's buffered
+VCM, `vcmb`), read from the operating point, as an AC-coupled front end biased from that node
+presents it. A gain change moves Delta-n unit plates between VIN and `vcmb`; with VIN's baseline
+anywhere else it puts Delta-n Cu (V_VIN - V_vcmb) on the summing node, which the pseudo-resistor
+holds for seconds: the stage's output steps by Delta-n / 2 (V_VIN - V_vcmb), and the second stage
+multiplies it. `vcmb` is not the stage's OUT nor its filtered VCM (the amplifier's INP): the VCM
+buffer's systematic offset puts it 1.91 mV below them at tt 27 C (0.902019 against 0.903925 V at
+the operating point). With the baseline at OUT1 (the benches before this fix) the reset's code
+change from 0 to the top entry stepped OUT1 by 28 x 1.9 = 53 mV and OUT2's zeros 0.49 V above REF;
+the detector read the offset as signal and the AGC held 2 mVpp at entry 15 (0.299 Vpp, -4.47 dB)
+and 6.3 mVpp at entry 12 (0.396 Vpp, -2.02 dB). **What stays in the chain:** stage 2's input is
+OUT1, which sits at stage 1's OUT level, 1.9 mV above stage 2's `vcmb`, so every stage-2 code change
+steps OUT2 by Delta-n2 / 2 x 1.9 mV (9.5 x 1.9 = 18 mV from code 0 to 19, the reset's change), and a
+front end biased anywhere but `vcmb` adds (its error) x (the cascade's gain change) at every move:
+at 48 dB, 1 mV of bias error is 0.27 V at the output. `vcmb` is an internal node of kuwen_pga;
+idle plates and the amplifier's INP on the same node (or the stage's VCM brought out for the front
+end's bias) would remove both: kuwen_pga's (issue text for the lead in the report).
 
 Benches: `stages` (the logic's codes on the two real stages, level decisions as stimuli: the
 cascade's gain at each entry the logic walks through, against the plan); `range_<level>` at 2,
@@ -98,7 +116,8 @@ Operating point: with the XSPICE event nodes of d_cosim in the deck, the stage's
 stepping (`gminsteps=0`) ended in its latched state (OUT at VDD) despite the `.nodeset`; ngspice's
 default algorithm finds the running stage at tt 27 C.
 
-Targets: `make cosim` (every bench at tt 27 C, report `reports/kuwen_agc_signoff.md` with plots),
+Targets: `make cosim` (the two planted faults through the whole chain, then every bench at tt 27 C,
+ss 85 C and ff -20 C; report `reports/kuwen_agc_signoff.md` with plots),
 `make cosim-full` (2 dB sweep), `make cosim-postlayout` (the chain from `build/pex/*.rcx.spice`),
 `make -C blocks/kuwen_agc check` (the CI cases of every block).
 
