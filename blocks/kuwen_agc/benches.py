@@ -138,6 +138,44 @@ def _missing_deck(case, netlist, tag):
         ["chain_missing.dat"]
 
 
+def chain_op_nodeset(case, netlist):
+    """.nodeset lines for every node of the chain from an operating point of the chain alone (no
+    XSPICE in the deck: the gate codes, the comparator clock and the detector reset at 0 V, as the
+    bridges hold them at the co-simulation's operating point), found by source stepping as the
+    blocks' own benches find theirs. With the d_cosim instance in the deck, source stepping fails
+    and ngspice's gmin stepping landed, at ff -20 C, on the non-physical root of res_xhigh_po
+    (every PTAT core's e2 at -1.8e8 V, the cores off, both stages' outputs at 0.377 V; the chain
+    dead through the whole record): from this nodeset the co-simulation's operating point starts
+    at the running circuit. Cached per case and netlist content."""
+    import hashlib
+    from kuwen import ngspice as ng
+    w = chain.code_width_of(netlist)
+    key = hashlib.sha1(Path(netlist).read_bytes() + case.key.encode()).hexdigest()[:12]
+    out = BUILD / "agc" / "opns" / f"{case.key}_{key}.spice"
+    if out.is_file():
+        return out
+    L = bench.header("kuwen_agc chain operating point", case, netlist, source_stepping=True)
+    L += [f"vdd vdd 0 {case.vdd}", f"vin vin 0 {VCM}", "vgz gz 0 0", "vcz cz 0 0", "vrz rz 0 0"]
+    L.append("xdut vdd 0 vin out2 det ref " + " ".join("gz" for _ in range(2 * w))
+             + " cz rz slice_a hi_a lo_a kuwen_agc_chain")
+    L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
+    text = bench.deck(L, ["op", "print all > agc_op_nodes.txt", "let done = 1", "wrdata agc_op_done.dat done"])
+    r = ng.run(ng.Job("chain_op", text, BUILD / "agc" / "opns" / f"{case.key}_{key}", ["agc_op_done.dat"]))
+    vals = []
+    for line in (Path(r["_dir"]) / "agc_op_nodes.txt").read_text().splitlines():
+        f = line.split()
+        if len(f) == 3 and f[1] == "=" and "#" not in f[0] and (f[0].startswith("xdut.")
+                                                               or f[0] in ("out2", "det", "ref")):
+            vals.append(f"v({f[0]})={float(f[2]):.6g}")
+    if not vals:
+        raise RuntimeError(f"the chain's operating point wrote no node voltages ({r['_dir']})")
+    lines = [".nodeset " + " ".join(vals[k:k + 12]) for k in range(0, len(vals), 12)]
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.rename(out)
+    return out
+
+
 def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     if not chain.has_chain(netlist):
         return _missing_deck(case, netlist, tag)
@@ -161,7 +199,7 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop, analog)
     g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
     L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
-    L += chain.pga_nodesets(netlist, ("xdut.xst.xs1", "xdut.xst.xs2"), ("out2",))
+    L.append(f".include {chain_op_nodeset(case, netlist)}")
     vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake")))
     ctl = cosim.baseline_control(cosim.baseline_node(netlist, "xdut.xst.xs1"))
     ctl += _tran(tstop, f"v(vin) v(out2) v(det) v(ref) {vecs}", f"agc_{tag}.dat")
