@@ -8,8 +8,8 @@ Written by `make signoff` (`kuwen/release.py`) on 2026-12-16 from the records on
 |---|---|---|---|---|---|---|---|
 | kuwen_ptat | output_current_sigma | fails our limit | 5.241 | mc tt_mm n=30 seeds 1-3 | schematic | - | <= 4 |
 | kuwen_pga | settling_gain_change | fails our limit | 12.4 | tt_27 | rcx_ci | <= 10 | <= 10 |
-| kuwen_agc | out_2mV | fails our limit | -4.468 | tt_27 | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
-| kuwen_agc | out_6p3mV | fails our limit | -2.015 | tt_27 | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
+| kuwen_agc | wake_2mV | fails our limit | 0 | ss_85 (nsps) | schematic | >= 1 | >= 1 |
+| kuwen_agc | out_200mV | fails our limit | 2.903 | ss_85 (nsps) | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
 | kuwen_comp | decision_time | fails our limit | n/a | tt_27 | rcx_ci | - | <= 1000 |
 | kuwen_comp | icm_min | fails our limit | n/a | tt_27 | rcx_ci | - | <= 0.6 |
 | kuwen_comp | icm_max | fails our limit | n/a | tt_27 | rcx_ci | - | >= 1.6 |

@@ -121,24 +121,56 @@ ss 85 C and ff -20 C; report `reports/kuwen_agc_signoff.md` with plots),
 `make cosim-full` (2 dB sweep), `make cosim-postlayout` (the chain from `build/pex/*.rcx.spice`),
 `make -C blocks/kuwen_agc check` (the CI cases of every block).
 
-## Results (tt 27 C; `make cosim`, `reports/kuwen_agc_signoff.md`)
+## Results (`make cosim`, `reports/kuwen_agc_signoff.md`; 2026-12-16)
 
-With the detector's burst contract (kuwen_envdet: OUT - REF = the step A, zeros at REF), kuwen_compref's
-thresholds at REF + 0.421 / 0.594 V and the slicer at REF + 0.248 V (string of 24 units, taps 10,
-17, 24), and the chain's bias drawn from unit devices (`chain.py`), tt 27 C:
+The chain of the merged design: two 6-bit kuwen_pga stages (0-30 dB), kuwen_envdet under the burst
+contract (OUT - REF = the step, zeros at REF), kuwen_compref's 24-unit string (VTL, VTH = REF +
+0.416 / 0.589 V at tt 27 C in the chain) and three kuwen_comp, the bias from unit devices. A
+frame is 15 preamble bits, the 16-bit code and 1 trailer bit (32.4 ms). Output: dB re 0.5 Vpp
+over the code's bits after settling (the brief's window +-2 dB); settled: bits to the AGC's last
+move from reset (ours <= 14); bit errors over the code's 16 bits and the trailer.
 
-| input | output (dB re 0.5 Vpp; brief +-2) | settled (bits; ours <= 16) | wake | bit errors |
-|---|---|---|---|---|
-| 2 mVpp | -0.36 (0.480 Vpp) | 0, entry 17 (top gain) | yes | 0 / 18 |
-| 6.3 mVpp | +0.48 (0.529 Vpp) | 8, entry 13 | yes | 0 / 18 |
-| 20 mVpp | +0.41 (0.524 Vpp) | 12, entry 9 | yes | 0 / 18 |
-| 63 mVpp | +0.59 (0.535 Vpp) | 12, entry 5 | yes | 0 / 18 |
-| 200 mVpp | -0.01 (0.499 Vpp) | 12, entry 1 | yes | 0 / 18 |
-| noise alone (11.0 uV rms input-referred, 40 bits) | top gain (entry 17), never locked | | no wake: pass | |
-| wrong code (3 bits wrong, 20 mVpp) | | | no wake: pass | |
+| input | tt 27 C | ss 85 C | ff -20 C |
+|---|---|---|---|
+| 2 mVpp | **+0.53 dB** (0.531 Vpp), entry 17, settled 0, wake, 0/17 | +0.53 dB, entry 17, settled 0, **no wake (FAIL)**, 0/17 | -1.97 dB (0.398 Vpp), entry 16, settled 2, wake, 0/17 |
+| 6.3 mVpp | **+0.48 dB** (0.528 Vpp), entry 13, settled 10, wake, 0/17 | not run | not run |
+| 20 mVpp | +0.49 dB (0.529 Vpp), entry 9, settled 12, wake, 0/17 | not run | not run |
+| 63 mVpp | +0.58 dB (0.535 Vpp), entry 5, settled 12, wake, 0/17 | not run | not run |
+| 200 mVpp | -0.01 dB (0.499 Vpp), entry 1, settled 12, wake, 0/17 | **+2.90 dB (0.698 Vpp, FAIL)**, entry 2, settled 8, wake | -1.95 dB (0.399 Vpp), entry 0, settled 10, wake |
+| noise alone (16.4 uV rms input-referred, 40 bits) | top gain, never locked, no wake: pass | not run | not run |
+| wrong code (3 bits wrong, 20 mVpp) | no wake: pass | not run | not run |
 
-stages_gain_error 0.008 dB (11 entries), code_wake 1, code_wrong_wake 0. REF rose 3.5-3.8 mV
-over the 36-bit frame at every level (0.9038 to 0.9073-0.9076 V).
+Before this fix (the same chain, `make cosim` at tt 27 C): 2 mVpp -4.47 dB (entry 15), 6.3 mVpp
+-2.02 dB (entry 12): the input's baseline (Co-simulation, above). stages_gain_error 0.019 dB over
+11 entries (walk 17, 16, 14, 10, 2, 0, 1..6), code_wake 1, code_wrong_wake 0 (tt 27 C).
+
+**Why the corners miss: the window's references follow temperature.** From the chain's operating
+point, VTL - REF / VTH - REF = 0.416 / 0.589 V at tt 27 C, 0.503 / 0.711 V at ss 85 C (+1.64 dB)
+and 0.343 / 0.486 V at ff -20 C (-1.68 dB): kuwen_compref's string current is a PTAT copy and the
+detector's gain is not (OPEN.hand.md, issue 16). At 85 C the window is +0.05..+3.05 dB re 0.5 V:
+200 mVpp locks at +2.90 dB, and at 2 mVpp the top gain's 0.531 Vpp reads 0.516 V at the detector,
+13 mV above VTL, within the level comparator's offset at ss 85 C, so the level is judged under the
+window, the AGC cannot go higher, never locks and does not wake (the lock is what keeps noise
+from waking the receiver). At -20 C the window is -3.3..-0.3 dB: both ends pass by 0.03 and
+0.05 dB. Neither is in the logic: a finer ladder does not help (the search stops at the first
+entry inside the window). kuwen_compref's string current needs the detector's temperature law
+(a PTAT + VBE/R copy), owned by kuwen_comp (helper hcomp).
+
+Planted faults through the whole chain (tt 27 C, `python -m blocks.kuwen_agc.faults`): the gain
+MSB of stage 1 stuck at 0 fails out_2mV and wake_2mV (caught); the correlator's code bit 1 stuck
+fails false_wake_wrong_code (caught). In `make faults` (CI) the same edits fail stages_gain_error
+and code_wrong_wake.
+
+Operating point: with the d_cosim instance in the deck ngspice's source stepping fails and its
+gmin stepping landed at ff -20 C on res_xhigh_po's non-physical root (every PTAT core's e2 at
+-1.8e8 V, the stages' outputs at 0.377 V, the chain dead: 2 mVpp read 0.001 Vpp, -51.9 dB). Every
+chain deck now starts from `.nodeset`s of every node, taken from the chain's own operating point
+without XSPICE (source stepping, as the blocks' benches find theirs: `benches.chain_op_nodeset`);
+the ff -20 C column is from that run, the tt and ss columns from the run before it (same
+operating point: OUT1 0.9039 V at tt 27 C either way).
+
+Not run: the 2 dB sweep (`make cosim-full`, 21 decks), the middle levels, noise and wrong code at
+ss 85 / ff -20 C; the extracted chain (`make cosim-postlayout`): see the report for what ran.
 
 Plots: `reports/kuwen_agc/cosim_2mV.png`, `cosim_200mV.png` (input, gain, output and detector
 against REF, wake).
@@ -167,11 +199,31 @@ against REF, wake).
 
 ## CI time
 
-`tests/test_agc.py` on two cores (`taskset -c 0,1`, KUWEN_JOBS=2, shared machine): 203 s, of
-which the proofs 105-130 s (wake5 is the long one), the testbench for both widths 24 s, the stages
-and correlator co-simulations 48 s (the d_cosim library builds in about 20 s); `make faults` adds
-about 95 s for the two planted faults (a library build each). The whole chain's test
-(`test_cosim_chain_range_and_wake_at_both_ends`, 2 and 200 mVpp) passes with the burst contract:
-874 s on the shared machine (8 cores loaded, KUWEN_JOBS=2), two decks of about ten CPU-minutes in
-parallel: above this block's 300 s share. The three clocked
-comparators set the whole transistor chain's time step at every 16 kHz decision.
+`tests/test_agc.py` (`taskset -c 0,1`, KUWEN_JOBS=2, on the shared machine at a load of 15-20 on 8
+cores, 2026-12-17): **1520 s wall, 1617 s CPU (user)**, 5 passed. Of it:
+`test_cosim_stages_correlator_and_chain_at_five_levels` 1361 s (the stages bench, the two correlator
+decks and the five chain decks of 2-200 mVpp in one pool of two: three rounds, each chain deck
+430-590 s wall and 260-285 s CPU under that load, 170-240 s CPU when the machine was less loaded),
+the proofs 128 s, the testbench 27 s (both widths, with the settling-from-reset pass), lint and
+synthesis 2 s. Before: 203 s for the logic, stages and correlator, plus 874 s for the chain at two
+levels (2 and 200 mVpp, decks of about ten CPU-minutes). On two free cores the test is bound by its
+CPU: about 1617 / 2 s plus the last round's single deck, 14-15 min: not "well under 15 min", and a
+gain over the two-level test only per level (4-5 CPU-minutes a level against about ten).
+
+What made a chain deck cheaper (a 4 ms, 2 mVpp record, iterations of the transient; the OUT2 and
+DET - REF difference against the first deck at every bit's sample):
+
+| deck | iterations | accepted / rejected steps | OUT2, DET difference |
+|---|---|---|---|
+| as it was (gear, clock an analog pulse, trtol 1 under XSPICE) | 77 502 | 18 332 / 4 678 | - |
+| `set xtrtol=7` (ngspice lowers trtol to 1 with XSPICE devices) | 42 111 | 10 694 / 1 503 | 0.1, 0.5 mV |
+| + clock and reset a digital `d_source` (no analog breakpoints) | 37 931 | 7 520 / 1 950 | 0.8, 0.9 mV |
+| + trapezoidal integration, TMAX 10 us | 21 093 | 3 974 / 731 | 0.8, 0.8 mV |
+| + KLU, xtrtol 15, only the written vectors saved | 16 604 | 3 161 / 190 | 6.5, 4.6 mV |
+
+Then the bit decisions read as event nodes (no bridge edges), and the record from 36 to 32 bits
+(preamble 15 from the settling bound from reset). Tried and not taken: reltol 2e-3 and device
+bypass (both changed the AGC's decisions). What is left is the comparator clock: every edge of the
+16 kHz clock takes about 28 time steps (ns steps through the latch's decision, then doubling to
+TMAX), 64 edges a millisecond. Fewer comparator decisions per bit would be the next factor of two,
+but that is a change of the logic's sampling (16 samples a bit) and its proofs.
