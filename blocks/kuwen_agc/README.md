@@ -210,8 +210,9 @@ levels (2 and 200 mVpp, decks of about ten CPU-minutes). On two free cores the t
 CPU: about 1617 / 2 s plus the last round's single deck, 14-15 min: not "well under 15 min", and a
 gain over the two-level test only per level (4-5 CPU-minutes a level against about ten).
 
-What made a chain deck cheaper (a 4 ms, 2 mVpp record, iterations of the transient; the OUT2 and
-DET - REF difference against the first deck at every bit's sample):
+What made a chain deck cheaper (a 4 ms, 2 mVpp record, iterations of the transient; the largest
+difference of OUT2 - REF and DET - REF at the middle of every bit against the deck as it was, the
+last row against the second):
 
 | deck | iterations | accepted / rejected steps | OUT2, DET difference |
 |---|---|---|---|
