@@ -447,7 +447,7 @@ def plots(view, res, outdir):
         ax[2].set_ylabel("output (V)")
         ax[2].legend(fontsize=7)
         save(fig, ax, f"kuwen_agc stages bench: the logic's codes on the two kuwen_pga stages ({view}, tt 27 C)",
-             "cosim_stages.png")
+             "cosim_stages.png" if view == "schematic" else f"cosim_{view}_stages.png")
     for tag in ("2mV", "200mV"):
         f = signoff.sim_dir(blk, view) / "tt_27" / f"range_{tag}" / "agc_range.dat"
         if not f.is_file() or ("tt_27" not in (res or {}).get("cases", {})):
@@ -463,7 +463,7 @@ def plots(view, res, outdir):
         ax[2].legend(fontsize=7, loc="upper right")
         ax[3].plot(t, d["v(wake_a)"] > 0.9)
         ax[3].set_ylabel("wake")
-        name = f"cosim_{tag}.png"
+        name = f"cosim_{tag}.png" if view == "schematic" else f"cosim_{view}_{tag}.png"
         save(fig, ax, f"kuwen_agc co-simulation, {tag.replace('p', '.')}pp OOK input ({view}, tt 27 C)", name)
     return made
 

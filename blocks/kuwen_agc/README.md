@@ -169,8 +169,14 @@ without XSPICE (source stepping, as the blocks' benches find theirs: `benches.ch
 the ff -20 C column is from that run, the tt and ss columns from the run before it (same
 operating point: OUT1 0.9039 V at tt 27 C either way).
 
-Not run: the 2 dB sweep (`make cosim-full`, 21 decks), the middle levels, noise and wrong code at
-ss 85 / ff -20 C; the extracted chain (`make cosim-postlayout`): see the report for what ran.
+The extracted chain (`make cosim-postlayout`'s netlist: Magic R+C extraction with its coupling
+capacitors of kuwen_pga, kuwen_envdet, kuwen_comp, kuwen_compref and kuwen_ptat; tt 27 C; the
+range ends only, `reports/kuwen_agc_rcx_signoff.md`): 2 mVpp +0.32 dB (0.519 Vpp), entry 17,
+settled 0, wake, 0/17 bit errors; 200 mVpp +0.01 dB (0.500 Vpp), entry 1, settled 12, wake, 0/17.
+An extracted deck took about 29 minutes (51 CPU-minutes for the two) on the loaded machine.
+
+Not run: the 2 dB sweep (`make cosim-full`, 21 decks); the middle levels, noise and wrong code at
+ss 85 / ff -20 C; the extracted chain's middle levels, noise, wrong code and stages bench.
 
 Plots: `reports/kuwen_agc/cosim_2mV.png`, `cosim_200mV.png` (input, gain, output and detector
 against REF, wake).
