@@ -23,9 +23,23 @@ ENGINE_BENCHES = {"layout_area": "the layout's bounding box (make layout)"}
 @dataclass
 class Bench:
     """One ngspice deck per case. deck(case, netlist, form) -> (deck text, data files it writes);
-    measure(results) -> {figure: value}, results = {data file: {vector: array}, '_dir': workdir}."""
+    measure(results) -> {figure: value}, results = {data file: {vector: array}, '_dir': workdir}.
+    parts(form) -> k splits the bench over k decks per case (copies of the DUT shared out among
+    them, each deck its own ngspice run, so the decks run in parallel and each stays inside the
+    runner's deck timeout): deck(case, netlist, form, part=i) for i in range(k) writes the same data
+    files with its share of the vectors, and measure sees them merged (kuwen.signoff.merge_parts)."""
     deck: Callable
     measure: Callable
+    parts: Callable | None = None
+
+    def count(self, form) -> int:
+        return max(1, int(self.parts(form))) if self.parts else 1
+
+    def decks(self, case, netlist, form) -> list:
+        """[(deck text, data files)], one per part."""
+        if not self.parts:
+            return [self.deck(case, netlist, form)]
+        return [self.deck(case, netlist, form, part=i) for i in range(self.count(form))]
 
 
 @dataclass

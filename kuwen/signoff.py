@@ -47,20 +47,55 @@ def run_cases(blk, netlist, case_list, form="short", view="schematic", benches=N
     jobs, owner = [], []
     for c in case_list:
         for b in benches:
-            text, files = blk.benches[b].deck(c, Path(netlist).resolve(), form)
-            jobs.append(ng.Job(b, text, sim_dir(blk, view) / c.key / b, files))
-            owner.append((c.key, b))
+            decks = blk.benches[b].decks(c, Path(netlist).resolve(), form)
+            for k, (text, files) in enumerate(decks):
+                wd = sim_dir(blk, view) / c.key / b
+                jobs.append(ng.Job(b, text, wd if len(decks) == 1 else wd / f"part{k}", files))
+                owner.append((c.key, b))
     t0 = time.time()
     res = ng.run_all(jobs, progress=f"{blk.name} {view} benches")
     vals = {c.key: {"_benches": benches} for c in case_list}
-    walls = {}
+    walls, parts = {}, {}
     for (key, b), r in zip(owner, res):
+        parts.setdefault((key, b), []).append(r)
+    for (key, b), rs in parts.items():
+        r = merge_parts(rs)
         vals[key].update(blk.benches[b].measure(r))
         walls.setdefault(b, []).append(r["_wall"])
     if jobs:
         print(f"  wall time {time.time() - t0:.0f} s; per bench (mean of cases): "
               + ", ".join(f"{b} {np.mean(w):.1f} s" for b, w in walls.items()))
     return vals
+
+
+SCALES = ("time", "frequency")
+
+
+def merge_parts(rs: list) -> dict:
+    """The results of a bench split over several decks as if one deck had written them: each data
+    file's vectors of every part side by side, on the first part's scale (time or frequency; a part
+    whose transient took other time points is interpolated onto it). _wall is the parts' sum (CPU
+    seconds of the bench), _dir the first part's folder."""
+    if len(rs) == 1:
+        return rs[0]
+    out = {"_wall": sum(r["_wall"] for r in rs), "_dir": rs[0]["_dir"]}
+    for f in rs[0]:
+        if f.startswith("_"):
+            continue
+        base = dict(rs[0][f])
+        scale = next((s for s in SCALES if s in base), None)
+        for r in rs[1:]:
+            for name, v in r[f].items():
+                if name == scale:
+                    continue
+                if name in base:
+                    raise ValueError(f"{f}: vector {name} written by two parts")
+                if scale is not None and (len(v) != len(base[scale]) or
+                                          not np.allclose(r[f][scale], base[scale], rtol=1e-9, atol=1e-15)):
+                    v = np.interp(base[scale], r[f][scale], v)
+                base[name] = v
+        out[f] = base
+    return out
 
 
 def run_mc(blk, netlist, samples, seed0=1, view="schematic", corner=None) -> dict:
