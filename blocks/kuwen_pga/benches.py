@@ -115,8 +115,27 @@ def deck_noise(case, netlist, form="short"):
     return "\n".join(L) + "\n", ["pga_noise.dat"]
 
 
-def deck_step(case, netlist, form="short"):
-    codes = CODES_SHORT if form == "short" else CODES_FULL
+# Copies per deck in the full form: all 63 codes in one step deck, or 67 code changes in one
+# gain-change deck, ran past the runner's 15-minute deck limit; 8 copies a deck take about a minute
+# (schematic, tt 27 C), so the full form runs as 8 step decks and 9 gain-change decks per case, in
+# parallel (kuwen.block Bench.parts). The short form (CI) stays one deck of 7 and one of 8 copies.
+PART = 8
+
+
+def _parts(items, part):
+    return list(items) if part is None else list(items)[part * PART:(part + 1) * PART]
+
+
+def _n_parts(n):
+    return -(-n // PART)
+
+
+def step_codes(form="short"):
+    return CODES_SHORT if form == "short" else CODES_FULL
+
+
+def deck_step(case, netlist, form="short", part=None):
+    codes = _parts(step_codes(form), None if form == "short" else part)
     # Gear integration for the transients: with trapezoidal steps the tt -20 C step bench stopped
     # at the input's falling edge (timestep too small at the PTAT core's ng node).
     L = header("pga step", case, netlist, source_stepping=True) + [".option method=gear"]
@@ -145,14 +164,14 @@ def gain_changes(form="short"):
     return up + [(2 ** k, 2 ** k - 1) for k in range(2, BITS)]
 
 
-def deck_gain_change(case, netlist, form="short"):
+def deck_gain_change(case, netlist, form="short", part=None):
     """The AGC's move: a held input level (the envelope of the OOK signal) at T_IN, then the code
     switches at T_SWITCH with that signal present. Every copy's output settles to 1 % of its new
     value (output minus its DC before the input arrived); charge injection of the bank's switches
     and the glitch of the bits that toggle are in the record."""
     L = header("pga gain change", case, netlist, source_stepping=True) + [".option method=gear"]
     nm = names_of(netlist)
-    pairs = gain_changes(form)
+    pairs = _parts(gain_changes(form), None if form == "short" else part)
     for a, b in pairs:
         t = f"k{a}_{b}"
         dv = GAIN_CHANGE_V / (max(a, b) / 2)
@@ -338,7 +357,9 @@ def mc_figures(samples, rows):
 
 # one measurement per bench: each reads only its own data file
 BENCHES = {"ac": Bench(deck_ac, measure), "noise": Bench(deck_noise, measure),
-           "step": Bench(deck_step, measure), "gain_change": Bench(deck_gain_change, measure),
+           "step": Bench(deck_step, measure, parts=lambda form: 1 if form == "short" else _n_parts(len(step_codes(form)))),
+           "gain_change": Bench(deck_gain_change, measure,
+                                parts=lambda form: 1 if form == "short" else _n_parts(len(gain_changes(form)))),
            "thd": Bench(deck_thd, measure)}
 # MC_CHUNK copies per code per deck (3 codes: 12 stages per deck); samples count copies per code
 MC = MonteCarlo(deck_mc, measure_mc, mc_figures, chunk=4,

@@ -78,10 +78,12 @@ def pga(p: dict, amp_module: h.Module) -> h.Module:
     # every code only if their node is an AC ground: on the VCM string itself (0.48 MOhm, 1 pF) an
     # input step's kick through the 62 idle units of code 1 came back with R (Cidle + Cd) = 3 us,
     # times Cidle/Cf = 31 at the output: code 1 settled in 19.7 us, code 63 (no idle plates) in 6.9.
-    # A unity-gain OTA (1 uA tail) holds it: code 1 then settled in 5-7 us over the CI cases. The filtered INP
+    # A unity-gain OTA holds it: code 1 then settled in 5-7 us over the CI cases. Its tail is 2 uA
+    # (params.yaml vcm_buffer: the charge of a code change onto this node sets its size). The filtered INP
     # node was no AC ground either: idle plates there parked the charge of a code change on INP's
     # filter, and the output never took the new gain.
-    for i in range(2):
+    buf = p["vcm_buffer"]
+    for i in range(buf["tail_units"]):
         b.mos(f"MBT{i}", d["MBT"], "btail", "ibias", "VSS", "VSS")
     b.mos("MBN1", d["MBN"], "bpm", "vcm", "btail", "VSS")
     b.mos("MBN2", d["MBN"], "vcmb", "vcmb", "btail", "VSS")
