@@ -108,3 +108,35 @@ def test_gain_change_without_the_new_gain_is_no_figure():
     assert m["settling_gain_change"] != m["settling_gain_change"]            # NaN
     m = pb.measure({"pga_gain_change.dat": {"time": t, "v(out_k7_8)": good}})
     assert 2.3 < m["settling_gain_change"] < 2.8                             # tau ln(0.05 / 0.004)
+
+
+def test_full_form_splits_the_settling_benches_over_decks(net):
+    """The full form's settling benches (every code, and every code change) ran past the runner's
+    15-minute deck limit as one deck each: they are split into decks of at most pb.PART copies, each
+    code or change in exactly one deck; the short form (CI) stays one deck."""
+    import re
+    case = cases.Case()
+    for name, items, pat in (("step", [f"c{n}" for n in pb.CODES_FULL], r"^xp_(c\d+) "),
+                             ("gain_change", [f"k{a}_{b}" for a, b in pb.gain_changes("full")], r"^xp_(k\d+_\d+) ")):
+        b = PGA.benches[name]
+        assert len(b.decks(case, net, "short")) == 1
+        decks = b.decks(case, net, "full")
+        assert len(decks) == -(-len(items) // pb.PART) > 1, name
+        got = [re.findall(pat, text, re.M) for text, _ in decks]
+        assert all(0 < len(g) <= pb.PART for g in got), name
+        assert sorted(sum(got, [])) == sorted(items), name
+    assert len(pb.CODES_FULL) == 63 and len(pb.gain_changes("full")) == 67
+
+
+def test_split_bench_parts_are_measured_as_one_deck():
+    """merge_parts puts the parts' vectors side by side on the first part's time scale (a part with
+    other time points is interpolated onto it), and refuses a vector written twice."""
+    t = np.linspace(0, 1, 11)
+    t2 = np.linspace(0, 1, 21)
+    parts = [{"x.dat": {"time": t, "a": t}, "_wall": 1.0, "_dir": "p0"},
+             {"x.dat": {"time": t2, "b": 2 * t2}, "_wall": 2.0, "_dir": "p1"}]
+    m = signoff.merge_parts(parts)
+    assert m["_wall"] == 3.0 and m["_dir"] == "p0"
+    assert np.allclose(m["x.dat"]["b"], 2 * t) and np.allclose(m["x.dat"]["a"], t)
+    with pytest.raises(ValueError):
+        signoff.merge_parts([parts[0], {"x.dat": {"time": t, "a": t}, "_wall": 1.0, "_dir": "p2"}])

@@ -36,6 +36,22 @@ AMPS_VPP = (0.0, 0.05, 0.2) + WINDOW_VPP + (0.65,)
 PSRR_RIPPLE = (0.02, 1370.0)   # V amplitude and Hz of the sine on the PSRR copy's VDD
 FRAME_BITS = 36                # a wake-up frame: 16 preamble bits, the 16-bit code, 4 trailer bits
 TSTOP = T0 + max(PRE + ZEROS + POST, FRAME_BITS) * BIT
+# A reset late in a frame (the AGC's move down after the preamble) while the two gain stages' high-pass
+# lets the burst's baseline sink: the frame of alternating bits at the window's centre, through
+# HP_STAGES first-order high-passes at the gain stage's hp_corner limit (kuwen_pga spec, the worst the
+# stage may give), RST pulsed in bit LATE_RST_BIT (a zero), OUT - REF read at the end of bit LATE_READ_BIT
+# (three ones re-acquired). Bench elements (ideal R, C, VCVS) stand for the stages here.
+HP_STAGES = 2
+LATE_RST_BIT, LATE_READ_BIT = 17, 23
+HP_C = 1e-9                    # F of the bench's high-pass (R from the corner)
+
+
+def hp_corner():
+    """The gain stage's hp_corner limit (Hz), from its spec: the contract this row is measured at."""
+    import yaml
+    from kuwen import ROOT
+    doc = yaml.safe_load((ROOT / "blocks" / "kuwen_pga" / "spec.yaml").read_text())
+    return float(next(r for r in doc["rows"] if r["name"] == "hp_corner")["limit"]["max"])
 
 
 def ibias(case):
@@ -78,6 +94,24 @@ def copy(tag, case, vpp, vdd_sine=None, pattern=None):
             f".nodeset v(out_{tag})={VIN_DC} v(ref_{tag})={VIN_DC}"]
 
 
+def copy_late_reset(tag, case, step):
+    """The frame through HP_STAGES bench high-passes (the gain stages' AC coupling), a second RST pulse
+    late in the frame."""
+    r = 1 / (2 * math.pi * hp_corner() * HP_C)
+    t_rst = T0 + (LATE_RST_BIT + 0.2) * BIT
+    L = copy(tag, case, step, pattern=frame_bits())
+    L[2] = (f"vrst_{tag} rst_{tag} 0 pwl(0 0 {RST[0]:g} 0 {RST[0] + 1e-6:g} {case.vdd} {RST[1]:g} {case.vdd} "
+            f"{RST[1] + 1e-6:g} 0 {t_rst:.6g} 0 {t_rst + 1e-6:.6g} {case.vdd} {t_rst + 300e-6:.6g} {case.vdd} "
+            f"{t_rst + 301e-6:.6g} 0)")
+    L[3] = L[3].replace(f"vin_{tag} in_{tag} 0", f"vin_{tag} raw_{tag} 0")
+    L += [f"vdc_{tag} dc_{tag} 0 dc {VIN_DC}", f"e{tag}0 h{tag}0 0 raw_{tag} dc_{tag} 1"]
+    for k in range(HP_STAGES):
+        a, b = f"h{tag}{2 * k}", f"h{tag}{2 * k + 1}"
+        L += [f"c{tag}{k} {a} {b} {HP_C:g}", f"r{tag}{k} {b} 0 {r:.6g}", f"e{tag}{k + 1} h{tag}{2 * k + 2} 0 {b} 0 1"]
+    L.append(f"e{tag}in in_{tag} dc_{tag} h{tag}{2 * HP_STAGES} 0 1")
+    return L
+
+
 def _tran(tags, name):
     c = [f"tran 2u {TSTOP:.6g} 0 2u"]
     vecs = []
@@ -97,7 +131,8 @@ def deck_tran(case, netlist, form="short"):
         tags.append(f"a{k}")
     L += copy("ps", case, WINDOW_VPP[1], PSRR_RIPPLE)
     L += copy("fr", case, WINDOW_VPP[-1], pattern=frame_bits())
-    tags += ["ps", "fr"]
+    L += copy_late_reset("lr", case, WINDOW_VPP[1])
+    tags += ["ps", "fr", "lr"]
     return deck(L, _tran(tags, "envdet_tran.dat")), ["envdet_tran.dat"]
 
 
@@ -154,6 +189,10 @@ def measure_tran(res):
         # bits at the window's top; the AGC reads OUT - REF against that level to the frame's end
         "ref_hold": float(np.abs(r["r_fr"][t >= T0] - _at(t, r["r_fr"], T0)).max()) * 1e3,
     }
+    if "d_lr" in r:
+        # a reset late in the frame with the stages' high-pass: the level the AGC then reads, against A
+        d_lr = _at(t, r["d_lr"], T0 + (LATE_READ_BIT + 1) * BIT - 1e-6)
+        out["late_reset_error"] = abs(20 * math.log10(d_lr / WINDOW_VPP[1])) if d_lr > 0 else float("nan")
     for a in AMPS_VPP:             # the transfer curve, for the datasheet and the plot
         out[f"transfer_{a:g}Vpp"] = per[a]["d"]
     return out

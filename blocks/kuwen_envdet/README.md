@@ -53,10 +53,23 @@ trailer; up to half of it ones):
    (tau 0.84 s), about 5 mV for the cascade, 0.09 dB; at 2 Hz (tau 80 ms) 25 mV per stage,
    up to 50 mV, 0.9 dB, and over the whole frame twice that. OUT is the largest VIN since the last
    reset, so it keeps the first ones' level as the baseline sinks: the error appears only after a
-   reset (a move down), where OUT re-acquires ones that sit lower by the droop so far. At tt it
-   is within the budget; at the hot R/C corners it is not, and it is not in any row yet. A valley
-   hold (REF as the lowest VIN since RST, reset with OUT) would follow the zeros down and read
-   the step free of the droop; it needs a second OTA and charger and was not built (OPEN).
+   reset (a move down), where OUT re-acquires ones that sit lower by the droop so far. It is now
+   the row `late_reset_error` (2026-12-16, issue 16): a frame of alternating bits at A = 0.5 V
+   through two bench high-passes at the stage's hp_corner limit (2 Hz: the contract between the
+   blocks), RST in bit 17, OUT - REF read at the end of bit 23. It reads 1.89 dB low at tt 27 C
+   (1.91 at ss 85 C) against 0.1 dB, as the hand estimate says: the baseline falls by
+   D A (1 - exp(-t / tau)) per stage, 0.12 A per stage at t = 22 ms, tau = 80 ms. **The row fails
+   and stays failing (OPEN.md).** Why it is a row and not a detector change: the error belongs to
+   the stages' corner, not to the detector. A valley hold (REF = the lowest VIN since RST) would
+   follow the zeros down but hold them while OUT holds the first one re-acquired, so the error
+   only changes sign and size (about +0.6 dB at the same read, 6 ms after the reset); it also
+   needs a second OTA and charger (about 0.15 uA, which takes the detector past its 0.5 uA share
+   at 85 C), makes REF a held minimum that a noise spike pulls down, and changes what REF means to
+   `kuwen_compref` and the chain. What removes it is a lower stage corner: 0.1 dB needs
+   tau >= 1.9 s per stage, hp_corner <= 0.08 Hz at every corner. The stage reads 0.2 Hz at 27 C
+   (set by the solver's gmin, README of the repository) and up to 1.5 Hz at ss 85 C, where the
+   pseudo-resistors' leakage sets it; that is the gain stage's work (its hp_corner limit and its
+   pseudo-resistors at 85 C), and this row measures it at whatever limit the stage's spec holds.
 3. **Offsets**: the OTA's offset adds to OUT - REF at every step (row `zero_offset`, 3.4 mV at
    tt 27 C; 0.07 dB at 0.421 V).
 
