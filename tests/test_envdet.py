@@ -50,6 +50,12 @@ def test_transfer_is_k_apk_over_the_range_at_every_ci_case(ci_signoff):
             assert x == pytest.approx(a, rel=0.1, abs=2e-3), (key, a)
     bad = [(r["row"], r["corner"]) for r in recs if r["row"] in CONTRACT_ROWS and not r["passed"]]
     assert not bad, bad
+    # a reset late in a frame, the input through two high-passes at the gain stage's 2 Hz limit: the
+    # detector re-acquires ones that sank with the baseline, and reads the step low by about
+    # 2 x 0.12 A (README, hand analysis: 1.9 dB). The row fails against its 0.1 dB (OPEN.md); here
+    # the bench must see the effect the hand analysis predicts, no more and no less.
+    for key, v in res["cases"].items():
+        assert 1.0 < v["late_reset_error"] < 3.0, (key, v["late_reset_error"])
 
 
 def test_detect_reads_attack_droop_and_ripple_from_a_record():

@@ -10,7 +10,8 @@ take 70 us (0.35 / 5 kHz, the stage's lp_corner row).
   tran : copies at the steps of AMPS_VPP (transfer and its error over the window, attack from a
          reset, droop over the zero run, ripple, input range, zero-signal offset, supply current),
          one copy at the window's centre with a sine on its VDD (PSRR), and one frame of FRAME_BITS
-         alternating bits at the window's top (REF's hold over a frame)
+         alternating bits at the window's top (REF's hold over a frame), and that frame at the
+         window's centre through the gain stages' high-pass with a reset late in it (late_reset_error)
   mc   : copies at the window's centre, each with its own mismatch: gain and zero-signal offset
 """
 import math

@@ -41,12 +41,12 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l5_D lab=x}
 C {lab_pin.sym} 1780 0 0 0 {name=l5_G lab=VIN}
 C {lab_pin.sym} 1820 30 0 1 {name=l5_S lab=tail}
 C {lab_pin.sym} 1820 0 0 1 {name=l5_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 0 0 0 {name=ML1 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 0 0 0 {name=ML1 W=12 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 30 0 1 {name=l6_D lab=dl}
 C {lab_pin.sym} 2100 0 0 0 {name=l6_G lab=dl}
 C {lab_pin.sym} 2140 -30 0 1 {name=l6_S lab=VDD}
 C {lab_pin.sym} 2140 0 0 1 {name=l6_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 0 0 0 {name=ML2 W=8 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 0 0 0 {name=ML2 W=12 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2460 30 0 1 {name=l7_D lab=x}
 C {lab_pin.sym} 2420 0 0 0 {name=l7_G lab=dl}
 C {lab_pin.sym} 2460 -30 0 1 {name=l7_S lab=VDD}

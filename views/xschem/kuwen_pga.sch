@@ -318,392 +318,402 @@ C {lab_pin.sym} 1180 2610 0 1 {name=l91_D lab=btail}
 C {lab_pin.sym} 1140 2640 0 0 {name=l91_G lab=ibias}
 C {lab_pin.sym} 1180 2670 0 1 {name=l91_S lab=VSS}
 C {lab_pin.sym} 1180 2640 0 1 {name=l91_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 2640 0 0 {name=MBN1 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 2610 0 1 {name=l92_D lab=bpm}
-C {lab_pin.sym} 1460 2640 0 0 {name=l92_G lab=vcm}
-C {lab_pin.sym} 1500 2670 0 1 {name=l92_S lab=btail}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2640 0 0 {name=MBT2 W=0.68 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 2610 0 1 {name=l92_D lab=btail}
+C {lab_pin.sym} 1460 2640 0 0 {name=l92_G lab=ibias}
+C {lab_pin.sym} 1500 2670 0 1 {name=l92_S lab=VSS}
 C {lab_pin.sym} 1500 2640 0 1 {name=l92_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=MBN2 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2610 0 1 {name=l93_D lab=vcmb}
-C {lab_pin.sym} 1780 2640 0 0 {name=l93_G lab=vcmb}
-C {lab_pin.sym} 1820 2670 0 1 {name=l93_S lab=btail}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=MBT3 W=0.68 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2610 0 1 {name=l93_D lab=btail}
+C {lab_pin.sym} 1780 2640 0 0 {name=l93_G lab=ibias}
+C {lab_pin.sym} 1820 2670 0 1 {name=l93_S lab=VSS}
 C {lab_pin.sym} 1820 2640 0 1 {name=l93_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 2640 0 0 {name=MBP1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2140 2670 0 1 {name=l94_D lab=bpm}
-C {lab_pin.sym} 2100 2640 0 0 {name=l94_G lab=bpm}
-C {lab_pin.sym} 2140 2610 0 1 {name=l94_S lab=VDD}
-C {lab_pin.sym} 2140 2640 0 1 {name=l94_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 2640 0 0 {name=MBP2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 2670 0 1 {name=l95_D lab=vcmb}
-C {lab_pin.sym} 2420 2640 0 0 {name=l95_G lab=bpm}
-C {lab_pin.sym} 2460 2610 0 1 {name=l95_S lab=VDD}
-C {lab_pin.sym} 2460 2640 0 1 {name=l95_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2880 0 0 {name=MI0N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2850 0 1 {name=l96_D lab=g0b}
-C {lab_pin.sym} 180 2880 0 0 {name=l96_G lab=G0}
-C {lab_pin.sym} 220 2910 0 1 {name=l96_S lab=VSS}
-C {lab_pin.sym} 220 2880 0 1 {name=l96_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2880 0 0 {name=MI0P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 2910 0 1 {name=l97_D lab=g0b}
-C {lab_pin.sym} 500 2880 0 0 {name=l97_G lab=G0}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 2640 0 0 {name=MBN1 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 2610 0 1 {name=l94_D lab=bpm}
+C {lab_pin.sym} 2100 2640 0 0 {name=l94_G lab=vcm}
+C {lab_pin.sym} 2140 2670 0 1 {name=l94_S lab=btail}
+C {lab_pin.sym} 2140 2640 0 1 {name=l94_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 2640 0 0 {name=MBN2 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 2610 0 1 {name=l95_D lab=vcmb}
+C {lab_pin.sym} 2420 2640 0 0 {name=l95_G lab=vcmb}
+C {lab_pin.sym} 2460 2670 0 1 {name=l95_S lab=btail}
+C {lab_pin.sym} 2460 2640 0 1 {name=l95_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2880 0 0 {name=MBP1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2910 0 1 {name=l96_D lab=bpm}
+C {lab_pin.sym} 180 2880 0 0 {name=l96_G lab=bpm}
+C {lab_pin.sym} 220 2850 0 1 {name=l96_S lab=VDD}
+C {lab_pin.sym} 220 2880 0 1 {name=l96_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2880 0 0 {name=MBP2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2910 0 1 {name=l97_D lab=vcmb}
+C {lab_pin.sym} 500 2880 0 0 {name=l97_G lab=bpm}
 C {lab_pin.sym} 540 2850 0 1 {name=l97_S lab=VDD}
 C {lab_pin.sym} 540 2880 0 1 {name=l97_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2880 0 0 {name=MS0N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2850 0 1 {name=l98_D lab=bot0}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2880 0 0 {name=MI0N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2850 0 1 {name=l98_D lab=g0b}
 C {lab_pin.sym} 820 2880 0 0 {name=l98_G lab=G0}
-C {lab_pin.sym} 860 2910 0 1 {name=l98_S lab=VIN}
+C {lab_pin.sym} 860 2910 0 1 {name=l98_S lab=VSS}
 C {lab_pin.sym} 860 2880 0 1 {name=l98_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 2880 0 0 {name=MS0P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 2910 0 1 {name=l99_D lab=bot0}
-C {lab_pin.sym} 1140 2880 0 0 {name=l99_G lab=g0b}
-C {lab_pin.sym} 1180 2850 0 1 {name=l99_S lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 2880 0 0 {name=MI0P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 2910 0 1 {name=l99_D lab=g0b}
+C {lab_pin.sym} 1140 2880 0 0 {name=l99_G lab=G0}
+C {lab_pin.sym} 1180 2850 0 1 {name=l99_S lab=VDD}
 C {lab_pin.sym} 1180 2880 0 1 {name=l99_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 2880 0 0 {name=MC0N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2880 0 0 {name=MS0N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 2850 0 1 {name=l100_D lab=bot0}
-C {lab_pin.sym} 1460 2880 0 0 {name=l100_G lab=g0b}
-C {lab_pin.sym} 1500 2910 0 1 {name=l100_S lab=vcmb}
+C {lab_pin.sym} 1460 2880 0 0 {name=l100_G lab=G0}
+C {lab_pin.sym} 1500 2910 0 1 {name=l100_S lab=VIN}
 C {lab_pin.sym} 1500 2880 0 1 {name=l100_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2880 0 0 {name=MC0P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2880 0 0 {name=MS0P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2910 0 1 {name=l101_D lab=bot0}
-C {lab_pin.sym} 1780 2880 0 0 {name=l101_G lab=G0}
-C {lab_pin.sym} 1820 2850 0 1 {name=l101_S lab=vcmb}
+C {lab_pin.sym} 1780 2880 0 0 {name=l101_G lab=g0b}
+C {lab_pin.sym} 1820 2850 0 1 {name=l101_S lab=VIN}
 C {lab_pin.sym} 1820 2880 0 1 {name=l101_B lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 2880 0 0 {name=CI0_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2120 2850 0 0 {name=l102_c0 lab=sum}
-C {lab_pin.sym} 2120 2910 0 0 {name=l102_c1 lab=bot0}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 2880 0 0 {name=MI1N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 2850 0 1 {name=l103_D lab=g1b}
-C {lab_pin.sym} 2420 2880 0 0 {name=l103_G lab=G1}
-C {lab_pin.sym} 2460 2910 0 1 {name=l103_S lab=VSS}
-C {lab_pin.sym} 2460 2880 0 1 {name=l103_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3120 0 0 {name=MI1P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 3150 0 1 {name=l104_D lab=g1b}
-C {lab_pin.sym} 180 3120 0 0 {name=l104_G lab=G1}
-C {lab_pin.sym} 220 3090 0 1 {name=l104_S lab=VDD}
-C {lab_pin.sym} 220 3120 0 1 {name=l104_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3120 0 0 {name=MS1N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3090 0 1 {name=l105_D lab=bot1}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 2880 0 0 {name=MC0N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 2850 0 1 {name=l102_D lab=bot0}
+C {lab_pin.sym} 2100 2880 0 0 {name=l102_G lab=g0b}
+C {lab_pin.sym} 2140 2910 0 1 {name=l102_S lab=vcmb}
+C {lab_pin.sym} 2140 2880 0 1 {name=l102_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 2880 0 0 {name=MC0P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 2910 0 1 {name=l103_D lab=bot0}
+C {lab_pin.sym} 2420 2880 0 0 {name=l103_G lab=G0}
+C {lab_pin.sym} 2460 2850 0 1 {name=l103_S lab=vcmb}
+C {lab_pin.sym} 2460 2880 0 1 {name=l103_B lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3120 0 0 {name=CI0_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 3090 0 0 {name=l104_c0 lab=sum}
+C {lab_pin.sym} 200 3150 0 0 {name=l104_c1 lab=bot0}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3120 0 0 {name=MI1N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3090 0 1 {name=l105_D lab=g1b}
 C {lab_pin.sym} 500 3120 0 0 {name=l105_G lab=G1}
-C {lab_pin.sym} 540 3150 0 1 {name=l105_S lab=VIN}
+C {lab_pin.sym} 540 3150 0 1 {name=l105_S lab=VSS}
 C {lab_pin.sym} 540 3120 0 1 {name=l105_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3120 0 0 {name=MS1P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3150 0 1 {name=l106_D lab=bot1}
-C {lab_pin.sym} 820 3120 0 0 {name=l106_G lab=g1b}
-C {lab_pin.sym} 860 3090 0 1 {name=l106_S lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3120 0 0 {name=MI1P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3150 0 1 {name=l106_D lab=g1b}
+C {lab_pin.sym} 820 3120 0 0 {name=l106_G lab=G1}
+C {lab_pin.sym} 860 3090 0 1 {name=l106_S lab=VDD}
 C {lab_pin.sym} 860 3120 0 1 {name=l106_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3120 0 0 {name=MC1N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3120 0 0 {name=MS1N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 3090 0 1 {name=l107_D lab=bot1}
-C {lab_pin.sym} 1140 3120 0 0 {name=l107_G lab=g1b}
-C {lab_pin.sym} 1180 3150 0 1 {name=l107_S lab=vcmb}
+C {lab_pin.sym} 1140 3120 0 0 {name=l107_G lab=G1}
+C {lab_pin.sym} 1180 3150 0 1 {name=l107_S lab=VIN}
 C {lab_pin.sym} 1180 3120 0 1 {name=l107_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 3120 0 0 {name=MC1P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 3120 0 0 {name=MS1P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 3150 0 1 {name=l108_D lab=bot1}
-C {lab_pin.sym} 1460 3120 0 0 {name=l108_G lab=G1}
-C {lab_pin.sym} 1500 3090 0 1 {name=l108_S lab=vcmb}
+C {lab_pin.sym} 1460 3120 0 0 {name=l108_G lab=g1b}
+C {lab_pin.sym} 1500 3090 0 1 {name=l108_S lab=VIN}
 C {lab_pin.sym} 1500 3120 0 1 {name=l108_B lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3120 0 0 {name=CI1_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1800 3090 0 0 {name=l109_c0 lab=sum}
-C {lab_pin.sym} 1800 3150 0 0 {name=l109_c1 lab=bot1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 3120 0 0 {name=CI1_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2120 3090 0 0 {name=l110_c0 lab=sum}
-C {lab_pin.sym} 2120 3150 0 0 {name=l110_c1 lab=bot1}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 3120 0 0 {name=MI2N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 3090 0 1 {name=l111_D lab=g2b}
-C {lab_pin.sym} 2420 3120 0 0 {name=l111_G lab=G2}
-C {lab_pin.sym} 2460 3150 0 1 {name=l111_S lab=VSS}
-C {lab_pin.sym} 2460 3120 0 1 {name=l111_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3360 0 0 {name=MI2P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 3390 0 1 {name=l112_D lab=g2b}
-C {lab_pin.sym} 180 3360 0 0 {name=l112_G lab=G2}
-C {lab_pin.sym} 220 3330 0 1 {name=l112_S lab=VDD}
-C {lab_pin.sym} 220 3360 0 1 {name=l112_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3360 0 0 {name=MS2N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3330 0 1 {name=l113_D lab=bot2}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3120 0 0 {name=MC1N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3090 0 1 {name=l109_D lab=bot1}
+C {lab_pin.sym} 1780 3120 0 0 {name=l109_G lab=g1b}
+C {lab_pin.sym} 1820 3150 0 1 {name=l109_S lab=vcmb}
+C {lab_pin.sym} 1820 3120 0 1 {name=l109_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 3120 0 0 {name=MC1P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 3150 0 1 {name=l110_D lab=bot1}
+C {lab_pin.sym} 2100 3120 0 0 {name=l110_G lab=G1}
+C {lab_pin.sym} 2140 3090 0 1 {name=l110_S lab=vcmb}
+C {lab_pin.sym} 2140 3120 0 1 {name=l110_B lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 3120 0 0 {name=CI1_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2440 3090 0 0 {name=l111_c0 lab=sum}
+C {lab_pin.sym} 2440 3150 0 0 {name=l111_c1 lab=bot1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3360 0 0 {name=CI1_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 3330 0 0 {name=l112_c0 lab=sum}
+C {lab_pin.sym} 200 3390 0 0 {name=l112_c1 lab=bot1}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3360 0 0 {name=MI2N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3330 0 1 {name=l113_D lab=g2b}
 C {lab_pin.sym} 500 3360 0 0 {name=l113_G lab=G2}
-C {lab_pin.sym} 540 3390 0 1 {name=l113_S lab=VIN}
+C {lab_pin.sym} 540 3390 0 1 {name=l113_S lab=VSS}
 C {lab_pin.sym} 540 3360 0 1 {name=l113_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3360 0 0 {name=MS2P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3390 0 1 {name=l114_D lab=bot2}
-C {lab_pin.sym} 820 3360 0 0 {name=l114_G lab=g2b}
-C {lab_pin.sym} 860 3330 0 1 {name=l114_S lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3360 0 0 {name=MI2P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3390 0 1 {name=l114_D lab=g2b}
+C {lab_pin.sym} 820 3360 0 0 {name=l114_G lab=G2}
+C {lab_pin.sym} 860 3330 0 1 {name=l114_S lab=VDD}
 C {lab_pin.sym} 860 3360 0 1 {name=l114_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3360 0 0 {name=MC2N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3360 0 0 {name=MS2N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 3330 0 1 {name=l115_D lab=bot2}
-C {lab_pin.sym} 1140 3360 0 0 {name=l115_G lab=g2b}
-C {lab_pin.sym} 1180 3390 0 1 {name=l115_S lab=vcmb}
+C {lab_pin.sym} 1140 3360 0 0 {name=l115_G lab=G2}
+C {lab_pin.sym} 1180 3390 0 1 {name=l115_S lab=VIN}
 C {lab_pin.sym} 1180 3360 0 1 {name=l115_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 3360 0 0 {name=MC2P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 3360 0 0 {name=MS2P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 3390 0 1 {name=l116_D lab=bot2}
-C {lab_pin.sym} 1460 3360 0 0 {name=l116_G lab=G2}
-C {lab_pin.sym} 1500 3330 0 1 {name=l116_S lab=vcmb}
+C {lab_pin.sym} 1460 3360 0 0 {name=l116_G lab=g2b}
+C {lab_pin.sym} 1500 3330 0 1 {name=l116_S lab=VIN}
 C {lab_pin.sym} 1500 3360 0 1 {name=l116_B lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3360 0 0 {name=CI2_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1800 3330 0 0 {name=l117_c0 lab=sum}
-C {lab_pin.sym} 1800 3390 0 0 {name=l117_c1 lab=bot2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 3360 0 0 {name=CI2_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2120 3330 0 0 {name=l118_c0 lab=sum}
-C {lab_pin.sym} 2120 3390 0 0 {name=l118_c1 lab=bot2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 3360 0 0 {name=CI2_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3360 0 0 {name=MC2N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3330 0 1 {name=l117_D lab=bot2}
+C {lab_pin.sym} 1780 3360 0 0 {name=l117_G lab=g2b}
+C {lab_pin.sym} 1820 3390 0 1 {name=l117_S lab=vcmb}
+C {lab_pin.sym} 1820 3360 0 1 {name=l117_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 3360 0 0 {name=MC2P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 3390 0 1 {name=l118_D lab=bot2}
+C {lab_pin.sym} 2100 3360 0 0 {name=l118_G lab=G2}
+C {lab_pin.sym} 2140 3330 0 1 {name=l118_S lab=vcmb}
+C {lab_pin.sym} 2140 3360 0 1 {name=l118_B lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 3360 0 0 {name=CI2_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 3330 0 0 {name=l119_c0 lab=sum}
 C {lab_pin.sym} 2440 3390 0 0 {name=l119_c1 lab=bot2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3600 0 0 {name=CI2_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3600 0 0 {name=CI2_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 3570 0 0 {name=l120_c0 lab=sum}
 C {lab_pin.sym} 200 3630 0 0 {name=l120_c1 lab=bot2}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3600 0 0 {name=MI3N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3570 0 1 {name=l121_D lab=g3b}
-C {lab_pin.sym} 500 3600 0 0 {name=l121_G lab=G3}
-C {lab_pin.sym} 540 3630 0 1 {name=l121_S lab=VSS}
-C {lab_pin.sym} 540 3600 0 1 {name=l121_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3600 0 0 {name=MI3P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3630 0 1 {name=l122_D lab=g3b}
-C {lab_pin.sym} 820 3600 0 0 {name=l122_G lab=G3}
-C {lab_pin.sym} 860 3570 0 1 {name=l122_S lab=VDD}
-C {lab_pin.sym} 860 3600 0 1 {name=l122_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 3600 0 0 {name=MS3N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 3570 0 1 {name=l123_D lab=bot3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3600 0 0 {name=CI2_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 520 3570 0 0 {name=l121_c0 lab=sum}
+C {lab_pin.sym} 520 3630 0 0 {name=l121_c1 lab=bot2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3600 0 0 {name=CI2_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 840 3570 0 0 {name=l122_c0 lab=sum}
+C {lab_pin.sym} 840 3630 0 0 {name=l122_c1 lab=bot2}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 3600 0 0 {name=MI3N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 3570 0 1 {name=l123_D lab=g3b}
 C {lab_pin.sym} 1140 3600 0 0 {name=l123_G lab=G3}
-C {lab_pin.sym} 1180 3630 0 1 {name=l123_S lab=VIN}
+C {lab_pin.sym} 1180 3630 0 1 {name=l123_S lab=VSS}
 C {lab_pin.sym} 1180 3600 0 1 {name=l123_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 3600 0 0 {name=MS3P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 3630 0 1 {name=l124_D lab=bot3}
-C {lab_pin.sym} 1460 3600 0 0 {name=l124_G lab=g3b}
-C {lab_pin.sym} 1500 3570 0 1 {name=l124_S lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 3600 0 0 {name=MI3P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 3630 0 1 {name=l124_D lab=g3b}
+C {lab_pin.sym} 1460 3600 0 0 {name=l124_G lab=G3}
+C {lab_pin.sym} 1500 3570 0 1 {name=l124_S lab=VDD}
 C {lab_pin.sym} 1500 3600 0 1 {name=l124_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3600 0 0 {name=MC3N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3600 0 0 {name=MS3N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 3570 0 1 {name=l125_D lab=bot3}
-C {lab_pin.sym} 1780 3600 0 0 {name=l125_G lab=g3b}
-C {lab_pin.sym} 1820 3630 0 1 {name=l125_S lab=vcmb}
+C {lab_pin.sym} 1780 3600 0 0 {name=l125_G lab=G3}
+C {lab_pin.sym} 1820 3630 0 1 {name=l125_S lab=VIN}
 C {lab_pin.sym} 1820 3600 0 1 {name=l125_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 3600 0 0 {name=MC3P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 3600 0 0 {name=MS3P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 3630 0 1 {name=l126_D lab=bot3}
-C {lab_pin.sym} 2100 3600 0 0 {name=l126_G lab=G3}
-C {lab_pin.sym} 2140 3570 0 1 {name=l126_S lab=vcmb}
+C {lab_pin.sym} 2100 3600 0 0 {name=l126_G lab=g3b}
+C {lab_pin.sym} 2140 3570 0 1 {name=l126_S lab=VIN}
 C {lab_pin.sym} 2140 3600 0 1 {name=l126_B lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 3600 0 0 {name=CI3_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2440 3570 0 0 {name=l127_c0 lab=sum}
-C {lab_pin.sym} 2440 3630 0 0 {name=l127_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3840 0 0 {name=CI3_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 3810 0 0 {name=l128_c0 lab=sum}
-C {lab_pin.sym} 200 3870 0 0 {name=l128_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3840 0 0 {name=CI3_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 3600 0 0 {name=MC3N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 3570 0 1 {name=l127_D lab=bot3}
+C {lab_pin.sym} 2420 3600 0 0 {name=l127_G lab=g3b}
+C {lab_pin.sym} 2460 3630 0 1 {name=l127_S lab=vcmb}
+C {lab_pin.sym} 2460 3600 0 1 {name=l127_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3840 0 0 {name=MC3P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3870 0 1 {name=l128_D lab=bot3}
+C {lab_pin.sym} 180 3840 0 0 {name=l128_G lab=G3}
+C {lab_pin.sym} 220 3810 0 1 {name=l128_S lab=vcmb}
+C {lab_pin.sym} 220 3840 0 1 {name=l128_B lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3840 0 0 {name=CI3_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 3810 0 0 {name=l129_c0 lab=sum}
 C {lab_pin.sym} 520 3870 0 0 {name=l129_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3840 0 0 {name=CI3_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3840 0 0 {name=CI3_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 3810 0 0 {name=l130_c0 lab=sum}
 C {lab_pin.sym} 840 3870 0 0 {name=l130_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 3840 0 0 {name=CI3_4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 3840 0 0 {name=CI3_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1160 3810 0 0 {name=l131_c0 lab=sum}
 C {lab_pin.sym} 1160 3870 0 0 {name=l131_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 3840 0 0 {name=CI3_5 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 3840 0 0 {name=CI3_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 3810 0 0 {name=l132_c0 lab=sum}
 C {lab_pin.sym} 1480 3870 0 0 {name=l132_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3840 0 0 {name=CI3_6 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3840 0 0 {name=CI3_4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 3810 0 0 {name=l133_c0 lab=sum}
 C {lab_pin.sym} 1800 3870 0 0 {name=l133_c1 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 3840 0 0 {name=CI3_7 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 3840 0 0 {name=CI3_5 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 3810 0 0 {name=l134_c0 lab=sum}
 C {lab_pin.sym} 2120 3870 0 0 {name=l134_c1 lab=bot3}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 3840 0 0 {name=MI4N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 3810 0 1 {name=l135_D lab=g4b}
-C {lab_pin.sym} 2420 3840 0 0 {name=l135_G lab=G4}
-C {lab_pin.sym} 2460 3870 0 1 {name=l135_S lab=VSS}
-C {lab_pin.sym} 2460 3840 0 1 {name=l135_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 4080 0 0 {name=MI4P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 4110 0 1 {name=l136_D lab=g4b}
-C {lab_pin.sym} 180 4080 0 0 {name=l136_G lab=G4}
-C {lab_pin.sym} 220 4050 0 1 {name=l136_S lab=VDD}
-C {lab_pin.sym} 220 4080 0 1 {name=l136_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 4080 0 0 {name=MS4N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 4050 0 1 {name=l137_D lab=bot4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 3840 0 0 {name=CI3_6 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2440 3810 0 0 {name=l135_c0 lab=sum}
+C {lab_pin.sym} 2440 3870 0 0 {name=l135_c1 lab=bot3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4080 0 0 {name=CI3_7 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 4050 0 0 {name=l136_c0 lab=sum}
+C {lab_pin.sym} 200 4110 0 0 {name=l136_c1 lab=bot3}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4080 0 0 {name=MI4N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4050 0 1 {name=l137_D lab=g4b}
 C {lab_pin.sym} 500 4080 0 0 {name=l137_G lab=G4}
-C {lab_pin.sym} 540 4110 0 1 {name=l137_S lab=VIN}
+C {lab_pin.sym} 540 4110 0 1 {name=l137_S lab=VSS}
 C {lab_pin.sym} 540 4080 0 1 {name=l137_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 4080 0 0 {name=MS4P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 4110 0 1 {name=l138_D lab=bot4}
-C {lab_pin.sym} 820 4080 0 0 {name=l138_G lab=g4b}
-C {lab_pin.sym} 860 4050 0 1 {name=l138_S lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 840 4080 0 0 {name=MI4P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 4110 0 1 {name=l138_D lab=g4b}
+C {lab_pin.sym} 820 4080 0 0 {name=l138_G lab=G4}
+C {lab_pin.sym} 860 4050 0 1 {name=l138_S lab=VDD}
 C {lab_pin.sym} 860 4080 0 1 {name=l138_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 4080 0 0 {name=MC4N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 4080 0 0 {name=MS4N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 4050 0 1 {name=l139_D lab=bot4}
-C {lab_pin.sym} 1140 4080 0 0 {name=l139_G lab=g4b}
-C {lab_pin.sym} 1180 4110 0 1 {name=l139_S lab=vcmb}
+C {lab_pin.sym} 1140 4080 0 0 {name=l139_G lab=G4}
+C {lab_pin.sym} 1180 4110 0 1 {name=l139_S lab=VIN}
 C {lab_pin.sym} 1180 4080 0 1 {name=l139_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 4080 0 0 {name=MC4P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 4080 0 0 {name=MS4P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 4110 0 1 {name=l140_D lab=bot4}
-C {lab_pin.sym} 1460 4080 0 0 {name=l140_G lab=G4}
-C {lab_pin.sym} 1500 4050 0 1 {name=l140_S lab=vcmb}
+C {lab_pin.sym} 1460 4080 0 0 {name=l140_G lab=g4b}
+C {lab_pin.sym} 1500 4050 0 1 {name=l140_S lab=VIN}
 C {lab_pin.sym} 1500 4080 0 1 {name=l140_B lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 4080 0 0 {name=CI4_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1800 4050 0 0 {name=l141_c0 lab=sum}
-C {lab_pin.sym} 1800 4110 0 0 {name=l141_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 4080 0 0 {name=CI4_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2120 4050 0 0 {name=l142_c0 lab=sum}
-C {lab_pin.sym} 2120 4110 0 0 {name=l142_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 4080 0 0 {name=CI4_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 4080 0 0 {name=MC4N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 4050 0 1 {name=l141_D lab=bot4}
+C {lab_pin.sym} 1780 4080 0 0 {name=l141_G lab=g4b}
+C {lab_pin.sym} 1820 4110 0 1 {name=l141_S lab=vcmb}
+C {lab_pin.sym} 1820 4080 0 1 {name=l141_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 4080 0 0 {name=MC4P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 4110 0 1 {name=l142_D lab=bot4}
+C {lab_pin.sym} 2100 4080 0 0 {name=l142_G lab=G4}
+C {lab_pin.sym} 2140 4050 0 1 {name=l142_S lab=vcmb}
+C {lab_pin.sym} 2140 4080 0 1 {name=l142_B lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 4080 0 0 {name=CI4_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 4050 0 0 {name=l143_c0 lab=sum}
 C {lab_pin.sym} 2440 4110 0 0 {name=l143_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4320 0 0 {name=CI4_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4320 0 0 {name=CI4_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 4290 0 0 {name=l144_c0 lab=sum}
 C {lab_pin.sym} 200 4350 0 0 {name=l144_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4320 0 0 {name=CI4_4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4320 0 0 {name=CI4_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 4290 0 0 {name=l145_c0 lab=sum}
 C {lab_pin.sym} 520 4350 0 0 {name=l145_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 4320 0 0 {name=CI4_5 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 4320 0 0 {name=CI4_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 4290 0 0 {name=l146_c0 lab=sum}
 C {lab_pin.sym} 840 4350 0 0 {name=l146_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 4320 0 0 {name=CI4_6 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 4320 0 0 {name=CI4_4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1160 4290 0 0 {name=l147_c0 lab=sum}
 C {lab_pin.sym} 1160 4350 0 0 {name=l147_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 4320 0 0 {name=CI4_7 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 4320 0 0 {name=CI4_5 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 4290 0 0 {name=l148_c0 lab=sum}
 C {lab_pin.sym} 1480 4350 0 0 {name=l148_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 4320 0 0 {name=CI4_8 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 4320 0 0 {name=CI4_6 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 4290 0 0 {name=l149_c0 lab=sum}
 C {lab_pin.sym} 1800 4350 0 0 {name=l149_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 4320 0 0 {name=CI4_9 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 4320 0 0 {name=CI4_7 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 4290 0 0 {name=l150_c0 lab=sum}
 C {lab_pin.sym} 2120 4350 0 0 {name=l150_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 4320 0 0 {name=CI4_10 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 4320 0 0 {name=CI4_8 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 4290 0 0 {name=l151_c0 lab=sum}
 C {lab_pin.sym} 2440 4350 0 0 {name=l151_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4560 0 0 {name=CI4_11 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4560 0 0 {name=CI4_9 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 4530 0 0 {name=l152_c0 lab=sum}
 C {lab_pin.sym} 200 4590 0 0 {name=l152_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4560 0 0 {name=CI4_12 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4560 0 0 {name=CI4_10 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 4530 0 0 {name=l153_c0 lab=sum}
 C {lab_pin.sym} 520 4590 0 0 {name=l153_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 4560 0 0 {name=CI4_13 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 4560 0 0 {name=CI4_11 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 4530 0 0 {name=l154_c0 lab=sum}
 C {lab_pin.sym} 840 4590 0 0 {name=l154_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 4560 0 0 {name=CI4_14 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 4560 0 0 {name=CI4_12 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1160 4530 0 0 {name=l155_c0 lab=sum}
 C {lab_pin.sym} 1160 4590 0 0 {name=l155_c1 lab=bot4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 4560 0 0 {name=CI4_15 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 4560 0 0 {name=CI4_13 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 4530 0 0 {name=l156_c0 lab=sum}
 C {lab_pin.sym} 1480 4590 0 0 {name=l156_c1 lab=bot4}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 4560 0 0 {name=MI5N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 4530 0 1 {name=l157_D lab=g5b}
-C {lab_pin.sym} 1780 4560 0 0 {name=l157_G lab=G5}
-C {lab_pin.sym} 1820 4590 0 1 {name=l157_S lab=VSS}
-C {lab_pin.sym} 1820 4560 0 1 {name=l157_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 4560 0 0 {name=MI5P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2140 4590 0 1 {name=l158_D lab=g5b}
-C {lab_pin.sym} 2100 4560 0 0 {name=l158_G lab=G5}
-C {lab_pin.sym} 2140 4530 0 1 {name=l158_S lab=VDD}
-C {lab_pin.sym} 2140 4560 0 1 {name=l158_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 4560 0 0 {name=MS5N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2460 4530 0 1 {name=l159_D lab=bot5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 4560 0 0 {name=CI4_14 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 4530 0 0 {name=l157_c0 lab=sum}
+C {lab_pin.sym} 1800 4590 0 0 {name=l157_c1 lab=bot4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 4560 0 0 {name=CI4_15 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2120 4530 0 0 {name=l158_c0 lab=sum}
+C {lab_pin.sym} 2120 4590 0 0 {name=l158_c1 lab=bot4}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 4560 0 0 {name=MI5N W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 4530 0 1 {name=l159_D lab=g5b}
 C {lab_pin.sym} 2420 4560 0 0 {name=l159_G lab=G5}
-C {lab_pin.sym} 2460 4590 0 1 {name=l159_S lab=VIN}
+C {lab_pin.sym} 2460 4590 0 1 {name=l159_S lab=VSS}
 C {lab_pin.sym} 2460 4560 0 1 {name=l159_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 4800 0 0 {name=MS5P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 4830 0 1 {name=l160_D lab=bot5}
-C {lab_pin.sym} 180 4800 0 0 {name=l160_G lab=g5b}
-C {lab_pin.sym} 220 4770 0 1 {name=l160_S lab=VIN}
+C {sky130_fd_pr/pfet_01v8.sym} 200 4800 0 0 {name=MI5P W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 4830 0 1 {name=l160_D lab=g5b}
+C {lab_pin.sym} 180 4800 0 0 {name=l160_G lab=G5}
+C {lab_pin.sym} 220 4770 0 1 {name=l160_S lab=VDD}
 C {lab_pin.sym} 220 4800 0 1 {name=l160_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 4800 0 0 {name=MC5N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4800 0 0 {name=MS5N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 4770 0 1 {name=l161_D lab=bot5}
-C {lab_pin.sym} 500 4800 0 0 {name=l161_G lab=g5b}
-C {lab_pin.sym} 540 4830 0 1 {name=l161_S lab=vcmb}
+C {lab_pin.sym} 500 4800 0 0 {name=l161_G lab=G5}
+C {lab_pin.sym} 540 4830 0 1 {name=l161_S lab=VIN}
 C {lab_pin.sym} 540 4800 0 1 {name=l161_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 4800 0 0 {name=MC5P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 4800 0 0 {name=MS5P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 4830 0 1 {name=l162_D lab=bot5}
-C {lab_pin.sym} 820 4800 0 0 {name=l162_G lab=G5}
-C {lab_pin.sym} 860 4770 0 1 {name=l162_S lab=vcmb}
+C {lab_pin.sym} 820 4800 0 0 {name=l162_G lab=g5b}
+C {lab_pin.sym} 860 4770 0 1 {name=l162_S lab=VIN}
 C {lab_pin.sym} 860 4800 0 1 {name=l162_B lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 4800 0 0 {name=CI5_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1160 4770 0 0 {name=l163_c0 lab=sum}
-C {lab_pin.sym} 1160 4830 0 0 {name=l163_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 4800 0 0 {name=CI5_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1480 4770 0 0 {name=l164_c0 lab=sum}
-C {lab_pin.sym} 1480 4830 0 0 {name=l164_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 4800 0 0 {name=CI5_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 4800 0 0 {name=MC5N W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 4770 0 1 {name=l163_D lab=bot5}
+C {lab_pin.sym} 1140 4800 0 0 {name=l163_G lab=g5b}
+C {lab_pin.sym} 1180 4830 0 1 {name=l163_S lab=vcmb}
+C {lab_pin.sym} 1180 4800 0 1 {name=l163_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 4800 0 0 {name=MC5P W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 4830 0 1 {name=l164_D lab=bot5}
+C {lab_pin.sym} 1460 4800 0 0 {name=l164_G lab=G5}
+C {lab_pin.sym} 1500 4770 0 1 {name=l164_S lab=vcmb}
+C {lab_pin.sym} 1500 4800 0 1 {name=l164_B lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 4800 0 0 {name=CI5_0 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 4770 0 0 {name=l165_c0 lab=sum}
 C {lab_pin.sym} 1800 4830 0 0 {name=l165_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 4800 0 0 {name=CI5_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 4800 0 0 {name=CI5_1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 4770 0 0 {name=l166_c0 lab=sum}
 C {lab_pin.sym} 2120 4830 0 0 {name=l166_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 4800 0 0 {name=CI5_4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 4800 0 0 {name=CI5_2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 4770 0 0 {name=l167_c0 lab=sum}
 C {lab_pin.sym} 2440 4830 0 0 {name=l167_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5040 0 0 {name=CI5_5 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5040 0 0 {name=CI5_3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 5010 0 0 {name=l168_c0 lab=sum}
 C {lab_pin.sym} 200 5070 0 0 {name=l168_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5040 0 0 {name=CI5_6 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5040 0 0 {name=CI5_4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 5010 0 0 {name=l169_c0 lab=sum}
 C {lab_pin.sym} 520 5070 0 0 {name=l169_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5040 0 0 {name=CI5_7 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5040 0 0 {name=CI5_5 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 5010 0 0 {name=l170_c0 lab=sum}
 C {lab_pin.sym} 840 5070 0 0 {name=l170_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5040 0 0 {name=CI5_8 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5040 0 0 {name=CI5_6 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1160 5010 0 0 {name=l171_c0 lab=sum}
 C {lab_pin.sym} 1160 5070 0 0 {name=l171_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5040 0 0 {name=CI5_9 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5040 0 0 {name=CI5_7 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 5010 0 0 {name=l172_c0 lab=sum}
 C {lab_pin.sym} 1480 5070 0 0 {name=l172_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 5040 0 0 {name=CI5_10 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 5040 0 0 {name=CI5_8 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 5010 0 0 {name=l173_c0 lab=sum}
 C {lab_pin.sym} 1800 5070 0 0 {name=l173_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 5040 0 0 {name=CI5_11 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 5040 0 0 {name=CI5_9 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 5010 0 0 {name=l174_c0 lab=sum}
 C {lab_pin.sym} 2120 5070 0 0 {name=l174_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 5040 0 0 {name=CI5_12 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 5040 0 0 {name=CI5_10 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 5010 0 0 {name=l175_c0 lab=sum}
 C {lab_pin.sym} 2440 5070 0 0 {name=l175_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5280 0 0 {name=CI5_13 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5280 0 0 {name=CI5_11 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 5250 0 0 {name=l176_c0 lab=sum}
 C {lab_pin.sym} 200 5310 0 0 {name=l176_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5280 0 0 {name=CI5_14 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5280 0 0 {name=CI5_12 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 5250 0 0 {name=l177_c0 lab=sum}
 C {lab_pin.sym} 520 5310 0 0 {name=l177_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5280 0 0 {name=CI5_15 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5280 0 0 {name=CI5_13 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 5250 0 0 {name=l178_c0 lab=sum}
 C {lab_pin.sym} 840 5310 0 0 {name=l178_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5280 0 0 {name=CI5_16 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5280 0 0 {name=CI5_14 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1160 5250 0 0 {name=l179_c0 lab=sum}
 C {lab_pin.sym} 1160 5310 0 0 {name=l179_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5280 0 0 {name=CI5_17 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5280 0 0 {name=CI5_15 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 5250 0 0 {name=l180_c0 lab=sum}
 C {lab_pin.sym} 1480 5310 0 0 {name=l180_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 5280 0 0 {name=CI5_18 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 5280 0 0 {name=CI5_16 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 5250 0 0 {name=l181_c0 lab=sum}
 C {lab_pin.sym} 1800 5310 0 0 {name=l181_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 5280 0 0 {name=CI5_19 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 5280 0 0 {name=CI5_17 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 5250 0 0 {name=l182_c0 lab=sum}
 C {lab_pin.sym} 2120 5310 0 0 {name=l182_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 5280 0 0 {name=CI5_20 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 5280 0 0 {name=CI5_18 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 5250 0 0 {name=l183_c0 lab=sum}
 C {lab_pin.sym} 2440 5310 0 0 {name=l183_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5520 0 0 {name=CI5_21 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5520 0 0 {name=CI5_19 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 5490 0 0 {name=l184_c0 lab=sum}
 C {lab_pin.sym} 200 5550 0 0 {name=l184_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5520 0 0 {name=CI5_22 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5520 0 0 {name=CI5_20 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 5490 0 0 {name=l185_c0 lab=sum}
 C {lab_pin.sym} 520 5550 0 0 {name=l185_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5520 0 0 {name=CI5_23 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5520 0 0 {name=CI5_21 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 5490 0 0 {name=l186_c0 lab=sum}
 C {lab_pin.sym} 840 5550 0 0 {name=l186_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5520 0 0 {name=CI5_24 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5520 0 0 {name=CI5_22 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1160 5490 0 0 {name=l187_c0 lab=sum}
 C {lab_pin.sym} 1160 5550 0 0 {name=l187_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5520 0 0 {name=CI5_25 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5520 0 0 {name=CI5_23 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 5490 0 0 {name=l188_c0 lab=sum}
 C {lab_pin.sym} 1480 5550 0 0 {name=l188_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 5520 0 0 {name=CI5_26 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 5520 0 0 {name=CI5_24 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 5490 0 0 {name=l189_c0 lab=sum}
 C {lab_pin.sym} 1800 5550 0 0 {name=l189_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 5520 0 0 {name=CI5_27 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 5520 0 0 {name=CI5_25 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2120 5490 0 0 {name=l190_c0 lab=sum}
 C {lab_pin.sym} 2120 5550 0 0 {name=l190_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 5520 0 0 {name=CI5_28 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 5520 0 0 {name=CI5_26 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2440 5490 0 0 {name=l191_c0 lab=sum}
 C {lab_pin.sym} 2440 5550 0 0 {name=l191_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5760 0 0 {name=CI5_29 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 5760 0 0 {name=CI5_27 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 5730 0 0 {name=l192_c0 lab=sum}
 C {lab_pin.sym} 200 5790 0 0 {name=l192_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5760 0 0 {name=CI5_30 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5760 0 0 {name=CI5_28 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 5730 0 0 {name=l193_c0 lab=sum}
 C {lab_pin.sym} 520 5790 0 0 {name=l193_c1 lab=bot5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5760 0 0 {name=CI5_31 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 5760 0 0 {name=CI5_29 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 840 5730 0 0 {name=l194_c0 lab=sum}
 C {lab_pin.sym} 840 5790 0 0 {name=l194_c1 lab=bot5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 5760 0 0 {name=CI5_30 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1160 5730 0 0 {name=l195_c0 lab=sum}
+C {lab_pin.sym} 1160 5790 0 0 {name=l195_c1 lab=bot5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 5760 0 0 {name=CI5_31 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1480 5730 0 0 {name=l196_c0 lab=sum}
+C {lab_pin.sym} 1480 5790 0 0 {name=l196_c1 lab=bot5}

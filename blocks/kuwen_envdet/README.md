@@ -84,7 +84,7 @@ The positions follow the rows' width: the tile reads them from the written cell
 | `spec.yaml` | transfer and its error over the window, gain k, attack, droop over 15 zeros, ripple, input range (0.05 and 1.2 Vpp), zero-signal offset, supply current, PSRR, Monte Carlo gain and offset, area |
 | `params.yaml` | the contract (`transfer:`), sizes |
 | `generator.py` | Hdl21 module |
-| `benches.py` | deck `tran` (ten copies: eight amplitudes 0-1.2 Vpp, one with VDD ripple, after a reset, 1010 preamble, 15 zeros, 1010), Monte Carlo (gain at 0.5 Vpp and zero-signal offset per copy) |
+| `benches.py` | deck `tran` (ten copies: seven steps 0-0.65 V, one at 0.5 V with VDD ripple, after a reset, 1010 preamble, 15 zeros, 1010; a 36-bit frame at the window's top; the same frame at 0.5 V through two bench high-passes at the stage's hp_corner limit with a second reset in bit 17), Monte Carlo (gain at 0.5 V and zero-signal offset per copy) |
 | `hand.py` | the hand model's figures beside the simulated worst case |
 | `layout.py` | MOS rows and the two MiM cells (C_H, C_R) from `kuwen/layout/mim_array.py` |
 | `faults.py` | OTA pair unequal (offset rows), C_H cut from OUT in the layout (LVS) |
@@ -141,8 +141,23 @@ range (1.2 Vpp at ff -20 C settled in 2.1 ms); the std-Vt pair's larger VGS pull
 The switch is a long std-Vt pfet, off at the OTA's balanced output (a W 1 / L 1 switch leaked 50 pA
 there and OUT crept 9 mV above VIN). The overshoot after a reset (6.4 mV at ff -20 C with a 0.1 uA
 tail and a 28 nA charger) fell to 1.7 mV with 0.15 uA and 10.5 nA, per the square-root law above.
-Pair and mirror at 64 um^2 each hold the offset sigma to 1.3 mV; the pair's gate-source capacitance
-couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1.2 mV on 5 pF).
+The pair's gate-source capacitance couples the tail's step at each bit edge onto C_H, which is the
+1.1 mV ripple (1.2 mV on 5 pF).
+
+**Offset spread (issue 16, 2026-12-16).** The OTA's input-referred offset is
+sigma^2 = sigma_VT(MI)^2 + (gm_L / gm_I)^2 sigma_VT(ML)^2, sigma_VT = A_VT / sqrt(W L). With pair and
+mirror at 64 um^2 each (MI W 16 / L 4, ML lvt W 8 / L 8) zero_offset_sigma read 1.68 mV of the CI's
+20 copies (1.70 mV of 60) against 1.5. Doubling one area at a time, same seeds, 60 copies: the pair
+1.41 mV, the mirror 1.29 mV, so the mirror holds the larger share: the lvt pfet's A_VT is the larger,
+and at W/L = 1 and 75 nA it runs near weak inversion, where gm_L / gm_I is near 1. A longer mirror
+both adds area and lowers its gm/ID (stronger inversion), so its term falls twice: W 12 / L 16
+(192 um^2, W/L 0.75) reads 1.25 mV of 60 copies and **0.98 mV of the CI's 20** (L 24 is outside the
+lvt model's range). Currents are unchanged (the detector draws 0.38 uA at ss 85 C, the same as before:
+sizing only, inside its 0.5 uA share of the brief's 1 uA). Not the pair: a wider pair puts more
+gate-source capacitance on OUT, which is the ripple's origin (1.29 mV now against 2). The price: the
+mirror's gate capacitance (about 3 pF on dl) slows the OTA's turn-off of the charger after a reset,
+and the zero-signal offset's systematic part rose by about 0.6 mV (4.6 mV at ss-rhch -20 C against
+the 5 mV of zero_offset; 3.8 before).
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
@@ -161,22 +176,22 @@ At the lower threshold (OUT - REF = 0.421 V), worst case, errors added linearly:
 
 With the step twice the old Vpp / 2, the detector's offset and its spread are half as large in dB:
 `gain_sigma` (0.045 dB under the old contract) now passes its 0.033 dB. `zero_offset_sigma`
-(1.68 mV of 20 copies against 1.5) still fails; its limit is left where it was (its reason in dB
-got wider, 0.09 dB at 0.421 V, but the row is an absolute mV spread of the OTA and was not moved).
+(1.68 mV of 20 copies against 1.5) failed until the mirror was resized (0.98 mV now, above); its limit
+was not moved.
 
 Supply ripple is outside the budget: 20 mV at 1.37 kHz moves OUT - REF by at most 0.36 mV
 (0.016 dB) at the worst case, ff 85 C, where that is 35.0 dB against our own 40 dB row (below).
 
 ## Results under the burst contract (CI cases)
 
-`make -C blocks/kuwen_envdet check` (tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C and 20 Monte Carlo
-copies; `reports/kuwen_envdet_signoff.md`): 46 of 47 records pass. Worst cases: transfer_error
-0.027 dB (ff -20 C), gain 0.997, attack 430 us (ss-rhch -20 C), droop 0.061 dB, ripple 1.29 mV,
-input_range_low_error 0.19 dB, input_range_high_error 0.020 dB (0.65 V step, to 1.6 V), zero_offset
-3.8 mV, supply current 0.384 uA (ss 85 C), psrr 54.7 dB, **ref_hold 2.6 mV (ss 85 C; 0.79 mV at
-tt 27 C)**, gain_error_mc 0.051 dB, gain_sigma 0.022 dB, area 0.0173 mm2. Failing:
-zero_offset_sigma 1.68 mV of 20 copies against 1.5 (as before). Extracted (tests/test_envdet.py,
-tt 27 C): the contract's rows, ref_hold among them, pass.
+`make -C blocks/kuwen_envdet check` after the mirror's resizing and with the row late_reset_error
+(tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C and 20 Monte Carlo copies, 2026-12-16;
+`reports/kuwen_envdet_signoff.md`): 48 of 52 records pass. Worst cases: transfer_error 0.027 dB,
+attack 430 us (ss-rhch -20 C), droop 0.060 dB, ripple 1.29 mV (ss 85 C), zero_offset 4.6 mV
+(ss-rhch -20 C), supply current 0.384 uA (ss 85 C), psrr 54.6 dB, ref_hold 2.6 mV (ss 85 C),
+gain_sigma 0.015 dB, zero_offset_sigma 0.98 mV, area 0.0173 mm2. Failing: **late_reset_error 1.88-1.91 dB
+at every CI case against 0.1** (the stages' 2 Hz corner, above). Before the resizing: 46 of 47, failing
+zero_offset_sigma 1.68 mV.
 
 The full corners below were run under the first contract (Vpp / 2) and have not been re-run
 under the burst contract.
@@ -196,7 +211,8 @@ supply current 0.386 uA (ff 85 C), area 0.0173 mm2, gain_error_mc 0.134 dB, zero
 
 - `gain_sigma`: 0.045 dB schematic, 0.041 dB extracted (CI Monte Carlo, 20 copies), 0.043 dB of
   200 copies, against 0.033 (the budget's 0.1 dB as 3 sigma).
-- `zero_offset_sigma` in the CI Monte Carlo: 1.68 mV of 20 copies against 1.5 (1.40 mV of 200
-  copies passes; 1.32 mV extracted).
+- `late_reset_error`: 1.9 dB at every CI case against 0.1 (a reset late in a frame with the two
+  stages' high-pass at their 2 Hz limit; hand analysis point 2 above: the stage's corner, not the
+  detector, is what must change).
 - `psrr` at ff 85 C (35.0 dB) and fs 27 C (38.1 dB) against 40, full corners only (the CI cases
   pass: 43.4 / 58.7 / 56.1 dB schematic, 41.1 / 52.3 / 57.9 dB extracted).

@@ -23,8 +23,18 @@ Pins `VDD VSS VIN OUT G0..G5`. The idle plates keep the loop's feedback factor a
 `make -C blocks/kuwen_pga check`, `check-full`, `layout`, `drc`, `lvs`, `pex`, `postlayout`,
 `faults`, `datasheet`.
 
-Not done yet (issue 14): the full form of the `step` and `gain_change` benches (all 63 codes in one
-deck, 67 code changes in another) ran past the ngspice runner's 900 s deck timeout at tt 27 C on
-the shared machine, so settling at every code is measured only at the CI codes (1, 2, 4, 8, 16, 32,
-63; changes onto each of them from the code below, 2 to 1 and 32 to 31). The full form needs its
-copies split over several decks.
+The full form of the `step` and `gain_change` benches (all 63 codes, 67 code changes) runs split
+over several decks per case, 8 copies a deck (8 step decks and 9 gain-change decks; `benches.PART`,
+`kuwen.block.Bench.parts`), in parallel: one deck of all 63 codes ran past the runner's 15-minute
+limit. The CI form is unchanged (one deck of 7 codes, one of 8 changes).
+
+The settling after a gain change (issue 14): a bank group leaving VIN puts its bottom plate's charge
+(its MiM, and in the layout about 0.4 pF of bus per group, bank routing included) onto the idle
+plates' VCM, which dips 60-80 mV in the 5 ns edge; the idle plates (62 units at code 1) carry the dip
+to the output Cidle / Cf = 31 times larger and the output waits for the VCM buffer. The buffer's
+tail is 4 units (2 uA at 27 C, was 2 units): the change onto code 1 went from 12.1 to 8.4 us at
+ss-rhch -20 C (schematic) and from 12.4 to 7.2 us extracted with coupling at tt 27 C. What did not
+help: a MiM decap on that node (2 pF: 12.5 us; it stores the charge and returns it over
+(Cd + Cidle) / gm), a smaller Cm (0.73 pF: the loop's margin fell to 54.7 deg at ss 85 C and the
+change rang), and break-before-make switching of the bank (self-timed NOR pairs; no change: the dip
+is the plates' own charge, not an overlap of the two switches).
