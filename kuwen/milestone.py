@@ -142,6 +142,13 @@ def write(lut: LUT, caps=None):
           "code 1 then settled in 5.0-6.7 µs and a gain change in 3.8-7.0 µs at tt 27, ss 85 and "
           "ff -20 °C (what-if runs; the rows are in `reports/kuwen_pga_signoff.md`). The buffer costs "
           "1 µA (1.25 µA at 85 °C): the stage's supply limit moves from 15 to 16.5 µA, with that reason.", "",
+          "**After a gain change (issue 14).** A code change puts the leaving bank group's bottom plate "
+          "(its MiM, and in the layout about 0.4 pF of bus) from VIN onto the buffer's node: it dips "
+          "60-80 mV in the switches' 5 ns edge and the idle plates carry the dip to the output Cidle/Cf "
+          "times larger (31 at code 1). With the 1 µA buffer the change onto code 1 took 12.1 µs at "
+          "ss-rhch -20 °C and 12.4 µs extracted at tt 27 °C; the buffer's tail is now 2 µA (its pair "
+          "wider, deeper in weak inversion): 8.4 µs and 7.2 µs. The stage stays inside 16.5 µA at the "
+          "CI cases (15.5 µA at ss 85 °C).", "",
           ]
     L += [
           "### Slew against settling", "",

@@ -40,6 +40,8 @@ Hand-model figures at tt, 27 °C for the chosen SMFFC sizing: GBW 277 kHz, PM 71
 
 **What the transistor-level stage showed (tt 27 °C, step bench).** With one 1.44 pF square and the idle plates on the VCM string (a PTAT current into res_xhigh_po over a pnp: about 0.48 MΩ, 1 pF of decoupling), beta was not the same at every code: an input step kicks that node through the idle plates, it recovers with R (Cidle + Cd), about 3 µs, and the output sees Cidle/Cf times the kick. Code 63 (no idle plates) settled in 6.9 µs, code 1 in 19.7 µs. Twice the string's current at half its resistance gave 14.5 µs; a larger decoupling capacitor made it slower; the idle plates on the filtered INP node instead parked a code change's charge on INP, and the output never took the new gain. The stage now holds the idle plates with a unity-gain OTA (1 µA tail, a copy of the amplifier's bias), and its Cm square is 0.98 pF: code 1 then settled in 5.0-6.7 µs and a gain change in 3.8-7.0 µs at tt 27, ss 85 and ff -20 °C (what-if runs; the rows are in `reports/kuwen_pga_signoff.md`). The buffer costs 1 µA (1.25 µA at 85 °C): the stage's supply limit moves from 15 to 16.5 µA, with that reason.
 
+**After a gain change (issue 14).** A code change puts the leaving bank group's bottom plate (its MiM, and in the layout about 0.4 pF of bus) from VIN onto the buffer's node: it dips 60-80 mV in the switches' 5 ns edge and the idle plates carry the dip to the output Cidle/Cf times larger (31 at code 1). With the 1 µA buffer the change onto code 1 took 12.1 µs at ss-rhch -20 °C and 12.4 µs extracted at tt 27 °C; the buffer's tail is now 2 µA (its pair wider, deeper in weak inversion): 8.4 µs and 7.2 µs. The stage stays inside 16.5 µA at the CI cases (15.5 µA at ss 85 °C).
+
 ### Slew against settling
 
 A full-swing step of 1.4 V at the predicted slew rate 0.23 V/µs (min of I1/Cm = 0.23 and 2 Iout/CL = 0.45 V/µs) slews for 6.1 µs. At the brief's slew floor of 0.1 V/µs it would take 14 µs, already above the brief's 10 µs settling: the brief's slew and settling rows are not consistent for a full-swing step. The settling benches step the output by 0.4 V (the AGC window's top), which the stage's output stage (2 Iout/CL = 0.45 V/µs) follows without slewing.
