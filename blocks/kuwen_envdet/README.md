@@ -157,7 +157,8 @@ sizing only, inside its 0.5 uA share of the brief's 1 uA). Not the pair: a wider
 gate-source capacitance on OUT, which is the ripple's origin (1.29 mV now against 2). The price: the
 mirror's gate capacitance (about 3 pF on dl) slows the OTA's turn-off of the charger after a reset,
 and the zero-signal offset's systematic part rose by about 0.6 mV (4.6 mV at ss-rhch -20 C against
-the 5 mV of zero_offset; 3.8 before).
+the 5 mV of zero_offset; 3.8 before), and by 1.8 mV extracted, where it now fails at ff -20 C
+(5.48 mV) and ss-rhch -20 C (5.35 mV) (What fails, below).
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
@@ -211,6 +212,12 @@ supply current 0.386 uA (ff 85 C), area 0.0173 mm2, gain_error_mc 0.134 dB, zero
 
 - `gain_sigma`: 0.045 dB schematic, 0.041 dB extracted (CI Monte Carlo, 20 copies), 0.043 dB of
   200 copies, against 0.033 (the budget's 0.1 dB as 3 sigma).
+- `zero_offset` extracted (make postlayout, 2026-12-16): 5.48 mV at ff -20 C and 5.35 mV at ss-rhch
+  -20 C against +-5 (schematic 2.26 / 4.63 mV; before the mirror's resizing 3.67 mV extracted at
+  ff -20 C). The larger mirror's gate capacitance slows the OTA's turn-off of the charger after a
+  reset and the overshoot grew; the resizing traded this systematic part for the spread
+  (zero_offset_sigma 1.04 mV extracted, was 1.32). Not resolved: a mirror between the two
+  (W 8 / L 12), or a charger that slows near the end of the attack, is the next step.
 - `late_reset_error`: 1.9 dB at every CI case against 0.1 (a reset late in a frame with the two
   stages' high-pass at their 2 Hz limit; hand analysis point 2 above: the stage's corner, not the
   detector, is what must change).
