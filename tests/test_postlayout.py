@@ -51,12 +51,12 @@ def test_whole_gain_stage_meets_its_spec_after_extraction():
     _, recs, rc = signoff.run(pga, "rcx_ci", cases.TT, "short", 0, 1, net, name="rcx_ci_kuwen_pga_tt")
     n_rows = sum(1 for r in pga.spec()["rows"] if r["corners"] != "mc")
     assert len(recs) == n_rows == 14 and all(r["value"] is not None for r in recs)
-    # Every row passes but the settling after a gain change: with wire-to-wire coupling in the
-    # extraction (kuwen/layout/pex.py) it reads 12.4 us at tt 27 C against 10 (7.8 us extracted
-    # without coupling). It stays failing in the records and so in OPEN.md.
-    bad = [(r["row"], r["value"]) for r in recs if r["passed"] is False and r["row"] != "settling_gain_change"]
-    assert not bad, bad
-    assert rc == (1 if any(r["passed"] is False for r in recs) else 0)
+    # Every row passes at tt 27 C, the settling after a gain change too: 7.2 us with coupling (12.4 us
+    # before the idle plates' VCM buffer went to 2 uA, issue 14). At ss-rhch -20 C (make postlayout)
+    # the extracted stage still fails both settling rows (12.3 and 10.2 us): those records stay
+    # failing, and so in OPEN.md.
+    bad = [(r["row"], r["value"]) for r in recs if r["passed"] is False]
+    assert not bad and rc == 0, bad
     assert len([r for r in records.load("kuwen_pga") if r["view"] == "rcx_ci"]) == 14
 
 
