@@ -38,3 +38,18 @@ help: a MiM decap on that node (2 pF: 12.5 us; it stores the charge and returns 
 (Cd + Cidle) / gm), a smaller Cm (0.73 pF: the loop's margin fell to 54.7 deg at ss 85 C and the
 change rang), and break-before-make switching of the bank (self-timed NOR pairs; no change: the dip
 is the plates' own charge, not an overlap of the two switches).
+
+Results with the 2 uA buffer (2026-12-16). `make -C blocks/kuwen_pga check` (tt 27, ss 85, ff -20,
+ss-rhch -20 C, 30 copies per code): 59 of 59 records pass; settling_gain_change 4.9 / 7.0 / 5.6 /
+8.4 us, settling_1pct 7.2 / 6.9 / 7.6 / 9.5 us, supply 12.9 / 15.5 / 10.8 / 8.9 uA, loop phase margin
+64.1 deg worst (62.1 deg in the Monte Carlo). Cold R/C corners (schematic, settling rows only):
+the worst gain change is fs-rhch -20 C, 9.4 us; settling_1pct 9.5 us at sf-rhch -20 C.
+Extracted with coupling (view rcx, settling rows): tt 27 C 7.2 us after a gain change, 7.7 us
+after a step; **ss-rhch -20 C fails both: 12.3 us (the change onto code 1) and 10.2 us (a step at
+code 63, where no idle plate is involved)**. There the loop itself is the limit: the PTAT current is
+at its floor (high resistance, cold), the MiM 14 % high, and the extraction adds about 0.46 pF from
+the summing node to substrate (Magic; KLayout-PEX reads the bank's nets 1.4-2.4x lower) and about
+0.4 pF per bank bus. ss 85 C and ff -20 C were not run extracted this time (schematic margins 3.0 and
+4.4 us). What would close it: a bias that does not fall with res_xhigh_po (issue 15), a class-AB VCM
+buffer (its large-signal current, not its quiescent one, restores the dip), less bus capacitance on
+the bank's bottom plates.
