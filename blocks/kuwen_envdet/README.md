@@ -53,10 +53,23 @@ trailer; up to half of it ones):
    (tau 0.84 s), about 5 mV for the cascade, 0.09 dB; at 2 Hz (tau 80 ms) 25 mV per stage,
    up to 50 mV, 0.9 dB, and over the whole frame twice that. OUT is the largest VIN since the last
    reset, so it keeps the first ones' level as the baseline sinks: the error appears only after a
-   reset (a move down), where OUT re-acquires ones that sit lower by the droop so far. At tt it
-   is within the budget; at the hot R/C corners it is not, and it is not in any row yet. A valley
-   hold (REF as the lowest VIN since RST, reset with OUT) would follow the zeros down and read
-   the step free of the droop; it needs a second OTA and charger and was not built (OPEN).
+   reset (a move down), where OUT re-acquires ones that sit lower by the droop so far. It is now
+   the row `late_reset_error` (2026-12-16, issue 16): a frame of alternating bits at A = 0.5 V
+   through two bench high-passes at the stage's hp_corner limit (2 Hz: the contract between the
+   blocks), RST in bit 17, OUT - REF read at the end of bit 23. It reads 1.89 dB low at tt 27 C
+   (1.91 at ss 85 C) against 0.1 dB, as the hand estimate says: the baseline falls by
+   D A (1 - exp(-t / tau)) per stage, 0.12 A per stage at t = 22 ms, tau = 80 ms. **The row fails
+   and stays failing (OPEN.md).** Why it is a row and not a detector change: the error belongs to
+   the stages' corner, not to the detector. A valley hold (REF = the lowest VIN since RST) would
+   follow the zeros down but hold them while OUT holds the first one re-acquired, so the error
+   only changes sign and size (about +0.6 dB at the same read, 6 ms after the reset); it also
+   needs a second OTA and charger (about 0.15 uA, which takes the detector past its 0.5 uA share
+   at 85 C), makes REF a held minimum that a noise spike pulls down, and changes what REF means to
+   `kuwen_compref` and the chain. What removes it is a lower stage corner: 0.1 dB needs
+   tau >= 1.9 s per stage, hp_corner <= 0.08 Hz at every corner. The stage reads 0.2 Hz at 27 C
+   (set by the solver's gmin, README of the repository) and up to 1.5 Hz at ss 85 C, where the
+   pseudo-resistors' leakage sets it; that is the gain stage's work (its hp_corner limit and its
+   pseudo-resistors at 85 C), and this row measures it at whatever limit the stage's spec holds.
 3. **Offsets**: the OTA's offset adds to OUT - REF at every step (row `zero_offset`, 3.4 mV at
    tt 27 C; 0.07 dB at 0.421 V).
 
@@ -71,7 +84,7 @@ The positions follow the rows' width: the tile reads them from the written cell
 | `spec.yaml` | transfer and its error over the window, gain k, attack, droop over 15 zeros, ripple, input range (0.05 and 1.2 Vpp), zero-signal offset, supply current, PSRR, Monte Carlo gain and offset, area |
 | `params.yaml` | the contract (`transfer:`), sizes |
 | `generator.py` | Hdl21 module |
-| `benches.py` | deck `tran` (ten copies: eight amplitudes 0-1.2 Vpp, one with VDD ripple, after a reset, 1010 preamble, 15 zeros, 1010), Monte Carlo (gain at 0.5 Vpp and zero-signal offset per copy) |
+| `benches.py` | deck `tran` (ten copies: seven steps 0-0.65 V, one at 0.5 V with VDD ripple, after a reset, 1010 preamble, 15 zeros, 1010; a 36-bit frame at the window's top; the same frame at 0.5 V through two bench high-passes at the stage's hp_corner limit with a second reset in bit 17), Monte Carlo (gain at 0.5 V and zero-signal offset per copy) |
 | `hand.py` | the hand model's figures beside the simulated worst case |
 | `layout.py` | MOS rows and the two MiM cells (C_H, C_R) from `kuwen/layout/mim_array.py` |
 | `faults.py` | OTA pair unequal (offset rows), C_H cut from OUT in the layout (LVS) |
@@ -128,8 +141,24 @@ range (1.2 Vpp at ff -20 C settled in 2.1 ms); the std-Vt pair's larger VGS pull
 The switch is a long std-Vt pfet, off at the OTA's balanced output (a W 1 / L 1 switch leaked 50 pA
 there and OUT crept 9 mV above VIN). The overshoot after a reset (6.4 mV at ff -20 C with a 0.1 uA
 tail and a 28 nA charger) fell to 1.7 mV with 0.15 uA and 10.5 nA, per the square-root law above.
-Pair and mirror at 64 um^2 each hold the offset sigma to 1.3 mV; the pair's gate-source capacitance
-couples the tail's step at each bit edge onto C_H, which is the 1.1 mV ripple (1.2 mV on 5 pF).
+The pair's gate-source capacitance couples the tail's step at each bit edge onto C_H, which is the
+1.1 mV ripple (1.2 mV on 5 pF).
+
+**Offset spread (issue 16, 2026-12-16).** The OTA's input-referred offset is
+sigma^2 = sigma_VT(MI)^2 + (gm_L / gm_I)^2 sigma_VT(ML)^2, sigma_VT = A_VT / sqrt(W L). With pair and
+mirror at 64 um^2 each (MI W 16 / L 4, ML lvt W 8 / L 8) zero_offset_sigma read 1.68 mV of the CI's
+20 copies (1.70 mV of 60) against 1.5. Doubling one area at a time, same seeds, 60 copies: the pair
+1.41 mV, the mirror 1.29 mV, so the mirror holds the larger share: the lvt pfet's A_VT is the larger,
+and at W/L = 1 and 75 nA it runs near weak inversion, where gm_L / gm_I is near 1. A longer mirror
+both adds area and lowers its gm/ID (stronger inversion), so its term falls twice: W 12 / L 16
+(192 um^2, W/L 0.75) reads 1.25 mV of 60 copies and **0.98 mV of the CI's 20** (L 24 is outside the
+lvt model's range). Currents are unchanged (the detector draws 0.38 uA at ss 85 C, the same as before:
+sizing only, inside its 0.5 uA share of the brief's 1 uA). Not the pair: a wider pair puts more
+gate-source capacitance on OUT, which is the ripple's origin (1.29 mV now against 2). The price: the
+mirror's gate capacitance (about 3 pF on dl) slows the OTA's turn-off of the charger after a reset,
+and the zero-signal offset's systematic part rose by about 0.6 mV (4.6 mV at ss-rhch -20 C against
+the 5 mV of zero_offset; 3.8 before), and by 1.8 mV extracted, where it now fails at ff -20 C
+(5.48 mV) and ss-rhch -20 C (5.35 mV) (What fails, below).
 
 ## Error budget (the AGC's window, 0.5 Vpp +-2 dB)
 
@@ -148,22 +177,22 @@ At the lower threshold (OUT - REF = 0.421 V), worst case, errors added linearly:
 
 With the step twice the old Vpp / 2, the detector's offset and its spread are half as large in dB:
 `gain_sigma` (0.045 dB under the old contract) now passes its 0.033 dB. `zero_offset_sigma`
-(1.68 mV of 20 copies against 1.5) still fails; its limit is left where it was (its reason in dB
-got wider, 0.09 dB at 0.421 V, but the row is an absolute mV spread of the OTA and was not moved).
+(1.68 mV of 20 copies against 1.5) failed until the mirror was resized (0.98 mV now, above); its limit
+was not moved.
 
 Supply ripple is outside the budget: 20 mV at 1.37 kHz moves OUT - REF by at most 0.36 mV
 (0.016 dB) at the worst case, ff 85 C, where that is 35.0 dB against our own 40 dB row (below).
 
 ## Results under the burst contract (CI cases)
 
-`make -C blocks/kuwen_envdet check` (tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C and 20 Monte Carlo
-copies; `reports/kuwen_envdet_signoff.md`): 46 of 47 records pass. Worst cases: transfer_error
-0.027 dB (ff -20 C), gain 0.997, attack 430 us (ss-rhch -20 C), droop 0.061 dB, ripple 1.29 mV,
-input_range_low_error 0.19 dB, input_range_high_error 0.020 dB (0.65 V step, to 1.6 V), zero_offset
-3.8 mV, supply current 0.384 uA (ss 85 C), psrr 54.7 dB, **ref_hold 2.6 mV (ss 85 C; 0.79 mV at
-tt 27 C)**, gain_error_mc 0.051 dB, gain_sigma 0.022 dB, area 0.0173 mm2. Failing:
-zero_offset_sigma 1.68 mV of 20 copies against 1.5 (as before). Extracted (tests/test_envdet.py,
-tt 27 C): the contract's rows, ref_hold among them, pass.
+`make -C blocks/kuwen_envdet check` after the mirror's resizing and with the row late_reset_error
+(tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C and 20 Monte Carlo copies, 2026-12-16;
+`reports/kuwen_envdet_signoff.md`): 48 of 52 records pass. Worst cases: transfer_error 0.027 dB,
+attack 430 us (ss-rhch -20 C), droop 0.060 dB, ripple 1.29 mV (ss 85 C), zero_offset 4.6 mV
+(ss-rhch -20 C), supply current 0.384 uA (ss 85 C), psrr 54.6 dB, ref_hold 2.6 mV (ss 85 C),
+gain_sigma 0.015 dB, zero_offset_sigma 0.98 mV, area 0.0173 mm2. Failing: **late_reset_error 1.88-1.91 dB
+at every CI case against 0.1** (the stages' 2 Hz corner, above). Before the resizing: 46 of 47, failing
+zero_offset_sigma 1.68 mV.
 
 The full corners below were run under the first contract (Vpp / 2) and have not been re-run
 under the burst contract.
@@ -183,7 +212,14 @@ supply current 0.386 uA (ff 85 C), area 0.0173 mm2, gain_error_mc 0.134 dB, zero
 
 - `gain_sigma`: 0.045 dB schematic, 0.041 dB extracted (CI Monte Carlo, 20 copies), 0.043 dB of
   200 copies, against 0.033 (the budget's 0.1 dB as 3 sigma).
-- `zero_offset_sigma` in the CI Monte Carlo: 1.68 mV of 20 copies against 1.5 (1.40 mV of 200
-  copies passes; 1.32 mV extracted).
+- `zero_offset` extracted (make postlayout, 2026-12-16): 5.48 mV at ff -20 C and 5.35 mV at ss-rhch
+  -20 C against +-5 (schematic 2.26 / 4.63 mV; before the mirror's resizing 3.67 mV extracted at
+  ff -20 C). The larger mirror's gate capacitance slows the OTA's turn-off of the charger after a
+  reset and the overshoot grew; the resizing traded this systematic part for the spread
+  (zero_offset_sigma 1.04 mV extracted, was 1.32). Not resolved: a mirror between the two
+  (W 8 / L 12), or a charger that slows near the end of the attack, is the next step.
+- `late_reset_error`: 1.9 dB at every CI case against 0.1 (a reset late in a frame with the two
+  stages' high-pass at their 2 Hz limit; hand analysis point 2 above: the stage's corner, not the
+  detector, is what must change).
 - `psrr` at ff 85 C (35.0 dB) and fs 27 C (38.1 dB) against 40, full corners only (the CI cases
   pass: 43.4 / 58.7 / 56.1 dB schematic, 41.1 / 52.3 / 57.9 dB extracted).
