@@ -29,9 +29,10 @@ def _pair_unequal(folder):
 
 
 def _minn_gate_open():
-    """The via1 under MINN's gate riser removed: the gate's metal1 no longer reaches INN."""
+    """The via1 under the gate riser of MINN's first unit removed: that gate's metal1 no longer
+    reaches INN."""
     L = layout.layout()
-    p = next(p for p in L.placed if p.unit.name == "MINN")
+    p = next(p for p in L.placed if p.unit.name.split("_")[0] == "MINN")
     _, _, x, y = next(pin for pin in rows._pins(p) if pin[0] == "g")
     h = rows.V1 // 2
     return edit(rows.tcl(L), f"box {x - h}i {y - h}i {x + h}i {y + h}i\npaint via1\n", "")

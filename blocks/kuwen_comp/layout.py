@@ -41,15 +41,59 @@ def devices_of(m):
     return mos
 
 
-INPUT_ROW = ("MINP", "MTAIL", "MINN")
-PMOS_ROW = ("MCKP", "MLPA", "MLPB", "MBNP", "MBPP", "MSPA", "MSPB", "MRPA", "MRPB", "MOP")
-NMOS_ROW = ("MCKN", "MRX", "MRY", "MRDN", "MRDP", "MLNA", "MLNB", "MBNN", "MBPN",
-            "MSNA", "MSNB", "MRNA", "MRNB", "MON")
+# Mirror symmetry: every row is drawn as two halves about one centre line, the x / dn / sn / q side
+# left and its twin (y / dp / rn / qb) right, mirrored (flipped units), so each node of one side
+# sees the same neighbours, risers and crossings as its twin; the singles (clock inverter, output
+# inverter) at the rows' ends. Each row's left half, from the outside in; the right half is the
+# twins in mirrored order.
+TWIN = {"MRX": "MRY", "MRDN": "MRDP", "MLNA": "MLNB", "MBNN": "MBPN", "MSNA": "MRNA", "MSNB": "MRNB",
+        "MLPA": "MLPB", "MBNP": "MBPP", "MSPA": "MRPA", "MSPB": "MRPB"}
+NMOS_HALF = ("MSNB", "MSNA", "MBNN", "MRDN", "MLNA", "MRX")
+PMOS_HALF = ("MSPB", "MSPA", "MBNP", "MLPA")
+NMOS_ENDS = ("MON", "MCKN")       # left end, right end
+PMOS_ENDS = ("MOP", "MCKP")
 
 
-def floorplan(mos, row_names=(NMOS_ROW, PMOS_ROW, INPUT_ROW)):
-    """Rows bottom to top, each the named instances' units; every unit must find a row."""
-    plan = [rows.Row([u for n in names for u in mos[n]]) for names in row_names]
+def mirrored(mos, half, ends):
+    """One row: ends[0], the left half, its twins mirrored (flipped units), ends[1]."""
+    left = [u for n in half for u in mos[n]]
+    right = [u for n in reversed(half) for u in mos[TWIN[n]]]
+    for u in right:
+        u.flip = True
+    return [u for u in mos[ends[0]]] + left + right + [u for u in mos[ends[1]]]
+
+
+def input_row(mos):
+    """The pair, common centroid and mirror symmetric about the tail switch: each half, from the tail
+    outwards, A B B A ... (MINP's units A, MINN's B), the right half the left one's mirror image
+    (flipped units), so both sides' centroids fall on the tail and each unit's twin is its mirror;
+    a dummy (every terminal on VDD) at each end, so the outermost units see a neighbour like the
+    inner ones."""
+    a, b = list(mos["MINP"]), list(mos["MINN"])
+    if len(a) != len(b) or len(a) % 2:
+        raise ValueError(f"the input pair needs an even, equal unit count a side ({len(a)}, {len(b)})")
+    halves = ([], [])
+    for k in range(len(a)):
+        side = a if ((k + 1) // 2) % 2 == 0 else b
+        for h in halves:
+            h.append(side.pop())
+    left, right = halves
+    for u in right:
+        u.flip = True
+    ref = mos["MINP"][0]
+    dummies = [rows.Unit(f"MDUM_{k}", ref.model, ref.w, ref.l, {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"},
+                         tag="dummy", flip=bool(k)) for k in range(2)]
+    return [dummies[0]] + left[::-1] + list(mos["MTAIL"]) + right + [dummies[1]]
+
+
+def floorplan(mos, row_names=None):
+    """Rows bottom to top; every unit must find a row. Without row_names: the comparator's mirrored
+    rows (NMOS, PMOS logic and latch, the input pair)."""
+    if row_names is None:
+        plan = [rows.Row(mirrored(mos, NMOS_HALF, NMOS_ENDS)), rows.Row(mirrored(mos, PMOS_HALF, PMOS_ENDS)),
+                rows.Row(input_row(mos))]
+    else:
+        plan = [rows.Row([u for n in names for u in mos[n]]) for names in row_names]
     used = {u.name for r in plan for u in r.units}
     left = {u.name for us in mos.values() for u in us} - used
     if left:
@@ -64,8 +108,19 @@ def layout(m=None):
     # the StrongARM decides on the difference of its two sides' charging: the pair's drains and the
     # outputs carry equally long tracks (the x side alone, left of the y side, came out 3 fF
     # heavier, and the extracted comparator had a 9 mV offset)
-    return rows.build(CELL, floorplan(devices_of(m)), list(PINS), label_nets=True,
-                      balance=(("x", "y"), ("dn", "dp"), ("sn", "rn"), ("q", "qb")))
+    return rows.build(CELL, floorplan(devices_of(m)), list(PINS), label_nets=True, balance=BALANCE,
+                      adjacent=True, trunk_order_last=TRUNKS_LAST)
+
+
+# the differential nets: equally long tracks on neighbouring tracks in every channel, and their
+# trunks side by side at the right (each twin's trunk next to the other's)
+BALANCE = (("y", "x"), ("dp", "dn"), ("rn", "sn"), ("qb", "q"), ("INN", "INP"))
+TRUNKS_LAST = ("x", "y", "dn", "dp", "sn", "rn", "q", "qb")
+
+
+def dummies(L=None):
+    """The layout's dummy units (only the layout has them)."""
+    return [p.unit for p in (L or layout()).placed if p.unit.tag == "dummy"]
 
 
 def tcl() -> str:
@@ -77,6 +132,14 @@ def build(script=None, wd=None) -> dict:
 
 
 def schematic_netlist() -> str:
+    """What LVS compares the layout against: the comparator's Hdl21 netlist plus the input row's
+    dummies (every terminal on VDD: no current, no signal), which only the layout has."""
     buf = io.StringIO()
     h.netlist(module(), buf, fmt="spice")
-    return buf.getvalue()
+    text = buf.getvalue()
+    d = dummies()
+    u = d[0]
+    extra = (f"xMDUM VDD VDD VDD VDD sky130_fd_pr__{u.model} w={u.w} l={u.l} nf=1 mult={len(d)} "
+             f"m={len(d)}\n")
+    head, sep, tail = text.rpartition(".ENDS")
+    return head + extra + sep + tail

@@ -30,6 +30,8 @@ class Unit:
     l: float
     nets: dict         # d, g, s, b
     tag: str = ""      # what the rule script looks for: "A", "B", "dummy", "" for the rest
+    flip: bool = False # mirrored: gate riser and source right, drain and body riser left (a mirror-
+                       # symmetric half of a differential pair faces its other half)
 
 
 @dataclass
@@ -68,10 +70,11 @@ def _pins(p: Placed):
     sdc = (g.sd_y[0] + g.sd_y[1]) // 2
     gc = (g.gate_y[0] + g.gate_y[1]) // 2
     rc = (g.ring_top[0] + g.ring_top[1]) // 2
-    return [("g", u.nets["g"], p.cx - g.sd_x - PIN, p.cy + gc),
-            ("s", u.nets["s"], p.cx - g.sd_x, p.cy + sdc),
-            ("d", u.nets["d"], p.cx + g.sd_x, p.cy + sdc),
-            ("b", u.nets["b"], p.cx + g.sd_x + PIN, p.cy + rc)]
+    f = -1 if u.flip else 1
+    return [("g", u.nets["g"], p.cx - f * (g.sd_x + PIN), p.cy + gc),
+            ("s", u.nets["s"], p.cx - f * g.sd_x, p.cy + sdc),
+            ("d", u.nets["d"], p.cx + f * g.sd_x, p.cy + sdc),
+            ("b", u.nets["b"], p.cx + f * (g.sd_x + PIN), p.cy + rc)]
 
 
 def _draw_unit(L: Layout, p: Placed):
@@ -80,10 +83,17 @@ def _draw_unit(L: Layout, p: Placed):
     L.tcl.append(f"box {p.cx + bb[0]}i {p.cy + bb[1]}i {p.cx + bb[0]}i {p.cy + bb[1]}i\n"
                  f"magic::gencell sky130::{devices.PREFIX}{u.model} {u.name} "
                  f"{devices.mos_args(u.model, u.w, u.l)}")
+    if u.flip:
+        # the device itself drawn mirrored, not only its nets swapped: a true mirror image
+        L.tcl.append(f"select cell {u.name}\nsideways\nselect clear")
     for kind, net, x, y in _pins(p):
         if kind == "g":
-            # carry the gate contact's metal1 left, past the source strip, to its own riser
-            L.rect("metal1", x - 30, p.cy + g.gate_y[0], p.cx - g.gate_x + 10, p.cy + g.gate_y[1])
+            # carry the gate contact's metal1 left (right if flipped), past the source strip, to
+            # its own riser
+            if u.flip:
+                L.rect("metal1", p.cx + g.gate_x - 10, p.cy + g.gate_y[0], x + 30, p.cy + g.gate_y[1])
+            else:
+                L.rect("metal1", x - 30, p.cy + g.gate_y[0], p.cx - g.gate_x + 10, p.cy + g.gate_y[1])
         if kind == "b":
             L.sq("viali", x, y, 34)
         L.sq("metal1", x, y, 60, 70)
@@ -99,8 +109,25 @@ def _channels(rows_pins, port_nets):
     return {n for n, rs in seen.items() if len(rs) > 1 or n in port_nets}
 
 
-def _assign_tracks(intervals):
-    """Left-edge track assignment: intervals {net: (x0, x1)} -> {net: track index}."""
+def _assign_tracks(intervals, pairs=()):
+    """Left-edge track assignment: intervals {net: (x0, x1)} -> {net: track index}. pairs: nets
+    (a, b) of equal intervals that take two adjacent tracks (a below b), so that every other net's
+    riser crosses both or neither: a differential pair's two tracks see the same crossings."""
+    pairs = [(a, b) for a, b in pairs if a in intervals and b in intervals]
+    if pairs:
+        merged = {n: v for n, v in intervals.items() if not any(n in pr for pr in pairs)}
+        for a, b in pairs:
+            merged[(a, b)] = intervals[a]
+        t = _assign_tracks(merged)
+        double = sorted({k for n, k in t.items() if isinstance(n, tuple)})
+        shift = {k: k + sum(1 for d in double if d < k) for k in set(t.values())}
+        out = {}
+        for n, k in t.items():
+            if isinstance(n, tuple):
+                out[n[0]], out[n[1]] = shift[k], shift[k] + 1
+            else:
+                out[n] = shift[k]
+        return out
     ends, out = [], {}
     for net, (a, b) in sorted(intervals.items(), key=lambda kv: kv[1][0]):
         for k, e in enumerate(ends):
@@ -115,7 +142,7 @@ def _assign_tracks(intervals):
 
 
 def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, trunks=(), label_nets=False,
-          balance=()) -> Layout:
+          balance=(), adjacent=False) -> Layout:
     """rows: bottom to top. ports: pin names (nets). trunk_order_last: nets whose trunks go
     rightmost, in that order (the capacitor array's nets). cap: optional callable that draws the
     MiM array to the right of the trunks: cap(L, x0, y_top, trunk_x) -> None. trunks: nets that get a
@@ -123,7 +150,9 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, tru
     label every internal net on its first track (not a port), so an extraction keeps the
     schematic's names (the benches set first guesses on them). balance: pairs of nets whose tracks
     are drawn equally long in every channel both use (the span of the two together), so that a
-    differential circuit's two sides carry the same wiring capacitance."""
+    differential circuit's two sides carry the same wiring capacitance; with adjacent, on two
+    neighbouring tracks, and every track spanning its mirror image about its row's centre (for rows
+    drawn mirror-symmetric)."""
     L = Layout(cell)
     geo = devices.probe({(u.model, u.w, u.l) for r in rows for u in r.units})
     # horizontal placement: units left to right, GAP between tap rings
@@ -180,13 +209,20 @@ def build(cell: str, rows: list, ports: list, trunk_order_last=(), cap=None, tru
         for _, net, x, _ in pins:
             a, b = iv.get(net, (x, x))
             iv[net] = (min(a, x), max(b, x))
+        if adjacent:
+            # mirror-symmetric rows: every track spans its pins and their mirror images about the
+            # row's centre line, so a riser and its mirror image cross the same tracks
+            c = widths[ri] // 2
+            iv = {n: (min(a, 2 * c - b), max(b, 2 * c - a)) for n, (a, b) in iv.items()}
         for n in iv:
             if n in tx:
                 iv[n] = (iv[n][0], tx[n])
         for a, b in balance:
             if a in iv and b in iv:
                 iv[a] = iv[b] = (min(iv[a][0], iv[b][0]), max(iv[a][1], iv[b][1]))
-        tr = _assign_tracks(iv)
+        # the upper of two neighbouring tracks extracts a little heavier (about 0.15 fF to VSS a
+        # channel in the comparator): the pair's order alternates from channel to channel
+        tr = _assign_tracks(iv, [(a, b) if ri % 2 == 0 else (b, a) for a, b in balance if adjacent])
         # a balanced pair's risers all rise to the higher of its two tracks (the lower net's end
         # as a stub above its via), so both sides carry equally long risers too
         riser_top = {}
