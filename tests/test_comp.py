@@ -14,11 +14,13 @@ from kuwen.layout import drc, lvs
 
 COMP = block.get("kuwen_comp")
 ROWS = {r["name"]: r for r in COMP.spec()["rows"]}
-# rows that fail their limits (on OPEN.md through make signoff, README): the thresholds' PTAT drift
-# at ss 85 C and ff -20 C, the thresholds' mismatch spread and with it the window error; the
-# comparator's offset sigma above its limit (0.9-2.4 mV against 1.5 mV over different draws); the
-# common-mode range's top (1.5 V at tt 27 C, 1.3 V at ss -20 C) under the 1.6 V the burst contract's
-# upper threshold (REF + 0.594 V) needs
+# rows that fail their limits (on OPEN.md through make signoff; the engineering reasons in README.md,
+# "What fails"): the thresholds' PTAT drift at ss 85 C and ff -20 C (no temperature-independent string
+# current built), the thresholds' mismatch spread, set by the tile's PTAT resistor, and with it the
+# window error; the comparator's offset sigma (the pair's area is bounded by the kickback row, 47 of
+# 50 mV at fs 85 C); the common-mode range's top (1.5 V at tt 27 C, 1.3 V at ss -20 C) under the
+# 1.6 V the burst contract's upper threshold (REF + 0.594 V) needs. The list is exact: a row listed
+# here that passes everywhere fails the test too, so it leaves the list when it is fixed.
 OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma", "icm_max"}
 
 
@@ -46,6 +48,8 @@ def test_decides_right_and_forgets_the_last_decision(ci_signoff):
     _, recs, _ = ci_signoff
     bad = sorted((r["row"], r["corner"]) for r in recs if r["passed"] is False and r["row"] not in OPEN_ROWS)
     assert not bad, bad
+    fixed = sorted(row for row in OPEN_ROWS if all(r["passed"] is not False for r in recs if r["row"] == row))
+    assert not fixed, f"rows listed as open that pass at every CI case (take them off OPEN_ROWS): {fixed}"
     mc = [r for r in recs if r["row"] == "offset_sigma"]
     assert len(mc) == 1 and 0.5 < mc[0]["value"] < 10, mc
     tt = {r["row"]: r for r in recs if r["corner"] == "tt_27"}
@@ -93,13 +97,13 @@ def test_layout_is_clean_matches_and_meets_its_spec_extracted():
     res, recs, rc = signoff.run(COMP, "rcx_ci", cases.TT, "short", 0, 1, net, name="rcx_ci_kuwen_comp_tt")
     assert {r["row"] for r in recs} == {n for n, r in ROWS.items() if r["bench"] != "mc"}
     assert rc == (1 if any(r["passed"] is False for r in recs) else 0)
-    # With wire-to-wire coupling in the extraction (kuwen/layout/pex.py), the extracted comparator
-    # decides one way at 1 mV (systematic offset about -2 mV at tt 27 C); with coupling off it read
-    # -0.07 mV. Its failing rows stay failing: they are records of view rcx_ci, and OPEN.md lists
-    # them. The reference cell's rows (its OTA and string see no clocked coupling) hold.
+    # With wire-to-wire coupling in the extraction (kuwen/layout/pex.py) the mirror-symmetric layout
+    # (layout.py) keeps the extracted comparator's two sides equal: it decides 1 mV the right way
+    # and its systematic offset stays inside its row (-0.07 mV at tt 27 C; the first layout, not
+    # mirrored, read -2.2 mV and decided one way). Every extracted row passes but the open ones.
     bad = [(r["row"], r["value"]) for r in recs if r["passed"] is False]
     print(f"\nextracted kuwen_comp at tt 27 C, rows that fail: {bad}")
-    ref_rows = {"threshold_high", "threshold_low", "slicer_level_error", "ref_current", "ref_supply_current",
-                "kickback_peak", "kickback_residual", "area"}
-    assert all(r["passed"] for r in recs if r["row"] in ref_rows), [r for r in recs if r["row"] in ref_rows]
-    assert all(r["value"] is not None for r in recs), recs
+    assert all(row in OPEN_ROWS for row, _ in bad), bad
+    off = next(r for r in recs if r["row"] == "offset_systematic")
+    assert off["passed"] and abs(off["value"]) < 0.5, off
+    assert all(r["value"] is not None and math.isfinite(r["value"]) for r in recs), recs

@@ -96,9 +96,54 @@ behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of 
    circuit, decides: the metastability ladder stops at 10 uV, and the regeneration time constant
    (at most 0.44 ns over the corners) gives the rest: a half clock holds 7e4 time constants.
 6. **Layout symmetry.** The StrongARM decides on the difference of its two sides' charging: 0.22 fF
-   more on one drain gave 1 mV of offset. `rows.build(balance=...)` draws the two nets of each
-   differential pair (x/y, dn/dp, sn/rn, q/qb) with equally long tracks and risers; the extracted
-   comparator's offset went from 9 mV to -0.17 mV.
+   more on one drain gave 1 mV of offset. With wire-to-wire coupling in the extraction, the first
+   layout (every row in schematic order, the pair as two 40 um fingers beside the tail) left the
+   x side 2.1 fF heavier to VSS than y: the extracted comparator's offset read -2.22 mV at tt 27 C
+   and it decided one way at 1 mV (taking 2.13 fF off x in that netlist alone moved it to -0.31 mV).
+   The layout is now drawn mirror-symmetric (layout.py, kuwen/layout/rows.py):
+   - every row is two halves about one centre line, the x / dn / sn / q side left and its twin
+     right, the right half's devices drawn mirrored (Magic `sideways`); the singles (clock and
+     output inverters) at the rows' two ends, equal devices;
+   - the input pair is four units a side in common centroid about the tail switch (each half, from
+     the tail out: A B B A), with a dummy at each end (every terminal on VDD; LVS sees them through
+     `schematic_netlist`);
+   - each differential pair of nets (x/y, dn/dp, sn/rn, q/qb, INP/INN) runs on two neighbouring
+     tracks of equal span in every channel, every track spans its mirror image about the row's
+     centre (a riser and its mirror image cross the same tracks), and the pairs' trunks stand
+     side by side;
+   - the upper of two neighbouring tracks extracts a little heavier (swapping the pairs' order
+     swapped the sign: about 0.15 fF to VSS a channel), so the order alternates from channel to
+     channel.
+
+   Extracted (Magic, coupling on), the twins now differ by 0.13 fF (x/y), 0.16 fF (dn/dp), 0.24 fF
+   (sn/rn) and 0.30 fF (INP/INN, a gate) to VSS, and every coupling between named nets is equal to
+   its mirror's within 0.02 fF but sn/rn-ns/nr (0.25 fF, the latch's internal nodes). The extracted
+   comparator's offset is -0.07 mV at tt 27 C (hysteresis 0), and the cell shrank from 0.0057 to
+   0.0037 mm2 (the pair's four 10 um units in place of two 40 um fingers).
+7. **Offset against kickback (fails).** Monte Carlo, tt_mm, 20 copies (seeds 1-2), input-referred:
+
+   | pair (pfet_01v8_lvt) | latch PMOS | offset sigma |
+   |---|---|---|
+   | 40 / 1.6 um (64 um^2) | 1 / 0.2 | 2.45 mV |
+   | 80 / 1.6 (128 um^2) | 1 / 0.2 | 2.01 mV |
+   | 40 / 3.2 (128 um^2) | 1 / 0.2 | 1.95 mV |
+   | 40 / 3.2 | 1 / 0.5 | 1.78 mV |
+
+   With the pair's term falling as 1 / sqrt(area) (Pelgrom), the first and third lines give the
+   pair about 2.1 mV at 64 um^2 and the rest (the 1 / 0.2 um latch devices, whose threshold
+   mismatch the pair's integration gain of about |VT,p| / (n UT), some 14, divides) about 1.3 mV.
+   1.5 mV therefore needs the pair at several times its area, and the pair's area is what the
+   kickback row bounds: the pair's channel charge, formed when the tail rises from VIN + |VT| to
+   VDD, is what kicks the inputs, in proportion to the gate area. At 64 um^2 the kick is 47.2 mV
+   of the 50 mV limit at fs 85 C; at 128 um^2 (4 x 10 / 3.2 um a side, latch PMOS 1 / 0.5) it was
+   85.9 mV at fs 85 C, and the energy (2321 fJ against 2000) and supply current (20.6 nA against
+   20) failed with it. The row stays failing (OPEN). What would meet it without the kick: NMOS
+   source followers in front of the pair (the detector then sees only their gates, the pair can
+   grow, and the followers' level shift of about 0.5 V also lifts the common-mode range's top,
+   below; they cost a static current inside the 20 nA a comparator and add their own VGS mismatch,
+   so they need area too), or a preamplifier, or charge-cancelling dummies clocked from CLKB (their
+   channel charge comes from the clock: about 1 pJ a clock at two thirds of the pair's area, which
+   the energy row, 1.40 of 2 pJ at fs 85 C, does not hold).
 
 ## The window budget and the references
 
@@ -144,6 +189,54 @@ unit against 24.8 scaled from the 95 um units).
 its limit raised from 1.3 to 1.6 V for this reason) ends at 1.5 V at tt 27 C and ff -20 C and at
 1.3 V at ss -20 C (CI cases). Fixes not built: an NMOS-input comparator for XHI (its range is at the
 top), or hanging a second string from a buffered OUT downward so that XHI and XLO compare near REF.
+
+## What fails, and why (rows left failing on OPEN.md)
+
+**Thresholds over temperature (threshold_high, threshold_low).** The string's voltage is
+n Ru I with I a PTAT copy, VT ln 8 / Rp times a copy ratio; Ru and Rp are both res_xhigh_po, so
+their temperature coefficients cancel and VTx - REF = 0.2 n (Ru / Rp) VT ln 8 is proportional to the
+absolute temperature: 20 log10(358 / 300) = +1.53 dB at 85 C and 20 log10(253 / 300) = -1.48 dB at
+-20 C around the tt 27 C setting. Measured at the CI cases: threshold_high +1.50 dB (tt 27 C),
++3.05 dB (ss 85 C), -0.003 dB (ff -20 C) against 1.45..1.55 dB: the drift is the temperature's
+alone. No resistor ratio removes it (every other kit resistor has a positive coefficient, so Ru of
+another material only adds to the PTAT slope). The fix is a string current with a zero
+temperature coefficient, I = I_PTAT + VEB / Rc, Rc of res_xhigh_po so that I Ru stays a resistor
+ratio times (a VT + b VEB), a first-order bandgap sum scaled to 0.594 V. Hand sizing (not built):
+with VEB about 0.55-0.6 V and dVEB/dT about -2 mV/K for a pnp_05v5 at tens of nA, zero slope at
+27 C wants the PTAT part at 0.6 / (0.6 + 0.55), about 52-56 % of I: the tile's copy into VTH halves
+(kuwen_agc chain.py MPS, m 2 -> 1, 48 nA) and VEB / Rc brings about 45 nA (Rc about 12.7 Mohm,
+some 6300 squares, 2.7 times the string's resistor), forced by a second OTA across Rc from a pnp
+biased by an IREF copy and copied into VTH by a long PMOS pair in strong inversion (its mismatch,
+not weak-inversion copies'). The string's sink at vtb then takes I_PTAT + VEB / Rc (a copy of each).
+Supply: the generator branch, the copy, the pnp's bias and the OTA add about 120 nA and the halved
+PTAT copy saves 55 nA: ref_supply_current about 310 nA at tt 27 C and 360 nA at ss 85 C against
+400 nA. The VEB curvature over -20..85 C is a few mV of the 1.15 V equivalent sum (about 0.2 %,
+0.02 dB); the pnp's process spread of VEB, not yet simulated, sets how much of the +-0.05 dB the
+corners take. Not built in this change.
+
+**Thresholds' spread (threshold_sigma 1.0 mV, window_error 0.11 dB).** Monte Carlo of the reference
+copies alone (tt_mm, 30 copies, seed 1): VTL - REF sigma 7.7 mV as benched; with the bench's PTAT
+core resistor (the tile's kuwen_ptat R, 0.35 x 15 um) drawn 10 times wider and longer, 2.5 mV. The
+threshold is I Ru with I set by another, small resistor: the pair's ratio carries that resistor's
+mismatch (about 1.7 %: sqrt(7.7^2 - 2.5^2) = 7.3 mV). The 2.5 mV left is this cell's (the 24 units, the
+buffer's offset, the sink copy). 1.0 mV is 0.24 % of 0.421 V: it needs the string current from a
+resistor matched to the string (a local delta-VBE core whose resistor is drawn among the string's
+units), and then the core's own delta-VBE mismatch and amplifier offset, in the order of 1 % for an
+untrimmed core of this size (an estimate, not simulated here), still exceed it: the row needs a
+trim of the thresholds. window_error (3 sigma of the offset and the threshold together, 0.71 dB
+against 0.11 dB) follows from both spreads.
+
+**Offset sigma (offset_sigma 1.5 mV).** Hand analysis item 7: the pair's area that 1.5 mV needs
+fails the kickback, energy and current rows.
+
+**Common-mode range's top (icm_max 1.6 V).** The PMOS pair has VDD - 1.6 V = 0.2 V of VSG at most
+(less the tail switch's drop) against |VT| of the lvt pfet of 0.4-0.5 V: at 1.6 V it runs some
+0.3 V below threshold, a thousandth of the current it has at 0.9 V, and the 50-60 fF of each drain
+is not charged within 1 us. The NMOS pair that would decide there kicks its inputs down, which the
+detector's one-way charger turns into a ratchet (item 3). Two ways out, neither built: NMOS source
+followers in front of the pair (item 7; they also free the offset from the kickback), or a second
+string hung down from a buffered detector output, so that XHI compares near REF (kuwen_compref
+would then take OUT as an input, a pin change the tile would follow).
 
 ## Results under the burst contract (CI cases)
 
