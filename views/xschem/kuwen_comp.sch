@@ -25,12 +25,12 @@ C {lab_pin.sym} 860 30 0 1 {name=l2_D lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l2_G lab=clkb}
 C {lab_pin.sym} 860 -30 0 1 {name=l2_S lab=VDD}
 C {lab_pin.sym} 860 0 0 1 {name=l2_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MINP W=40 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MINP W=10 L=1.6 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 30 0 1 {name=l3_D lab=x}
 C {lab_pin.sym} 1140 0 0 0 {name=l3_G lab=INP}
 C {lab_pin.sym} 1180 -30 0 1 {name=l3_S lab=tail}
 C {lab_pin.sym} 1180 0 0 1 {name=l3_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 0 0 0 {name=MINN W=40 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 0 0 0 {name=MINN W=10 L=1.6 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1500 30 0 1 {name=l4_D lab=y}
 C {lab_pin.sym} 1460 0 0 0 {name=l4_G lab=INN}
 C {lab_pin.sym} 1500 -30 0 1 {name=l4_S lab=tail}
