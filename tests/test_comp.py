@@ -22,6 +22,11 @@ ROWS = {r["name"]: r for r in COMP.spec()["rows"]}
 # 1.6 V the burst contract's upper threshold (REF + 0.594 V) needs. The list is exact: a row listed
 # here that passes everywhere fails the test too, so it leaves the list when it is fixed.
 OPEN_ROWS = {"threshold_high", "threshold_low", "threshold_sigma", "window_error", "offset_sigma", "icm_max"}
+# extracted, the comparator's wiring (45-73 fF on each switching net: the rows' tracks run to the
+# trunk column at the cell's right edge) also takes the energy and the average current over their
+# limits (2357 fJ and 21.0 nA at tt 27 C against 2000 fJ and 20 nA; schematic 858 fJ, 7.6 nA);
+# README, "What fails"
+OPEN_ROWS_RCX = OPEN_ROWS | {"energy_per_decision", "supply_current"}
 
 
 @pytest.fixture(scope="module")
@@ -100,10 +105,12 @@ def test_layout_is_clean_matches_and_meets_its_spec_extracted():
     # With wire-to-wire coupling in the extraction (kuwen/layout/pex.py) the mirror-symmetric layout
     # (layout.py) keeps the extracted comparator's two sides equal: it decides 1 mV the right way
     # and its systematic offset stays inside its row (-0.07 mV at tt 27 C; the first layout, not
-    # mirrored, read -2.2 mV and decided one way). Every extracted row passes but the open ones.
+    # mirrored, read -2.2 mV and decided one way). Every extracted row passes but the open ones,
+    # and those fail (the list is exact here too).
     bad = [(r["row"], r["value"]) for r in recs if r["passed"] is False]
     print(f"\nextracted kuwen_comp at tt 27 C, rows that fail: {bad}")
-    assert all(row in OPEN_ROWS for row, _ in bad), bad
+    assert all(row in OPEN_ROWS_RCX for row, _ in bad), bad
+    assert {"energy_per_decision", "supply_current"} <= {row for row, _ in bad}, bad
     off = next(r for r in recs if r["row"] == "offset_systematic")
     assert off["passed"] and abs(off["value"]) < 0.5, off
     assert all(r["value"] is not None and math.isfinite(r["value"]) for r in recs), recs

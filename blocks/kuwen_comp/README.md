@@ -32,8 +32,9 @@ benches and Monte Carlo run with the comparator's.
 its trunk (0.4 um wide, 0.9 um pitch) in the trunk column right of the MOS rows (the ports of the
 written `.mag`, read back by `kuwen.layout.magic.cell_info`):
 
-- `kuwen_comp`, 68.4 x 83.5 um (0.0057 mm2, the area row): pins' left edges at x = 55.2 (CLK),
-  56.1 (INN), 57.0 (INP), 57.9 (OUT), 58.8 (VDD), 59.7 (VSS) um, top edge y = 83.3 um.
+- `kuwen_comp`, 69.1 x 53.4 um (0.0037 mm2, the area row; 68.4 x 83.5 um before the mirrored
+  layout): pins' left edges at x = 55.9 (CLK), 56.8 (INN), 57.7 (INP), 58.6 (OUT), 59.5 (VDD),
+  60.4 (VSS) um, top edge y = 53.3 um.
 - `kuwen_compref`, 0.0163 mm2 (the 24 units of 34.7 um side by side right of the trunks; read the
   pins' positions from the written cell with `kuwen.layout.magic.cell_info("kuwen_compref")`,
   they moved with the string).
@@ -128,10 +129,14 @@ behind a pseudo-resistor of about 1e12 ohm), within a current budget of tens of 
    | 80 / 1.6 (128 um^2) | 1 / 0.2 | 2.01 mV |
    | 40 / 3.2 (128 um^2) | 1 / 0.2 | 1.95 mV |
    | 40 / 3.2 | 1 / 0.5 | 1.78 mV |
+   | 4 x 10 / 1.6 a side (64 um^2, as drawn) | 1 / 0.5 | 2.31 mV |
+   | 4 x 10 / 1.6 a side | 1 / 0.5, latch NMOS 1 / 0.5 | 2.33 mV |
 
    With the pair's term falling as 1 / sqrt(area) (Pelgrom), the first and third lines give the
    pair about 2.1 mV at 64 um^2 and the rest (the 1 / 0.2 um latch devices, whose threshold
    mismatch the pair's integration gain of about |VT,p| / (n UT), some 14, divides) about 1.3 mV.
+   A longer latch PMOS (L 0.5 um) took 6 % off the sigma but its higher |VT| moved the common-mode
+   range's top at ss 85 C from 1.6 to 1.5 V, so it stays at 1 / 0.2 um.
    1.5 mV therefore needs the pair at several times its area, and the pair's area is what the
    kickback row bounds: the pair's channel charge, formed when the tail rises from VIN + |VT| to
    VDD, is what kicks the inputs, in proportion to the gate area. At 64 um^2 the kick is 47.2 mV
@@ -241,25 +246,50 @@ would then take OUT as an input, a pin change the tile would follow).
 ## Results under the burst contract (CI cases)
 
 `make -C blocks/kuwen_comp check` (tt 27 C, ss 85 C, ff -20 C, ss-rhch -20 C, ten Monte Carlo
-copies; `reports/kuwen_comp_signoff.md`). The comparator cell is unchanged; the rows the contract
-moved:
+copies; `reports/kuwen_comp_signoff.md`). The mirrored layout (hand analysis 6) draws the pair as
+four 10 / 1.6 um units a side in place of one 40 / 1.6 um finger: the schematic's figures are those
+of before to the last digit but the area (0.0057 -> 0.0037 mm2); the rows the contract moved:
 
 | row | tt 27 C | worst CI case | limit (before) | brief |
 |---|---|---|---|---|
 | threshold_high | +1.497 dB (0.594 V) | +3.05 dB ss 85 C, -0.003 dB ff -20 C **FAIL** | 1.45 .. 1.55 dB (1.0 .. 1.5) | <= +2 dB |
 | threshold_low | -1.519 dB (0.420 V) | +0.04 dB ss 85 C, -3.03 dB ff -20 C **FAIL** | -1.55 .. -1.45 dB (-1.5 .. -1.0) | >= -2 dB |
 | slicer_level_error | -4.16 mV | -4.34 mV ss 85 C | +-10 mV, against half the central step (+-5 mV, VTM - REF) | - |
-| icm_max | 1.5 V **FAIL** | 1.3 V ss-rhch -20 C **FAIL** | >= 1.6 V (>= 1.3 V) | - |
+| icm_max | 1.5 V **FAIL** | 1.3 V ss-rhch -20 C **FAIL** (1.6 V at ss 85 C) | >= 1.6 V (>= 1.3 V) | - |
 | threshold_sigma | | 11.9 mV (10 copies) **FAIL** | <= 1.0 mV (0.8) | - |
 | window_error | | 0.71 dB (10 copies) **FAIL** | <= 0.11 dB (0.25) | - |
 | offset_sigma | | 2.07 mV (10 copies) **FAIL** | <= 1.5 mV (1.2) | - |
+| kickback_peak | 25.2 mV | 26.6 mV ss 85 C (47.2 mV fs 85 C, full corners) | <= 50 mV | - |
+| energy_per_decision | 858 fJ | 920 fJ ss 85 C | <= 2000 fJ | - |
 | ref_supply_current | 246 nA | 294 nA ss 85 C | <= 400 nA | - |
+| area | 0.0037 mm2 | | <= 0.006 mm2 | - |
 
-Extracted at tt 27 C (`tests/test_comp.py`): threshold_high +1.498 dB, threshold_low -1.518 dB,
-slicer_level_error -4.16 mV, ref_current 0.0002 pA. The extracted **comparator** fails its tran
-rows (decision_time and the common-mode range unreadable, offset_systematic -2.22 mV, energy 2021
-fJ): this fails identically on main before this change (aafc118, same test), so it is not the
-burst contract's; it is listed in OPEN.
+**Extracted** (`make -C blocks/kuwen_comp postlayout`, Magic R + C with wire-to-wire coupling, the
+CI cases; `reports/kuwen_comp_postlayout.md`). Before the mirrored layout the extracted comparator
+decided one way at 1 mV (offset_systematic -2.22 mV; decision time, common-mode range and
+hysteresis unreadable). Now:
+
+| row | tt 27 C | ss 85 C | ff -20 C | ss-rhch -20 C | limit |
+|---|---|---|---|---|---|
+| offset_systematic | -0.071 mV | -0.073 mV | -0.077 mV | -0.056 mV | +-0.5 mV |
+| hysteresis | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | +-0.1 mV |
+| decision_time (1 mV) | 21.5 ns | 23.8 ns | 19.1 ns | 29.4 ns | <= 1000 ns |
+| icm_min / icm_max | 0.5 / 1.4 V | 0.5 / 1.5 V | 0.5 / 1.4 V | 0.5 / 0.9 V | <= 0.6 / >= 1.6 V **FAIL** |
+| kickback_peak | 27.0 mV | 28.4 mV | 27.2 mV | 13.3 mV | <= 50 mV |
+| energy_per_decision | 2357 fJ | 2435 fJ | 2329 fJ | 2034 fJ | <= 2000 fJ **FAIL** |
+| supply_current | 21.0 nA | 21.6 nA | 20.7 nA | 18.1 nA | <= 20 nA **FAIL** |
+| output_rail_error | 4.8 mV | 4.6 mV | 4.8 mV | 6.0 mV | <= 50 mV |
+
+**Energy after extraction (fails).** The schematic spends 858 fJ a decision; extracted, 2357 fJ
+(2020 fJ before, when the extracted comparator decided one way, so that OUT did not toggle). The switching nets
+carry 45-73 fF of wiring each (x, y 73 fF; dn, dp, clkb 72; q, qb, sn, rn 54-58; OUT 47; tail 44;
+Magic): the row placer runs every net that leaves its row on a track to the trunk column at the
+cell's right edge and on a metal4 trunk up the cell, about 60 um of wire per channel, for nets
+whose devices sit within a few um of each other. Some 110 fF less switched capacitance would meet
+the row; the mirrored tracks themselves cost about 35 fF of it (drawn without the mirror-image
+spans, dn and dp fell from 72 to 62 fF). The fix is a hand-placed core: the latch, the resets and
+the pair's drains wired locally between the rows (x, y, dn, dp as short metal1/metal2 nets, the
+trunk column for the pins only). Not built; the rows stay failing on OPEN (rcx_ci).
 
 The full-corner figures below are from the first contract (four units, thresholds at +-1.25 dB of
 0.25 V) and have not been re-run.
