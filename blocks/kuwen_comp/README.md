@@ -291,6 +291,17 @@ spans, dn and dp fell from 72 to 62 fF). The fix is a hand-placed core: the latc
 the pair's drains wired locally between the rows (x, y, dn, dp as short metal1/metal2 nets, the
 trunk column for the pins only). Not built; the rows stay failing on OPEN (rcx_ci).
 
+**Full corners, schematic (2026-12-17).** `make -C blocks/kuwen_comp signoff-full-schematic
+FORM=short` ran its 77 cases (154 decks, 50 min at two jobs) and was stopped in its 300-copy Monte
+Carlo (it writes its records only at its end, so build/spec holds none of it); the figures below are
+its bench outputs (build/sim/schematic_kuwen_comp/<case>) through the benches' own measures. Every
+row passes at every case but icm_max (41 of 77 cases at 1.3-1.5 V, sf-rhch -20 C lowest) and
+threshold_high / threshold_low (the 50 cases at -20 and 85 C: -0.01 .. +3.05 dB and -3.04 .. +0.04
+dB). Worst of the rest: decision_time 6.56 ns (sf-rhch -20 C), kickback_peak 47.2 mV (fs 85 C,
+every R/C), kickback_residual 0.69 uV, energy_per_decision 1403 fJ and supply_current 12.5 nA (fs
+85 C), offset_systematic +-0.004 mV, hysteresis 0.04 mV, slicer_level_error -4.58 mV (sf 85 C),
+ref_supply_current 346 nA (sf-rlch 85 C), regeneration_tau 0.45 ns.
+
 The full-corner figures below are from the first contract (four units, thresholds at +-1.25 dB of
 0.25 V) and have not been re-run.
 
