@@ -297,8 +297,8 @@ Carlo (it writes its records only at its end, so build/spec holds none of it); t
 its bench outputs (build/sim/schematic_kuwen_comp/<case>) through the benches' own measures. Every
 row passes at every case but icm_max (41 of 77 cases at 1.3-1.5 V, sf-rhch -20 C lowest) and
 threshold_high / threshold_low (the 50 cases at -20 and 85 C: -0.01 .. +3.05 dB and -3.04 .. +0.04
-dB). Worst of the rest: decision_time 6.56 ns (sf-rhch -20 C), kickback_peak 47.2 mV (fs 85 C,
-every R/C), kickback_residual 0.69 uV, energy_per_decision 1403 fJ and supply_current 12.5 nA (fs
+dB). Worst of the rest: decision_time 6.56 ns (sf-rhch -20 C), kickback_peak 47.2 mV (fs 85 C),
+kickback_residual 0.69 uV, energy_per_decision 1403 fJ and supply_current 12.5 nA (fs
 85 C), offset_systematic +-0.004 mV, hysteresis 0.04 mV, slicer_level_error -4.58 mV (sf 85 C),
 ref_supply_current 346 nA (sf-rlch 85 C), regeneration_tau 0.45 ns.
 
