@@ -359,15 +359,32 @@ def _route_logic(L, n, info, pmap, g, base, track, c, vstubs, stub_at, ends):
         sig_x.append(px)
         e = ends.setdefault((c, net), [px, px])
         e[0], e[1] = min(e[0], px), max(e[1], px)
+    # A stripe may lie over a pin's column (the pins are at a fixed pitch, the stripes where the
+    # macro's power grid puts them): the supply leaves the stripe on metal4 just below the macro's
+    # edge, above the signals' via stacks, and jogs to the middle of the widest gap between two
+    # signal columns near the stripe before it runs down to its track.
+    cols = sorted(sig_x)
+    gaps = [((p + q) // 2, q - p) for p, q in zip(cols, cols[1:])]
+    yj = base - 300
     for sup, stripes in info["stripes"].items():
         net = pmap[sup]
         ty = track[(c, net)]
         for a, b in stripes:
             xs = [x0 - bx0 + v for v in range(a + 60, b - 59, 10)]
-            px = max(xs, key=lambda v: min((abs(v - q) for q in sig_x), default=1e9))
-            L.rect("metal4", px - 40, ty - 40, px + 40, base + 100)
+            sx = max(xs, key=lambda v: min((abs(v - q) for q in sig_x), default=1e9))
+            clear = min((abs(sx - q) for q in sig_x), default=1e9)
+            px = sx
+            if clear < 80 + 60 + 40 and gaps:
+                px = min((g for g, d in gaps if d >= 2 * (80 + 60) + 80),
+                         key=lambda g: abs(g - sx), default=sx)
+                L.rect("metal4", min(sx, px) - 40, yj - 40, max(sx, px) + 40, yj + 40)
+                L.rect("metal4", sx - 40, yj - 40, sx + 40, base + 100)
+                L.rect("metal4", px - 40, ty - 40, px + 40, yj + 40)
+                vstubs.append((px, ty, yj, net, f"{n}.{sup}"))
+            else:
+                L.rect("metal4", px - 40, ty - 40, px + 40, base + 100)
+                vstubs.append((px, ty, base, net, f"{n}.{sup}"))
             L.sq("via3", px, ty, rows.V3)
-            vstubs.append((px, ty, base, net, f"{n}.{sup}"))
             e = ends.setdefault((c, net), [px, px])
             e[0], e[1] = min(e[0], px), max(e[1], px)
 
