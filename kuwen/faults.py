@@ -5,8 +5,8 @@ check must catch. Each block lists its own (blocks/<block>/faults.py); this runs
 
 A spec fault is an edited netlist (schematic sizes, a cut capacitor group, an extracted layout
 with a via removed) run through the block's benches that its rows name; at least one of those
-rows must fail. A layout fault is an edited layout script; DRC, LVS, the round trip or the layout
-rule script must fail on the GDS it writes. Prints one table; exits 1 if any fault is missed.
+rows must fail. A layout fault is an edited layout script, or an edit of a copy of the built GDS;
+DRC, LVS, the round trip, the layout rule script or the density window must fail on the GDS. Prints one table; exits 1 if any fault is missed.
 """
 import argparse
 import sys
@@ -32,7 +32,10 @@ class LayoutFault:
     name: str                      # what was done to the layout
     cell: str
     check: str                     # drc | lvs | lvs-size | rules | round-trip | density
-    script: Callable               # () -> the generator's Tcl with the fault edited in
+    script: Callable | None        # () -> the generator's Tcl with the fault edited in
+    # or, for a layout too costly to rebuild per fault (kuwen_tile: its fill): (folder) -> Path of
+    # a copy of the built GDS with the fault edited in (kuwen/layout/gds.py edit)
+    gds: Callable | None = None
 
 
 def edit(text, old, new, count=1):

@@ -51,22 +51,42 @@ def klayout_drc(gds: Path, cell: str, tag=None) -> tuple[int, str]:
     return len(items), "\n".join(f"{n} {c}" for c, n in sorted(cats.items()))
 
 
-def run(gds: Path, cell: str, tag=None, density=False) -> dict:
-    """density: also the kit's density window on every layer (a finished tile with its fill,
-    kuwen/layout/fill.py); a layer outside it counts as a DRC error."""
-    nm, wm = magic_drc(gds, cell, tag)
-    nk, wk = klayout_drc(gds, cell, tag)
+def run(gds: Path, cell: str, tag=None, density=False, magic_gds: Path | None = None) -> dict:
+    """Magic's drc(full) and the kit's KLayout deck side by side (two processes, two cores).
+
+    density: also the kit's density window on every layer (a finished tile with its fill,
+    kuwen/layout/fill.py); a layer outside it counts as a DRC error. With density the figure is
+    taken by KLayout and, when Magic checks the same GDS (the full form), by Magic's density
+    style too; both must be inside the window.
+    magic_gds: the GDS Magic checks, when not `gds` (the tile's CI form: Magic on the drawn tile
+    without its fill, KLayout and the density on the tile with it; `make drc` checks the filled
+    tile on both decks)."""
+    from concurrent.futures import ThreadPoolExecutor
+    mgds = magic_gds or gds
+    with ThreadPoolExecutor(2) as ex:
+        fm = ex.submit(magic_drc, mgds, cell, tag)
+        fk = ex.submit(klayout_drc, gds, cell, tag)
+        nm, wm = fm.result()
+        nk, wk = fk.result()
     res = {"cell": cell, "magic": nm, "klayout": nk, "magic_why": wm, "klayout_why": wk,
-           "clean": nm == 0 and nk == 0}
+           "magic_gds": str(mgds), "clean": nm == 0 and nk == 0}
     dtext = ""
     if density:
         from kuwen.layout import fill
         d = fill.density(gds, cell, DRC / (tag or cell) / "density")
         bad = fill.density_errors(d)
-        res.update(density=d, density_errors=bad, clean=res["clean"] and not bad)
-        dtext = ("density (kit window): " + ", ".join(f"{k} {v:.3f}" for k, v in d.items())
+        dtext = ("density (kit window, KLayout): " + ", ".join(f"{k} {v:.3f}" for k, v in d.items())
                  + ("; outside: " + "; ".join(bad) if bad else "; every layer inside") + "\n")
+        if magic_gds is None:
+            dm = fill.density_magic(gds, cell, DRC / (tag or cell) / "density_magic")
+            badm = fill.density_errors(dm)
+            res["density_magic"] = dm
+            bad = bad + [f"magic: {b}" for b in badm]
+            dtext += ("density (Magic's density style): " + ", ".join(f"{k} {v:.3f}" for k, v in dm.items())
+                      + ("; outside: " + "; ".join(badm) if badm else "; every layer inside") + "\n")
+        res.update(density=d, density_errors=bad, clean=res["clean"] and not bad)
     (DRC / f"{tag or cell}.txt").write_text(
-        f"{cell}: magic drc(full) {nm} errors, klayout sky130A_mr.drc (feol, beol) {nk} errors\n" + dtext
+        f"{cell}: magic drc(full) {nm} errors ({Path(mgds).name}), klayout sky130A_mr.drc (feol, beol) "
+        f"{nk} errors ({Path(gds).name})\n" + dtext
         + (f"magic:\n{wm}\n" if wm else "") + (f"klayout:\n{wk}\n" if wk else ""))
     return res

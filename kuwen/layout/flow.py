@@ -24,13 +24,13 @@ def build(cell):
 
 
 def check_fault(f, wd, tag):
-    """A planted layout fault (kuwen.faults.LayoutFault): its edited script built in wd; True when
-    the check it names fails on the GDS written."""
+    """A planted layout fault (kuwen.faults.LayoutFault): its edited script built in wd, or its edit
+    of a copy of the built GDS written in wd; True when the check it names fails on that GDS."""
     mod = cells()[f.cell]
-    gds = mod.build(f.script(), wd)["gds"]
+    gds = f.gds(wd) if f.gds else mod.build(f.script(), wd)["gds"]
     if f.check == "density":
         from kuwen.layout import fill
-        return bool(fill.density_errors(fill.density(gds, f.cell, wd / "density")))
+        return bool(fill.density_errors(fill.density(gds, f.cell, wd)))
     if f.check == "drc":
         return not drc.run(gds, f.cell, tag=tag, density=getattr(mod, "DENSITY", False))["clean"]
     if f.check == "rules":
@@ -66,7 +66,8 @@ def main(argv=None):
         if (a.what == "rules" and not hasattr(CELLS[c], "RULES")) or \
                 (a.what == "pex" and not getattr(CELLS[c], "PEX", False)):
             continue
-        gds = CELLS[c].build()["gds"]
+        built = CELLS[c].build()
+        gds = built["gds"]
         if a.what == "layout":
             png = ROOT / "reports" / f"{c}_layout.png"
             subprocess.run(["klayout", "-zz", "-r", str(ROOT / "kuwen" / "layout" / "png.py"), "-rd",
@@ -88,6 +89,10 @@ def main(argv=None):
             bad += not r["clean"]
             summary[c] = dict(ok=bool(r["clean"]), detail=f"magic {r['magic']}, klayout {r['klayout']} errors")
         elif a.what == "lvs":
+            # a cell with fill (kuwen_tile) is compared without it: the fill is wired to nothing
+            # (both DRC decks check its spacing to every drawn shape), and Magic reads the drawn
+            # tile's own stream, not the one with the fill cell joined in (kuwen/layout/fill.py)
+            gds = built.get("gds_nofill", gds)
             r = lvs.run(gds, c, CELLS[c].schematic_netlist(), compare_with=getattr(CELLS[c], "lvs_compare", None))
             print(f"{c}: LVS {'Circuits match uniquely' if r['match'] else 'FAILS'} ({r['report']})")
             bad += not r["match"]

@@ -52,8 +52,14 @@ def pins_of(cell: str) -> list:
 
 
 def gds_of(cell: str) -> Path:
-    gds = magic.LAYOUT / cell / f"{cell}.gds"
-    return gds if gds.is_file() else registry.layout_cells()[cell][1].build()["gds"]
+    """The cell's GDS as Magic wrote it: for a cell with fill (kuwen_tile) the drawn cell without
+    it (Magic reads the stream with the fill cell joined in with the tile's metal3 track labels as
+    extra ports)."""
+    for gds in (magic.LAYOUT / cell / f"{cell}_nofill.gds", magic.LAYOUT / cell / f"{cell}.gds"):
+        if gds.is_file():
+            return gds
+    b = registry.layout_cells()[cell][1].build()
+    return b.get("gds_nofill", b["gds"])
 
 
 def generate(cell: str) -> Path:
