@@ -629,3 +629,70 @@ def write_netlist(path=NETLIST) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(analog_netlist(insts) + spice_top(ports, insts))
     return path
+
+
+# ---------------------------------------------------------------------------------------------
+# R+C extraction of the tile's analog part, for the co-simulation (the logic runs there as its
+# Verilog through d_cosim, so the macro is taken out and its nets become ports)
+
+PEX_TAG = "kuwen_tile_analog"
+
+
+def chain_pins(path=None) -> list:
+    """kuwen_agc_chain's pins, in its subcircuit's order (what the co-simulation instantiates)."""
+    return _subckt(Path(path or chain_netlist()).read_text(), "kuwen_agc_chain")[0]
+
+
+def pex_analog(gds_nofill=None) -> dict:
+    """The drawn tile without its logic macro, flattened and extracted with R, C and coupling
+    (kuwen/layout/pex.py, the blocks' own extraction), the chain's pins made ports with the
+    chain's order first; then build/pex/kuwen_agc_chain_tile.rcx.spice: the subcircuit
+    kuwen_agc_chain (the chain's pins) over the extracted tile, its other pins (the logic's
+    supply, clock, reset and wake pins, wired to nothing once the macro is out) left as its own
+    nodes."""
+    from kuwen.layout import pex
+    gds_nofill = gds_nofill or build(fill=False)["gds_nofill"]
+    pins = chain_pins()
+    hier = f"select cell {LOGIC}\ndelete\nselect clear"
+    # each chain pin that is not a tile pin (the logic's nets: gain bits, clock, reset, decisions)
+    # gets a port on its metal3 track's label, where the tile's router named the net
+    from kuwen.layout import gds as gdsx
+    at = {}
+    for layer, _, x, y, s in gdsx.texts(gds_nofill, CELL):
+        if layer == 70 and s not in at:
+            at[s] = (round(x / gdsx.UM), round(y / gdsx.UM))
+    inner = [p for p in pins if p not in PINS]
+    missing = [p for p in inner if p not in at]
+    if missing:
+        raise RuntimeError(f"no metal3 label for the chain's nets {missing} in {gds_nofill}")
+    flat = "\n".join(f"box {at[p][0] - 10}i {at[p][1] - 10}i {at[p][0] + 10}i {at[p][1] + 10}i\n"
+                     f"label {{{p}}} c metal3\nport make\nport index {1000 + i}" for i, p in enumerate(inner))
+    # the supplies stay single nodes, as in the blocks' own extraction; DVSS with them: with the
+    # macro out and the tile flat, Magic joins it to VSS through the substrate ("Ports DVSS and VSS
+    # are electrically shorted"), and its resistor network would be the analog ground's
+    r = pex.run(gds_nofill, CELL, None, tag=PEX_TAG, hier=hier, flat=flat,
+                ignore=pex.SUPPLIES + DIGITAL_SUPPLY)
+    return wrap_chain(r)
+
+
+def pex_run(built) -> dict:
+    """`make -C blocks/kuwen_tile pex` (kuwen/layout/flow.py): pex_analog of the built tile."""
+    return pex_analog(built["gds_nofill"])
+
+
+def wrap_chain(r) -> dict:
+    """build/pex/kuwen_agc_chain_tile.rcx.spice: the extracted tile under kuwen_agc_chain's name and
+    pins; DVSS on VSS (one node in this extraction), the logic's other pins its own nodes."""
+    pins = chain_pins()
+    text = Path(r["netlist"]).read_text()
+    head = re.search(rf"^\.subckt {CELL} (.*?)\n(?!\+)", text, re.M | re.S).group(1)
+    got = head.replace("\n+", " ").split()
+    missing = [p for p in pins if p not in got]
+    if missing:
+        raise RuntimeError(f"{r['netlist']}: the chain's pins {missing} are not ports of the extraction")
+    wrap = BUILD / "pex" / "kuwen_agc_chain_tile.rcx.spice"
+    conn = [p if p in pins else ("VSS" if p == "DVSS" else f"tile_{re.sub(r'[^A-Za-z0-9_]', '_', p)}")
+            for p in got]
+    wrap.write_text(text + f"\n.subckt kuwen_agc_chain {' '.join(pins)}\nxtile {' '.join(conn)} {CELL}\n"
+                    f".ends kuwen_agc_chain\n")
+    return dict(r, wrapper=wrap, ports=got)

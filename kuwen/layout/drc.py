@@ -80,7 +80,8 @@ def run(gds: Path, cell: str, tag=None, density=False, magic_gds: Path | None = 
         if magic_gds is None:
             dm = fill.density_magic(gds, cell, DRC / (tag or cell) / "density_magic")
             badm = fill.density_errors(dm)
-            res["density_magic"] = dm
+            # the spec's density rows are Magic's density style: its figures are the ones kept
+            res["density_klayout"], d = d, dm
             bad = bad + [f"magic: {b}" for b in badm]
             dtext += ("density (Magic's density style): " + ", ".join(f"{k} {v:.3f}" for k, v in dm.items())
                       + ("; outside: " + "; ".join(badm) if badm else "; every layer inside") + "\n")

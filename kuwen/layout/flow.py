@@ -64,7 +64,7 @@ def main(argv=None):
     summary = {}          # cell -> clean or not, for the sign-off table (kuwen.release)
     for c in chosen:
         if (a.what == "rules" and not hasattr(CELLS[c], "RULES")) or \
-                (a.what == "pex" and not getattr(CELLS[c], "PEX", False)):
+                (a.what == "pex" and not (getattr(CELLS[c], "PEX", False) or hasattr(CELLS[c], "pex_run"))):
             continue
         built = CELLS[c].build()
         gds = built["gds"]
@@ -110,8 +110,10 @@ def main(argv=None):
             bad += not r["clean"]
             summary[c] = dict(ok=bool(r["clean"]), detail="clean" if r["clean"] else "violations")
         else:
-            r = pex.run(gds, c, CELLS[c].PINS)
-            print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
+            # a cell with its own extraction (kuwen_tile: its analog part, the logic macro out)
+            r = CELLS[c].pex_run(built) if hasattr(CELLS[c], "pex_run") else pex.run(gds, c, CELLS[c].PINS)
+            print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)"
+                  + (f"; {r['wrapper']}" if "wrapper" in r else ""))
     if a.what in ("drc", "lvs", "rules"):
         _record(a.what, summary)
     return 1 if bad else 0

@@ -173,3 +173,25 @@ def stream_edit(src, dst, cell, erase=None, paint=(), sref=None, append=None) ->
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     Path(dst).write_bytes(head + kept + tail)
     return n
+
+
+def texts(src, cell) -> list:
+    """[(layer, texttype, x um, y um, string)] of the labels in structure `cell` of a GDS."""
+    data = Path(src).read_bytes()
+    k = _dbu_per_um(data)
+    a, b = _structure_span(data, cell)
+    out, cur = [], None
+    for i, size, rtype in _records(data[a:b]):
+        body = data[a + i + 4:a + i + size]
+        if rtype == 0x0C:
+            cur = {}
+        elif cur is not None and rtype in (0x0D, 0x16):
+            cur[rtype] = struct.unpack(">h", body[:2])[0]
+        elif cur is not None and rtype == 0x10:
+            cur["xy"] = struct.unpack(">2i", body[:8])
+        elif cur is not None and rtype == 0x19:
+            cur["s"] = body.rstrip(b"\0").decode()
+        elif rtype == 0x11 and cur is not None:
+            out.append((cur.get(0x0D), cur.get(0x16), cur["xy"][0] / k, cur["xy"][1] / k, cur.get("s")))
+            cur = None
+    return out

@@ -189,15 +189,18 @@ extract halo {HALO_UNITS}
 extract all"""
 
 
-def _flat(gds, cell):
+def _flat(gds, cell, hier="", flat=""):
     """Read the GDS, flatten the cell under its own name (wiring and coupling across the device
-    cells' edges)."""
+    cells' edges). hier, flat: Tcl run on the cell before and after flattening (kuwen_tile: its
+    logic macro taken out before, the logic's nets made ports after)."""
     return f"""gds read {Path(gds).resolve()}
 load {cell}
+{hier}
 cellname rename {cell} {cell}_hier
 select top cell
 flatten {cell}
 load {cell}
+{flat}
 select top cell"""
 
 
@@ -216,7 +219,7 @@ def extract_c(gds: Path, cell: str, wd: Path) -> Path:
     return ext
 
 
-def run(gds: Path, cell: str, pins: list, tag=None, ignore=SUPPLIES) -> dict:
+def run(gds: Path, cell: str, pins: list, tag=None, ignore=SUPPLIES, hier="", flat="") -> dict:
     wd = PEX / (tag or cell) / "work"
     wd.mkdir(parents=True, exist_ok=True)
     for f in list(wd.glob("*.ext")) + list(wd.glob("*.sim")) + list(wd.glob("*.nodes")):
@@ -224,12 +227,12 @@ def run(gds: Path, cell: str, pins: list, tag=None, ignore=SUPPLIES) -> dict:
     out = PEX / f"{tag or cell}.rcx.spice"
     # two sessions: extract; take the devices' own coupling off the .ext; then extresist and
     # ext2spice read the edited .ext
-    magic.run(_flat(gds, cell) + "\n" + EXTRACT, wd, "pex_extract")
+    magic.run(_flat(gds, cell, hier, flat) + "\n" + EXTRACT, wd, "pex_extract", timeout=3600)
     ext = wd / f"{cell}.ext"
     if not ext.is_file():
         raise RuntimeError(f"Magic wrote no {ext}; see {wd / 'pex_extract.out'}")
     taken = remove_device_coupling(ext, wd / "devices")
-    magic.run(_flat(gds, cell) + f"""
+    magic.run(_flat(gds, cell, hier, flat) + f"""
 ext2sim labels on
 ext2sim
 extresist tolerance 10
@@ -239,14 +242,14 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -o {out.resolve()}
-""", wd, "pex", clean=False)
+""", wd, "pex", clean=False, timeout=3600)
     if not out.is_file():
         raise RuntimeError(f"Magic wrote no {out}; see {wd / 'pex.out'}")
     text = _merge_below(_restore_caps(out.read_text(), ext), MERGE_BELOW)
     out.write_text(text)
     m = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
     got = m.group(1).split() if m else []
-    if got != list(pins):
+    if pins is not None and got != list(pins):
         raise RuntimeError(f"{out}: subcircuit {cell} has pins {got}, the schematic {list(pins)}")
     n_r = len(re.findall(r"^R", text, re.M))
     n_c = len(re.findall(r"^C", text, re.M))

@@ -75,11 +75,24 @@ Bottom to top, each row's pins facing the routing channel above it:
   ring on DVSS and the analog taps on VSS, so LVS can tell the two grounds apart (a short between
   them fails it: planted fault). In silicon both are one p-substrate, joined through its
   resistance; the ring takes the logic's substrate current into DVSS first.
-- **Fill** as the kit does it: Magic's `wafflefill()` output style of the kit's tech file (the one
-  `libs.tech/magic/generate_fill.py` drives) on the flattened tile, read back as one cell
-  `kuwen_tile_fill`. **Density** by Magic's `density` style over the tile, against the kit's
-  whole-chip window (`libs.tech/magic/check_density.py`); the kit checks 700 um windows, the tile is
-  smaller than one and is checked whole (`kuwen/layout/fill.py`).
+- **Fill** as the kit does it (`kuwen/layout/fill.py`): Magic's `wafflefill(tiled)` output style
+  of the kit's tech file, driven the way `libs.tech/magic/generate_fill.py` drives it: the drawn
+  tile cut into tiles of at most 700 x 700 um (here four equal ones, 574 x 415 um), each flattened
+  with 1.6 um around it and its fill written to a GDS of its own (the style keeps fill 3 um inside
+  each tile's edge), the tiles shared by two Magic processes side by side. KLayout joins the tile
+  files into one cell `kuwen_tile_fill`, which is added to Magic's own stream of the drawn tile and
+  placed at (0, 0) (every record Magic wrote is kept: `kuwen/layout/gds.py stream_edit`), as the
+  kit joins its fill cells to the top cell without reading them back into Magic. The fill depends
+  only on the drawn tile: it is kept under the digest of the unfilled GDS (date stamps zeroed) and
+  reused while that is unchanged (`make faults` makes it, `tests/test_tile.py` reuses it).
+- **Density** (`kuwen/layout/gds_density.py`): the covered fraction of the tile's bounding box per
+  layer, drawn and fill merged, by KLayout on the layers of the kit's KLayout density deck
+  (`libs.tech/klayout/drc/met_min_ca_density.lydrc`); against the kit's whole-chip window
+  (`libs.tech/magic/check_density.py`). On the same GDS it equals Magic's `density` style (the
+  kit's `check_density.py`) to 1e-8 on every layer (fom 0.4937261879 against 0.4937261939, m2
+  0.5255294953 against 0.5255295038, on the single-pass fill of 2026-12-16) in 22 s against 2 min; `make drc` takes
+  both and keeps Magic's. The kit checks 700 um windows; the tile, about one window, is checked
+  whole.
 - Each child is built by its own block's generator and read from the GDS its own flow checked; the
   floor plan reads every child's size and pins back from its layout, so a child that grows moves
   its neighbours. The logic macro is read read-only (its kit cells written back unchanged).
@@ -91,25 +104,47 @@ Bottom to top, each row's pins facing the routing channel above it:
 and the top cell as structural Verilog (`top_verilog`: the chain's instances and nets read from
 `kuwen_agc_chain`, its stages flattened, each hold cap's 16 MiM units one `kuwen_cl20p`; the
 macro joined by name). Pins and sizes; "Circuits match uniquely" with no property error.
+LVS (CI and `make lvs`) reads the drawn tile as Magic wrote it (`kuwen_tile_nofill.gds`): the fill
+is wired to nothing, and both DRC decks check its spacing to every drawn shape on the filled tile
+(KLayout on 2026-12-17: no fill shape of li, metal1-4 touches a drawn shape of its layer). Magic
+reading the filled stream (KLayout's or the spliced one) turns 25 of the tile's metal3 track labels
+into extra ports (`port last` 64 instead of 39; with the single-pass fill written back by Magic,
+39): the LEF (`kuwen/views/lef.py`) is written from the drawn tile for the same reason.
 
 ## Planted faults (`make faults`)
 
-| fault | check | caught (2026-12-16) |
+Each an edit of a copy of the built tile's GDS in `build/faults/` (`faults.py`; the tile is built
+once with its fill, not rebuilt per fault): the two LVS faults edit Magic's own stream of the drawn
+tile (`kuwen/layout/gds.py stream_edit`: elements removed or added in the top structure, every other
+record kept), the fill fault the filled tile.
+
+| fault | check | caught (2026-12-17) |
 |---|---|---|
-| stage 2's G5 via3 removed: the gain bit opened between the logic and the stage | LVS | yes |
-| a metal3 bar from the DVSS trunk to the VSS trunk: analog and digital grounds shorted | LVS | yes |
-| the metal2 fill erased from the fill cell (`tech unlock *` first: the kit locks its fill types) | density | yes: metal2 0.0058 against 0.35 |
+| stage 2's G5 via3 cuts removed: the gain bit opened between the logic and the stage | LVS | yes: net G2_5 reaches only `kuwen_agc/g2[5]`, `xs2/G5` floats |
+| a metal3 bar and two via3 cuts from the DVSS trunk to the VSS trunk: analog and digital grounds shorted | LVS | yes: `kuwen_agc/DVSS` on net VSS, pin matching fails |
+| every metal2 fill shape (41/28) erased from `kuwen_tile_fill` | density | yes: metal2 0.0058 against 0.35 |
 
 ## Tests and time
 
 `tests/test_tile.py` (3 tests: the tile built with the macro and fill; both DRC decks zero and every
 layer inside the density window; LVS of the whole tile, each cell the number of times the chain
-holds it; the three faults listed for `make faults`): 3 passed, **887 s under `taskset -c 0,1`**
-on this machine at a load of about 20 (build with fill about 4.5 min, Magic drc(full) of the
-filled tile about 5 min, KLayout 1 min, density 1 min, LVS 1 min). The three tile faults in
-`make faults` (`tests/test_postlayout.py`, now 24 faults) add two builds without fill with LVS
-(about 1 min each) and one build with fill and the density check (about 6 min). The fill, drawn
-and read back flat by Magic, is most of it.
+holds it; the three faults listed for `make faults`), CI form:
+
+- Magic drc(full) on the drawn tile without its fill (35 s), the kit's KLayout deck (37 s) and the
+  density window on the tile with its fill, the two decks side by side (`kuwen/layout/drc.py`);
+  LVS on the drawn tile; the fill reused from `make faults`'s run (same drawn tile, same digest).
+- **The full form is `make -C blocks/kuwen_tile drc lvs`**: Magic drc(full) on the filled tile
+  (about 5 CPU-minutes), KLayout on the filled tile, the density by KLayout and by Magic's density
+  style, both inside the window. CI does not run Magic on the fill; the KLayout deck checks the
+  fill against every drawn layer there.
+
+Measured under `taskset -c 0,1` on this machine at a load of about 20 (2026-12-17):
+
+| | before | after |
+|---|---|---|
+| `tests/test_tile.py` | 887 s | 135 s and 211 s (two runs; fill from the cache) |
+| the tile's 3 faults (`python -m kuwen.faults --block kuwen_tile`, on a tree without the fill cache: includes the tile's build and its fill) | about 8 min | 244 s (fill 2 x 2 tiles in two Magic processes about 100 s, children 48 s, 2 LVS, 1 density) |
+| the tile's share of CI | about 23 min | about 6.3 to 7.6 min |
 
 ## Not done
 
@@ -117,7 +152,6 @@ and read back flat by Magic, is most of it.
   logic through `d_cosim`, range and wake checks at tt, ss 85 / ff -20 in `make`): not built. The
   tile's LVS reference already holds the chain's pins (`kuwen_agc_chain`), but no extracted
   netlist of the tile is written yet, and a chain deck takes about ten CPU-minutes schematic.
-- **R+C extraction of the tile with coupling** (`kuwen/layout/pex.py` on the whole tile): not run.
 - **Tile power** (all blocks, the logic's switching at 32 kHz, from the extracted co-simulation):
   not measured, no row yet.
 - The gain-bit fault is caught by LVS only; the issue also asks the range check to catch it (needs
