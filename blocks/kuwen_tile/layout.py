@@ -676,8 +676,13 @@ def pex_analog(gds_nofill=None) -> dict:
 
 
 def pex_run(built) -> dict:
-    """`make -C blocks/kuwen_tile pex` (kuwen/layout/flow.py): pex_analog of the built tile."""
-    return pex_analog(built["gds_nofill"])
+    """`make -C blocks/kuwen_tile pex` (kuwen/layout/flow.py): pex_analog of the built tile, and the
+    operating point of the extracted chain beside the schematic's (pex_op)."""
+    r = pex_analog(built["gds_nofill"])
+    op = pex_op(r["wrapper"])
+    for tag, v in op.items():
+        print(f"kuwen_agc_chain {tag}: " + ", ".join(f"{k} {x:.4g}" for k, x in v.items()))
+    return dict(r, op=op)
 
 
 def wrap_chain(r) -> dict:
@@ -696,3 +701,35 @@ def wrap_chain(r) -> dict:
     wrap.write_text(text + f"\n.subckt kuwen_agc_chain {' '.join(pins)}\nxtile {' '.join(conn)} {CELL}\n"
                     f".ends kuwen_agc_chain\n")
     return dict(r, wrapper=wrap, ports=got)
+
+
+def pex_op(netlist=None) -> dict:
+    """The DC operating point of kuwen_agc_chain from the extracted tile (wrap_chain) beside the
+    schematic chain's, in one bench: supplies 1.8 V / 0, VIN at 0.9 V, every gain bit, CLK and RST
+    low (a check that the extracted netlist is the circuit, not a spec figure). {netlist: {node: V,
+    'i_vdd': A}}."""
+    import subprocess
+    from kuwen import pdk
+    netlist = Path(netlist or BUILD / "pex" / "kuwen_agc_chain_tile.rcx.spice")
+    wd = BUILD / "pex" / "kuwen_tile_op"
+    wd.mkdir(parents=True, exist_ok=True)
+    pins = chain_pins()
+    low = [p for p in pins if re.fullmatch(r"G\d_\d|CLK|RST", p)]
+    out = {}
+    for tag, net in (("extracted", netlist), ("schematic", chain_netlist())):
+        deck = wd / f"op_{tag}.spice"
+        deck.write_text("\n".join(
+            [f"* kuwen_agc_chain ({tag}): DC operating point", *pdk.lib_lines("tt"), f".include {net}",
+             # the logic's pins of the extracted tile are wired to nothing once the macro is out
+             ".option rshunt=1e18", "Vdd VDD 0 1.8", "Vss VSS 0 0", "Vin VIN 0 0.9"]
+            + [f"V{p} {p} 0 0" for p in low]
+            + [f"Xc {' '.join(pins)} kuwen_agc_chain", ".control", "op",
+               "print v(OUT2) v(DET) v(REF) v(SLICE) i(Vdd)", ".endc", ".end", ""]))
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=wd, capture_output=True, text=True, timeout=1800)
+        (wd / f"op_{tag}.out").write_text(p.stdout + p.stderr)
+        vals = {m.group(1).lower(): float(m.group(2)) for m in
+                re.finditer(r"^(v\(\w+\)|i\(vdd\)) = (\S+)", p.stdout, re.M)}
+        if len(vals) != 5:
+            raise RuntimeError(f"no operating point from {deck}; see {wd / f'op_{tag}.out'}")
+        out[tag] = vals
+    return out
