@@ -11,15 +11,16 @@ hold cap, the `kuwen_ptat` bias and its mirrors, `kuwen_envdet`, `kuwen_compref`
 
 ## Results
 
-`make -C blocks/kuwen_tile layout drc lvs check` on this machine, 2026-12-16 (the finished tile:
-the logic macro placed, the kit's fill in; `reports/kuwen_tile_signoff.md`):
+`make -C blocks/kuwen_tile layout drc lvs` on this machine, 2026-12-17 (the finished tile: the
+logic macro placed, the kit's fill in, tiled as the kit tiles it; DRC and density on the filled
+tile, LVS on the drawn one, see LVS below):
 
 | row | value | our limit | brief | result |
 |---|---|---|---|---|
 | Magic drc(full) errors | 0 | 0 | (zero errors on the kit's full decks) | pass |
 | KLayout sky130A_mr.drc (feol, beol) errors | 0 | 0 | | pass |
 | LVS, whole tile (chain + macro), pins and sizes | match uniquely | match | | pass |
-| density FOM / li / m1 / m2 / m3 / m4 / m5 | 0.494 / 0.556 / 0.546 / 0.526 / 0.513 / 0.513 / 0.562 | kit window (33-57 %, 35-60 %, m5 45-76 %) | | pass |
+| density FOM / li / m1 / m2 / m3 / m4 / m5 (Magic's density style; KLayout the same to 3 decimals) | 0.480 / 0.548 / 0.517 / 0.540 / 0.506 / 0.507 / 0.551 | kit window (33-57 %, 35-60 %, m5 45-76 %) | | pass |
 | tile area (bounding box, fill included) | 0.9525 mm2 (1148.85 x 829.08 um) | <= 1.0 mm2 | - | pass |
 | tile / sum of its cells | 1.694 | <= 1.5 | - | **FAIL** |
 | tile power | not measured | - | sub-microwatt receiver | not built |
@@ -109,7 +110,10 @@ is wired to nothing, and both DRC decks check its spacing to every drawn shape o
 (KLayout on 2026-12-17: no fill shape of li, metal1-4 touches a drawn shape of its layer). Magic
 reading the filled stream (KLayout's or the spliced one) turns 25 of the tile's metal3 track labels
 into extra ports (`port last` 64 instead of 39; with the single-pass fill written back by Magic,
-39): the LEF (`kuwen/views/lef.py`) is written from the drawn tile for the same reason.
+39): the LEF (`kuwen/views/lef.py`) is written from the drawn tile for the same reason. Its
+obstructions on li1, met1, met2 and met5 therefore cover the drawn shapes' extent only
+(li1 -2.0 .. 1084.8 um in x); the fill reaches -60.6 .. 1085.2 um: a router must treat the whole
+macro as blocked (met3 and met4 already are). Open: write the fill's extent into the LEF.
 
 ## Planted faults (`make faults`)
 
@@ -149,9 +153,20 @@ Measured under `taskset -c 0,1` on this machine at a load of about 20 (2026-12-1
 ## Not done
 
 - **Co-simulation of the extracted tile** (`make cosim-tile`: the extracted analog with the routed
-  logic through `d_cosim`, range and wake checks at tt, ss 85 / ff -20 in `make`): not built. The
-  tile's LVS reference already holds the chain's pins (`kuwen_agc_chain`), but no extracted
-  netlist of the tile is written yet, and a chain deck takes about ten CPU-minutes schematic.
+  logic through `d_cosim`, range and wake checks at tt, ss 85 / ff -20 in `make`): not built. Its
+  netlist is: `make -C blocks/kuwen_tile pex` writes `build/pex/kuwen_agc_chain_tile.rcx.spice`,
+  the subcircuit `kuwen_agc_chain` (the chain's pins and order) over the tile's analog part
+  extracted flat with R, C and coupling (`layout.py pex_analog`: the logic macro taken out, since
+  the co-simulation runs the logic as its Verilog; the logic's nets G1_*, G2_*, CLK, RST, SLICE,
+  HI, LO made ports on their metal3 tracks; 921 devices, 19 632 R, 16 063 C, 20 s). What remains
+  is a chain writer that includes this file in place of the schematic chain
+  (`blocks/kuwen_agc/chain.py write`), and the benches on it.
+- **The extracted tile's operating point** (`layout.py pex_op`, run by `make pex`; tt 27 C, 1.8 V,
+  VIN 0.9 V, gain bits, CLK, RST low), extracted against schematic: OUT2 0.9026 / 0.9039 V, DET
+  0.9036 / 0.9049 V, REF 0.9038 / 0.9038 V, SLICE 0.7647 / 0.7647 V, supply current 99.6 / 98.4 uA.
+  In the flat extraction without the macro Magic joins DVSS to VSS through the substrate ("Ports
+  DVSS and VSS are electrically shorted"; LVS of the hierarchical tile keeps them apart): the
+  wrapper puts DVSS on VSS, and extresist leaves VDD, VSS, DVDD, DVSS single nodes.
 - **Tile power** (all blocks, the logic's switching at 32 kHz, from the extracted co-simulation):
   not measured, no row yet.
 - The gain-bit fault is caught by LVS only; the issue also asks the range check to catch it (needs
