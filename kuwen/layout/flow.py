@@ -24,13 +24,13 @@ def build(cell):
 
 
 def check_fault(f, wd, tag):
-    """A planted layout fault (kuwen.faults.LayoutFault): its edited script built in wd; True when
-    the check it names fails on the GDS written."""
+    """A planted layout fault (kuwen.faults.LayoutFault): its edited script built in wd, or its edit
+    of a copy of the built GDS written in wd; True when the check it names fails on that GDS."""
     mod = cells()[f.cell]
-    gds = mod.build(f.script(), wd)["gds"]
+    gds = f.gds(wd) if f.gds else mod.build(f.script(), wd)["gds"]
     if f.check == "density":
         from kuwen.layout import fill
-        return bool(fill.density_errors(fill.density(gds, f.cell, wd / "density")))
+        return bool(fill.density_errors(fill.density(gds, f.cell, wd)))
     if f.check == "drc":
         return not drc.run(gds, f.cell, tag=tag, density=getattr(mod, "DENSITY", False))["clean"]
     if f.check == "rules":
@@ -64,9 +64,10 @@ def main(argv=None):
     summary = {}          # cell -> clean or not, for the sign-off table (kuwen.release)
     for c in chosen:
         if (a.what == "rules" and not hasattr(CELLS[c], "RULES")) or \
-                (a.what == "pex" and not getattr(CELLS[c], "PEX", False)):
+                (a.what == "pex" and not (getattr(CELLS[c], "PEX", False) or hasattr(CELLS[c], "pex_run"))):
             continue
-        gds = CELLS[c].build()["gds"]
+        built = CELLS[c].build()
+        gds = built["gds"]
         if a.what == "layout":
             png = ROOT / "reports" / f"{c}_layout.png"
             subprocess.run(["klayout", "-zz", "-r", str(ROOT / "kuwen" / "layout" / "png.py"), "-rd",
@@ -88,6 +89,10 @@ def main(argv=None):
             bad += not r["clean"]
             summary[c] = dict(ok=bool(r["clean"]), detail=f"magic {r['magic']}, klayout {r['klayout']} errors")
         elif a.what == "lvs":
+            # a cell with fill (kuwen_tile) is compared without it: the fill is wired to nothing
+            # (both DRC decks check its spacing to every drawn shape), and Magic reads the drawn
+            # tile's own stream, not the one with the fill cell joined in (kuwen/layout/fill.py)
+            gds = built.get("gds_nofill", gds)
             r = lvs.run(gds, c, CELLS[c].schematic_netlist(), compare_with=getattr(CELLS[c], "lvs_compare", None))
             print(f"{c}: LVS {'Circuits match uniquely' if r['match'] else 'FAILS'} ({r['report']})")
             bad += not r["match"]
@@ -105,8 +110,10 @@ def main(argv=None):
             bad += not r["clean"]
             summary[c] = dict(ok=bool(r["clean"]), detail="clean" if r["clean"] else "violations")
         else:
-            r = pex.run(gds, c, CELLS[c].PINS)
-            print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)")
+            # a cell with its own extraction (kuwen_tile: its analog part, the logic macro out)
+            r = CELLS[c].pex_run(built) if hasattr(CELLS[c], "pex_run") else pex.run(gds, c, CELLS[c].PINS)
+            print(f"{c}: wrote {r['netlist']} ({r['resistors']} R, {r['capacitors']} C)"
+                  + (f"; {r['wrapper']}" if "wrapper" in r else ""))
     if a.what in ("drc", "lvs", "rules"):
         _record(a.what, summary)
     return 1 if bad else 0
