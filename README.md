@@ -23,11 +23,12 @@ One folder per block under `blocks/`, holding what a designer looks for when pic
 | block | what it is | sign-off report | datasheet |
 |---|---|---|---|
 | [`kuwen_amp`](blocks/kuwen_amp/README.md) | three-stage SMFFC amplifier into the 20 pF `cap_mim_m3_1` hold capacitor | `reports/kuwen_amp_signoff.md` | `docs/kuwen_amp.md` |
-| [`kuwen_ptat`](blocks/kuwen_ptat/README.md) | PTAT bias: delta-VBE/R core (`pnp_05v5` 1:8, `res_xhigh_po`), start-up, two copies | `reports/kuwen_ptat_signoff.md` | `docs/kuwen_ptat.md` |
+| [`kuwen_ptat`](blocks/kuwen_ptat/README.md) | PTAT bias: delta-VBE/R core (`pnp_05v5` 1:8, `res_xhigh_po` 0.35 x 45.2 um) at a third of IOUT, start-up, two copies; mirrors sized by the kit's Pelgrom coefficients | `reports/kuwen_ptat_signoff.md` | `docs/kuwen_ptat.md` |
 | [`kuwen_pga`](blocks/kuwen_pga/README.md) | capacitive-feedback gain stage around `kuwen_amp`, 6-bit binary MiM bank, gain n/2 (-6 to +29.96 dB), biased by `kuwen_ptat` | `reports/kuwen_pga_signoff.md` | `docs/kuwen_pga.md` |
 | [`kuwen_envdet`](blocks/kuwen_envdet/README.md) | envelope (level) detector: peak detector closed around an OTA, reset instead of leak, 6 pF MiM hold, zero-signal replica REF, PTAT-copy bias (0.1 uA) | `reports/kuwen_envdet_signoff.md` | `docs/kuwen_envdet.md` |
 | [`kuwen_comp`](blocks/kuwen_comp/README.md) | clocked StrongARM comparator (PMOS input, SR-latched output) and the AGC threshold cell `kuwen_compref` (REF buffer and res_xhigh_po string) | `reports/kuwen_comp_signoff.md` | `docs/kuwen_comp.md` |
-| [`kuwen_agc`](blocks/kuwen_agc/README.md) | AGC of the two cascaded gain stages and 16-bit wake-code correlator (Verilog, one 32 kHz clock), co-simulated in ngspice (`d_cosim`, library from `ngspice vlnggen`) with the transistor chain | `reports/kuwen_agc_signoff.md`, `reports/kuwen_agc_schematic_chain_signoff.md` | - |
+| [`kuwen_agc`](blocks/kuwen_agc/README.md) | AGC of the two cascaded gain stages and 16-bit wake-code correlator (Verilog, one 32 kHz clock), co-simulated in ngspice (`d_cosim`, library from `ngspice vlnggen`) with the transistor chain; the same RTL synthesized (Yosys `read_slang`) and routed (OpenROAD-flow-scripts, kit `sky130_fd_sc_hd`) as the tile's hard macro | `reports/kuwen_agc_signoff.md`, `reports/kuwen_agc_rcx_signoff.md`, `reports/kuwen_agc_macro.md` | `docs/kuwen_agc.md` |
+| [`kuwen_tile`](blocks/kuwen_tile/README.md) | the receiver tile: `kuwen_agc_chain` (two `kuwen_pga` with 20 pF hold caps, PTAT, bias mirrors, `kuwen_envdet`, `kuwen_compref`, three `kuwen_comp`) and the `kuwen_agc` macro, placed, routed, filled and signed off | `reports/kuwen_tile_signoff.md` | `docs/kuwen_tile.md` |
 
 Each folder: `spec.yaml` (one row per figure: name, brief's figure, our limit, unit, reason for any
 difference, the bench that measures it; and the pins with type and direction), `params.yaml`,
@@ -67,11 +68,13 @@ the `ac` deck; the planted faults run only the benches of the rows they must fai
 | `make postlayout` | every extracted block's benches at the CI cases and its CI Monte Carlo on its extracted netlist (view `rcx`) | `reports/<block>_postlayout.md` |
 | `make datasheet` | `docs/<block>.md` from the records | `docs/` |
 | `make cace` | `cace/<block>.yaml` in the CACE 5.2 datasheet format | `cace/` |
-| `make signoff-full` | every block over the 77 cases and both Monte Carlos (`tt_mm`, `mc_mm`), schematic then extracted; `FORM=short\|full` | records, `reports/signoff_full.md` |
+| `make signoff-full` | every block over the 77 cases and both Monte Carlos (`tt_mm`, `mc_mm`), schematic then extracted, in resumable parts (`ONLY=`, `PARTS=`); records name their commit, tree, form and netlist; `python -m kuwen.records merge` combines clones; `FORM=short\|full` | records, `reports/signoff_full.md` |
 | `make kpex`, `make coupling` | KLayout-PEX (the second extractor) in `.venv-kpex` (Python 3.12); the gain stage's couplings by both extractors and the cross-check on the bank | `.venv-kpex/`, `reports/coupling.md` |
 | `make views` | xschem symbols and schematics, LEF abstracts, Verilog-A models, each checked | `views/`, `reports/<cell>_symbol.png`, `reports/views.md` |
 | `make agc-logic` | kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs | - |
 | `make cosim`, `cosim-full`, `cosim-postlayout` | kuwen_agc co-simulated (d_cosim) with the transistor chain at tt 27 °C; the 2 dB sweep of 2-200 mVpp; the extracted chain | `reports/kuwen_agc*_signoff.md` |
+| `make logic-layout`, `make logic-macro` | kuwen_agc's RTL through Yosys `read_slang` and OpenROAD-flow-scripts (sky130hd, kit cells) into a hard macro; gate-level simulation, DRC, LVS; `logic-macro` reuses views made from the same inputs | `build/logic/kuwen_agc/`, `views/lef/kuwen_agc.lef`, `reports/kuwen_agc_macro.md` |
+| `make -C blocks/kuwen_tile layout drc lvs pex` | the receiver tile: floor plan, routing and fill; DRC on the filled tile (both decks, density), LVS of the drawn tile; the analog part extracted with R, C and coupling as `kuwen_agc_chain` | `build/layout/kuwen_tile/`, `build/pex/kuwen_agc_chain_tile.rcx.spice` |
 | `make faults` | every block's planted faults applied to a copy in `build/faults/`; exit 1 if one is missed | table on stdout |
 | `make signoff` | the sign-off table from the records on disk (`make` ends with it); exit 1 on any failure or missing view; writes `OPEN.md` | `OPEN.md` |
 | `make open` | writes and prints `OPEN.md` (CI prints it at the end of every run) | `OPEN.md` |
@@ -144,16 +147,24 @@ before the merge of the 6-bit gain stage (`reports/signoff_full.md` says what ra
 `kuwen_pga` (pins `VDD VSS VIN OUT G0..G5`): `kuwen_amp` with `CMFULL` low (one 0.98 pF Miller
 square) in capacitive feedback, Cf = 2 Cu, a 6-bit binary bank of 1..32 Cu. Gain n/2 for n = 1..63
 (-6 to +29.96 dB); the brief's 0/6/12/18/24/30 dB are codes 2/4/8/16/32/63. The idle plates sit on
-the PTAT VCM through a 1 uA unity-gain buffer, so the loop's feedback factor is 2/(65 + Cpar/Cu),
+the PTAT VCM through a 2 uA unity-gain buffer (4 tail units, pair W 8), so the loop's feedback factor is 2/(65 + Cpar/Cu),
 about 1/36, at every code. Milestone one's 100 us settling revision rested on the unity-gain
 stability rule and is withdrawn (`blocks/kuwen_amp/hand/loop.py`, `reports/milestone1.md`): the
-settling rows hold the brief's 10 us. At the CI cases: 1 % settling 7.2 us or less after an input
-step, 8.1 us or less after a gain change, loop phase margin 64° or more (62.9° worst in Monte
-Carlo); extracted at tt: 7.2 / 7.8 us and 64.9°. `kuwen_amp` with `CMFULL` high (12.5 pF) keeps its
+settling rows hold the brief's 10 us. A gain change dumps the leaving bank group's plate and bus
+charge (80 fC schematic, about 240 fC extracted) onto the idle plates' node, and the 62 idle units
+carry its dip to the output 31 times larger: the buffer's current sets how fast it recovers. With
+the 2 uA buffer, at the CI cases: 1 % settling 9.5 us or less after an input step, 8.4 us or less
+after a gain change (was 12.1 us at ss-rhch -20 C with 1 uA), loop phase margin 64° or more (62.1°
+worst in Monte Carlo); extracted with coupling at tt: 7.7 / 7.2 us (was 12.4 us after a gain
+change). Extracted at ss-rhch -20 C it still fails: 10.2 us after a step and 12.3 us after a gain
+change (`OPEN.md`). Tried and rejected, with reasons in `blocks/kuwen_pga/params.yaml`: a MiM decap
+on the idle-plate node (12.5 us), a 0.73 pF Cm (54.7° at ss 85 C), break-before-make drivers. `kuwen_amp` with `CMFULL` high (12.5 pF) keeps its
 unity-gain rows (GBW 262 kHz, PM 63.7° worst). The AGC reads its ladder from `kuwen/gain_plan.py`:
 two stages, 18 steps from 6 to 48.5 dB, largest step 2.92 dB. The stage's supply limit is 16.5 uA
-(was 15): the VCM buffer draws 1 uA (reason in the spec). The stage at the R/C corners is in
-`OPEN.md` (low resistance at 85 °C raises every PTAT current).
+(was 15; reason in the spec). Its supply follows `res_xhigh_po`: low resistance at 85 °C raises
+every PTAT current. The PTAT's leaner core (a third of IOUT, `blocks/kuwen_ptat/README.md`) brings
+the stage to 16.26 uA at ff-rlcl 85 C (was 17.42), 0.24 uA inside the row; the resistor trim that
+would remove the dependence is described there, not built.
 
 `blocks/kuwen_pga/generator.py` builds it with a pseudo-resistor DC feedback, a VCM of PTAT current
 through `res_xhigh_po` over a `pnp_05v5` diode (0.95-0.87 V over -20..85 C), and `kuwen_ptat`
@@ -164,8 +175,9 @@ filter capacitance equals INN's Cin + Cf (65 units with the 6-bit bank). Sizes i
 PTAT bias over temperature, corners and both model libraries and checks its start-up
 (`reports/kuwen_ptat.md`). `make -C blocks/kuwen_pga check` runs the gain-stage benches at the CI
 cases plus a 30-copy Monte Carlo per code (1, 32, 63). The full form of the settling benches (all 63
-codes, 67 code changes) has not completed yet: its deck passes the runner's 15-minute limit and must
-be split over several decks (`OPEN.md`).
+codes, 67 code changes) runs as 8 step decks and 9 gain-change decks per case (`Bench.parts` in
+`kuwen/block.py`, joined by `kuwen.signoff.merge_parts` before measuring); `check-full` of the
+6-bit stage with it has not been run (over 20 CPU-hours at two jobs; `OPEN.md`).
 
 The 5-bit stage before it passed all 182 records at the 15 MOS cases with 100 copies per code
 (2026-12-16); the records below are its history, kept for the solver fixes they explain.
@@ -224,9 +236,11 @@ the schematic. Generated `.mag`/GDS stay in `build/layout/<cell>/`.
 | `kuwen_pga` | `blocks/kuwen_pga/layout.py` over `rows.py` | the whole gain stage. Its own MOS (switches, inverters, pseudo-resistors) sit in rows. The cells below are placed in one line and joined to the trunks on metal3 bars from their read-back pins; 0.228 mm² | 0 / 0 | match, sizes; `kuwen_amp` and `kuwen_ptat` matched as cells, the rest flat; pnp counts and both resistor lengths checked | - |
 | `kuwen_vcmref` | `blocks/kuwen_pga/vcm_layout.py` | VCM string: res_xhigh_po (58 um) over a 2 x 2 pnp_05v5 array | 0 / 0 | match, sizes, round trip | - |
 | `kuwen_envdet` | `blocks/kuwen_envdet/layout.py` over `rows.py`, `mim_array.py` | MOS rows and the C_H and C_R MiM cells; seven pins on metal4 at the top edge; 0.0173 mm² | 0 / 0 | match, sizes | - |
-| `kuwen_comp` | `blocks/kuwen_comp/layout.py` over `rows.py` | comparator in three rows, differential nets balanced (`balance=`); pins on metal4 at the top edge; 0.0057 mm² | 0 / 0 | match, sizes | - |
+| `kuwen_comp` | `blocks/kuwen_comp/layout.py` over `rows.py` | comparator in mirror-symmetric rows about one centre line, input pair common-centroid (4 units a side, ABBA about the tail) with end dummies, each differential pair of nets on adjacent equal tracks, alternating; pins on metal4 at the top edge; 0.0037 mm² | 0 / 0 | match, sizes | - |
 | `kuwen_compref` | `blocks/kuwen_comp/compref_layout.py` over `rows.py`, `kit_devices.py` | REF buffer OTA and a res_xhigh_po string; about 0.02 mm² | 0 / 0 | match, sizes, round trip | - |
-| `kuwen_ptat` | `blocks/kuwen_ptat/layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0117 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
+| `kuwen_ptat` | `blocks/kuwen_ptat/layout.py` over `rows.py` | the gain stage's PTAT bias: MOS rows, 3 x 3 pnp_05v5 array (Q1 in the centre, Q2's eight units around it), res_xhigh_po with its tap ring; 0.0208 mm² | 0 / 0 | match, sizes; pnp count per emitter and resistor length checked on the extraction | - |
+| `kuwen_agc` (logic macro) | `blocks/kuwen_agc/pnr/` (OpenROAD-flow-scripts, `kuwen/logic_macro.py`) | the AGC/correlator RTL synthesized with Yosys `read_slang` (`SYNTH_HDL_FRONTEND = slang`) onto the kit's `sky130_fd_sc_hd`, placed and routed in a fixed 155.48 x 97.92 um outline; 498 cells, 43 % utilisation, +25 us setup slack at 32 kHz; pins on metal2 at the north edge, DVDD/DVSS metal4 stripes; gate-level simulation of the routed netlist (Icarus, kit models) passes the logic's testbench | 0 / 0 | match (Magic extraction against the powered netlist over the kit's cell SPICE) | - |
+| `kuwen_tile` | `blocks/kuwen_tile/layout.py` (floor plan and router read every instance and net from `kuwen_agc_chain`), `kuwen/layout/fill.py` | the whole tile: stage 1 and stage 2 with their hold caps, the comparators/detector/reference/bias/PTAT row, the logic macro in its own p-tap ring on DVSS (SUBCUT under it), DVDD/DVSS apart from VDD/VSS up to the pins; the kit's `wafflefill(tiled)`; 1185.75 x 873.2 um | 0 / 0, density inside the kit's window on every layer | match (chain + macro, pins, sizes) | - |
 
 - `rows.py` places kit MOS units (one finger, own tap ring) in rows; every terminal rises on metal2 to
   one metal3 track per net in the channel above its row; nets leaving a row run on metal4 trunks,
@@ -289,7 +303,7 @@ The VCM decoupling (10 units) and the INP filter (33 units) are MiM arrays from 
 generator as the hold capacitor (`kuwen/layout/mim_array.py`, any side and array). `make rules` also measures the
 pnp array: Q1's unit and Q2's eight share one centroid (0.000 um apart; rule `pnp_cc`, and a test
 swaps Q1 into a corner to see it fail). Not done yet: the Monte Carlo of the extracted stage in CI
-(it runs in `make postlayout`), and a compact floor plan (the stage's 0.187 mm² is mostly
+(it runs in `make postlayout`), and a compact floor plan (the stage's 0.245 mm² is mostly
 routing channels).
 
 ## Planted faults
@@ -380,11 +394,47 @@ the 5-bit stage the whole chain at tt 27 °C held 2-200 mVpp within -0.36 ... +0
 settled within 12 bits and woke at every level. With the 0-30 dB stage the AGC at first never left
 the top gain at 200 mVpp: the clipping stages held the output's baseline above the slicer, no bit
 read 0, and the logic moved down only on a 0. It now also moves down after two over-window bits
-with no 0 decided (the mirror of its move up). `make cosim` on the merged chain (tt 27 °C): 19 of
-21 rows pass; 20, 63 and 200 mVpp land at +0.49, +0.58 and -0.01 dB within 12 bits; 2 and 6.3 mVpp
-miss the window at -4.47 and -2.02 dB (OPEN.md); every level wakes, and neither noise alone nor
-the wrong code does. A chain deck takes about ten CPU-minutes; `KUWEN_SIM_TIMEOUT` raises the runner's
-15-minute limit.
+with no 0 decided (the mirror of its move up).
+
+**Results** (`make cosim`, output in dB re 0.5 Vpp against the brief's +-2 dB;
+`reports/kuwen_agc_signoff.md`, `reports/kuwen_agc_rcx_signoff.md`):
+
+| level | tt 27 °C | ss 85 °C | ff -20 °C | extracted chain, tt 27 °C |
+|---|---|---|---|---|
+| 2 mVpp | +0.53, wakes | +0.53, **does not wake** | -1.97, wakes | +0.32, wakes |
+| 6.3 / 20 / 63 mVpp | +0.48 / +0.49 / +0.58, wake | not run | not run | not run |
+| 200 mVpp | -0.01, wakes | **+2.90** | -1.95, wakes | +0.01, wakes |
+
+2 and 6.3 mVpp first ended at -4.47 / -2.02 dB: the stage parks its idle bank plates on `vcmb`, the
+buffered VCM, 1.9 mV below OUT (the buffer's offset), and the bench set the input's baseline at
+OUT1; every gain change then put the code step times 1.9 mV on the summing node, where the
+pseudo-resistor holds it for seconds, and the detector read the 0.49 V baseline step as signal. The
+input's baseline is now read from `vcmb` (a front end biased from the stage's idle-plate node); a
+front end biased elsewhere adds its bias error times the gain change at every move (`OPEN.md`). At
+ss 85 °C and ff -20 °C the window's references move +1.64 / -1.68 dB with temperature
+(`kuwen_compref`'s string current is PTAT): at 85 °C, 2 mVpp at the top gain reads only 13 mV
+above the lower reference, the level never locks and the receiver does not wake, and 200 mVpp
+locks at +2.90 dB. The logic cannot fix it; a near-zero-TC string current can (`OPEN.md`, issue 16).
+Noise alone (16.4 uV rms input-referred) and the wrong code never wake; with the level lock the
+false-wake estimate from noise is below 1e-300 an hour (the lock needs a 96.6-sigma excursion),
+against 7.5e3 an hour for random bits without it. Planted faults through the whole chain: the gain
+MSB stuck at 0 fails `out_2mV` and `wake_2mV`, a correlator bit stuck fails the wrong-code row.
+
+A chain deck now takes 170-285 CPU-s (was about ten CPU-minutes): `xtrtol` (ngspice sets trtol to 1
+under XSPICE), clock and reset as digital sources, trapezoidal steps with TMAX 10 us, KLU, only the
+written vectors saved, the logic's bit decisions read as event nodes, and a 32-bit frame from the
+logic's 14-bit settling bound from reset (checked by the testbench at 0.25 dB steps). Chain decks
+start from `.nodeset`s of the chain's own operating point without XSPICE, found by source stepping:
+at ff -20 °C, gmin stepping with `d_cosim` in the deck landed on `res_xhigh_po`'s non-physical root.
+CI runs the five levels at tt 27 °C. `KUWEN_SIM_TIMEOUT` raises the runner's 15-minute deck limit.
+
+**The routed logic.** `make logic-layout` synthesizes the same RTL (CODE_W 6) with Yosys
+`read_slang` and routes it with OpenROAD-flow-scripts on the kit's `sky130_fd_sc_hd`
+(`blocks/kuwen_agc/pnr/`, `kuwen/logic_macro.py`, `reports/kuwen_agc_macro.md`). The routed
+netlist passes the logic's testbench in Icarus with the kit's cell models, and inside `d_cosim`
+(through Icarus, `logic_macro.cosim_model()`) it agrees with the RTL's Verilator library at every
+sample of a digital bench (5169). Verilator 5.046 cannot run the kit's flop models: two
+`sky130_fd_sc_hd__dfrtp_1` in a shift register shoot through.
 
 ## Tools expected on the machine
 
