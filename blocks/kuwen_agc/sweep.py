@@ -31,7 +31,7 @@ def main(argv=None):
     print(f"{'input mVpp':>10s} {'output Vpp':>10s} {'dB re 0.5':>9s} {'settle bits':>11s} {'wake':>5s} {'bit errors':>10s}")
     for vpp, r in zip(levels, ng.run_all(jobs, progress="kuwen_agc sweep")):
         m = benches.measure_chain(r, "range", bits, vpp)
-        ok = bool(m) and abs(m["vpp_db"]) <= 2 and m["wake"] == 1
+        ok = bool(m) and abs(m["vpp_db"]) <= 2 and m["wake"] == 1 and m["settle_bits"] <= settle_max(blk)
         bad += not ok
         out.append(dict(vin_vpp=vpp, **m))
         if m:
@@ -40,30 +40,37 @@ def main(argv=None):
         else:
             print(f"{vpp * 1e3:10.2f} {'the chain is incomplete: not measured':>48s} FAIL")
     signoff.save({"view": a.view, "levels": out}, f"{a.view}_kuwen_agc_sweep")
-    print(f"{len(levels) - bad} of {len(levels)} levels inside 0.5 Vpp +-2 dB and woken")
-    write_report(a.view, out, len(levels) - bad)
+    print(f"{len(levels) - bad} of {len(levels)} levels inside 0.5 Vpp +-2 dB, settled within "
+          f"{settle_max(blk)} bits and woken")
+    write_report(a.view, out, len(levels) - bad, settle_max(blk))
     return 1 if bad else 0
 
 
-def write_report(view, out, passed):
+def settle_max(blk):
+    """The settling rows' limit (bits from reset), the same at every level (spec.yaml settle_*)."""
+    return next(r["limit"]["max"] for r in blk.spec()["rows"] if r["name"].startswith("settle_"))
+
+
+def write_report(view, out, passed, smax):
     """reports/kuwen_agc_sweep[_rcx].md: one row per level, the table first."""
     import datetime
     from pathlib import Path
-    rows = [f"| input mVpp | output Vpp | dB re 0.5 Vpp (brief +-2) | settling bits (limit 14) | wake | bit errors | ok |",
+    rows = [f"| input mVpp | output Vpp | dB re 0.5 Vpp (brief +-2) | settling bits (limit {smax}) | wake | bit errors | ok |",
             "|---|---|---|---|---|---|---|"]
     for m in out:
         v = m["vin_vpp"] * 1e3
         if "vpp_db" not in m:
             rows.append(f"| {v:.2f} | not measured | - | - | - | - | **NO** |")
             continue
-        ok = abs(m["vpp_db"]) <= 2 and m["wake"] == 1
+        ok = abs(m["vpp_db"]) <= 2 and m["wake"] == 1 and m["settle_bits"] <= smax
         rows.append(f"| {v:.2f} | {m['vpp']:.3f} | {m['vpp_db']:+.2f} | {m['settle_bits']:.0f} | {m['wake']:.0f} | "
                     f"{m['bit_errors']}/{m['bits_checked']} | {'yes' if ok else '**NO**'} |")
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     text = (f"# kuwen_agc: the co-simulation's 2 dB sweep ({view} chain, tt 27 C)\n\n"
             f"Written by `make cosim-full` (`python -m blocks.kuwen_agc.sweep`) on {when}: the range bench "
             f"(the whole chain with the logic in d_cosim, the frame of `cosim.frame_bits()`) at every 2 dB "
-            f"of 2-200 mVpp. {passed} of {len(out)} levels inside the brief's 0.5 Vpp +-2 dB and woken.\n\n"
+            f"of 2-200 mVpp. {passed} of {len(out)} levels inside the brief's 0.5 Vpp +-2 dB, settled within "
+            f"{smax} bits from reset (the settling rows' limit) and woken.\n\n"
             + "\n".join(rows) + "\n")
     name = "kuwen_agc_sweep.md" if view == "schematic" else f"kuwen_agc_sweep_{view}.md"
     path = Path(__file__).resolve().parents[2] / "reports" / name

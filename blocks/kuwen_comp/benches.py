@@ -53,19 +53,31 @@ OPTIONS = ".option reltol=1e-5"
 # ---- the reference string ---------------------------------------------------------------------
 REF_LEVEL = 0.95               # V: the detector's REF (the stage's output common mode, 0.9-0.97 V)
 WINDOW_V = 0.5                 # V: OUT - REF at the 0.5 V step the AGC holds (k = 1, kuwen_envdet transfer)
-IREF_RATIO = 0.1               # IREF / the PTAT core's current: the tile's copy at W 0.8 / L 8 of its 8 / 8
+IREF_RATIO = 0.1               # IREF / the PTAT's IOUT, a tenth (the tile's bias mirrors copy IOUT;
+                               # with the first PTAT, IOUT was its core current itself)
 
 
 def ptat_iref(tag, case, node):
-    """IREF as the tile makes it: the PTAT core's current VT ln 8 / R through the core's own kit
-    resistor (kuwen_ptat params: res_xhigh_po 0.35 x 14 um), an ideal delta-VBE across it, copied
-    by IREF_RATIO into `node`. The resistor's temperature coefficient is the kit's, as in the core."""
+    """IREF as the tile makes it, from the PTAT's output: its core current VT ln 8 / R through the
+    core's own kit resistor (kuwen_ptat params `r`), an ideal delta-VBE across it, times the core's
+    out_units (IOUT = out_units x the core current: the lean core runs at a third of IOUT), copied by
+    IREF_RATIO into `node`. So the thresholds follow IOUT, the current the tile's bias mirrors copy
+    (blocks/kuwen_agc/chain.py), whatever share of it the core runs at. The resistor's temperature
+    coefficient is the kit's, as in the core."""
     from blocks.kuwen_ptat import generator as ptat_gen
-    r = ptat_gen.load_params()["r"]
-    return [f"bdv_{tag} dv_{tag} 0 v=8.617333e-5*(temper+273.15)*log(8)",
+    p = ptat_gen.load_params()
+    r = p["r"]
+    return [f"bdv_{tag} dv_{tag} 0 v=8.617333e-5*(temper+273.15)*log({p['n_ratio']})",
             f"xrp_{tag} dv_{tag} rq_{tag} 0 sky130_fd_pr__res_xhigh_po w={r['w']} l={r['l']}",
             f"vrq_{tag} rq_{tag} 0 0",
-            f"f_{tag} vdd_{tag} {node} vrq_{tag} {IREF_RATIO}"]
+            f"f_{tag} vdd_{tag} {node} vrq_{tag} {IREF_RATIO * p['out_units']}"]
+
+
+def iref_scale():
+    """IOUT over the PTAT core's current (the copies' unit count): the string current's F-source
+    gain in reference_copy is 2 IREF_RATIO times it."""
+    from blocks.kuwen_ptat import generator as ptat_gen
+    return ptat_gen.load_params()["out_units"]
 
 
 def reference_netlist(netlist):
@@ -85,7 +97,7 @@ def reference_netlist(netlist):
 def reference_copy(tag, case, ref=REF_LEVEL):
     """kuwen_compref with IREF and the string current (2 IREF, into VTH) from the PTAT emulator."""
     return bench.supply(tag, case) + ptat_iref(tag, case, f"ir_{tag}") + [
-        f"fs_{tag} vdd_{tag} th_{tag} vrq_{tag} {2 * IREF_RATIO}",
+        f"fs_{tag} vdd_{tag} th_{tag} vrq_{tag} {2 * IREF_RATIO * iref_scale()}",
         f"vref_{tag} rf_{tag} 0 {ref}",
         f"xr_{tag} vdd_{tag} vss_{tag} ir_{tag} rf_{tag} th_{tag} tl_{tag} tm_{tag} kuwen_compref"]
 
