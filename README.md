@@ -415,6 +415,10 @@ ss 85 °C and ff -20 °C the window's references move +1.64 / -1.68 dB with temp
 (`kuwen_compref`'s string current is PTAT): at 85 °C, 2 mVpp at the top gain reads only 13 mV
 above the lower reference, the level never locks and the receiver does not wake, and 200 mVpp
 locks at +2.90 dB. The logic cannot fix it; a near-zero-TC string current can (`OPEN.md`, issue 16).
+The 2 dB sweep at tt 27 °C (`make cosim-full`, `reports/kuwen_agc_sweep.md`): every one of the 21
+levels lands inside the window (-0.48 ... +1.66 dB), but 31.7 and 39.9 mVpp do not wake and 3.2,
+4.0, 39.9 and 100 mVpp take 19-31 bits to settle against the 14-bit bound the testbench proves for
+the logic alone: 16 of 21 levels pass (`OPEN.md`).
 Noise alone (16.4 uV rms input-referred) and the wrong code never wake; with the level lock the
 false-wake estimate from noise is below 1e-300 an hour (the lock needs a 96.6-sigma excursion),
 against 7.5e3 an hour for random bits without it. Planted faults through the whole chain: the gain

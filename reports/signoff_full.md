@@ -1,19 +1,20 @@
 # Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos
 
-Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM=short`) on 2026-12-17 00:50 UTC from the records in build/spec/. Worst value and case per row over every record, schematic and extracted (with wire-to-wire coupling: kuwen/layout/pex.py); a row counts when every record of it passes in both views. The coverage under each block lists every case and Monte Carlo a row has no record of: those were not run. Each block says which commit, tree and bench form its records came from.
+Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM=short`) on 2026-12-17 01:17 UTC from the records in build/spec/. Worst value and case per row over every record, schematic and extracted (with wire-to-wire coupling: kuwen/layout/pex.py); a row counts when every record of it passes in both views. The coverage under each block lists every case and Monte Carlo a row has no record of: those were not run. Each block says which commit, tree and bench form its records came from.
 
 | block | rows | rows with a failing record | rows without a record in a view | schematic records | extracted records | row x view not run at every case | time (sch / rcx) |
 |---|---|---|---|---|---|---|---|
-| kuwen_amp | 14 | none | offset_sigma | 925 | 61 | 13 | 21 min / 10 min |
-| kuwen_ptat | 6 | none | none | 377 | 377 | 0 | 11 min / 10 min |
+| kuwen_amp | 14 | none | offset_sigma | 925 | 61 | 13 | - / - |
+| kuwen_ptat | 6 | none | none | 377 | 377 | 0 | - / - |
 | kuwen_pga | 17 | none | all | 0 | 0 | 30 | - / - |
 | kuwen_agc | 21 | none | all | 0 | 0 | 42 | - / - |
 | kuwen_comp | 21 | none | all | 0 | 0 | 36 | - / - |
-| kuwen_envdet | 15 | none | all | 0 | 0 | 24 | - / - |
+| kuwen_envdet | 16 | zero_offset, late_reset_error | none | 55 | 52 | 25 | - / - |
+| kuwen_tile | 12 | none | all | 0 | 0 | 0 | - / - |
 
-**Verdict: FAIL.** Rows with a failing record: none; rows not passing in both views (failing or without a record): 75. Layout checks failing: none. Record sets incomplete (row x view not run at every case): 145.
+**Verdict: FAIL.** Rows with a failing record: kuwen_envdet.zero_offset, kuwen_envdet.late_reset_error; rows not passing in both views (failing or without a record): 74. Layout checks failing: none. Record sets incomplete (row x view not run at every case): 146.
 
-Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1.71 and 1.89 V) and 60 with the R/C extremes (every MOS corner with each of rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). Bench form: short. Run with `make signoff-full` or per block `make -C blocks/<block> signoff-full-schematic signoff-full-rcx FORM=short` (kuwen/signoff_full.py: in parts, resumable); records of other clones merged with `python -m kuwen.records merge`. Run in this clone (/work/wt/hsign) for kuwen_amp and kuwen_ptat only; the other blocks' records come from their own clones (python -m kuwen.records merge).
+Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1.71 and 1.89 V) and 60 with the R/C extremes (every MOS corner with each of rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). Bench form: short. Run with `make signoff-full` or per block `make -C blocks/<block> signoff-full-schematic signoff-full-rcx FORM=short` (kuwen/signoff_full.py: in parts, resumable); records of other clones merged with `python -m kuwen.records merge`.
 
 ## kuwen_amp
 
@@ -36,11 +37,9 @@ Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1
 
 - schematic: Monte Carlo mc_mm n=300, tt_mm n=300
   - records from 02ccc17fba form short (/work/wt/hsign, 2026-12-16 22:27 to 2026-12-16 22:42 UTC, netlist b9db7dc1c1f9): 925 records
-  - time per part: nom 6 min (2 jobs, 2026-12-16 22:27), rlcl 3 min (2 jobs, 2026-12-16 22:30), rhch 3 min (2 jobs, 2026-12-16 22:33), rhcl 1 min (2 jobs, 2026-12-16 22:34), rlch 1 min (2 jobs, 2026-12-16 22:36), mc 5 min (2 jobs, 2026-12-16 22:40), mc_mm 2 min (2 jobs, 2026-12-16 22:42)
   - every row has a record at all 77 cases
 - rcx: Monte Carlo none; no record of mc_mm, tt_mm
   - records from d2d73440e0 form short (/work/wt/hsign, 2026-12-16 23:46 UTC, netlist bdd378591831): 61 records
-  - time per part: nom.0 10 min (2 jobs, 2026-12-16 23:46)
   - supply_current, open_loop_gain, gbw, phase_margin, slew_rate, thd, input_noise_10k, psrr_plus_1k, settling_1pct, phase_margin_stage: no record at 72 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 60 more
   - output_swing_low, output_swing_high: no record at 70 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 58 more
 
@@ -58,12 +57,10 @@ Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1
 - schematic: Monte Carlo mc_mm n=300, tt_mm n=300
   - records from 2f2074bdbd+ form short (/work/wt/hsign, 2026-12-17 00:35 to 2026-12-17 00:39 UTC, netlist d38c31a308b6): 300 records
   - records from 646af30801 form short (/work/wt/hsign, 2026-12-17 00:39 to 2026-12-17 00:45 UTC, netlist d38c31a308b6): 77 records
-  - time per part: nom.0 2 min (2 jobs, 2026-12-17 00:35), nom.1 1 min (2 jobs, 2026-12-17 00:37), nom.2 1 min (2 jobs, 2026-12-17 00:38), rlcl.0 0 min (2 jobs, 2026-12-17 00:38), rlcl.1 0 min (2 jobs, 2026-12-17 00:38), rlcl.2 0 min (2 jobs, 2026-12-17 00:38), rhch.0 0 min (2 jobs, 2026-12-17 00:38), rhch.1 0 min (2 jobs, 2026-12-17 00:39), rhch.2 0 min (2 jobs, 2026-12-17 00:39), rhcl.0 0 min (2 jobs, 2026-12-17 00:39), rhcl.1 0 min (2 jobs, 2026-12-17 00:39), rhcl.2 0 min (2 jobs, 2026-12-17 00:39), rlch.0 0 min (2 jobs, 2026-12-17 00:39), rlch.1 0 min (2 jobs, 2026-12-17 00:39), rlch.2 0 min (2 jobs, 2026-12-17 00:39), mc 5 min (2 jobs, 2026-12-17 00:44), mc_mm 1 min (2 jobs, 2026-12-17 00:45)
   - every row has a record at all 77 cases
 - rcx: Monte Carlo mc_mm n=300, tt_mm n=300
   - records from 646af30801 form short (/work/wt/hsign, 2026-12-17 00:39 to 2026-12-17 00:46 UTC, netlist 805842f3bb7d): 327 records
   - records from 2f2074bdbd+ form short (/work/wt/hsign, 2026-12-17 00:37 to 2026-12-17 00:38 UTC, netlist 805842f3bb7d): 50 records
-  - time per part: nom.0 1 min (2 jobs, 2026-12-17 00:37), nom.1 1 min (2 jobs, 2026-12-17 00:38), nom.2 1 min (2 jobs, 2026-12-17 00:39), rlcl.0 0 min (2 jobs, 2026-12-17 00:40), rlcl.1 0 min (2 jobs, 2026-12-17 00:40), rlcl.2 0 min (2 jobs, 2026-12-17 00:40), rhch.0 0 min (2 jobs, 2026-12-17 00:40), rhch.1 0 min (2 jobs, 2026-12-17 00:40), rhch.2 0 min (2 jobs, 2026-12-17 00:41), rhcl.0 0 min (2 jobs, 2026-12-17 00:41), rhcl.1 0 min (2 jobs, 2026-12-17 00:41), rhcl.2 0 min (2 jobs, 2026-12-17 00:41), rlch.0 0 min (2 jobs, 2026-12-17 00:41), rlch.1 0 min (2 jobs, 2026-12-17 00:42), rlch.2 0 min (2 jobs, 2026-12-17 00:42), mc 4 min (2 jobs, 2026-12-17 00:45), mc_mm 0 min (2 jobs, 2026-12-17 00:46)
   - every row has a record at all 77 cases
 
 ## kuwen_pga
@@ -101,19 +98,19 @@ Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1
 | stages_entries | entries | >= 8 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | out_2mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | wake_2mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_2mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_2mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | out_6p3mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | wake_6p3mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_6p3mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_6p3mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | out_20mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | wake_20mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_20mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_20mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | out_63mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | wake_63mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_63mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_63mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | out_200mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | wake_200mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_200mV | bits | <= 16 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| settle_200mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | false_wake_noise | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | false_wake_wrong_code | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
 | code_wake | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
@@ -161,37 +158,92 @@ Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| transfer_error | dB | <= 0.15 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| gain | V/V | >= 0.97 and <= 1.03 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| attack_time | us | <= 1000 | <= 1000 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| droop | dB | <= 0.1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| ripple | mV | <= 2 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| input_range_low_error | dB | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| input_range_high_error | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| zero_offset | mV | >= -5 and <= 5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| supply_current | uA | <= 0.5 | <= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| psrr | dB | >= 40 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| ref_hold | mV | <= 5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| gain_error_mc | dB | <= 0.25 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| gain_sigma | dB | <= 0.033 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| zero_offset_sigma | mV | <= 1.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| area | mm2 | <= 0.02 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| transfer_error | dB | <= 0.15 | - | 0.02424 ff_-20 | 0.05233 ff_-20 | 4 / 4 | 0 / 0 | yes |
+| gain | V/V | >= 0.97 and <= 1.03 | - | 0.9976 ff_-20 | 0.9949 ff_-20 | 4 / 4 | 0 / 0 | yes |
+| attack_time | us | <= 1000 | <= 1000 | 430.5 ss-rhch_-20 | 461 ss-rhch_-20 | 4 / 4 | 0 / 0 | yes |
+| droop | dB | <= 0.1 | - | 0.06049 ss_85 | 0.06336 ss_85 | 4 / 4 | 0 / 0 | yes |
+| ripple | mV | <= 2 | - | 1.292 ss_85 | 1.514 ss_85 | 4 / 4 | 0 / 0 | yes |
+| input_range_low_error | dB | <= 1 | - | 0.2929 ss_85 | 0.5355 ss_85 | 4 / 4 | 0 / 0 | yes |
+| input_range_high_error | dB | <= 0.5 | - | 0.01833 ff_-20 | 0.0365 ff_-20 | 4 / 4 | 0 / 0 | yes |
+| zero_offset | mV | >= -5 and <= 5 | - | 4.634 ss-rhch_-20 | 5.475 ff_-20 FAIL | 4 / 4 | 0 / 2 | **NO** |
+| supply_current | uA | <= 0.5 | <= 1 | 0.3839 ss_85 | 0.3838 ss_85 | 4 / 4 | 0 / 0 | yes |
+| psrr | dB | >= 40 | - | 48.34 tt_27 | 53.84 ss_85 | 4 / 4 | 0 / 0 | yes |
+| ref_hold | mV | <= 5 | - | 2.588 ss_85 | 3.938 ss_85 | 4 / 4 | 0 / 0 | yes |
+| late_reset_error | dB | <= 0.1 | - | 1.907 ss_85 FAIL | 1.912 ss_85 FAIL | 4 / 4 | 4 / 4 | **NO** |
+| gain_error_mc | dB | <= 0.25 | - | 0.05226 mc | 0.05786 mc | 2 / 1 | 0 / 0 | yes |
+| gain_sigma | dB | <= 0.033 | - | 0.01549 mc | 0.01093 mc | 2 / 1 | 0 / 0 | yes |
+| zero_offset_sigma | mV | <= 1.5 | - | 1.156 mc | 1.041 mc | 2 / 1 | 0 / 0 | yes |
+| area | mm2 | <= 0.02 | - | 0.01728 layout | 0.01728 layout | 1 / 1 | 0 / 0 | yes |
 
-- schematic: Monte Carlo none; no record of mc_mm, tt_mm
-  - transfer_error, gain, attack_time, droop, ripple, input_range_low_error, input_range_high_error, zero_offset, supply_current, psrr, ref_hold: no record at any case
-- rcx: Monte Carlo none; no record of mc_mm, tt_mm
-  - transfer_error, gain, attack_time, droop, ripple, input_range_low_error, input_range_high_error, zero_offset, supply_current, psrr, ref_hold: no record at any case
+- schematic: Monte Carlo mc_mm n=200, tt_mm n=20
+  - records from no source recorded form - (- UTC, netlist -): 55 records
+  - transfer_error, gain, attack_time, droop, ripple, input_range_low_error, input_range_high_error, zero_offset, supply_current, psrr, ref_hold, late_reset_error: no record at 71 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 59 more
+- rcx: Monte Carlo tt_mm n=20; no record of mc_mm
+  - records from no source recorded form - (- UTC, netlist -): 52 records
+  - transfer_error, gain, attack_time, droop, ripple, input_range_low_error, input_range_high_error, zero_offset, supply_current, psrr, ref_hold, late_reset_error: no record at 71 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 59 more
+
+Failing records (10; the 10 with the least margin):
+
+| row | view | case | value | our limit | brief |
+|---|---|---|---|---|---|
+| late_reset_error | rcx | ss_85 (nsps) | 1.912 dB | <= 0.1 | - |
+| late_reset_error | rcx | ff_-20 (nfpf) | 1.901 dB | <= 0.1 | - |
+| late_reset_error | rcx | ss-rhch_-20 (nsps) | 1.893 dB | <= 0.1 | - |
+| late_reset_error | rcx | tt_27 | 1.891 dB | <= 0.1 | - |
+| late_reset_error | schematic | ss_85 (nsps) | 1.907 dB | <= 0.1 | - |
+| late_reset_error | schematic | ff_-20 (nfpf) | 1.891 dB | <= 0.1 | - |
+| late_reset_error | schematic | tt_27 | 1.885 dB | <= 0.1 | - |
+| late_reset_error | schematic | ss-rhch_-20 (nsps) | 1.877 dB | <= 0.1 | - |
+| zero_offset | rcx | ff_-20 (nfpf) | 5.475 mV | >= -5 and <= 5 | - |
+| zero_offset | rcx | ss-rhch_-20 (nsps) | 5.352 mV | >= -5 and <= 5 | - |
+
+## kuwen_tile
+
+| row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
+|---|---|---|---|---|---|---|---|---|
+| drc_magic_errors | errors | <= 0 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| drc_klayout_errors | errors | <= 0 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| lvs_match | 1 = match | >= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_fom | fraction | >= 0.33 and <= 0.57 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_li | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_m1 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_m2 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_m3 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_m4 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| density_m5 | fraction | >= 0.45 and <= 0.76 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| area | mm2 | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| area_overhead | ratio | <= 1.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+
+- schematic: Monte Carlo none
+  - every row has a record at all 77 cases
+- rcx: Monte Carlo none
+  - every row has a record at all 77 cases
 
 ## Layout checks
 
 | check | cell | result | ok |
 |---|---|---|---|
+| drc | kuwen_agc_bias | magic 0, klayout 0 errors | yes |
 | drc | kuwen_amp | magic 0, klayout 0 errors | yes |
 | drc | kuwen_cl20p | magic 0, klayout 0 errors | yes |
+| drc | kuwen_envdet | magic 0, klayout 0 errors | yes |
+| drc | kuwen_pga | magic 0, klayout 0 errors | yes |
+| drc | kuwen_pga_bank | magic 0, klayout 0 errors | yes |
 | drc | kuwen_ptat | magic 0, klayout 0 errors | yes |
+| drc | kuwen_tile | magic 0, klayout 0 errors | yes |
+| drc | kuwen_vcmref | magic 0, klayout 0 errors | yes |
+| lvs | kuwen_agc_bias | match uniquely | yes |
 | lvs | kuwen_amp | match uniquely | yes |
 | lvs | kuwen_cl20p | match uniquely | yes |
+| lvs | kuwen_envdet | match uniquely | yes |
+| lvs | kuwen_pga | match uniquely | yes |
+| lvs | kuwen_pga round trip | pnp counts, resistor lengths | yes |
+| lvs | kuwen_pga_bank | match uniquely | yes |
 | lvs | kuwen_ptat | match uniquely | yes |
 | lvs | kuwen_ptat round trip | pnp counts, resistor lengths | yes |
+| lvs | kuwen_tile | match uniquely | yes |
+| lvs | kuwen_vcmref | match uniquely | yes |
+| lvs | kuwen_vcmref round trip | pnp counts, resistor lengths | yes |
 | rules | kuwen_amp | clean | yes |
+| rules | kuwen_pga_bank | clean | yes |
 | rules | kuwen_ptat | clean | yes |
