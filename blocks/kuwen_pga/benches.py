@@ -37,10 +37,11 @@ def names_of(netlist):
     output device. In the schematic (and the partly extracted view) the PTAT is instance XBIAS with
     MP3 inside. In the flattened extraction of the whole stage the nets keep their layout labels
     (the PTAT's under Xkuwen_ptat), split into pieces .tN/.nN by extresist where they are
-    resistive; the output device is the w = 8 / l = 8 lvt pfet whose drain is the net ibias."""
+    resistive; the output devices are the PTAT's MP-sized lvt pfets whose drain is the net ibias,
+    one per unit of its out_units copy (the layout draws each unit apart), summed."""
     text = Path(netlist).read_text()
     if "Xkuwen_ptat." not in text:
-        return {"nodes": {k: k.replace("ptat/", "xxbias.") for k in GUESS}, "bias": "xxbias.xmp3"}
+        return {"nodes": {k: k.replace("ptat/", "xxbias.") for k in GUESS}, "bias": ["xxbias.xmp3"]}
     nodes = {}
     for k in GUESS:
         n = k.replace("ptat/", "Xkuwen_ptat.")
@@ -48,10 +49,15 @@ def names_of(netlist):
         if not m:
             raise RuntimeError(f"{netlist}: no node {n} (is the net labelled in the layout?)")
         nodes[k] = m.group(0).lower()
-    m = re.search(r"^(X\S+) ibias(?:\.\S+)? \S+ VDD VDD sky130_fd_pr__pfet_01v8_lvt .*w=8 l=8", text, re.M)
-    if not m:
-        raise RuntimeError(f"{netlist}: no PTAT output device found (lvt pfet, drain on ibias)")
-    return {"nodes": nodes, "bias": m.group(1).lower()}
+    from blocks.kuwen_ptat import generator as ptat_gen
+    q = ptat_gen.load_params()
+    mp = q["devices"]["MP"]
+    found = re.findall(rf"^(X\S+) ibias(?:\.\S+)? \S+ VDD VDD sky130_fd_pr__pfet_01v8_lvt .*w={mp['w']:g} l={mp['l']:g}(?:\s|$)",
+                       text, re.M)
+    if len(found) != q["out_units"]:
+        raise RuntimeError(f"{netlist}: {len(found)} PTAT output devices found (lvt pfet w={mp['w']:g} "
+                           f"l={mp['l']:g}, drain on ibias), the PTAT has {q['out_units']}")
+    return {"nodes": nodes, "bias": [x.lower() for x in found]}
 
 
 def bit_sources(tag, case, code, code_to=None, t_switch=None):
@@ -95,9 +101,10 @@ def deck_ac(case, netlist, form="short"):
         L += [f"vin_c{n} in_c{n} 0 dc {VCM} ac 1"] + stage(f"c{n}", case, f"in_c{n}", f"out_c{n}", n, nodes=nm["nodes"])
     L += [f"vin_ps in_ps 0 dc {VCM}"] + stage("ps", case, "in_ps", "out_ps", TOP, vdd_ac=1, nodes=nm["nodes"])
     names = " ".join(f"g{n}" for n in codes)
-    bias_dev = f"@m.xp_c{TOP}.{nm['bias']}.msky130_fd_pr__pfet_01v8_lvt[id]"
-    L += [".control", WRDATA_OPTS.strip(), "save all " + bias_dev, "op",
-          f"let idd = -i(vdd_c{TOP})", f"let ibias = abs({bias_dev})", f"let vout = v(out_c{TOP})",
+    bias_devs = [f"@m.xp_c{TOP}.{b}.msky130_fd_pr__pfet_01v8_lvt[id]" for b in nm["bias"]]
+    L += [".control", WRDATA_OPTS.strip(), "save all " + " ".join(bias_devs), "op",
+          f"let idd = -i(vdd_c{TOP})", "let ibias = " + " + ".join(f"abs({b})" for b in bias_devs),
+          f"let vout = v(out_c{TOP})",
           "wrdata pga_op.dat idd ibias vout", "reset", "ac dec 20 0.01 10meg"]
     L += [f"let g{n} = db(v(out_c{n}))\nlet re{n} = real(v(out_c{n}))\nlet im{n} = imag(v(out_c{n}))"
           for n in codes]
