@@ -326,31 +326,22 @@ and asserts the table: 21 of 21.
 
 ## CI time
 
-`.ci/run` on a clean clone of the merged code (before the last fixes to the chain test, the
-extracted gain stage's test and the open list's issue names), on this shared eight-core machine
-under a load of 7-11 from other runs, 2026-12-16: `make test` 2628 s, 126 passed and 3 failed (the
-three fixed since and re-run on their own). Stage times (time per test file):
+The last landed CI (stop 20's code) passed in 2275 s. This session's merge adds the logic macro, the
+tile, the chain at five levels and the extracted comparator's rows. Measured alone on two cores
+(`taskset -c 0,1`, KUWEN_JOBS=2) on this shared machine under a load of 12-20, 2026-12-17:
 
-| stage | time |
+| test file | time on two cores |
 |---|---|
-| extraction, post-layout benches and `make faults` (21 faults) | 797 s |
-| kuwen_agc: logic, proofs, co-simulation of the stages and of the whole chain at 2 and 200 mVpp | 776 s (the chain 595 s) |
-| gain-stage benches and Monte Carlo (four CI cases, 30 copies per code) | 307 s |
-| kuwen_comp | 137 s |
-| layout, DRC, LVS, rules | 119 s |
-| kuwen_envdet | 109 s |
-| hand-over views | 72 s |
-| amplifier benches and Monte Carlo | 68 s |
-| coupling, two extractors | 50 s |
-| gm/ID sweeps | 44 s |
+| `test_agc.py` (logic, proofs, stages, correlator, the chain at 2, 6.3, 20, 63, 200 mVpp) | 1520 s (1617 s CPU) |
+| `test_logic_layout.py` (ORFS place and route, GLS, DRC, LVS, d_cosim of the routed netlist) | 347 s |
+| `test_tile.py` (tile with the cached fill, Magic DRC of the drawn tile, KLayout and density of the filled one, LVS) | 135-211 s |
+| the tile's three faults in `make faults` (a fresh fill included) | 244 s |
 
-**Not measured on two cores for this code.** The code before this merge took 2450 s on two
-cores; the blocks, corners, views and co-simulation added here roughly double the CPU time, and
-the whole-chain decks alone take 9-17 minutes on two cores, so the two-core CI time is expected to
-pass 60 minutes. Cutting it (the chain at one level in CI, the R/C corner only for the blocks whose
-rows depend on R and C) is the next piece of work. ngspice jobs run one thread each (`.spiceinit`:
-`set num_threads=1`): without it, ngspice spreads OpenMP threads over every core of the machine,
-whatever the affinity.
+**The whole `make test` was not timed on two cores for this code**: a two-core run under this load
+did not finish inside the session. A run on six cores is recorded in the session note. The chain
+test is bound by its CPU (five decks of 170-285 CPU-s); fewer comparator decisions per bit would be
+the next factor of two. ngspice jobs run one thread each (`.spiceinit`: `set num_threads=1`):
+without it, ngspice spreads OpenMP threads over every core of the machine, whatever the affinity.
 
 Magic's resistance extraction numbers the split nodes differently from one run to the next. So two
 extractions of the same GDS give netlists that differ in node names, and the extracted figures

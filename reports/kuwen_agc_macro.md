@@ -25,9 +25,9 @@ Written by `make logic-layout` (kuwen/logic_macro.py) from the run it reports.
 | logic cells (without fill and tap) | 498 (68 flops) |
 | cells with taps (fill excluded) | 668 |
 | power, flow's estimate (default activity, tt) | 0.50 uW |
-| ORFS wall time (2 jobs) | 229.5 s |
-| GLS build + run | 0.2 + 136.2 s |
-| DRC, LVS | 25.7 s, 10.8 s |
+| ORFS wall time (2 jobs) | 181.2 s |
+| GLS build + run | 0.1 + 165.0 s |
+| DRC, LVS | 16.3 s, 6.9 s |
 
 Pins: every signal pin on the north edge, met2; supplies DVDD/DVSS as met4 stripes across the macro (pins at both edges).
 
