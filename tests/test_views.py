@@ -87,7 +87,8 @@ def test_a_changed_schematic_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(xschem, "WORK", tmp_path / "work")
     sch = tmp_path / "kuwen_ptat.sch"
     good = sch.read_text()
-    sch.write_text(good.replace("name=MP1 W=8 ", "name=MP1 W=9 ", 1))
+    # MP1's width one micron wider, whatever params.yaml sets it to
+    sch.write_text(re.sub(r"(name=MP1 W=)(\S+) ", lambda m: f"{m.group(1)}{float(m.group(2)) + 1:g} ", good, count=1))
     assert sch.read_text() != good
     r = xschem.check("kuwen_ptat")
     assert not r["ok"] and r["device_diff"], r
