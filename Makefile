@@ -11,7 +11,7 @@ PEXED   = $(shell $(RUN) -m kuwen.block --extracted)
 
 .PHONY: all signoff signoff-full signoff-full-schematic signoff-full-rcx kpex coupling open release setup tools gmid hand milestone bias netlist sim corners mc check check-full \
         layout drc lvs rules pex postlayout faults datasheet cace views test clean help \
-        agc-logic cosim cosim-full cosim-postlayout logic-layout logic-macro
+        agc-logic cosim cosim-full cosim-postlayout cosim-tile logic-layout logic-macro
 
 # The main job: each stage in turn, numbered; a failing stage is reported and the flow goes on, so
 # that it always ends with the sign-off table (kuwen.release), which exits non-zero on any failure.
@@ -115,6 +115,7 @@ help:
 	@echo "make cosim      kuwen_agc co-simulated (d_cosim) with the transistor chain, every bench at tt 27 C"
 	@echo "make cosim-full the same over 2-200 mVpp in 2 dB steps"
 	@echo "make cosim-postlayout  the co-simulation with the extracted chain (build/pex/*.rcx.spice)"
+	@echo "make cosim-tile the co-simulation on the extracted tile with the routed logic (Icarus), tt 27 C"
 	@echo "make test       run the tests (what CI runs)"
 	@echo "make clean      remove build/"
 	@echo "In one block: make -C blocks/<block> sim|corners|mc|check|check-full|layout|drc|lvs|rules|pex|postlayout|faults|datasheet"
@@ -201,6 +202,19 @@ cosim-postlayout: setup tools
 	@$(RUN) -m blocks.kuwen_agc.chain --rcx && \
 	 $(RUN) -m kuwen.signoff --block kuwen_agc --view rcx --netlist build/netlist/kuwen_agc_chain_rcx.spice \
 	   --cases tt --report --name rcx_kuwen_agc_cosim
+
+# the co-simulation on the extracted receiver tile (issue 19): the tile's analog part extracted with
+# R, C and coupling (blocks/kuwen_tile layout.py pex_analog) as the chain, the routed logic macro
+# (Icarus, kuwen.logic_macro.cosim_model) in d_cosim; range and wake at 2 and 200 mVpp, tt 27 C
+# (TILE_ROWS=... for others: the noise bench's false_wake_noise); the tile's power (VDD) from those
+# runs becomes kuwen_tile's row power_vdd (its check, last). Not in `make test` (CI time).
+TILE_ROWS ?= out_2mV,wake_2mV,settle_2mV,out_200mV,wake_200mV,settle_200mV
+cosim-tile: setup tools logic-macro
+	@$(MAKE) --no-print-directory -C blocks/kuwen_tile pex && \
+	 $(RUN) -m blocks.kuwen_agc.chain --tile --logic routed && \
+	 $(RUN) -m kuwen.signoff --block kuwen_agc --view tile_rcx --netlist build/netlist/kuwen_agc_chain_tile.spice \
+	   --cases tt --rows $(TILE_ROWS) --report --name tile_rcx_kuwen_agc_cosim; a=$$?; \
+	 $(MAKE) --no-print-directory -C blocks/kuwen_tile check; exit $$a
 
 test: setup tools kpex
 	@$(RUN) -m pytest -q --durations=12 tests

@@ -18,7 +18,8 @@ from kuwen import ROOT, spec
 BLOCKS_DIR = ROOT / "blocks"
 # Benches the flow measures itself, from what other steps wrote (not ngspice decks of the block).
 ENGINE_BENCHES = {"layout_area": "the layout's bounding box (make layout)",
-                  "layout_figures": "figures a block's layout flow measures on its GDS (DRC and LVS counts, density, areas), build/results/layout_figures_<block>.json"}
+                  "layout_figures": "figures a block's layout flow measures on its GDS (DRC and LVS counts, density, areas), build/results/layout_figures_<block>.json",
+                  "cosim_figures": "figures another block's co-simulation measured for this one (kuwen_agc's view tile_rcx: the tile's power), build/results/cosim_figures_<block>.json"}
 
 
 @dataclass

@@ -44,16 +44,20 @@ def records(doc, res, view="schematic", mc_figures=None, area=None, figures=None
                 ok, m = spec.judge(row, area["area_mm2"])
                 out.append(dict(base, corner="layout", value=area["area_mm2"], passed=ok, margin=m))
             continue
-        if row["bench"] == "layout_figures":
+        if row["bench"] in ("layout_figures", "cosim_figures"):
             # measured on the written layout by the block's own layout flow (kuwen_tile: DRC, LVS,
-            # density, areas); no record is a failing row, not a pass
+            # density, areas), or by another block's co-simulation (the tile's power: kuwen_agc's
+            # view tile_rcx, at the case it names); no record is a failing row, not a pass
+            lay = row["bench"] == "layout_figures"
             v = (figures or {}).get(row["name"])
             if v is None:
                 out.append(dict(base, corner="-", value=None, passed=None, margin=None,
-                                note="measured on the layout (its block's layout flow)"))
+                                note="measured on the layout (its block's layout flow)" if lay else
+                                "measured by a co-simulation (make cosim-tile)"))
             else:
                 ok, m = spec.judge(row, v)
-                out.append(dict(base, corner="layout", value=v, passed=ok, margin=m))
+                out.append(dict(base, corner="layout" if lay else figures.get(f"{row['name']}_case", "-"),
+                                value=v, passed=ok, margin=m))
             continue
         if row["corners"] == "mc":
             continue

@@ -5,6 +5,7 @@ import math
 import time
 
 from kuwen import REPORTS, spec, write_atomic
+from kuwen.block import ENGINE_BENCHES
 from kuwen.records import fmt
 
 
@@ -69,7 +70,7 @@ def mc_section(recs, res):
 
 
 def every_case(doc, recs, res):
-    rows = [r["name"] for r in doc["rows"] if r["corners"] != "mc" and r["bench"] not in ("layout_area", "layout_figures")]
+    rows = [r["name"] for r in doc["rows"] if r["corners"] != "mc" and r["bench"] not in ENGINE_BENCHES]
     L = ["", "## Every row at every case", "", "| case | " + " | ".join(rows) + " |", "|---|" + "---|" * len(rows)]
     for c in res.get("cases", {}):
         vals = []

@@ -133,8 +133,14 @@ def area_of(blk):
 
 
 def figures_of(blk):
-    f = RESULTS / f"layout_figures_{blk.name}.json"
-    return json.loads(f.read_text()) if f.is_file() else None
+    """The figures of the rows measured outside the block's benches (registry.ENGINE_BENCHES):
+    its layout flow's and those another block's co-simulation wrote for it."""
+    out = None
+    for kind in ("layout_figures", "cosim_figures"):
+        f = RESULTS / f"{kind}_{blk.name}.json"
+        if f.is_file():
+            out = (out or {}) | json.loads(f.read_text())
+    return out
 
 
 def check(blk, doc, res, view):

@@ -150,7 +150,7 @@ def coverage(blk, recs, view):
     full = {c.key: c for c in cases.FULL}
     missing, mc = {}, {}
     for row in blk.spec()["rows"]:
-        if row["bench"] in ("layout_area", "layout_figures"):
+        if row["bench"] in registry.ENGINE_BENCHES:
             continue
         rr = [r for r in recs if r["view"] == view and r["row"] == row["name"]]
         if row["corners"] == "mc":

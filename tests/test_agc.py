@@ -77,3 +77,30 @@ def test_cosim_stages_correlator_and_chain_at_five_levels(monkeypatch):
     assert all(b < a for a, b in zip(entries, entries[1:])), entries
     assert all(d["bit_errors"] == 0 and d["bits_checked"] >= 16 for d in det.values()), det
     assert rc == 0, [r for r in recs if r["passed"] is False]
+
+
+def test_tile_chain_names_the_flat_tile_and_the_routed_logic(tmp_path):
+    """The chain of view tile_rcx (chain.py --tile): the extracted tile's wrapper included, the
+    routed logic asked for, the stages' nodes found under the flat tile's labels; and the tile's
+    power written by that co-simulation reaches kuwen_tile's row (bench cosim_figures)."""
+    from blocks.kuwen_agc import benches, chain, cosim
+    from kuwen import block, records
+    pex = tmp_path / "tile.rcx.spice"
+    pins = "VDD VSS VIN OUT2 DET REF " + " ".join(f"G{s}_{k}" for s in (1, 2) for k in (5, 4, 3, 2, 1, 0)) \
+        + " CLK RST SLICE HI LO"
+    pex.write_text(f".subckt kuwen_tile A B\n.ends kuwen_tile\n.subckt kuwen_agc_chain {pins}\n"
+                   f"xtile a b kuwen_tile\n.ends kuwen_agc_chain\n")
+    net = chain.write_tile(tmp_path / "chain.spice", "routed", pex)
+    assert chain.code_width_of(net) == 6 and cosim.logic_of(net) == "routed" and chain.has_chain(net)
+    assert cosim.baseline_node(net, "xdut.xst.xs1") == "xdut.xtile.xs1.vcmb"
+    ns = chain.pga_nodesets(net, ("xdut.xst.xs2",))[0]
+    assert "v(xdut.xtile.xs2.sum)=" in ns and "v(xdut.xtile.xs2.xkuwen_ptat.e2)=0.7" in ns
+    rtl = chain.write_tile(tmp_path / "chain_rtl.spice", "rtl", pex)
+    assert cosim.model_line(rtl, "/x/kuwen_agc.so", 6) == '.model agc_lib d_cosim simulation="/x/kuwen_agc.so"'
+    doc = block.get("kuwen_tile").spec()
+    recs = records.records(doc, {}, "layout", None, None, {"power_vdd": 47.6, "power_vdd_case": "tt_27"})
+    (r,) = [r for r in recs if r["row"] == "power_vdd"]
+    assert r["value"] == 47.6 and r["passed"] is False and r["corner"] == "tt_27"
+    (r,) = [r for r in records.records(doc, {}, "layout", None, None, None) if r["row"] == "power_vdd"]
+    assert r["value"] is None and r["passed"] is None
+    assert benches.tile_figures({"cases": {}}) is None

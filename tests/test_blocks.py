@@ -21,7 +21,7 @@ def test_repository_blocks_in_the_order_they_use_each_other():
         assert (b.folder / "README.md").is_file() and (b.folder / "Makefile").is_file()
         assert len((b.folder / "Makefile").read_text().strip().splitlines()) == 3
         doc = b.spec()
-        assert {r["bench"] for r in doc["rows"]} <= set(b.benches) | {"mc", "layout_area", "layout_figures"}
+        assert {r["bench"] for r in doc["rows"]} <= set(b.benches) | {"mc"} | set(block.ENGINE_BENCHES)
 
 
 def test_unknown_block_and_a_loop_are_refused(tmp_path, monkeypatch):

@@ -196,13 +196,15 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     tstop = t0 + len(bits) * cosim.BIT_S
     # the logic's bit decisions stay event nodes (eprvcd below): no analog breakpoints for them
     analog = [o for o in outs if o not in ("bit_stb", "bit_val")]
-    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop, analog)
+    L += cosim.digital_bench(so, vdd, cosim.input_nodes("slice", "lvl_hi", "lvl_lo"), outs, tstop, analog,
+                             model=cosim.model_line(netlist, so, w))
     g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
     L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
     L.append(f".include {chain_op_nodeset(case, netlist)}")
     vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake")))
     ctl = cosim.baseline_control(cosim.baseline_node(netlist, "xdut.xst.xs1"))
-    ctl += _tran(tstop, f"v(vin) v(out2) v(det) v(ref) {vecs}", f"agc_{tag}.dat")
+    # i(vdd): the chain's supply current, for its power over the frame
+    ctl += _tran(tstop, f"v(vin) v(out2) v(det) v(ref) i(vdd) {vecs}", f"agc_{tag}.dat")
     ctl.append(f"eprvcd bit_stb bit_val > agc_{tag}_bits.vcd")
     return bench.deck(L, ctl), [f"agc_{tag}.dat"]
 
@@ -228,6 +230,12 @@ def measure_chain(res, tag, bits, vpp):
     code_first = len(bits) - 16 - cosim.TRAILER
     out = {"settle_bits": float(np.ceil(settle_bits)), "wake": 1.0 if wake else 0.0,
            "final_entry": int(idx[-1]), "code_w": sum(1 for k in d if k.startswith("v(g1_"))}
+    if "i(vdd)" in d:
+        # the chain's power from VDD over the frame (from the end of reset to the end): the supply
+        # current's time average (linearized record, even steps) times VDD. The logic (d_cosim)
+        # draws nothing from the analog supply: its events carry no current.
+        sel = t >= cosim.RESET_S
+        out["p_vdd_uW"] = float(-np.mean(d["i(vdd)"][sel]) * vdd * 1e6)
     if vpp:
         v = cosim.vpp_over(t, d["v(out2)"], bits, t0, code_first, code_first + 16)
         out["vpp"] = v
@@ -370,10 +378,38 @@ def false_wake_lines(vals):
     return L
 
 
+TILE_FIGURES = BUILD / "results" / "cosim_figures_kuwen_tile.json"
+TILE_CASE = "tt_27"
+
+
+def tile_figures(res):
+    """The receiver tile's rows measured by this co-simulation on the extracted tile (view
+    tile_rcx), for kuwen_tile's spec (bench cosim_figures): power_vdd, the average power from VDD over
+    the frame at tt 27 C, the largest over the levels run. Written only from a run that measured it."""
+    import json
+    vals = (res or {}).get("cases", {}).get(TILE_CASE, {})
+    per = {t: vals[f"detail_{t}"]["p_vdd_uW"] for t in LEVELS if "p_vdd_uW" in (vals.get(f"detail_{t}") or {})}
+    if not per:
+        return None
+    fig = {"power_vdd": max(per.values()), "power_vdd_case": f"{TILE_CASE} (kuwen_agc tile_rcx)",
+           "power_vdd_by_level": per, "netlist": res.get("netlist")}
+    TILE_FIGURES.parent.mkdir(parents=True, exist_ok=True)
+    TILE_FIGURES.write_text(json.dumps(fig, indent=1))
+    return fig
+
+
 def report(doc, recs, res, view):
     """Below the sign-off table: the walk of the stages bench and, per level, the detail of the
-    chain's run (final entry, bit errors, false-wake figures)."""
+    chain's run (final entry, bit errors, false-wake figures). On the extracted tile (view
+    tile_rcx) also the tile's power, written for kuwen_tile's spec (tile_figures)."""
     L = ["", "## Co-simulation", ""]
+    if view == "tile_rcx":
+        fig = tile_figures(res)
+        if fig:
+            L += [f"The tile's power from VDD (average over the frame after reset, {TILE_CASE}): " +
+                  ", ".join(f"{t} {v:.2f} uW" for t, v in fig["power_vdd_by_level"].items()) +
+                  f"; written to {TILE_FIGURES.name} (kuwen_tile row power_vdd). The logic runs as events "
+                  "(d_cosim) and draws no current in the deck: DVDD is not measured here.", ""]
     if res and res.get("provenance"):
         L += [res["provenance"], ""]
     net = Path(res.get("netlist", "")) if res else None
@@ -400,7 +436,8 @@ def report(doc, recs, res, view):
             if det:
                 L.append(f"- {tag} at {key}: output {det['vpp']:.3f} Vpp ({det['vpp_db']:+.2f} dB re 0.5), "
                          f"settled in {det['settle_bits']:.0f} bits at entry {det['final_entry']}, "
-                         f"{det['bit_errors']} bit errors in {det['bits_checked']}, wake {det['wake']:.0f}")
+                         f"{det['bit_errors']} bit errors in {det['bits_checked']}, wake {det['wake']:.0f}"
+                         + (f", power from VDD {det['p_vdd_uW']:.2f} uW" if "p_vdd_uW" in det else ""))
         if any(vals.get(f"detail_{t}") for t in LEVELS) or vals.get("noise_in_rms") is not None:
             L += ["", f"False wakes and misses at {key}:", ""] + false_wake_lines(vals)
         if vals.get("noise_in_rms") is not None:

@@ -13,6 +13,7 @@ No ideal element is in either subcircuit; every device is the kit's or a block's
 includes each block's netlist (schematic, or the extracted build/pex/<cell>.rcx.spice for view rcx)
 and names the RTL the co-simulation builds (cosim.rtl_marker).
 
+  python -m blocks.kuwen_agc.chain --tile [--logic rtl|routed]   (view tile_rcx: the extracted tile)
   python -m blocks.kuwen_agc.chain [--rcx] [--pga FILE] [--envdet FILE] [--comp FILE] [--out FILE]
 """
 import argparse
@@ -209,7 +210,11 @@ def pga_nodesets(netlist, instances, vout=None):
     summing node, filtered VCM and pseudo-resistor taps have DC paths only through pseudo-resistors,
     and from an all-zero guess the solver finds a latched state with OUT at VDD)."""
     from blocks.kuwen_pga import benches as pga
-    nm = pga.names_of(block_netlist(netlist, "kuwen_pga"))["nodes"]
+    if tile_of(netlist):
+        nm = {k: k.replace("ptat/", "Xkuwen_ptat.").lower() for k in pga.GUESS}
+        instances = [stage_path(netlist, x) for x in instances]
+    else:
+        nm = pga.names_of(block_netlist(netlist, "kuwen_pga"))["nodes"]
     vals = []
     for x in instances:
         vals += [f"v({x}.{nm[k]})={v}" for k, v in pga.GUESS.items()]
@@ -225,12 +230,62 @@ def code_width_of(netlist) -> int:
 
 
 def has_chain(netlist) -> bool:
-    return re.search(r"^\.subckt kuwen_agc_chain ", Path(netlist).read_text(), re.M) is not None
+    text = Path(netlist).read_text()
+    if tile_of(netlist):
+        text = Path(re.search(r"^\.include (\S+)", text, re.M).group(1)).read_text()
+    return re.search(r"^\.subckt kuwen_agc_chain ", text, re.M) is not None
+
+
+# ---- the extracted receiver tile as the chain (view tile_rcx) ------------------------------------
+# blocks/kuwen_tile/layout.py pex_analog extracts the tile's analog part flat with R, C and coupling
+# and wraps it as kuwen_agc_chain (the chain's pins, in order) over one instance xtile of the tile;
+# the stages' nodes keep their layout labels under their instance names (xs1.vcmb, xs1.sum,
+# xs1.Xkuwen_ptat.e2, ...). The chain netlist of this view includes that file and says so.
+TILE_PEX = PEX / "kuwen_agc_chain_tile.rcx.spice"
+TILE_NET = BUILD / "netlist" / "kuwen_agc_chain_tile.spice"
+TILE_MARK = "* kuwen_agc tile: "
+
+
+def tile_of(netlist):
+    """The flat tile's instance inside kuwen_agc_chain, when the netlist is the extracted tile."""
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith(TILE_MARK):
+            return line.split(": ", 1)[1].strip()
+    return None
+
+
+def stage_path(netlist, inst):
+    """A gain stage's path in the chain (xdut.xst.xs1) as the netlist holds it: in the flat tile,
+    its nodes are xs1.<label> inside the tile's instance (xdut.xtile.xs1)."""
+    t = tile_of(netlist)
+    return inst.replace(".xst.", f".{t}.") if t else inst
+
+
+def write_tile(path=TILE_NET, logic="routed", pex=TILE_PEX, rtl=cosim.RTL) -> Path:
+    pex = Path(pex)
+    if not pex.is_file():
+        raise spec.SpecError(f"{pex} missing: run `make -C blocks/kuwen_tile pex` first")
+    pins = subckt_pins(pex.read_text(), "kuwen_agc_chain")
+    if not pins:
+        raise spec.SpecError(f"no subcircuit kuwen_agc_chain in {pex}")
+    w = sum(1 for p in pins if re.fullmatch(r"G1_\d+", p))
+    L = [f"* kuwen_agc co-simulation chain (tile_rcx): the receiver tile's analog part, extracted; {logic} logic",
+         cosim.rtl_marker(rtl), f"* kuwen_agc code width: {w}", f"{cosim.LOGIC_MARK}{logic}",
+         f"{TILE_MARK}xtile", f".include {pex.resolve()}"]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--rcx", action="store_true")
+    ap.add_argument("--tile", action="store_true", help="the extracted receiver tile (view tile_rcx): "
+                    "includes build/pex/kuwen_agc_chain_tile.rcx.spice (make -C blocks/kuwen_tile pex)")
+    ap.add_argument("--logic", default=None, choices=("rtl", "routed"),
+                    help="the logic in d_cosim: the RTL through Verilator, or the tile's routed netlist "
+                    "through Icarus (default: routed for --tile, rtl otherwise)")
     ap.add_argument("--out", default=None)
     for b in ANALOG:
         ap.add_argument(f"--{b.split('_', 1)[1]}", default=None, help=f"{b}'s netlist (default: the registry's)")
@@ -239,6 +294,11 @@ def main(argv=None):
     over = {b: getattr(a, b.split("_", 1)[1]) for b in ANALOG}
     out = a.out or (NET.with_name("kuwen_agc_chain_rcx.spice") if a.rcx else NET)
     try:
+        if a.tile:
+            print(write_tile(a.out or TILE_NET, a.logic or "routed"))
+            return 0
+        if a.logic == "routed":
+            raise spec.SpecError("--logic routed is written for --tile (the macro is the tile's)")
         print(write(out, view, over))
     except spec.SpecError as e:
         print(f"error: {e}", file=sys.stderr)

@@ -42,6 +42,29 @@ def rtl_marker(rtl_dir: Path) -> str:
     return f"* kuwen_agc rtl: {Path(rtl_dir).resolve()}"
 
 
+# The logic model a chain netlist asks for (chain.py --logic): "rtl", the Verilog through Verilator
+# (vlnggen, the default), or "routed", the placed and routed netlist of the tile's macro over the
+# kit's cell models through Icarus (kuwen.logic_macro.cosim_model; same ports, same order).
+LOGIC_MARK = "* kuwen_agc logic: "
+
+
+def logic_of(netlist: Path) -> str:
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith(LOGIC_MARK):
+            return line.split(": ", 1)[1].strip()
+    return "rtl"
+
+
+def model_line(netlist: Path, so: Path, code_w: int) -> str:
+    """The d_cosim .model line of the logic the netlist names (logic_of)."""
+    if logic_of(netlist) == "routed":
+        from kuwen import logic_macro
+        if code_w != logic_macro.CODE_W:
+            raise RuntimeError(f"the routed macro has CODE_W {logic_macro.CODE_W}, the chain {code_w}")
+        return logic_macro.cosim_model()
+    return f'.model agc_lib d_cosim simulation="{so}"'
+
+
 def rtl_of(netlist: Path) -> Path:
     for line in Path(netlist).read_text().splitlines():
         if line.startswith("* kuwen_agc rtl: "):
@@ -121,6 +144,8 @@ def baseline_node(netlist, instance):
     schematic or the extracted stage (where extresist splits it into vcmb.nN pieces)."""
     import re
     from . import chain
+    if chain.tile_of(netlist):
+        return f"{chain.stage_path(netlist, instance)}.vcmb"   # the flat tile keeps the label
     text = Path(chain.block_netlist(netlist, "kuwen_pga")).read_text()
     m = re.search(r"(?<=\s)(vcmb(?:\.[tn]\d+)?)(?=\s)", text, re.I)
     if not m:
@@ -157,16 +182,16 @@ def clock_file(tstop) -> Path:
     return f
 
 
-def digital_bench(so, vdd, ins, outs, tstop, analog=None):
+def digital_bench(so, vdd, ins, outs, tstop, analog=None, model=None):
     """d_cosim instance, clock, reset and the bridges. ins: the logic's inputs in port order
     (clk rst_n slice lvl_hi lvl_lo wake_thr[4:0] wake_code[15:0]) as digital node names; outs:
     digital node names of the outputs in port order. Returns the lines; the outputs in `analog`
     (default: every one) also appear as analog nodes <name>_a; the others stay event nodes, read
     with eprvcd (a bridge's output edge is an analog breakpoint: bit_stb and bit_val through
     bridges cost a chain deck about a tenth of its time steps). The clock and reset are a digital
-    source (clock_file)."""
+    source (clock_file). model: the logic's .model line (model_line), the RTL library's by default."""
     bridged = [o for o in outs if analog is None or o in analog]
-    L = [f".model agc_lib d_cosim simulation=\"{so}\"",
+    L = [model or f".model agc_lib d_cosim simulation=\"{so}\"",
          f".model to_d adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1n fall_delay=1n",
          f".model to_a dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=20n t_fall=20n",
          f".model clkrst_src d_source(input_file=\"{clock_file(tstop)}\")",

@@ -1,28 +1,10 @@
 # Figures and requirements not yet met
 
-Written by `make signoff` (`kuwen/release.py`) on 2026-12-16 from the records on disk (views schematic, rcx, rcx_ci); the second part is kept by hand in `OPEN.hand.md`. `make release` refuses while this list holds a row.
+Written by `make signoff` (`kuwen/release.py`) on 2026-12-17 from the records on disk (views schematic, rcx, rcx_ci); the second part is kept by hand in `OPEN.hand.md`. `make release` refuses while this list holds a row.
 
 ## Measured figures not met
 
-| block | row | what | worst value | at | view | brief | our limit |
-|---|---|---|---|---|---|---|---|
-| kuwen_ptat | output_current_sigma | fails our limit | 5.241 | mc tt_mm n=30 seeds 1-3 | schematic | - | <= 4 |
-| kuwen_pga | settling_gain_change | fails our limit | 12.4 | tt_27 | rcx_ci | <= 10 | <= 10 |
-| kuwen_agc | wake_2mV | fails our limit | 0 | ss_85 (nsps) | schematic | >= 1 | >= 1 |
-| kuwen_agc | out_200mV | fails our limit | 2.903 | ss_85 (nsps) | schematic | >= -2 and <= 2 | >= -2 and <= 2 |
-| kuwen_comp | decision_time | fails our limit | n/a | tt_27 | rcx_ci | - | <= 1000 |
-| kuwen_comp | icm_min | fails our limit | n/a | tt_27 | rcx_ci | - | <= 0.6 |
-| kuwen_comp | icm_max | fails our limit | n/a | tt_27 | rcx_ci | - | >= 1.6 |
-| kuwen_comp | energy_per_decision | fails our limit | 2020 | tt_27 | rcx_ci | - | <= 2000 |
-| kuwen_comp | output_rail_error | fails our limit | n/a | tt_27 | rcx_ci | - | <= 50 |
-| kuwen_comp | offset_systematic | fails our limit | -2.221 | tt_27 | rcx_ci | - | >= -0.5 and <= 0.5 |
-| kuwen_comp | hysteresis | fails our limit | n/a | tt_27 | rcx_ci | - | >= -0.1 and <= 0.1 |
-| kuwen_comp | offset_sigma | fails our limit | 2.067 | mc tt_mm n=10 seeds 1-1 | schematic | - | <= 1.5 |
-| kuwen_comp | threshold_high | fails our limit | 3.047 | ss_85 (nsps) | schematic | <= 2 | >= 1.45 and <= 1.55 |
-| kuwen_comp | threshold_low | fails our limit | 0.03804 | ss_85 (nsps) | schematic | >= -2 | >= -1.55 and <= -1.45 |
-| kuwen_comp | threshold_sigma | fails our limit | 11.94 | mc tt_mm n=10 seeds 1-1 | schematic | - | <= 1 |
-| kuwen_comp | window_error | fails our limit | 0.7112 | mc tt_mm n=10 seeds 1-1 | schematic | - | <= 0.11 |
-| kuwen_envdet | zero_offset_sigma | fails our limit | 1.682 | mc tt_mm n=20 seeds 1-2 | schematic | - | <= 1.5 |
+None: every row of every block meets our limit and the brief's figure in every record.
 
 ## Brief requirements not built yet (OPEN.hand.md)
 
