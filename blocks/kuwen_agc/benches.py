@@ -43,7 +43,20 @@ def _dut(case, netlist):
     # time steps and iterations fell 1.6x and the cost per iteration 1.2x, and OUT2, DET against REF
     # moved by less than 6.5 mV (0.1 dB of 0.5 V) at every bit of a 4 ms 2 mVpp record (README, CI
     # time). Relaxed reltol (2e-3) and device bypass changed the AGC's decisions and were not taken.
-    return bench.header("kuwen_agc", case, netlist) + [".option method=trap", ".options klu"]
+    return bench.header("kuwen_agc", case, netlist) + [".option method=trap", ".options klu"] + tile_options(netlist)
+
+
+# The extracted tile without its logic macro (view tile_rcx) holds the macro's pins as metal with
+# no DC path (the logic's wake_code, wake_thr, gain_idx, wake, bit_* and DVDD wires): the chain's
+# operating point by source stepping alone did not converge in 8 CPU-minutes on it; with a shunt of
+# 1e18 ohm on every node (1e-18 S, a millionth of the conductance behind REF, the chain's highest-
+# impedance node at about 1e12 ohm) ngspice's default algorithm converged from the stages' guesses
+# in about a minute to the running chain (OUT2 0.9029, REF 0.9047 V, PTAT e2 0.638 V, 26.4 uA).
+TILE_RSHUNT = ".option rshunt=1e18"
+
+
+def tile_options(netlist):
+    return [TILE_RSHUNT] if chain.tile_of(netlist) else []
 
 
 def _tran(tstop, vectors, out):
@@ -154,7 +167,8 @@ def chain_op_nodeset(case, netlist):
     out = BUILD / "agc" / "opns" / f"{case.key}_{key}.spice"
     if out.is_file():
         return out
-    L = bench.header("kuwen_agc chain operating point", case, netlist, source_stepping=True)
+    tile = chain.tile_of(netlist) is not None
+    L = bench.header("kuwen_agc chain operating point", case, netlist, source_stepping=not tile) + tile_options(netlist)
     L += [f"vdd vdd 0 {case.vdd}", f"vin vin 0 {VCM}", "vgz gz 0 0", "vcz cz 0 0", "vrz rz 0 0"]
     L.append("xdut vdd 0 vin out2 det ref " + " ".join("gz" for _ in range(2 * w))
              + " cz rz slice_a hi_a lo_a kuwen_agc_chain")
