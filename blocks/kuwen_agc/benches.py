@@ -190,6 +190,15 @@ def chain_op_nodeset(case, netlist):
     return out
 
 
+def nodeset_value(path, node):
+    """A node's voltage in a chain_op_nodeset file."""
+    import re
+    m = re.search(rf"v\({re.escape(node.lower())}\)=(\S+)", Path(path).read_text())
+    if not m:
+        raise RuntimeError(f"{path}: no operating point of {node}")
+    return float(m.group(1))
+
+
 def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     if not chain.has_chain(netlist):
         return _missing_deck(case, netlist, tag)
@@ -199,7 +208,19 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
     t0 = cosim.RESET_S + 0.3e-3
     outs = cosim.output_nodes(w)
     L = _dut(case, netlist)
-    L += [f"vdd vdd 0 {vdd}", f".param {cosim.BASELINE_PARAM}={VCM}"]
+    nodeset = chain_op_nodeset(case, netlist)
+    base = cosim.baseline_node(netlist, "xdut.xst.xs1")
+    if cosim.logic_of(netlist) == "routed":
+        # Icarus (ivlng) runs once per ngspice process: after `reset` the d_cosim instance came back
+        # with no ports ("mismatched XSPICE/co-simulator input counts: 26/0") and the logic was dead
+        # (first tile run: every gain bit at 0, output -115 dB). So no op/alterparam/reset here: the
+        # baseline is the stage's vcmb from the chain's own operating point (chain_op_nodeset, the
+        # same state: gates, clock and reset at 0 V), 0.901886 V against 0.901886 V read in the deck
+        # with reset at tt 27 C.
+        vb, ctl = nodeset_value(nodeset, base), []
+    else:
+        vb, ctl = VCM, cosim.baseline_control(base)
+    L += [f"vdd vdd 0 {vdd}", f".param {cosim.BASELINE_PARAM}={vb:.9g}"]
     if noise:
         # noise only: the chain's own input-referred noise density (its .noise at the top gain,
         # measured first by chain_noise) as a fixed-seed white source at the input
@@ -214,9 +235,8 @@ def _chain_deck(case, netlist, tag, bits, vpp, noise=False):
                              model=cosim.model_line(netlist, so, w))
     g = " ".join(f"{o}_a" for o in outs if o.startswith(("g1_", "g2_")))
     L.append(f"xdut vdd 0 vin out2 det ref {g} comp_clk_a det_rst_a slice_a hi_a lo_a kuwen_agc_chain")
-    L.append(f".include {chain_op_nodeset(case, netlist)}")
+    L.append(f".include {nodeset}")
     vecs = " ".join(f"v({o}_a)" for o in outs if o.startswith(("g1_", "idx_", "wake")))
-    ctl = cosim.baseline_control(cosim.baseline_node(netlist, "xdut.xst.xs1"))
     # i(vdd): the chain's supply current, for its power over the frame
     ctl += _tran(tstop, f"v(vin) v(out2) v(det) v(ref) i(vdd) {vecs}", f"agc_{tag}.dat")
     ctl.append(f"eprvcd bit_stb bit_val > agc_{tag}_bits.vcd")
