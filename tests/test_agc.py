@@ -80,6 +80,7 @@ def test_cosim_stages_correlator_and_chain_at_five_levels(monkeypatch):
 
 
 def test_tile_chain_names_the_flat_tile_and_the_routed_logic(tmp_path):
+    from pathlib import Path
     """The chain of view tile_rcx (chain.py --tile): the extracted tile's wrapper included, the
     routed logic asked for, the stages' nodes found under the flat tile's labels; and the tile's
     power written by that co-simulation reaches kuwen_tile's row (bench cosim_figures)."""
@@ -88,9 +89,12 @@ def test_tile_chain_names_the_flat_tile_and_the_routed_logic(tmp_path):
     pex = tmp_path / "tile.rcx.spice"
     pins = "VDD VSS VIN OUT2 DET REF " + " ".join(f"G{s}_{k}" for s in (1, 2) for k in (5, 4, 3, 2, 1, 0)) \
         + " CLK RST SLICE HI LO"
-    pex.write_text(f".subckt kuwen_tile A B\n.ends kuwen_tile\n.subckt kuwen_agc_chain {pins}\n"
-                   f"xtile a b kuwen_tile\n.ends kuwen_agc_chain\n")
+    pex.write_text(f".subckt kuwen_tile VDD clk CLK\nC1 clk CLK.t1 1f\nR1 CLK CLK.t1 1\n.ends kuwen_tile\n"
+                   f".subckt kuwen_agc_chain {pins}\nxtile VDD tile_clk CLK kuwen_tile\n.ends kuwen_agc_chain\n")
     net = chain.write_tile(tmp_path / "chain.spice", "routed", pex)
+    # the macro's clk and the comparators' CLK are one name to ngspice: the macro's is renamed
+    inc = Path(net.read_text().split(".include ")[1].strip()).read_text()
+    assert ".subckt kuwen_tile VDD logic_clk CLK\nC1 logic_clk CLK.t1" in inc and "R1 CLK CLK.t1" in inc
     assert chain.code_width_of(net) == 6 and cosim.logic_of(net) == "routed" and chain.has_chain(net)
     assert cosim.baseline_node(net, "xdut.xst.xs1") == "xdut.xtile.xs1.vcmb"
     ns = chain.pga_nodesets(net, ("xdut.xst.xs2",))[0]

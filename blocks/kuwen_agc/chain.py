@@ -261,6 +261,22 @@ def stage_path(netlist, inst):
     return inst.replace(".xst.", f".{t}.") if t else inst
 
 
+def case_safe(pex, pins, out) -> Path:
+    """A copy of the extracted tile in which no net differs from a chain pin by case alone. ngspice
+    reads names case-insensitively: the tile's logic pin `clk` (the macro's clock, wired to nothing
+    once the macro is out) and the chain's comparator clock `CLK` were one node inside the tile's
+    subcircuit, bound to the floating one, so the comparators never clocked (first tile runs: the
+    slicer and level comparators stuck, the AGC at the top gain). Such nets become logic_<name>."""
+    text = Path(pex).read_text()
+    head = re.search(r"^\.subckt kuwen_tile (.*?)\n(?!\+)", text, re.M | re.S).group(1).replace("\n+", " ").split()
+    low = {p.lower(): p for p in pins}
+    clash = [n for n in head if n.lower() in low and n != low[n.lower()]]
+    for n in clash:
+        text = re.sub(rf"(?<=\s){re.escape(n)}(?=[\s.])", f"logic_{n}", text)
+    Path(out).write_text(text)
+    return Path(out)
+
+
 def write_tile(path=TILE_NET, logic="routed", pex=TILE_PEX, rtl=cosim.RTL) -> Path:
     pex = Path(pex)
     if not pex.is_file():
@@ -269,6 +285,7 @@ def write_tile(path=TILE_NET, logic="routed", pex=TILE_PEX, rtl=cosim.RTL) -> Pa
     if not pins:
         raise spec.SpecError(f"no subcircuit kuwen_agc_chain in {pex}")
     w = sum(1 for p in pins if re.fullmatch(r"G1_\d+", p))
+    pex = case_safe(pex, pins, Path(path).with_name(Path(path).stem + ".pex.spice"))
     L = [f"* kuwen_agc co-simulation chain (tile_rcx): the receiver tile's analog part, extracted; {logic} logic",
          cosim.rtl_marker(rtl), f"* kuwen_agc code width: {w}", f"{cosim.LOGIC_MARK}{logic}",
          f"{TILE_MARK}xtile", f".include {pex.resolve()}"]
