@@ -203,6 +203,34 @@ against REF, wake).
    that bias, woke at every level and settled in 2-10 bits, but held the output at -1.88 to -2.09 dB
    (6.3 and 63 mVpp failed by 0.02 and 0.09 dB). Now unit devices, 3:16 of IOUT.
 
+## On the extracted tile (`make cosim-tile`, issue 19)
+
+The same range and wrong-code benches with the receiver tile as the chain (view `tile_rcx`):
+`make -C blocks/kuwen_tile pex` extracts the tile's analog part flat with R, C and coupling
+(`layout.py pex_analog`, the logic macro taken out) and wraps it as `kuwen_agc_chain`;
+`chain.py --tile --logic routed` writes `build/netlist/kuwen_agc_chain_tile.spice`, which includes a
+copy of it and names the logic model; the benches put the routed netlist of the tile's macro
+(`kuwen.logic_macro.cosim_model()`, Icarus with the kit's cell models) in d_cosim instead of the
+RTL's Verilator library. The chain's power from VDD over each frame goes to kuwen_tile's row
+`power_vdd` (`build/results/cosim_figures_kuwen_tile.json`, bench `cosim_figures`).
+Three things the tile needed, each found by a dead run:
+
+- **One name to ngspice.** The tile's pins hold the macro's `clk` and the comparators' `CLK`;
+  ngspice reads names case-insensitively, so inside the extracted subcircuit they were one node,
+  bound to the macro's (wired to nothing): the comparators never clocked (slicer and HI stuck at
+  0, LO at 1, the AGC at the top gain). The chain's copy of the extraction renames the macro's
+  nets that differ from a chain pin by case alone (`chain.case_safe`: `clk` -> `logic_clk`).
+- **No `reset` with Icarus.** The deck's op / alterparam / reset (the baseline from `vcmb`) brought
+  the ivlng instance back with no ports ("mismatched XSPICE/co-simulator input counts: 26/0"); for
+  the routed logic the baseline is read from the chain's own operating point instead (the same
+  state, 0.901886 V both ways at tt 27 C).
+- **Floating wires.** With the macro out its pins are metal with no DC path; the chain's operating
+  point by source stepping did not converge in 8 CPU-minutes. The tile's decks carry
+  `.option rshunt=1e18` (1e-18 S per node, a millionth of REF's 1e-12 S) and use ngspice's default
+  algorithm for that operating point (about a minute).
+
+Results: see `reports/kuwen_agc_tile_rcx_signoff.md` (tt 27 C).
+
 ## CI time
 
 `tests/test_agc.py` (`taskset -c 0,1`, KUWEN_JOBS=2, on the shared machine at a load of 15-20 on 8

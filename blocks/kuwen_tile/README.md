@@ -152,23 +152,25 @@ Measured under `taskset -c 0,1` on this machine at a load of about 20 (2026-12-1
 
 ## Not done
 
-- **Co-simulation of the extracted tile** (`make cosim-tile`: the extracted analog with the routed
-  logic through `d_cosim`, range and wake checks at tt, ss 85 / ff -20 in `make`): not built. Its
-  netlist is: `make -C blocks/kuwen_tile pex` writes `build/pex/kuwen_agc_chain_tile.rcx.spice`,
-  the subcircuit `kuwen_agc_chain` (the chain's pins and order) over the tile's analog part
-  extracted flat with R, C and coupling (`layout.py pex_analog`: the logic macro taken out, since
-  the co-simulation runs the logic as its Verilog; the logic's nets G1_*, G2_*, CLK, RST, SLICE,
-  HI, LO made ports on their metal3 tracks; 921 devices, 19 632 R, 16 063 C, 20 s). What remains
-  is a chain writer that includes this file in place of the schematic chain
-  (`blocks/kuwen_agc/chain.py write`), and the benches on it.
+- **Co-simulation of the extracted tile**: `make cosim-tile` (blocks/kuwen_agc/README.md, "On the
+  extracted tile"): this tile's analog part extracted flat with R, C and coupling (`layout.py
+  pex_analog`, 22 086 R, 18 111 C), the routed logic in d_cosim through Icarus, the range benches at
+  2 and 200 mVpp and the wrong code, tt 27 C; results in `reports/kuwen_agc_tile_rcx_signoff.md`.
+  Not run: ss 85 / ff -20 C, the middle levels, the noise bench (its `.noise` deck needs the
+  schematic's `kuwen_agc_stages`, which the flat tile does not hold). Not in `make test`.
 - **The extracted tile's operating point** (`layout.py pex_op`, run by `make pex`; tt 27 C, 1.8 V,
-  VIN 0.9 V, gain bits, CLK, RST low), extracted against schematic: OUT2 0.9026 / 0.9039 V, DET
-  0.9036 / 0.9049 V, REF 0.9038 / 0.9038 V, SLICE 0.7647 / 0.7647 V, supply current 99.6 / 98.4 uA.
+  VIN 0.9 V, gain bits, CLK, RST low), extracted against schematic (2026-12-17): OUT2 0.9045 /
+  0.9040 V, DET 0.9055 / 0.9051 V, REF 0.9058 / 0.9039 V, supply current 26.43 / 26.42 uA.
   In the flat extraction without the macro Magic joins DVSS to VSS through the substrate ("Ports
   DVSS and VSS are electrically shorted"; LVS of the hierarchical tile keeps them apart): the
-  wrapper puts DVSS on VSS, and extresist leaves VDD, VSS, DVDD, DVSS single nodes.
-- **Tile power** (all blocks, the logic's switching at 32 kHz, from the extracted co-simulation):
-  not measured, no row yet.
+  wrapper puts DVSS on VSS, and extresist leaves VDD, VSS, DVDD, DVSS single nodes. Note: in that
+  netlist the macro's `clk` pin and the comparators' `CLK` are one node to ngspice (case); pex_op
+  holds both at 0 V, so its figures stand, but any transient on `kuwen_agc_chain_tile.rcx.spice`
+  needs kuwen_agc's case-safe copy (`chain.case_safe`).
+- **Tile power**: row `power_vdd` (bench `cosim_figures`, written by `make cosim-tile`): VDD only.
+  The logic runs as events in d_cosim and draws no current there: DVDD is not measured
+  (OpenROAD's estimate for the macro at 32 kHz with its default activity, `macro.json`
+  `power_w_flow_estimate`, is 0.50 uW: an estimate, not a measurement).
 - The gain-bit fault is caught by LVS only; the issue also asks the range check to catch it (needs
   the extracted co-simulation).
 - The tile's area against its cells (1.69, row limit 1.5): fails.
