@@ -229,7 +229,9 @@ Three things the tile needed, each found by a dead run:
   `.option rshunt=1e18` (1e-18 S per node, a millionth of REF's 1e-12 S) and use ngspice's default
   algorithm for that operating point (about a minute).
 
-Results: see `reports/kuwen_agc_tile_rcx_signoff.md` (tt 27 C).
+Results: none yet. The runs with the three fixes above (2 and 200 mVpp and the wrong code, tt 27 C,
+three decks side by side) were still running after 21 CPU-minutes each when this was written
+(2026-12-17); the report goes to `reports/kuwen_agc_tile_rcx_signoff.md`.
 
 ## CI time
 

@@ -155,7 +155,8 @@ Measured under `taskset -c 0,1` on this machine at a load of about 20 (2026-12-1
 - **Co-simulation of the extracted tile**: `make cosim-tile` (blocks/kuwen_agc/README.md, "On the
   extracted tile"): this tile's analog part extracted flat with R, C and coupling (`layout.py
   pex_analog`, 22 086 R, 18 111 C), the routed logic in d_cosim through Icarus, the range benches at
-  2 and 200 mVpp and the wrong code, tt 27 C; results in `reports/kuwen_agc_tile_rcx_signoff.md`.
+  2 and 200 mVpp and the wrong code, tt 27 C (no valid result yet: the first run of the fixed
+  chain outlasted the session; report to `reports/kuwen_agc_tile_rcx_signoff.md`).
   Not run: ss 85 / ff -20 C, the middle levels, the noise bench (its `.noise` deck needs the
   schematic's `kuwen_agc_stages`, which the flat tile does not hold). Not in `make test`.
 - **The extracted tile's operating point** (`layout.py pex_op`, run by `make pex`; tt 27 C, 1.8 V,
