@@ -229,9 +229,10 @@ Three things the tile needed, each found by a dead run:
   `.option rshunt=1e18` (1e-18 S per node, a millionth of REF's 1e-12 S) and use ngspice's default
   algorithm for that operating point (about a minute).
 
-Results: none yet. The runs with the three fixes above (2 and 200 mVpp and the wrong code, tt 27 C,
-three decks side by side) were still running after 21 CPU-minutes each when this was written
-(2026-12-17); the report goes to `reports/kuwen_agc_tile_rcx_signoff.md`.
+Results (`make cosim-tile` rows, tt 27 C, 2026-12-17, `reports/kuwen_agc_tile_rcx_signoff.md`): 2 mVpp
++0.32 dB (0.519 Vpp), entry 17, settled 0, wake, 0/17 bit errors, VDD 44.77 uW; 200 mVpp +0.01 dB
+(0.500 Vpp), entry 1, settled 12, wake, 0/17, VDD 44.56 uW; wrong code (20 mVpp): no wake. Three
+decks side by side: 1441 s wall, 4214 s CPU (about 23 CPU-minutes a deck).
 
 ## CI time
 

@@ -23,7 +23,7 @@ tile, LVS on the drawn one, see LVS below):
 | density FOM / li / m1 / m2 / m3 / m4 / m5 (Magic's density style; KLayout the same to 3 decimals) | 0.480 / 0.548 / 0.517 / 0.540 / 0.506 / 0.507 / 0.551 | kit window (33-57 %, 35-60 %, m5 45-76 %) | | pass |
 | tile area (bounding box, fill included) | 0.9525 mm2 (1148.85 x 829.08 um) | <= 1.0 mm2 | - | pass |
 | tile / sum of its cells | 1.694 | <= 1.5 | - | **FAIL** |
-| tile power | not measured | - | sub-microwatt receiver | not built |
+| tile power from VDD (make cosim-tile, tt 27 C; DVDD not measured) | 44.77 uW | <= 1.0 uW (the brief's) | sub-microwatt receiver (its blocks: amplifier 12 uA, detector + comparators 1 uA) | **FAIL** |
 
 Area per cell (each instance's own bounding box, `build/results/layout_figures_kuwen_tile.json`):
 
@@ -155,8 +155,8 @@ Measured under `taskset -c 0,1` on this machine at a load of about 20 (2026-12-1
 - **Co-simulation of the extracted tile**: `make cosim-tile` (blocks/kuwen_agc/README.md, "On the
   extracted tile"): this tile's analog part extracted flat with R, C and coupling (`layout.py
   pex_analog`, 22 086 R, 18 111 C), the routed logic in d_cosim through Icarus, the range benches at
-  2 and 200 mVpp and the wrong code, tt 27 C (no valid result yet: the first run of the fixed
-  chain outlasted the session; report to `reports/kuwen_agc_tile_rcx_signoff.md`).
+  2 and 200 mVpp and the wrong code, tt 27 C (2026-12-17: 2 mVpp +0.32 dB, wake; 200 mVpp +0.01 dB,
+  settled 12 bits, wake; wrong code no wake; VDD 44.8 uW; 1441 s wall, 4214 s CPU).
   Not run: ss 85 / ff -20 C, the middle levels, the noise bench (its `.noise` deck needs the
   schematic's `kuwen_agc_stages`, which the flat tile does not hold). Not in `make test`.
 - **The extracted tile's operating point** (`layout.py pex_op`, run by `make pex`; tt 27 C, 1.8 V,
