@@ -74,6 +74,7 @@ the `ac` deck; the planted faults run only the benches of the rows they must fai
 | `make agc-logic` | kuwen_agc: Verilator lint and testbench, Yosys synthesis (no latches), SymbiYosys proofs | - |
 | `make cosim`, `cosim-full`, `cosim-postlayout` | kuwen_agc co-simulated (d_cosim) with the transistor chain at tt 27 °C; the 2 dB sweep of 2-200 mVpp; the extracted chain | `reports/kuwen_agc*_signoff.md` |
 | `make logic-layout`, `make logic-macro` | kuwen_agc's RTL through Yosys `read_slang` and OpenROAD-flow-scripts (sky130hd, kit cells) into a hard macro; gate-level simulation, DRC, LVS; `logic-macro` reuses views made from the same inputs | `build/logic/kuwen_agc/`, `views/lef/kuwen_agc.lef`, `reports/kuwen_agc_macro.md` |
+| `make cosim-tile` | kuwen_agc's range and wake benches on the extracted tile with the routed logic (Icarus in d_cosim), tt 27 °C; the tile's power row | `reports/kuwen_agc_tile_rcx_signoff.md` |
 | `make -C blocks/kuwen_tile layout drc lvs pex` | the receiver tile: floor plan, routing and fill; DRC on the filled tile (both decks, density), LVS of the drawn tile; the analog part extracted with R, C and coupling as `kuwen_agc_chain` | `build/layout/kuwen_tile/`, `build/pex/kuwen_agc_chain_tile.rcx.spice` |
 | `make faults` | every block's planted faults applied to a copy in `build/faults/`; exit 1 if one is missed | table on stdout |
 | `make signoff` | the sign-off table from the records on disk (`make` ends with it); exit 1 on any failure or missing view; writes `OPEN.md` | `OPEN.md` |
@@ -422,6 +423,14 @@ logic's 14-bit settling bound from reset (checked by the testbench at 0.25 dB st
 start from `.nodeset`s of the chain's own operating point without XSPICE, found by source stepping:
 at ff -20 °C, gmin stepping with `d_cosim` in the deck landed on `res_xhigh_po`'s non-physical root.
 CI runs the five levels at tt 27 °C. `KUWEN_SIM_TIMEOUT` raises the runner's 15-minute deck limit.
+
+**The extracted tile** (`make cosim-tile`, not in CI: three decks of about 23 CPU-minutes): the
+kuwen_agc benches on the tile's analog part extracted with R, C and coupling, with the routed logic
+through Icarus in `d_cosim` (`chain.py --tile --logic routed`). At tt 27 °C: 2 mVpp +0.32 dB,
+wakes; 200 mVpp +0.01 dB, settled in 12 bits, wakes; the wrong code does not wake
+(`reports/kuwen_agc_tile_rcx_signoff.md`). The tile's power from VDD over the frame, 44.8 uW,
+is a row of `kuwen_tile` against the brief's sub-microwatt (the brief's own block figures add up
+to 45 uW); the logic's DVDD is not in it (`OPEN.md`).
 
 **The routed logic.** `make logic-layout` synthesizes the same RTL (CODE_W 6) with Yosys
 `read_slang` and routes it with OpenROAD-flow-scripts on the kit's `sky130_fd_sc_hd`

@@ -1,18 +1,18 @@
 # Full sign-off: every block, every corner, temperature, supply, R/C corner and both Monte Carlos
 
-Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM=short`) on 2026-12-17 01:17 UTC from the records in build/spec/. Worst value and case per row over every record, schematic and extracted (with wire-to-wire coupling: kuwen/layout/pex.py); a row counts when every record of it passes in both views. The coverage under each block lists every case and Monte Carlo a row has no record of: those were not run. Each block says which commit, tree and bench form its records came from.
+Written by `python -m kuwen.signoff_full` (the end of `make signoff-full FORM=short`) on 2026-12-17 02:40 UTC from the records in build/spec/. Worst value and case per row over every record, schematic and extracted (with wire-to-wire coupling: kuwen/layout/pex.py); a row counts when every record of it passes in both views. The coverage under each block lists every case and Monte Carlo a row has no record of: those were not run. Each block says which commit, tree and bench form its records came from.
 
 | block | rows | rows with a failing record | rows without a record in a view | schematic records | extracted records | row x view not run at every case | time (sch / rcx) |
 |---|---|---|---|---|---|---|---|
 | kuwen_amp | 14 | none | offset_sigma | 925 | 61 | 13 | - / - |
 | kuwen_ptat | 6 | none | none | 377 | 377 | 0 | - / - |
-| kuwen_pga | 17 | none | all | 0 | 0 | 30 | - / - |
-| kuwen_agc | 21 | none | all | 0 | 0 | 42 | - / - |
-| kuwen_comp | 21 | none | all | 0 | 0 | 36 | - / - |
+| kuwen_pga | 17 | none | all | 59 | 0 | 30 | - / - |
+| kuwen_agc | 21 | wake_2mV, out_200mV | stages_gain_error, stages_entries, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake | 33 | 6 | 42 | - / - |
+| kuwen_comp | 21 | icm_max, offset_sigma, threshold_high, threshold_low, threshold_sigma, window_error | decision_time, metastable_overdrive, regeneration_tau, icm_min, kickback_peak, kickback_residual, energy_per_decision, supply_current, output_rail_error, offset_systematic, hysteresis, area, slicer_level_error, ref_current, ref_supply_current | 72 | 0 | 36 | - / - |
 | kuwen_envdet | 16 | zero_offset, late_reset_error | none | 55 | 52 | 25 | - / - |
-| kuwen_tile | 12 | none | all | 0 | 0 | 0 | - / - |
+| kuwen_tile | 13 | area, area_overhead, power_vdd | drc_magic_errors, drc_klayout_errors, lvs_match, density_fom, density_li, density_m1, density_m2, density_m3, density_m4, density_m5 | 26 | 0 | 0 | - / - |
 
-**Verdict: FAIL.** Rows with a failing record: kuwen_envdet.zero_offset, kuwen_envdet.late_reset_error; rows not passing in both views (failing or without a record): 74. Layout checks failing: none. Record sets incomplete (row x view not run at every case): 146.
+**Verdict: FAIL.** Rows with a failing record: kuwen_agc.wake_2mV, kuwen_agc.out_200mV, kuwen_comp.icm_max, kuwen_comp.offset_sigma, kuwen_comp.threshold_high, kuwen_comp.threshold_low, kuwen_comp.threshold_sigma, kuwen_comp.window_error, kuwen_envdet.zero_offset, kuwen_envdet.late_reset_error, kuwen_tile.area, kuwen_tile.area_overhead, kuwen_tile.power_vdd; rows not passing in both views (failing or without a record): 71. Layout checks failing: none. Record sets incomplete (row x view not run at every case): 146.
 
 Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1.71 and 1.89 V) and 60 with the R/C extremes (every MOS corner with each of rlcl, rhch, rhcl, rlch: res_xhigh_po -15/+15 %, MiM low/high, the kit's ll/hh/hl/lh lines; kuwen/pdk.py), each at -20/27/85 C; case keys read `ff-rlcl_85`. Monte Carlo `tt_mm` draws mismatch, `mc_mm` the kit's process section with mismatch on (the kit's process spread of the sheet resistances is written GAUSS(0, ...), zero under ngspice: tests/test_corners.py). Bench form: short. Run with `make signoff-full` or per block `make -C blocks/<block> signoff-full-schematic signoff-full-rcx FORM=short` (kuwen/signoff_full.py: in parts, resumable); records of other clones merged with `python -m kuwen.records merge`.
 
@@ -67,26 +67,27 @@ Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | uA | <= 16.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| bias_current | uA | >= 0.35 and <= 0.75 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| gain_error | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| gain_step_error | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settling_1pct | us | <= 10 | <= 10 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settling_gain_change | us | <= 10 | <= 10 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| loop_phase_margin | deg | >= 55 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| loop_phase_margin_mc | deg | >= 55 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| thd | dB | <= -50 | <= -50 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| output_swing_thd | dB | <= -40 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| noise_band | uV rms | <= 70 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| hp_corner | Hz | <= 2 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| lp_corner | kHz | >= 5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| psrr_plus_1k | dB | >= 50 | >= 50 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| output_dc | V | >= 0.8 and <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| gain_error_mc | dB | <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| output_offset_sigma | mV | <= 20 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| supply_current | uA | <= 16.5 | - | 14.53 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| bias_current | uA | >= 0.35 and <= 0.75 | - | 0.3561 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| gain_error | dB | <= 0.5 | - | 0.00892 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| gain_step_error | dB | <= 0.5 | - | 0.0009072 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| settling_1pct | us | <= 10 | <= 10 | 9.58 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| settling_gain_change | us | <= 10 | <= 10 | 8.3 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| loop_phase_margin | deg | >= 55 | - | 64.06 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| loop_phase_margin_mc | deg | >= 55 | - | 62.14 mc | missing | 1 / 0 | 0 / 0 | **NO** |
+| thd | dB | <= -50 | <= -50 | -84.1 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| output_swing_thd | dB | <= -40 | - | -69.34 ff_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| noise_band | uV rms | <= 70 | - | 9.82 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| hp_corner | Hz | <= 2 | - | 1.485 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| lp_corner | kHz | >= 5 | - | 88.25 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| psrr_plus_1k | dB | >= 50 | >= 50 | 84.05 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| output_dc | V | >= 0.8 and <= 1 | - | 0.8294 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| gain_error_mc | dB | <= 0.5 | - | 0.03167 mc | missing | 1 / 0 | 0 / 0 | **NO** |
+| output_offset_sigma | mV | <= 20 | - | 1.024 mc | missing | 1 / 0 | 0 / 0 | **NO** |
 
-- schematic: Monte Carlo none; no record of mc_mm, tt_mm
-  - supply_current, bias_current, gain_error, gain_step_error, settling_1pct, settling_gain_change, loop_phase_margin, thd, output_swing_thd, noise_band, hp_corner, lp_corner, psrr_plus_1k, output_dc: no record at any case
+- schematic: Monte Carlo tt_mm n=30; no record of mc_mm
+  - records from a5b830a388 form short (/work/ci3, 2026-12-17 02:11 UTC, netlist 7883c4dbcd76): 59 records
+  - supply_current, bias_current, gain_error, gain_step_error, settling_1pct, settling_gain_change, loop_phase_margin, thd, output_swing_thd, noise_band, hp_corner, lp_corner, psrr_plus_1k, output_dc: no record at 71 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 59 more
 - rcx: Monte Carlo none; no record of mc_mm, tt_mm
   - supply_current, bias_current, gain_error, gain_step_error, settling_1pct, settling_gain_change, loop_phase_margin, thd, output_swing_thd, noise_band, hp_corner, lp_corner, psrr_plus_1k, output_dc: no record at any case
 
@@ -94,65 +95,95 @@ Cases: 17 with the kit's nominal R and C (tt/ss/ff/sf/fs at -20/27/85 C, tt at 1
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| stages_gain_error | dB | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| stages_entries | entries | >= 8 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| out_2mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| wake_2mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_2mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| out_6p3mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| wake_6p3mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_6p3mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| out_20mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| wake_20mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_20mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| out_63mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| wake_63mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_63mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| out_200mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| wake_200mV | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| settle_200mV | bits | <= 14 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| false_wake_noise | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| false_wake_wrong_code | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| code_wake | 1 = woke | >= 1 | >= 1 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| code_wrong_wake | wakes | <= 0 | <= 0 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| stages_gain_error | dB | <= 1 | - | 0.02015 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| stages_entries | entries | >= 8 | - | 11 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| out_2mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | -1.974 ff_-20 | 0.3219 tt_27 | 3 / 1 | 0 / 0 | yes |
+| wake_2mV | 1 = woke | >= 1 | >= 1 | 0 ss_85 FAIL | 1 tt_27 | 3 / 1 | 1 / 0 | **NO** |
+| settle_2mV | bits | <= 14 | - | 2 ff_-20 | 0 tt_27 | 3 / 1 | 0 / 0 | yes |
+| out_6p3mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | 0.4808 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| wake_6p3mV | 1 = woke | >= 1 | >= 1 | 1 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| settle_6p3mV | bits | <= 14 | - | 10 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| out_20mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | 0.4938 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| wake_20mV | 1 = woke | >= 1 | >= 1 | 1 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| settle_20mV | bits | <= 14 | - | 12 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| out_63mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | 0.5834 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| wake_63mV | 1 = woke | >= 1 | >= 1 | 1 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| settle_63mV | bits | <= 14 | - | 12 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| out_200mV | dB | >= -2 and <= 2 | >= -2 and <= 2 | 2.903 ss_85 FAIL | 0.005835 tt_27 | 3 / 1 | 1 / 0 | **NO** |
+| wake_200mV | 1 = woke | >= 1 | >= 1 | 1 tt_27 | 1 tt_27 | 3 / 1 | 0 / 0 | yes |
+| settle_200mV | bits | <= 14 | - | 12 tt_27 | 12 tt_27 | 3 / 1 | 0 / 0 | yes |
+| false_wake_noise | wakes | <= 0 | <= 0 | 0 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| false_wake_wrong_code | wakes | <= 0 | <= 0 | 0 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| code_wake | 1 = woke | >= 1 | >= 1 | 1 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
+| code_wrong_wake | wakes | <= 0 | <= 0 | 0 tt_27 | missing | 1 / 0 | 0 / 0 | **NO** |
 
 - schematic: Monte Carlo none
-  - stages_gain_error, stages_entries, out_2mV, wake_2mV, settle_2mV, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, out_200mV, wake_200mV, settle_200mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake: no record at any case
+  - records from ac34a79edd form short (/work/main, 2026-12-17 02:38 UTC, netlist 2dffcfc3a91b): 19 records
+  - records from no source recorded form - (- UTC, netlist -): 14 records **(another netlist than the newest records: an older circuit)**
+  - stages_gain_error, stages_entries, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake: no record at 74 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 62 more
+  - out_2mV, wake_2mV, settle_2mV, out_200mV, wake_200mV, settle_200mV: no record at 72 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 60 more
 - rcx: Monte Carlo none
-  - stages_gain_error, stages_entries, out_2mV, wake_2mV, settle_2mV, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, out_200mV, wake_200mV, settle_200mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake: no record at any case
+  - records from no source recorded form - (- UTC, netlist -): 6 records
+  - stages_gain_error, stages_entries, out_6p3mV, wake_6p3mV, settle_6p3mV, out_20mV, wake_20mV, settle_20mV, out_63mV, wake_63mV, settle_63mV, false_wake_noise, false_wake_wrong_code, code_wake, code_wrong_wake: no record at any case
+  - out_2mV, wake_2mV, settle_2mV, out_200mV, wake_200mV, settle_200mV: no record at 74 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 62 more
+
+Failing records (2; the 2 with the least margin):
+
+| row | view | case | value | our limit | brief |
+|---|---|---|---|---|---|
+| out_200mV | schematic | ss_85 (nsps) | 2.903 dB | >= -2 and <= 2 | >= -2 and <= 2 |
+| wake_2mV | schematic | ss_85 (nsps) | 0 1 = woke | >= 1 | >= 1 |
 
 ## kuwen_comp
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| decision_time | ns | <= 1000 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| metastable_overdrive | uV | <= 10 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| regeneration_tau | ns | <= 100 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| icm_min | V | <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| icm_max | V | >= 1.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| kickback_peak | mV | <= 50 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| kickback_residual | uV | <= 4 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| energy_per_decision | fJ | <= 2000 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| supply_current | nA | <= 20 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| output_rail_error | mV | <= 50 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| offset_systematic | mV | >= -0.5 and <= 0.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| hysteresis | mV | >= -0.1 and <= 0.1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| offset_sigma | mV | <= 1.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| area | mm2 | <= 0.006 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| threshold_high | dB | >= 1.45 and <= 1.55 | <= 2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| threshold_low | dB | >= -1.55 and <= -1.45 | >= -2 | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| slicer_level_error | mV | >= -10 and <= 10 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| ref_current | pA | <= 0.01 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| ref_supply_current | nA | <= 400 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| threshold_sigma | mV | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| window_error | dB | <= 0.11 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| decision_time | ns | <= 1000 | - | 6.014 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| metastable_overdrive | uV | <= 10 | - | 10 tt_27 | missing | 4 / 0 | 0 / 0 | **NO** |
+| regeneration_tau | ns | <= 100 | - | 0.3865 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| icm_min | V | <= 0.6 | - | 0.5 tt_27 | missing | 4 / 0 | 0 / 0 | **NO** |
+| icm_max | V | >= 1.6 | - | 1.3 ss-rhch_-20 FAIL | missing | 4 / 0 | 3 / 0 | **NO** |
+| kickback_peak | mV | <= 50 | - | 26.61 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| kickback_residual | uV | <= 4 | - | 0.3871 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| energy_per_decision | fJ | <= 2000 | - | 919.5 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| supply_current | nA | <= 20 | - | 8.173 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| output_rail_error | mV | <= 50 | - | 2.193 ss-rhch_-20 | missing | 4 / 0 | 0 / 0 | **NO** |
+| offset_systematic | mV | >= -0.5 and <= 0.5 | - | -0.002076 tt_27 | missing | 4 / 0 | 0 / 0 | **NO** |
+| hysteresis | mV | >= -0.1 and <= 0.1 | - | 0.04 tt_27 | missing | 4 / 0 | 0 / 0 | **NO** |
+| offset_sigma | mV | <= 1.5 | - | 2.067 mc FAIL | missing | 1 / 0 | 1 / 0 | **NO** |
+| area | mm2 | <= 0.006 | - | 0.00369 layout | missing | 1 / 0 | 0 / 0 | **NO** |
+| threshold_high | dB | >= 1.45 and <= 1.55 | <= 2 | -0.05295 ff_-20 FAIL | missing | 4 / 0 | 4 / 0 | **NO** |
+| threshold_low | dB | >= -1.55 and <= -1.45 | >= -2 | -3.077 ff_-20 FAIL | missing | 4 / 0 | 4 / 0 | **NO** |
+| slicer_level_error | mV | >= -10 and <= 10 | - | -4.326 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| ref_current | pA | <= 0.01 | - | 0 tt_27 | missing | 4 / 0 | 0 / 0 | **NO** |
+| ref_supply_current | nA | <= 400 | - | 292.1 ss_85 | missing | 4 / 0 | 0 / 0 | **NO** |
+| threshold_sigma | mV | <= 1 | - | 6.946 mc FAIL | missing | 1 / 0 | 1 / 0 | **NO** |
+| window_error | dB | <= 0.11 | - | 0.4378 mc FAIL | missing | 1 / 0 | 1 / 0 | **NO** |
 
-- schematic: Monte Carlo none; no record of mc_mm, tt_mm
-  - decision_time, energy_per_decision, supply_current, output_rail_error, threshold_high, threshold_low, ref_supply_current: no record at any case
-  - metastable_overdrive, regeneration_tau, icm_min, icm_max, kickback_peak, kickback_residual, offset_systematic, hysteresis, slicer_level_error, ref_current: no record at any case
+- schematic: Monte Carlo tt_mm n=10; no record of mc_mm
+  - records from 9594637814 form short (/work/main, 2026-12-17 02:18 UTC, netlist 9031105082c4): 72 records
+  - decision_time, energy_per_decision, supply_current, output_rail_error, threshold_high, threshold_low, ref_supply_current: no record at 73 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 61 more
+  - metastable_overdrive, regeneration_tau, icm_min, icm_max, kickback_peak, kickback_residual, offset_systematic, hysteresis, slicer_level_error, ref_current: no record at 71 case(s): ff-rhch_-20, ff-rhch_27, ff-rhch_85, ff-rhcl_-20, ff-rhcl_27, ff-rhcl_85, ff-rlch_-20, ff-rlch_27, ff-rlch_85, ff-rlcl_-20, ff-rlcl_27, ff-rlcl_85 and 59 more
 - rcx: Monte Carlo none; no record of mc_mm, tt_mm
   - decision_time, energy_per_decision, supply_current, output_rail_error, threshold_high, threshold_low, ref_supply_current: no record at any case
   - metastable_overdrive, regeneration_tau, icm_min, icm_max, kickback_peak, kickback_residual, offset_systematic, hysteresis, slicer_level_error, ref_current: no record at any case
+
+Failing records (14; the 12 with the least margin):
+
+| row | view | case | value | our limit | brief |
+|---|---|---|---|---|---|
+| icm_max | schematic | ss-rhch_-20 (nsps) | 1.3 V | >= 1.6 | - |
+| icm_max | schematic | tt_27 | 1.5 V | >= 1.6 | - |
+| icm_max | schematic | ff_-20 (nfpf) | 1.5 V | >= 1.6 | - |
+| offset_sigma | schematic | mc tt_mm n=10 seeds 1-1 | 2.067 mV | <= 1.5 | - |
+| threshold_high | schematic | ff_-20 (nfpf) | -0.05295 dB | >= 1.45 and <= 1.55 | <= 2 |
+| threshold_high | schematic | ss-rhch_-20 (nsps) | -0.05169 dB | >= 1.45 and <= 1.55 | <= 2 |
+| threshold_high | schematic | ss_85 (nsps) | 2.996 dB | >= 1.45 and <= 1.55 | <= 2 |
+| threshold_low | schematic | ff_-20 (nfpf) | -3.077 dB | >= -1.55 and <= -1.45 | >= -2 |
+| threshold_low | schematic | ss-rhch_-20 (nsps) | -3.076 dB | >= -1.55 and <= -1.45 | >= -2 |
+| threshold_low | schematic | ss_85 (nsps) | -0.01283 dB | >= -1.55 and <= -1.45 | >= -2 |
+| threshold_sigma | schematic | mc tt_mm n=10 seeds 1-1 | 6.946 mV | <= 1 | - |
+| window_error | schematic | mc tt_mm n=10 seeds 1-1 | 0.4378 dB | <= 0.11 | - |
 
 ## kuwen_envdet
 
@@ -201,23 +232,34 @@ Failing records (10; the 10 with the least margin):
 
 | row | unit | our limit | brief | schematic worst | extracted worst | records (sch / rcx) | failing (sch / rcx) | ok |
 |---|---|---|---|---|---|---|---|---|
-| drc_magic_errors | errors | <= 0 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| drc_klayout_errors | errors | <= 0 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| lvs_match | 1 = match | >= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_fom | fraction | >= 0.33 and <= 0.57 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_li | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_m1 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_m2 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_m3 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_m4 | fraction | >= 0.35 and <= 0.6 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| density_m5 | fraction | >= 0.45 and <= 0.76 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| area | mm2 | <= 1 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
-| area_overhead | ratio | <= 1.5 | - | missing | missing | 0 / 0 | 0 / 0 | **NO** |
+| drc_magic_errors | errors | <= 0 | - | 0 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| drc_klayout_errors | errors | <= 0 | - | 0 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| lvs_match | 1 = match | >= 1 | - | 1 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_fom | fraction | >= 0.33 and <= 0.57 | - | 0.4847 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_li | fraction | >= 0.35 and <= 0.6 | - | 0.5488 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_m1 | fraction | >= 0.35 and <= 0.6 | - | 0.5282 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_m2 | fraction | >= 0.35 and <= 0.6 | - | 0.5297 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_m3 | fraction | >= 0.35 and <= 0.6 | - | 0.505 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_m4 | fraction | >= 0.35 and <= 0.6 | - | 0.5058 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| density_m5 | fraction | >= 0.45 and <= 0.76 | - | 0.5499 layout | missing | 2 / 0 | 0 / 0 | **NO** |
+| area | mm2 | <= 1 | - | 1.035 layout FAIL | missing | 2 / 0 | 1 / 0 | **NO** |
+| area_overhead | ratio | <= 1.5 | - | 1.724 layout FAIL | missing | 2 / 0 | 1 / 0 | **NO** |
+| power_vdd | uW | <= 1 | <= 1 | 44.77 tt_27 FAIL | missing | 2 / 0 | 1 / 0 | **NO** |
 
 - schematic: Monte Carlo none
+  - records from ac34a79edd form short (/work/main, 2026-12-17 02:39 UTC, netlist 4f0ab748f149): 13 records
+  - records from 2c7904490e form short (/work/wt/hcotile, 2026-12-17 02:32 UTC, netlist 4f0ab748f149): 13 records
   - every row has a record at all 77 cases
 - rcx: Monte Carlo none
   - every row has a record at all 77 cases
+
+Failing records (3; the 3 with the least margin):
+
+| row | view | case | value | our limit | brief |
+|---|---|---|---|---|---|
+| area | schematic | layout | 1.035 mm2 | <= 1 | - |
+| area_overhead | schematic | layout | 1.724 ratio | <= 1.5 | - |
+| power_vdd | schematic | tt_27 (kuwen_agc tile_rcx) | 44.77 uW | <= 1 | <= 1 |
 
 ## Layout checks
 
@@ -230,6 +272,7 @@ Failing records (10; the 10 with the least margin):
 | drc | kuwen_pga | magic 0, klayout 0 errors | yes |
 | drc | kuwen_pga_bank | magic 0, klayout 0 errors | yes |
 | drc | kuwen_ptat | magic 0, klayout 0 errors | yes |
+| drc | kuwen_rtest | magic 0, klayout 0 errors | yes |
 | drc | kuwen_tile | magic 0, klayout 0 errors | yes |
 | drc | kuwen_vcmref | magic 0, klayout 0 errors | yes |
 | lvs | kuwen_agc_bias | match uniquely | yes |
@@ -241,6 +284,8 @@ Failing records (10; the 10 with the least margin):
 | lvs | kuwen_pga_bank | match uniquely | yes |
 | lvs | kuwen_ptat | match uniquely | yes |
 | lvs | kuwen_ptat round trip | pnp counts, resistor lengths | yes |
+| lvs | kuwen_rtest | match uniquely | yes |
+| lvs | kuwen_rtest round trip | pnp counts, resistor lengths | yes |
 | lvs | kuwen_tile | match uniquely | yes |
 | lvs | kuwen_vcmref | match uniquely | yes |
 | lvs | kuwen_vcmref round trip | pnp counts, resistor lengths | yes |
