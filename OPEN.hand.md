@@ -18,4 +18,4 @@ OPEN.md under the measured figures; a line leaves when its issue lands.
 - The tile's PTAT copies for `kuwen_envdet`'s IBIAS and `kuwen_compref`'s IREF and string current (issue 16, issue 19)
 - The AGC in the transistor chain does not always settle within its 14-bit bound from reset: the 2 dB sweep at tt 27 C (`make cosim-full`, `reports/kuwen_agc_sweep.md`) holds every level inside 0.5 Vpp +-2 dB (-0.48 ... +1.66 dB), but 31.7 and 39.9 mVpp do not wake and 3.2, 4.0, 39.9 and 100 mVpp settle in 19-31 bits (not yet analysed: the window, 2.99 dB, is only 0.07 dB wider than the ladder's largest step, so a detector or comparator error of that size lets the AGC move on); the middle levels, noise and wrong code at ss 85 / ff -20 C and the extracted chain beyond 2 and 200 mVpp not run (issue 17)
 - The extracted tile's co-simulation (`make cosim-tile`, routed logic through Icarus in d_cosim) at ss 85 and ff -20 C, at the middle levels and with the noise bench (tt 27 C at 2 and 200 mVpp and the wrong code pass); the logic's DVDD power (d_cosim draws no current); the gain-bit fault caught by the range check too; `kuwen_agc_chain_tile.rcx.spice` run directly merges the logic's `clk` with the comparators' `CLK` (ngspice ignores case: `chain.py --tile` renames it) (issue 19)
-- A compact tile floor plan: 1.035 mm2 against our 1.0 and 1.8 times its cells against 1.5 (the logic's row spans the tile's width for a 155 um macro; the gain stages are mostly their own channels); the tile LEF's obstructions on li1/met1/met2/met5 omit the fill's extent (issue 19)
+- A compact tile floor plan: 1.035 mm2 against our 1.0 and 1.72 times its cells against 1.5 (the logic's row spans the tile's width for a 155 um macro; the gain stages are mostly their own channels); the tile LEF's obstructions on li1/met1/met2/met5 omit the fill's extent (issue 19)
