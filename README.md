@@ -337,6 +337,8 @@ tile, the chain at five levels and the extracted comparator's rows. Measured alo
 | `test_logic_layout.py` (ORFS place and route, GLS, DRC, LVS, d_cosim of the routed netlist) | 347 s |
 | `test_tile.py` (tile with the cached fill, Magic DRC of the drawn tile, KLayout and density of the filled one, LVS) | 135-211 s |
 | the tile's three faults in `make faults` (a fresh fill included) | 244 s |
+| `test_comp.py` (schematic CI sign-off with 10 copies, the extracted comparator at tt) | 277 s (quiet machine) |
+| `test_envdet.py` | 213 s (quiet machine) |
 
 **The whole `make test` was not timed on two cores for this code**: a two-core run under this load
 did not finish inside the session. A run on six cores is recorded in the session note. The chain
